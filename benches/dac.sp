@@ -9,11 +9,16 @@
 * range_mv is the least over both sides and all eight codes. Also printed for each code c:
 * range_lo_mv_c<c>, range_hi_mv_c<c>, the input-referred step |Vout(31) - Vout(0)| / (31 A)
 * (step_mv_c<c>) and A (gain_dc_c<c>). Comparator held in reset (clk low through 50 ohm).
+* Half-step unit: at code 16 the output with cal_short high (unit into outn, as during the search)
+* and low (into outp, after it), over one code step: halfstep_c<c> = +0.5 when the released unit
+* acts as half a code upwards, which turns the keep/clear search into rounding; halfstep_err is the
+* largest |halfstep_c<c> - 0.5| over the eight codes (project row half_step).
 .include ../spice/smirel.spice
 
 .param s2v=0 s1v=0 s0v=0
 .param d4v=1 d3v=0 d2v=0 d1v=0 d0v=0
 .param vid=0
+.param calv=0
 
 VDD VDD 0 {vdd}
 * reference current: 50 uA pushed into iref, 1 MOhm in parallel
@@ -31,7 +36,7 @@ Vd3 dac3 0 {d3v*vdd}
 Vd2 dac2 0 {d2v*vdd}
 Vd1 dac1 0 {d1v*vdd}
 Vd0 dac0 0 {d0v*vdd}
-Vcal cal_short 0 0
+Vcal cal_short 0 {calv*vdd}
 * transmitter: Thevenin 50 ohm a side, 1.2 V common mode, differential input vid
 Vtxp txp 0 {1.2+vid/2}
 Vtxn txn 0 {1.2-vid/2}
@@ -45,6 +50,7 @@ set num_threads=1
 * loop state lives in the const plot (created before any analysis)
 let k = 0
 let rmin = 1e9
+let hmax = 0
 let dvid = 2e-3
 while k < 8
   let b2 = floor(k/4)
@@ -75,6 +81,13 @@ while k < 8
   op
   let vx = v(outp) - v(outn)
   set vo16 = "$&vx"
+  * DAC code 16, zero input, cal_short high (half-step unit into outn)
+  alterparam calv = 1
+  reset
+  op
+  let vx = v(outp) - v(outn)
+  set vo16h = "$&vx"
+  alterparam calv = 0
   * DAC code 0
   alterparam d4v = 0
   reset
@@ -100,6 +113,11 @@ while k < 8
   echo "range_hi_mv_c$&k = $&rhi"
   echo "range_lo_mv_c$&k = $&rlo"
   echo "step_mv_c$&k = $&stp"
+  let hs = ($vo16 - $vo16h) / (($vo31 - $vo0) / 31)
+  echo "halfstep_c$&k = $&hs"
+  if abs(hs - 0.5) > hmax
+    let hmax = abs(hs - 0.5)
+  end
   if rhi < rmin
     let rmin = rhi
   end
@@ -109,5 +127,6 @@ while k < 8
   let k = k + 1
 end
 echo "range_mv = $&rmin"
+echo "halfstep_err = $&hmax"
 .endc
 .end
