@@ -1,17 +1,9 @@
 * Smirel CMFB bench: phase margin of the common-mode loop, broken at the OTA output
 *
-* Row: cmfb_phase_margin (pm_deg). The loop is broken at vcmfb, a high-impedance node on both
-* sides (OTA output into the trim tails' gates), so the return ratio is taken with Tian's
-* method: a series voltage probe Vi (load side + ) and a shunt current probe Ii into the load
-* side, two AC runs, T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2)), v and i being the load
-* side's voltage and the probe's current in run 1 (Vi = 1) and run 2 (Ii = 1). The probes are
-* zero at DC, so the operating point is the closed loop's. T is positive at DC for negative
-* feedback; pm_deg = 180 + phase(T) where |T| = 1.
-*
-* The netlist below is spice/smirel.spice's, cell for cell with its wire loads, except that
-* cmfb_ota's output (vcmfb_ota) reaches eq_core's vcmfb through the probe. Idle conditions as
-* in the AC benches: slope code 7, DAC code 16, cal_short low, clock low, transmitter at 1.2 V.
-* Also printed: the OTA's operating point (inputs, tail, output, headroom) and DC loop gain.
+* Row cmfb_phase_margin (pm_deg): Tian's return ratio through two probes at vcmfb, from two AC
+* runs; the operating point is the closed loop's. The top is spice/smirel.spice's, cell for cell
+* with its wire loads, opened at cmfb_ota's output. Method and conditions: the datasheet, section
+* "How the figures are measured".
 .include ../spice/smirel.spice
 
 VDD VDD 0 {vdd}
@@ -67,6 +59,8 @@ let v_tail = v(xcmfb.tail)
 let v_d1 = v(xcmfb.d1)
 let hr_tail = v_tail
 let hr_out = v_cmfb - v_tail
+* cmfb_ota stays schematic (it is never drawn): the reads of its devices below are printed
+* figures of the schematic only, judged by no row
 let i_ota = @m.xcmfb.xm5.msky130_fd_pr__nfet_01v8[id]*1e6
 let vdsat_tail = @m.xcmfb.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_in = @m.xcmfb.xm2.msky130_fd_pr__nfet_01v8[vdsat]

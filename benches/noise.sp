@@ -1,15 +1,8 @@
-* Smirel noise bench: input-referred rms noise integrated to 1 GHz, slope code 7
+* Smirel noise bench: input-referred rms noise to 1 GHz at slope code 7, from .noise
 *
-* Row: input_noise (noise_in_mv, stretch, tt). An estimate from .noise: ngspice's devices are
-* silent in transient, so this is the small-signal noise of the stage in its idle state (DAC
-* at code 16, cal_short low, clock held low with the comparator in reset), not of the clocked
-* circuit. Output v(outp)-v(outn); input a differential source (one independent source Vdin
-* split by two ideal gains into the transmitter's two sides, 50 ohm a side, 1.2 V CM). The 50
-* ohm source resistors are the bench's and noiseless here, so the figure is the receiver's own
-* noise. Integrated from 1 MHz to 1 GHz (the spectrum below 1 MHz carries no 2 Gb/s PRBS7 data).
-* The kit's poly resistors make thermal noise here (checked: a res_high_po of ~450 ohm alone
-* gives sqrt(4kTR) at its node). ngspice lists a resistor's own contribution only once its
-* noisy flag is set (1, its default), so the flag is set on RL1 and RFIX to print theirs.
+* Row input_noise (noise_in_mv, stretch, tt): an estimate from .noise of the idle receiver (devices
+* are silent in ngspice's transient). The 50 ohm source resistors are the bench's and noiseless
+* here. Conditions: the datasheet, section "How the figures are measured".
 .include ../spice/smirel.spice
 
 VDD VDD 0 {vdd}
@@ -37,19 +30,11 @@ Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_sh
 
 .control
 set num_threads=1
-alter @r.xdut.xcore.xrl1.rbody[noisy] = 1
-alter @r.xdut.xcore.xrl1.rhead[noisy] = 1
-alter @r.xdut.xcore.xrfix.rbody[noisy] = 1
-alter @r.xdut.xcore.xrfix.rhead[noisy] = 1
 noise v(outp,outn) vdin dec 50 1e6 1e9 1
 setplot noise2
 let vin_rms_mv = sqrt(inoise_total^2)*1e3
 let vout_rms_mv = sqrt(onoise_total^2)*1e3
 echo "out_noise_mv = $&vout_rms_mv"
-let rl_mv = sqrt(onoise_total_r.xdut.xcore.xrl1.rbody^2 + onoise_total_r.xdut.xcore.xrl1.rhead^2)*1e3
-let rfix_mv = sqrt(onoise_total_r.xdut.xcore.xrfix.rbody^2 + onoise_total_r.xdut.xcore.xrfix.rhead^2)*1e3
-echo "out_noise_rl1_mv = $&rl_mv"
-echo "out_noise_rfix_mv = $&rfix_mv"
 echo "noise_in_mv = $&vin_rms_mv"
 .endc
 .end

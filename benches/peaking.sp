@@ -1,13 +1,8 @@
-* Smirel peaking bench: differential gain at 1 GHz over gain at 20 MHz, eight slope codes
+* Smirel peaking bench: gain at 1 GHz over gain at 20 MHz, eight slope codes
 *
-* Rows: peaking_top (peak_top_db: code 7) and peaking_span (span_db: largest less smallest
-* peaking over codes 0-7). Gain is v(outp)-v(outn) over v(inp)-v(inn): the stage alone, with
-* the whole top loading it (comparator in reset with clk low, offset DAC at its middle code
-* 16, cal_short low, CM sensing, wire loads). The transmitter drives the pins through 50 ohm a
-* side at 1.2 V common mode. Also printed: each code's peaking and DC gain, and the stage's
-* operating point at code 7 (tail currents and V_DS, output CM, gm R_L), from which
-* K(code) = gm R_L / A(code) follows (A: gain at 20 MHz). Each code's |gain| against frequency is
-* written to peaking_codeN (no extension: ngspice reads a dot as part of a variable name) for the datasheet's plot (tools/plots.py).
+* Rows peaking_top (peak_top_db) and peaking_span (span_db). Every figure comes from node
+* voltages of the top level and of eq_core's source nodes, never from device reads, so that it
+* holds on the extracted stage. Conditions: the datasheet, section "How the figures are measured".
 .include ../spice/smirel.spice
 
 .param s2v=1 s1v=1 s0v=1
@@ -46,41 +41,20 @@ let k = 0
 let pmax = -1e9
 let pmin = 1e9
 let ptop = -1e9
-let gmrl = 0
-* operating point at code 7
+* operating point at code 7 (node voltages only)
 op
 let out_cm = (v(outp)+v(outn))/2
 let vds_tail_p = v(xdut.xcore.srcp)
 let vds_tail_n = v(xdut.xcore.srcn)
-let i_tailm_p = @m.xdut.xcore.xmtm1.msky130_fd_pr__nfet_01v8[id]
-let i_tailc_p = @m.xdut.xcore.xmtc1.msky130_fd_pr__nfet_01v8[id]
-let i_tailm_n = @m.xdut.xcore.xmtm2.msky130_fd_pr__nfet_01v8[id]
-let i_tailc_n = @m.xdut.xcore.xmtc2.msky130_fd_pr__nfet_01v8[id]
-let gm_pair = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
-let i_load = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
-* R_L from its own drop and current (pair drain current plus the DAC's and sensing's share
-* are all in the load): R_L = (VDD - V(outn)) / I(RL1)
-let r_load = abs((v(VDD) - v(outn)) / @r.xdut.xcore.xrl1.rbody[i])
-let gmrl = gm_pair * r_load
-echo "out_cm_v = $&out_cm"
-echo "vds_tail_p_v = $&vds_tail_p"
-echo "vds_tail_n_v = $&vds_tail_n"
-let i_tm_p_ma = i_tailm_p*1e3
-let i_tc_p_ma = i_tailc_p*1e3
-let i_tm_n_ma = i_tailm_n*1e3
-let i_tc_n_ma = i_tailc_n*1e3
-let i_pair_ma = i_load*1e3
-let gm_ms = gm_pair*1e3
-echo "i_tail_mirror_p_ma = $&i_tm_p_ma"
-echo "i_tail_trim_p_ma = $&i_tc_p_ma"
-echo "i_tail_mirror_n_ma = $&i_tm_n_ma"
-echo "i_tail_trim_n_ma = $&i_tc_n_ma"
-echo "i_pair_ma = $&i_pair_ma"
-echo "gm_pair_ms = $&gm_ms"
-echo "r_load_ohm = $&r_load"
-echo "gm_rl = $&gmrl"
 let vsl = v(xdut.vslope)
 let vsr = v(xdut.vsrc)
+let load_drop = v(VDD) - out_cm
+let i_vdd_ma = -i(VDD)*1e3
+echo "out_cm_v = $&out_cm"
+echo "load_drop_v = $&load_drop"
+echo "i_vdd_ma = $&i_vdd_ma"
+echo "vds_tail_p_v = $&vds_tail_p"
+echo "vds_tail_n_v = $&vds_tail_n"
 echo "vslope_code7_v = $&vsl"
 echo "vsrc_v = $&vsr"
 
@@ -96,13 +70,17 @@ while k < 8
   let gain = (v(outp)-v(outn))/(v(inp)-v(inn))
   let gmag = mag(gain)
   wrdata peaking_code$&k gmag
+* differential input over the pair's differential gate-source voltage (srcp, srcn: eq_core's sources)
+  let kmag = mag((v(inp)-v(inn))/(v(inp)-v(inn)-v(xdut.xcore.srcp)+v(xdut.xcore.srcn)))
   meas ac g_lo find gmag at=20e6
   meas ac g_hi find gmag at=1e9
+  meas ac k_lo find kmag at=20e6
   let pk = 20*log10(g_hi/g_lo)
-  let kk = gmrl/g_lo
+  let gvgs = g_lo*k_lo
   echo "peak_db_c$&k = $&pk"
   echo "gain_dc_c$&k = $&g_lo"
-  echo "k_c$&k = $&kk"
+  echo "vin_vgs_c$&k = $&k_lo"
+  echo "gain_vgs_c$&k = $&gvgs"
   if pk > pmax
     let pmax = pk
   end

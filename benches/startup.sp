@@ -1,13 +1,10 @@
 * Smirel start-up bench: bias settling after a 0-to-VDD supply ramp
 *
-* Row: bias_startup (settle_us). VDD ramps from 0 to {vdd} in 200 ns (from 10 ns); the 50 uA
-* reference (1 MOhm in parallel) is applied throughout. Logic inputs that sit high follow the
-* supply (slope code 7, DAC code 16), cal_short low, clock low (comparator in reset; its
-* kickback would otherwise sit on the output CM). Transmitter idle at 1.2 V CM.
-* settle_us: from the end of the ramp, the last time that any of these leaves a 2 % band
-* around its value at the end of the run (3 us): the drain currents of the mirrored and trimmed
-* tails (both sides), the pair, the OTA tail, the string current, the DAC's reference diode,
-* and the output common mode. Transient only: an operating point would hide a false state.
+* Row bias_startup (settle_us): from the end of the ramp, the last time that any watched signal
+* leaves its band around its value at 3 us. eq_core is watched through node voltages and the
+* supply's current only (it may be the extracted stage); the schematic blocks cmfb_ota,
+* slope_dac and bias_gen by their devices' currents. Signals and bands: the datasheet, section
+* "How the figures are measured". Transient only: an operating point would hide a false state.
 .include ../spice/smirel.spice
 
 .param tr0=10n trise=200n
@@ -33,10 +30,8 @@ Rtxn txn inn 50
 
 Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn smirel
 
-.save outp outn
-.save @m.xdut.xcore.xmtm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmtm2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xmtc1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmtc2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
+.save outp outn VDD i(VDD) xdut.vtail xdut.vcmfb xdut.vsrc
+* devices of blocks that stay schematic (never drawn): their currents may be read
 .save @m.xdut.xcmfb.xm5.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xslope.xmrep.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xbias.xmbd.msky130_fd_pr__nfet_01v8[id]
@@ -45,11 +40,20 @@ Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_sh
 set num_threads=1
 let tramp_end = 210e-9
 let tlast = 0
-let worst = 0
 tran 1n 3u 0 2n
-let outcm = (v(outp)+v(outn))/2
 let n = length(time)
-foreach sig @m.xdut.xcore.xmtm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmtm2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmtc1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmtc2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcmfb.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xslope.xmrep.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbd.msky130_fd_pr__nfet_01v8[id] outcm
+* eq_core and the supply: each load's drop (its current), the supply's current, the sources'
+* common mode (tails' V_DS) and the output CM, each within 2 %
+let drop_p = v(VDD) - v(outp)
+let drop_n = v(VDD) - v(outn)
+let i_supply = -i(VDD)
+let v_src = v(xdut.vsrc)
+let outcm = (v(outp)+v(outn))/2
+* schematic blocks: OTA tail, string replica, DAC reference diode, each within 2 %
+let i_ota = @m.xdut.xcmfb.xm5.msky130_fd_pr__nfet_01v8[id]
+let i_string = @m.xdut.xslope.xmrep.msky130_fd_pr__nfet_01v8[id]
+let i_dacref = @m.xdut.xbias.xmbd.msky130_fd_pr__nfet_01v8[id]
+foreach sig drop_p drop_n i_supply v_src outcm i_ota i_string i_dacref
   let x = $sig
   let xf = x[n-1]
   let outside = abs(x - xf) gt 0.02*abs(xf)
@@ -58,6 +62,20 @@ foreach sig @m.xdut.xcore.xmtm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmtm2
     let tlast = tl
   end
   echo "* $sig final $&xf last outside 2 % at $&tl s"
+end
+* the tails' gates (mirrored: vtail, trimmed: vcmfb) within 0.44 mV: gm/I of a MOS is at most
+* q/kT (45.9 /V at -20 C), so 0.44 mV moves a tail's current by at most 2 % at every corner
+let v_tail = v(xdut.vtail)
+let v_cmfb = v(xdut.vcmfb)
+foreach sig v_tail v_cmfb
+  let x = $sig
+  let xf = x[n-1]
+  let outside = abs(x - xf) gt 0.44e-3
+  let tl = vecmax(time*outside)
+  if tl > tlast
+    let tlast = tl
+  end
+  echo "* $sig final $&xf last outside 0.44 mV at $&tl s"
 end
 let settle = (tlast - tramp_end)*1e6
 if settle < 0
