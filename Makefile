@@ -42,7 +42,7 @@ test: unit signoff
 # The main job: the whole circuit at the typical corner.
 main: build
 	signoff sim signoff/smirel.toml top eye peaking --corner tt -j $(JOBS) --out build/main
-	$(PYTHON) tools/plots.py build/main docs
+	$(PYTHON) tools/plots.py build/main doc
 
 clean:
 	rm -rf build

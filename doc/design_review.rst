@@ -1,0 +1,154 @@
+Smirel design review table
+==========================
+
+One row a finding: the review of the plan (R1-R10), the review of the first landing (D1-D9) and a
+second review of the plan (S1). Each row gives the case that fails without the fix, its severity,
+the fix or the reason for none, and the run that covers it. Runs are ``signoff run
+signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``signoff/pending``.
+A row marked *in progress* has its fix being built: its last column says what is planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1. Offset DAC full scale 2-4x too small
+     - Range = 31 I_u K/gm: with 31 I_u = 0.05 mA the range at code 0 is about +-8 mV; seeds past
+       it saturate the search.
+     - high: calibration fails
+     - 31 I_u sized at code 0 at the highest-gm corner; the CMFB trim absorbs the DAC's common-mode
+       current.
+     - ``dac`` bench, row dac_range, every corner.
+   * - R2. DAC step too coarse at the selected code; the SAR floors
+     - Step = 2 I_u K/gm grows to ~5 mV at code 7; a keep/clear search leaves up to one step, so
+       ~40 % of seeds exceed 3 mV.
+     - high: offset row fails
+     - I_u follows the slope code; a half-step unit on cal_short rounds the search.
+     - ``calib``, rows offset_after_cal and cal_time, 20 seeds at tt; the logic's self-checking bench
+       is pending (logic_bench).
+   * - R3. Peaking budgeted from its asymptote K; channel loss ambiguous
+     - K = 3.5 with f_z at 300-400 MHz gives 6.2-7.4 dB at 1 GHz, ~5.9 dB at ff_hot; the 8 dB was
+       not tied to a node.
+     - high: peaking row fails
+     - Budget by the three-corner expression, f_z <= 200 MHz; the channel's 8 dB from the TX's
+       source voltage to the receiver pins.
+     - ``peaking``, rows peaking_top and peaking_span, every corner; ``tests/test_channel.py``.
+   * - R4. Operating point against gain, swing and load
+     - gm R_L ~ 9-11: DC gain 5-7, +-0.3 V a side on long runs, pair near triode, output pole below
+       2.5 GHz.
+     - medium: eye and swing
+     - gm R_L ~ 4-5, R_L ~ 450 ohm, output CM 1.3-1.4 V, wide tails.
+     - ``peaking`` prints the output CM, the tails' V_DS and the pair's gain from gate-source voltage
+       at every corner; ``eye``, ``thd``.
+   * - R5. Slope generator not referred to the sources
+     - A plain divider moves +-50-75 mV over supply, carries ripple to the triode gate, tracks
+       neither V_th nor the input CM.
+     - medium: span and PSRR
+     - String on a diode-connected replica of the isolated device on vsrc; transmission-gate taps;
+       code 7 turns the device off.
+     - ``peaking`` span, every corner; ``psrr``.
+   * - R6. CMFB OTA cannot reach the trim tail's gate at one corner
+     - An NMOS-input OTA floors near 0.75-0.8 V at ff_hot where the trim tail needs 0.5-0.6 V.
+     - high: CM loop fails
+     - Sensed CM and vcm_ref divided alike towards VSS.
+     - ``cmfb`` (prints the OTA's operating point), row cmfb_phase_margin; ``startup``, row
+       bias_startup; every corner.
+   * - R7. Supply ripple through the DAC
+     - Gate capacitance of on switches couples VDD into one output: 25-32 dB against 30 dB.
+     - medium: PSRR margin
+     - Symmetric gate drive from a local RC-filtered supply; bias nets decoupled.
+     - ``psrr``, DAC at codes 0, 16, 31, 20 seeds, row psrr.
+   * - R8. Calibration before the bias settles; a new calibration from a stale code
+     - Bit 4 decided ~130 ns after a ramp-end cal_en; dac reloaded only on reset.
+     - high: wrong trim
+     - Reload 10000 and clear cal_done on every rise of cal_en; 32 cycles of settling; benches raise
+       cal_en at the end of the supply ramp.
+     - ``top`` and ``calib``; re-enable mid-search is pending in the logic bench (logic_bench).
+   * - R9. Weak NMOS input short; its well could forward-bias
+     - V_GS = 0.51 V at 1.71 V and V_th ~ 0.9 V with body at VSS: off at ss_cold.
+     - high: calibration void at ss_cold
+     - Transmission gate: LVT NMOS in its isolated p-well and a PMOS in its own n-well, both wells
+       at the input CM through 200 kOhm.
+     - ``top`` prints the on-resistance at every corner: 922 / 1299 / 602 ohm at tt / ss_cold /
+       ff_hot (first landing's CI run, schematic).
+   * - R10. Bench details that flatter the figures
+     - Bridges at a fixed 1.8 V flatter gates at 1.71 V; a channel of kit resistors moves ~+-1 dB
+       with the corner.
+     - medium: figures flattered
+     - Bridges' high level ``{vdd}`` with explicit delays; channel of ideal R and C.
+     - ``benches/sar_cosim.spice``; ``tests/test_channel.py``; ``top``.
+   * - D1. The whole circuit runs at slope code 4 at every corner
+     - The eye's best code is 4 / 5 / 2 at tt / ss_cold / ff_hot, yet ``top`` fixes code 4.
+     - high: binding row as specified
+     - *In progress.* Planned: ``top`` scans the eight codes through the same circuit at each corner,
+       then calibrates and receives at the best one, and prints it.
+     - Rows function_tt and function (in progress).
+   * - D2. eq_core's well junctions cannot pass LVS as drawn
+     - The schematic instances the kit's parasitic diodes; Magic extracts capacitances instead, so
+       LVS fails on two devices or the stage loses its VDD-to-vbody path.
+     - high: blocks sign-off of the drawn stage
+     - *In progress.* Planned: one source of each junction a view: the schematic keeps its diodes,
+       the extracted netlist is read to see that vbody carries its junction to VDD.
+     - ``psrr`` on the extracted stage; LVS (pending: layout, eq_core_config).
+   * - D3. Benches read device internals that extraction renames
+     - ``@m...[id]``, ``[gm]``, ``[vdsat]`` and ``@r...`` reads of eq_core fail or read another
+       device once the stage is extracted; a run with an ngspice error is void.
+     - high: void runs on the drawn stage
+     - ``peaking``, ``startup`` and ``noise`` take eq_core's figures from node voltages and source
+       currents; ``cmfb``, ``psrr``, ``power``, ``thd`` read none of eq_core's devices; reads of
+       cmfb_ota, slope_dac and bias_gen (schematic only) stay, and say so. Same row figures at tt
+       on the schematic, except ``startup``'s stricter criterion (see the datasheet).
+     - The four benches at tt on the schematic (design notes, "Benches on the drawn stage"); every
+       bench on the extracted stage at every corner is pending (layout, eq_core_config).
+   * - D4. Calibration shown at the typical corner only
+     - The input-referred step reaches 4.9 mV at ff, 1.71 V, 105 C; half a step plus a carry error
+       can pass 3 mV.
+     - high: offset limit at corners
+     - *In progress.* Planned: ``calib`` with five seeds at ss_cold and ff_hot, recorded; I_u
+       against K mended if a residual exceeds 3 mV.
+     - Recorded calib runs (in progress); row offset_after_cal.
+   * - D5. CI has no room for what the specification still needs
+     - CI takes 15-25 min on 8 cores with calib at 74 % of its CPU, before the drawn stage, the
+       model, the flow and four faults, against a 30-minute aim.
+     - medium: CI time
+     - *In progress.* Planned: a shorter calib transient at the same 0.1 mV resolution; faults aimed
+       at short benches.
+     - CI wall time, stated in the README (in progress).
+   * - D6. Review table not where and what the specification says
+     - The table was a Markdown file without a severity column, outside ``doc/``.
+     - low: document
+     - This table, with severity and the findings D1-D9 and S1.
+     - Read against the specification's review-table paragraph.
+   * - D7. ``make`` relies on packages it does not install
+     - On a fresh machine ``make`` stops at the plots (numpy, matplotlib) after minutes of
+       simulation, silent meanwhile.
+     - medium: first command fails
+     - ``make deps`` installs the packages the project imports; ``make`` and ``.ci/run`` both use it
+       before they simulate; each long step says what it starts.
+     - ``make deps`` and ``make unit`` in the working tree; ``make`` on a fresh clone not run yet.
+   * - D8. Files open with summaries, against the project's style
+     - ``rtl/sar_cal.sv`` opened with 30 lines of protocol and timing, the tools with their method,
+       benches with their row lists.
+     - low: style
+     - Titles and short labels stay in the files; protocol, timing and method move to the datasheet,
+       history to the design notes.
+     - Read: ``rtl/sar_cal.sv``, ``tools/``, the benches ``peaking``, ``startup``, ``noise``,
+       ``cmfb``.
+   * - D9. What the body technique buys is not shown
+     - Body floating or tied to VSS gives the same peaking to 0.01 dB, the same THD at 200 MHz and
+       PSRR within 0.3 dB (schematic, tt); the THD row sits at code 7, where the device is off.
+     - medium: unshown claim
+     - Not built yet. Planned: a make target that patches a copy with the body tied, and THD against
+       slope code, floating against tied; the datasheet states what was measured.
+     - Not covered yet: no bench or pending row names it.
+   * - S1. The half-step unit has no control signal, so the SAR floors instead of rounding
+     - The plan's port table gave sar_cal only dac[4:0] towards the DAC: the half-step unit could not
+       move when the search ends, so the residual stays up to a whole step.
+     - high: offset row fails
+     - offset_dac carries a cal_short port: its half-step unit (I_u/2) feeds outn while the inputs
+       are shorted and moves to outp when the search ends, so the keep/clear search rounds.
+     - Covered by: dac bench, half-step figure (see lead).

@@ -66,8 +66,8 @@ ff_hot, `top`), trimmed DAC code 15 at every corner (`top`), eye at every code (
 slope code of the `top` and `calib` benches is 4, the best eye at tt; at ss_cold and ff_hot the
 best eye is at codes 5 and 2, and `top` still receives every bit at code 4.
 
-The datasheet (`docs/datasheet.md`) gives the interface and the figures by code. The plots
-`docs/eye_tt.png` and `docs/peaking_tt.png` are made by `make` (`tools/plots.py` from the
+The datasheet (`doc/datasheet.md`) gives the interface and the figures by code. The plots
+`doc/eye_tt.png` and `doc/peaking_tt.png` are made by `make` (`tools/plots.py` from the
 `eye` and `peaking` benches at tt, schematic).
 
 ## Departures from the first plan
@@ -85,8 +85,8 @@ The datasheet (`docs/datasheet.md`) gives the interface and the figures by code.
   the plan's 2.4 mV target: a range of >= 36 mV at ss_cold sets I_u, and K/gm moves 1.5x over corners.
   The rounding keeps the residual within half a step (limit 3 mV; 1.56 mV worst of 20 seeds at tt).
 
-Design failures met on the way, with their causes and fixes, are in `docs/design-notes.md`; each
-finding of the design review, with the run that covers it, in `docs/review.md`.
+Design failures met on the way, with their causes and fixes, are in `doc/design-notes.md`; each
+finding of the design review, with its severity and the run that covers it, in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -117,4 +117,4 @@ While designing, run one bench at one corner:
 | `tools/` | the project's own measurements (eye, THD, bit errors), the PRBS7 generator, plots |
 | `tests/` | tests of the measurements and of the channel (`pytest`); `tests/cases/`: inputs the project writes |
 | `signoff/` | sign-off configuration, the locked limits' copies, the pending list |
-| `docs/` | review table, design notes, plots |
+| `doc/` | review table, design notes, plots |
