@@ -1,5 +1,6 @@
 # Smirel: build and run.
-#   make            the main job: netlists, logic, the whole circuit at tt (calibration and the PRBS7 eye), plots
+#   make            the main job: Python packages, netlists, logic, the whole circuit at tt, plots
+#   make deps       the Python packages that the project imports (also run by .ci/run)
 #   make netlists   xschem netlists of the seven leaf cells (build/xschem/NAME.spice)
 #   make rtl        the calibration logic compiled for ngspice's d_cosim (build/rtl/sar_cal.vvp)
 #   make test       what CI runs: build, the project's own tests, signoff run on every configuration
@@ -9,9 +10,15 @@ CELLS := eq_core in_short cmfb_ota bias_gen slope_dac offset_dac strongarm
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+# Python packages that the project imports: measurements and plots (numpy, matplotlib), tests (pytest).
+PY_PACKAGES := numpy pytest matplotlib
 
-.PHONY: all build netlists rtl test unit signoff main plots clean
+.PHONY: all deps build netlists rtl test unit signoff main plots clean
 all: main
+
+deps:
+	@echo "== deps: $(PY_PACKAGES) =="
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PY_PACKAGES)
 
 build: netlists rtl
 
@@ -30,19 +37,29 @@ build/rtl/sar_cal.vvp: rtl/sar_cal.sv
 	iverilog -g2012 -o $@ $<
 
 # The project's own tests: measurement tools, the channel.
-unit: build
+unit: deps build
+	@echo "== unit: the project's own tests =="
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "== signoff: every bench at every corner, one line as each run ends (this takes minutes) =="
 	signoff run signoff/smirel.toml -j $(JOBS)
 
 test: unit signoff
 	@echo "== signoff/pending =="; cat signoff/pending
 
-# The main job: the whole circuit at the typical corner.
-main: build
-	signoff sim signoff/smirel.toml top eye peaking --corner tt -j $(JOBS) --out build/main
-	$(PYTHON) tools/plots.py build/main doc
+# The main job: the whole circuit at the typical corner. signoff prints its figures when a call
+# ends, so each bench is its own call, announced before it starts.
+MAIN_SIM = signoff sim signoff/smirel.toml --corner tt -j $(JOBS)
+main: deps build
+	@echo "== main 1/4: peaking at tt (under a minute) =="
+	$(MAIN_SIM) peaking --out build/main/peaking
+	@echo "== main 2/4: eye at tt, eight codes (minutes) =="
+	$(MAIN_SIM) eye --out build/main/eye
+	@echo "== main 3/4: top at tt, the whole circuit with its calibration (the longest step) =="
+	$(MAIN_SIM) top --out build/main/top
+	@echo "== main 4/4: plots doc/eye_tt.png, doc/peaking_tt.png =="
+	$(PYTHON) tools/plots.py build/main/eye/spec/eye/tt build/main/peaking/spec/peaking/tt doc
 
 clean:
 	rm -rf build

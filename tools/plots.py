@@ -1,14 +1,7 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet from the main job's runs (`make`).
+"""Datasheet plots from the main job's runs.
 
-`python3 tools/plots.py RUNS DOCS` reads, under RUNS (the --out folder of
-`signoff sim ... --corner tt`):
-  spec/eye/tt/eye_code{N}.txt      the eye bench's waveforms, N = the best code
-  spec/peaking/tt/peaking_code{N}       the peaking bench's AC curves, N = 0..7
-and writes DOCS/eye_tt.png (the eye at the comparator input, best code, over
-the judged PRBS7 period, folded on two UI at the best delay) and
-DOCS/peaking_tt.png (differential gain against frequency for the eight codes).
-A missing file fails (exit 1): the plots say what was run, or nothing.
+Usage: python3 tools/plots.py EYE_RUN PEAKING_RUN DOC
 """
 
 import os
@@ -21,15 +14,15 @@ import eye  # noqa: E402
 from prbs7 import UI  # noqa: E402
 
 
-def main(runs, docs):
+def main(eye_run, peaking_run, doc):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    folder = os.path.join(runs, "spec", "eye", "tt")
+    # eye: the best code's opening over the judged PRBS7 period, folded on two UI at its delay
     results = {}
     for code in eye.CODES:
-        t, v = eye.read_wave(os.path.join(folder, "eye_code%d.txt" % code))
+        t, v = eye.read_wave(os.path.join(eye_run, "eye_code%d.txt" % code))
         results[code] = (t, v) + eye.eye_opening(t, v, t0=2e-9, skip=127, bits=127, max_delay=2.5e-9)
     best = max(results, key=lambda code: results[code][2])
     t, v, opening, delay = results[best]
@@ -43,11 +36,12 @@ def main(runs, docs):
     ax.set_ylabel("v(outp) - v(outn) (mV)")
     ax.set_title("Eye at the comparator input, tt, schematic, code %d: %.0f mV" % (best, opening * 1e3), fontsize=9)
     fig.tight_layout()
-    fig.savefig(os.path.join(docs, "eye_tt.png"))
+    fig.savefig(os.path.join(doc, "eye_tt.png"))
 
+    # peaking: differential gain against frequency, eight codes (a missing file fails)
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     for code in eye.CODES:
-        f, g = eye.read_wave(os.path.join(runs, "spec", "peaking", "tt", "peaking_code%d" % code))
+        f, g = eye.read_wave(os.path.join(peaking_run, "peaking_code%d" % code))
         ax.semilogx(f, 20 * np.log10(np.abs(g)), label="code %d" % code)
     ax.axvline(1e9, color="grey", lw=0.8)
     ax.set_xlabel("frequency (Hz)")
@@ -56,13 +50,13 @@ def main(runs, docs):
     ax.legend(fontsize=6, ncol=2)
     ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()
-    fig.savefig(os.path.join(docs, "peaking_tt.png"))
+    fig.savefig(os.path.join(doc, "peaking_tt.png"))
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plots.py RUNS DOCS")
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py EYE_RUN PEAKING_RUN DOC")
     try:
         sys.exit(main(*sys.argv[1:]))
     except eye.WaveError as error:

@@ -92,14 +92,19 @@ finding of the design review, with its severity and the run that covers it, in `
 
 Two commands do all the set-up on a fresh machine (with the tools listed below on PATH):
 
-    make          # the main job: the whole circuit at tt (calibration, equalized PRBS7 decisions, eye), plots
+    make          # the main job: Python packages, build, peaking, eye and the whole circuit at tt, plots
     make test     # what CI runs: build, the project's own tests, `signoff run signoff/smirel.toml`, pending list
 
+Both start with `make deps`, which installs the Python packages that the project imports (numpy,
+pytest, matplotlib) with pip; `.ci/run` runs it too, so the list lives in the Makefile alone. Each
+long step prints a line (`== main 2/4: ...`) before it starts: `signoff` prints its figures only when
+a call ends, so `make` runs the main job's benches one call at a time.
+
 Tools the project needs: ngspice 45 (with XSPICE d_cosim and Icarus' ivlng), xschem, Icarus Verilog,
-the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib (`.ci/run` installs
-these), and **`signoff`**, the project's sign-off command (`signoff help`). `signoff run` prints a last
-line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which lists every row not met and every part not built yet, with its reason.
+the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and **`signoff`**, the project's sign-off command
+(`signoff help`). `signoff run` prints a last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+means that everything that failed stands in `signoff/pending`, which lists every row not met and every
+part not built yet, with its reason.
 
 While designing, run one bench at one corner:
 
