@@ -2,7 +2,7 @@
 *
 * Row cmfb_phase_margin (pm_deg): Tian's return ratio through two probes at vcmfb, from two AC
 * runs; the operating point is the closed loop's. The top is spice/smirel.spice's, cell for cell
-* with its wire loads, opened at cmfb_ota's output. Method and conditions: the datasheet, section
+* with its wire loads, opened at cmfb_ota's output. Method and conditions: Smirel datasheet, section
 * "How the figures are measured".
 .include ../spice/smirel.spice
 

@@ -2,7 +2,7 @@
 *
 * Row input_noise (noise_in_mv, stretch, tt): an estimate from .noise of the idle receiver (devices
 * are silent in ngspice's transient). The 50 ohm source resistors are the bench's and noiseless
-* here. Conditions: the datasheet, section "How the figures are measured".
+* here. Conditions: Smirel datasheet, section "How the figures are measured".
 .include ../spice/smirel.spice
 
 VDD VDD 0 {vdd}

@@ -2,7 +2,7 @@
 *
 * Rows peaking_top (peak_top_db) and peaking_span (span_db). Every figure comes from node
 * voltages of the top level and of eq_core's source nodes, never from device reads, so that it
-* holds on the extracted stage. Conditions: the datasheet, section "How the figures are measured".
+* holds on the extracted stage. Conditions: Smirel datasheet, section "How the figures are measured".
 .include ../spice/smirel.spice
 
 .param s2v=1 s1v=1 s0v=1

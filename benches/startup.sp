@@ -3,7 +3,7 @@
 * Row bias_startup (settle_us): from the end of the ramp, the last time that any watched signal
 * leaves its band around its value at 3 us. eq_core is watched through node voltages and the
 * supply's current only (it may be the extracted stage); the schematic blocks cmfb_ota,
-* slope_dac and bias_gen by their devices' currents. Signals and bands: the datasheet, section
+* slope_dac and bias_gen by their devices' currents. Signals and bands: Smirel datasheet, section
 * "How the figures are measured". Transient only: an operating point would hide a false state.
 .include ../spice/smirel.spice
 

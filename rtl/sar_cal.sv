@@ -1,31 +1,8 @@
 // sar_cal: power-up offset calibration of the Smirel receive equalizer.
 //
-// A 5-bit successive-approximation search drives the offset DAC from the
-// StrongARM comparator while the receiver's inputs are shorted (cal_short = 1).
-//
-// Protocol, on every rising edge of cal_en (a falling edge does nothing; a new
-// rising edge restarts the search from the middle code):
-//   dac = 5'b10000, cal_done = 0, cal_short = 1
-//   32 cycles for the bias and the common-mode loop to settle at the middle code
-//   bits 4..0: the bit is set, one cycle to settle, three comparator decisions,
-//              majority; keep the bit when the majority is 1 (V(outp) > V(outn):
-//              more DAC current is needed), else clear it
-//   cal_short = 0 (the offset DAC's half-step unit moves from outn to outp, which
-//              turns the keep/clear floor into rounding) and cal_done = 1.
-//
-// Timing (clk 100 MHz). The comparator decides on a rising edge of clk and its
-// SR latch holds the decision about 1 ns later, so the decision taken at edge n
-// is what cmp holds at edge n+1, where the search reads it: CMP_LAT = 1 cycle.
-// cmp needs no synchroniser: the comparator is clocked by this same clk, and
-// its output has settled a whole cycle before the edge that reads it.
-// cal_en comes from elsewhere: it passes two synchronising flops and an edge
-// detector, so the search starts 2 to 3 cycles after cal_en rises (edge E0).
-//   bit 4:    dac = 10000 at E0, decisions at E0+32..E0+34, resolved at E0+35
-//   bits 3-0: set at m, decisions at m+1..m+3, resolved at m+4 (4 cycles a bit)
-//   cal_done rises at E0+51, i.e. 53 to 54 cycles (0.53-0.54 us) after cal_en.
-//
-// Reset (rst_n low, asynchronous assert, synchronous release by the caller):
-// dac = 10000, cal_short = 0, cal_done = 0; every output is defined.
+// Five-bit successive-approximation search of the offset DAC, deciding with the
+// comparator while the inputs are shorted (cal_short). Protocol, timing and
+// reset: Smirel datasheet, section "Calibration".
 
 `timescale 1ns / 1ps
 

@@ -1,23 +1,7 @@
 #!/usr/bin/env python3
 """Vertical eye opening of the equalizer output on the PRBS7 pattern.
 
-`python3 tools/eye.py --bench eye` reads $SIGNOFF_DIR/eye_code0.txt .. eye_code7.txt
-(written by benches/eye.sp: a header line, then two columns, time and
-v(outp)-v(outn), ascending time) and, for each slope code, finds the sampling
-instant that opens the eye most over one PRBS7 period:
-
-    bit k (pattern[k mod 127], tools/prbs7.py) leaves the transmitter at t0 + k UI
-    sample of bit k:  v(t0 + k UI + D),  k = skip .. skip + bits - 1
-    opening(D) = min over '1' bits - max over '0' bits      (negative: closed)
-
-D, the total delay (latency in whole UI plus the sampling phase), is searched
-from 0 to --max-delay in steps of --step (default: the file's time step), and
-samples are read by linear interpolation. A signal of the wrong sign, or one
-not aligned with the pattern, gives a closed eye at every D.
-
-Prints, in mV: eye_code{N}_mv = X for every code, eye_mv = X (the best code's
-opening) and best_code = N. A missing, empty or garbled file for any code fails
-the whole run (exit 1).
+Usage: python3 tools/eye.py --bench eye [--dir RUN] [--t0 2e-9]
 """
 
 import argparse

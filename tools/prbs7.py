@@ -1,22 +1,7 @@
 #!/usr/bin/env python3
 """PRBS7 pattern of the Smirel benches, and the transmitter that sends it.
 
-Pattern: x^7 + x^6 + 1, Fibonacci form, seed all ones. The register r holds the
-last seven bits, newest in r[0]; each step sends b = r[6] xor r[5] and shifts it
-in, so b[n] = b[n-7] xor b[n-6] with b[-7..-1] = 1. Bit 0 is the first bit out
-and the first bit sent. The pattern starts 0000001000001 1..., has period 127,
-64 ones and 63 zeros.
-
-`python3 tools/prbs7.py` writes benches/prbs7_tx.spice: subcircuit
-`prbs7_tx txp txn t0=2n`, two PWL voltage sources to ground that are the
-Thevenin source voltages of the two sides (the bench adds the 50 ohm series
-resistors). Common mode 1.2 V, +-100 mV a side (400 mVppd differential),
-2 Gb/s (UI = 500 ps), linear edges of 100 ps 0-100 % (60 ps 20-80 %) centred on
-the bit boundaries: bit k (= pattern[k mod 127]) runs from t0 + k UI to
-t0 + (k+1) UI, boundaries at the 50 % point. Before t0 both sides idle at
-1.2 V (zero differential, as during calibration). The 127-bit period repeats
-without end (PWL r=), so a bench takes as many bits as its run lasts: three
-periods (381 bits) end at t0 + 190.5 ns.
+Usage: python3 tools/prbs7.py [--t0 2e-9] [--out benches/prbs7_tx.spice]
 """
 
 import argparse
@@ -33,7 +18,11 @@ PERIOD = 127
 
 
 def prbs7(n=PERIOD, seed=0x7F):
-    """First n bits of PRBS7 (x^7 + x^6 + 1), bit 0 first, as a uint8 array."""
+    """First n bits of PRBS7 (x^7 + x^6 + 1), bit 0 first, as a uint8 array.
+
+    Fibonacci form: r holds the last seven bits, newest in r[0]; each step sends
+    b = r[6] xor r[5] and shifts it in (b[n] = b[n-7] xor b[n-6]).
+    """
     if not 0 < seed < 128:
         raise ValueError("PRBS7 seed must be a non-zero 7-bit value")
     r = seed

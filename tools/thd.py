@@ -1,20 +1,7 @@
 #!/usr/bin/env python3
 """Total harmonic distortion of the equalizer output for a sine input.
 
-`python3 tools/thd.py --bench thd` reads $SIGNOFF_DIR/thd_wave.txt (written by
-benches/thd.sp: a header line, then two columns, time and v(outp)-v(outn), on a
-uniform time step), keeps the last whole number N >= 10 of periods of f0 that
-lie after --skip, and takes their FFT (rectangular window: whole periods, so
-harmonic h sits in bin h N). With A_h the amplitude of harmonic h:
-
-    thd_dbc = 20 log10( sqrt(A_2^2 + ... + A_9^2) / A_1 )
-    fund_mv = A_1 in mV (peak amplitude of the differential fundamental)
-
-If a period does not hold a whole number of samples, the window is resampled
-(linear interpolation) onto the nearest grid that does; the step must be
-uniform, with at least 40 samples a period (no harmonic below the 20th folds
-onto harmonics 2-9).
-A missing, empty or garbled file, or too short a record, fails (exit 1).
+Usage: python3 tools/thd.py --bench thd [--dir RUN] [--f0 200e6] [--skip 10e-9]
 """
 
 import argparse
@@ -47,6 +34,7 @@ def thd(t, v, f0, skip):
     if spp_int < MIN_SAMPLES:
         raise WaveError("time step %.3g s too coarse: %.1f samples a period of %.4g Hz (need %d)"
                         % (dt, spp, f0, MIN_SAMPLES))
+    # the last n_per whole periods, resampled onto a whole number of samples a period if needed
     n = n_per * spp_int
     t_win = t[-1] - n_per * period + (np.arange(n) + 1) * (period / spp_int)   # ends at t[-1]
     if abs(spp - spp_int) < 1e-6 * spp:
@@ -58,6 +46,7 @@ def thd(t, v, f0, skip):
             x = v[i0:]
     else:
         x = np.interp(t_win, t, v)
+    # rectangular window on whole periods: harmonic h sits in bin h * n_per
     spec = np.fft.rfft(x) / n
     amp = 2 * np.abs(spec)
     a1 = amp[n_per]

@@ -30,11 +30,40 @@ clone, 2026-12-20). None comes from an extracted layout or from the model yet: b
 | cmp | out | comparator decision, held until the next clock (1: outp > outn) |
 | outp, outn | out | equalizer outputs = comparator inputs (for benches) |
 
-Calibration logic `sar_cal`: clk rst_n cal_en cmp -> dac[4:0] cal_short cal_done. On every rising
-edge of cal_en: dac = 10000, inputs shorted, 32 cycles of settling, five bits each with one settling
-cycle and a majority of three decisions, then the short opens (the DAC's half-step unit moves to the
-other side, rounding the search) and cal_done rises: 53-54 cycles. The transmitter must idle at zero
-differential during calibration.
+The calibration logic `sar_cal` (ports clk rst_n cal_en cmp -> dac[4:0] cal_short cal_done) is
+described in the next section.
+
+## Calibration
+
+At power-up, and whenever you raise `cal_en` again, `sar_cal` shorts the inputs and searches the
+5-bit offset DAC code that nulls the offset of the stage and the comparator together.
+
+What it does on every rising edge of `cal_en` (a falling edge does nothing; a new rising edge restarts
+the search from the middle code):
+
+1. dac = 10000, cal_done = 0, cal_short = 1 (inputs shorted).
+2. 32 cycles for the bias and the common-mode loop to settle at the middle code.
+3. Bits 4 down to 0: the bit is set, one cycle to settle, three comparator decisions, majority; the
+   bit is kept when the majority is 1 (V(outp) > V(outn): more DAC current is needed), else cleared.
+4. cal_short = 0: the inputs open, and the offset DAC's half-step unit (I_u/2) moves from outn to
+   outp, which turns the keep/clear search's floor into rounding. cal_done = 1.
+
+Timing, with clk at 100 MHz:
+- The comparator decides on a rising edge of clk, and its SR latch holds the decision about 1 ns
+  later, so the decision taken at edge n is what cmp holds at edge n+1, where the search reads it
+  (a latency of one cycle). cmp needs no synchroniser: the comparator is clocked by the same clk, and
+  its output has settled a whole cycle before the edge that reads it.
+- cal_en passes two synchronising flops and an edge detector, so the search starts 2 to 3 cycles
+  after cal_en rises (edge E0).
+- Bit 4: dac = 10000 at E0, decisions at E0+32..E0+34, resolved at E0+35. Bits 3-0: set at m,
+  decisions at m+1..m+3, resolved at m+4 (4 cycles a bit).
+- cal_done rises at E0+51, 53 to 54 cycles (0.53-0.54 us) after cal_en.
+
+Reset: rst_n low asserts asynchronously, and you release it synchronously; it sets dac = 10000,
+cal_short = 0, cal_done = 0, so that every output is defined.
+
+Keep the transmitter idle at zero differential while calibration runs, and hold the slope code
+static: after a code change, raise cal_en again.
 
 ## Figures
 
@@ -56,19 +85,104 @@ differential during calibration.
 | Input noise to 1 GHz, code 7, from .noise (stretch) | <= 0.5 mV | 0.216 mV | | | noise |
 | Input short on-resistance | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | top |
 
-By code at tt (`peaking`, schematic):
+By code at tt (`peaking`, schematic; the last row from `signoff sim signoff/smirel.toml peaking
+--corner tt` on 2026-12-20, the same peaking and gain to every printed digit):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Peaking, dB | 0.84 | 1.38 | 2.19 | 3.21 | 4.65 | 6.45 | 8.65 | 11.03 |
 | Gain at 20 MHz | 2.55 | 2.41 | 2.22 | 2.00 | 1.74 | 1.45 | 1.15 | 0.89 |
-| K = gm R_L / gain | 1.94 | 2.06 | 2.23 | 2.47 | 2.85 | 3.42 | 4.29 | 5.54 |
+| Input over the pair's gate-source voltage (vin_vgs) | 1.27 | 1.34 | 1.44 | 1.57 | 1.76 | 2.01 | 2.36 | 2.77 |
 
 ![Equalizer response at tt](peaking_tt.png)
 
 ![Eye at the comparator input at tt](eye_tt.png)
 
 Both plots: `make` (`tools/plots.py` from the `eye` and `peaking` benches at tt, schematic).
+
+## Test signals
+
+The benches' data comes from `tools/prbs7.py`, which writes the transmitter `benches/prbs7_tx.spice`.
+
+- Pattern: PRBS7, x^7 + x^6 + 1, Fibonacci form, seed all ones, bit 0 sent first. It starts
+  0000001000001 1..., has period 127, 64 ones and 63 zeros.
+- Transmitter: subcircuit `prbs7_tx txp txn t0=2n`, two PWL voltage sources to ground that are the
+  Thevenin source voltages of the two sides; your bench adds the 50 ohm series resistors. Common mode
+  1.2 V, +-100 mV a side (400 mVppd differential), 2 Gb/s (UI = 500 ps), linear edges of 100 ps 0-100 %
+  (60 ps 20-80 %) centred on the bit boundaries: bit k (pattern[k mod 127]) runs from t0 + k UI to
+  t0 + (k+1) UI. Before t0 both sides idle at 1.2 V (zero differential, as during calibration).
+- The 127-bit period repeats without end, so a bench takes as many bits as its run lasts: three
+  periods (381 bits) end at t0 + 190.5 ns.
+
+## How the figures are measured
+
+Every bench drives the receiver pins through 50 ohm a side at 1.2 V common mode, pushes the 50 uA
+reference into `iref` with 1 MOhm in parallel, and brings the clock through 50 ohm. Unless a bench says
+otherwise the receiver idles: offset DAC at its middle code 16, cal_short low, clock held low (the
+comparator in reset, so that its kickback stays off the outputs).
+
+**Peaking (`peaking`).** An AC run from 1 MHz to 20 GHz for each slope code, 1 V differential at the
+transmitter. The gain is v(outp) - v(outn) over v(inp) - v(inn): the stage alone, with the whole top
+loading it (comparator, offset DAC, CM sensing, wire loads). Peaking is the gain at 1 GHz over the gain
+at 20 MHz; peak_top_db is code 7's, span_db the largest less the smallest over codes 0-7. The bench
+also prints, for each code, the peaking (peak_db_cN), the gain at 20 MHz (gain_dc_cN), the
+differential input over the pair's differential gate-source voltage at 20 MHz (vin_vgs_cN, the factor
+by which the degeneration divides the gate drive) and the output over that gate-source voltage
+(gain_vgs_cN); and at code 7 the output CM, the loads' drop, the supply current, the tails' V_DS,
+vslope and vsrc. Each code's |gain| is written to `peaking_codeN` for the plot. All of these are node
+voltages and the supply's current, so they hold on the extracted stage: srcp and srcn, eq_core's
+source nodes, are read by their schematic names.
+
+**Start-up (`startup`).** VDD ramps from 0 to its corner value in 200 ns, from 10 ns; the reference
+current flows throughout; logic inputs that sit high follow the supply (slope code 7, DAC code 16).
+A transient only, since an operating point would hide a false state. settle_us runs from the end of the
+ramp to the last time that any of these leaves its band around its value at 3 us:
+- within 2 %: the drop across each load, VDD - v(outp) and VDD - v(outn) (the load's current: its side
+  of the pair plus the DAC's share); the supply current; vsrc (the sources' common mode, the tails'
+  V_DS); the output common mode; and, in the blocks that stay schematic, the drain currents of the CMFB
+  OTA's tail, of the slope string's replica and of the DAC's reference diode;
+- within 0.44 mV: vtail and vcmfb, the gates of the mirrored and the trimmed tails. A MOS's gm/I_D is
+  at most q/kT, 45.9 /V at -20 C, so 0.44 mV moves a tail's current by at most 2 % at every corner.
+
+The first landing's bench read the four tails' and the pair's drain currents in eq_core instead; those
+reads fail on the extracted stage. The gate bands are the stricter test: at tt the trimmed tail's gate
+settles at 0.455 us where its current was within 2 % at 0.403 us (both schematic).
+
+**Noise (`noise`).** A .noise run at slope code 7 of the idle receiver, an estimate: ngspice's devices
+are silent in transient, so this is the stage's small-signal noise, not that of the clocked circuit.
+The output is v(outp) - v(outn); the input is one differential source split by two ideal gains into the
+transmitter's two sides. The 50 ohm source resistors are noiseless here, so the figure is the
+receiver's own noise, integrated from 1 MHz (below which a 2 Gb/s PRBS7 carries no data) to 1 GHz. The
+kit's poly resistors make thermal noise in .noise with their default settings: a lone res_high_po of
+458.49 ohm gives 2.757 nV/sqrt(Hz), its sqrt(4kTR), and the stage's loads and R_fix each put 0.068 mV
+rms on the output (scratch .noise runs at tt, schematic, 2026-12-20).
+
+**CMFB phase margin (`cmfb`).** The loop is broken at vcmfb, a high-impedance node on both sides (the
+OTA's output into the trim tails' gates), so the return ratio comes from Tian's method: a series
+voltage probe Vi (load side +) and a shunt current probe Ii into the load side, two AC runs, and
+T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2)), with v and i the load side's voltage and the probe's
+current in run 1 (Vi = 1) and run 2 (Ii = 1). The probes are zero at DC, so the operating point is the
+closed loop's. T is positive at DC for negative feedback; pm_deg = 180 + phase(T) where |T| = 1. The
+bench's netlist is the top's, cell for cell with its wire loads, except that cmfb_ota's output reaches
+eq_core's vcmfb through the probes; slope code 7. It also prints the OTA's operating point (inputs,
+tail, output, headroom, and its devices' current and V_dsat, read on the schematic) and the DC loop gain.
+
+**Eye (`eye`, `tools/eye.py`).** The bench writes, for each slope code, v(outp) - v(outn) against time
+(`eye_codeN.txt`). Bit k leaves the transmitter at t0 + k UI and is sampled at t0 + k UI + D; the
+opening at delay D is the least sample over the '1' bits less the largest over the '0' bits, over one
+PRBS7 period after one period of settling (negative: closed). D, the latency in whole UI plus the
+sampling phase, is searched from 0 to 2.5 ns in steps of the file's time step, with samples read by
+linear interpolation, and the best D is kept. A signal of the wrong sign, or one not aligned with the
+pattern, gives a closed eye at every D. Figures, in mV: eye_codeN_mv for every code, eye_mv (the best
+code's) and best_code. A missing, empty or garbled file for any code fails the whole run.
+
+**THD (`thd`, `tools/thd.py`).** The bench writes v(outp) - v(outn) on a uniform time step
+(`thd_wave.txt`). The tool keeps the last whole number N >= 10 of periods of f0 (200 MHz) after 10 ns,
+and takes their FFT with a rectangular window, so that harmonic h sits in bin hN. With A_h the
+amplitude of harmonic h, thd_dbc = 20 log10(sqrt(A_2^2 + ... + A_9^2) / A_1) and fund_mv = A_1 in mV.
+If a period does not hold a whole number of samples, the window is resampled by linear interpolation
+onto the nearest grid that does. It needs at least 40 samples a period (no harmonic below the 20th
+folds onto harmonics 2-9); a missing, empty or garbled file, or too short a record, fails.
 
 ## Not yet shown
 The extracted stage (layout of eq_core), the Python model and its agreement with the extracted stage,

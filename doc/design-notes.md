@@ -103,3 +103,32 @@ reads it, so it needs no synchroniser; a bit costs 4 cycles and calibration take
   junction (vbody follows VDD at ~0.72 V/V above 100 MHz against its 10 kOhm), puts ~50 mV/V of common
   mode on the sources, and mismatch turns it differential: worst 40.22 dB of 20 seeds at DAC code 0 near
   500 MHz (`psrr`, tt). Open: a lower body resistance trades against the technique's body-floating.
+
+## Benches on the drawn stage, review table, set-up
+- **Benches read eq_core's devices.** `peaking` printed tail currents, gm and R_L from `@m`/`@r`
+  reads of eq_core, `startup` watched its tails' and pair's drain currents, `noise` altered its
+  resistors. Cause: signoff renumbers the devices of an extracted netlist, so these reads fail (the run
+  is void) or read another device. Fix: node voltages and source currents only for eq_core; reads of
+  cmfb_ota, slope_dac and bias_gen, which stay schematic, remain. The first landing's bench at tt
+  (schematic, `signoff sim signoff/smirel.toml peaking --corner tt` before the change) printed: mirrored
+  tail 0.688 mA and trimmed tail 0.296 mA a side, pair 0.983 mA, gm 10.79 mS, R_L 458.5 ohm,
+  gm R_L 4.95, K = gm R_L / gain 1.94-5.54 over codes 0-7. The same peaking and span to every digit
+  after the change (11.0338 dB, 10.1895 dB).
+- **K from node voltages is not gm R_L / gain.** The new ratio, differential input over the pair's
+  gate-source voltage, reads 1.27-2.77 over codes 0-7 at tt, and the output over that voltage 2.48 at
+  code 7, against 5.54 and 4.95 from the device's gm. They are different quantities; the datasheet's
+  row by code now gives the measured ratio.
+- **Start-up without the tails' currents.** The trimmed tails settled last (within 2 % at 0.403 us,
+  tt), while the pair's side currents, their sum, settle by 0.215 us. Watching the loads alone would
+  have made settle_us smaller. Fix: the tails' gates within 0.44 mV (at most 2 % of a tail's current
+  at any corner, gm/I_D <= q/kT): settle_us 0.245 us against 0.193 us at tt (`startup`, schematic).
+- **Resistor noise without the alter lines.** The note above on resistor noise held that ngspice lists
+  a resistor's contribution only after `alter @r...[noisy]=1`. A scratch run of the noise bench without
+  those lines (tt, schematic) lists them all (loads and R_fix 0.068 mV each at the output), and
+  noise_in_mv is 0.21618 mV with and without them (`noise`, tt, schematic); a lone res_high_po of
+  458.49 ohm gives 2.757 nV/sqrt(Hz), its sqrt(4kTR). The lines are gone.
+- **The main job was silent and stopped at the plots.** `make` simulated for minutes without a line,
+  then `tools/plots.py` failed on a machine without numpy and matplotlib. Cause: only `.ci/run`
+  installed the packages, and `signoff sim` prints its figures only when a call ends. Fix: `make deps`,
+  used by `make`, `make unit` and `.ci/run`; the main job runs peaking, eye and top as three calls, each
+  announced before it starts.
