@@ -102,8 +102,9 @@ A row marked *in progress* has its fix being built: its last column says what is
        currents; ``cmfb``, ``psrr``, ``power``, ``thd`` read none of eq_core's devices; reads of
        cmfb_ota, slope_dac and bias_gen (schematic only) stay, and say so. Same row figures at tt
        on the schematic, except ``startup``'s stricter criterion (see the datasheet).
-     - The four benches at tt on the schematic (design notes, "Benches on the drawn stage"); every
-       bench on the extracted stage at every corner is pending (layout, eq_core_config).
+     - The four benches at tt on the schematic (Smirel design notes, section "Benches on the drawn
+       stage, review table, set-up"); every bench on the extracted stage at every corner is pending
+       (layout, eq_core_config).
    * - D4. Calibration shown at the typical corner only
      - The input-referred step reaches 4.9 mV at ff, 1.71 V, 105 C; half a step plus a carry error
        can pass 3 mV.

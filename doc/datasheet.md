@@ -2,8 +2,8 @@
 
 Self-calibrating receive equalizer (CTLE) for a 2 Gb/s die-to-die link, SKY130 (sky130A).
 Every figure names its run; all come from schematic transistor netlists (xschem netlists with the
-kit's models and estimated wire loads) in one `signoff run signoff/smirel.toml` (`.ci/run` on a clean
-clone, 2026-12-20). None comes from an extracted layout or from the model yet: both are pending.
+kit's models and estimated wire loads), in one `signoff run signoff/smirel.toml` (`.ci/run` on a clean
+clone, 2026-12-20) unless a row names a `signoff sim` run of one bench. None comes from an extracted layout or from the model yet: both are pending.
 
 ## Operating conditions
 
@@ -78,12 +78,16 @@ static: after a code change, raise cal_en again.
 | DAC range, input-referred | >= 30 mV | 49.8 mV | 37.3 mV | 53.3 mV | dac |
 | PSRR 10-500 MHz, 20 seeds, DAC 0/16/31 | >= 30 dB | 40.2 dB | | | psrr |
 | CMFB phase margin | >= 55 deg | 83.0 deg | 81.6 deg | 85.0 deg | cmfb |
-| Bias start-up after the supply ramp | <= 1 us | 0.193 us | 0.263 us | 0.127 us | startup |
+| Bias start-up after the supply ramp (1) | <= 1 us | 0.245 us | 0.321 us | 0.177 us | startup |
 | Supply power (clock and data running) | <= 7 mW | 4.33 mW | | | power |
 | Bit errors, whole circuit, 127 decisions | 0 | 0 | 0 | 0 | top |
 | THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -44.0 dBc | | | thd |
 | Input noise to 1 GHz, code 7, from .noise (stretch) | <= 0.5 mV | 0.216 mV | | | noise |
 | Input short on-resistance | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | top |
+
+(1) `signoff sim signoff/smirel.toml startup --corner CORNER`, schematic, 2026-12-20, with the
+criterion of "How the figures are measured" below; the clean-clone run's criterion, which read the
+tails' currents, gave 0.193 / 0.263 / 0.127 us.
 
 By code at tt (`peaking`, schematic; the last row from `signoff sim signoff/smirel.toml peaking
 --corner tt` on 2026-12-20, the same peaking and gain to every printed digit):

@@ -116,12 +116,17 @@ reads it, so it needs no synchroniser; a bit costs 4 cycles and calibration take
   after the change (11.0338 dB, 10.1895 dB).
 - **K from node voltages is not gm R_L / gain.** The new ratio, differential input over the pair's
   gate-source voltage, reads 1.27-2.77 over codes 0-7 at tt, and the output over that voltage 2.48 at
-  code 7, against 5.54 and 4.95 from the device's gm. They are different quantities; the datasheet's
-  row by code now gives the measured ratio.
+  code 7, against 5.54 and 4.95 from the device's gm. Cause: at code 7 the sources move 1.77 times the
+  gate-source voltage, so the pair's body transconductance (1.26 mS) and output conductance (0.64 mS)
+  subtract from its gm (10.66 mS): R_L (gm - 1.77 (gmb + gds)) / (1 + gds R_L) = 2.58 against the
+  measured 2.48 (scratch op of the first landing's peaking deck, tt, schematic). The datasheet's row by
+  code now gives the measured ratio.
 - **Start-up without the tails' currents.** The trimmed tails settled last (within 2 % at 0.403 us,
   tt), while the pair's side currents, their sum, settle by 0.215 us. Watching the loads alone would
   have made settle_us smaller. Fix: the tails' gates within 0.44 mV (at most 2 % of a tail's current
-  at any corner, gm/I_D <= q/kT): settle_us 0.245 us against 0.193 us at tt (`startup`, schematic).
+  at any corner, gm/I_D <= q/kT): settle_us 0.245 / 0.321 / 0.177 us at tt / ss_cold / ff_hot against
+  0.193 / 0.263 / 0.127 us before (`startup`, schematic); vcmfb sets it at every corner. The bound is
+  loose at strong inversion, yet at ss_cold it now reaches the 0.32 us that the SAR waits after cal_en.
 - **Resistor noise without the alter lines.** The note above on resistor noise held that ngspice lists
   a resistor's contribution only after `alter @r...[noisy]=1`. A scratch run of the noise bench without
   those lines (tt, schematic) lists them all (loads and R_fix 0.068 mV each at the output), and
