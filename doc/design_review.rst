@@ -99,12 +99,14 @@ A row marked *in progress* has its fix being built: its last column says what is
        device once the stage is extracted; a run with an ngspice error is void.
      - high: void runs on the drawn stage
      - ``peaking``, ``startup`` and ``noise`` take eq_core's figures from node voltages and source
-       currents; ``cmfb``, ``psrr``, ``power``, ``thd`` read none of eq_core's devices; reads of
-       cmfb_ota, slope_dac and bias_gen (schematic only) stay, and say so. Same row figures at tt
-       on the schematic, except ``startup``'s stricter criterion (see the datasheet).
-     - The four benches at tt on the schematic (Smirel design notes, section "Benches on the drawn
-       stage, review table, set-up"); every bench on the extracted stage at every corner is pending
-       (layout, eq_core_config).
+       currents; ``cmfb``, ``psrr``, ``power`` and ``thd`` read none of eq_core's devices; reads of
+       cmfb_ota, slope_dac and bias_gen, which stay schematic, remain and say so. Peaking, span and
+       noise are unchanged; start-up is judged on the tails' gates, a stricter test.
+     - ``signoff sim signoff/smirel.toml BENCH --corner CORNER``, schematic: peaking 11.03 / 12.18 /
+       9.65 dB and span 10.19 / 11.58 / 8.00 dB at tt / ss_cold / ff_hot, as before; startup 0.245 /
+       0.321 / 0.177 us (0.193 / 0.263 / 0.127 before); noise 0.216 mV and cmfb 83.0 deg at tt, as
+       before. Every bench on the extracted stage at every corner is pending (layout,
+       eq_core_config).
    * - D4. Calibration shown at the typical corner only
      - The input-referred step reaches 4.9 mV at ff, 1.71 V, 105 C; half a step plus a carry error
        can pass 3 mV.
@@ -130,7 +132,9 @@ A row marked *in progress* has its fix being built: its last column says what is
      - medium: first command fails
      - ``make deps`` installs the packages the project imports; ``make`` and ``.ci/run`` both use it
        before they simulate; each long step says what it starts.
-     - ``make deps`` and ``make unit`` in the working tree; ``make`` on a fresh clone not run yet.
+     - ``make main JOBS=1`` in a working tree, 2026-12-20: four announced steps, eye 585.4 mV at code
+       4, 0 bit errors in ``top``, both plots (tt, schematic); ``make unit``: 38 tests pass. ``make``
+       on a fresh machine not run yet.
    * - D8. Files open with summaries, against the project's style
      - ``rtl/sar_cal.sv`` opened with 30 lines of protocol and timing, the tools with their method,
        benches with their row lists.
