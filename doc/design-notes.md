@@ -113,7 +113,9 @@ reads it, so it needs no synchroniser; a bit costs 4 cycles and calibration take
   (schematic, `signoff sim signoff/smirel.toml peaking --corner tt` before the change) printed: mirrored
   tail 0.688 mA and trimmed tail 0.296 mA a side, pair 0.983 mA, gm 10.79 mS, R_L 458.5 ohm,
   gm R_L 4.95, K = gm R_L / gain 1.94-5.54 over codes 0-7. The same peaking and span to every digit
-  after the change (11.0338 dB, 10.1895 dB).
+  after the change (11.0338 dB, 10.1895 dB). Check: with every device of eq_core renamed in a copy of
+  the cells (scratch ngspice runs at tt), the new peaking, startup and noise decks run without an
+  error, and the first landing's peaking deck stops at its first `@m` read.
 - **K from node voltages is not gm R_L / gain.** The new ratio, differential input over the pair's
   gate-source voltage, reads 1.27-2.77 over codes 0-7 at tt, and the output over that voltage 2.48 at
   code 7, against 5.54 and 4.95 from the device's gm. Cause: at code 7 the sources move 1.77 times the
