@@ -63,19 +63,19 @@ foreach sig drop_p drop_n i_supply v_src outcm i_ota i_string i_dacref
   end
   echo "* $sig final $&xf last outside 2 % at $&tl s"
 end
-* the tails' gates (mirrored: vtail, trimmed: vcmfb) within 0.44 mV: gm/I of a MOS is at most
-* q/kT (45.9 /V at -20 C), so 0.44 mV moves a tail's current by at most 2 % at every corner
+* the tails' gates (mirrored: vtail, trimmed: vcmfb) within 0.43 mV: gm/I of a MOS is at most
+* q/kT (45.9 /V at -20 C), so 0.43 mV moves a tail's current by at most 2 % at every corner
 let v_tail = v(xdut.vtail)
 let v_cmfb = v(xdut.vcmfb)
 foreach sig v_tail v_cmfb
   let x = $sig
   let xf = x[n-1]
-  let outside = abs(x - xf) gt 0.44e-3
+  let outside = abs(x - xf) gt 0.43e-3
   let tl = vecmax(time*outside)
   if tl > tlast
     let tlast = tl
   end
-  echo "* $sig final $&xf last outside 0.44 mV at $&tl s"
+  echo "* $sig final $&xf last outside 0.43 mV at $&tl s"
 end
 let settle = (tlast - tramp_end)*1e6
 if settle < 0

@@ -103,8 +103,8 @@ A row marked *in progress* has its fix being built: its last column says what is
        cmfb_ota, slope_dac and bias_gen, which stay schematic, remain and say so. Peaking, span and
        noise are unchanged; start-up is judged on the tails' gates, a stricter test.
      - ``signoff sim signoff/smirel.toml BENCH --corner CORNER``, schematic: peaking 11.03 / 12.18 /
-       9.65 dB and span 10.19 / 11.58 / 8.00 dB at tt / ss_cold / ff_hot, as before; startup 0.245 /
-       0.321 / 0.177 us (0.193 / 0.263 / 0.127 before); noise 0.216 mV and cmfb 83.0 deg at tt, as
+       9.65 dB and span 10.19 / 11.58 / 8.00 dB at tt / ss_cold / ff_hot, as before; startup 0.247 /
+       0.321 / 0.179 us (0.193 / 0.263 / 0.127 before); noise 0.216 mV and cmfb 83.0 deg at tt, as
        before. A scratch copy with eq_core's devices renamed runs all three without an error. Every
        bench on the extracted stage at every corner is pending (layout, eq_core_config).
    * - D4. Calibration shown at the typical corner only

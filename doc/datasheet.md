@@ -78,7 +78,7 @@ static: after a code change, raise cal_en again.
 | DAC range, input-referred | >= 30 mV | 49.8 mV | 37.3 mV | 53.3 mV | dac |
 | PSRR 10-500 MHz, 20 seeds, DAC 0/16/31 | >= 30 dB | 40.2 dB | | | psrr |
 | CMFB phase margin | >= 55 deg | 83.0 deg | 81.6 deg | 85.0 deg | cmfb |
-| Bias start-up after the supply ramp (1) | <= 1 us | 0.245 us | 0.321 us | 0.177 us | startup |
+| Bias start-up after the supply ramp (1) | <= 1 us | 0.247 us | 0.321 us | 0.179 us | startup |
 | Supply power (clock and data running) | <= 7 mW | 4.33 mW | | | power |
 | Bit errors, whole circuit, 127 decisions | 0 | 0 | 0 | 0 | top |
 | THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -44.0 dBc | | | thd |
@@ -145,12 +145,12 @@ ramp to the last time that any of these leaves its band around its value at 3 us
   of the pair plus the DAC's share); the supply current; vsrc (the sources' common mode, the tails'
   V_DS); the output common mode; and, in the blocks that stay schematic, the drain currents of the CMFB
   OTA's tail, of the slope string's replica and of the DAC's reference diode;
-- within 0.44 mV: vtail and vcmfb, the gates of the mirrored and the trimmed tails. A MOS's gm/I_D is
-  at most q/kT, 45.9 /V at -20 C, so 0.44 mV moves a tail's current by at most 2 % at every corner.
+- within 0.43 mV: vtail and vcmfb, the gates of the mirrored and the trimmed tails. A MOS's gm/I_D is
+  at most q/kT, 45.9 /V at -20 C, so 0.43 mV moves a tail's current by at most 2 % at every corner.
 
 The first landing's bench read the four tails' and the pair's drain currents in eq_core instead; those
 reads fail on the extracted stage. The gate bands are the stricter test: at tt the trimmed tail's gate
-settles at 0.455 us where its current was within 2 % at 0.403 us (both schematic).
+settles at 0.457 us where its current was within 2 % at 0.403 us (both schematic).
 
 **Noise (`noise`).** A .noise run at slope code 7 of the idle receiver, an estimate: ngspice's devices
 are silent in transient, so this is the stage's small-signal noise, not that of the clocked circuit.

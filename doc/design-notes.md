@@ -125,8 +125,8 @@ reads it, so it needs no synchroniser; a bit costs 4 cycles and calibration take
   code now gives the measured ratio.
 - **Start-up without the tails' currents.** The trimmed tails settled last (within 2 % at 0.403 us,
   tt), while the pair's side currents, their sum, settle by 0.215 us. Watching the loads alone would
-  have made settle_us smaller. Fix: the tails' gates within 0.44 mV (at most 2 % of a tail's current
-  at any corner, gm/I_D <= q/kT): settle_us 0.245 / 0.321 / 0.177 us at tt / ss_cold / ff_hot against
+  have made settle_us smaller. Fix: the tails' gates within 0.43 mV (at most 2 % of a tail's current
+  at any corner, gm/I_D <= q/kT): settle_us 0.247 / 0.321 / 0.179 us at tt / ss_cold / ff_hot against
   0.193 / 0.263 / 0.127 us before (`startup`, schematic); vcmfb sets it at every corner. The bound is
   loose at strong inversion, yet at ss_cold it now reaches the 0.32 us that the SAR waits after cal_en.
 - **Resistor noise without the alter lines.** The note above on resistor noise held that ngspice lists
