@@ -156,4 +156,7 @@ A row marked *in progress* has its fix being built: its last column says what is
      - high: offset row fails
      - offset_dac carries a cal_short port: its half-step unit (I_u/2) feeds outn while the inputs
        are shorted and moves to outp when the search ends, so the keep/clear search rounds.
-     - Covered by: dac bench, half-step figure (see lead).
+     - ``dac`` bench, project row half_step (``signoff/smirel.toml``): the output change when
+       cal_short falls, over one code step, is 0.446-0.450 at tt, within 0.063 of 0.5 at every code and
+       corner (schematic, ``signoff sim signoff/smirel.toml dac --corner C``: worst 0.054 tt, 0.047
+       ss_cold, 0.063 ff_hot), positive: the released unit acts as half a code upwards.
