@@ -1,0 +1,288 @@
+# eq_core layout: the equalizing stage drawn with the kit's device generators, wired by hand.
+# Run from the project's root (make layout); writes build/layout/eq_core.gds.
+# Floorplan, bottom to top: tail row; isolated degeneration device with its body resistor;
+# input pair; resistor row. The two C_s halves sit over the lower rows. Each net has one
+# vertical metal3 spine on the right, reached by metal2 tracks (devices) and metal4 (C_s).
+
+set out build/layout/eq_core.gds
+# EQ_PARTS draws a subset while debugging: tail mdeg pair res caps
+set parts {tail mdeg pair res caps}
+if {[info exists ::env(EQ_PARTS)]} {set parts $::env(EQ_PARTS)}
+proc part {p} {global parts; return [expr {[lsearch $parts $p] >= 0}]}
+
+cellname rename (UNNAMED) eq_core
+snap internal
+
+# ---- geometry: microns in, Magic internal units (5 nm) out ----
+proc I {v} {return [expr {int(round($v * 200.0))}]}
+proc R {layer x1 y1 x2 y2} {
+    box values [I $x1] [I $y1] [I $x2] [I $y2]
+    paint $layer
+}
+proc sq {layer x y s} {
+    set h [expr {$s / 2.0}]
+    R $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc v1 {x y} {sq m1 $x $y 0.32; sq m2 $x $y 0.32; sq via1 $x $y 0.26}
+proc v2 {x y} {sq m2 $x $y 0.40; sq m3 $x $y 0.40; sq via2 $x $y 0.28}
+proc v3 {x y} {sq m3 $x $y 0.40; sq m4 $x $y 0.40; sq via3 $x $y 0.32}
+
+# space between neighbouring devices' guard rings
+set gap 0.6
+set ymin -1.0
+set ymax 60.0
+
+# ---- spines: one vertical metal3 line a net, right of the devices ----
+set nets {VSS VDD inp inn outp outn srcp srcn vtail vcmfb vslope vbody vcm_s vsrc}
+set spine_x0 40.0
+set i 0
+foreach n $nets {set SX($n) [expr {$spine_x0 + 1.0 * $i}]; incr i}
+set stubs {}
+# a metal2 track from x1 to the net's spine at height y (checked for overlaps at the end)
+proc track {net x1 y} {
+    global SX stubs
+    R m2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$SX($net) + 0.2}] [expr {$y + 0.2}]
+    v2 $SX($net) $y
+    lappend stubs [list $net $y [expr {$x1 - 0.2}] [expr {$SX($net) + 0.2}]]
+}
+
+# ---- nfet: generator cell plus its wiring to the row's tracks ----
+# stripe pitch and gate-contact half-width by gate length (the generator's geometry)
+array set PITCH {0.15 0.48 0.45 0.74}
+array set PADHW {0.15 0.145 0.45 0.205}
+# Guard ring's left edge at x, centre height yc; even stripes -> s, odd -> d, gate -> g;
+# the guard ring gets metal1 on its left side and a via to track TY(ring). Returns the right edge.
+proc mos {name w l nf x yc g d s} {
+    global PITCH PADHW TY
+    set wf [expr {double($w) / $nf}]
+    set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
+    dict set p w $wf
+    dict set p l $l
+    dict set p nf $nf
+    dict set p viagl 100
+    set pt $PITCH($l)
+    set hw [expr {$nf * $pt / 2.0 + 0.57}]
+    set hh [expr {$wf / 2.0 + 0.785}]
+    box values [I $x] [I [expr {$yc - $hh}]] [I $x] [I [expr {$yc - $hh}]]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$p
+    set xc [expr {$x + $hw}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$xc + ($k - $nf / 2.0) * $pt}]
+        set net [expr {$k % 2 ? $d : $s}]
+        v1 $sx [expr {$yc + $TY($net)}]
+    }
+    # gates: metal1 bars over the top and bottom gate contacts, joined by a jumper on the right
+    set e [expr {$nf / 2.0 * $pt + 0.115}]
+    set jx1 [expr {$xc + $e + 0.185}]
+    set jx2 [expr {$xc + $e + 0.505}]
+    set gx1 [expr {$xc + (0.5 - $nf / 2.0) * $pt - $PADHW($l)}]
+    set yt1 [expr {$yc + $wf / 2.0 + 0.16}]
+    set yt2 [expr {$yc + $wf / 2.0 + 0.39}]
+    set yb1 [expr {$yc - $wf / 2.0 - 0.39}]
+    set yb2 [expr {$yc - $wf / 2.0 - 0.16}]
+    R m1 $gx1 $yt1 $jx2 $yt2
+    R m1 $gx1 $yb1 $jx2 $yb2
+    R m1 $jx1 $yb1 $jx2 $yt2
+    v1 [expr {($jx1 + $jx2) / 2.0}] [expr {$yc + $TY($g)}]
+    v1 $x [expr {$yc + $TY(ring)}]
+    return [expr {$x + 2.0 * $hw}]
+}
+
+# ---- res_high_po: lower-left of its guard ring at (x, yb); returns
+# {x centre, top contact centre, bottom contact centre, right edge, top edge}
+proc res {name w l x yb} {
+    set tag [string map {. p} [format %.2f $w]]
+    set p [sky130::sky130_fd_pr__res_high_po_${tag}_defaults]
+    dict set p l $l
+    set hw [expr {$w / 2.0 + 0.565}]
+    set bh [expr {($l - 0.16) / 2.0}]
+    set hh [expr {$bh + 2.725}]
+    box values [I $x] [I $yb] [I $x] [I $yb]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_${tag} $name {*}$p
+    set xc [expr {$x + $hw}]
+    set yc [expr {$yb + $hh}]
+    return [list $xc [expr {$yc + $bh + 1.1}] [expr {$yc - $bh - 1.1}] [expr {$x + 2 * $hw}] [expr {$yb + 2 * $hh}]]
+}
+
+# ---- cap_mim_m3_1, 22 x 22 um: lower-left at (x, yb); returns its centre
+proc mim {name x yb} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w 22
+    dict set p l 22
+    box values [I $x] [I $yb] [I $x] [I $yb]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    return [list [expr {$x + 11.93}] [expr {$yb + 11.2}]]
+}
+# metal4 path through the points, then on to the net's spine with a via3
+proc m4route {net pts} {
+    global SX
+    set prev {}
+    foreach {x y} $pts {
+        if {$prev ne {}} {
+            lassign $prev px py
+            R m4 [expr {min($px,$x) - 0.2}] [expr {min($py,$y) - 0.2}] [expr {max($px,$x) + 0.2}] [expr {max($py,$y) + 0.2}]
+        }
+        set prev [list $x $y]
+    }
+    R m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$SX($net) + 0.2}] [expr {$y + 0.2}]
+    v3 $SX($net) $y
+}
+
+# ================= tail row =================
+# Common centroid C1 M1 M2 C2 C2 M2 M1 C1 (M: mirrored tails MTM, C: CMFB-trimmed MTC),
+# each device in two halves; sources and guard rings on VSS.
+if {[part tail]} {
+    set yt 8.0
+    array unset TY
+    array set TY {srcp 2.0 srcn 1.0 VSS 0.0 ring 0.0 vtail -1.0 vcmfb -2.0}
+    set x 0.0
+    foreach {nm w nf g d} {
+        MTC1a 24 2 vcmfb srcp  MTM1a 78 6 vtail srcp  MTM2a 78 6 vtail srcn  MTC2a 24 2 vcmfb srcn
+        MTC2b 24 2 vcmfb srcn  MTM2b 78 6 vtail srcn  MTM1b 78 6 vtail srcp  MTC1b 24 2 vcmfb srcp} {
+        set x [expr {[mos $nm $w 0.45 $nf $x $yt $g $d VSS] + $gap}]
+    }
+    foreach n {srcp srcn VSS vtail vcmfb} {track $n 0.0 [expr {$yt + $TY($n)}]}
+}
+
+# ================= isolated degeneration device =================
+# MDEG in a deep n-well tied to VDD: its guard ring taps the isolated p-well (vbody). Around
+# it an n-well ring (0.6 um outside and 1.2 um inside the deep n-well's edge) with an n-tap strip.
+if {[part mdeg]} {
+    set ym 24.2
+    set xm 6.2
+    array unset TY
+    array set TY {srcp 1.2 srcn 0.4 vslope -0.4 vbody -1.2 ring -1.2 VDD -2.0}
+    set hwm [expr {8 * 0.48 / 2.0 + 0.57}]
+    set hhm [expr {4.0 / 2.0 + 0.785}]
+    mos MDEG 32 0.15 8 [expr {$xm - $hwm}] $ym vslope srcn srcp
+    set nwi_x [expr {$hwm + 0.085 + 1.2}]
+    set nwi_y [expr {$hhm + 0.085 + 1.2}]
+    set dnw_x [expr {$nwi_x + 1.2}]
+    set dnw_y [expr {$nwi_y + 1.2}]
+    set nwo_x [expr {$dnw_x + 0.6}]
+    set nwo_y [expr {$dnw_y + 0.6}]
+    R dnwell [expr {$xm - $dnw_x}] [expr {$ym - $dnw_y}] [expr {$xm + $dnw_x}] [expr {$ym + $dnw_y}]
+    R nwell [expr {$xm - $nwo_x}] [expr {$ym - $nwo_y}] [expr {$xm - $nwi_x}] [expr {$ym + $nwo_y}]
+    R nwell [expr {$xm + $nwi_x}] [expr {$ym - $nwo_y}] [expr {$xm + $nwo_x}] [expr {$ym + $nwo_y}]
+    R nwell [expr {$xm - $nwo_x}] [expr {$ym - $nwo_y}] [expr {$xm + $nwo_x}] [expr {$ym - $nwi_y}]
+    R nwell [expr {$xm - $nwo_x}] [expr {$ym + $nwi_y}] [expr {$xm + $nwo_x}] [expr {$ym + $nwo_y}]
+    # n-tap strip in the ring's right side: layers first, contacts last
+    set tx [expr {$xm + ($nwi_x + $nwo_x) / 2.0}]
+    R nsd [expr {$tx - 0.275}] [expr {$ym - 3.0}] [expr {$tx + 0.275}] [expr {$ym + 3.0}]
+    R li  [expr {$tx - 0.145}] [expr {$ym - 2.88}] [expr {$tx + 0.145}] [expr {$ym + 2.88}]
+    R m1  [expr {$tx - 0.15}] [expr {$ym - 2.76}] [expr {$tx + 0.15}] [expr {$ym + 2.76}]
+    R nsc [expr {$tx - 0.085}] [expr {$ym - 2.8}] [expr {$tx + 0.085}] [expr {$ym + 2.8}]
+    R mcon [expr {$tx - 0.085}] [expr {$ym - 2.7}] [expr {$tx + 0.085}] [expr {$ym + 2.7}]
+    v1 $tx [expr {$ym + $TY(VDD)}]
+    set xl [expr {$xm - $hwm}]
+    foreach n {srcp srcn vslope vbody} {track $n $xl [expr {$ym + $TY($n)}]}
+    track VDD $tx [expr {$ym + $TY(VDD)}]
+    # RBODY, the 10 kOhm body resistor beside the well: vbody (top) to VSS (bottom)
+    lassign [res RBODY 0.35 9.29 [expr {$xm + $nwo_x + 2.0}] [expr {$ym - 7.29}]] rx rt rbm
+    v1 $rx $rt
+    track vbody $rx $rt
+    v1 $rx $rbm
+    track VSS $rx $rbm
+}
+
+# ================= input pair =================
+# Common centroid: dummy, M1 M2 M2 M1, dummy (M1 and M2 each in two halves of nf=4);
+# the dummies' gate, source and drain are on VSS.
+if {[part pair]} {
+    set yp 36.8
+    array unset TY
+    array set TY {outn 2.4 outp 1.6 inp 0.8 inn 0.0 srcp -0.8 srcn -1.6 VSS -2.4 ring -2.4}
+    set x 0.0
+    foreach {nm w nf g d s} {
+        DUM1 6 1 VSS VSS VSS  M1a 24 4 inp outn srcp  M2a 24 4 inn outp srcn
+        M2b 24 4 inn outp srcn  M1b 24 4 inp outn srcp  DUM2 6 1 VSS VSS VSS} {
+        set x [expr {[mos $nm $w 0.15 $nf $x $yp $g $d $s] + $gap}]
+    }
+    foreach n {outn outp inp inn srcp srcn VSS} {track $n 0.0 [expr {$yp + $TY($n)}]}
+}
+
+# ================= resistor row =================
+# Symmetric about R_fix: RV1 RS1 RL1 RFIX RL2 RS2 RV2. Each end rises on metal1 to its own
+# metal2 level (bottom ends below the row, top ends above it).
+if {[part res]} {
+    set yr0 48.6
+    set x 0.0
+    set ends {}
+    foreach {nm w l top bot} {
+        RV1 0.35 19.57 srcp vsrc   RS1 0.69 24.91 outp vcm_s   RL1 5.73 6.81 outn VDD
+        RFIX 2.85 5.0 srcn srcp
+        RL2 5.73 6.81 outp VDD     RS2 0.69 24.91 outn vcm_s   RV2 0.35 19.57 srcn vsrc} {
+        lassign [res $nm $w $l $x $yr0] xc yt yb xr ytop
+        lappend ends [list $xc $yt $top $yb $bot $ytop]
+        set x [expr {$xr + $gap}]
+    }
+    set ytopmax 0
+    foreach e $ends {if {[lindex $e 5] > $ytopmax} {set ytopmax [lindex $e 5]}}
+    set k 0
+    foreach e $ends {
+        lassign $e xc yt top yb bot
+        set lt [expr {$ytopmax + 1.0 + 0.8 * $k}]
+        set lb [expr {$yr0 - 1.0 - 0.8 * $k}]
+        R m1 [expr {$xc - 0.125}] $yt [expr {$xc + 0.125}] $lt
+        v1 $xc $lt
+        track $top $xc $lt
+        R m1 [expr {$xc - 0.125}] $lb [expr {$xc + 0.125}] $yb
+        v1 $xc $lb
+        track $bot $xc $lb
+        incr k
+    }
+    set ymax [expr {$ytopmax + 1.0 + 0.8 * $k}]
+}
+
+# ================= C_s: two MIM halves over the lower rows =================
+# CS1: top plate srcp, bottom plate srcn; CS2 the mirror (top srcn, bottom srcp). The
+# generator brings the bottom plate up to a metal4 strip on the right edge; the top plate
+# leaves on metal4 below CS1 and above CS2.
+if {[part caps]} {
+    lassign [mim CS1 0.5 0.4] c1x c1y
+    lassign [mim CS2 0.5 [expr {0.4 + 22.4 + 1.6}]] c2x c2y
+    m4route srcn [list [expr {$c1x + 11.67}] $c1y]
+    m4route srcp [list [expr {$c2x + 11.67}] $c2y]
+    m4route srcp [list $c1x [expr {$c1y - 10.0}] $c1x [expr {$c1y - 12.0}]]
+    m4route srcn [list $c2x [expr {$c2y + 10.0}] $c2x [expr {$c2y + 12.0}]]
+    set ymin [expr {$c1y - 12.5}]
+}
+
+# ================= spines and ports =================
+foreach n $nets {R m3 [expr {$SX($n) - 0.2}] $ymin [expr {$SX($n) + 0.2}] $ymax}
+set idx 1
+foreach n {VDD VSS inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody} {
+    box values [I [expr {$SX($n) - 0.2}]] [I [expr {$ymax - 1.0}]] [I [expr {$SX($n) + 0.2}]] [I $ymax]
+    label $n c metal3
+    port make $idx
+    incr idx
+}
+
+# ---- no two nets' metal2 tracks may overlap ----
+set bad 0
+foreach a $stubs {
+    foreach b $stubs {
+        lassign $a na ya xa1 xa2
+        lassign $b nb yb xb1 xb2
+        if {$na ne $nb && abs($ya - $yb) < 0.55 && $xa1 < $xb2 && $xb1 < $xa2} {
+            puts "TRACK OVERLAP: $na at $ya and $nb at $yb"
+            set bad 1
+        }
+    }
+}
+
+# ---- the GDS, then Magic's own DRC on a flattened copy (places in um) ----
+gds write $out
+select top cell
+puts "BBOX_UM [expr {[lindex [box values] 0] / 200.0}] [expr {[lindex [box values] 1] / 200.0}] [expr {[lindex [box values] 2] / 200.0}] [expr {[lindex [box values] 3] / 200.0}]"
+flatten -nolabels eq_core_flat
+load eq_core_flat
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set n [drc list count total]
+puts "MAGIC DRC COUNT: $n"
+if {$n > 0} {puts "MAGIC DRC: [drc listall why]"}
+if {$bad} {puts "eq_core.tcl: overlapping tracks"; exit 1}
+quit -noprompt
