@@ -54,7 +54,7 @@ build/lvs/eq_core.spice: build/xschem/eq_core.spice
 # 120 aF/um2 (tools/check_wells.py).
 check-wells: layout
 	signoff extract signoff/eq_core.toml eq_core
-	$(PYTHON) tools/check_wells.py build/extracted/eq_core.spice
+	$(PYTHON) tools/check_wells.py build/extracted/eq_core.spice build/layout/eq_core.gds eq_core
 
 rtl: build/rtl/sar_cal.vvp
 
