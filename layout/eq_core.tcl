@@ -1,8 +1,10 @@
 # eq_core layout: the equalizing stage drawn with the kit's device generators, wired by hand.
 # Run from the project's root (make layout); writes build/layout/eq_core.gds.
-# Floorplan, bottom to top: tail row; isolated degeneration device with its body resistor;
-# input pair; resistor row. The two C_s halves sit over the lower rows. Each net has one
-# vertical metal3 spine on the right, reached by metal2 tracks (devices) and metal4 (C_s).
+# Floorplan, bottom to top: tail row; input pair; isolated degeneration device with its body
+# resistor; resistor row. The tail row, the pair and the isolated device are mirror-symmetric
+# about one vertical axis; the two C_s halves sit side by side over the tail row and the pair,
+# one on each side of that axis. Each net has a vertical metal3 spine on the right, reached by
+# metal2 tracks (devices) and metal4 (C_s); VSS spines shield the differential pairs of spines.
 
 set out build/layout/eq_core.gds
 # EQ_PARTS draws a subset while debugging: tail mdeg pair res caps
@@ -29,11 +31,16 @@ proc v3 {x y} {sq m3 $x $y 0.40; sq m4 $x $y 0.40; sq via3 $x $y 0.32}
 
 # space between neighbouring devices' guard rings
 set gap 0.6
+# the tail row's axis of symmetry (its width: 4 x 2.62 + 4 x 5.58 + 7 gaps); the isolated
+# device and the two C_s halves are centred on it
+set row_mid [expr {(4 * 2.62 + 4 * 5.58 + 7 * $gap) / 2.0}]
 set ymin -1.0
 set ymax 60.0
 
 # ---- spines: one vertical metal3 line a net, right of the devices ----
-set nets {VSS VDD inp inn outp outn srcp srcn vtail vcmfb vslope vbody vcm_s vsrc}
+# VDD first, its only neighbour VSS; each differential pair of spines between two VSS spines
+# (VSS_1.. are shields, joined to VSS on metal4 above and below)
+set nets {VDD VSS vtail vcmfb vslope vbody vsrc vcm_s VSS_1 srcp srcn VSS_2 inp inn VSS_3 outp outn VSS_4}
 set spine_x0 40.0
 set i 0
 foreach n $nets {set SX($n) [expr {$spine_x0 + 1.0 * $i}]; incr i}
@@ -104,14 +111,17 @@ proc res {name w l x yb} {
     return [list $xc [expr {$yc + $bh + 1.1}] [expr {$yc - $bh - 1.1}] [expr {$x + 2 * $hw}] [expr {$yb + 2 * $hh}]]
 }
 
-# ---- cap_mim_m3_1, 22 x 22 um: lower-left at (x, yb); returns its centre
-proc mim {name x yb} {
+# ---- cap_mim_m3_1, w x l um: lower-left of its metal3 at (x, yb); returns
+# {centre x, centre y, x of the bottom-plate strip, half height}
+proc mim {name w l x yb} {
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w 22
-    dict set p l 22
+    dict set p w $w
+    dict set p l $l
     box values [I $x] [I $yb] [I $x] [I $yb]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
-    return [list [expr {$x + 11.93}] [expr {$yb + 11.2}]]
+    set hx [expr {$w / 2.0 + 0.93}]
+    set hy [expr {$l / 2.0 + 0.2}]
+    return [list [expr {$x + $hx}] [expr {$yb + $hy}] [expr {$x + 2 * $hx - 0.26}] $hy]
 }
 # metal4 path through the points, then on to the net's spine with a via3
 proc m4route {net pts} {
@@ -148,8 +158,8 @@ if {[part tail]} {
 # MDEG in a deep n-well tied to VDD: its guard ring taps the isolated p-well (vbody). Around
 # it an n-well ring (0.6 um outside and 1.2 um inside the deep n-well's edge) with an n-tap strip.
 if {[part mdeg]} {
-    set ym 24.2
-    set xm 6.2
+    set ym 39.6
+    set xm $row_mid
     array unset TY
     array set TY {srcp 1.2 srcn 0.4 vslope -0.4 vbody -1.2 ring -1.2 VDD -2.0}
     set hwm [expr {8 * 0.48 / 2.0 + 0.57}]
@@ -189,23 +199,25 @@ if {[part mdeg]} {
 # Common centroid: dummy, M1 M2 M2 M1, dummy (M1 and M2 each in two halves of nf=4);
 # the dummies' gate, source and drain are on VSS.
 if {[part pair]} {
-    set yp 36.8
+    set yp 21.6
     array unset TY
     array set TY {outn 2.4 outp 1.6 inp 0.8 inn 0.0 srcp -0.8 srcn -1.6 VSS -2.4 ring -2.4}
-    set x 0.0
+    set x [expr {$row_mid - (2 * 1.62 + 4 * 3.06 + 5 * $gap) / 2.0}]
+    set xp0 $x
     foreach {nm w nf g d s} {
         DUM1 6 1 VSS VSS VSS  M1a 24 4 inp outn srcp  M2a 24 4 inn outp srcn
         M2b 24 4 inn outp srcn  M1b 24 4 inp outn srcp  DUM2 6 1 VSS VSS VSS} {
         set x [expr {[mos $nm $w 0.15 $nf $x $yp $g $d $s] + $gap}]
     }
-    foreach n {outn outp inp inn srcp srcn VSS} {track $n 0.0 [expr {$yp + $TY($n)}]}
+    foreach n {outn outp inp inn srcp srcn VSS} {track $n $xp0 [expr {$yp + $TY($n)}]}
 }
 
 # ================= resistor row =================
-# Symmetric about R_fix: RV1 RS1 RL1 RFIX RL2 RS2 RV2. Each end rises on metal1 to its own
-# metal2 level (bottom ends below the row, top ends above it).
+# Symmetric about R_fix: RV1 RS1 RL1 RFIX RL2 RS2 RV2. Each end rises on metal1 to its net's
+# metal2 level, one level a net (below the row for the bottom ends, above it for the top
+# ends); VDD takes the lowest level, next to vcm_s only.
 if {[part res]} {
-    set yr0 48.6
+    set yr0 52.4
     set x 0.0
     set ends {}
     foreach {nm w l top bot} {
@@ -219,37 +231,53 @@ if {[part res]} {
     set ytopmax 0
     foreach e $ends {if {[lindex $e 5] > $ytopmax} {set ytopmax [lindex $e 5]}}
     set k 0
+    foreach n {srcp srcn outn outp} {set LT($n) [expr {$ytopmax + 1.0 + 0.8 * $k}]; incr k}
+    set ymax [expr {$ytopmax + 1.0 + 0.8 * $k}]
+    set k 0
+    foreach n {srcp vsrc vcm_s VDD} {set LB($n) [expr {$yr0 - 1.0 - 0.8 * $k}]; incr k}
+    array unset XL
     foreach e $ends {
         lassign $e xc yt top yb bot
-        set lt [expr {$ytopmax + 1.0 + 0.8 * $k}]
-        set lb [expr {$yr0 - 1.0 - 0.8 * $k}]
-        R m1 [expr {$xc - 0.125}] $yt [expr {$xc + 0.125}] $lt
-        v1 $xc $lt
-        track $top $xc $lt
-        R m1 [expr {$xc - 0.125}] $lb [expr {$xc + 0.125}] $yb
-        v1 $xc $lb
-        track $bot $xc $lb
-        incr k
+        R m1 [expr {$xc - 0.125}] $yt [expr {$xc + 0.125}] $LT($top)
+        v1 $xc $LT($top)
+        R m1 [expr {$xc - 0.125}] $LB($bot) [expr {$xc + 0.125}] $yb
+        v1 $xc $LB($bot)
+        foreach {n y} [list $top $LT($top) $bot $LB($bot)] {
+            if {![info exists XL($n,$y)] || $xc < $XL($n,$y)} {set XL($n,$y) $xc}
+        }
     }
-    set ymax [expr {$ytopmax + 1.0 + 0.8 * $k}]
+    foreach key [array names XL] {
+        lassign [split $key ,] n y
+        track $n $XL($key) $y
+    }
 }
 
-# ================= C_s: two MIM halves over the lower rows =================
-# CS1: top plate srcp, bottom plate srcn; CS2 the mirror (top srcn, bottom srcp). The
-# generator brings the bottom plate up to a metal4 strip on the right edge; the top plate
-# leaves on metal4 below CS1 and above CS2.
+# ================= C_s: two MIM halves over the tail row and the input pair =================
+# CS1 (left): top plate srcp, bottom plate srcn; CS2 (right), the mirror: top srcn, bottom srcp.
+# Side by side, each covers one mirrored half of the tail row and of the pair, so what lies
+# under the plates couples alike to srcp and srcn. The generator brings
+# the bottom plate up to a metal4 strip on the cap's right edge. CS1 leaves on metal4 below
+# the caps; CS2's strip goes straight to the spine and its top plate leaves above it.
 if {[part caps]} {
-    lassign [mim CS1 0.5 0.4] c1x c1y
-    lassign [mim CS2 0.5 [expr {0.4 + 22.4 + 1.6}]] c2x c2y
-    m4route srcn [list [expr {$c1x + 11.67}] $c1y]
-    m4route srcp [list [expr {$c2x + 11.67}] $c2y]
-    m4route srcp [list $c1x [expr {$c1y - 10.0}] $c1x [expr {$c1y - 12.0}]]
-    m4route srcn [list $c2x [expr {$c2y + 10.0}] $c2x [expr {$c2y + 12.0}]]
-    set ymin [expr {$c1y - 12.5}]
+    set cw 16.2
+    set cl 29.9
+    set pitch [expr {$cw + 1.86 + 1.34}]
+    set cx0 [expr {$row_mid - ($pitch + $cw + 1.86) / 2.0}]
+    lassign [mim CS1 $cw $cl $cx0 0.4] c1x c1y c1s chy
+    lassign [mim CS2 $cw $cl [expr {$cx0 + $pitch}] 0.4] c2x c2y c2s chy
+    m4route srcn [list $c1s $c1y $c1s [expr {$c1y - $chy - 1.0}]]
+    m4route srcp [list $c1x $c1y $c1x [expr {$c1y - $chy - 1.8}]]
+    m4route srcp [list $c2s $c2y]
+    m4route srcn [list $c2x $c2y $c2x [expr {$c2y + $chy + 1.0}]]
+    set ymin [expr {$c1y - $chy - 2.8}]
 }
 
 # ================= spines and ports =================
 foreach n $nets {R m3 [expr {$SX($n) - 0.2}] $ymin [expr {$SX($n) + 0.2}] $ymax}
+foreach y [list [expr {$ymin + 0.2}] [expr {$ymax - 0.2}]] {
+    R m4 [expr {$SX(VSS) - 0.2}] [expr {$y - 0.2}] [expr {$SX(VSS_4) + 0.2}] [expr {$y + 0.2}]
+    foreach n {VSS VSS_1 VSS_2 VSS_3 VSS_4} {v3 $SX($n) $y}
+}
 set idx 1
 foreach n {VDD VSS inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody} {
     box values [I [expr {$SX($n) - 0.2}]] [I [expr {$ymax - 1.0}]] [I [expr {$SX($n) + 0.2}]] [I $ymax]

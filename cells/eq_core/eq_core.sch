@@ -113,11 +113,11 @@ C {devices/lab_pin.sym} 800 370 0 1 {name=l38 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l39 sig_type=std_logic lab=srcn}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {RFIX: W=2.85 L=5.0: R_fix ~ 700 ohm, bounds R_deg at code 7 (K ~ 5 at tt, 3.9 at ff_hot)} 840 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=CS1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=CS1 model=cap_mim_m3_1 W=16.2 L=29.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 370 0 1 {name=l41 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} 1200 430 0 1 {name=l42 sig_type=std_logic lab=srcn}
-T {CS1: W=22 L=22: half of C_s ~ 2 pF, f_z ~ 115 MHz at code 7 (R_deg = R_fix)} 1240 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CS2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {CS1: W=16.2 L=29.9: half of C_s ~ 2 pF (484 um2, as 22 x 22), f_z ~ 115 MHz at code 7 (R_deg = R_fix); 16.2 wide so the halves sit side by side over the mirrored tail halves} 1240 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CS2 model=cap_mim_m3_1 W=16.2 L=29.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 370 0 1 {name=l43 sig_type=std_logic lab=srcn}
 C {devices/lab_pin.sym} 1600 430 0 1 {name=l44 sig_type=std_logic lab=srcp}
 T {CS2: other half, mirrored (bottom plates balanced)} 1640 380 0 0 0.2 0.2 {}
