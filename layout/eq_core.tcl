@@ -38,12 +38,14 @@ set ymin -1.0
 set ymax 60.0
 
 # ---- spines: one vertical metal3 line a net, right of the devices ----
-# VDD first, its only neighbour VSS; each differential pair of spines between two VSS spines
-# (VSS_1.. are shields, joined to VSS on metal4 above and below)
-set nets {VDD VSS vtail vcmfb vslope vbody vsrc vcm_s VSS_1 srcp srcn VSS_2 inp inn VSS_3 outp outn VSS_4}
-set spine_x0 40.0
+# VDD between two VSS spines (the first shields it from CS2's plate), and each differential
+# pair of spines between two VSS spines (VSS_0.. are shields, joined to VSS on metal4 above
+# and below)
+set nets {VSS VDD VSS_0 vtail vcmfb vslope vbody vsrc vcm_s VSS_1 srcp srcn VSS_2 inp inn VSS_3 outp outn VSS_4}
+# first spine 1.34 um clear of CS2's MIM (capm.8's metal3 rule), pitch 0.8 um
+set spine_x0 38.0
 set i 0
-foreach n $nets {set SX($n) [expr {$spine_x0 + 1.0 * $i}]; incr i}
+foreach n $nets {set SX($n) [expr {$spine_x0 + 0.8 * $i}]; incr i}
 set stubs {}
 # a metal2 track from x1 to the net's spine at height y (checked for overlaps at the end)
 proc track {net x1 y} {
@@ -155,16 +157,22 @@ if {[part tail]} {
 }
 
 # ================= isolated degeneration device =================
-# MDEG in a deep n-well tied to VDD: its guard ring taps the isolated p-well (vbody). Around
-# it an n-well ring (0.6 um outside and 1.2 um inside the deep n-well's edge) with an n-tap strip.
+# MDEG in a deep n-well tied to VDD, as two mirrored halves (nf=4 each, the outer stripes of
+# one on srcp, of the other on srcn); their guard rings tap the isolated p-well (vbody). Around
+# them an n-well ring (0.6 um outside and 1.2 um inside the deep n-well's edge) with an n-tap
+# strip. Tracks are mirror-symmetric about vslope: VDD vbody srcp vslope srcn vbody VDD.
 if {[part mdeg]} {
-    set ym 39.6
+    set ym 38.5
     set xm $row_mid
     array unset TY
-    array set TY {srcp 1.2 srcn 0.4 vslope -0.4 vbody -1.2 ring -1.2 VDD -2.0}
-    set hwm [expr {8 * 0.48 / 2.0 + 0.57}]
+    array set TY {VDD 2.4 vbody 1.6 ring 1.6 srcp 0.8 vslope 0.0 srcn -0.8}
+    set hw4 [expr {4 * 0.48 / 2.0 + 0.57}]
+    set hwm [expr {2 * $hw4 + $gap / 2.0}]
     set hhm [expr {4.0 / 2.0 + 0.785}]
-    mos MDEG 32 0.15 8 [expr {$xm - $hwm}] $ym vslope srcn srcp
+    set xa [expr {$xm - $hwm}]
+    set xb [expr {[mos MDEGa 16 0.15 4 $xa $ym vslope srcn srcp] + $gap}]
+    mos MDEGb 16 0.15 4 $xb $ym vslope srcp srcn
+    foreach xr [list $xa $xb] {v1 $xr [expr {$ym - 1.6}]}
     set nwi_x [expr {$hwm + 0.085 + 1.2}]
     set nwi_y [expr {$hhm + 0.085 + 1.2}]
     set dnw_x [expr {$nwi_x + 1.2}]
@@ -183,10 +191,13 @@ if {[part mdeg]} {
     R m1  [expr {$tx - 0.15}] [expr {$ym - 2.76}] [expr {$tx + 0.15}] [expr {$ym + 2.76}]
     R nsc [expr {$tx - 0.085}] [expr {$ym - 2.8}] [expr {$tx + 0.085}] [expr {$ym + 2.8}]
     R mcon [expr {$tx - 0.085}] [expr {$ym - 2.7}] [expr {$tx + 0.085}] [expr {$ym + 2.7}]
-    v1 $tx [expr {$ym + $TY(VDD)}]
     set xl [expr {$xm - $hwm}]
     foreach n {srcp srcn vslope vbody} {track $n $xl [expr {$ym + $TY($n)}]}
-    track VDD $tx [expr {$ym + $TY(VDD)}]
+    track vbody $xl [expr {$ym - 1.6}]
+    foreach y {2.4 -2.4} {
+        v1 $tx [expr {$ym + $y}]
+        track VDD $tx [expr {$ym + $y}]
+    }
     # RBODY, the 10 kOhm body resistor beside the well: vbody (top) to VSS (bottom)
     lassign [res RBODY 0.35 9.29 [expr {$xm + $nwo_x + 2.0}] [expr {$ym - 7.29}]] rx rt rbm
     v1 $rx $rt
@@ -201,7 +212,8 @@ if {[part mdeg]} {
 if {[part pair]} {
     set yp 21.6
     array unset TY
-    array set TY {outn 2.4 outp 1.6 inp 0.8 inn 0.0 srcp -0.8 srcn -1.6 VSS -2.4 ring -2.4}
+    # tracks mirror-symmetric about VSS: outp inp srcp VSS srcn inn outn
+    array set TY {outp 2.4 inp 1.6 srcp 0.8 VSS 0.0 ring 0.0 srcn -0.8 inn -1.6 outn -2.4}
     set x [expr {$row_mid - (2 * 1.62 + 4 * 3.06 + 5 * $gap) / 2.0}]
     set xp0 $x
     foreach {nm w nf g d s} {
@@ -217,7 +229,7 @@ if {[part pair]} {
 # metal2 level, one level a net (below the row for the bottom ends, above it for the top
 # ends); VDD takes the lowest level, next to vcm_s only.
 if {[part res]} {
-    set yr0 52.4
+    set yr0 51.6
     set x 0.0
     set ends {}
     foreach {nm w l top bot} {
@@ -230,11 +242,17 @@ if {[part res]} {
     }
     set ytopmax 0
     foreach e $ends {if {[lindex $e 5] > $ytopmax} {set ytopmax [lindex $e 5]}}
+    # levels from the row outwards; a VSS level shields the sources' levels from the rest
     set k 0
-    foreach n {srcp srcn outn outp} {set LT($n) [expr {$ytopmax + 1.0 + 0.8 * $k}]; incr k}
+    foreach n {srcp srcn VSS outn outp} {set LT($n) [expr {$ytopmax + 1.0 + 0.8 * $k}]; incr k}
     set ymax [expr {$ytopmax + 1.0 + 0.8 * $k}]
     set k 0
-    foreach n {srcp vsrc vcm_s VDD} {set LB($n) [expr {$yr0 - 1.0 - 0.8 * $k}]; incr k}
+    foreach n {srcp VSS vsrc vcm_s VDD} {set LB($n) [expr {$yr0 - 1.0 - 0.8 * $k}]; incr k}
+    foreach y [list $LT(VSS) $LB(VSS)] {
+        track VSS 1.0 $y
+        R m2 $SX(VSS) [expr {$y - 0.2}] [expr {$SX(srcn) + 0.2}] [expr {$y + 0.2}]
+        lappend stubs [list VSS $y $SX(VSS) [expr {$SX(srcn) + 0.2}]]
+    }
     array unset XL
     foreach e $ends {
         lassign $e xc yt top yb bot
@@ -276,7 +294,7 @@ if {[part caps]} {
 foreach n $nets {R m3 [expr {$SX($n) - 0.2}] $ymin [expr {$SX($n) + 0.2}] $ymax}
 foreach y [list [expr {$ymin + 0.2}] [expr {$ymax - 0.2}]] {
     R m4 [expr {$SX(VSS) - 0.2}] [expr {$y - 0.2}] [expr {$SX(VSS_4) + 0.2}] [expr {$y + 0.2}]
-    foreach n {VSS VSS_1 VSS_2 VSS_3 VSS_4} {v3 $SX($n) $y}
+    foreach n {VSS VSS_0 VSS_1 VSS_2 VSS_3 VSS_4} {v3 $SX($n) $y}
 }
 set idx 1
 foreach n {VDD VSS inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody} {
