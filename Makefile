@@ -4,6 +4,7 @@
 #   make rtl        the calibration logic compiled for ngspice's d_cosim (build/rtl/sar_cal.vvp)
 #   make layout     the drawn eq_core (build/layout/eq_core.gds) and its LVS netlist (build/lvs/eq_core.spice)
 #   make check-wells  reads the extracted eq_core for its well junctions (after signoff extract)
+#   make layout-plot  docs/eq_core_layout.png from the built GDS
 #   make test       what CI runs: build, the project's own tests, signoff run on every configuration
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -14,7 +15,7 @@ JOBS ?= $(shell nproc)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build netlists rtl layout check-wells test unit signoff main plots clean
+.PHONY: all build netlists rtl layout check-wells layout-plot test unit signoff main plots clean
 all: main
 
 build: netlists rtl layout
@@ -55,6 +56,10 @@ build/lvs/eq_core.spice: build/xschem/eq_core.spice
 check-wells: layout
 	signoff extract signoff/eq_core.toml eq_core
 	$(PYTHON) tools/check_wells.py build/extracted/eq_core.spice build/layout/eq_core.gds eq_core
+
+# The datasheet's picture of the drawn stage (tools/layout_png.py, KLayout's Python module).
+layout-plot: build/layout/eq_core.gds
+	$(PYTHON) tools/layout_png.py build/layout/eq_core.gds eq_core docs/eq_core_layout.png 700
 
 rtl: build/rtl/sar_cal.vvp
 

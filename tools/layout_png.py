@@ -1,8 +1,10 @@
-"""Layout plot: a PNG of a GDS cell drawn with KLayout's Python module.
+"""Layout plot: a PNG of a GDS cell, drawn by KLayout's Python module, with a legend of layers.
 
 usage: layout_png.py GDS CELL OUT.png [WIDTH_PX]
 """
+import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -49,8 +51,32 @@ def main(argv):
     view.zoom_fit()
     box = top.dbbox()
     height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
-    view.save_image(out, width, height)
+    with tempfile.TemporaryDirectory() as tmp:
+        raw = os.path.join(tmp, "layout.png")
+        view.save_image(raw, width, height)
+        legend(raw, out, cell, box)
     print(f"{out}: {box.width():.1f} x {box.height():.1f} um")
+
+
+def legend(raw, out, cell, box):
+    """The layout image with a title and a legend of its layers."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.image as mpimg
+    import matplotlib.patches as mpatches
+    import matplotlib.pyplot as plt
+
+    img = mpimg.imread(raw)
+    h, w = img.shape[:2]
+    fig = plt.figure(figsize=(w / 100 + 2.4, h / 100 + 0.5), dpi=100)
+    ax = fig.add_axes([0, 0, w / (w + 240), h / (h + 50)])
+    ax.imshow(img)
+    ax.set_axis_off()
+    handles = [mpatches.Patch(color=f"#{colour:06x}", label=name) for _, colour, name in LAYERS]
+    fig.legend(handles=handles, loc="upper right", frameon=False, fontsize=9)
+    fig.suptitle(f"{cell}: {box.width():.1f} x {box.height():.1f} um", fontsize=11)
+    fig.savefig(out, dpi=100)
+    plt.close(fig)
 
 
 if __name__ == "__main__":
