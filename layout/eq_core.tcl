@@ -1,7 +1,7 @@
 # eq_core layout: the equalizing stage drawn with the kit's device generators, wired by hand.
 # Run from the project's root (make layout); writes build/layout/eq_core.gds.
-# Floorplan, bottom to top: tail row; input pair; isolated degeneration device with its body
-# resistor; resistor row. The tail row, the pair and the isolated device are mirror-symmetric
+# Floorplan, bottom to top: tail row; input pair; isolated degeneration device between R_fix
+# and its body resistor; loads and sensing resistors. The tail row, the pair and the isolated device are mirror-symmetric
 # about one vertical axis; the two C_s halves sit side by side over the tail row and the pair,
 # one on each side of that axis. Each net has a vertical metal3 spine on the right, reached by
 # metal2 tracks (devices) and metal4 (C_s); VSS spines shield the differential pairs of spines.
@@ -37,6 +37,12 @@ set row_mid [expr {(4 * 2.62 + 4 * 5.58 + 7 * $gap) / 2.0}]
 set ymin -1.0
 set ymax 60.0
 
+# C_s halves: 16.2 x 29.9 um MIMs side by side, centred on row_mid, metal3 plates 1.34 um apart
+set cw 16.2
+set cl 29.9
+set pitch [expr {$cw + 1.86 + 1.34}]
+set cx0 [expr {$row_mid - ($pitch + $cw + 1.86) / 2.0}]
+
 # ---- spines: one vertical metal3 line a net, right of the devices ----
 # VDD between two VSS spines (the first shields it from CS2's plate), and each differential
 # pair of spines between two VSS spines (VSS_0.. are shields, joined to VSS on metal4 above
@@ -60,8 +66,10 @@ proc track {net x1 y} {
 array set PITCH {0.15 0.48 0.45 0.74}
 array set PADHW {0.15 0.145 0.45 0.205}
 # Guard ring's left edge at x, centre height yc; even stripes -> s, odd -> d, gate -> g;
-# the guard ring gets metal1 on its left side and a via to track TY(ring). Returns the right edge.
-proc mos {name w l nf x yc g d s} {
+# the guard ring gets metal1 on one side and a via to track TY(ring). flip = 1 mirrors the
+# cell left to right (for the right half of a mirror-symmetric row): its gate jumper and ring
+# via then sit on its left and right. Returns the right edge.
+proc mos {name w l nf x yc g d s {flip 0}} {
     global PITCH PADHW TY
     set wf [expr {double($w) / $nf}]
     set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
@@ -74,26 +82,34 @@ proc mos {name w l nf x yc g d s} {
     set hh [expr {$wf / 2.0 + 0.785}]
     box values [I $x] [I [expr {$yc - $hh}]] [I $x] [I [expr {$yc - $hh}]]
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$p
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
     set xc [expr {$x + $hw}]
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$xc + ($k - $nf / 2.0) * $pt}]
         set net [expr {$k % 2 ? $d : $s}]
         v1 $sx [expr {$yc + $TY($net)}]
     }
-    # gates: metal1 bars over the top and bottom gate contacts, joined by a jumper on the right
+    # gates: metal1 bars over the top and bottom gate contacts, joined by a jumper at one side
     set e [expr {$nf / 2.0 * $pt + 0.115}]
-    set jx1 [expr {$xc + $e + 0.185}]
-    set jx2 [expr {$xc + $e + 0.505}]
-    set gx1 [expr {$xc + (0.5 - $nf / 2.0) * $pt - $PADHW($l)}]
+    set sgn [expr {$flip ? -1 : 1}]
+    set jx1 [expr {$xc + $sgn * ($e + 0.185)}]
+    set jx2 [expr {$xc + $sgn * ($e + 0.505)}]
+    set gx1 [expr {$xc - $sgn * (($nf / 2.0 - 0.5) * $pt + $PADHW($l))}]
     set yt1 [expr {$yc + $wf / 2.0 + 0.16}]
     set yt2 [expr {$yc + $wf / 2.0 + 0.39}]
     set yb1 [expr {$yc - $wf / 2.0 - 0.39}]
     set yb2 [expr {$yc - $wf / 2.0 - 0.16}]
-    R m1 $gx1 $yt1 $jx2 $yt2
-    R m1 $gx1 $yb1 $jx2 $yb2
-    R m1 $jx1 $yb1 $jx2 $yt2
+    set xa [expr {min($gx1, $jx2)}]
+    set xb [expr {max($gx1, $jx2)}]
+    R m1 $xa $yt1 $xb $yt2
+    R m1 $xa $yb1 $xb $yb2
+    R m1 [expr {min($jx1, $jx2)}] $yb1 [expr {max($jx1, $jx2)}] $yt2
     v1 [expr {($jx1 + $jx2) / 2.0}] [expr {$yc + $TY($g)}]
-    v1 $x [expr {$yc + $TY(ring)}]
+    v1 [expr {$flip ? $x + 2.0 * $hw : $x}] [expr {$yc + $TY(ring)}]
     return [expr {$x + 2.0 * $hw}]
 }
 
@@ -142,23 +158,25 @@ proc m4route {net pts} {
 
 # ================= tail row =================
 # Common centroid C1 M1 M2 C2 C2 M2 M1 C1 (M: mirrored tails MTM, C: CMFB-trimmed MTC),
-# each device in two halves; sources and guard rings on VSS.
+# each device in two halves, the right half of the row drawn flipped; sources and guard rings
+# on VSS.
 if {[part tail]} {
     set yt 8.0
     array unset TY
-    array set TY {srcp 2.0 srcn 1.0 VSS 0.0 ring 0.0 vtail -1.0 vcmfb -2.0}
+    # tracks: each source between VSS and a bias line
+    array set TY {vtail 2.0 srcp 1.0 VSS 0.0 ring 0.0 srcn -1.0 vcmfb -2.0}
     set x 0.0
-    foreach {nm w nf g d} {
-        MTC1a 24 2 vcmfb srcp  MTM1a 78 6 vtail srcp  MTM2a 78 6 vtail srcn  MTC2a 24 2 vcmfb srcn
-        MTC2b 24 2 vcmfb srcn  MTM2b 78 6 vtail srcn  MTM1b 78 6 vtail srcp  MTC1b 24 2 vcmfb srcp} {
-        set x [expr {[mos $nm $w 0.45 $nf $x $yt $g $d VSS] + $gap}]
+    foreach {nm w nf g d f} {
+        MTC1a 24 2 vcmfb srcp 0  MTM1a 78 6 vtail srcp 0  MTM2a 78 6 vtail srcn 0  MTC2a 24 2 vcmfb srcn 0
+        MTC2b 24 2 vcmfb srcn 1  MTM2b 78 6 vtail srcn 1  MTM1b 78 6 vtail srcp 1  MTC1b 24 2 vcmfb srcp 1} {
+        set x [expr {[mos $nm $w 0.45 $nf $x $yt $g $d VSS $f] + $gap}]
     }
     foreach n {srcp srcn VSS vtail vcmfb} {track $n 0.0 [expr {$yt + $TY($n)}]}
 }
 
 # ================= isolated degeneration device =================
 # MDEG in a deep n-well tied to VDD, as two mirrored halves (nf=4 each, the outer stripes of
-# one on srcp, of the other on srcn); their guard rings tap the isolated p-well (vbody). Around
+# one on srcp, of the other on srcn; the right half drawn flipped); their guard rings tap the isolated p-well (vbody). Around
 # them an n-well ring (0.6 um outside and 1.2 um inside the deep n-well's edge) with an n-tap
 # strip. Tracks are mirror-symmetric about vslope: VDD vbody srcp vslope srcn vbody VDD.
 if {[part mdeg]} {
@@ -171,8 +189,8 @@ if {[part mdeg]} {
     set hhm [expr {4.0 / 2.0 + 0.785}]
     set xa [expr {$xm - $hwm}]
     set xb [expr {[mos MDEGa 16 0.15 4 $xa $ym vslope srcn srcp] + $gap}]
-    mos MDEGb 16 0.15 4 $xb $ym vslope srcp srcn
-    foreach xr [list $xa $xb] {v1 $xr [expr {$ym - 1.6}]}
+    mos MDEGb 16 0.15 4 $xb $ym vslope srcp srcn 1
+    foreach xr [list $xa [expr {$xb + 2 * $hw4}]] {v1 $xr [expr {$ym - 1.6}]}
     set nwi_x [expr {$hwm + 0.085 + 1.2}]
     set nwi_y [expr {$hhm + 0.085 + 1.2}]
     set dnw_x [expr {$nwi_x + 1.2}]
@@ -192,12 +210,21 @@ if {[part mdeg]} {
     R nsc [expr {$tx - 0.085}] [expr {$ym - 2.8}] [expr {$tx + 0.085}] [expr {$ym + 2.8}]
     R mcon [expr {$tx - 0.085}] [expr {$ym - 2.7}] [expr {$tx + 0.085}] [expr {$ym + 2.7}]
     set xl [expr {$xm - $hwm}]
-    foreach n {srcp srcn vslope vbody} {track $n $xl [expr {$ym + $TY($n)}]}
+    set rfw [expr {2.85 + 1.13}]
+    foreach n {vslope vbody} {track $n $xl [expr {$ym + $TY($n)}]}
+    foreach n {srcp srcn} {track $n [expr {$xm - $nwo_x - 2.0 - $rfw / 2.0}] [expr {$ym + $TY($n)}]}
     track vbody $xl [expr {$ym - 1.6}]
     foreach y {2.4 -2.4} {
         v1 $tx [expr {$ym + $y}]
         track VDD $tx [expr {$ym + $y}]
     }
+    # RFIX left of the well (the mirror of RBODY's place): top end down to the srcp track,
+    # bottom end up to the srcn track
+    lassign [res RFIX 2.85 5.0 [expr {$xm - $nwo_x - 2.0 - $rfw}] [expr {$ym - 5.145}]] fx ft fb
+    R m1 [expr {$fx - 0.125}] [expr {$ym + $TY(srcp)}] [expr {$fx + 0.125}] $ft
+    v1 $fx [expr {$ym + $TY(srcp)}]
+    R m1 [expr {$fx - 0.125}] $fb [expr {$fx + 0.125}] [expr {$ym + $TY(srcn)}]
+    v1 $fx [expr {$ym + $TY(srcn)}]
     # RBODY, the 10 kOhm body resistor beside the well: vbody (top) to VSS (bottom)
     lassign [res RBODY 0.35 9.29 [expr {$xm + $nwo_x + 2.0}] [expr {$ym - 7.29}]] rx rt rbm
     v1 $rx $rt
@@ -207,8 +234,8 @@ if {[part mdeg]} {
 }
 
 # ================= input pair =================
-# Common centroid: dummy, M1 M2 M2 M1, dummy (M1 and M2 each in two halves of nf=4);
-# the dummies' gate, source and drain are on VSS.
+# Common centroid: dummy, M1 M2 M2 M1, dummy (M1 and M2 each in two halves of nf=4, the
+# right half of the row drawn flipped); the dummies' gate, source and drain are on VSS.
 if {[part pair]} {
     set yp 21.6
     array unset TY
@@ -216,25 +243,27 @@ if {[part pair]} {
     array set TY {outp 2.4 inp 1.6 srcp 0.8 VSS 0.0 ring 0.0 srcn -0.8 inn -1.6 outn -2.4}
     set x [expr {$row_mid - (2 * 1.62 + 4 * 3.06 + 5 * $gap) / 2.0}]
     set xp0 $x
-    foreach {nm w nf g d s} {
-        DUM1 6 1 VSS VSS VSS  M1a 24 4 inp outn srcp  M2a 24 4 inn outp srcn
-        M2b 24 4 inn outp srcn  M1b 24 4 inp outn srcp  DUM2 6 1 VSS VSS VSS} {
-        set x [expr {[mos $nm $w 0.15 $nf $x $yp $g $d $s] + $gap}]
+    foreach {nm w nf g d s f} {
+        DUM1 6 1 VSS VSS VSS 0  M1a 24 4 inp outn srcp 0  M2a 24 4 inn outp srcn 0
+        M2b 24 4 inn outp srcn 1  M1b 24 4 inp outn srcp 1  DUM2 6 1 VSS VSS VSS 1} {
+        set x [expr {[mos $nm $w 0.15 $nf $x $yp $g $d $s $f] + $gap}]
     }
-    foreach n {outn outp inp inn srcp srcn VSS} {track $n $xp0 [expr {$yp + $TY($n)}]}
+    # the tracks leave the row to the right under CS2's plate (srcp); they start as far to the
+    # left, under CS1's plate (srcn), so that both plates see the same length of each
+    foreach n {outn outp inp inn srcp srcn VSS} {track $n $cx0 [expr {$yp + $TY($n)}]}
 }
 
 # ================= resistor row =================
-# Symmetric about R_fix: RV1 RS1 RL1 RFIX RL2 RS2 RV2. Each end rises on metal1 to its net's
-# metal2 level, one level a net (below the row for the bottom ends, above it for the top
-# ends); VDD takes the lowest level, next to vcm_s only.
+# Mirror-symmetric about row_mid: RV1 RS1 RL1 | RL2 RS2 RV2. Each end rises on metal1 to its
+# net's metal2 level (below the row for the bottom ends, above it for the top ends). Every
+# level starts at the row's left end, so that each level crosses the same risers.
 if {[part res]} {
     set yr0 51.6
-    set x 0.0
+    set wres [expr {2 * (1.48 + 1.82 + 6.86) + 5 * $gap}]
+    set x [expr {$row_mid - $wres / 2.0}]
     set ends {}
     foreach {nm w l top bot} {
         RV1 0.35 19.57 srcp vsrc   RS1 0.69 24.91 outp vcm_s   RL1 5.73 6.81 outn VDD
-        RFIX 2.85 5.0 srcn srcp
         RL2 5.73 6.81 outp VDD     RS2 0.69 24.91 outn vcm_s   RV2 0.35 19.57 srcn vsrc} {
         lassign [res $nm $w $l $x $yr0] xc yt yb xr ytop
         lappend ends [list $xc $yt $top $yb $bot $ytop]
@@ -242,32 +271,23 @@ if {[part res]} {
     }
     set ytopmax 0
     foreach e $ends {if {[lindex $e 5] > $ytopmax} {set ytopmax [lindex $e 5]}}
-    # levels from the row outwards; a VSS level shields the sources' levels from the rest
+    # levels from the row outwards: each differential pair of levels between two VSS levels
     set k 0
-    foreach n {srcp srcn VSS outn outp} {set LT($n) [expr {$ytopmax + 1.0 + 0.8 * $k}]; incr k}
+    foreach n {VSS_a srcp srcn VSS_b outn outp VSS_c} {set LT($n) [expr {$ytopmax + 1.0 + 0.8 * $k}]; incr k}
     set ymax [expr {$ytopmax + 1.0 + 0.8 * $k}]
     set k 0
-    foreach n {srcp VSS vsrc vcm_s VDD} {set LB($n) [expr {$yr0 - 1.0 - 0.8 * $k}]; incr k}
-    foreach y [list $LT(VSS) $LB(VSS)] {
-        track VSS 1.0 $y
-        R m2 $SX(VSS) [expr {$y - 0.2}] [expr {$SX(srcn) + 0.2}] [expr {$y + 0.2}]
-        lappend stubs [list VSS $y $SX(VSS) [expr {$SX(srcn) + 0.2}]]
-    }
-    array unset XL
+    foreach n {vsrc vcm_s VDD} {set LB($n) [expr {$yr0 - 1.0 - 0.8 * $k}]; incr k}
+    set xr0 [lindex $ends 0 0]
     foreach e $ends {
         lassign $e xc yt top yb bot
         R m1 [expr {$xc - 0.125}] $yt [expr {$xc + 0.125}] $LT($top)
         v1 $xc $LT($top)
         R m1 [expr {$xc - 0.125}] $LB($bot) [expr {$xc + 0.125}] $yb
         v1 $xc $LB($bot)
-        foreach {n y} [list $top $LT($top) $bot $LB($bot)] {
-            if {![info exists XL($n,$y)] || $xc < $XL($n,$y)} {set XL($n,$y) $xc}
-        }
     }
-    foreach key [array names XL] {
-        lassign [split $key ,] n y
-        track $n $XL($key) $y
-    }
+    foreach n {srcp srcn outn outp} {track $n $xr0 $LT($n)}
+    foreach n {VSS_a VSS_b VSS_c} {track VSS $xr0 $LT($n)}
+    foreach n {vsrc vcm_s VDD} {track $n $xr0 $LB($n)}
 }
 
 # ================= C_s: two MIM halves over the tail row and the input pair =================
@@ -277,10 +297,6 @@ if {[part res]} {
 # the bottom plate up to a metal4 strip on the cap's right edge. CS1 leaves on metal4 below
 # the caps; CS2's strip goes straight to the spine and its top plate leaves above it.
 if {[part caps]} {
-    set cw 16.2
-    set cl 29.9
-    set pitch [expr {$cw + 1.86 + 1.34}]
-    set cx0 [expr {$row_mid - ($pitch + $cw + 1.86) / 2.0}]
     lassign [mim CS1 $cw $cl $cx0 0.4] c1x c1y c1s chy
     lassign [mim CS2 $cw $cl [expr {$cx0 + $pitch}] 0.4] c2x c2y c2s chy
     m4route srcn [list $c1s $c1y $c1s [expr {$c1y - $chy - 1.0}]]
@@ -292,10 +308,9 @@ if {[part caps]} {
 
 # ================= spines and ports =================
 foreach n $nets {R m3 [expr {$SX($n) - 0.2}] $ymin [expr {$SX($n) + 0.2}] $ymax}
-foreach y [list [expr {$ymin + 0.2}] [expr {$ymax - 0.2}]] {
-    R m4 [expr {$SX(VSS) - 0.2}] [expr {$y - 0.2}] [expr {$SX(VSS_4) + 0.2}] [expr {$y + 0.2}]
-    foreach n {VSS VSS_0 VSS_1 VSS_2 VSS_3 VSS_4} {v3 $SX($n) $y}
-}
+set y [expr {$ymax - 0.2}]
+R m4 [expr {$SX(VSS) - 0.2}] [expr {$y - 0.2}] [expr {$SX(VSS_4) + 0.2}] [expr {$y + 0.2}]
+foreach n {VSS VSS_0 VSS_1 VSS_2 VSS_3 VSS_4} {v3 $SX($n) $y}
 set idx 1
 foreach n {VDD VSS inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody} {
     box values [I [expr {$SX($n) - 0.2}]] [I [expr {$ymax - 1.0}]] [I [expr {$SX($n) + 0.2}]] [I $ymax]

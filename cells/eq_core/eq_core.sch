@@ -10,7 +10,7 @@ T {Ports: VDD VSS inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody.} -400 -
 T {H(f)/H(0) = (1 + jf/f_z) / ((1 + jf/(K f_z)) (1 + jf/f_p2)), K = 1 + gm R_deg/2, f_z = 1/(2 pi R_deg C_s).} -400 -238 0 0 0.25 0.25 {}
 T {R_deg = R_fix || R_on(MDEG); MDEG sits at V_DS = 0 (per-side tails keep DC current out of it).} -400 -216 0 0 0.25 0.25 {}
 T {MDEG is in a deep n-well tied to VDD; its p-well (vbody) returns to VSS through RBODY (10 kOhm), so the body} -400 -194 0 0 0.25 0.25 {}
-T {follows the channel above a few hundred MHz. DPW/DNW are the well junctions (areas from the drawn estimate).} -400 -172 0 0 0.25 0.25 {}
+T {follows the channel above a few hundred MHz. DPW/DNW are the well junctions (areas as drawn).} -400 -172 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 40 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 80 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=inp}
@@ -121,14 +121,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CS2 model=cap_mim_m3_1 W=16
 C {devices/lab_pin.sym} 1600 370 0 1 {name=l43 sig_type=std_logic lab=srcn}
 C {devices/lab_pin.sym} 1600 430 0 1 {name=l44 sig_type=std_logic lab=srcp}
 T {CS2: other half, mirrored (bottom plates balanced)} 1640 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 600 0 0 {name=DPW model=model__parasitic__diode_pw2dn area=300 perim=80 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 0 600 0 0 {name=DPW model=model__parasitic__diode_pw2dn area=75.6 perim=34.9 spiceprefix=X}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l45 sig_type=std_logic lab=vbody}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {DPW: p-well (30 x 10 um drawn estimate) to deep n-well at VDD} 40 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 400 600 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=800 perim=120 spiceprefix=X}
+T {DPW: isolated p-well (9.29 x 8.14 um inside the n-well ring, as drawn) to deep n-well at VDD; LVS leaves it out (extracted as a capacitance)} 40 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 400 600 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=123.2 perim=44.5 spiceprefix=X}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {DNW: deep n-well (40 x 20 um drawn estimate) to substrate} 440 580 0 0 0.2 0.2 {}
+T {DNW: deep n-well (11.69 x 10.54 um, as drawn) to substrate; LVS leaves it out (extracted as a capacitance)} 440 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RS1 W=0.69 L=24.91 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l49 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l50 sig_type=std_logic lab=vcm_s}
