@@ -49,8 +49,6 @@ let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
 meas ac g_lo find gain at=20e6
 meas ac g_hi find gain at=1e9
 let pk = 20 * log10(g_hi / g_lo)
-echo "gain_20m = $&g_lo"
-echo "gain_1g = $&g_hi"
 echo "peak_top_db = $&pk"
 .endc
 .end

@@ -103,3 +103,41 @@ reads it, so it needs no synchroniser; a bit costs 4 cycles and calibration take
   junction (vbody follows VDD at ~0.72 V/V above 100 MHz against its 10 kOhm), puts ~50 mV/V of common
   mode on the sources, and mismatch turns it differential: worst 40.22 dB of 20 seeds at DAC code 0 near
   500 MHz (`psrr`, tt). Open: a lower body resistance trades against the technique's body-floating.
+
+## eq_core drawn (layout/eq_core.tcl)
+Figures below: `signoff run signoff/eq_core.toml -j 2` (DRC, LVS, extraction with C only, core_ac),
+`signoff sim signoff/smirel.toml psrr --corner tt --samples N -j 2` (eq_core extracted, the other
+blocks schematic), and for the schematic the same runs without eq_core's layout.
+- **Degeneration device drawn with 32 um fingers.** Symptom: the isolated device overran its deep
+  n-well. Cause: the generator's `w` is the width of one finger, the schematic's W the total. Fix: the
+  script passes W/nf.
+- **482 Magic DRC errors on the first cut.** Cause: generator cells abutted so that their guard rings
+  overlapped ("can't abut or partially overlap between subcells"), and abutted poly resistors broke the
+  precision-resistor spacings. Fix: 0.6 um between guard rings; every ring has its own metal1 side and
+  via to VSS (vbody for the isolated device).
+- **N-tap contacts narrower than licon.1.** Cause: local interconnect and metal painted over the tap
+  contact after it replaced part of it. Fix: layers first, contacts last.
+- **met2.2 at the spines.** Cause: the first spine sat over the tail row's end, and the via2 pad
+  (0.38 um) was narrower than its 0.4 um track, leaving a notch. Fix: spines right of the rows, 1.34 um
+  clear of the MIM (capm rule), via pads as wide as the tracks.
+- **PSRR fell on the extracted stage.** Symptom: the first drawn cut gave 34.1-34.4 dB (2 seeds, worst
+  at DAC code 31) against 41.0-41.3 dB for the schematic with the same seeds. Cause: coupling that
+  differed between the halves: the VDD spine beside the inp spine (6.5 fF), C_s's srcn plate over the
+  tail row and its srcp plate over the pair (vtail-srcn 18.5 fF, vtail-srcp 7.0 fF), VDD's resistor
+  level beside srcp's, and finally unequal loads on the outputs (outn 1.2 fF more to ground than outp),
+  which turn the outputs' common-mode ripple (~1 V/V through R_L) into a differential one. Fix: the tail
+  row, the pair and the isolated device mirror-symmetric about one axis; the two C_s halves side by side
+  over the mirrored halves (drawn 16.2 x 29.9 um, the same 484 um2 as 22 x 22, changed in the
+  schematic); the pair's tracks as long under one plate as under the other; VDD and each differential
+  pair of spines and resistor levels between VSS lines; the isolated device in two mirrored halves with
+  R_fix beside it. Outputs now differ by 0.02 fF; with no mismatch the DAC-code-16 ripple is 0.35 mV/V
+  (69.0 dB) against 0.60 mV/V (64.4 dB) on the schematic. psrr: 40.74-41.90 dB (2 seeds) and
+  40.26-42.35 dB (20 seeds) against 40.40-42.01 dB for the schematic (20 seeds).
+- **Well junctions counted twice or not at all (design review, D2).** Magic extracts no well diodes:
+  the isolated p-well over the deep n-well and the deep n-well over the substrate come out as
+  capacitances. The schematic keeps its two diodes (now at the drawn areas, 75.6 and 123.2 um2, which
+  were 300 and 800 um2 estimates); LVS compares `build/lvs/eq_core.spice`, the schematic less those two
+  instances; `make check-wells` fails unless C(vbody, VDD) is 0.8-2 times the drawn p-well area times
+  120 aF/um2 (12.8 fF against 9.1 fF).
+- **The layout fault stopped applying** after the script was edited (patch exited 1, faults FAIL).
+  Fix: the patch is remade against the script; `signoff run signoff/eq_core.toml` shows it.
