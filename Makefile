@@ -74,7 +74,7 @@ unit: build
 signoff: build
 	signoff run signoff/smirel.toml -j $(JOBS)
 
-test: unit signoff
+test: unit check-wells signoff
 	@echo "== signoff/pending =="; cat signoff/pending
 
 # The main job: the whole circuit at the typical corner.

@@ -125,7 +125,8 @@ blocks schematic), and for the schematic the same runs without eq_core's layout.
   differed between the halves: the VDD spine beside the inp spine (6.5 fF), C_s's srcn plate over the
   tail row and its srcp plate over the pair (vtail-srcn 18.5 fF, vtail-srcp 7.0 fF), VDD's resistor
   level beside srcp's, and finally unequal loads on the outputs (outn 1.2 fF more to ground than outp),
-  which turn the outputs' common-mode ripple (~1 V/V through R_L) into a differential one. Fix: the tail
+  which turn the outputs' common-mode ripple (VDD reaches both outputs through R_L) into a
+  differential one. Fix: the tail
   row, the pair and the isolated device mirror-symmetric about one axis; the two C_s halves side by side
   over the mirrored halves (drawn 16.2 x 29.9 um, the same 484 um2 as 22 x 22, changed in the
   schematic); the pair's tracks as long under one plate as under the other; VDD and each differential
