@@ -1,10 +1,10 @@
 # eq_core layout: the equalizing stage drawn with the kit's device generators, wired by hand.
 # Run from the project's root (make layout); writes build/layout/eq_core.gds.
 # Floorplan, bottom to top: tail row; input pair; isolated degeneration device between R_fix
-# and its body resistor; loads and sensing resistors. The tail row, the pair and the isolated device are mirror-symmetric
-# about one vertical axis; the two C_s halves sit side by side over the tail row and the pair,
-# one on each side of that axis. Each net has a vertical metal3 spine on the right, reached by
-# metal2 tracks (devices) and metal4 (C_s); VSS spines shield the differential pairs of spines.
+# and its body resistor; loads and sensing resistors. The rows are mirror-symmetric about one
+# vertical axis; the two C_s halves sit side by side over the tail row and the pair, one on
+# each side of that axis. Each net has a vertical metal3 spine on the right, reached by metal2
+# tracks (devices) and metal4 (C_s); VSS spines shield VDD and the differential pairs of spines.
 
 set out build/layout/eq_core.gds
 # EQ_PARTS draws a subset while debugging: tail mdeg pair res caps
@@ -45,10 +45,9 @@ set cx0 [expr {$row_mid - ($pitch + $cw + 1.86) / 2.0}]
 
 # ---- spines: one vertical metal3 line a net, right of the devices ----
 # VDD between two VSS spines (the first shields it from CS2's plate), and each differential
-# pair of spines between two VSS spines (VSS_0.. are shields, joined to VSS on metal4 above
-# and below)
+# pair of spines between two VSS spines (VSS_0.. are shields, joined to VSS on metal4 at the top)
 set nets {VSS VDD VSS_0 vtail vcmfb vslope vbody vsrc vcm_s VSS_1 srcp srcn VSS_2 inp inn VSS_3 outp outn VSS_4}
-# first spine 1.34 um clear of CS2's MIM (capm.8's metal3 rule), pitch 0.8 um
+# first spine 1.34 um clear of CS2's MIM (capm.11), pitch 0.8 um
 set spine_x0 38.0
 set i 0
 foreach n $nets {set SX($n) [expr {$spine_x0 + 0.8 * $i}]; incr i}
@@ -71,6 +70,7 @@ array set PADHW {0.15 0.145 0.45 0.205}
 # via then sit on its left and right. Returns the right edge.
 proc mos {name w l nf x yc g d s {flip 0}} {
     global PITCH PADHW TY
+    # the generator's w is one finger's width; the schematic's W is the total
     set wf [expr {double($w) / $nf}]
     set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
     dict set p w $wf
@@ -176,9 +176,10 @@ if {[part tail]} {
 
 # ================= isolated degeneration device =================
 # MDEG in a deep n-well tied to VDD, as two mirrored halves (nf=4 each, the outer stripes of
-# one on srcp, of the other on srcn; the right half drawn flipped); their guard rings tap the isolated p-well (vbody). Around
-# them an n-well ring (0.6 um outside and 1.2 um inside the deep n-well's edge) with an n-tap
-# strip. Tracks are mirror-symmetric about vslope: VDD vbody srcp vslope srcn vbody VDD.
+# one on srcp, of the other on srcn; the right half drawn flipped); their guard rings tap the
+# isolated p-well (vbody). Around them an n-well ring (0.6 um outside and 1.2 um inside the
+# deep n-well's edge) with an n-tap strip. Tracks are mirror-symmetric about vslope:
+# VDD vbody srcp vslope srcn vbody VDD.
 if {[part mdeg]} {
     set ym 38.5
     set xm $row_mid
@@ -293,9 +294,9 @@ if {[part res]} {
 # ================= C_s: two MIM halves over the tail row and the input pair =================
 # CS1 (left): top plate srcp, bottom plate srcn; CS2 (right), the mirror: top srcn, bottom srcp.
 # Side by side, each covers one mirrored half of the tail row and of the pair, so what lies
-# under the plates couples alike to srcp and srcn. The generator brings
-# the bottom plate up to a metal4 strip on the cap's right edge. CS1 leaves on metal4 below
-# the caps; CS2's strip goes straight to the spine and its top plate leaves above it.
+# under the plates couples alike to srcp and srcn. The generator brings the bottom plate up
+# to a metal4 strip on the cap's right edge. CS1 leaves on metal4 below the caps; CS2's strip
+# goes straight to the spine and its top plate leaves above it.
 if {[part caps]} {
     lassign [mim CS1 $cw $cl $cx0 0.4] c1x c1y c1s chy
     lassign [mim CS2 $cw $cl [expr {$cx0 + $pitch}] 0.4] c2x c2y c2s chy
