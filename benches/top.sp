@@ -1,20 +1,16 @@
-* Smirel top bench: the whole circuit, from power-up through calibration to equalized PRBS7 decisions
+* Smirel top bench, receive: power-up, calibration and PRBS7 decisions at the chosen slope code
 *
-* Rows function_tt and function (bit_errors, max 0). Every analog block as transistors, the SAR
-* logic (rtl/sar_cal.sv) in d_cosim with bridges at {vdd}:
+* Second deck of the top bench (tools/top.py), after the slope scan (benches/top_scan.sp). Rows
+* function_tt and function (bit_errors, max 0). Every analog block as transistors, the SAR logic
+* (rtl/sar_cal.sv) in d_cosim with bridges at {vdd}:
 *   0 - 100 ns   VDD ramps 0 -> {vdd}; reference current 50 uA (1 MOhm in parallel)
-*   100 ns       rst_n and cal_en rise at the end of the ramp (the hard case, design review R8):
-*                the SAR shorts the inputs, waits 32 cycles and searches the offset DAC code
+*   100 ns       rst_n and cal_en rise at the end of the ramp (the hard case, design review R8)
 *   <= 0.65 us   cal_done; the transmitter idles at zero differential until t0
 *   t0           PRBS7 at 2 Gb/s, 400 mVppd, through the 8 dB channel; one PRBS7 period to settle
-*   t_first      first of 127 decisions of the comparator at 100 MHz (20 UI apart, gcd(20,127) = 1,
-*                so every bit of the pattern is decided once)
-* tools/ber.py reads v(cmp) mid-cycle after each rising clock edge and counts bit errors against
-* the pattern at the best cyclic alignment (as a pattern checker syncs).
-* Selected slope code: 4, the best eye at tt (eye bench, schematic: 590 mV at code 4 against
-* 507-586 mV at codes 0-3 and 380-573 mV at codes 5-7); a design parameter, static while calibrated.
-* Sampling phase: the clock's rising edges (50 % at 5.05 ns + n 10 ns) fall 524 ps after a bit's start
-* at the transmitter, the best delay that the eye bench found at code 4 at tt; t0 = 704.526 ns.
+*   775.05 ns    first of 127 decisions at 100 MHz (20 UI apart, gcd(20,127) = 1: every bit once)
+* Slope code and t0 are set by tools/top.py (the .param line below; its values here are code 4 and
+* the clock 524 ps after a bit's start): the code with the widest scanned eye, and t0 so that the
+* clock's rising edges fall where that code's scanned eye is widest. tools/ber.py reads v(cmp).
 * Also printed: the input short's on-resistance (a fixture: one more in_short, biased as the
 * receiver's, 1 mV across it), cal_time_us and the final DAC code.
 .include ../spice/smirel.spice
@@ -23,6 +19,7 @@
 .include prbs7_tx.spice
 
 .param tramp=100n
+.param s2v=1 s1v=0 s0v=0 t0rx=704.526n
 VDD VDD 0 pwl(0 0 {tramp} {vdd})
 * reference current: 50 uA pushed into iref, 1 MOhm in parallel
 Iref VDD iref 50u
@@ -33,14 +30,14 @@ Rclk clk_src clk 50
 * power-on reset and calibration enable at the end of the supply ramp
 Vrst rst_n 0 pwl(0 0 {tramp} 0 {tramp+100p} {vdd})
 Ven  cal_en 0 pwl(0 0 {tramp} 0 {tramp+100p} {vdd})
-* selected slope code 4 = 100
-Vs2 slope2 0 {vdd}
-Vs1 slope1 0 0
-Vs0 slope0 0 0
+* slope code, static through calibration and reception
+Vs2 slope2 0 {s2v*vdd}
+Vs1 slope1 0 {s1v*vdd}
+Vs0 slope0 0 {s0v*vdd}
 
 Xsar VDD 0 clk rst_n cal_en cmp dac4 dac3 dac2 dac1 dac0 cal_short cal_done sar_cosim
 * transmitter: idle at 1.2 V a side until t0, then PRBS7; Thevenin 50 ohm a side; the channel
-Xtx stxp stxn prbs7_tx t0=704.526n
+Xtx stxp stxn prbs7_tx t0={t0rx}
 Rtxp stxp txp 50
 Rtxn stxn txn 50
 Xch txp txn inp inn channel
