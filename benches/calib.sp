@@ -1,27 +1,16 @@
 * Smirel calibration bench: decision offset before and after the SAR's trim, calibration time
 *
-* Rows offset_after_cal (offset_after_mv, max 3 mV), cal_time (cal_time_us, max 1 us) and
-* offset_before_cal (offset_before_mv, printed): 20 mismatch samples at tt. The whole circuit, the
-* SAR logic (rtl/sar_cal.sv) in d_cosim with bridges at {vdd}, at the selected slope code 4 (the best
-* eye at tt; see benches/top.sp). The transmitter's two Thevenin sources (50 ohm a side, common
-* mode 1.2 V, no loss at DC through the 8 dB channel) carry the input difference vd.
-*   0 - 100 ns     VDD ramps 0 -> {vdd}; rst_n and cal_en rise at its end (design review R8)
-*   100 - 650 ns   calibration, transmitter idle at zero differential, inputs shorted by the SAR
-*   705 - 815 ns   after trim: a binary search of the threshold, 11 decisions, steps 4 mV / 2^k
-*   815 ns         cal_en falls; rst_n low 820-830 ns: the DAC returns to its middle code 10000
-*                  with cal_short low, i.e. untrimmed; the after-trim difference fades out
-*   905 - 1005 ns  before trim: the same search, 10 decisions, steps 32 mV / 2^k
-* The search: between two decisions (2 to 4 ns after each rising clock edge, while cmp holds the
-* last one) an integrator moves vd by one step, down after a 1 (outp above outn), up after a 0;
-* step k is 2^-k of the first. After n steps vd lies within the last step of the input difference
-* at which the decisions turn (range +-8 mV after trim, +-64 mV before). That difference is the
-* decision offset; its magnitude is printed, and the signed value beside it.
+* Rows offset_after_cal, cal_time and offset_before_cal (20 mismatch samples at tt). The whole
+* circuit, the SAR logic in d_cosim, slope code 4 (the widest eye at tt). Each offset is found by a
+* binary search of the input difference vd at which the comparator's decisions turn, run by the
+* bench between decisions; its magnitude is printed, and the signed value beside it.
 .include ../spice/smirel.spice
 .include sar_cosim.spice
 .include channel.spice
 
 .param tramp=100n
-* first decision of each search (rising clock edges at 5.05 ns + n 10 ns)
+* first decision of each search: after trim (11 steps of 4 mV / 2^k: +-8 mV, last 4 uV) and before
+* trim (10 steps of 32 mV / 2^k: +-64 mV, last 62.5 uV); rising clock edges at 5.05 ns + n 10 ns
 .param ta=705.05n tb=905.05n
 VDD VDD 0 pwl(0 0 {tramp} {vdd})
 * reference current: 50 uA pushed into iref, 1 MOhm in parallel
@@ -41,9 +30,10 @@ Vs1 slope1 0 0
 Vs0 slope0 0 0
 
 Xsar VDD 0 clk rst_n cal_en cmp dac4 dac3 dac2 dac1 dac0 cal_short cal_done sar_cosim
-* search windows: 2 to 4 ns after each rising clock edge, area 2 ns
+* search windows: 2 to 4 ns after each rising clock edge (cmp holds the decision), area 2 ns
 Vwin win 0 pulse(0 1 7.05n 100p 100p 1.9n 10n)
-* integrators (1 pF, 1 TOhm to hold a DC point): after trim (vda) and before trim (vdb)
+* integrators (1 pF, 1 TOhm to hold a DC point): after trim (vda) and before trim (vdb); in each
+* window one step, down after a 1 (outp above outn), up after a 0
 Cda vda 0 1p
 Rda vda 0 1T
 Cdb vdb 0 1p

@@ -1,24 +1,17 @@
-* Smirel top bench, receive: power-up, calibration and PRBS7 decisions at the chosen slope code
+* Smirel top bench, receive
 *
-* Second deck of the top bench (tools/top.py), after the slope scan (benches/top_scan.sp). Rows
-* function_tt and function (bit_errors, max 0). Every analog block as transistors, the SAR logic
-* (rtl/sar_cal.sv) in d_cosim with bridges at {vdd}:
-*   0 - 100 ns   VDD ramps 0 -> {vdd}; reference current 50 uA (1 MOhm in parallel)
-*   100 ns       rst_n and cal_en rise at the end of the ramp (the hard case, design review R8)
-*   <= 0.65 us   cal_done; the transmitter idles at zero differential until t0
-*   t0           PRBS7 at 2 Gb/s, 400 mVppd, through the 8 dB channel; one PRBS7 period to settle
-*   775.05 ns    first of 127 decisions at 100 MHz (20 UI apart, gcd(20,127) = 1: every bit once)
-* Slope code and t0 are set by tools/top.py (the .param line below; its values here are code 4 and
-* the clock 524 ps after a bit's start): the code with the widest scanned eye, and t0 so that the
-* clock's rising edges fall where that code's scanned eye is widest. tools/ber.py reads v(cmp).
-* Also printed: the input short's on-resistance (a fixture: one more in_short, biased as the
-* receiver's, 1 mV across it), cal_time_us and the final DAC code.
+* Second deck of the top bench (tools/top.py), rows function_tt and function: power-up, calibration
+* by the SAR logic (d_cosim), PRBS7 through the channel, comparator decisions (top_cmp.txt for
+* tools/ber.py). tools/top.py sets the .param line: the chosen code, and t0 so that the clock's
+* rising edges fall at that code's best scanned delay (here code 4, 524 ps).
 .include ../spice/smirel.spice
 .include sar_cosim.spice
 .include channel.spice
 .include prbs7_tx.spice
 
 .param tramp=100n
+* slope code bits and the pattern's start: set by tools/top.py (the first judged decision's clock
+* edge, 775.05 ns, is t0 + 140 UI + the scanned delay)
 .param s2v=1 s1v=0 s0v=0 t0rx=704.526n
 VDD VDD 0 pwl(0 0 {tramp} {vdd})
 * reference current: 50 uA pushed into iref, 1 MOhm in parallel

@@ -1,10 +1,7 @@
-* Smirel top bench, slope scan: PRBS7 at the comparator input for each of the eight slope codes
+* Smirel top bench, slope scan
 *
-* First deck of the top bench (tools/top.py), as the link's firmware would choose its code: the
-* whole receiver at power-up state (offset DAC at its middle code 16, cal_short low), the
-* transmitter's PRBS7 through the 8 dB channel, the comparator clocked and loading the outputs.
-* For each code a short transient: a settle of 16 bits, then one PRBS7 period, written as
-* v(outp)-v(outn) on a uniform 5 ps grid (top_scan_codeN.txt) for tools/eye.py.
+* First deck of the top bench (tools/top.py): PRBS7 at the comparator input at each slope code,
+* the receiver as after reset. Writes top_scan_codeN (v(outp)-v(outn), 5 ps grid).
 .include ../spice/smirel.spice
 .include channel.spice
 .include prbs7_tx.spice
@@ -42,7 +39,7 @@ Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_sh
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* to t0 + (16 + 127) UI + 2.5 ns (the largest delay that eye.py searches): 76 ns
+* each code: 16 bits to settle, one PRBS7 period, 2.5 ns of delay searched: 76 ns
 let k = 0
 while k < 8
   let b2 = floor(k/4)

@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
-"""Top bench of the whole receiver: slope scan, then calibration and PRBS7 reception.
+"""Top bench: slope scan, then calibration and PRBS7 reception at the chosen code.
 
-`python3 tools/top.py` is signoff's command bench `top`. It starts in the project's root with
-$SIGNOFF_DIR, $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_VDD set, and:
-
-1. runs benches/top_scan.sp: PRBS7 at the comparator input for each slope code;
-2. judges each code with tools/eye.py's eye_opening and keeps the widest eye (chosen_code);
-3. runs benches/top.sp at that code, with the transmitter's t0 placed so that the clock's rising
-   edges fall at the chosen code's best sampling delay;
-4. counts bit errors with tools/ber.py.
-
-Each deck is written into $SIGNOFF_DIR with the header and cell netlist first and its includes
-inlined ($ROOT becomes the project's root). Exits non-zero when a deck, a simulation, the eye
-reading or the bit-error reading fails.
+signoff's command bench `top` (run in the project's root; $SIGNOFF_DIR, $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST set). Prints chosen_code, each code's scanned eye, the receive deck's figures
+and tools/ber.py's bit_errors; exits non-zero when a deck, a simulation, the eye reading or the
+bit-error reading fails.
 """
 
 import argparse
