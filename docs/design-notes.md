@@ -103,3 +103,81 @@ reads it, so it needs no synchroniser; a bit costs 4 cycles and calibration take
   junction (vbody follows VDD at ~0.72 V/V above 100 MHz against its 10 kOhm), puts ~50 mV/V of common
   mode on the sources, and mismatch turns it differential: worst 40.22 dB of 20 seeds at DAC code 0 near
   500 MHz (`psrr`, tt). Open: a lower body resistance trades against the technique's body-floating.
+
+## Slope choice at every corner, short calibration, crossings
+All figures here are schematic (xschem netlists, the kit's models, estimated wire loads), SAR logic in
+d_cosim where the bench needs it; each command ran from the project's root after `make netlists rtl`.
+
+- **The top bench received at code 4 at every corner.** Cause: the code was typed into the deck from
+  the eye bench at tt. Fix: `top` is a command bench (`tools/top.py`): a scan deck runs the eight codes
+  (16 bits to settle, then one PRBS7 period each, receiver as after reset), `tools/eye.py`'s opening at
+  the comparator input picks the widest (equal openings: the lower code), and the receive deck
+  calibrates and receives at that code, with the clock's rising edges at the scan's best delay for it.
+  `signoff sim signoff/smirel.toml top --corner C -j 1`:
+
+  | Corner | chosen_code | scan_eye_mv | sample_delay_ps | dac_code | r_on_short_ohm | bit_errors | Wall time |
+  |---|---|---|---|---|---|---|---|
+  | tt | 4 | 583.5 (code 5: 574.8) | 525 | 15 | 922 | 0 | 6 min 15 s |
+  | ss_cold | 5 | 706.0 (code 4: 686.8) | 530 | 15 | 1299 | 0 | 6 min 16 s |
+  | ff_hot | 2 | 464.3 (code 3: 461.0) | 525 | 15 | 602 | 0 | 6 min 16 s |
+
+  Of each run about 1.5 min is the scan (8 x 76 ns) and 4.7 min the receive deck (2.06 us).
+- **The first top run gave no bit_errors.** Symptom: `top` at tt chose code 4, ran both decks, then
+  exited 1: `tools/ber.py` refused `--t0 np.float64(7.04525e-07)`. Cause: t0 reached the command line
+  as a numpy scalar, whose repr is not a number. Fix: a plain float; `tests/test_top.py` now runs the
+  whole command against a stand-in ngspice (known code, known errors, and each failing step exits 1).
+- **ngspice exits 0 when a measure fails** (a scratch deck: `meas ... when` outside the record prints
+  `Error: measure ... out of interval` and `meas ... failed!`, exit code 0). `tools/top.py` reads each
+  log for error lines and for every figure it needs; its first pattern missed `meas ... failed!`,
+  which its test caught.
+- **calib took 2.9 us of transient**, two ramps at one decision per 0.1 mV and per 1 mV (200
+  decisions): 4 min 21 s wall for 2 seeds (`signoff sim signoff/smirel.toml calib --corner tt
+  --samples 2 -j 2`), ~370 s a seed in CI. Fix: each offset is found by a binary search that the bench
+  runs between decisions: an integrator moves the transmitter's difference vd by one step 2 to 4 ns
+  after each rising clock edge, down after a 1 and up after a 0, step k being 2^-k of the first
+  (after trim: 11 steps from 4 mV, range +-8 mV, last step 4 uV; before trim: 10 steps from 32 mV,
+  range +-64 mV, last step 62.5 uV). 21 decisions, 1.005 us of transient: 1 min 26 s wall for the same
+  2 seeds (~80 s CPU a seed). Against the ramps (same command, seeds 1 and 2; the ramp reads the first
+  decision at or above the threshold, so 0-0.1 mV and 0-1 mV above the search):
+
+  | Seed | offset after, ramp | after, search | offset before, ramp | before, search | dac_code |
+  |---|---|---|---|---|---|
+  | 1 | -1.041 mV | -1.098 mV | -0.424 mV | -1.063 mV | 16 |
+  | 2 | +0.959 mV | +0.949 mV | -2.423 mV | -2.688 mV | 17 |
+
+  At a trimmed code of 16 the two searches see the same circuit (code 10000, cal_short low) and agree
+  within the last step of the coarser one in every run below.
+- **Calibration off the typical corner** (design review D4), `calib` at slope code 4, seeds 1-5
+  (`--samples 5` takes `.option seed=1` to `seed=5`, the same draws at every corner):
+  `signoff sim signoff/smirel.toml calib --corner ss_cold --samples 5 -j 2` (4 min 32 s wall) and
+  `signoff sim signoff/smirel.toml calib --corner ff_hot --samples 5 -j 2` (3 min 37 s wall).
+  Signed offset after trim, mV (code): ss_cold -0.85 (16), -0.39 (17), +0.80 (16), +1.06 (16), -0.24 (14);
+  ff_hot -2.12 (16), -2.91 (16), -1.06 (15), +0.03 (14), -0.77 (14). cal_time_us 0.5354 throughout.
+  Worst 1.06 mV at ss_cold and 2.91 mV at ff_hot, within 3 mV, so the DAC's step is not changed.
+  Since 2.91 mV is close, ff_hot ran once more with 20 seeds (`signoff sim signoff/smirel.toml calib
+  --corner ff_hot --samples 20 -j 2`, 12 min 58 s wall): worst 2.91 mV (seed 2), then 2.85 (seed 17),
+  2.32 (18), 2.25 (20), 2.17 (10); offset before trim 0.31-25.4 mV. The margin is the rounding's: a
+  scratch operating-point deck (DAC codes 13-19, cal_short 0 and 1, code 4, no mismatch) gives at
+  ff_hot an input-referred step of 5.0 mV, a half-step unit of 0.43 step (0.44 at tt) instead of 0.5,
+  and a step of 0.87 step across the major carry (15 to 16). The residual therefore spans about
+  -0.56 to +0.44 step, -2.8 to +2.2 mV at ff_hot before mismatch, which is why every large residual is
+  negative. Open: a half-step unit of exactly half a step (its two series W=2 L=1 devices give 0.44)
+  would centre it at +-2.5 mV.
+- **Crossings** (`signoff/crossings.toml`, its own rows at the specification's limits):
+  `signoff sim signoff/crossings.toml peaking dac cmfb startup --corner
+  ss_cold_rtyp,ff_hot_low,ss_rc_low,ff_rc_high -j 1` (2 min 13 s wall for the 16 runs). Every row is
+  met, and no block needed a mend:
+
+  | Corner | peak_top_db | span_db | range_mv | pm_deg | settle_us |
+  |---|---|---|---|---|---|
+  | ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.42 | 10.65 | 41.78 | 82.5 | 0.217 |
+  | ff_hot_low (ff, 1.71 V, 105 C, passives low) | 9.42 | 7.78 | 52.19 | 84.9 | 0.141 |
+  | ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.38 | 9.30 | 43.11 | 83.7 | 0.178 |
+  | ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.30 | 12.00 | 34.74 | 81.0 | 0.243 |
+
+  The least margins: DAC range 34.74 mV at ff_rc_high (code 4; high gm and R_L, the least K/gm), and
+  the DAC's step of 4.90 mV at ff_hot_low (code 4), the coarsest met so far.
+- **Planted fault `dac_msb_crossed`** (`tests/faults/dac_msb_crossed.patch`): the gate drivers of DAC
+  bits 4 and 3 take each other's input. On a patched copy after `make netlists`,
+  `signoff sim signoff/smirel.toml dac --corner tt` gives range_mv = 26.56 mV (27 s), and
+  `--corner ss_cold,ff_hot -j 2` 19.87 and 28.40 mV: row dac_range fails at every corner.
