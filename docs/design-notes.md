@@ -175,7 +175,8 @@ d_cosim where the bench needs it; each command ran from the project's root after
   | ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.38 | 9.30 | 43.11 | 83.7 | 0.178 |
   | ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.30 | 12.00 | 34.74 | 81.0 | 0.243 |
 
-  The least margins: DAC range 34.74 mV at ff_rc_high (code 4; high gm and R_L, the least K/gm), and
+  `signoff run signoff/crossings.toml -j 3`, with tt as well: SIGNOFF PASS (59 s wall).
+  The least margins: DAC range 34.74 mV at ff_rc_high (code 4; the highest gm, so the least K/gm), and
   the DAC's step of 4.90 mV at ff_hot_low (code 4), the coarsest met so far.
 - **Planted fault `dac_msb_crossed`** (`tests/faults/dac_msb_crossed.patch`): the gate drivers of DAC
   bits 4 and 3 take each other's input. On a patched copy after `make netlists`,
