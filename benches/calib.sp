@@ -1,7 +1,7 @@
 * Smirel calibration bench: decision offset before and after the SAR's trim, calibration time
 *
 * Rows offset_after_cal, cal_time and offset_before_cal (20 mismatch samples at tt). The whole
-* circuit, the SAR logic in d_cosim, slope code 4 (the widest eye at tt). Each offset is found by a
+* circuit, the SAR logic in d_cosim, at the selected slope code. Each offset is found by a
 * binary search of the input difference vd at which the comparator's decisions turn, run by the
 * bench between decisions; its magnitude is printed, and the signed value beside it.
 .include ../spice/smirel.spice
@@ -24,10 +24,11 @@ Rclk clk_src clk 50
 * release would start a new search)
 Vrst rst_n 0 pwl(0 0 {tramp} 0 {tramp+100p} {vdd} 820n {vdd} 820.1n 0 830n 0 830.1n {vdd})
 Ven  cal_en 0 pwl(0 0 {tramp} 0 {tramp+100p} {vdd} 815n {vdd} 815.1n 0)
-* selected slope code 4 = 100
-Vs2 slope2 0 {vdd}
-Vs1 slope1 0 0
-Vs0 slope0 0 0
+* selected slope code 4 (the widest eye at tt); `--at slope_code=N` runs another
+.param slope_code=4
+Vs2 slope2 0 {vdd*floor(slope_code/4)}
+Vs1 slope1 0 {vdd*(floor(slope_code/2)-2*floor(slope_code/4))}
+Vs0 slope0 0 {vdd*(slope_code-2*floor(slope_code/2))}
 
 Xsar VDD 0 clk rst_n cal_en cmp dac4 dac3 dac2 dac1 dac0 cal_short cal_done sar_cosim
 * search windows: 2 to 4 ns after each rising clock edge (cmp holds the decision), area 2 ns
@@ -53,7 +54,7 @@ Xch txp txn inp inn channel
 
 Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn smirel
 
-.save v(cmp) v(cal_done) v(VDD) v(vda) v(vdb) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0)
+.save v(cmp) v(cal_done) v(VDD) v(vda) v(vdb) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(slope2) v(slope1) v(slope0)
 
 .control
 set num_threads=1
@@ -70,6 +71,11 @@ meas tran dac3_v find v(dac3) at=0.7u
 meas tran dac2_v find v(dac2) at=0.7u
 meas tran dac1_v find v(dac1) at=0.7u
 meas tran dac0_v find v(dac0) at=0.7u
+meas tran s2_v find v(slope2) at=0.7u
+meas tran s1_v find v(slope1) at=0.7u
+meas tran s0_v find v(slope0) at=0.7u
+let slope_code_used = 4*(s2_v gt half) + 2*(s1_v gt half) + (s0_v gt half)
+echo "slope_code_used = $&slope_code_used"
 let dac_code = 16*(dac4_v gt half) + 8*(dac3_v gt half) + 4*(dac2_v gt half) + 2*(dac1_v gt half) + (dac0_v gt half)
 echo "dac_code = $&dac_code"
 * after trim: vd at the end of its search (last step 4 mV / 2^10)

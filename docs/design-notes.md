@@ -145,6 +145,11 @@ d_cosim where the bench needs it; each command ran from the project's root after
   | 1 | -1.041 mV | -1.098 mV | -0.424 mV | -1.063 mV | 16 |
   | 2 | +0.959 mV | +0.949 mV | -2.423 mV | -2.688 mV | 17 |
 
+  The final deck (slope code as `.param slope_code`, default 4) gives the same figures for both seeds
+  in 1 min 4 s wall (~61 s CPU a seed). `tests/test_calib_search.py` runs the bench's own search lines
+  around a clocked stand-in comparator: thresholds +1.234 and -2.71 mV are found within 4 uV after
+  trim and 62.5 uV before, +17.3 and -41.9 mV before trim, and a comparator of the other sign drives
+  both searches to their range's end.
   At a trimmed code of 16 the two searches see the same circuit (code 10000, cal_short low) and agree
   within the last step of the coarser one in every run below.
 - **Calibration off the typical corner** (design review D4), `calib` at slope code 4, seeds 1-5
@@ -163,6 +168,12 @@ d_cosim where the bench needs it; each command ran from the project's root after
   -0.56 to +0.44 step, -2.8 to +2.2 mV at ff_hot before mismatch, which is why every large residual is
   negative. Open: a half-step unit of exactly half a step (its two series W=2 L=1 devices give 0.44)
   would centre it at +-2.5 mV.
+- **Calibration at the code that `top` chooses** at those corners (5 at ss_cold, 2 at ff_hot), seeds
+  1-5: `signoff sim signoff/smirel.toml calib --corner ss_cold --samples 5 --at slope_code=5 -j 3`
+  (2 min 37 s wall): -0.77 (16), -0.09 (17), -0.07 (15), -0.48 (15), -0.18 (14) mV, worst 0.77 mV;
+  `signoff sim signoff/smirel.toml calib --corner ff_hot --samples 5 --at slope_code=2 -j 3` (2 min 0 s
+  wall): -1.51 (16), -2.61 (16), +1.50 (16), -1.62 (14), -1.39 (14) mV, worst 2.61 mV. The bench prints
+  slope_code_used from the slope pins, which read 5 and 2 in these runs.
 - **Crossings** (`signoff/crossings.toml`, its own rows at the specification's limits):
   `signoff sim signoff/crossings.toml peaking dac cmfb startup --corner
   ss_cold_rtyp,ff_hot_low,ss_rc_low,ff_rc_high -j 1` (2 min 13 s wall for the 16 runs). Every row is
