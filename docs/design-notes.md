@@ -121,7 +121,10 @@ d_cosim where the bench needs it; each command ran from the project's root after
   | ss_cold | 5 | 706.0 (code 4: 686.8) | 530 | 15 | 1299 | 0 | 6 min 16 s |
   | ff_hot | 2 | 464.3 (code 3: 461.0) | 525 | 15 | 602 | 0 | 6 min 16 s |
 
-  Of each run about 1.5 min is the scan (8 x 76 ns) and 4.7 min the receive deck (2.06 us).
+  Of each run about 1.5 min is the scan (8 x 76 ns) and 4.7 min the receive deck (2.06 us). The
+  scan's 16 bits of settling against the eye bench's 127 cost little: its openings at the chosen codes
+  are within 2 mV of the eye bench's in the README's run (585, 708 and 466 mV), and it chooses the same
+  codes.
 - **The first top run gave no bit_errors.** Symptom: `top` at tt chose code 4, ran both decks, then
   exited 1: `tools/ber.py` refused `--t0 np.float64(7.04525e-07)`. Cause: t0 reached the command line
   as a numpy scalar, whose repr is not a number. Fix: a plain float; `tests/test_top.py` now runs the
