@@ -123,8 +123,8 @@ d_cosim where the bench needs it; each command ran from the project's root after
 
   Of each run about 1.5 min is the scan (8 x 76 ns) and 4.7 min the receive deck (2.06 us). The
   scan's 16 bits of settling against the eye bench's 127 cost little: its openings at the chosen codes
-  are within 2 mV of the eye bench's in the README's run (585, 708 and 466 mV), and it chooses the same
-  codes.
+  are within 2 mV of the eye bench's in the clean-clone CI run of 2026-12-20 (585, 708 and 466 mV),
+  and it chooses the same codes.
 - **The first top run gave no bit_errors.** Symptom: `top` at tt chose code 4, ran both decks, then
   exited 1: `tools/ber.py` refused `--t0 np.float64(7.04525e-07)`. Cause: t0 reached the command line
   as a numpy scalar, whose repr is not a number. Fix: a plain float; `tests/test_top.py` now runs the
