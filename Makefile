@@ -80,9 +80,14 @@ unit: deps build
 	@echo "== unit: the project's own tests =="
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/ (the .limits.toml files are the lock's copies, which they include).
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	@echo "== signoff: every bench at every corner, one line as each run ends (this takes minutes) =="
-	signoff run signoff/smirel.toml -j $(JOBS)
+	@rc=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c: every check at every corner (this takes minutes) =="; \
+	  signoff run $$c -j $(JOBS) || rc=1; \
+	done; exit $$rc
 
 test: unit check-wells signoff
 	@echo "== signoff/pending =="; cat signoff/pending

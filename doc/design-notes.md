@@ -271,3 +271,16 @@ d_cosim where the bench needs it; each command ran from the project's root after
   bits 4 and 3 take each other's input. On a patched copy after `make netlists`,
   `signoff sim signoff/smirel.toml dac --corner tt` gives range_mv = 26.56 mV (27 s), and
   `--corner ss_cold,ff_hot -j 2` 19.87 and 28.40 mV: row dac_range fails at every corner.
+
+## Offset DAC's half-step unit
+- **Residual skewed towards negative offsets at ff_hot** (worst 2.91 mV of 20 seeds, `calib`, ff_hot,
+  schematic, see above). Cause: the half-step unit, two W=2 L=1 devices in series, gave 0.43-0.45 of a
+  code step instead of 0.5 (the `dac` bench's halfstep figures: 0.446-0.450 at tt, schematic), so the
+  rounding left -0.55 to +0.45 of a step. Fix: the stack at W=2.27: 0.49-0.50 of a step (halfstep_err
+  0.016 tt, 0.032 ss_cold, 0.007 ff_hot; `signoff sim signoff/smirel.toml dac --corner C`, schematic),
+  held by the project's row half_step (max 0.05) in `signoff/smirel.toml` and `signoff/crossings.toml`.
+- After it, `signoff sim signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4` (eq_core extracted,
+  the other blocks schematic, slope code 4): offset after trim -2.50 to +2.52 mV, worst 2.52 mV (seed 5);
+  offset before trim 0.06-16.4 mV. `--corner ss_cold --samples 5`: worst 1.14 mV (-0.06 to +1.14 mV).
+  The margin at ff_hot is the DAC's step there (~5.0 mV input-referred at code 4): half a step is 2.5 mV
+  against the 3 mV limit.
