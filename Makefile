@@ -103,7 +103,7 @@ main: deps build
 	@echo "== main 3/4: top at tt, the whole circuit with its calibration (the longest step) =="
 	$(MAIN_SIM) top --out build/main/top
 	@echo "== main 4/4: plots doc/eye_tt.png, doc/peaking_tt.png =="
-	$(PYTHON) tools/plots.py build/main/eye/spec/eye/tt build/main/peaking/spec/peaking/tt doc
+	$(PYTHON) tools/plots.py build/main/eye/spec/eye/tt build/main/peaking/spec/peaking/tt doc "eq_core extracted"
 
 clean:
 	rm -rf build

@@ -5,7 +5,6 @@ One row a finding: the review of the plan (R1-R10), the review of the first land
 second review of the plan (S1). Each row gives the case that fails without the fix, its severity,
 the fix or the reason for none, and the run that covers it. Runs are ``signoff run
 signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``signoff/pending``.
-A row marked *in progress* has its fix being built: its last column says what is planned.
 
 .. list-table::
    :header-rows: 1
@@ -84,16 +83,21 @@ A row marked *in progress* has its fix being built: its last column says what is
    * - D1. The whole circuit runs at slope code 4 at every corner
      - The eye's best code is 4 / 5 / 2 at tt / ss_cold / ff_hot, yet ``top`` fixes code 4.
      - high: binding row as specified
-     - *In progress.* Planned: ``top`` scans the eight codes through the same circuit at each corner,
-       then calibrates and receives at the best one, and prints it.
-     - Rows function_tt and function (in progress).
+     - ``top`` is a command bench (``tools/top.py``): a scan of the eight codes through the same
+       circuit, one PRBS7 period each, judged by ``tools/eye.py`` at the comparator input, then
+       calibration and reception at the chosen code, which it prints.
+     - Rows function_tt and function: codes 4 / 5 / 2 chosen at tt / ss_cold / ff_hot, 0 bit errors at
+       each (clean-clone CI run, eq_core extracted); ``tests/test_top.py``.
    * - D2. eq_core's well junctions cannot pass LVS as drawn
      - The schematic instances the kit's parasitic diodes; Magic extracts capacitances instead, so
        LVS fails on two devices or the stage loses its VDD-to-vbody path.
      - high: blocks sign-off of the drawn stage
-     - *In progress.* Planned: one source of each junction a view: the schematic keeps its diodes,
-       the extracted netlist is read to see that vbody carries its junction to VDD.
-     - ``psrr`` on the extracted stage; LVS (pending: layout, eq_core_config).
+     - One source of each junction a view: the schematic keeps its diodes (at the drawn areas); LVS
+       compares the layout with the schematic less those two diodes (``build/lvs/eq_core.spice``,
+       written by the Makefile), and the extraction holds the junctions as capacitances.
+     - ``signoff/eq_core.toml`` (LVS match; ``SIGNOFF PASS``); ``make check-wells`` reads the extracted
+       netlist: C(vbody, VDD) 12.8 fF against 9.1 fF from the drawn p-well area; ``psrr`` on the
+       extracted stage, 40.3 dB worst of 20 seeds (clean-clone CI run).
    * - D3. Benches read device internals that extraction renames
      - ``@m...[id]``, ``[gm]``, ``[vdsat]`` and ``@r...`` reads of eq_core fail or read another
        device once the stage is extracted; a run with an ngspice error is void.
@@ -105,22 +109,28 @@ A row marked *in progress* has its fix being built: its last column says what is
      - ``signoff sim signoff/smirel.toml BENCH --corner CORNER``, schematic: peaking 11.03 / 12.18 /
        9.65 dB and span 10.19 / 11.58 / 8.00 dB at tt / ss_cold / ff_hot, as before; startup 0.247 /
        0.321 / 0.179 us (0.193 / 0.263 / 0.127 before); noise 0.216 mV and cmfb 83.0 deg at tt, as
-       before. A scratch copy with eq_core's devices renamed runs all three without an error. Every
-       bench on the extracted stage at every corner is pending (layout, eq_core_config).
+       before. A scratch copy with eq_core's devices renamed runs all three without an error. With
+       eq_core drawn, every bench of ``signoff/smirel.toml`` runs on its extraction at every corner
+       (clean-clone CI run).
    * - D4. Calibration shown at the typical corner only
      - The input-referred step reaches 4.9 mV at ff, 1.71 V, 105 C; half a step plus a carry error
        can pass 3 mV.
      - high: offset limit at corners
-     - *In progress.* Planned: ``calib`` with five seeds at ss_cold and ff_hot, recorded; I_u
-       against K mended if a residual exceeds 3 mV.
-     - Recorded calib runs (in progress); row offset_after_cal.
+     - ``calib`` run outside CI at ss_cold and ff_hot: worst 2.91 mV of 20 seeds at ff_hot, skewed
+       negative, because the half-step unit was 0.43-0.45 of a step; the unit was resized to half a
+       step (project row half_step, max 0.05 step, every corner and crossing). Afterwards 2.52 mV worst
+       of 20 seeds at ff_hot and 1.14 mV of 5 at ss_cold (eq_core extracted).
+     - Design notes, "Offset DAC's half-step unit" (commands and residuals); row offset_after_cal at
+       tt; row half_step.
    * - D5. CI has no room for what the specification still needs
      - CI takes 15-25 min on 8 cores with calib at 74 % of its CPU, before the drawn stage, the
        model, the flow and four faults, against a 30-minute aim.
      - medium: CI time
-     - *In progress.* Planned: a shorter calib transient at the same 0.1 mV resolution; faults aimed
-       at short benches.
-     - CI wall time, stated in the README (in progress).
+     - ``calib`` finds each offset by a binary search that the bench runs between decisions (21
+       decisions, 1.0 us of transient; last step 4 uV after trim): ~76 s a seed instead of ~370 s.
+       The planted faults aim at ``dac`` (circuit) and LVS (layout).
+     - CI wall time 13 min 53 s on 8 cores with every configuration (README, "What CI costs");
+       ``tests/test_calib_search.py``.
    * - D6. Review table not where and what the specification says
      - The table was a Markdown file without a severity column, outside ``doc/``.
      - low: document

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet plots from the main job's runs.
 
-Usage: python3 tools/plots.py EYE_RUN PEAKING_RUN DOC
+Usage: python3 tools/plots.py EYE_RUN PEAKING_RUN DOC NETLIST
+(NETLIST: the words for the titles, e.g. "eq_core extracted")
 """
 
 import os
@@ -14,7 +15,7 @@ import eye  # noqa: E402
 from prbs7 import UI  # noqa: E402
 
 
-def main(eye_run, peaking_run, doc):
+def main(eye_run, peaking_run, doc, netlist):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -34,7 +35,7 @@ def main(eye_run, peaking_run, doc):
     ax.axvline(1.0, color="grey", lw=0.8)
     ax.set_xlabel("time (UI, 500 ps)")
     ax.set_ylabel("v(outp) - v(outn) (mV)")
-    ax.set_title("Eye at the comparator input, tt, schematic, code %d: %.0f mV" % (best, opening * 1e3), fontsize=9)
+    ax.set_title("Eye at the comparator input, tt, %s, code %d: %.0f mV" % (netlist, best, opening * 1e3), fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(doc, "eye_tt.png"))
 
@@ -46,7 +47,7 @@ def main(eye_run, peaking_run, doc):
     ax.axvline(1e9, color="grey", lw=0.8)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("differential gain (dB)")
-    ax.set_title("Equalizer response, tt, schematic", fontsize=9)
+    ax.set_title("Equalizer response, tt, %s" % netlist, fontsize=9)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()
@@ -55,8 +56,8 @@ def main(eye_run, peaking_run, doc):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plots.py EYE_RUN PEAKING_RUN DOC")
+    if len(sys.argv) != 5:
+        sys.exit("usage: plots.py EYE_RUN PEAKING_RUN DOC NETLIST")
     try:
         sys.exit(main(*sys.argv[1:]))
     except eye.WaveError as error:

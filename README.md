@@ -5,7 +5,8 @@ an accelerator chip, in SKY130 (1.71-1.89 V, -20 to 105 C, input common mode 1.2
 resistor-loaded NMOS pair with RC source degeneration peaks at 1 GHz; the degeneration resistor is an
 `nfet_01v8` in triode inside a deep n-well tied to VDD, its isolated p-well body returned to ground
 through a 10 kOhm `res_high_po`, so that above a few hundred megahertz the body follows the channel
-(less junction loading, a more linear resistance at large swing). A 3-bit slope code sets that
+(the aim: less junction loading, a more linear resistance at large swing; no run here measures that
+yet, see `body_comparison` in `signoff/pending`). A 3-bit slope code sets that
 device's gate voltage and with it the peaking. At power-up a successive-approximation loop in
 SystemVerilog shorts the inputs and trims the offset of stage and comparator with a 5-bit current DAC,
 deciding with a StrongARM comparator clocked at 100 MHz.
@@ -32,43 +33,79 @@ d_cosim with Icarus (`benches/sar_cosim.spice`). Benches are plain ngspice decks
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, which runs
-`signoff run signoff/smirel.toml -j 8`) on a clean clone, 2026-12-20, 8 cores: every analog block as
-**schematic** transistors (xschem netlists, the kit's models, estimated wire loads), the SAR logic in
-d_cosim where the bench needs it. No figure here comes from an extracted layout or from a model yet: the
-layout of eq_core and the Python model are not built (see `signoff/pending`). Bench decks are
-`benches/NAME.sp`; corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors
-high), ff_hot (ff, 1.89 V, 105 C, low). Rows with samples run 20 fixed-seed mismatch samples at tt.
-The last line of that run: `SIGNOFF OPEN` (every failure is on the pending list).
+All figures below come from one run of `.ci/run` (`make test`, which runs `signoff run -j 8` on
+`signoff/crossings.toml`, `signoff/eq_core.toml` and `signoff/smirel.toml`) on a clean clone with an
+empty HOME, 2026-12-20, 8 cores. **eq_core is drawn** (`layout/eq_core.tcl`) and every bench that holds
+it simulates its extraction (Magic, capacitance only); the other six blocks are **schematic**
+transistors (xschem netlists, the kit's models, estimated wire loads); the SAR logic runs in d_cosim
+where a bench needs it. No figure comes from a model yet: the Python model is not built (see
+`signoff/pending`). Bench decks are `benches/NAME.sp`; corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+-20 C, resistors and capacitors high), ff_hot (ff, 1.89 V, 105 C, low). Rows with samples run 20
+fixed-seed mismatch samples at tt. signoff's table words every row of `smirel.toml` "met on the
+schematic", since six of its seven blocks are; the netlist column below says which blocks were drawn.
+Last lines: `SIGNOFF PASS crossings`, `SIGNOFF PASS eq_core`, `SIGNOFF OPEN smirel` (every failure is on
+the pending list: the model, the logic's bench, reset test and flow).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Peaking at code 7 (1 GHz over 20 MHz) | >= 6 dB | 11.03 | 12.18 | 9.65 | peaking | schematic (extracted: pending) |
-| Peaking span over the 8 codes | >= 3 dB | 10.19 | 11.58 | 8.00 | peaking | schematic (extracted: pending) |
-| Vertical eye at the comparator input, PRBS7, best code | >= 100 mV | 585 (code 4) | 708 (code 5) | 466 (code 2) | eye | schematic |
-| Offset after calibration, worst of 20 seeds | <= 3 mV | 1.56 (0.16-1.56) | - | - | calib | schematic |
-| Calibration time, worst of 20 seeds | <= 1 us | 0.535 | - | - | calib | schematic |
-| Offset before trim (printed) | - | 0.42-19.6 mV | - | - | calib | schematic |
-| DAC range, input-referred, least side and code | >= 30 mV | 49.8 | 37.3 | 53.3 | dac | schematic |
-| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 40.2 | - | - | psrr | schematic (extracted: pending) |
-| CMFB phase margin | >= 55 deg | 83.0 | 81.6 | 85.0 | cmfb | schematic |
-| Bias start-up after the supply ramp | <= 1 us | 0.193 | 0.263 | 0.127 | startup | schematic |
-| Supply power | <= 7 mW | 4.33 | - | - | power | schematic |
-| Whole circuit, bit errors over 127 decisions (tt row) | 0 | 0 | - | - | top | schematic + SAR in d_cosim |
-| Whole circuit, bit errors over 127 decisions (every corner) | 0 | 0 | 0 | 0 | top | schematic + SAR in d_cosim |
-| THD, 500 mVppd 200 MHz, code 7 (stretch) | <= -35 dBc | -44.0 | - | - | thd | schematic |
-| Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.216 | - | - | noise | schematic |
+| Peaking at code 7 (1 GHz over 20 MHz) | >= 6 dB | 10.93 | 11.99 | 9.62 | peaking | eq_core extracted |
+| Peaking span over the 8 codes | >= 3 dB | 10.34 | 11.74 | 8.13 | peaking | eq_core extracted |
+| Drawn stage alone, peaking at code 7 (`eq_core.toml`) | >= 6 dB | 11.07 | 12.16 | 9.75 | core_ac | eq_core extracted |
+| Vertical eye at the comparator input, PRBS7, best code | >= 100 mV | 567 (code 4) | 679 (code 5) | 454 (code 2) | eye | eq_core extracted |
+| Offset after calibration, worst of 20 seeds | <= 3 mV | 1.71 (0.004-1.71) | - | - | calib | eq_core extracted |
+| Calibration time, worst of 20 seeds | <= 1 us | 0.535 | - | - | calib | eq_core extracted |
+| Offset before trim (printed) | - | 0.06-10.8 mV | - | - | calib | eq_core extracted |
+| DAC range, input-referred, least side and code | >= 30 mV | 49.0 | 37.0 | 53.1 | dac | eq_core extracted |
+| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 40.3 | - | - | psrr | eq_core extracted |
+| CMFB phase margin | >= 55 deg | 82.1 | 80.3 | 84.5 | cmfb | eq_core extracted |
+| Bias start-up after the supply ramp | <= 1 us | 0.247 | 0.321 | 0.177 | startup | eq_core extracted |
+| Supply power | <= 7 mW | 4.33 | - | - | power | eq_core extracted |
+| Whole circuit, bit errors over 127 decisions (tt row) | 0 | 0 (code 4) | - | - | top | eq_core extracted, SAR in d_cosim |
+| Whole circuit, bit errors over 127 decisions (every corner) | 0 | 0 (code 4) | 0 (code 5) | 0 (code 2) | top | eq_core extracted, SAR in d_cosim |
+| THD, 500 mVppd 200 MHz, code 7 (stretch) | <= -35 dBc | -42.8 | - | - | thd | eq_core extracted |
+| Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 | - | - | noise | eq_core extracted |
+| Half-step unit against half a code step (project row) | <= 0.05 step | 0.016 | 0.032 | 0.007 | dac | eq_core extracted |
+| eq_core area, bounding box (reported) | - | 4815 um2 (53.0 x 90.8 um) | | | `eq_core.toml` | layout |
 | Model peaking against the extracted stage | <= 0.5 dB | pending | pending | pending | model (not built) | - |
 | Logic bench failures / reset unknowns / route violations / slacks | 0 / 0 / 0 / >= 0 | pending | - | - | logic, reset, flow (not built) | - |
 
-Also printed by the same run: the input short's on-resistance 922 / 1299 / 602 ohm (tt / ss_cold /
-ff_hot, `top`), trimmed DAC code 15 at every corner (`top`), eye at every code (`eye`). The selected
-slope code of the `top` and `calib` benches is 4, the best eye at tt; at ss_cold and ff_hot the
-best eye is at codes 5 and 2, and `top` still receives every bit at code 4.
+The drawn stage (`signoff/eq_core.toml`): DRC with no error in the kit's KLayout deck and in Magic's
+full rules, LVS match (17 devices, 12 ports, against the schematic less its two well-junction diodes,
+which the extraction holds as capacitances), 655 fF of extracted wiring, the planted layout fault caught
+by LVS. `make check-wells` reads the extraction: C(vbody, VDD) 12.8 fF, the isolated p-well's junction.
+
+Also printed by the same run: `top` scans the eight slope codes at each corner through the same circuit
+(one PRBS7 period each, judged by `tools/eye.py` at the comparator input) and chooses codes 4 / 5 / 2 at
+tt / ss_cold / ff_hot (scanned eyes 564 / 676 / 453 mV), calibrates (trimmed DAC code 15 at every
+corner, 0.535 us) and receives at that code; the input short's on-resistance is 922 / 1299 / 602 ohm.
+
+**Crossings** (`signoff/crossings.toml`, the project's own rows at the specification's limits, every
+block schematic), same run: SIGNOFF PASS.
+
+| Corner | Peaking, code 7 | Span | DAC range | CMFB PM | Start-up | Half-step |
+|---|---|---|---|---|---|---|
+| tt | 11.04 dB | 10.19 dB | 49.8 mV | 83.0 deg | 0.247 us | 0.016 |
+| ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.42 | 10.65 | 41.8 | 82.5 | 0.265 | 0.032 |
+| ff_hot_low (ff, 1.71 V, 105 C, passives low) | 9.42 | 7.78 | 52.2 | 84.9 | 0.191 | 0.004 |
+| ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.38 | 9.30 | 43.1 | 83.7 | 0.214 | 0.031 |
+| ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.30 | 12.00 | 34.7 | 81.0 | 0.303 | 0.017 |
+
+**Calibration off the typical corner** (recorded once, outside CI; `doc/design-notes.md`): `signoff sim
+signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4`, eq_core extracted: worst 2.52 mV (the
+DAC's step there is ~5.0 mV, half a step 2.5 mV); `--corner ss_cold --samples 5`: worst 1.14 mV.
+
+**What CI costs** (the same run; wall time 13 min 53 s on 8 cores): Python packages (already present) and build 7 s,
+the project's tests 56 s, `crossings.toml` 27 s of simulation, `eq_core.toml` about 15 s (DRC, LVS,
+extraction, core_ac, the fault), `smirel.toml` 11 min 38 s of simulation plus its planted fault 31 s.
+CPU by bench in `smirel.toml` (seconds a run, from the run folders' times): top 400 a corner (1,208 in
+all), calib 76 a seed (1,527), eye 212 a corner (635), thd 54, psrr 3 a seed (55), dac 23 a corner,
+power 20, peaking, startup, cmfb and noise under 10 each: about 60 CPU-minutes, so a 2-core machine
+needs about 35 minutes.
 
 The datasheet (`doc/datasheet.md`) gives the interface and the figures by code. The plots
-`doc/eye_tt.png` and `doc/peaking_tt.png` are made by `make` (`tools/plots.py` from the
-`eye` and `peaking` benches at tt, schematic).
+`doc/eye_tt.png` and `doc/peaking_tt.png` are drawn by `tools/plots.py` from the `eye` and
+`peaking` benches at tt with eq_core extracted (this run's folders; `make` draws them anew), and
+`doc/eq_core_layout.png` by `make layout-plot` (`tools/layout_png.py` from the built GDS).
 
 ## Departures from the first plan
 
@@ -83,7 +120,18 @@ The datasheet (`doc/datasheet.md`) gives the interface and the figures by code. 
   cycle before the edge that reads it): 4 cycles a bit, 53-54 cycles in all.
 - The offset DAC's input-referred step is 2.5-5.0 mV over codes and corners (`dac`, schematic) against
   the plan's 2.4 mV target: a range of >= 36 mV at ss_cold sets I_u, and K/gm moves 1.5x over corners.
-  The rounding keeps the residual within half a step (limit 3 mV; 1.56 mV worst of 20 seeds at tt).
+  The rounding keeps the residual within half a step (limit 3 mV; 1.71 mV worst of 20 seeds at tt and
+  2.52 mV at ff_hot, eq_core extracted). The half-step unit is sized to half a code step (0.49-0.53 of
+  a step over codes and corners, project row half_step).
+- Wire loads: `spice/smirel.spice` keeps its estimated loads on the nets between blocks (eq_core's
+  ports to the comparator, DAC, short switch, bias and CM loop), since the level above is not drawn;
+  eq_core's own wiring comes from its extraction, and the schematic has no estimate of it to remove.
+- The eq_core schematic keeps the kit's two well-junction diodes (p-well to deep n-well on vbody, deep
+  n-well to substrate) at the drawn areas; LVS compares the layout with a netlist that the Makefile
+  writes without them (`build/lvs/eq_core.spice`), because Magic extracts those junctions as
+  capacitances. In `signoff/smirel.toml` that netlist is also what `--schematic` simulates.
+- `top` is a command bench (`tools/top.py`): it runs a scan deck (`benches/top_scan.sp`) and then the
+  receive deck (`benches/top.sp`) at the code it chose.
 
 Design failures met on the way, with their causes and fixes, are in `doc/design-notes.md`; each
 finding of the design review, with its severity and the run that covers it, in `doc/design_review.rst`.
@@ -93,23 +141,25 @@ finding of the design review, with its severity and the run that covers it, in `
 Two commands do all the set-up on a fresh machine (with the tools listed below on PATH):
 
     make          # the main job: Python packages, build, peaking, eye and the whole circuit at tt, plots
-    make test     # what CI runs: build, the project's own tests, `signoff run signoff/smirel.toml`, pending list
+    make test     # what CI runs: build, the project's own tests, the well reading of the extracted stage,
+                  # `signoff run` on every configuration in signoff/, pending list
 
 Both start with `make deps`, which installs the Python packages that the project imports (numpy,
-pytest, matplotlib) with pip; `.ci/run` runs it too, so the list lives in the Makefile alone. Each
+pytest, matplotlib, klayout) with pip; `.ci/run` runs it too, so the list lives in the Makefile alone. Each
 long step prints a line (`== main 2/4: ...`) before it starts: `signoff` prints its figures only when
 a call ends, so `make` runs the main job's benches one call at a time.
 
 Tools the project needs: ngspice 45 (with XSPICE d_cosim and Icarus' ivlng), xschem, Icarus Verilog,
-the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and **`signoff`**, the project's sign-off command
+Magic, netgen and KLayout (the drawn stage's DRC, LVS and extraction), the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and **`signoff`**, the project's sign-off command
 (`signoff help`). `signoff run` prints a last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which lists every row not met and every
 part not built yet, with its reason.
 
 While designing, run one bench at one corner:
 
-    make netlists rtl
+    make netlists rtl layout
     signoff sim signoff/smirel.toml peaking --corner tt
+    signoff run signoff/eq_core.toml -j 2     # the drawn stage alone: DRC, LVS, extraction, core_ac
 
 ## Layout of the repository
 
@@ -117,9 +167,10 @@ While designing, run one bench at one corner:
 |---|---|
 | `cells/` | the seven leaf cells, xschem schematics and symbols |
 | `spice/smirel.spice` | the top level, hand-written |
+| `layout/eq_core.tcl` | the drawn equalizing stage, a Magic script with the kit's device generators (`make layout`) |
 | `rtl/sar_cal.sv` | the calibration logic |
 | `benches/` | ngspice benches, the channel, the PRBS7 transmitter (generated by `tools/prbs7.py`), the logic's d_cosim wrapper |
-| `tools/` | the project's own measurements (eye, THD, bit errors), the PRBS7 generator, plots |
-| `tests/` | tests of the measurements and of the channel (`pytest`); `tests/cases/`: inputs the project writes |
-| `signoff/` | sign-off configuration, the locked limits' copies, the pending list |
+| `tools/` | the project's own measurements (eye, THD, bit errors), the top bench's command, the well reading of the extraction, the PRBS7 generator, plots |
+| `tests/` | tests of the measurements, the top command, the well reading and the channel (`pytest`); `tests/cases/`: inputs the project writes; `tests/faults/`: the planted faults' patches |
+| `signoff/` | sign-off configurations (`smirel`, `eq_core`, `crossings`), the locked limits' copies, the pending list |
 | `doc/` | review table, design notes, plots |

@@ -1,9 +1,12 @@
 # Smirel datasheet
 
 Self-calibrating receive equalizer (CTLE) for a 2 Gb/s die-to-die link, SKY130 (sky130A).
-Every figure names its run; all come from schematic transistor netlists (xschem netlists with the
-kit's models and estimated wire loads), in one `signoff run signoff/smirel.toml` (`.ci/run` on a clean
-clone, 2026-12-20) unless a row names a `signoff sim` run of one bench. None comes from an extracted layout or from the model yet: both are pending.
+Every figure names its run. Unless a row names a `signoff sim` run of one bench, all come from one
+`.ci/run` on a clean clone (2026-12-20, 8 cores: `signoff run` on `signoff/smirel.toml`,
+`signoff/eq_core.toml` and `signoff/crossings.toml`), with **eq_core drawn and extracted** (Magic,
+capacitance only) and the other six blocks as schematic transistor netlists (xschem netlists with the
+kit's models and estimated wire loads between blocks). No figure comes from the model yet: it is
+pending.
 
 ## Operating conditions
 
@@ -67,42 +70,71 @@ static: after a code change, raise cal_en again.
 
 ## Figures
 
+eq_core extracted, other blocks schematic, clean-clone CI run:
+
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Peaking at code 7, 1 GHz over 20 MHz | >= 6 dB | 11.03 dB | 12.18 dB | 9.65 dB | peaking |
-| Peaking span, codes 0-7 | >= 3 dB | 10.19 dB | 11.58 dB | 8.00 dB | peaking |
-| Eye at the comparator input, best code | >= 100 mV | 585 mV (4) | 708 mV (5) | 466 mV (2) | eye |
-| Offset after calibration, 20 seeds, code 4 | <= 3 mV | 1.56 mV worst | | | calib |
-| Offset before trim, 20 seeds | printed | 0.42-19.6 mV | | | calib |
-| Calibration time | <= 1 us | 0.535 us | | | calib, top |
-| DAC range, input-referred | >= 30 mV | 49.8 mV | 37.3 mV | 53.3 mV | dac |
-| PSRR 10-500 MHz, 20 seeds, DAC 0/16/31 | >= 30 dB | 40.2 dB | | | psrr |
-| CMFB phase margin | >= 55 deg | 83.0 deg | 81.6 deg | 85.0 deg | cmfb |
-| Bias start-up after the supply ramp (1) | <= 1 us | 0.247 us | 0.321 us | 0.179 us | startup |
+| Peaking at code 7, 1 GHz over 20 MHz | >= 6 dB | 10.93 dB | 11.99 dB | 9.62 dB | peaking |
+| Peaking span, codes 0-7 | >= 3 dB | 10.34 dB | 11.74 dB | 8.13 dB | peaking |
+| Drawn stage alone, peaking at code 7 | >= 6 dB | 11.07 dB | 12.16 dB | 9.75 dB | core_ac (`eq_core.toml`) |
+| Eye at the comparator input, best code | >= 100 mV | 567 mV (4) | 679 mV (5) | 454 mV (2) | eye |
+| Offset after calibration, 20 seeds, code 4 | <= 3 mV | 1.71 mV worst | | | calib |
+| Offset before trim, 20 seeds | printed | 0.06-10.8 mV | | | calib |
+| Calibration time | <= 1 us | 0.535 us | 0.535 us | 0.535 us | calib (tt), top |
+| DAC range, input-referred | >= 30 mV | 49.0 mV | 37.0 mV | 53.1 mV | dac |
+| Half-step unit, off half a code step (worst code) | <= 0.05 step | 0.016 | 0.032 | 0.007 | dac |
+| PSRR 10-500 MHz, 20 seeds, DAC 0/16/31 | >= 30 dB | 40.3 dB | | | psrr |
+| CMFB phase margin | >= 55 deg | 82.1 deg | 80.3 deg | 84.5 deg | cmfb |
+| Bias start-up after the supply ramp | <= 1 us | 0.247 us | 0.321 us | 0.177 us | startup |
 | Supply power (clock and data running) | <= 7 mW | 4.33 mW | | | power |
-| Bit errors, whole circuit, 127 decisions | 0 | 0 | 0 | 0 | top |
-| THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -44.0 dBc | | | thd |
-| Input noise to 1 GHz, code 7, from .noise (stretch) | <= 0.5 mV | 0.216 mV | | | noise |
+| Slope code that `top` chooses | | 4 | 5 | 2 | top |
+| Bit errors, whole circuit, 127 decisions, at that code | 0 | 0 | 0 | 0 | top |
+| THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -42.8 dBc | | | thd |
+| Input noise to 1 GHz, code 7, from .noise (stretch) | <= 0.5 mV | 0.211 mV | | | noise |
 | Input short on-resistance | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | top |
+| eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | `eq_core.toml` |
 
-(1) `signoff sim signoff/smirel.toml startup --corner CORNER`, schematic, 2026-12-20, with the
-criterion of "How the figures are measured" below; the clean-clone run's criterion, which read the
-tails' currents, gave 0.193 / 0.263 / 0.127 us.
+Calibration off the typical corner (once, outside CI): `signoff sim signoff/smirel.toml calib --corner
+ff_hot --samples 20 -j 4` gives 2.52 mV worst after trim, `--corner ss_cold --samples 5` 1.14 mV
+(eq_core extracted, code 4). At ff_hot the DAC's input-referred step is about 5.0 mV, so the rounding's
+half step, 2.5 mV, is most of the 3 mV limit there.
 
-By code at tt (`peaking`, schematic; the last row from `signoff sim signoff/smirel.toml peaking
---corner tt` on 2026-12-20, the same peaking and gain to every printed digit):
+At the crossings (`signoff/crossings.toml`, every block schematic, the same CI run): peaking at code 7
+9.42-12.30 dB, span 7.78-12.00 dB, DAC range 34.7-52.2 mV, CMFB phase margin 81.0-84.9 deg, start-up
+0.191-0.303 us over ss, 1.71 V, -20 C with passives typical or low; ff, 1.71 V, 105 C, passives low; and
+ff, 1.89 V, -20 C, passives high (the README's table has each corner).
+
+**Choosing the slope code.** Scan the eight codes with the link running and keep the one with the
+widest eye at the comparator input, then calibrate at that code. The `top` bench does this at each
+corner (one PRBS7 period a code after 16 bits of settling, `tools/eye.py`'s opening; on equal
+openings the lower code). After a change of code, raise `cal_en` again.
+
+By code at tt (`peaking`, eq_core extracted, the clean-clone CI run):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Peaking, dB | 0.84 | 1.38 | 2.19 | 3.21 | 4.65 | 6.45 | 8.65 | 11.03 |
-| Gain at 20 MHz | 2.55 | 2.41 | 2.22 | 2.00 | 1.74 | 1.45 | 1.15 | 0.89 |
-| Input over the pair's gate-source voltage (vin_vgs) | 1.27 | 1.34 | 1.44 | 1.57 | 1.76 | 2.01 | 2.36 | 2.77 |
+| Peaking, dB | 0.59 | 1.16 | 2.00 | 3.06 | 4.53 | 6.34 | 8.56 | 10.93 |
+| Gain at 20 MHz | 2.61 | 2.46 | 2.26 | 2.03 | 1.76 | 1.46 | 1.16 | 0.90 |
+| Input over the pair's gate-source voltage (vin_vgs) | 1.26 | 1.33 | 1.44 | 1.57 | 1.76 | 2.02 | 2.37 | 2.79 |
 
 ![Equalizer response at tt](peaking_tt.png)
 
 ![Eye at the comparator input at tt](eye_tt.png)
 
-Both plots: `make` (`tools/plots.py` from the `eye` and `peaking` benches at tt, schematic).
+Both plots: `tools/plots.py` from the `eye` and `peaking` benches at tt with eq_core extracted (the
+clean-clone CI run's folders; `make` draws them anew).
+
+## Layout
+
+![eq_core as drawn](eq_core_layout.png)
+
+`layout/eq_core.tcl` draws the equalizing stage with Magic's sky130 device generators (`make layout`;
+the picture: `make layout-plot`). From the bottom: the tail row, common-centroid (C1 M1 M2 C2 C2 M2 M1
+C1, mirrored and CMFB-trimmed tails); the input pair, common-centroid with a dummy at each end; the
+isolated degeneration device in its deep n-well (tied to VDD through its n-well ring, the p-well tapped
+to vbody) between R_fix and the 10 kOhm body resistor; the loads and the CM sensing resistors. The two
+C_s halves sit side by side over the tail row and the pair. Every net has a metal3 spine on the right,
+with VSS spines between differential pairs. DRC clean (KLayout deck and Magic), LVS match, 4815 um2.
 
 ## Test signals
 
@@ -136,6 +168,24 @@ by which the degeneration divides the gate drive) and the output over that gate-
 vslope and vsrc. Each code's |gain| is written to `peaking_codeN` for the plot. All of these are node
 voltages and the supply's current, so they hold on the extracted stage: srcp and srcn, eq_core's
 source nodes, are read by their schematic names.
+
+**Calibration (`calib`).** The whole circuit with the SAR logic in d_cosim: VDD ramps in 100 ns,
+rst_n and cal_en rise at the ramp's end, and cal_time_us runs from cal_en to cal_done. Then each
+offset is found by a binary search of the transmitter's differential input vd, which the bench runs
+between comparator decisions: 2 to 4 ns after each rising clock edge a bench integrator moves vd one
+step, down after a 1 (outp above outn) and up after a 0, step k being 2^-k of the first. After trim:
+11 steps from 4 mV (range +-8 mV, last step 4 uV); then cal_en falls and a reset pulse returns the
+logic to its middle code with cal_short low, and before trim: 10 steps from 32 mV (range +-64 mV, last
+step 62.5 uV). The offset is where the search ends; its magnitude is the figure and the signed value
+is printed beside it, with the trimmed DAC code.
+
+**Whole circuit (`top`, `tools/top.py`).** A command bench of two decks. The scan deck
+(`benches/top_scan.sp`) runs the receiver as after reset at each of the eight codes: 16 bits to
+settle, then one PRBS7 period, judged by `tools/eye.py` at the comparator input. The receive deck
+(`benches/top.sp`) ramps VDD, calibrates at the chosen code (cal_en at the ramp's end), idles the
+transmitter at zero differential until calibration ends, then sends PRBS7 through the channel with the
+clock's rising edges at the scan's best sampling delay; `tools/ber.py` counts bit errors over 127
+decisions (20 UI apart, so every bit of the pattern is decided once) at the best cyclic alignment.
 
 **Start-up (`startup`).** VDD ramps from 0 to its corner value in 200 ns, from 10 ns; the reference
 current flows throughout; logic inputs that sit high follow the supply (slope code 7, DAC code 16).
@@ -189,6 +239,6 @@ onto the nearest grid that does. It needs at least 40 samples a period (no harmo
 folds onto harmonics 2-9); a missing, empty or garbled file, or too short a record, fails.
 
 ## Not yet shown
-The extracted stage (layout of eq_core), the Python model and its agreement with the extracted stage,
-the logic's self-checking bench, its reset test and its OpenROAD flow, and the planted faults: each
-stands in `signoff/pending`. Noise is an estimate from .noise (transient devices are silent in ngspice).
+The Python model and its agreement with the extracted stage, the logic's self-checking bench, its reset
+test and its OpenROAD flow, the planted faults in the logic and in a circuit that moves a figure of the
+model, and what the body technique buys (body floating against tied): each stands in `signoff/pending`. Noise is an estimate from .noise (transient devices are silent in ngspice).

@@ -276,7 +276,7 @@ d_cosim where the bench needs it; each command ran from the project's root after
 - **Residual skewed towards negative offsets at ff_hot** (worst 2.91 mV of 20 seeds, `calib`, ff_hot,
   schematic, see above). Cause: the half-step unit, two W=2 L=1 devices in series, gave 0.43-0.45 of a
   code step instead of 0.5 (the `dac` bench's halfstep figures: 0.446-0.450 at tt, schematic), so the
-  rounding left -0.55 to +0.45 of a step. Fix: the stack at W=2.27: 0.49-0.50 of a step (halfstep_err
+  rounding left -0.55 to +0.45 of a step. Fix: the stack at W=2.27: 0.49-0.53 of a step (halfstep_err
   0.016 tt, 0.032 ss_cold, 0.007 ff_hot; `signoff sim signoff/smirel.toml dac --corner C`, schematic),
   held by the project's row half_step (max 0.05) in `signoff/smirel.toml` and `signoff/crossings.toml`.
 - After it, `signoff sim signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4` (eq_core extracted,
