@@ -1,18 +1,7 @@
-* Smirel offset DAC range bench: input-referred offset that the 5-bit DAC adds on each side of its middle
+* Smirel offset DAC bench: input-referred range and step over the slope codes, half-step unit
 *
-* Row: dac_range (range_mv). Whole top, DC operating points at each of the eight slope codes:
-* the stage's DC differential gain A from a small differential input (+-1 mV through the
-* transmitter's 50 ohm a side, 1.2 V common mode) at DAC code 16, and the differential output
-* V(outp)-V(outn) at DAC codes 0, 16 (middle) and 31 with zero input, cal_short low (half-step
-* unit into outp at every code, so it cancels in the differences). Range per side:
-*   upper = |Vout(31) - Vout(16)| / A,  lower = |Vout(0) - Vout(16)| / A.
-* range_mv is the least over both sides and all eight codes. Also printed for each code c:
-* range_lo_mv_c<c>, range_hi_mv_c<c>, the input-referred step |Vout(31) - Vout(0)| / (31 A)
-* (step_mv_c<c>) and A (gain_dc_c<c>). Comparator held in reset (clk low through 50 ohm).
-* Half-step unit: at code 16 the output with cal_short high (unit into outn, as during the search)
-* and low (into outp, after it), over one code step: halfstep_c<c> = +0.5 when the released unit
-* acts as half a code upwards, which turns the keep/clear search into rounding; halfstep_err is the
-* largest |halfstep_c<c> - 0.5| over the eight codes (project row half_step).
+* Rows dac_range (range_mv) and half_step (halfstep_err). Whole top, DC operating points at each
+* of the eight slope codes; the method is in the datasheet, "How the figures are measured".
 .include ../spice/smirel.spice
 
 .param s2v=0 s1v=0 s0v=0

@@ -169,6 +169,17 @@ vslope and vsrc. Each code's |gain| is written to `peaking_codeN` for the plot. 
 voltages and the supply's current, so they hold on the extracted stage: srcp and srcn, eq_core's
 source nodes, are read by their schematic names.
 
+**Offset DAC (`dac`).** DC operating points of the whole top at each of the eight slope codes, the
+comparator held in reset (clock low through 50 ohm). The stage's DC differential gain A comes from
++-1 mV at the transmitter (50 ohm a side, 1.2 V common mode) at DAC code 16; then, with zero input and
+cal_short low, the differential output at DAC codes 0, 16 and 31. For each code c: range_hi_mv_c =
+|Vout(31) - Vout(16)| / A, range_lo_mv_c = |Vout(0) - Vout(16)| / A, the input-referred step
+step_mv_c = |Vout(31) - Vout(0)| / (31 A), and gain_dc_c = A. range_mv is the least side over all
+codes. The half-step unit: at code 16 the output with cal_short high (the unit into outn, as during
+the search) and low (into outp, after it), over one code step (Vout(31) - Vout(0)) / 31, is
+halfstep_c, +0.5 when the released unit acts as half a code upwards, which turns the keep/clear search
+into rounding; halfstep_err is the largest |halfstep_c - 0.5| over the codes.
+
 **Calibration (`calib`).** The whole circuit with the SAR logic in d_cosim: VDD ramps in 100 ns,
 rst_n and cal_en rise at the ramp's end, and cal_time_us runs from cal_en to cal_done. Then each
 offset is found by a binary search of the transmitter's differential input vd, which the bench runs
