@@ -5,6 +5,9 @@
 #   make rtl        the calibration logic compiled for ngspice's d_cosim (build/rtl/sar_cal.vvp)
 #   make layout     the drawn eq_core (build/layout/eq_core.gds) and its LVS netlist (build/lvs/eq_core.spice)
 #   make check-wells  reads the extracted eq_core for its well junctions (after signoff extract)
+#   make logic-bench  the calibration logic's self-checking bench (Icarus)
+#   make reset-test   the calibration logic's reset test with unknown inputs (Icarus)
+#   make flow         the calibration logic through the stock OpenROAD flow, timed at slow and fast
 #   make layout-plot  doc/eq_core_layout.png from the built GDS
 #   make test       what CI runs: build, the project's own tests, signoff run on every configuration
 SHELL := /bin/bash
@@ -19,7 +22,8 @@ PY_PACKAGES := numpy pytest matplotlib klayout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build netlists rtl layout check-wells layout-plot test unit signoff main plots clean
+.PHONY: all deps build netlists rtl layout check-wells layout-plot test unit signoff main plots clean \
+	logic-bench reset-test flow
 all: main
 
 deps:
@@ -74,6 +78,17 @@ rtl: build/rtl/sar_cal.vvp
 build/rtl/sar_cal.vvp: rtl/sar_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The calibration logic: its Icarus benches (tools/rtl_bench.py) and the stock OpenROAD flow
+# (flow/run.sh, NUM_CORES from the environment, default 2), each runnable alone.
+logic-bench:
+	$(PYTHON) tools/rtl_bench.py logic --out build/tb
+
+reset-test:
+	$(PYTHON) tools/rtl_bench.py reset --out build/tb
+
+flow:
+	flow/run.sh $(abspath build/flow)
 
 # The project's own tests: measurement tools, the channel.
 unit: deps build
