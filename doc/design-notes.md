@@ -284,3 +284,44 @@ d_cosim where the bench needs it; each command ran from the project's root after
   offset before trim 0.06-16.4 mV. `--corner ss_cold --samples 5`: worst 1.14 mV (-0.06 to +1.14 mV).
   The margin at ff_hot is the DAC's step there (~5.0 mV input-referred at code 4): half a step is 2.5 mV
   against the 3 mV limit.
+
+## Calibration logic: bench, reset test, flow
+- **Self-checking bench** (`rtl/tb/sar_cal_tb.sv` around `rtl/tb/frontend_model.sv`; bench `logic`,
+  `tools/rtl_bench.py`). The model decides on the offset at zero input less the DAC's correction, with
+  the half-step unit released by cal_short's fall, a step error at the major carry, a DAC and stage
+  that settle 4 ns after a code changes, a bias that gives wrong decisions for 300 ns after the inputs
+  are shorted, and a noise flip of one decision in four. The expected code comes from a linear scan of
+  the model (the largest code that still decides 1), not from a search. `signoff sim
+  signoff/smirel.toml logic`: failures = 0, checks = 6904 (1.5 s wall).
+- **Bench counted the previous case's cal_done.** Symptom: the first run gave 624 failures, "cal_done
+  at clock edge 1 after cal_en" and wrong codes, on a logic that was right. Cause: cal_done stays high
+  from the last calibration until the new rising edge of cal_en has passed the two synchronising
+  flops (2-3 cycles), and the bench took the first high cal_done as the end of the new search. Fix:
+  a case counts cal_done only after it has seen it low.
+- No design failure was found in `rtl/sar_cal.sv`; it is unchanged. Slips that the bench catches
+  (`tests/test_logic_bench.py`): the majority replaced by the last decision, 29 cycles of settling
+  instead of 32, a rising cal_en ignored during a search, each bit read one cycle early.
+- **Reset test** (`rtl/tb/sar_cal_reset_tb.sv`; bench `reset`): rst_n falls at 3 ns with clk, cal_en
+  and cmp unknown, the clock starts under reset, inputs are driven at the release, two calibrations
+  run, and a second reset in mid-search makes cal_en and cmp unknown again. `signoff sim
+  signoff/smirel.toml reset`: unknown_outputs = 0 (6882 samples, 2 calibrations completed). With the
+  reset made synchronous, all 7 output bits are unknown until the first clock edge (the test reads 7).
+- **Timing script stopped at its first report** (STA-0562, "check_setup -max is not a known keyword"):
+  OpenROAD's `tee` takes one command, and a braced list of several was read as one. Fix:
+  `flow/sta.tcl` runs `tee` once for each report.
+- **Stock flow** (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`; ORFS, sky130hd, NUM_CORES=2):
+  the flow repairs at CORNERS = slow fast with the kit's sky130_fd_sc_hd__ss_100C_1v60 and
+  __ff_n40C_1v95 (each just outside the supply range 1.71-1.89 V, on its own side), hold margin
+  0.1 ns; then `flow/sta.tcl` times the routed design with its OpenRCX parasitics at each Liberty
+  loaded alone, with the constraints' 5 % derate. `signoff sim signoff/smirel.toml flow` (1 min 35 s
+  wall, of which the flow 92 s): route_violations = 0 (the router's 46 violations after its first
+  iteration reach 0 by the fourth; no antenna violation), setup slack 2.53 ns slow and 4.008 ns fast,
+  hold 0.835 ns slow and 0.107 ns fast; 140 cells (24 flip-flops, 35 timing-repair buffers, fill and
+  taps not counted), 1504 um2 of cells in a 70 x 70 um die. The flow's report_power at OpenSTA's
+  default activity: 162 uW at the slow Liberty (1.60 V, 101 uA) and 239 uW at the fast one (1.95 V,
+  123 uA). The worst setup path is dac[4]'s output against the 5 ns output delay; the worst hold at
+  the fast corner is a register's own feedback.
+- **Planted fault `logic_last_vote`** (`tests/faults/logic_last_vote.patch`): the bit is kept or cleared
+  on the third decision alone. On a copy of the project with the patch applied, `signoff sim
+  signoff/smirel.toml logic` gives failures = 50 (every one at a flip of the third decision): row
+  logic_bench missed.
