@@ -1,13 +1,8 @@
-* Smirel THD bench: 500 mVppd 200 MHz sine at slope code 7
+* Smirel THD bench: 500 mVppd 200 MHz sine at a slope code (7 unless given)
 *
-* Row: thd (thd_dbc, stretch, tt), computed by tools/thd.py from thd_wave.txt, which this deck
-* writes in its run folder: a header line, then time and v(outp)-v(outn) on a uniform 2 ps
-* step, 0 to 62 ns (tools/thd.py leaves out the first 10 ns and takes the last whole periods,
-* 10 of 200 MHz). The transmitter is a sine of 500 mV differential peak-to-peak, Thevenin 50 ohm
-* a side, 1.2 V common mode, straight to the pins (no channel: the stage's own distortion).
-* Offset DAC at code 16, cal_short low, clock held low (comparator in reset, so that its
-* kickback does not fold onto the harmonics of 200 MHz). Also printed: the output's peak
-* differential swing.
+* Row thd (thd_dbc, stretch) at code 7; tools/thd.py reads thd_wave.txt. Conditions and method:
+* Smirel datasheet, "How the figures are measured". Sine straight to the pins (no channel),
+* DAC code 16, cal_short low, clock low.
 .include ../spice/smirel.spice
 
 VDD VDD 0 {vdd}
@@ -15,9 +10,12 @@ Iref VDD iref 50u
 Rref VDD iref 1Meg
 Vclk clk_src 0 0
 Rclk clk_src clk 50
-Vs2 slope2 0 {vdd}
-Vs1 slope1 0 {vdd}
-Vs0 slope0 0 {vdd}
+* slope code: the row's is 7; other codes for THD against code (signoff sim ... --at code=0,1,...)
+.param code=7
+.csparam code={code}
+Vs2 slope2 0 {floor(code/4)*vdd}
+Vs1 slope1 0 {(floor(code/2)-2*floor(code/4))*vdd}
+Vs0 slope0 0 {(code-2*floor(code/2))*vdd}
 Vd4 dac4 0 {vdd}
 Vd3 dac3 0 0
 Vd2 dac2 0 0
@@ -36,6 +34,7 @@ Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_sh
 .control
 set num_threads=1
 tran 2p 62n 0 2p
+echo "slope_code = $&code"
 let vd = v(outp)-v(outn)
 let swing = vecmax(abs(vd))*1e3
 echo "out_peak_diff_mv = $&swing"
