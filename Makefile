@@ -7,6 +7,7 @@
 #   make check-wells  reads the extracted eq_core for its well junctions (after signoff extract)
 #   make layout-plot  doc/eq_core_layout.png from the built GDS
 #   make test       what CI runs: build, the project's own tests, signoff run on every configuration
+#   make body-compare  the isolated device's body floating (the product) against tied to VSS (a patched copy)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 CELLS := eq_core in_short cmfb_ota bias_gen slope_dac offset_dac strongarm
@@ -19,7 +20,7 @@ PY_PACKAGES := numpy pytest matplotlib klayout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build netlists rtl layout check-wells layout-plot test unit signoff main plots clean
+.PHONY: all deps build netlists rtl layout check-wells layout-plot test unit signoff main plots body-compare clean
 all: main
 
 deps:
@@ -104,6 +105,38 @@ main: deps build
 	$(MAIN_SIM) top --out build/main/top
 	@echo "== main 4/4: plots doc/eye_tt.png, doc/peaking_tt.png =="
 	$(PYTHON) tools/plots.py build/main/eye/spec/eye/tt build/main/peaking/spec/peaking/tt doc "eq_core extracted"
+
+# ---- Body comparison (outside CI): the product against a copy whose isolated device has its body
+# tied to VSS (compare/body_tied.patch). Both trees run the same benches at tt on the schematic
+# (--schematic: eq_core's LVS netlist): peaking, PSRR over BODY_SAMPLES seeds, THD and the body
+# bench at codes 0-7; THD at codes 0-7 also on the product with eq_core extracted. The table:
+# build/body_compare/table.md; the plot: doc/thd_vs_code.png.
+BODY_TREE := build/body_tied
+BODY_OUT := $(CURDIR)/build/body_compare
+BODY_SAMPLES ?= 20
+BODY_CODES := 0,1,2,3,4,5,6,7
+BODY_SIM = signoff sim compare/body.toml --corner tt -j $(JOBS)
+body-compare: deps build
+	@echo "== body-compare 1/5: copy with the body tied ($(BODY_TREE)) =="
+	rm -rf $(BODY_TREE) $(BODY_OUT)
+	mkdir -p $(BODY_TREE) $(BODY_OUT)
+	cp -r Makefile cells benches spice signoff tools rtl layout compare $(BODY_TREE)/
+	patch -p1 -d $(BODY_TREE) < compare/body_tied.patch
+	$(MAKE) -C $(BODY_TREE) netlists rtl layout
+	@! grep -q '^XMDEG .* vbody ' $(BODY_TREE)/build/lvs/eq_core.spice || { echo "body not tied in the copy"; exit 1; }
+	@grep -q '^XMDEG .* vbody ' build/lvs/eq_core.spice || { echo "product's body not on vbody"; exit 1; }
+	@echo "== body-compare 2/5: peaking and PSRR, schematic, body floating then tied =="
+	$(BODY_SIM) --schematic peaking --out $(BODY_OUT)/floating/peaking
+	cd $(BODY_TREE) && $(BODY_SIM) --schematic peaking --out $(BODY_OUT)/tied/peaking
+	$(BODY_SIM) --schematic psrr --samples $(BODY_SAMPLES) --out $(BODY_OUT)/floating/psrr
+	cd $(BODY_TREE) && $(BODY_SIM) --schematic psrr --samples $(BODY_SAMPLES) --out $(BODY_OUT)/tied/psrr
+	@echo "== body-compare 3/5: THD and the body bench at codes 0-7, schematic, floating then tied (minutes) =="
+	$(BODY_SIM) --schematic thd body_cm --at code=$(BODY_CODES) --out $(BODY_OUT)/floating/codes
+	cd $(BODY_TREE) && $(BODY_SIM) --schematic thd body_cm --at code=$(BODY_CODES) --out $(BODY_OUT)/tied/codes
+	@echo "== body-compare 4/5: THD at codes 0-7 on the product, eq_core extracted (minutes) =="
+	$(BODY_SIM) thd --at code=$(BODY_CODES) --out $(BODY_OUT)/extracted/codes
+	@echo "== body-compare 5/5: table and plot =="
+	$(PYTHON) tools/body_compare.py $(BODY_OUT) doc/thd_vs_code.png
 
 clean:
 	rm -rf build
