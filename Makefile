@@ -109,7 +109,7 @@ main: deps build
 # ---- Body comparison (outside CI): the product against a copy whose isolated device has its body
 # tied to VSS (compare/body_tied.patch). Both trees run the same benches at tt on the schematic
 # (--schematic: eq_core's LVS netlist): peaking, PSRR over BODY_SAMPLES seeds, THD and the body
-# bench at codes 0-7; THD at codes 0-7 also on the product with eq_core extracted. The table:
+# bench at codes 0-7; THD and the body bench also on the product with eq_core extracted. The table:
 # build/body_compare/table.md; the plot: doc/thd_vs_code.png.
 BODY_TREE := build/body_tied
 BODY_OUT := $(CURDIR)/build/body_compare
@@ -133,8 +133,8 @@ body-compare: deps build
 	@echo "== body-compare 3/5: THD and the body bench at codes 0-7, schematic, floating then tied (minutes) =="
 	$(BODY_SIM) --schematic thd body_cm --at code=$(BODY_CODES) --out $(BODY_OUT)/floating/codes
 	cd $(BODY_TREE) && $(BODY_SIM) --schematic thd body_cm --at code=$(BODY_CODES) --out $(BODY_OUT)/tied/codes
-	@echo "== body-compare 4/5: THD at codes 0-7 on the product, eq_core extracted (minutes) =="
-	$(BODY_SIM) thd --at code=$(BODY_CODES) --out $(BODY_OUT)/extracted/codes
+	@echo "== body-compare 4/5: THD and the body bench at codes 0-7 on the product, eq_core extracted (minutes) =="
+	$(BODY_SIM) thd body_cm --at code=$(BODY_CODES) --out $(BODY_OUT)/extracted/codes
 	@echo "== body-compare 5/5: table and plot =="
 	$(PYTHON) tools/body_compare.py $(BODY_OUT) doc/thd_vs_code.png
 

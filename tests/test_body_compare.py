@@ -13,6 +13,10 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import body_compare  # noqa: E402
 
 CM = ["cm_%s_%s" % (w, f) for w in ("mid", "body", "vsb") for f in ("10meg", "100meg", "1g")]
+# floating, schematic: the body follows the midpoint (0.8) more with frequency
+CM_FLOAT = {"cm_mid_10meg": 0.8, "cm_mid_100meg": 0.8, "cm_mid_1g": 0.8, "cm_body_10meg": 0.02,
+            "cm_body_100meg": 0.2, "cm_body_1g": 0.7, "cm_vsb_10meg": 0.78, "cm_vsb_100meg": 0.6,
+            "cm_vsb_1g": 0.1}
 # PSRR seeds: the worst is neither first nor last, and sits at another place in each tree
 PSRR = {"floating": [41.5, 40.2, 44.0], "tied": [42.0, 45.1, 39.9]}
 
@@ -41,13 +45,17 @@ def make_tree(out):
             write_run(os.path.join(base, "codes", "spec", "thd", "tt_code_%d.0" % c),
                       {"slope_code": c, "out_peak_diff_mv": 500},
                       post={"thd_dbc": -30 - c + dthd, "fund_mv": 600 - 30 * c})
-            cm = {k: 0.5 for k in CM}
+            cm = dict(CM_FLOAT) if tree == "floating" else {k: 0.5 for k in CM}
             cm.update(slope_code=c, src_mid_pp_mv=10 + c, body_pp_mv=(5 if tree == "floating" else 0),
                       vsb_min_mv=300, vsb_max_mv=400, vds_pp_mv=100 + 20 * c)
             write_run(os.path.join(base, "codes", "spec", "body_cm", "tt_code_%d.0" % c), cm)
     for c in range(8):
         write_run(os.path.join(out, "extracted", "codes", "spec", "thd", "tt_code_%d.0" % c),
                   {"slope_code": c}, post={"thd_dbc": -31 - c, "fund_mv": 590})
+        cm = {k: 0.25 for k in CM}
+        cm.update(slope_code=c, src_mid_pp_mv=9, body_pp_mv=2 + c, vsb_min_mv=300, vsb_max_mv=400,
+                  vds_pp_mv=100)
+        write_run(os.path.join(out, "extracted", "codes", "spec", "body_cm", "tt_code_%d.0" % c), cm)
 
 
 def run(out, png):
@@ -69,7 +77,9 @@ def test_known_table_and_plot(tmp_path):
     assert "| Floating | 40.20 | 44.00 |" in text
     assert "| Tied | 39.90 | 45.10 |" in text
     assert "| Tied - floating | -0.30 | |" in text
-    assert "| 3 | 13.00 / 13.00 | 5.00 / 0.00 | 300 to 400 | 300 to 400 | 160 / 160 |" in text
+    assert "| 3 | 13.00 / 13.00 | 5.00 / 0.00 | 5.00 | 300 to 400 | 300 to 400 | 160 / 160 |" in text
+    assert "| 4 | 1 GHz | 0.800 / 0.700 / 0.100 | 0.500 / 0.500 / 0.500 | 0.250 / 0.250 / 0.250 |" in text
+    assert "| 0 | 10 MHz | 0.800 / 0.020 / 0.780 |" in text
 
 
 def test_collect_picks_least_psrr_in_both_orders(tmp_path):

@@ -16,6 +16,8 @@ TREES = ("floating", "tied")
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 CODE_DIR = re.compile(r"^tt_code_(\d+)(?:\.0+)?$")
 CM_FREQS = (("10meg", "10 MHz"), ("100meg", "100 MHz"), ("1g", "1 GHz"))
+BODY_NAMES = ["src_mid_pp_mv", "body_pp_mv", "vsb_min_mv", "vsb_max_mv", "vds_pp_mv"] + \
+    ["cm_%s_%s" % (w, f) for w in ("mid", "body", "vsb") for f, _ in CM_FREQS]
 
 
 class CompareError(Exception):
@@ -90,12 +92,11 @@ def collect(out):
         psrr = [figure(read_figures(s), "psrr_db", s) for s in samples]
         codes = os.path.join(base, "codes", "spec")
         thd = by_code(os.path.join(codes, "thd"), ("thd_dbc", "fund_mv"))
-        cm_names = ["src_mid_pp_mv", "body_pp_mv", "vsb_min_mv", "vsb_max_mv", "vds_pp_mv"]
-        cm_names += ["cm_%s_%s" % (w, f) for w in ("mid", "body", "vsb") for f, _ in CM_FREQS]
-        body = by_code(os.path.join(codes, "body_cm"), cm_names)
+        body = by_code(os.path.join(codes, "body_cm"), BODY_NAMES)
         data[tree] = {"peaking": peaking, "psrr": psrr, "thd": thd, "body": body}
-    data["extracted"] = {"thd": by_code(os.path.join(out, "extracted", "codes", "spec", "thd"),
-                                        ("thd_dbc", "fund_mv"))}
+    codes = os.path.join(out, "extracted", "codes", "spec")
+    data["extracted"] = {"thd": by_code(os.path.join(codes, "thd"), ("thd_dbc", "fund_mv")),
+                         "body": by_code(os.path.join(codes, "body_cm"), BODY_NAMES)}
     if len(data["floating"]["psrr"]) != len(data["tied"]["psrr"]):
         raise CompareError("PSRR: %d samples floating, %d tied"
                            % (len(data["floating"]["psrr"]), len(data["tied"]["psrr"])))
@@ -134,26 +135,27 @@ def table(data):
              "## The device under the THD drive (500 mVppd, 200 MHz), peak-to-peak over 10-30 ns",
              "",
              "| Code | Source midpoint floating / tied (mV) | vbody floating / tied (mV) "
-             "| V_SB floating (mV) | V_SB tied (mV) | V_DS floating / tied (mVpp) |",
-             "|---|---|---|---|---|---|"]
+             "| vbody floating, extracted (mV) | V_SB floating (mV) | V_SB tied (mV) "
+             "| V_DS floating / tied (mVpp) |",
+             "|---|---|---|---|---|---|---|"]
     for c in CODES:
-        bf, bt = fl["body"][c], ti["body"][c]
-        rows.append("| %d | %.2f / %.2f | %.2f / %.2f | %.0f to %.0f | %.0f to %.0f | %.0f / %.0f |"
+        bf, bt, be = fl["body"][c], ti["body"][c], ex["body"][c]
+        rows.append("| %d | %.2f / %.2f | %.2f / %.2f | %.2f | %.0f to %.0f | %.0f to %.0f | %.0f / %.0f |"
                     % (c, bf["src_mid_pp_mv"], bt["src_mid_pp_mv"], bf["body_pp_mv"], bt["body_pp_mv"],
-                       bf["vsb_min_mv"], bf["vsb_max_mv"], bt["vsb_min_mv"], bt["vsb_max_mv"],
-                       bf["vds_pp_mv"], bt["vds_pp_mv"]))
+                       be["body_pp_mv"], bf["vsb_min_mv"], bf["vsb_max_mv"], bt["vsb_min_mv"],
+                       bt["vsb_max_mv"], bf["vds_pp_mv"], bt["vds_pp_mv"]))
     rows += ["",
-             "## Common-mode AC at the transmitter (1 V): response of the device's nodes (V/V)",
+             "## Common-mode AC at the transmitter (1 V): the device's nodes over the input common mode (V/V)",
              "",
-             "| Code | Frequency | Midpoint floating | vbody floating | V_SB floating "
-             "| Midpoint tied | vbody tied | V_SB tied |",
-             "|---|---|---|---|---|---|---|---|"]
+             "Each cell: source midpoint / vbody / midpoint less vbody (the device's V_SB).",
+             "",
+             "| Code | Frequency | Floating, schematic | Tied, schematic | Floating, extracted |",
+             "|---|---|---|---|---|"]
     for c in (0, 4, 7):
-        bf, bt = fl["body"][c], ti["body"][c]
         for f, words in CM_FREQS:
-            rows.append("| %d | %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f |"
-                        % (c, words, bf["cm_mid_" + f], bf["cm_body_" + f], bf["cm_vsb_" + f],
-                           bt["cm_mid_" + f], bt["cm_body_" + f], bt["cm_vsb_" + f]))
+            cells = ["%.3f / %.3f / %.3f" % (d["body"][c]["cm_mid_" + f], d["body"][c]["cm_body_" + f],
+                                             d["body"][c]["cm_vsb_" + f]) for d in (fl, ti, ex)]
+            rows.append("| %d | %s | %s |" % (c, words, " | ".join(cells)))
     return "\n".join(rows) + "\n"
 
 
