@@ -157,9 +157,19 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - Body floating or tied to VSS gives the same peaking to 0.01 dB, the same THD at 200 MHz and
        PSRR within 0.3 dB (schematic, tt); the THD row sits at code 7, where the device is off.
      - medium: unshown claim
-     - Not built yet. Planned: a make target that patches a copy with the body tied, and THD against
-       slope code, floating against tied; the datasheet states what was measured.
-     - Not covered yet: no bench or pending row names it.
+     - ``make body-compare``: a copy of the sources in ``build/body_tied/`` patched with
+       ``compare/body_tied.patch`` (body and p-well junction on VSS) against the product, the same
+       benches on both at tt on the schematic: peaking, PSRR, THD at codes 0-7 (the ``thd`` deck takes
+       the code as a parameter; its row stays at code 7), and ``benches/body_cm.sp`` for the device's
+       common mode; ``tools/body_compare.py`` writes the table and ``doc/thd_vs_code.png``. The
+       datasheet states what was measured, and the README claims no more.
+     - ``make body-compare JOBS=3``, 2026-12-20, tt, schematic (eq_core's LVS netlist), floating against
+       tied: peaking within 0.001 dB at every code; PSRR worst of 20 seeds 39.41 / 39.37 dB; THD
+       0.12-0.37 dB lower floating at codes 0-6 (-31.07 / -30.94 dBc at code 0, -37.08 / -36.77 at
+       code 4), equal at code 7 (-43.95); the device's V_SB for 1 V of input common mode at 1 GHz 0.32
+       floating against 0.77 tied (0.84 / 0.84 at 10 MHz); under the THD drive the body swings about
+       15 mVpp and V_SB spans about the same range in both (349-402 / 352-405 mV at code 0).
+       ``tests/test_body_compare.py``.
    * - S1. The half-step unit has no control signal, so the SAR floors instead of rounding
      - The plan's port table gave sar_cal only dac[4:0] towards the DAC: the half-step unit could not
        move when the search ends, so the residual stays up to a whole step.

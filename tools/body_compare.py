@@ -109,7 +109,8 @@ def table(data):
     rows = ["# Body floating (10 kOhm to VSS) against body tied to VSS, tt",
             "",
             "Both trees on the schematic (signoff sim --schematic: eq_core's LVS netlist, without its two "
-            "well-junction diodes); THD also on the product with eq_core extracted. Made by make body-compare.",
+            "well-junction diodes); THD and the body bench also on the product with eq_core extracted. "
+            "Made by make body-compare.",
             "",
             "## By slope code",
             "",
@@ -173,9 +174,10 @@ def plot(data, png):
     ax.plot(codes, [data["extracted"]["thd"][c]["thd_dbc"] for c in codes], "^:",
             label="body floating, eq_core extracted")
     ax.axhline(-35, color="grey", lw=0.8)
+    ax.text(0, -35.3, "stretch limit -35 dBc", fontsize=6, color="grey", va="top")
     ax.set_xlabel("slope code")
     ax.set_ylabel("THD (dBc)")
-    ax.set_title("THD, 500 mVppd at 200 MHz, against slope code, tt (bench thd)", fontsize=9)
+    ax.set_title("THD, 500 mVppd 200 MHz, tt, schematic and eq_core extracted, bench thd", fontsize=7.5)
     ax.legend(fontsize=7)
     ax.grid(True, lw=0.3)
     fig.tight_layout()

@@ -4,9 +4,12 @@ Smirel is a continuous-time linear equalizer (CTLE) for the receive end of a 2 G
 an accelerator chip, in SKY130 (1.71-1.89 V, -20 to 105 C, input common mode 1.2 V). One
 resistor-loaded NMOS pair with RC source degeneration peaks at 1 GHz; the degeneration resistor is an
 `nfet_01v8` in triode inside a deep n-well tied to VDD, its isolated p-well body returned to ground
-through a 10 kOhm `res_high_po`, so that above a few hundred megahertz the body follows the channel
-(the aim: less junction loading, a more linear resistance at large swing; no run here measures that
-yet, see `body_comparison` in `signoff/pending`). A 3-bit slope code sets that
+through a 10 kOhm `res_high_po`, so that above a few hundred megahertz the body follows the device's
+common mode. What that changes here is measured against a copy with the body tied to VSS (`make
+body-compare`, tt, schematic; the datasheet's section "The body technique: floating against tied"):
+the device's common-mode V_SB at 1 GHz falls to 0.32 of the input's common mode, against 0.77 tied;
+the differential figures hardly move (peaking within 0.001 dB, PSRR within 0.05 dB, THD at 200 MHz
+0.1-0.4 dB lower at codes 0-6 and equal at code 7). A 3-bit slope code sets that
 device's gate voltage and with it the peaking. At power-up a successive-approximation loop in
 SystemVerilog shorts the inputs and trims the offset of stage and comparator with a 5-bit current DAC,
 deciding with a StrongARM comparator clocked at 100 MHz.
@@ -102,10 +105,18 @@ all), calib 76 a seed (1,527), eye 212 a corner (635), thd 54, psrr 3 a seed (55
 power 20, peaking, startup, cmfb and noise under 10 each: about 60 CPU-minutes, so a 2-core machine
 needs about 35 minutes.
 
-The datasheet (`doc/datasheet.md`) gives the interface and the figures by code. The plots
-`doc/eye_tt.png` and `doc/peaking_tt.png` are drawn by `tools/plots.py` from the `eye` and
-`peaking` benches at tt with eq_core extracted (this run's folders; `make` draws them anew), and
-`doc/eq_core_layout.png` by `make layout-plot` (`tools/layout_png.py` from the built GDS).
+**Body floating against tied** (recorded outside CI: `make body-compare JOBS=3`, 2026-12-20, tt,
+both trees on the schematic, `signoff sim --schematic`, i.e. eq_core's LVS netlist): peaking at every
+code within 0.001 dB; PSRR, worst of 20 seeds, 39.41 dB floating against 39.37 dB tied; THD at
+200 MHz, 500 mVppd, from -31.07 dBc (code 0) to -43.95 dBc (code 7) floating, 0.12-0.37 dB lower than
+tied at codes 0-6 and equal at code 7. The datasheet has the whole table, the device's common-mode
+figures and `doc/thd_vs_code.png`.
+
+The datasheet (`doc/datasheet.md`) is the user guide: interface, calibration, the figures with their
+sources, by code. The plots `doc/eye_tt.png` and `doc/peaking_tt.png` are drawn by `tools/plots.py`
+from the `eye` and `peaking` benches at tt with eq_core extracted (`make` draws them anew),
+`doc/thd_vs_code.png` by `tools/body_compare.py` (`make body-compare`), and `doc/eq_core_layout.png`
+by `make layout-plot` (`tools/layout_png.py` from the built GDS).
 
 ## Departures from the first plan
 
@@ -161,6 +172,12 @@ While designing, run one bench at one corner:
     signoff sim signoff/smirel.toml peaking --corner tt
     signoff run signoff/eq_core.toml -j 2     # the drawn stage alone: DRC, LVS, extraction, core_ac
 
+A longer comparison, outside CI (about 15 minutes on 3 cores):
+
+    make body-compare JOBS=3   # body floating against tied to VSS (a patched copy in build/body_tied/):
+                               # peaking, PSRR, THD and the body bench at codes 0-7, tt; table in
+                               # build/body_compare/table.md, plot doc/thd_vs_code.png
+
 ## Layout of the repository
 
 | Folder | What |
@@ -173,4 +190,5 @@ While designing, run one bench at one corner:
 | `tools/` | the project's own measurements (eye, THD, bit errors), the top bench's command, the well reading of the extraction, the PRBS7 generator, plots |
 | `tests/` | tests of the measurements, the top command, the well reading and the channel (`pytest`); `tests/cases/`: inputs the project writes; `tests/faults/`: the planted faults' patches |
 | `signoff/` | sign-off configurations (`smirel`, `eq_core`, `crossings`), the locked limits' copies, the pending list |
+| `compare/` | the body comparison: its configuration (the product's plus the body bench) and the patch that ties the body to VSS in a copy |
 | `doc/` | review table, design notes, plots |

@@ -1,48 +1,93 @@
 # Smirel datasheet
 
-Self-calibrating receive equalizer (CTLE) for a 2 Gb/s die-to-die link, SKY130 (sky130A).
-Every figure names its run. Unless a row names a `signoff sim` run of one bench, all come from one
-`.ci/run` on a clean clone (2026-12-20, 8 cores: `signoff run` on `signoff/smirel.toml`,
-`signoff/eq_core.toml` and `signoff/crossings.toml`), with **eq_core drawn and extracted** (Magic,
-capacitance only) and the other six blocks as schematic transistor netlists (xschem netlists with the
-kit's models and estimated wire loads between blocks). No figure comes from the model yet: it is
-pending.
+Smirel is a receive equalizer for a 2 Gb/s die-to-die link, in SKY130 (sky130A). You place it between
+the receiver pins and your data path: a continuous-time linear equalizer (CTLE) that peaks at 1 GHz,
+a StrongARM comparator clocked at 100 MHz that decides on its output, and a calibration that trims
+the offset of stage and comparator together at power-up. You set the peaking with a 3-bit slope
+code; the calibration logic (`rtl/sar_cal.sv`) runs the trim for you when you raise `cal_en`.
+
+What you get: the analog top level `spice/smirel.spice` (seven leaf cells, xschem schematics in
+`cells/`), the drawn equalizing stage eq_core (`layout/eq_core.tcl`), and the calibration logic in
+SystemVerilog. This datasheet tells you how to connect and run it, and what it does. Every figure
+says where it comes from (**model**, **schematic** or **extracted** layout) and which run made it.
 
 ## Operating conditions
 
 | Quantity | Value |
 |---|---|
-| Supply VDD | 1.71-1.89 V (corners at 1.71, 1.8, 1.89 V) |
-| Temperature | -20 to 105 C (corners at -20, 27, 105 C) |
-| Input common mode | 1.2 V, unterminated gate inputs |
-| Data | 2 Gb/s NRZ; benches: PRBS7 at 400 mVppd through an 8 dB (1 GHz) lumped channel |
-| Comparator clock | 100 MHz from the bench (one decision every 20 UI) |
+| Supply VDD | 1.71 to 1.89 V (corners at 1.71, 1.8 and 1.89 V) |
+| Temperature | -20 to 105 C (corners at -20, 27 and 105 C) |
+| Input common mode | 1.2 V; the inputs are the pair's gates, unterminated |
+| Data | 2 Gb/s NRZ; characterised with PRBS7 at 400 mVppd through an 8 dB (1 GHz) lumped channel |
+| Comparator clock | 100 MHz (one decision every 20 UI), 100 ps edges |
 | Reference current | 50 uA into `iref` |
-| Slope code | slope[2:0], 0 = least peaking, 7 = most (degeneration device off) |
+| Corners in this datasheet | tt (1.8 V, 27 C); ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high); ff_hot (ff, 1.89 V, 105 C, low) |
 
-## Interface (`spice/smirel.spice`)
+## Interface
 
-| Port | Dir | Function |
+### Ports of the analog top (`smirel`, `spice/smirel.spice`)
+
+| Port | Direction | What you connect |
 |---|---|---|
-| VDD, VSS | supply | 1.8 V nominal |
-| inp, inn | in | receiver pins |
-| iref | in | 50 uA reference current |
-| clk | in | comparator clock, evaluates on clk high |
-| slope2..0 | in | slope code (static while calibrated) |
-| dac4..0, cal_short | in | offset DAC code and input short, from the calibration logic `rtl/sar_cal.sv` |
-| cmp | out | comparator decision, held until the next clock (1: outp > outn) |
-| outp, outn | out | equalizer outputs = comparator inputs (for benches) |
+| VDD, VSS | supply | 1.8 V nominal (1.71-1.89 V) and ground |
+| inp, inn | in | the receiver pins, 1.2 V common mode |
+| iref | in | 50 uA pushed into the pin (the benches use a source with 1 MOhm in parallel) |
+| clk | in | 100 MHz comparator clock; the comparator evaluates while clk is high |
+| slope2, slope1, slope0 | in | slope code, 0 to VDD logic levels; hold it static while calibrated |
+| dac4..dac0, cal_short | in | offset DAC code and input short: connect them to `sar_cal` |
+| cmp | out | the decision, held until the next rising edge of clk: 1 when outp > outn |
+| outp, outn | out | equalizer outputs (the comparator's inputs), brought out for test |
 
-The calibration logic `sar_cal` (ports clk rst_n cal_en cmp -> dac[4:0] cal_short cal_done) is
-described in the next section.
+### Ports of the calibration logic (`sar_cal`, `rtl/sar_cal.sv`)
 
-## Calibration
+| Port | Direction | What it does |
+|---|---|---|
+| clk | in | the same 100 MHz clock as the comparator |
+| rst_n | in | active-low reset: asserts asynchronously, release it synchronously to clk |
+| cal_en | in | a rising edge starts a calibration (a falling edge does nothing) |
+| cmp | in | from `smirel`'s cmp; no synchroniser needed (same clock, settled a cycle before it is read) |
+| dac[4:0], cal_short | out | to `smirel`'s dac4..dac0 and cal_short |
+| cal_done | out | high when the trim is done |
+
+### Supplies, clock and reference current
+
+- **Supply.** One VDD for the analog top. The supply current is 2.42 mA at tt with the clock stopped
+  (`peaking` bench's operating point, schematic, the body-comparison run below); with the clock and
+  PRBS7 data running the power is 4.33 mW at tt (figures below).
+- **Clock.** 100 MHz from your clock source; the benches drive it through 50 ohm with 100 ps edges.
+  The comparator decides on a rising edge; its SR latch holds the decision about 1 ns later.
+- **Reference current.** 50 uA into `iref`. The bias starts up from it within 0.18-0.32 us of the end
+  of the supply ramp (figures below); keep it flowing through the ramp.
+
+### The slope code and how to choose it
+
+slope[2:0] sets the gate voltage of the degeneration device: code 0 gives the least peaking and the
+most low-frequency gain, code 7 the most peaking (the device is then off and the fixed resistor alone
+sets the degeneration).
+
+To choose it, scan the eight codes with the link running and keep the one with the widest eye at the
+comparator input, then calibrate at that code. The `top` bench does this at each corner (one PRBS7
+period a code after 16 bits of settling, judged by `tools/eye.py`'s opening; on equal openings the
+lower code): it chooses code 4 at tt, 5 at ss_cold and 2 at ff_hot with the 8 dB channel. After a
+change of code, raise `cal_en` again.
+
+By code at tt (`peaking` bench, eq_core extracted, the clean-clone CI run):
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Peaking, 1 GHz over 20 MHz, dB | 0.59 | 1.16 | 2.00 | 3.06 | 4.53 | 6.34 | 8.56 | 10.93 |
+| Gain at 20 MHz | 2.61 | 2.46 | 2.26 | 2.03 | 1.76 | 1.46 | 1.16 | 0.90 |
+| Input over the pair's gate-source voltage (vin_vgs) | 1.26 | 1.33 | 1.44 | 1.57 | 1.76 | 2.02 | 2.37 | 2.79 |
+
+![Equalizer response at tt over the eight codes](peaking_tt.png)
+
+### Calibration sequence and timing
 
 At power-up, and whenever you raise `cal_en` again, `sar_cal` shorts the inputs and searches the
-5-bit offset DAC code that nulls the offset of the stage and the comparator together.
+5-bit offset DAC code that nulls the offset of the stage and the comparator together. Keep the
+transmitter idle at zero differential while it runs, and hold the slope code static.
 
-What it does on every rising edge of `cal_en` (a falling edge does nothing; a new rising edge restarts
-the search from the middle code):
+On every rising edge of `cal_en` (a new rising edge restarts the search from the middle code):
 
 1. dac = 10000, cal_done = 0, cal_short = 1 (inputs shorted).
 2. 32 cycles for the bias and the common-mode loop to settle at the middle code.
@@ -52,77 +97,139 @@ the search from the middle code):
    outp, which turns the keep/clear search's floor into rounding. cal_done = 1.
 
 Timing, with clk at 100 MHz:
-- The comparator decides on a rising edge of clk, and its SR latch holds the decision about 1 ns
-  later, so the decision taken at edge n is what cmp holds at edge n+1, where the search reads it
-  (a latency of one cycle). cmp needs no synchroniser: the comparator is clocked by the same clk, and
-  its output has settled a whole cycle before the edge that reads it.
+- The decision taken at edge n is what cmp holds at edge n+1, where the search reads it (a latency of
+  one cycle).
 - cal_en passes two synchronising flops and an edge detector, so the search starts 2 to 3 cycles
   after cal_en rises (edge E0).
 - Bit 4: dac = 10000 at E0, decisions at E0+32..E0+34, resolved at E0+35. Bits 3-0: set at m,
   decisions at m+1..m+3, resolved at m+4 (4 cycles a bit).
-- cal_done rises at E0+51, 53 to 54 cycles (0.53-0.54 us) after cal_en.
+- cal_done rises at E0+51, 53 to 54 cycles (0.53-0.54 us) after cal_en: 0.535 us in `calib` and `top`.
 
-Reset: rst_n low asserts asynchronously, and you release it synchronously; it sets dac = 10000,
-cal_short = 0, cal_done = 0, so that every output is defined.
+You may raise `cal_en` at the end of the supply ramp: the first decision comes 0.34-0.35 us after
+cal_en, after the bias has started (0.32 us at most over the three corners); the `calib` and `top`
+benches raise cal_en there. The residual offset after calibration is about half a DAC step at worst:
+2.52 mV of 20 seeds at ff_hot, where the step is coarsest, about 5.0 mV input-referred (figures below).
 
-Keep the transmitter idle at zero differential while calibration runs, and hold the slope code
-static: after a code change, raise cal_en again.
+### Reset
+
+rst_n low asserts asynchronously; release it synchronously to clk. Reset sets dac = 10000,
+cal_short = 0 and cal_done = 0, so every output is defined. It also clears cal_en's synchronising
+flops: if cal_en is high when you release rst_n, the logic sees a rising edge and calibrates. To
+return to the middle code without a new search, lower cal_en before the reset.
 
 ## Figures
 
-eq_core extracted, other blocks schematic, clean-clone CI run:
+Unless a row names another run, every figure comes from one `.ci/run` on a clean clone (2026-12-20,
+8 cores: `signoff run -j 8` on `signoff/smirel.toml`, `signoff/eq_core.toml` and
+`signoff/crossings.toml`). Source: **eq_core extracted** (Magic, capacitance only) means the drawn
+stage's extraction with the other six blocks as schematic transistor netlists (xschem netlists with
+the kit's models and estimated wire loads between blocks); **schematic** means every block as schematic.
+No figure here comes from the model: it is not built yet (its section below). Bench decks are
+`benches/NAME.sp`. Rows with seeds run fixed-seed mismatch samples at tt.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Peaking at code 7, 1 GHz over 20 MHz | >= 6 dB | 10.93 dB | 11.99 dB | 9.62 dB | peaking |
-| Peaking span, codes 0-7 | >= 3 dB | 10.34 dB | 11.74 dB | 8.13 dB | peaking |
-| Drawn stage alone, peaking at code 7 | >= 6 dB | 11.07 dB | 12.16 dB | 9.75 dB | core_ac (`eq_core.toml`) |
-| Eye at the comparator input, best code | >= 100 mV | 567 mV (4) | 679 mV (5) | 454 mV (2) | eye |
-| Offset after calibration, 20 seeds, code 4 | <= 3 mV | 1.71 mV worst | | | calib |
-| Offset before trim, 20 seeds | printed | 0.06-10.8 mV | | | calib |
-| Calibration time | <= 1 us | 0.535 us | 0.535 us | 0.535 us | calib (tt), top |
-| DAC range, input-referred | >= 30 mV | 49.0 mV | 37.0 mV | 53.1 mV | dac |
-| Half-step unit, off half a code step (worst code) | <= 0.05 step | 0.016 | 0.032 | 0.007 | dac |
-| PSRR 10-500 MHz, 20 seeds, DAC 0/16/31 | >= 30 dB | 40.3 dB | | | psrr |
-| CMFB phase margin | >= 55 deg | 82.1 deg | 80.3 deg | 84.5 deg | cmfb |
-| Bias start-up after the supply ramp | <= 1 us | 0.247 us | 0.321 us | 0.177 us | startup |
-| Supply power (clock and data running) | <= 7 mW | 4.33 mW | | | power |
-| Slope code that `top` chooses | | 4 | 5 | 2 | top |
-| Bit errors, whole circuit, 127 decisions, at that code | 0 | 0 | 0 | 0 | top |
-| THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -42.8 dBc | | | thd |
-| Input noise to 1 GHz, code 7, from .noise (stretch) | <= 0.5 mV | 0.211 mV | | | noise |
-| Input short on-resistance | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | top |
-| eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | `eq_core.toml` |
+| Figure | Limit | tt | ss_cold | ff_hot | Source | Run (bench) |
+|---|---|---|---|---|---|---|
+| Peaking at code 7, 1 GHz over 20 MHz | >= 6 dB | 10.93 dB | 11.99 dB | 9.62 dB | extracted | CI (peaking) |
+| Peaking span, codes 0-7 | >= 3 dB | 10.34 dB | 11.74 dB | 8.13 dB | extracted | CI (peaking) |
+| Drawn stage alone, peaking at code 7 | >= 6 dB | 11.07 dB | 12.16 dB | 9.75 dB | extracted | CI, `eq_core.toml` (core_ac) |
+| Eye at the comparator input, best code | >= 100 mV | 567 mV (4) | 679 mV (5) | 454 mV (2) | extracted | CI (eye) |
+| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.71 mV | | | extracted | CI (calib) |
+| Offset before trim, 20 seeds | printed | 0.06-10.8 mV | | | extracted | CI (calib) |
+| Calibration time | <= 1 us | 0.535 us | 0.535 us | 0.535 us | extracted | CI (calib at tt, top) |
+| DAC range, input-referred, least side and code | >= 30 mV | 49.0 mV | 37.0 mV | 53.1 mV | extracted | CI (dac) |
+| Half-step unit, off half a code step, worst code | <= 0.05 step | 0.016 | 0.032 | 0.007 | extracted | CI (dac) |
+| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 40.3 dB | | | extracted | CI (psrr) |
+| CMFB phase margin | >= 55 deg | 82.1 deg | 80.3 deg | 84.5 deg | extracted | CI (cmfb) |
+| Bias start-up after the supply ramp | <= 1 us | 0.247 us | 0.321 us | 0.177 us | extracted | CI (startup) |
+| Supply power, clock and data running | <= 7 mW | 4.33 mW | | | extracted | CI (power) |
+| Slope code that `top` chooses | | 4 | 5 | 2 | extracted | CI (top) |
+| Bit errors, whole circuit, 127 decisions, at that code | 0 | 0 | 0 | 0 | extracted, logic in d_cosim | CI (top) |
+| THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -42.8 dBc | | | extracted | CI (thd) |
+| Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 mV | | | extracted | CI (noise) |
+| Input short on-resistance | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | extracted | CI (top) |
+| eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | layout | CI, `eq_core.toml` |
+| Model peaking against the extracted stage | <= 0.5 dB | see "The model" | | | model | pending |
+| Logic: bench failures, reset unknowns, route violations, slacks | 0 / 0 / 0 / >= 0 | see "The calibration logic's sign-off" | | | logic | pending |
 
-Calibration off the typical corner (once, outside CI): `signoff sim signoff/smirel.toml calib --corner
-ff_hot --samples 20 -j 4` gives 2.52 mV worst after trim, `--corner ss_cold --samples 5` 1.14 mV
-(eq_core extracted, code 4). At ff_hot the DAC's input-referred step is about 5.0 mV, so the rounding's
-half step, 2.5 mV, is most of the 3 mV limit there.
+Calibration off the typical corner (once, outside CI, eq_core extracted, code 4):
+`signoff sim signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4` gives 2.52 mV worst after
+trim, `--corner ss_cold --samples 5` 1.14 mV. At ff_hot the DAC's input-referred step is about 5.0 mV,
+so the rounding's half step, 2.5 mV, is most of the 3 mV limit there.
 
-At the crossings (`signoff/crossings.toml`, every block schematic, the same CI run): peaking at code 7
-9.42-12.30 dB, span 7.78-12.00 dB, DAC range 34.7-52.2 mV, CMFB phase margin 81.0-84.9 deg, start-up
-0.191-0.303 us over ss, 1.71 V, -20 C with passives typical or low; ff, 1.71 V, 105 C, passives low; and
-ff, 1.89 V, -20 C, passives high (the README's table has each corner).
-
-**Choosing the slope code.** Scan the eight codes with the link running and keep the one with the
-widest eye at the comparator input, then calibrate at that code. The `top` bench does this at each
-corner (one PRBS7 period a code after 16 bits of settling, `tools/eye.py`'s opening; on equal
-openings the lower code). After a change of code, raise `cal_en` again.
-
-By code at tt (`peaking`, eq_core extracted, the clean-clone CI run):
-
-| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| Peaking, dB | 0.59 | 1.16 | 2.00 | 3.06 | 4.53 | 6.34 | 8.56 | 10.93 |
-| Gain at 20 MHz | 2.61 | 2.46 | 2.26 | 2.03 | 1.76 | 1.46 | 1.16 | 0.90 |
-| Input over the pair's gate-source voltage (vin_vgs) | 1.26 | 1.33 | 1.44 | 1.57 | 1.76 | 2.02 | 2.37 | 2.79 |
-
-![Equalizer response at tt](peaking_tt.png)
+At the crossings (`signoff/crossings.toml`, every block schematic, the same CI run: ss, 1.71 V, -20 C
+with passives typical or low; ff, 1.71 V, 105 C, passives low; ff, 1.89 V, -20 C, passives high):
+peaking at code 7 9.42-12.30 dB, span 7.78-12.00 dB, DAC range 34.7-52.2 mV, CMFB phase margin
+81.0-84.9 deg, start-up 0.191-0.303 us. The README's results table gives each corner.
 
 ![Eye at the comparator input at tt](eye_tt.png)
 
-Both plots: `tools/plots.py` from the `eye` and `peaking` benches at tt with eq_core extracted (the
-clean-clone CI run's folders; `make` draws them anew).
+Both plots (`peaking_tt.png` above, `eye_tt.png`): `tools/plots.py` from the `peaking` and `eye` benches
+at tt with eq_core extracted (`make`, which runs `signoff sim signoff/smirel.toml peaking` and `eye
+--corner tt`; the figures in their titles are those of the CI run).
+
+## The body technique: floating against tied
+
+The degeneration device sits in a deep n-well tied to VDD, and its isolated p-well (vbody) returns to
+VSS through 10 kOhm, so that above a few hundred megahertz the body follows the device's common mode.
+The aim named in the specification is less junction loading and a more linear resistance at large
+swing. To see what it changes in this circuit, `make body-compare` runs the product against a copy
+whose device has its body tied straight to VSS (`compare/body_tied.patch`, applied in
+`build/body_tied/`, never part of the product): the same benches, at tt, both trees on the
+**schematic** (`signoff sim ... --schematic`, which simulates eq_core's LVS netlist: the schematic
+less its two well-junction diodes, so the p-well's junction to the deep n-well, 12.8 fF in the
+extraction, is absent from both). THD and the body bench also run on the product with eq_core
+**extracted**, where that junction is present. Run: `make body-compare JOBS=3`, 2026-12-20; the table
+is `build/body_compare/table.md`, written by `tools/body_compare.py`.
+
+What it measured, floating against tied:
+
+| Figure (tt) | Floating | Tied | Source, bench |
+|---|---|---|---|
+| Peaking, code 0 / 4 / 7 | 0.85 / 4.66 / 11.04 dB | the same within 0.001 dB at every code | schematic, peaking |
+| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | 39.41 dB | 39.37 dB | schematic, psrr |
+| THD, 500 mVppd at 200 MHz, code 0 / 4 / 7 | -31.07 / -37.08 / -43.95 dBc | -30.94 / -36.77 / -43.95 dBc | schematic, thd |
+| THD, floating less tied, codes 0-6 / code 7 | -0.12 to -0.37 dB / 0.00 dB | | schematic, thd |
+| THD, code 0 / 4 / 7, body floating | -30.66 / -36.43 / -42.83 dBc | | extracted, thd |
+| Device's V_SB for 1 V of input common mode, 10 MHz / 100 MHz / 1 GHz, code 0 | 0.84 / 0.77 / 0.32 | 0.84 / 0.79 / 0.77 | schematic, body_cm |
+| The same, body floating | 0.83 / 0.69 / 0.34 | | extracted, body_cm |
+| vbody for 1 V of input common mode, 10 MHz / 100 MHz / 1 GHz, code 0 | 0.018 / 0.165 / 0.69 | 0 | schematic, body_cm |
+| The same, body floating | 0.029 / 0.226 / 0.43 | | extracted, body_cm |
+| Under the THD drive, code 0 / 4 / 7: source midpoint swing | 15.3 / 6.6 / 3.4 mVpp | 15.3 / 6.6 / 3.4 mVpp | schematic, body_cm |
+| Under the THD drive, code 0 / 4 / 7: vbody swing | 16.0 / 15.0 / 4.2 mVpp | 0 | schematic, body_cm |
+| The same, body floating | 12.0 / 8.3 / 1.9 mVpp | | extracted, body_cm |
+| Under the THD drive, code 0 / 4: range of V_SB (either source terminal) | 349-402 / 313-413 mV | 352-405 / 314-414 mV | schematic, body_cm |
+
+![THD against slope code, floating and tied](thd_vs_code.png)
+
+What this shows, and what it does not:
+- For a common-mode signal the body does follow: above about 100 MHz vbody carries a growing part of
+  the sources' common mode, and at 1 GHz the device's common-mode V_SB is 0.32 of the input's against
+  0.77 with the body tied (schematic, code 0); with eq_core extracted, where the p-well's junction to
+  the deep n-well loads vbody, 0.34.
+- For the differential signal, which is what the equalizer passes, the device's midpoint is an AC
+  ground: its swing under the 500 mVppd drive is 3-15 mVpp, and V_SB of each source terminal spans
+  about the same range whether the body floats or not, since it is set by the device's own V_DS
+  (98-295 mVpp over the codes). Peaking and PSRR do not change beyond 0.05 dB.
+- THD is 0.12-0.37 dB lower with the body floating at codes 0-6, and the same at code 7, where the
+  device is off. That is the whole measured difference in linearity; extraction moves THD more
+  (0.4-0.65 dB at codes 0-5, 1.1 dB at code 7, body floating in both).
+- No figure here shows lower junction loading of the signal path. The comparison runs at tt only, on
+  the schematic without the p-well junction; an extracted tied variant would need its own layout.
+
+At codes 0-2 THD misses the stretch limit of -35 dBc in both trees (-31.1 to -34.5 dBc floating,
+schematic); the stretch row is judged at code 7.
+
+## The model
+
+To come: the Python model (numpy, scipy) with its parameters from block simulations at the same corner:
+its peaking at 1 GHz against the extracted stage (limit 0.5 dB, every corner), long eyes, offset
+statistics after calibration (`offset_hist_model.png`) and PSRR against frequency (`psrr_model.png`).
+
+## The calibration logic's sign-off
+
+To come: the logic's self-checking bench around the model, its Icarus reset test, and the stock
+OpenROAD flow on sky130_fd_sc_hd (route violations, setup and hold slack at the slow and fast
+corners with a 5 % derate, area, and the logic's supply current from the flow's power report).
 
 ## Layout
 
@@ -248,8 +355,20 @@ amplitude of harmonic h, thd_dbc = 20 log10(sqrt(A_2^2 + ... + A_9^2) / A_1) and
 If a period does not hold a whole number of samples, the window is resampled by linear interpolation
 onto the nearest grid that does. It needs at least 40 samples a period (no harmonic below the 20th
 folds onto harmonics 2-9); a missing, empty or garbled file, or too short a record, fails.
+The deck takes the slope code as a parameter, `code` (7 unless given, as in the row); the body
+comparison sweeps it with `signoff sim ... thd --at code=0,1,2,3,4,5,6,7`.
+
+**The device's common mode (`body_cm`, body comparison only).** The THD bench's drive and conditions at
+a slope code (`code`): a transient to 30 ns on a 5 ps step, then an AC run from 1 MHz to 10 GHz with
+1 V of common mode at the transmitter (both sides in phase). From the transient, over 10-30 ns (four
+periods of 200 MHz): the peak-to-peak swing of the source midpoint (srcp + srcn)/2 (src_mid_pp_mv), of
+the body vbody (body_pp_mv) and of the device's V_DS, srcp - srcn (vds_pp_mv); V_SB of either source
+terminal against the body, least and greatest (vsb_min_mv, vsb_max_mv). From the AC run, at 10 MHz,
+100 MHz and 1 GHz: |midpoint|, |vbody| and |midpoint - vbody| over the input common mode (cm_mid_F,
+cm_body_F, cm_vsb_F). With the body tied, vbody is the body resistor's idle end and reads 0 V.
 
 ## Not yet shown
-The Python model and its agreement with the extracted stage, the logic's self-checking bench, its reset
-test and its OpenROAD flow, the planted faults in the logic and in a circuit that moves a figure of the
-model, and what the body technique buys (body floating against tied): each stands in `signoff/pending`. Noise is an estimate from .noise (transient devices are silent in ngspice).
+The model and the calibration logic's sign-off (their sections above), the planted faults in the logic
+and in a circuit that moves a figure of the model: each stands in `signoff/pending`. The body
+comparison runs at tt on the schematic only (its section above). Noise is an estimate from .noise
+(ngspice's devices are silent in transient).
