@@ -35,8 +35,8 @@ def main(eye_run, peaking_run, doc, netlist):
     ax.axvline(1.0, color="grey", lw=0.8)
     ax.set_xlabel("time (UI, 500 ps)")
     ax.set_ylabel("v(outp) - v(outn) (mV)")
-    ax.set_title("Eye at the comparator input, tt, %s, bench eye, code %d: %.0f mV"
-                 % (netlist, best, opening * 1e3), fontsize=8)
+    ax.set_title("Eye, comparator input, tt, %s, bench eye, code %d: %.0f mV"
+                 % (netlist, best, opening * 1e3), fontsize=7.5)
     fig.tight_layout()
     fig.savefig(os.path.join(doc, "eye_tt.png"))
 

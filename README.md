@@ -5,11 +5,9 @@ an accelerator chip, in SKY130 (1.71-1.89 V, -20 to 105 C, input common mode 1.2
 resistor-loaded NMOS pair with RC source degeneration peaks at 1 GHz; the degeneration resistor is an
 `nfet_01v8` in triode inside a deep n-well tied to VDD, its isolated p-well body returned to ground
 through a 10 kOhm `res_high_po`, so that above a few hundred megahertz the body follows the device's
-common mode. What that changes here is measured against a copy with the body tied to VSS (`make
-body-compare`, tt, schematic; the datasheet's section "The body technique: floating against tied"):
-the device's common-mode V_SB at 1 GHz falls to 0.32 of the input's common mode, against 0.77 tied;
-the differential figures hardly move (peaking within 0.001 dB, PSRR within 0.05 dB, THD at 200 MHz
-0.1-0.4 dB lower at codes 0-6 and equal at code 7). A 3-bit slope code sets that
+common mode. A run against a copy with the body tied to VSS (results below, "Body floating against
+tied") shows the body following the device's common mode at 1 GHz, and the differential figures
+(peaking, PSRR, THD) moving by less than 0.4 dB. A 3-bit slope code sets that
 device's gate voltage and with it the peaking. At power-up a successive-approximation loop in
 SystemVerilog shorts the inputs and trims the offset of stage and comparator with a 5-bit current DAC,
 deciding with a StrongARM comparator clocked at 100 MHz.
@@ -109,8 +107,9 @@ needs about 35 minutes.
 both trees on the schematic, `signoff sim --schematic`, i.e. eq_core's LVS netlist): peaking at every
 code within 0.001 dB; PSRR, worst of 20 seeds, 39.41 dB floating against 39.37 dB tied; THD at
 200 MHz, 500 mVppd, from -31.07 dBc (code 0) to -43.95 dBc (code 7) floating, 0.12-0.37 dB lower than
-tied at codes 0-6 and equal at code 7. The datasheet has the whole table, the device's common-mode
-figures and `doc/thd_vs_code.png`.
+tied at codes 0-6 and equal at code 7; for 1 V of input common mode at 1 GHz, the device's V_SB is
+0.32 V floating against 0.77 V tied (code 0). The datasheet has the whole table and
+`doc/thd_vs_code.png`.
 
 The datasheet (`doc/datasheet.md`) is the user guide: interface, calibration, the figures with their
 sources, by code. The plots `doc/eye_tt.png` and `doc/peaking_tt.png` are drawn by `tools/plots.py`
@@ -172,7 +171,7 @@ While designing, run one bench at one corner:
     signoff sim signoff/smirel.toml peaking --corner tt
     signoff run signoff/eq_core.toml -j 2     # the drawn stage alone: DRC, LVS, extraction, core_ac
 
-A longer comparison, outside CI (about 15 minutes on 3 cores):
+A longer comparison, outside CI (about 12 minutes on 3 cores):
 
     make body-compare JOBS=3   # body floating against tied to VSS (a patched copy in build/body_tied/):
                                # peaking, PSRR, THD and the body bench at codes 0-7, tt; table in

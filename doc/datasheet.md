@@ -164,8 +164,9 @@ peaking at code 7 9.42-12.30 dB, span 7.78-12.00 dB, DAC range 34.7-52.2 mV, CMF
 ![Eye at the comparator input at tt](eye_tt.png)
 
 Both plots (`peaking_tt.png` above, `eye_tt.png`): `tools/plots.py` from the `peaking` and `eye` benches
-at tt with eq_core extracted (`make`, which runs `signoff sim signoff/smirel.toml peaking` and `eye
---corner tt`; the figures in their titles are those of the CI run).
+at tt with eq_core extracted, run as `make`'s main job runs them (`signoff sim signoff/smirel.toml
+peaking --corner tt` and `... eye --corner tt`, 2026-12-21): peaking at code 7 10.93 dB, eye 567 mV at
+code 4, the CI run's figures.
 
 ## The body technique: floating against tied
 

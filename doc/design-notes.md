@@ -288,10 +288,11 @@ d_cosim where the bench needs it; each command ran from the project's root after
 ## Body comparison and THD against slope code
 - **THD misses the stretch limit at codes 0-2** (-31.07 / -32.64 / -34.45 dBc against -35, 500 mVppd
   at 200 MHz, tt, schematic; `make body-compare JOBS=3`, floating tree; -30.66 dBc at code 0 with eq_core
-  extracted). The stretch row is judged at code 7 (-43.95 schematic, -42.83 extracted). Cause, as far
-  as the runs show: not the degeneration device's body, since tying the body to VSS changes THD by
-  0.12-0.37 dB only; the pair itself sees more of the input at low codes (vin_vgs 1.26 at code 0
-  against 2.79 at code 7, `peaking`, extracted, CI). Fix: none yet; the limit is a stretch one.
+  extracted). The stretch row is judged at code 7 (-43.95 schematic, -42.83 extracted). Cause: not the
+  degeneration device's body, since tying the body to VSS changes THD by 0.12-0.37 dB only; likely,
+  though no run isolates it, the pair's own gate-source swing, which is largest at low codes (the
+  input over the pair's V_GS, vin_vgs, is 1.26 at code 0 against 2.79 at code 7, `peaking`, extracted,
+  CI). Fix: none yet; the limit is a stretch one.
 - **The comparison's schematic lacks the p-well junction.** `signoff sim --schematic` simulates eq_core's
   LVS netlist, without the well-junction diodes, so vbody carries less capacitance there than drawn.
   The body bench on the extracted product gives the common-mode V_SB at 1 GHz as 0.34 of the input
