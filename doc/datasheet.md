@@ -189,7 +189,7 @@ What it measured, floating against tied:
 | Peaking, code 0 / 4 / 7 | 0.85 / 4.66 / 11.04 dB | the same within 0.001 dB at every code | schematic, peaking |
 | PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | 39.41 dB | 39.37 dB | schematic, psrr |
 | THD, 500 mVppd at 200 MHz, code 0 / 4 / 7 | -31.07 / -37.08 / -43.95 dBc | -30.94 / -36.77 / -43.95 dBc | schematic, thd |
-| THD, floating less tied, codes 0-6 / code 7 | -0.12 to -0.37 dB / 0.00 dB | | schematic, thd |
+| THD, floating less tied, codes 0-6 / code 7 | -0.12 to -0.37 dB / -0.01 dB | | schematic, thd |
 | THD, code 0 / 4 / 7, body floating | -30.66 / -36.43 / -42.83 dBc | | extracted, thd |
 | Device's V_SB for 1 V of input common mode, 10 MHz / 100 MHz / 1 GHz, code 0 | 0.84 / 0.77 / 0.32 | 0.84 / 0.79 / 0.77 | schematic, body_cm |
 | The same, body floating | 0.83 / 0.69 / 0.34 | | extracted, body_cm |
@@ -211,8 +211,8 @@ What this shows, and what it does not:
   ground: its swing under the 500 mVppd drive is 3-15 mVpp, and V_SB of each source terminal spans
   about the same range whether the body floats or not, since it is set by the device's own V_DS
   (98-295 mVpp over the codes). Peaking and PSRR do not change beyond 0.05 dB.
-- THD is 0.12-0.37 dB lower with the body floating at codes 0-6, and the same at code 7, where the
-  device is off. That is the whole measured difference in linearity; extraction moves THD more
+- THD is 0.12-0.37 dB lower with the body floating at codes 0-6, and within 0.01 dB at code 7, where
+  the device is off. That is the whole measured difference in linearity; extraction moves THD more
   (0.4-0.65 dB at codes 0-5, 1.1 dB at code 7, body floating in both).
 - No figure here shows lower junction loading of the signal path. The comparison runs at tt only, on
   the schematic without the p-well junction; an extracted tied variant would need its own layout.
