@@ -166,10 +166,10 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - ``make body-compare JOBS=3``, 2026-12-20, tt, schematic (eq_core's LVS netlist), floating against
        tied: peaking within 0.001 dB at every code; PSRR worst of 20 seeds 39.41 / 39.37 dB; THD
        0.12-0.37 dB lower floating at codes 0-6 (-31.07 / -30.94 dBc at code 0, -37.08 / -36.77 at
-       code 4), within 0.01 dB at code 7 (-43.95 / -43.95); the device's V_SB for 1 V of input common mode at 1 GHz 0.32
-       floating against 0.77 tied (0.84 / 0.84 at 10 MHz); under the THD drive the body swings about
-       15 mVpp and V_SB spans about the same range in both (349-402 / 352-405 mV at code 0).
-       ``tests/test_body_compare.py``.
+       code 4), within 0.01 dB at code 7 (-43.95 / -43.95); the device's V_SB for 1 V of input
+       common mode at 1 GHz 0.32 floating against 0.77 tied (0.84 / 0.84 at 10 MHz; 0.34 floating
+       with eq_core extracted); under the THD drive the body swings 4-16 mVpp and V_SB spans about the
+       same range in both (349-402 / 352-405 mV at code 0). ``tests/test_body_compare.py``.
    * - S1. The half-step unit has no control signal, so the SAR floors instead of rounding
      - The plan's port table gave sar_cal only dac[4:0] towards the DAC: the half-step unit could not
        move when the search ends, so the residual stays up to a whole step.

@@ -106,9 +106,9 @@ needs about 35 minutes.
 **Body floating against tied** (recorded outside CI: `make body-compare JOBS=3`, 2026-12-20, tt,
 both trees on the schematic, `signoff sim --schematic`, i.e. eq_core's LVS netlist): peaking at every
 code within 0.001 dB; PSRR, worst of 20 seeds, 39.41 dB floating against 39.37 dB tied; THD at
-200 MHz, 500 mVppd, from -31.07 dBc (code 0) to -43.95 dBc (code 7) floating, 0.12-0.37 dB lower than
-tied at codes 0-6 and within 0.01 dB at code 7; for 1 V of input common mode at 1 GHz, the device's V_SB is
-0.32 V floating against 0.77 V tied (code 0). The datasheet has the whole table and
+200 MHz, 500 mVppd, from -31.07 dBc (code 0) to -43.95 dBc (code 7) floating, 0.12-0.37 dB lower
+than tied at codes 0-6 and within 0.01 dB at code 7; for 1 V of input common mode at 1 GHz, the
+device's V_SB is 0.32 V floating against 0.77 V tied (code 0). The datasheet has the whole table and
 `doc/thd_vs_code.png`.
 
 The datasheet (`doc/datasheet.md`) is the user guide: interface, calibration, the figures with their
