@@ -10,7 +10,7 @@ T {Ports: VDD VSS inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody.} -400 -
 T {H(f)/H(0) = (1 + jf/f_z) / ((1 + jf/(K f_z)) (1 + jf/f_p2)), K = 1 + gm R_deg/2, f_z = 1/(2 pi R_deg C_s).} -400 -238 0 0 0.25 0.25 {}
 T {R_deg = R_fix || R_on(MDEG); MDEG sits at V_DS = 0 (per-side tails keep DC current out of it).} -400 -216 0 0 0.25 0.25 {}
 T {MDEG is in a deep n-well tied to VDD; its p-well (vbody) returns to VSS through RBODY (10 kOhm), so the body} -400 -194 0 0 0.25 0.25 {}
-T {follows the channel above a few hundred MHz. DPW/DNW are the well junctions (areas as drawn).} -400 -172 0 0 0.25 0.25 {}
+T {follows the device's source-drain common mode above a few hundred MHz. DPW/DNW are the well junctions (areas as drawn).} -400 -172 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 40 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 80 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=inp}
