@@ -13,9 +13,10 @@ CELLS := eq_core in_short cmfb_ota bias_gen slope_dac offset_dac strongarm
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-# Python packages that the project imports: measurements and plots (numpy, matplotlib), tests (pytest),
+# Python packages that the project imports: measurements and plots (numpy, matplotlib), the model
+# (numpy, scipy), tests (pytest),
 # reading and drawing the layout (klayout).
-PY_PACKAGES := numpy pytest matplotlib klayout
+PY_PACKAGES := numpy scipy pytest matplotlib klayout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -1,0 +1,397 @@
+"""Smirel front-end model: stage, offset DAC and calibration, noise, supply rejection, channel.
+
+Every parameter is fitted from a block simulation at the same corner, on the same netlists that
+signoff simulates; none is typed in. The block simulation behind each is named beside it.
+numpy and scipy only.
+"""
+
+import math
+import re
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+from scipy.optimize import least_squares
+
+CODES = range(8)
+F_LO, F_HI = 20e6, 1e9          # peaking: gain at 1 GHz over gain at 20 MHz (the peaking row's)
+FIT_F_MAX = 3e9                 # fits use 1 MHz to 3 GHz of the fixtures' AC runs
+FIT_RMS_MAX = 0.03              # fit residual, relative, rms: above it the fit fails
+FIT_PEAK_MAX = 0.15             # ... and at any one frequency
+K_BOLTZ = 1.380649e-23
+
+
+class ModelError(Exception):
+    """A simulation output that is missing or garbled, or a fit that fails."""
+
+
+# ---------------------------------------------------------------- reading block simulations
+
+def read_wrdata(path, columns, min_rows=10):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames): a header line naming
+    `columns` after the scale, then rows of numbers, scale increasing. ModelError when the file
+    is missing, its header differs, a value is not a finite number, or rows are too few."""
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise ModelError("%s: %s" % (path, e.strerror or e))
+    if not lines:
+        raise ModelError("%s: empty" % path)
+    head = lines[0].split()
+    if head[1:] != list(columns):
+        raise ModelError("%s: header %s, expected scale then %s" % (path, head, list(columns)))
+    rows = []
+    for n, ln in enumerate(lines[1:], 2):
+        words = ln.split()
+        try:
+            row = [float(w) for w in words]
+        except ValueError:
+            raise ModelError("%s line %d: not a number: %r" % (path, n, ln[:60]))
+        if len(row) != len(columns) + 1 or not all(map(math.isfinite, row)):
+            raise ModelError("%s line %d: %d values or not finite: %r" % (path, n, len(row), ln[:60]))
+        rows.append(row)
+    if len(rows) < min_rows:
+        raise ModelError("%s: %d rows, at least %d needed" % (path, len(rows), min_rows))
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError("%s: scale not increasing" % path)
+    return data
+
+
+def read_figures(text, names):
+    """{name: value} of `name = number` lines in an ngspice log; ModelError if one is missing."""
+    found = {}
+    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        try:
+            found[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    out = {}
+    for n in names:
+        v = found.get(n.lower())
+        if v is None or not math.isfinite(v):
+            raise ModelError("figure %s missing or not a number" % n)
+        out[n] = v
+    return out
+
+
+# ---------------------------------------------------------------- the stage
+#
+# Half circuit of the degenerated pair (benches/model_stage.sp measures both ports):
+#   Z_h(s)   = (R_deg / 2) || 1/(s 2 C_s)      R_deg, C_s: the floating resistor and capacitor
+#   Z_L(s)   = R_L || 1/(s C_L)                 between srcp and srcn; loads to AC ground
+#   G_sc(s)  = gm / (1 + (gm + g_o) Z_h)        short-circuit transconductance (outputs held)
+#   Z_out(s) = Z_L || (1/g_o + Z_h (1 + gm/g_o))  output impedance (inputs at their CM)
+#   H(s)     = G_sc(s) Z_out(s) = gm Z_L / (1 + (gm + g_o) Z_h + g_o Z_L)
+# With g_o = 0 this is the first-order form
+#   H(s) = A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)),
+#   A0 = gm R_L / (1 + gm R_deg/2), wz = 1/(R_deg C_s), wp1 = wz (1 + gm R_deg/2), wp2 = 1/(R_L C_L).
+# g_o is the pair's output conductance, which the degeneration raises the output resistance above
+# at low frequency and no longer at high frequency: the first-order form misses it by up to
+# ~1 dB of peaking at code 7 (design notes, "Model").
+
+@dataclass
+class Stage:
+    gm: float                  # S, each input device       } G_sc(s) and Z_out(s) at the eight codes,
+    g_o: float                 # S, each input device       } fitted together
+    c_s: float                 # F, floating, srcp-srcn     } (benches/model_stage.sp)
+    r_l: float                 # ohm, each load, to AC ground
+    c_l: float                 # F, each output
+    r_deg: list = field(default_factory=list)   # ohm, floating, one per slope code
+    fit_rms: float = 0.0
+    fit_max: float = 0.0
+
+    def z_h(self, s, code):
+        r = self.r_deg[code]
+        return (r / 2) / (1 + s * r * self.c_s)
+
+    def z_l(self, s):
+        return self.r_l / (1 + s * self.r_l * self.c_l)
+
+    def g_sc(self, s, code):
+        return self.gm / (1 + (self.gm + self.g_o) * self.z_h(s, code))
+
+    def z_out(self, s, code):
+        zpair = 1 / self.g_o + self.z_h(s, code) * (1 + self.gm / self.g_o)
+        return 1 / (1 / self.z_l(s) + 1 / zpair)
+
+    def h(self, s, code):
+        zl = self.z_l(s)
+        return self.gm * zl / (1 + (self.gm + self.g_o) * self.z_h(s, code) + self.g_o * zl)
+
+    def gain(self, f, code):
+        return np.abs(self.h(2j * np.pi * np.asarray(f, dtype=float), code))
+
+    def peaking_db(self, code, f_hi=F_HI, f_lo=F_LO):
+        g = self.gain([f_lo, f_hi], code)
+        return 20 * math.log10(g[1] / g[0])
+
+    def first_order(self, code):
+        """A0, wz, wp1, wp2 of the first-order form (g_o = 0), for the datasheet's words."""
+        r = self.r_deg[code]
+        k = 1 + self.gm * r / 2
+        wz = 1 / (r * self.c_s)
+        return dict(a0=self.gm * self.r_l / k, wz=wz, wp1=wz * k, wp2=1 / (self.r_l * self.c_l))
+
+    def gm0(self, code):
+        """Differential DC transconductance (i_p - i_n) / v_id, outputs held: G_sc(0)."""
+        return float(np.real(self.g_sc(0.0, code)))
+
+
+def first_order_h(s, a0, wz, wp1, wp2):
+    """H(s) = A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))."""
+    return a0 * (1 + s / wz) / ((1 + s / wp1) * (1 + s / wp2))
+
+
+def peaking_first_order_db(a0, wz, wp1, wp2, f_hi=F_HI, f_lo=F_LO):
+    g = [abs(first_order_h(2j * np.pi * f, a0, wz, wp1, wp2)) for f in (f_lo, f_hi)]
+    return 20 * math.log10(g[1] / g[0])
+
+
+# Physical ranges: a fit outside them fails (a wrong fixture, a dead device, a wrong sign).
+RANGES = dict(gm=(1e-3, 0.1), g_o=(1e-6, 1e-2), c_s=(0.1e-12, 20e-12), r_l=(50, 5e3),
+              c_l=(5e-15, 2e-12), r_deg=(5, 50e3))
+
+
+def fit_stage(f, g_sc, z_out, f_max=FIT_F_MAX):
+    """Stage fitted to the fixture's G_sc(f) and Z_out(f) (complex, one row a code) by
+    scipy.optimize.least_squares on relative complex error. ModelError when a residual or a
+    parameter is out of bounds."""
+    f = np.asarray(f, dtype=float)
+    g_sc = np.asarray(g_sc)
+    z_out = np.asarray(z_out)
+    ncode = len(CODES)
+    if g_sc.shape != (ncode, len(f)) or z_out.shape != (ncode, len(f)):
+        raise ModelError("fixture data: %s and %s, expected %d codes of %d points"
+                         % (g_sc.shape, z_out.shape, ncode, len(f)))
+    sel = f <= f_max
+    s = 2j * np.pi * f[sel]
+    gs, zs = g_sc[:, sel], z_out[:, sel]
+    # G_sc is measured as a current out of the held outputs: its sign is the circuit's, not the
+    # model's. The DC sign must be one for all codes.
+    sign = np.sign(np.real(gs[:, 0]))
+    if not (np.all(sign == sign[0]) and sign[0] != 0):
+        raise ModelError("G_sc changes sign over codes: %s" % np.real(gs[:, 0]))
+    gs = gs * sign[0]
+
+    def stage_of(x):
+        gm, g_o, c_s, r_l, c_l = np.exp(x[:5])
+        return Stage(gm, g_o, c_s, r_l, c_l, list(np.exp(x[5:])))
+
+    def resid(x):
+        st = stage_of(x)
+        r = []
+        for k in CODES:
+            r.append(((st.g_sc(s, k) - gs[k]) / np.abs(gs[k])).view(float))
+            r.append(((st.z_out(s, k) - zs[k]) / np.abs(zs[k])).view(float))
+        return np.concatenate(r)
+
+    # start: gm from code 7's low-frequency G_sc against code 0's, R_L from |Z_out| at 1 MHz
+    g0 = np.real(gs[:, 0])
+    r_l0 = float(np.max(np.real(zs[:, 0])))
+    x0 = np.log([10 * g0.max(), 1e-4, 1e-12, r_l0, 100e-15] + [1.0 / g0.max()] * ncode)
+    x0[5:] = np.log(np.maximum(2 * (1 / g0 - 1 / (10 * g0.max())), 10.0))
+    res = least_squares(resid, x0, method="lm", max_nfev=4000)
+    st = stage_of(res.x)
+    st.fit_rms = float(np.sqrt(np.mean(res.fun ** 2)))
+    st.fit_max = float(np.max(np.abs(res.fun)))
+    if not res.success or st.fit_rms > FIT_RMS_MAX or st.fit_max > FIT_PEAK_MAX:
+        raise ModelError("stage fit: residual rms %.4f, max %.4f (bounds %.3f, %.3f)"
+                         % (st.fit_rms, st.fit_max, FIT_RMS_MAX, FIT_PEAK_MAX))
+    check_ranges(st)
+    return st
+
+
+def check_ranges(st):
+    for name, (lo, hi) in RANGES.items():
+        vals = getattr(st, name)
+        for v in (vals if isinstance(vals, list) else [vals]):
+            if not lo <= v <= hi:
+                raise ModelError("fitted %s = %.4g outside %.3g..%.3g" % (name, v, lo, hi))
+
+
+def stage_to_dict(st):
+    return asdict(st)
+
+
+def stage_from_dict(d):
+    st = Stage(**d)
+    check_ranges(st)
+    if len(st.r_deg) != len(CODES):
+        raise ModelError("stage has %d R_deg values" % len(st.r_deg))
+    return st
+
+
+# ---------------------------------------------------------------- offset DAC and calibration
+#
+# From the same fixture's DC operating points, outputs held (benches/model_stage.sp): the
+# differential current i_p - i_n at DAC codes 0, 31, and 16 with cal_short high and low.
+#   code step, input-referred:  step = |I(31) - I(0)| / 31 / G_m0(code)   (= 2 I_u / G_m0)
+#   half-step unit, in steps:   half = (I(16, cal low) - I(16, cal high)) / ((I(31) - I(0)) / 31)
+#                               (as the dac bench's halfstep_c, on currents)
+#   range, input-referred:      the smaller of |I(0) - I(16)| and |I(31) - I(16)| over G_m0
+
+def dac_from_currents(i0, i31, i16, i16h, gm0):
+    per_code = (i31 - i0) / 31.0
+    if per_code == 0:
+        raise ModelError("DAC currents show no step (I(0) = I(31))")
+    step = abs(per_code) / gm0
+    half = (i16 - i16h) / per_code
+    rng = min(abs(i0 - i16), abs(i31 - i16)) / gm0
+    return dict(step_v=step, half=half, range_v=rng)
+
+
+def calibrate(v_os, step, half, noise_rms, rng, bits=5, votes=3, mid=16):
+    """Residual input-referred offset after the rounded keep/clear search.
+
+    v_os: input-referred decision offset of stage and comparator together (array, V);
+    step: the DAC's input-referred step at the code (V); half: the half-step unit in steps;
+    noise_rms: input-referred noise of one decision (V). The decision during the search is
+    d = v_os - step (code - mid) + noise: a 1 keeps the bit (sar_cal: more DAC current);
+    each bit takes the majority of `votes` decisions; after the search the half-step unit moves,
+    and the residual is v_os - step (code + half - mid)."""
+    v_os = np.atleast_1d(np.asarray(v_os, dtype=float))
+    code = np.full(v_os.shape, 1 << (bits - 1), dtype=int)
+    for b in range(bits - 1, -1, -1):
+        trial = code | (1 << b) if b != bits - 1 else code
+        if b != bits - 1:
+            code = trial
+        d = v_os - step * (code - mid)
+        ones = np.zeros(v_os.shape, dtype=int)
+        for _ in range(votes):
+            ones += (d + noise_rms * rng.standard_normal(v_os.shape)) > 0
+        keep = ones * 2 > votes
+        code = np.where(keep, code, code & ~(1 << b))
+    return v_os - step * (code + half - mid), code
+
+
+# ---------------------------------------------------------------- noise (estimated from .noise)
+#
+# ngspice's devices are silent in transient: noise comes from .noise of the idle receiver
+# (benches/model_noise.sp), the output density v(outp,outn) and the input-referred density.
+
+def noise_rms(f, density, f_max=None):
+    """rms of a density (V/sqrt(Hz)) integrated by trapezoids up to f_max."""
+    f = np.asarray(f, dtype=float)
+    d = np.asarray(density, dtype=float)
+    if f_max is not None:
+        keep = f <= f_max
+        f, d = f[keep], d[keep]
+    return float(np.sqrt(np.trapezoid(d ** 2, f)))
+
+
+def colored_noise(density_f, density, n, dt, rng):
+    """n samples, spacing dt, of Gaussian noise with the given one-sided density (V/sqrt(Hz)),
+    interpolated in frequency (zero outside the simulated band)."""
+    fk = np.fft.rfftfreq(n, dt)
+    dens = np.interp(fk, density_f, density, left=density[0], right=0.0)
+    df = 1.0 / (n * dt)
+    # one-sided density S: bin k>0 holds variance S^2 df; irfft doubles each bin's real part,
+    # so re and im of c_k each carry S^2 df / 4
+    spec = (rng.standard_normal(len(fk)) + 1j * rng.standard_normal(len(fk))) * dens * np.sqrt(df) / 2
+    spec[0] = 0
+    return np.fft.irfft(spec, n) * n
+
+
+# ---------------------------------------------------------------- supply rejection
+#
+# VDD to differential output, v(outp) - v(outn) for 1 V on VDD, per mismatch sample
+# (benches/model_supply.sp, signoff's mismatch samples at tt). Matched halves give zero: the
+# transfer comes from mismatch. Fitted as H_sup(s) = (a0 + a1 s) / (1 + s/wp): a DC term, a
+# capacitive feedthrough rising with frequency, and the output pole.
+
+def fit_supply(f, h):
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h)
+    s = 2j * np.pi * f
+
+    def model(x):
+        a0 = x[0] + 1j * x[1]
+        a1 = (x[2] + 1j * x[3]) * 1e-12
+        return (a0 + a1 * s) / (1 + s / (2 * np.pi * np.exp(x[4])))
+
+    def resid(x):
+        return ((model(x) - h) / np.abs(h)).view(float)
+
+    x0 = [np.real(h[0]), np.imag(h[0]), 0.0, 0.0, math.log(3e9)]
+    res = least_squares(resid, x0, method="lm", max_nfev=4000)
+    rms = float(np.sqrt(np.mean(res.fun ** 2)))
+    if not res.success or rms > 0.1:
+        raise ModelError("supply fit: residual rms %.3f" % rms)
+    x = res.x
+    return dict(a0_re=x[0], a0_im=x[1], a1_re=x[2] * 1e-12, a1_im=x[3] * 1e-12,
+                fp=float(np.exp(x[4])), fit_rms=rms)
+
+
+def supply_h(p, f):
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    a0 = p["a0_re"] + 1j * p["a0_im"]
+    a1 = p["a1_re"] + 1j * p["a1_im"]
+    return (a0 + a1 * s) / (1 + s / (2 * np.pi * p["fp"]))
+
+
+def psrr_db(p, f):
+    return -20 * np.log10(np.abs(supply_h(p, f)))
+
+
+# ---------------------------------------------------------------- channel (benches/channel.spice)
+
+def read_channel(path):
+    """The channel's ladder of one side, read from its element values: [(kind, value)] from the
+    launch node to the receiver pin, kind 'C' (shunt) or 'R' (series)."""
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise ModelError("%s: %s" % (path, e.strerror or e))
+    m = re.search(r"^\.subckt\s+channel\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s*$(.*?)^\.ends", text,
+                  re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not m:
+        raise ModelError("%s: no .subckt channel" % path)
+    start, end, body = m.group(1), m.group(2), m.group(3)
+    elems = []
+    for ln in body.splitlines():
+        ln = ln.split("$")[0].strip()
+        if not ln or ln.startswith("*"):
+            continue
+        w = ln.split()
+        if len(w) != 4 or w[0][0].upper() not in "RC":
+            raise ModelError("%s: unread line %r" % (path, ln))
+        elems.append((w[0][0].upper(), w[1], w[2], spice_number(w[3])))
+    ladder, node, seen = [], start, set()
+    while True:
+        seen.add(node)
+        ladder += [("C", e[3]) for e in elems if e[0] == "C" and node in e[1:3] and "0" in e[1:3]]
+        if node == end:
+            break
+        nxt = [e for e in elems if e[0] == "R" and node in e[1:3]
+               and (e[2] if e[1] == node else e[1]) not in seen]
+        if len(nxt) != 1:
+            raise ModelError("%s: %d series resistors leave %s" % (path, len(nxt), node))
+        ladder.append(("R", nxt[0][3]))
+        node = nxt[0][2] if nxt[0][1] == node else nxt[0][1]
+    if len(ladder) != len([e for e in elems if e[0] == "C"]) / 2 + len([e for e in elems if e[0] == "R"]) / 2:
+        raise ModelError("%s: the two sides differ or an element is off the ladder" % path)
+    return ladder
+
+
+def spice_number(word):
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", word.lower())
+    if not m:
+        raise ModelError("not a SPICE number: %r" % word)
+    scale = dict(t=1e12, g=1e9, meg=1e6, k=1e3, m=1e-3, u=1e-6, n=1e-9, p=1e-12, f=1e-15)
+    return float(m.group(1)) * scale.get(m.group(2), 1.0)
+
+
+def channel_h(ladder, f, r_src, c_in):
+    """Receiver pin over the transmitter's source voltage (one side): source r_src, the ladder,
+    then the receiver's input capacitance c_in, by ABCD matrices."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    one, zero = np.ones_like(s), np.zeros_like(s)
+    a, b, c, d = one, r_src * one, zero, one
+    for kind, v in ladder + [("C", c_in)]:
+        if kind == "R":
+            a, b, c, d = a, a * v + b, c, c * v + d
+        else:
+            y = s * v
+            a, b, c, d = a + b * y, b, c + d * y, d
+    return 1 / a
