@@ -7,6 +7,9 @@
 #   make check-wells  reads the extracted eq_core for its well junctions (after signoff extract)
 #   make layout-plot  doc/eq_core_layout.png from the built GDS
 #   make test       what CI runs: build, the project's own tests, signoff run on every configuration
+#   make model-offset  offset after calibration, model, 10,000 draws a code (doc/offset_hist_model.png)
+#   make model-eye     PRBS15 eye and bit errors at the slicer, model (after model-offset)
+#   make model-psrr    PSRR 10-500 MHz, model, 20 mismatch samples (doc/psrr_model.png)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 CELLS := eq_core in_short cmfb_ota bias_gen slope_dac offset_dac strongarm
@@ -14,13 +17,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 # Python packages that the project imports: measurements and plots (numpy, matplotlib), the model
-# (numpy, scipy), tests (pytest),
-# reading and drawing the layout (klayout).
+# (numpy, scipy), tests (pytest), reading and drawing the layout (klayout).
 PY_PACKAGES := numpy scipy pytest matplotlib klayout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build netlists rtl layout check-wells layout-plot test unit signoff main plots clean
+.PHONY: all deps build netlists rtl layout check-wells layout-plot test unit signoff main plots clean \
+	model-params model-offset model-eye model-psrr
 all: main
 
 deps:
@@ -105,6 +108,35 @@ main: deps build
 	$(MAIN_SIM) top --out build/main/top
 	@echo "== main 4/4: plots doc/eye_tt.png, doc/peaking_tt.png =="
 	$(PYTHON) tools/plots.py build/main/eye/spec/eye/tt build/main/peaking/spec/peaking/tt doc "eq_core extracted"
+
+# ---- Long records on the model (model/smirel_model.py, tools/model_records.py) ----
+# Block simulations at tt through signoff (eq_core extracted, the other blocks schematic), then the
+# model; results in build/model/*.json and printed.
+MODEL_SIM = signoff sim signoff/smirel.toml --corner tt -j $(JOBS)
+MODEL_PARAMS = build/model/bench/spec/model/tt/model_params.json
+MODEL_REC = $(PYTHON) tools/model_records.py
+
+model-params: deps build
+	@echo "== model: stage fixture, peaking and fit at tt; noise densities from .noise =="
+	$(MODEL_SIM) model --out build/model/bench
+	$(MODEL_SIM) model_noise --out build/model/noise
+
+model-offset: model-params
+	@echo "== model-offset: stage offset and comparator threshold, 20 mismatch samples each =="
+	$(MODEL_SIM) model_mismatch --samples 20 --out build/model/mismatch
+	$(MODEL_SIM) model_cmp --samples 20 --out build/model/cmp
+	$(MODEL_REC) offset --params $(MODEL_PARAMS) --mismatch build/model/mismatch --cmp build/model/cmp \
+	  --noise build/model/noise --out build/model/offset.json --png doc/offset_hist_model.png
+
+model-eye: model-offset
+	@echo "== model-eye: PRBS15 through the channel, the stage, noise and the worst residual offset =="
+	$(MODEL_REC) eye --params $(MODEL_PARAMS) --noise build/model/noise --offset build/model/offset.json \
+	  --out build/model/eye.json
+
+model-psrr: deps build
+	@echo "== model-psrr: VDD to differential output, 20 mismatch samples, fitted and swept =="
+	$(MODEL_SIM) model_supply --samples 20 --out build/model/supply
+	$(MODEL_REC) psrr --supply build/model/supply --out build/model/psrr.json --png doc/psrr_model.png
 
 clean:
 	rm -rf build

@@ -395,3 +395,63 @@ def channel_h(ladder, f, r_src, c_in):
             y = s * v
             a, b, c, d = a + b * y, b, c + d * y, d
     return 1 / a
+
+
+# ---------------------------------------------------------------- long eye
+
+UI = 500e-12                    # 2 Gb/s
+TX_SWING = 0.4                  # V differential peak-to-peak at the transmitter's source
+TX_EDGE = 100e-12               # 0-100 % linear edge (60 ps 20-80 %)
+R_TX = 50.0                     # transmitter source resistance, each side
+
+
+def prbs(order=15, n=None):
+    """One period (or n bits) of PRBS `order` (7: x^7+x^6+1, 15: x^15+x^14+1), Fibonacci form,
+    all-ones seed, bit 0 first."""
+    taps = {7: (6, 5), 15: (14, 13)}[order]
+    mask = (1 << order) - 1
+    n = mask if n is None else n
+    r, out = mask, np.empty(n, dtype=np.uint8)
+    for i in range(n):
+        b = ((r >> taps[0]) ^ (r >> taps[1])) & 1
+        r = ((r << 1) | b) & mask
+        out[i] = b
+    return out
+
+
+def received_wave(bits, h_of_f, spu=32, ui=UI, swing=TX_SWING, edge=TX_EDGE):
+    """The periodic steady state of NRZ bits (+-swing/2, linear edges) through a linear transfer
+    h_of_f(f): samples, spu per UI, sample i*spu + p at time (i + p/spu) UI."""
+    n = len(bits) * spu
+    dt = ui / spu
+    x = np.repeat(np.where(bits > 0, swing / 2, -swing / 2), spu)
+    f = np.fft.rfftfreq(n, dt)
+    return np.fft.irfft(np.fft.rfft(x) * np.sinc(f * edge) * h_of_f(f), n)
+
+
+def eye_at(y, bits, spu, threshold=0.0, max_latency=10):
+    """Best sampling phase and latency of a periodic wave against its bits: the vertical opening
+    min(ones) - max(zeros), the margin 2 min(min(ones) - thr, thr - max(zeros)), the errors at
+    the threshold, the phase (samples) and latency (UI). Latency by correlation, phase by the
+    widest opening."""
+    nb = len(bits)
+    if len(y) != nb * spu:
+        raise ModelError("wave of %d samples for %d bits x %d" % (len(y), nb, spu))
+    ys = y.reshape(nb, spu)
+    sgn = np.where(bits > 0, 1.0, -1.0)
+    best = None
+    for lat in range(max_latency + 1):
+        s = np.roll(sgn, lat)
+        for p in range(spu):
+            v = ys[:, p]
+            ones, zeros = v[s > 0], v[s < 0]
+            opening = ones.min() - zeros.max()
+            if best is None or opening > best[0]:
+                best = (opening, lat, p)
+    opening, lat, p = best
+    s = np.roll(sgn, lat)
+    v = ys[:, p]
+    ones, zeros = v[s > 0], v[s < 0]
+    margin = 2 * min(ones.min() - threshold, threshold - zeros.max())
+    errors = int(np.sum((v > threshold) != (s > 0)))
+    return dict(eye=float(opening), margin=float(margin), errors=errors, phase=p, latency=lat)

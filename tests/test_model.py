@@ -205,3 +205,43 @@ def test_bench_exits_nonzero_without_its_run_folder(tmp_path):
     p = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "model_bench.py"),
                         "--dir", str(tmp_path / "none")], capture_output=True, text=True, env=env)
     assert p.returncode != 0
+
+
+# ---- long eye ----
+
+def test_prbs_matches_the_benches_prbs7_and_has_the_period():
+    import prbs7
+    assert np.array_equal(sm.prbs(7), prbs7.prbs7())
+    b = sm.prbs(15)
+    assert len(b) == 32767 and int(b.sum()) == 16384
+
+
+def test_eye_of_a_known_two_tap_channel():
+    bits = sm.prbs(7)
+    spu = 8
+    h = lambda f: np.ones_like(f)                       # noqa: E731
+    y = sm.received_wave(bits, h, spu, swing=0.4, edge=1e-15)
+    # a post-cursor of 0.25 one UI later: opening 2 x 0.2 x (1 - 0.25) = 0.3 V, latency 0
+    y2 = y + 0.25 * np.roll(y, spu)
+    e = sm.eye_at(y2, bits, spu)
+    assert e["eye"] == pytest.approx(0.3, abs=1e-3) and e["latency"] == 0
+    # delayed by 3 UI: the same opening, latency 3
+    e3 = sm.eye_at(np.roll(y2, 3 * spu), bits, spu)
+    assert e3["eye"] == pytest.approx(0.3, abs=1e-3) and e3["latency"] == 3
+    # a threshold of +0.1 V: the margin shrinks by 0.2 V and nothing errs; +0.2 V: errors
+    assert sm.eye_at(y2, bits, spu, threshold=0.1)["margin"] == pytest.approx(0.1, abs=1e-3)
+    assert sm.eye_at(y2, bits, spu, threshold=0.1)["errors"] == 0
+    assert sm.eye_at(y2, bits, spu, threshold=0.2)["errors"] > 0
+
+
+def test_received_wave_inverts_with_the_transfer():
+    bits = sm.prbs(7)
+    y = sm.received_wave(bits, lambda f: -np.ones_like(f), 8, swing=0.4, edge=1e-15)
+    assert sm.eye_at(y, bits, 8)["eye"] < 0
+
+
+def test_records_fail_on_missing_inputs(tmp_path):
+    import model_records
+    assert model_records.main(["psrr", "--supply", str(tmp_path)]) != 0
+    assert model_records.main(["offset", "--params", str(tmp_path / "none.json"), "--mismatch",
+                               str(tmp_path), "--cmp", str(tmp_path), "--noise", str(tmp_path)]) != 0

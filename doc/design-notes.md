@@ -284,3 +284,32 @@ d_cosim where the bench needs it; each command ran from the project's root after
   offset before trim 0.06-16.4 mV. `--corner ss_cold --samples 5`: worst 1.14 mV (-0.06 to +1.14 mV).
   The margin at ff_hot is the DAC's step there (~5.0 mV input-referred at code 4): half a step is 2.5 mV
   against the 3 mV limit.
+
+## Model
+- **Model peaking up to 0.93 dB above the stage's at code 7** (first cut: the first-order form
+  H(s) = A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), gm, C_s and R_deg(code) fitted to the short-circuit
+  transconductance, R_L and C_L to a one-pole fit of the output impedance; scratch run of
+  benches/model_stage.sp on the tt netlists of the peaking bench, eq_core extracted: errors +0.28 dB at
+  code 0 to +0.93 dB at code 7, the output impedance fit off by up to 12 %). Cause: the pair's output
+  conductance. The degeneration raises the pair's output resistance below the zero and not above it, so
+  the output impedance is not one pole (375 ohm at code 0 to 419 ohm at code 7 at 20 MHz, tt).
+  Fix: g_o in the half circuit, H = gm Z_L / (1 + (gm + g_o) Z_h + g_o Z_L), fitted to both fixtures
+  together: `signoff sim signoff/smirel.toml model --corner C`, eq_core extracted: peak_err_db 0.276
+  (tt), 0.267 (ss_cold), 0.265 (ff_hot), the model low at the top codes and high at code 0.
+- **Fixture's gain 4 % below the peaking bench's** (a hand run of the fixture deck in a scratch
+  folder: DC gain 2.503 against the peaking bench's 2.611 at code 0, tt). Cause: the hand run lacked
+  signoff's start-up file, whose `set ngbehavior=hsa` changes the whole top's gain by 4 %; signoff
+  gives the same file (SPICE_USERINIT_DIR) to command benches. Fix: fixtures run only through signoff;
+  there, the fixture's G_sc Z_out equals the peaking bench's gain within 0.02 dB at every code (Norton).
+- **Comparator threshold took 4 min a mismatch sample** (`signoff sim ... model_mismatch --samples 2`,
+  7 min 55 s wall on 2 cores). Cause: its 3.25 us ramp ran in the deck that holds the whole top, so
+  every transient step solved the whole receiver. Fix: the comparator in its own deck
+  (benches/model_cmp.sp: strongarm alone, 400 ohm sources, a 1 mV coarse ramp then a 0.05 mV fine one):
+  28 s a sample; the stage's offsets stay DC operating points (16 s a sample).
+- **Coloured noise of the long eye was sqrt(2) too large** (tests/test_model.py, 10 nV/rtHz to 1 GHz
+  gave 448 uV rms against 316 uV). Cause: irfft doubles each bin's real part; the bins' scale assumed
+  it did not. Fix: re and im of each bin carry a quarter of S^2 df.
+- **Half-step unit read -0.52 step** against the dac bench's +0.52 (model bench, tt). Cause: the
+  model's current step was taken as I(0) - I(31), the bench's voltage step as V(31) - V(0). Fix: both
+  over code 31 less code 0; the model's half-step is then 0.512-0.516 at tt, 0.526-0.532 at ss_cold,
+  0.493-0.499 at ff_hot (model bench).
