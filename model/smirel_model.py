@@ -297,37 +297,56 @@ def colored_noise(density_f, density, n, dt, rng):
 #
 # VDD to differential output, v(outp) - v(outn) for 1 V on VDD, per mismatch sample
 # (benches/model_supply.sp, signoff's mismatch samples at tt). Matched halves give zero: the
-# transfer comes from mismatch. Fitted as H_sup(s) = (a0 + a1 s) / (1 + s/wp): a DC term, a
-# capacitive feedthrough rising with frequency, and the output pole.
+# transfer comes from mismatch, through paths that fall with frequency (bias nodes behind their RC
+# filters, one pole each) and a capacitive one that rises to the output pole; they cancel near
+# notches. Fitted with real residues r_i and real poles:
+#   H_sup(s) = sum_i r_i / (1 + s/w_i) + (d + e s) / (1 + s/w_o),   i = 1..4
 
-def fit_supply(f, h):
-    f = np.asarray(f, dtype=float)
-    h = np.asarray(h)
-    s = 2j * np.pi * f
+SUPPLY_FIT_RMS_MAX = 0.1
 
-    def model(x):
-        a0 = x[0] + 1j * x[1]
-        a1 = (x[2] + 1j * x[3]) * 1e-12
-        return (a0 + a1 * s) / (1 + s / (2 * np.pi * np.exp(x[4])))
 
-    def resid(x):
-        return ((model(x) - h) / np.abs(h)).view(float)
-
-    x0 = [np.real(h[0]), np.imag(h[0]), 0.0, 0.0, math.log(3e9)]
-    res = least_squares(resid, x0, method="lm", max_nfev=4000)
-    rms = float(np.sqrt(np.mean(res.fun ** 2)))
-    if not res.success or rms > 0.1:
-        raise ModelError("supply fit: residual rms %.3f" % rms)
-    x = res.x
-    return dict(a0_re=x[0], a0_im=x[1], a1_re=x[2] * 1e-12, a1_im=x[3] * 1e-12,
-                fp=float(np.exp(x[4])), fit_rms=rms)
+def supply_basis(s, poles):
+    """Columns of H_sup for the poles [w_1..w_4, w_o] (rad/s)."""
+    cols = [1 / (1 + s / w) for w in poles[:-1]]
+    wo = poles[-1]
+    cols += [1 / (1 + s / wo), s / (1 + s / wo)]
+    return np.column_stack(cols)
 
 
 def supply_h(p, f):
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    a0 = p["a0_re"] + 1j * p["a0_im"]
-    a1 = p["a1_re"] + 1j * p["a1_im"]
-    return (a0 + a1 * s) / (1 + s / (2 * np.pi * p["fp"]))
+    return supply_basis(s, 2 * np.pi * np.asarray(p["poles_hz"])) @ np.asarray(p["coef"])
+
+
+def fit_supply(f, h):
+    """Supply transfer fitted to one sample's H_sup(f): poles by least_squares, residues by linear
+    least squares at each step. Each point's error is relative to |H| with a floor of a tenth of
+    the largest |H| (a notch needs no relative accuracy)."""
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h)
+    if len(f) < 12 or len(f) != len(h) or not np.all(np.isfinite(h)):
+        raise ModelError("supply data: %d points" % len(f))
+    s = 2j * np.pi * f
+    w = 1 / np.maximum(np.abs(h), 0.1 * np.abs(h).max())
+
+    def solve(logp):
+        a = supply_basis(s, 2 * np.pi * np.exp(logp)) * w[:, None]
+        a_re = np.vstack([a.real, a.imag])
+        b = np.concatenate([(h * w).real, (h * w).imag])
+        coef = np.linalg.lstsq(a_re, b, rcond=None)[0]
+        return coef, a_re @ coef - b
+
+    best = None
+    for start in ([3e6, 20e6, 100e6, 400e6, 2e9], [1e6, 10e6, 50e6, 200e6, 1e9],
+                  [5e6, 30e6, 200e6, 1e9, 3e9]):
+        res = least_squares(lambda x: solve(x)[1], np.log(start), bounds=(np.log(1e5), np.log(1e11)))
+        if best is None or res.cost < best.cost:
+            best = res
+    coef, r = solve(best.x)
+    rms = float(np.sqrt(np.mean(r ** 2)))
+    if rms > SUPPLY_FIT_RMS_MAX:
+        raise ModelError("supply fit: residual rms %.3f (bound %.2f)" % (rms, SUPPLY_FIT_RMS_MAX))
+    return dict(poles_hz=[float(v) for v in np.exp(best.x)], coef=[float(c) for c in coef], fit_rms=rms)
 
 
 def psrr_db(p, f):

@@ -143,12 +143,20 @@ def test_colored_noise_has_the_density_rms():
 # ---- supply rejection ----
 
 def test_supply_fit_recovers_a_known_transfer():
-    f = np.logspace(7, math.log10(5e8), 40)
-    p = dict(a0_re=2e-3, a0_im=0.0, a1_re=1e-12, a1_im=-0.5e-12, fp=2e9)
+    f = np.logspace(7, 9, 41)
+    # a filtered path (8 mV/V, pole 20 MHz) against a capacitive one: a notch near 60 MHz
+    p = dict(poles_hz=[20e6, 100e6, 200e6, 1e9, 3e9], coef=[8e-3, 0.0, 0.0, 0.0, 0.0, -2.2e-12])
     h = sm.supply_h(p, f)
     q = sm.fit_supply(f, h)
-    assert np.allclose(sm.psrr_db(q, f), sm.psrr_db(p, f), atol=0.01)
-    assert sm.psrr_db(p, [1.0])[0] == pytest.approx(-20 * math.log10(2e-3), abs=1e-6)
+    assert np.allclose(sm.psrr_db(q, f), sm.psrr_db(p, f), atol=0.05)
+    assert sm.psrr_db(p, [1.0])[0] == pytest.approx(-20 * math.log10(8e-3), abs=1e-6)
+
+
+def test_supply_fit_fails_on_noise():
+    f = np.logspace(7, 9, 41)
+    h = np.random.default_rng(4).standard_normal(41) * 1e-3 + 1e-4j
+    with pytest.raises(sm.ModelError):
+        sm.fit_supply(f, h)
 
 
 # ---- channel ----
@@ -245,3 +253,39 @@ def test_records_fail_on_missing_inputs(tmp_path):
     assert model_records.main(["psrr", "--supply", str(tmp_path)]) != 0
     assert model_records.main(["offset", "--params", str(tmp_path / "none.json"), "--mismatch",
                                str(tmp_path), "--cmp", str(tmp_path), "--noise", str(tmp_path)]) != 0
+
+
+# ---- the bench's figures: worst error and smallest step, both orders ----
+
+def bench_stage():
+    return sm.Stage(gm=9.5e-3, g_o=0.6e-3, c_s=2.1e-12, r_l=450.0, c_l=120e-15,
+                    r_deg=[80, 100, 130, 170, 240, 340, 490, 710])
+
+
+def dac_stub():
+    return [dict(step_v=3e-3, half=0.5, range_v=45e-3)] * 8
+
+
+def test_bench_takes_the_largest_error_of_either_sign():
+    st = bench_stage()
+    model = [st.peaking_db(k) for k in sm.CODES]
+    for big, small in ((2, 6), (6, 2)):
+        sim = list(model)
+        sim[big] = model[big] + 0.4                     # model 0.4 dB low
+        sim[small] = model[small] - 0.3                 # model 0.3 dB high
+        out = model_bench.model_figures(st, sim, dac_stub())
+        assert out["peak_err_db"] == pytest.approx(0.4, abs=1e-9)
+        assert out["err_db_c%d" % big] == pytest.approx(-0.4, abs=1e-9)
+
+
+def test_bench_finds_the_smallest_code_step_anywhere():
+    st = bench_stage()
+    steps = np.diff([st.peaking_db(k) for k in sm.CODES])
+    out = model_bench.model_figures(st, [0.0] * 8, dac_stub())
+    assert out["min_code_step_db"] == pytest.approx(steps.min())
+    for code in (1, 5):                                 # two codes made equal, low and high
+        r = list(st.r_deg)
+        r[code + 1] = r[code]
+        st2 = sm.Stage(st.gm, st.g_o, st.c_s, st.r_l, st.c_l, r)
+        out = model_bench.model_figures(st2, [0.0] * 8, dac_stub())
+        assert out["min_step_code"] == code and abs(out["min_code_step_db"]) < 1e-9

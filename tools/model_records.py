@@ -201,7 +201,7 @@ def psrr_record(args):
         fig, ax = plt.subplots(figsize=(5.2, 3.2), dpi=100)
         for ps in curves[wd]:
             ax.semilogx(f / 1e6, ps, color="0.6", lw=0.8)
-        ax.semilogx(f / 1e6, np.min(curves[wd], axis=0), color="k", lw=1.5, label="worst sample")
+        ax.semilogx(f / 1e6, np.min(curves[wd], axis=0), color="k", lw=1.5, label="least over the samples")
         ax.axhline(30, color="r", lw=1, label="limit 30 dB")
         ax.set_xlabel("frequency (MHz)")
         ax.set_ylabel("PSRR (dB)")
