@@ -313,3 +313,16 @@ d_cosim where the bench needs it; each command ran from the project's root after
   model's current step was taken as I(0) - I(31), the bench's voltage step as V(31) - V(0). Fix: both
   over code 31 less code 0; the model's half-step is then 0.512-0.516 at tt, 0.526-0.532 at ss_cold,
   0.493-0.499 at ff_hot (model bench).
+- **Supply fit missed 46 of 60 transfers** (`make model-psrr`, tt, 20 samples x DAC codes 0/16/31; first
+  cut (b0 + b1 s + b2 s^2) / ((1 + s/w1)(1 + s/w2)): residual rms up to 0.50 against the 0.1 bound).
+  Cause: several filtered bias paths with their own poles cancel against the capacitive path, with one
+  or two notches between 30 and 300 MHz, most at DAC code 16. Fix: four filtered paths and the
+  capacitive one, poles by least squares and residues by linear least squares: residual rms 0.049
+  worst of the 60; the model's PSRR within 0.6 dB of the fixture's own least value at each DAC code.
+- **Planted fault `slope_tap4_on_tap3`** (`tests/faults/slope_tap4_on_tap3.patch`: tap 4's
+  transmission gate wired to tap 3). On a patched copy after `make netlists`, `signoff sim
+  signoff/smirel.toml model --corner C`: min_code_step_db -0.048 (tt), -0.049 (ss_cold), -0.037
+  (ff_hot), between codes 3 and 4; clean 0.523 / 0.337 / 0.916 dB (codes 0-1, 0-1, 6-7). Row
+  model_code_step (min 0.15 dB) fails at every corner, model_peaking still holds (0.27 dB). `signoff
+  run signoff/smirel.toml --only faults -j 2` was stopped: it first runs every clean row (eye, top,
+  calib: most of CI's hour of CPU).
