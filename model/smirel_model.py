@@ -17,7 +17,6 @@ F_LO, F_HI = 20e6, 1e9          # peaking: gain at 1 GHz over gain at 20 MHz (th
 FIT_F_MAX = 3e9                 # fits use 1 MHz to 3 GHz of the fixtures' AC runs
 FIT_RMS_MAX = 0.03              # fit residual, relative, rms: above it the fit fails
 FIT_PEAK_MAX = 0.15             # ... and at any one frequency
-K_BOLTZ = 1.380649e-23
 
 
 class ModelError(Exception):
@@ -241,25 +240,23 @@ def dac_from_currents(i0, i31, i16, i16h, gm0):
     return dict(step_v=step, half=half, range_v=rng)
 
 
-def calibrate(v_os, step, half, noise_rms, rng, bits=5, votes=3, mid=16):
+def calibrate(v_os, step, half, noise_v, rng, bits=5, votes=3, mid=16):
     """Residual input-referred offset after the rounded keep/clear search.
 
     v_os: input-referred decision offset of stage and comparator together (array, V);
     step: the DAC's input-referred step at the code (V); half: the half-step unit in steps;
-    noise_rms: input-referred noise of one decision (V). The decision during the search is
+    noise_v: input-referred rms noise of one decision (V). The decision during the search is
     d = v_os - step (code - mid) + noise: a 1 keeps the bit (sar_cal: more DAC current);
     each bit takes the majority of `votes` decisions; after the search the half-step unit moves,
     and the residual is v_os - step (code + half - mid)."""
     v_os = np.atleast_1d(np.asarray(v_os, dtype=float))
     code = np.full(v_os.shape, 1 << (bits - 1), dtype=int)
     for b in range(bits - 1, -1, -1):
-        trial = code | (1 << b) if b != bits - 1 else code
-        if b != bits - 1:
-            code = trial
+        code = code | (1 << b)                  # the bit set (the top one is set from the start)
         d = v_os - step * (code - mid)
         ones = np.zeros(v_os.shape, dtype=int)
         for _ in range(votes):
-            ones += (d + noise_rms * rng.standard_normal(v_os.shape)) > 0
+            ones += (d + noise_v * rng.standard_normal(v_os.shape)) > 0
         keep = ones * 2 > votes
         code = np.where(keep, code, code & ~(1 << b))
     return v_os - step * (code + half - mid), code
