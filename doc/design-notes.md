@@ -339,3 +339,45 @@ d_cosim where the bench needs it; each command ran from the project's root after
   The body bench on the extracted product gives the common-mode V_SB at 1 GHz as 0.34 of the input
   (0.32 on the schematic); a tied variant on the extracted stage would need a patched layout and is
   not run.
+
+## Model
+- **Model peaking up to 0.93 dB above the stage's at code 7** (first cut: the first-order form
+  H(s) = A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), gm, C_s and R_deg(code) fitted to the short-circuit
+  transconductance, R_L and C_L to a one-pole fit of the output impedance; scratch run of
+  benches/model_stage.sp on the tt netlists of the peaking bench, eq_core extracted: errors +0.28 dB at
+  code 0 to +0.93 dB at code 7, the output impedance fit off by up to 12 %). Cause: the pair's output
+  conductance. The degeneration raises the pair's output resistance below the zero and not above it, so
+  the output impedance is not one pole (375 ohm at code 0 to 419 ohm at code 7 at 20 MHz, tt).
+  Fix: g_o in the half circuit, H = gm Z_L / (1 + (gm + g_o) Z_h + g_o Z_L), fitted to both fixtures
+  together: `signoff sim signoff/smirel.toml model --corner C`, eq_core extracted: peak_err_db 0.276
+  (tt), 0.267 (ss_cold), 0.265 (ff_hot), the model low at the top codes and high at code 0.
+- **Fixture's gain 4 % below the peaking bench's** (a hand run of the fixture deck in a scratch
+  folder: DC gain 2.503 against the peaking bench's 2.611 at code 0, tt). Cause: the hand run lacked
+  signoff's start-up file, whose `set ngbehavior=hsa` changes the whole top's gain by 4 %; signoff
+  gives the same file (SPICE_USERINIT_DIR) to command benches. Fix: fixtures run only through signoff;
+  there, the fixture's G_sc Z_out equals the peaking bench's gain within 0.02 dB at every code (Norton).
+- **Comparator threshold took 4 min a mismatch sample** (`signoff sim ... model_mismatch --samples 2`,
+  7 min 55 s wall on 2 cores). Cause: its 3.25 us ramp ran in the deck that holds the whole top, so
+  every transient step solved the whole receiver. Fix: the comparator in its own deck
+  (benches/model_cmp.sp: strongarm alone, 400 ohm sources, a 1 mV coarse ramp then a 0.05 mV fine one):
+  28 s a sample; the stage's offsets stay DC operating points (16 s a sample).
+- **Coloured noise of the long eye was sqrt(2) too large** (tests/test_model.py, 10 nV/rtHz to 1 GHz
+  gave 448 uV rms against 316 uV). Cause: irfft doubles each bin's real part; the bins' scale assumed
+  it did not. Fix: re and im of each bin carry a quarter of S^2 df.
+- **Half-step unit read -0.52 step** against the dac bench's +0.52 (model bench, tt). Cause: the
+  model's current step was taken as I(0) - I(31), the bench's voltage step as V(31) - V(0). Fix: both
+  over code 31 less code 0; the model's half-step is then 0.512-0.516 at tt, 0.526-0.532 at ss_cold,
+  0.493-0.499 at ff_hot (model bench).
+- **Supply fit missed 46 of 60 transfers** (`make model-psrr`, tt, 20 samples x DAC codes 0/16/31; first
+  cut (b0 + b1 s + b2 s^2) / ((1 + s/w1)(1 + s/w2)): residual rms up to 0.50 against the 0.1 bound).
+  Cause: several filtered bias paths with their own poles cancel against the capacitive path, with one
+  or two notches between 30 and 300 MHz, most at DAC code 16. Fix: four filtered paths and the
+  capacitive one, poles by least squares and residues by linear least squares: residual rms 0.049
+  worst of the 60; the model's PSRR within 0.6 dB of the fixture's own least value at each DAC code.
+- **Planted fault `slope_tap4_on_tap3`** (`tests/faults/slope_tap4_on_tap3.patch`: tap 4's
+  transmission gate wired to tap 3). On a patched copy after `make netlists`, `signoff sim
+  signoff/smirel.toml model --corner C`: min_code_step_db -0.048 (tt), -0.049 (ss_cold), -0.037
+  (ff_hot), between codes 3 and 4; clean 0.523 / 0.337 / 0.916 dB (codes 0-1, 0-1, 6-7). Row
+  model_code_step (min 0.15 dB) fails at every corner, model_peaking still holds (0.27 dB). `signoff
+  run signoff/smirel.toml --only faults -j 2` was stopped: it first runs every clean row (eye, top,
+  calib: most of CI's hour of CPU).
