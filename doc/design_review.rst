@@ -28,7 +28,8 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - high: offset row fails
      - I_u follows the slope code; a half-step unit on cal_short rounds the search.
      - ``calib``, rows offset_after_cal and cal_time, 20 seeds at tt; the logic's self-checking bench
-       is pending (logic_bench).
+       (row logic_bench: rounding with half-steps of 0.43-0.55 and carry errors of +-0.2 step);
+       ``make model-offset`` (10,000 draws a code on the model, tt).
    * - R3. Peaking budgeted from its asymptote K; channel loss ambiguous
      - K = 3.5 with f_z at 300-400 MHz gives 6.2-7.4 dB at 1 GHz, ~5.9 dB at ff_hot; the 8 dB was
        not tied to a node.
@@ -66,7 +67,8 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - high: wrong trim
      - Reload 10000 and clear cal_done on every rise of cal_en; 32 cycles of settling; benches raise
        cal_en at the end of the supply ramp.
-     - ``top`` and ``calib``; re-enable mid-search is pending in the logic bench (logic_bench).
+     - ``top`` and ``calib``; the logic's self-checking bench re-raises cal_en mid-search and after
+       done and resets at every state (row logic_bench); planted fault logic_last_vote.
    * - R9. Weak NMOS input short; its well could forward-bias
      - V_GS = 0.51 V at 1.71 V and V_th ~ 0.9 V with body at VSS: off at ss_cold.
      - high: calibration void at ss_cold
@@ -128,7 +130,7 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - medium: CI time
      - ``calib`` finds each offset by a binary search that the bench runs between decisions (21
        decisions, 1.0 us of transient; last step 4 uV after trim): ~76 s a seed instead of ~370 s.
-       The planted faults aim at ``dac`` (circuit) and LVS (layout).
+       The planted faults aim at ``dac`` and ``model`` (circuits), LVS (layout) and ``logic``.
      - CI wall time 13 min 53 s on 8 cores with every configuration (README, "What CI costs");
        ``tests/test_calib_search.py``.
    * - D6. Review table not where and what the specification says

@@ -39,8 +39,9 @@ All figures below come from one run of `.ci/run` (`make test`, which runs `signo
 empty HOME, 2026-12-20, 8 cores. **eq_core is drawn** (`layout/eq_core.tcl`) and every bench that holds
 it simulates its extraction (Magic, capacitance only); the other six blocks are **schematic**
 transistors (xschem netlists, the kit's models, estimated wire loads); the SAR logic runs in d_cosim
-where a bench needs it. No figure comes from a model yet: the Python model is not built (see
-`signoff/pending`). Bench decks are `benches/NAME.sp`; corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+where a bench needs it. The model's rows compare `model/smirel_model.py`, fitted at each corner to
+block simulations of the same netlists, with the extracted stage; the logic's rows come from Icarus
+and the stock OpenROAD flow. Bench decks are `benches/NAME.sp`; corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -20 C, resistors and capacitors high), ff_hot (ff, 1.89 V, 105 C, low). Rows with samples run 20
 fixed-seed mismatch samples at tt. signoff's table words every row of `smirel.toml` "met on the
 schematic", since six of its seven blocks are; the netlist column below says which blocks were drawn.
@@ -67,8 +68,13 @@ the pending list: the model, the logic's bench, reset test and flow).
 | Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 | - | - | noise | eq_core extracted |
 | Half-step unit against half a code step (project row) | <= 0.05 step | 0.016 | 0.032 | 0.007 | dac | eq_core extracted |
 | eq_core area, bounding box (reported) | - | 4815 um2 (53.0 x 90.8 um) | | | `eq_core.toml` | layout |
-| Model peaking against the extracted stage | <= 0.5 dB | pending | pending | pending | model (not built) | - |
-| Logic bench failures / reset unknowns / route violations / slacks | 0 / 0 / 0 / >= 0 | pending | - | - | logic, reset, flow (not built) | - |
+| Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.276 | 0.267 | 0.265 | model | model against eq_core extracted |
+| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.523 | 0.337 | 0.916 | model | model |
+| Logic self-checking bench, failures | 0 | 0 (of 6904 checks) | - | - | logic | RTL, Icarus |
+| Logic reset test, unknown outputs | 0 | 0 | - | - | reset | RTL, Icarus |
+| Logic flow, detailed-route violations | 0 | 0 | - | - | flow | sky130_fd_sc_hd, routed |
+| Logic setup / hold slack, slow Liberty (ss 100 C 1.60 V), 5 % derate | >= 0 ns | 2.53 / 0.835 | - | - | flow | routed, extracted RC |
+| Logic setup / hold slack, fast Liberty (ff -40 C 1.95 V), 5 % derate | >= 0 ns | 4.008 / 0.107 | - | - | flow | routed, extracted RC |
 
 The drawn stage (`signoff/eq_core.toml`): DRC with no error in the kit's KLayout deck and in Magic's
 full rules, LVS match (17 devices, 12 ports, against the schematic less its two well-junction diodes,
@@ -155,12 +161,14 @@ Two commands do all the set-up on a fresh machine (with the tools listed below o
                   # `signoff run` on every configuration in signoff/, pending list
 
 Both start with `make deps`, which installs the Python packages that the project imports (numpy,
-pytest, matplotlib, klayout) with pip; `.ci/run` runs it too, so the list lives in the Makefile alone. Each
+scipy, pytest, matplotlib, klayout) with pip; `.ci/run` runs it too, so the list lives in the Makefile alone. Each
 long step prints a line (`== main 2/4: ...`) before it starts: `signoff` prints its figures only when
 a call ends, so `make` runs the main job's benches one call at a time.
 
 Tools the project needs: ngspice 45 (with XSPICE d_cosim and Icarus' ivlng), xschem, Icarus Verilog,
-Magic, netgen and KLayout (the drawn stage's DRC, LVS and extraction), the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and **`signoff`**, the project's sign-off command
+Magic, netgen and KLayout (the drawn stage's DRC, LVS and extraction), OpenROAD, Yosys and the
+OpenROAD flow scripts under `$FLOW_HOME` (the logic's stock flow), the SKY130 kit under `$PDK_ROOT`,
+Python 3 with pip, and **`signoff`**, the project's sign-off command
 (`signoff help`). `signoff run` prints a last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which lists every row not met and every
 part not built yet, with its reason.
@@ -171,11 +179,15 @@ While designing, run one bench at one corner:
     signoff sim signoff/smirel.toml peaking --corner tt
     signoff run signoff/eq_core.toml -j 2     # the drawn stage alone: DRC, LVS, extraction, core_ac
 
-A longer comparison, outside CI (about 12 minutes on 3 cores):
+Longer records, outside CI (the datasheet has their results and commands):
 
     make body-compare JOBS=3   # body floating against tied to VSS (a patched copy in build/body_tied/):
                                # peaking, PSRR, THD and the body bench at codes 0-7, tt; table in
-                               # build/body_compare/table.md, plot doc/thd_vs_code.png
+                               # build/body_compare/table.md, plot doc/thd_vs_code.png (~12 min on 3 cores)
+    make model-offset          # offset after calibration on the model, 10,000 draws a code, tt
+                               # (doc/offset_hist_model.png); model-eye: PRBS15 eye on the model after it
+    make model-psrr            # PSRR 10-500 MHz on the model, 20 mismatch samples (doc/psrr_model.png)
+    make logic-bench reset-test flow   # the calibration logic's bench, reset test and stock flow alone
 
 ## Layout of the repository
 
@@ -184,10 +196,12 @@ A longer comparison, outside CI (about 12 minutes on 3 cores):
 | `cells/` | the seven leaf cells, xschem schematics and symbols |
 | `spice/smirel.spice` | the top level, hand-written |
 | `layout/eq_core.tcl` | the drawn equalizing stage, a Magic script with the kit's device generators (`make layout`) |
-| `rtl/sar_cal.sv` | the calibration logic |
+| `rtl/sar_cal.sv`, `rtl/tb/` | the calibration logic; its self-checking bench, front-end model and reset test (Icarus) |
+| `flow/` | the logic's stock OpenROAD flow: configuration, constraints, the script and its timing at each Liberty |
+| `model/smirel_model.py` | the front end's model (numpy, scipy), fitted to block simulations |
 | `benches/` | ngspice benches, the channel, the PRBS7 transmitter (generated by `tools/prbs7.py`), the logic's d_cosim wrapper |
-| `tools/` | the project's own measurements (eye, THD, bit errors), the top bench's command, the well reading of the extraction, the PRBS7 generator, plots |
-| `tests/` | tests of the measurements, the top command, the well reading and the channel (`pytest`); `tests/cases/`: inputs the project writes; `tests/faults/`: the planted faults' patches |
+| `tools/` | the project's own measurements (eye, THD, bit errors, flow reports), the top and model benches' commands, the model's long records, the RTL benches' runner, the well reading of the extraction, the PRBS7 generator, the body comparison, plots |
+| `tests/` | tests of the measurements, the model, the logic's runner, the top command, the well reading and the channel (`pytest`); `tests/cases/`: inputs the project writes; `tests/faults/`: the planted faults' patches |
 | `signoff/` | sign-off configurations (`smirel`, `eq_core`, `crossings`), the locked limits' copies, the pending list |
 | `compare/` | the body comparison: its configuration (the product's plus the body bench) and the patch that ties the body to VSS in a copy |
 | `doc/` | review table, design notes, plots |

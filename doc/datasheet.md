@@ -124,7 +124,7 @@ Unless a row names another run, every figure comes from one `.ci/run` on a clean
 `signoff/crossings.toml`). Source: **eq_core extracted** (Magic, capacitance only) means the drawn
 stage's extraction with the other six blocks as schematic transistor netlists (xschem netlists with
 the kit's models and estimated wire loads between blocks); **schematic** means every block as schematic.
-No figure here comes from the model: it is not built yet (its section below). Bench decks are
+Figures from the model and from the calibration logic's benches have their own sections below. Bench decks are
 `benches/NAME.sp`. Rows with seeds run fixed-seed mismatch samples at tt.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run (bench) |
@@ -148,8 +148,10 @@ No figure here comes from the model: it is not built yet (its section below). Be
 | Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 mV | | | extracted | CI (noise) |
 | Input short on-resistance | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | extracted | CI (top) |
 | eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | layout | CI, `eq_core.toml` |
-| Model peaking against the extracted stage | <= 0.5 dB | see "The model" | | | model | pending |
-| Logic: bench failures, reset unknowns, route violations, slacks | 0 / 0 / 0 / >= 0 | see "The calibration logic's sign-off" | | | logic | pending |
+| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.276 dB | 0.267 dB | 0.265 dB | model against extracted | `signoff sim ... model --corner C` |
+| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.523 dB | 0.337 dB | 0.916 dB | model | `signoff sim ... model --corner C` |
+| Logic bench failures / reset test unknown outputs | 0 / 0 | 0 of 6904 / 0 | | | RTL in Icarus | `signoff sim ... logic`, `... reset` |
+| Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 2.53, 0.835 ns; 4.008, 0.107 ns | | | sky130_fd_sc_hd, routed | `signoff sim ... flow` |
 
 Calibration off the typical corner (once, outside CI, eq_core extracted, code 4):
 `signoff sim signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4` gives 2.52 mV worst after
@@ -222,15 +224,130 @@ schematic); the stretch row is judged at code 7.
 
 ## The model
 
-To come: the Python model (numpy, scipy) with its parameters from block simulations at the same corner:
-its peaking at 1 GHz against the extracted stage (limit 0.5 dB, every corner), long eyes, offset
-statistics after calibration (`offset_hist_model.png`) and PSRR against frequency (`psrr_model.png`).
+`model/smirel_model.py` (numpy and scipy) is the front end in equations, for the records too long to
+simulate on transistors. Its parameters are never typed in: each is fitted from block simulations that
+signoff runs at the same corner on the same netlists as every other bench (eq_core extracted, the other
+six blocks schematic).
+
+**The stage.** The half circuit of the degenerated pair, with Z_h = (R_deg/2) || 1/(s 2 C_s) between
+the sources and Z_L = R_L || 1/(s C_L) at each output:
+
+    H(s) = gm Z_L / (1 + (gm + g_o) Z_h + g_o Z_L)
+
+With the pair's output conductance g_o = 0 it is the first-order form
+H(s) = A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), A0 = gm R_L / (1 + gm R_deg/2), wz = 1/(R_deg C_s),
+wp1 = wz (1 + gm R_deg/2), wp2 = 1/(R_L C_L); that form alone is up to 0.93 dB off at code 7, because
+the degeneration raises the pair's output resistance below the zero and not above it. gm, g_o, C_s,
+R_L, C_L and the eight R_deg(code) are fitted together (`scipy.optimize.least_squares`) to the stage
+fixture `benches/model_stage.sp`: at each code, the short-circuit transconductance (outputs held at
+their operating voltages by sources in the bench, 1 V differential at the transmitter) and the output
+impedance (inputs at their common mode, a differential test current into outp and outn), 1 MHz to
+3 GHz. The fit never sees the peaking that it is compared with.
+
+**The model bench** (`model`, `tools/model_bench.py`, a command bench on the seven leaf cells) runs the
+fixture and the `peaking` bench at the corner, fits, and prints `peak_err_db`, the largest
+|model peaking - simulated peaking| at 1 GHz over the eight codes (row model_peaking, at most 0.5 dB),
+and `min_code_step_db`, the model's smallest peaking step between adjacent codes (the project's row
+model_code_step, at least 0.15 dB: every code sets a peaking of its own). It fails on a simulation
+error, a missing or garbled fixture file, a fit residual over 3 % rms or 15 % at any frequency, or a
+parameter outside its physical range. About 25 s a corner.
+
+| Model bench, eq_core extracted | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| peak_err_db (<= 0.5 dB) | 0.276 | 0.267 | 0.265 |
+| min_code_step_db (>= 0.15 dB) | 0.523 | 0.337 | 0.916 |
+| gm, each input device | 9.93 mS | 10.66 mS | 8.94 mS |
+| 1/g_o | 1.76 kOhm | 2.19 kOhm | 1.45 kOhm |
+| C_s, floating | 2.06 pF | 2.24 pF | 1.88 pF |
+| R_L, each side | 441 ohm | 491 ohm | 394 ohm |
+| C_L, each side | 124 fF | 127 fF | 121 fF |
+| R_deg, code 0 to code 7 | 80 to 708 ohm | 64 to 782 ohm | 123 to 627 ohm |
+| Offset DAC step, input-referred, over the codes | 3.25-3.52 mV | 2.45-3.49 mV | 3.54-4.87 mV |
+| Half-step unit, in steps | 0.511-0.516 | 0.526-0.532 | 0.493-0.499 |
+
+Run: `signoff sim signoff/smirel.toml model --corner C` for each corner (2026-12-21); the CI run checks
+the same two rows at every corner. The model reads high at code 0 (+0.12 dB at tt) and low at the top
+codes (-0.28 dB at code 7).
+
+**Offset after calibration, many draws** (`make model-offset`; `tools/model_records.py offset`). The
+σ of the stage's offset comes from `benches/model_mismatch.sp` (DC operating points of the whole top,
+20 mismatch samples: 2.67 mV at code 0 to 5.80 mV at code 7, input-referred), the comparator's from
+`benches/model_cmp.sp` (the StrongARM alone, its threshold found by a slow ramp, 20 samples: 8.17 mV
+at its own input); the DAC's step and half-step from the model bench; the input noise from .noise
+(`benches/model_noise.sp`, 0.128-0.213 mV rms over the codes, an estimate). The model then runs the
+5-bit keep/clear search with a majority of three and the half-step release on 10,000 draws a code
+(fixed seed 20261220). At tt: worst residual 2.22 mV (code 7), 1.94 mV at code 4 with σ 0.96 mV; mean
+within ±0.07 mV at every code; no draw above 3 mV at any code.
+
+![Offset after calibration, model, tt](offset_hist_model.png)
+
+**Long eye** (`make model-eye`; after model-offset). PRBS15 (32,767 bits) through the lumped channel
+(its element values read from `benches/channel.spice`), the stage at each code, the input noise from
+.noise as a seeded Gaussian, the worst residual offset of the offset record (-2.22 mV, from code 7,
+applied as a conservative case), sampled at the best phase. At tt the model's best code is 4, as the
+transistor scan of `top` chooses; clean eye 584 mV (the transistor `eye` bench: 567 mV, PRBS7), with
+noise (0.55 mV rms at the output) and the offset 581 mV; 0 bit errors in 32,767.
+
+**PSRR against frequency** (`make model-psrr`). The supply fixture `benches/model_supply.sp` gives the
+transfer from VDD to the differential output at slope code 7 and DAC codes 0, 16 and 31 for 20
+mismatch samples; the model fits each with four filtered paths and a capacitive one (worst residual
+0.049 rms) and sweeps 10-500 MHz. Least PSRR 40.31 dB (DAC code 0), 47.27 dB at code 16 and 40.75 dB at
+code 31; the fixture's own least values are 40.87, 47.34 and 41.31 dB, and the `psrr` bench's 40.3 dB.
+
+![PSRR against frequency, model, tt](psrr_model.png)
+
+What the model leaves out: it is linear (no THD), has no comparator noise or kickback and no DAC unit
+mismatch, treats the channel's resistors as noiseless, and its supply rejection is at slope code 7
+only, as in the `psrr` bench. The long records ran once at tt (2026-12-21, `JOBS=2`; model-eye with
+model-offset about 9 min, model-psrr under a minute of simulation); no other corner.
 
 ## The calibration logic's sign-off
 
-To come: the logic's self-checking bench around the model, its Icarus reset test, and the stock
-OpenROAD flow on sky130_fd_sc_hd (route violations, setup and hold slack at the slow and fast
-corners with a 5 % derate, area, and the logic's supply current from the flow's power report).
+**Self-checking bench** (`logic`: `rtl/tb/sar_cal_tb.sv` around `rtl/tb/frontend_model.sv`, Icarus,
+`tools/rtl_bench.py`; `make logic-bench`). The front end, as the logic sees it: the comparator decides
+on the offset at zero input less the DAC's correction, with the half-step unit released by cal_short's
+fall, a step error at the major carry, 4 ns of settling after a code changes, wrong decisions for
+300 ns after the inputs are shorted, and optionally one decision in four flipped. Each case's expected
+code comes from a linear scan of that model, not from a search. Cases: offsets over both signs and
+beyond both ends of the range; steps of 2.5 and 5 mV; carry errors of ±0.2 step; half-steps of 0.43
+and 0.55; one decision of three flipped at each phase; cal_en raised at several phases of the clock,
+re-raised in the middle of a search and after done, falling mid-search, held high; reset at every
+state; cal_done and cal_short never high together; the cycle count. Row logic_bench: 0 failures of
+6904 checks (`signoff sim signoff/smirel.toml logic`, 1.5 s).
+
+**Reset test** (`reset`: `rtl/tb/sar_cal_reset_tb.sv`; `make reset-test`). rst_n falls with clk,
+cal_en and cmp unknown; the clock starts under reset; cal_en is driven low before the release and
+cmp stays unknown until the comparator runs; two calibrations run, and a second reset in mid-search
+makes cal_en and cmp unknown again. Every output bit is checked at each change and every 0.5 ns from
+the first fall of rst_n onwards. Row logic_reset: 0 unknown outputs over 6882 samples
+(`signoff sim signoff/smirel.toml reset`).
+
+**Stock OpenROAD flow** (`flow`: `flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`; `make flow`).
+ORFS on sky130hd (sky130_fd_sc_hd), a 70 x 70 um die, repaired at CORNERS = slow fast with hold margin
+0.1 ns; then `flow/sta.tcl` times the routed design with its extracted parasitics at each Liberty
+loaded alone, with a 5 % derate (late paths 5 % slower, early ones 5 % faster). The constraints: clk
+100 MHz with 0.25 ns uncertainty; cmp arrives 0.2-3.0 ns after the edge (the comparator's latch);
+dac[4:0], cal_short and cal_done must reach the offset DAC within half a period (5 ns output delay).
+
+| Flow figure | Limit | Result |
+|---|---|---|
+| Detailed-route violations (DRC and antenna) | 0 | 0 |
+| Setup slack, sky130_fd_sc_hd__ss_100C_1v60 | >= 0 | 2.53 ns |
+| Hold slack, ss_100C_1v60 | >= 0 | 0.835 ns |
+| Setup slack, sky130_fd_sc_hd__ff_n40C_1v95 | >= 0 | 4.008 ns |
+| Hold slack, ff_n40C_1v95 | >= 0 | 0.107 ns |
+| Cells (fill and taps not counted) | | 140, of which 24 flip-flops and 35 timing-repair buffers |
+| Cell area | | 1504 um2 |
+
+Run: `signoff sim signoff/smirel.toml flow` (2026-12-20, NUM_CORES=2, 1 min 35 s); the CI run checks
+the same rows. The kit's slow and fast Liberty sit at 1.60 and 1.95 V, just outside the supply range
+on either side.
+
+**The logic's supply current.** In the whole-circuit benches the logic runs in d_cosim behind ideal
+bridges, so its current is in no power figure above. The flow's power report, at OpenSTA's default
+switching activity (not a measured activity of the calibration), gives 162 uW at the slow Liberty
+(ss, 1.60 V, 100 C: 101 uA) and 239 uW at the fast one (ff, 1.95 V, -40 C: 123 uA). Budget about
+0.1-0.12 mA from the logic supply while the clock runs.
 
 ## Layout
 
@@ -369,7 +486,7 @@ terminal against the body, least and greatest (vsb_min_mv, vsb_max_mv). From the
 cm_body_F, cm_vsb_F). With the body tied, vbody is the body resistor's idle end and reads 0 V.
 
 ## Not yet shown
-The model and the calibration logic's sign-off (their sections above), the planted faults in the logic
-and in a circuit that moves a figure of the model: each stands in `signoff/pending`. The body
-comparison runs at tt on the schematic only (its section above). Noise is an estimate from .noise
-(ngspice's devices are silent in transient).
+The body comparison runs at tt on the schematic only (its section above), and the model's long records
+at tt only. Noise is an estimate from .noise (ngspice's devices are silent in transient). THD misses
+the stretch limit at slope codes 0-2 (the row is judged at code 7). The top level between the blocks
+is not drawn: its wire loads are estimates.
