@@ -9,7 +9,6 @@ peaking step between adjacent codes, the fitted parameters and the DAC's step; w
 model_params.json in the run folder. Exits non-zero when a simulation, a read or a fit fails.
 """
 
-import argparse
 import json
 import os
 import sys
@@ -21,7 +20,7 @@ ROOT = os.path.abspath(os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import smirel_model as sm  # noqa: E402
-from top import BenchError, expand_deck, run_ngspice  # noqa: E402
+from top import BenchError, bench_args, expand_deck, run_ngspice  # noqa: E402
 
 STAGE_DECK = "benches/model_stage.sp"
 PEAK_DECK = "benches/peaking.sp"
@@ -95,16 +94,9 @@ def model_figures(st, sim_peak, dac_figs):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="stage model against the stage's peaking")
-    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
-    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="signoff header")
-    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="cell netlist")
-    args = ap.parse_args(argv)
-    for key, val in (("run folder (SIGNOFF_DIR)", args.dir), ("header (SIGNOFF_HEADER)", args.header),
-                     ("netlist (SIGNOFF_NETLIST)", args.netlist)):
-        if not val or not os.path.exists(val):
-            print("model: no %s" % key, file=sys.stderr)
-            return 1
+    args = bench_args("model", "stage model against the stage's peaking", argv)
+    if args is None:
+        return 1
     try:
         figs = run_ngspice(expand_deck(os.path.join(ROOT, STAGE_DECK), args.header, args.netlist),
                            "model_stage", args.dir, want=stage_figure_names() + ["model_stage_done"])

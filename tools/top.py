@@ -152,8 +152,10 @@ def param_line(code, t0):
     return ".param s2v=%d s1v=%d s0v=%d t0rx=%.6gn" % (b[0], b[1], b[2], t0 * 1e9)
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description="whole receiver: slope scan, calibration, PRBS7")
+def bench_args(name, description, argv=None):
+    """A command bench's run folder, header and netlist (options, else signoff's environment);
+    None, with the reason on stderr, when one is unset or missing."""
+    ap = argparse.ArgumentParser(description=description)
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
     ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="signoff header")
     ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="cell netlist")
@@ -161,8 +163,15 @@ def main(argv=None):
     for key, val in (("run folder (SIGNOFF_DIR)", args.dir), ("header (SIGNOFF_HEADER)", args.header),
                      ("netlist (SIGNOFF_NETLIST)", args.netlist)):
         if not val or not os.path.exists(val):
-            print("top: no %s" % key, file=sys.stderr)
-            return 1
+            print("%s: no %s" % (name, key), file=sys.stderr)
+            return None
+    return args
+
+
+def main(argv=None):
+    args = bench_args("top", "whole receiver: slope scan, calibration, PRBS7", argv)
+    if args is None:
+        return 1
     try:
         # 1-2: the scan and the chosen code
         run_ngspice(expand_deck(os.path.join(ROOT, SCAN_DECK), args.header, args.netlist),

@@ -118,6 +118,31 @@ module sar_cal_tb;
     check(cal_done === 1'b0, {"cal_done cleared ", when});
   endtask
 
+  // A fresh rise of cal_en (low for 3 cycles first), then k cycles into the search.
+  task automatic raise_and_run(input int k);
+    cal_en = 1'b0;
+    cycles(3);
+    after_edge(2.0);
+    cal_en = 1'b1;
+    cycles(k);
+  endtask
+
+  // From a start (cal_en's rise or reset's release, "when"): started 4 cycles later, then done
+  // within the cycle budget, and the rounded code.
+  task automatic check_search_from(input string when);
+    int n;
+    cycles(4);
+    check_started({"4 cycles after the ", when});
+    n = 4;
+    while (n < 100 && cal_done !== 1'b1) begin
+      cycles(1);
+      n++;
+    end
+    check(cal_done === 1'b1, {"cal_done after the ", when});
+    check(n >= CYCLES_MIN && n <= CYCLES_MAX, $sformatf("cal_done %0d cycles after the %s", n, when));
+    check_result(1'b1);
+  endtask
+
   // Final state: the expected code, shorted no more, done held; with exact rounding the
   // residual is within half a step inside the DAC's range.
   task automatic check_result(input bit rounding);
@@ -214,32 +239,16 @@ module sar_cal_tb;
     for (int lo = 1; lo <= 3; lo += 2) begin
       for (int k = 0; k < 11; k++) begin
         int at;
-        realtime t0;
         at = (k == 0) ? 5 : (k == 1) ? 20 : (k == 2) ? 33 : (k == 3) ? 34 : (k == 4) ? 35 :
              (k == 5) ? 36 : (k == 6) ? 40 : (k == 7) ? 44 : (k == 8) ? 47 : (k == 9) ? 50 : 52;
         case_name = $sformatf("re-enable at cycle %0d, low %0d", at, lo);
         set_model(-23.4, 2.5, 0.5, 0.0, -1);
-        cal_en = 1'b0;
-        cycles(3);
-        after_edge(2.0);
-        cal_en = 1'b1;
-        cycles(at);
+        raise_and_run(at);
         cal_en = 1'b0;
         fe.os_mv = 17.9;
         cycles(lo);
         cal_en = 1'b1;
-        t0 = $realtime;
-        cycles(4);
-        check_started("4 cycles after the re-raise");
-        n = 4;
-        while (n < 100 && cal_done !== 1'b1) begin
-          cycles(1);
-          n++;
-        end
-        check(cal_done === 1'b1, "cal_done after the re-raise");
-        check(n >= CYCLES_MIN && n <= CYCLES_MAX,
-              $sformatf("cal_done %0d cycles after the re-raise", n));
-        check_result(1'b1);
+        check_search_from("re-raise");
       end
     end
 
@@ -283,11 +292,7 @@ module sar_cal_tb;
       realtime ta;
       case_name = $sformatf("reset at cycle %0d", k);
       set_model(-14.6, 2.5, 0.5, 0.0, -1);
-      cal_en = 1'b0;
-      cycles(3);
-      after_edge(2.0);
-      cal_en = 1'b1;
-      cycles(k);
+      raise_and_run(k);
       #1.3;                              // 3.3 ns after the edge: between edges
       rst_n = 1'b0;
       ta = $realtime;
@@ -318,15 +323,7 @@ module sar_cal_tb;
     cycles(3);
     after_edge(2.0);
     rst_n = 1'b1;
-    cycles(4);
-    check_started("4 cycles after the release");
-    n = 4;
-    while (n < 100 && cal_done !== 1'b1) begin
-      cycles(1);
-      n++;
-    end
-    check(n >= CYCLES_MIN && n <= CYCLES_MAX, $sformatf("cal_done %0d cycles after the release", n));
-    check_result(1'b1);
+    check_search_from("release");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -70,7 +70,7 @@ the pending list: the model, the logic's bench, reset test and flow).
 | eq_core area, bounding box (reported) | - | 4815 um2 (53.0 x 90.8 um) | | | `eq_core.toml` | layout |
 | Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.276 | 0.267 | 0.265 | model | model against eq_core extracted |
 | Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.523 | 0.337 | 0.916 | model | model |
-| Logic self-checking bench, failures | 0 | 0 (of 6904 checks) | - | - | logic | RTL, Icarus |
+| Logic self-checking bench, failures | 0 | 0 (of 6905 checks) | - | - | logic | RTL, Icarus |
 | Logic reset test, unknown outputs | 0 | 0 | - | - | reset | RTL, Icarus |
 | Logic flow, detailed-route violations | 0 | 0 | - | - | flow | sky130_fd_sc_hd, routed |
 | Logic setup / hold slack, slow Liberty (ss 100 C 1.60 V), 5 % derate | >= 0 ns | 2.53 / 0.835 | - | - | flow | routed, extracted RC |

@@ -150,7 +150,7 @@ Figures from the model and from the calibration logic's benches have their own s
 | eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | layout | CI, `eq_core.toml` |
 | Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.276 dB | 0.267 dB | 0.265 dB | model against extracted | `signoff sim ... model --corner C` |
 | Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.523 dB | 0.337 dB | 0.916 dB | model | `signoff sim ... model --corner C` |
-| Logic bench failures / reset test unknown outputs | 0 / 0 | 0 of 6904 / 0 | | | RTL in Icarus | `signoff sim ... logic`, `... reset` |
+| Logic bench failures / reset test unknown outputs | 0 / 0 | 0 of 6905 / 0 | | | RTL in Icarus | `signoff sim ... logic`, `... reset` |
 | Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 2.53, 0.835 ns; 4.008, 0.107 ns | | | sky130_fd_sc_hd, routed | `signoff sim ... flow` |
 
 Calibration off the typical corner (once, outside CI, eq_core extracted, code 4):
@@ -313,7 +313,7 @@ beyond both ends of the range; steps of 2.5 and 5 mV; carry errors of ±0.2 step
 and 0.55; one decision of three flipped at each phase; cal_en raised at several phases of the clock,
 re-raised in the middle of a search and after done, falling mid-search, held high; reset at every
 state; cal_done and cal_short never high together; the cycle count. Row logic_bench: 0 failures of
-6904 checks (`signoff sim signoff/smirel.toml logic`, 1.5 s).
+6905 checks (`signoff sim signoff/smirel.toml logic`, 1.5 s).
 
 **Reset test** (`reset`: `rtl/tb/sar_cal_reset_tb.sv`; `make reset-test`). rst_n falls with clk,
 cal_en and cmp unknown; the clock starts under reset; cal_en is driven low before the release and

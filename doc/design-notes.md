@@ -292,7 +292,7 @@ d_cosim where the bench needs it; each command ran from the project's root after
   that settle 4 ns after a code changes, a bias that gives wrong decisions for 300 ns after the inputs
   are shorted, and a noise flip of one decision in four. The expected code comes from a linear scan of
   the model (the largest code that still decides 1), not from a search. `signoff sim
-  signoff/smirel.toml logic`: failures = 0, checks = 6904 (1.5 s wall).
+  signoff/smirel.toml logic`: failures = 0, checks = 6905 (1.5 s wall).
 - **Bench counted the previous case's cal_done.** Symptom: the first run gave 624 failures, "cal_done
   at clock edge 1 after cal_en" and wrong codes, on a logic that was right. Cause: cal_done stays high
   from the last calibration until the new rising edge of cal_en has passed the two synchronising
