@@ -131,7 +131,7 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - ``calib`` finds each offset by a binary search that the bench runs between decisions (21
        decisions, 1.0 us of transient; last step 4 uV after trim): ~76 s a seed instead of ~370 s.
        The planted faults aim at ``dac`` and ``model`` (circuits), LVS (layout) and ``logic``.
-     - CI wall time 13 min 53 s on 8 cores with every configuration (README, "What CI costs");
+     - CI wall time 17 min 59 s on 8 cores with every configuration, the model, the flow and four faults (README, "What CI costs");
        ``tests/test_calib_search.py``.
    * - D6. Review table not where and what the specification says
      - The table was a Markdown file without a severity column, outside ``doc/``.

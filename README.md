@@ -36,7 +36,7 @@ d_cosim with Icarus (`benches/sar_cosim.spice`). Benches are plain ngspice decks
 
 All figures below come from one run of `.ci/run` (`make test`, which runs `signoff run -j 8` on
 `signoff/crossings.toml`, `signoff/eq_core.toml` and `signoff/smirel.toml`) on a clean clone with an
-empty HOME, 2026-12-20, 8 cores. **eq_core is drawn** (`layout/eq_core.tcl`) and every bench that holds
+empty HOME, 2026-12-21, 8 cores. **eq_core is drawn** (`layout/eq_core.tcl`) and every bench that holds
 it simulates its extraction (Magic, capacitance only); the other six blocks are **schematic**
 transistors (xschem netlists, the kit's models, estimated wire loads); the SAR logic runs in d_cosim
 where a bench needs it. The model's rows compare `model/smirel_model.py`, fitted at each corner to
@@ -45,8 +45,11 @@ and the stock OpenROAD flow. Bench decks are `benches/NAME.sp`; corners: tt (1.8
 -20 C, resistors and capacitors high), ff_hot (ff, 1.89 V, 105 C, low). Rows with samples run 20
 fixed-seed mismatch samples at tt. signoff's table words every row of `smirel.toml` "met on the
 schematic", since six of its seven blocks are; the netlist column below says which blocks were drawn.
-Last lines: `SIGNOFF PASS crossings`, `SIGNOFF PASS eq_core`, `SIGNOFF OPEN smirel` (every failure is on
-the pending list: the model, the logic's bench, reset test and flow).
+Last lines: `SIGNOFF PASS crossings`, `SIGNOFF PASS eq_core`, `SIGNOFF PASS smirel`; `signoff/pending` is
+empty. The four planted faults are caught: `dac_msb_crossed` (offset DAC bits 4 and 3 crossed, row
+dac_range), `slope_tap4_on_tap3` (a slope tap wired to its neighbour, the model's row model_code_step),
+`logic_last_vote` (the majority replaced by the third vote, row logic_bench) and, in `eq_core.toml`,
+`layout_pwell_tap_on_vss` (LVS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -101,13 +104,14 @@ block schematic), same run: SIGNOFF PASS.
 signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4`, eq_core extracted: worst 2.52 mV (the
 DAC's step there is ~5.0 mV, half a step 2.5 mV); `--corner ss_cold --samples 5`: worst 1.14 mV.
 
-**What CI costs** (the same run; wall time 13 min 53 s on 8 cores): Python packages (already present) and build 7 s,
-the project's tests 56 s, `crossings.toml` 27 s of simulation, `eq_core.toml` about 15 s (DRC, LVS,
-extraction, core_ac, the fault), `smirel.toml` 11 min 38 s of simulation plus its planted fault 31 s.
-CPU by bench in `smirel.toml` (seconds a run, from the run folders' times): top 400 a corner (1,208 in
-all), calib 76 a seed (1,527), eye 212 a corner (635), thd 54, psrr 3 a seed (55), dac 23 a corner,
-power 20, peaking, startup, cmfb and noise under 10 each: about 60 CPU-minutes, so a 2-core machine
-needs about 35 minutes.
+**What CI costs** (the same run; wall time 17 min 59 s on 8 cores): Python packages (already present)
+and build, then the project's tests 61 s, `crossings.toml` 24 s of simulation, `eq_core.toml` about
+15 s (DRC, LVS, extraction, core_ac, the fault), `smirel.toml` 15 min 21 s of simulation plus its three
+planted faults 52 s. CPU by bench in `smirel.toml` (seconds a run): top ~400 a corner, calib ~76 a
+seed (20 seeds), eye ~212 a corner, the logic's flow 100 (once), thd 54, model ~20 a corner, dac ~23
+a corner, power 20, psrr 3 a seed, peaking, startup, cmfb, noise, logic and reset under 10 each
+(the first landing's run folders for the transistor benches, this run's for flow and model): about
+65 CPU-minutes, so a 2-core machine needs about 40 minutes.
 
 **Body floating against tied** (recorded outside CI: `make body-compare JOBS=3`, 2026-12-20, tt,
 both trees on the schematic, `signoff sim --schematic`, i.e. eq_core's LVS netlist): peaking at every

@@ -119,7 +119,7 @@ return to the middle code without a new search, lower cal_en before the reset.
 
 ## Figures
 
-Unless a row names another run, every figure comes from one `.ci/run` on a clean clone (2026-12-20,
+Unless a row names another run, every figure comes from one `.ci/run` on a clean clone (2026-12-21,
 8 cores: `signoff run -j 8` on `signoff/smirel.toml`, `signoff/eq_core.toml` and
 `signoff/crossings.toml`). Source: **eq_core extracted** (Magic, capacitance only) means the drawn
 stage's extraction with the other six blocks as schematic transistor netlists (xschem netlists with
@@ -148,10 +148,10 @@ Figures from the model and from the calibration logic's benches have their own s
 | Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 mV | | | extracted | CI (noise) |
 | Input short on-resistance | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | extracted | CI (top) |
 | eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | layout | CI, `eq_core.toml` |
-| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.276 dB | 0.267 dB | 0.265 dB | model against extracted | `signoff sim ... model --corner C` |
-| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.523 dB | 0.337 dB | 0.916 dB | model | `signoff sim ... model --corner C` |
-| Logic bench failures / reset test unknown outputs | 0 / 0 | 0 of 6905 / 0 | | | RTL in Icarus | `signoff sim ... logic`, `... reset` |
-| Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 2.53, 0.835 ns; 4.008, 0.107 ns | | | sky130_fd_sc_hd, routed | `signoff sim ... flow` |
+| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.276 dB | 0.267 dB | 0.265 dB | model against extracted | CI (model) |
+| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.523 dB | 0.337 dB | 0.916 dB | model | CI (model) |
+| Logic bench failures / reset test unknown outputs | 0 / 0 | 0 of 6905 / 0 | | | RTL in Icarus | CI (logic, reset) |
+| Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 2.53, 0.835 ns; 4.008, 0.107 ns | | | sky130_fd_sc_hd, routed | CI (flow) |
 
 Calibration off the typical corner (once, outside CI, eq_core extracted, code 4):
 `signoff sim signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4` gives 2.52 mV worst after
