@@ -1,7 +1,8 @@
 * Smirel start-up bench: bias settling after a 0-to-VDD supply ramp
 *
 * Row bias_startup (settle_us): from the end of the ramp, the last time that any watched signal
-* leaves its band around its value at 3 us. eq_core is watched through node voltages and the
+* leaves its band around its value at 3 us. Row startup_margin (decision_margin): the SAR's first
+* decision after cal_en over that time. eq_core is watched through node voltages and the
 * supply's current only (it may be the extracted stage); the schematic blocks cmfb_ota,
 * slope_dac and bias_gen by their devices' currents. Signals and bands: Smirel datasheet, section
 * "How the figures are measured". Transient only: an operating point would hide a false state.
@@ -82,5 +83,14 @@ if settle < 0
   let settle = 0
 end
 echo "settle_us = $&settle"
+* the SAR's first decision against this start-up: 42 cycles of wait and two of synchroniser from
+* cal_en, which rises at the ramp's end (rtl/sar_cal.sv; calib prints it as first_decision_us)
+let t_first_decision = 0.44
+let settle_floor = settle
+if settle_floor < 0.001
+  let settle_floor = 0.001
+end
+let decision_margin = t_first_decision / settle_floor
+echo "decision_margin = $&decision_margin"
 .endc
 .end

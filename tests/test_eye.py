@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 import numpy as np
+import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from toolrun import run_tool, write_wave  # noqa: E402
@@ -13,6 +14,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 EYE = os.path.join(ROOT, "tools", "eye.py")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 from prbs7 import UI, prbs7  # noqa: E402
+from eye import WaveError  # noqa: E402
 
 T0 = 2e-9
 STEP = 2e-12
@@ -155,3 +157,37 @@ def test_no_run_folder_fails():
     p = subprocess.run([sys.executable, EYE, "--bench", "eye"], capture_output=True, text=True,
                        env=env)
     assert p.returncode != 0
+
+
+# ---- samples_at, edges_at: one delay, one period ----
+
+def test_edges_at_known_levels():
+    import eye
+    t, v = nrz_with_isi(0.10, 0.02, 310e-12)    # ones at 0.12 or 0.08, zeros at -0.08 or -0.12
+    top, bottom, ones_mean, zeros_mean = eye.edges_at(t, v, T0, 127, 310e-12 + 250e-12)
+    assert abs(top - 0.08) < 1e-4 and abs(bottom + 0.08) < 1e-4
+    assert 0.08 < ones_mean < 0.12 and -0.12 < zeros_mean < -0.08
+
+
+def test_edges_at_swapped_sign_reads_closed():
+    import eye
+    t, v = nrz_with_isi(0.10, 0.0, 310e-12, sign=-1.0)
+    top, bottom, _, _ = eye.edges_at(t, v, T0, 127, 560e-12)
+    assert abs(top + 0.10) < 1e-4 and abs(bottom - 0.10) < 1e-4
+
+
+def test_samples_at_orders_by_pattern_position():
+    import eye
+    t, v = nrz_with_isi(0.10, 0.0, 310e-12)
+    values, sent = eye.samples_at(t, v, T0, 127, 560e-12)
+    assert values.shape == (127,) and np.all((values > 0) == sent)
+    # a skip one bit later gives the same positions, so the same values
+    values2, _ = eye.samples_at(t, v, T0, 128, 560e-12)
+    assert np.allclose(values, values2)
+
+
+def test_samples_at_outside_the_file_fails():
+    import eye
+    t, v = nrz_with_isi(0.10, 0.0, 310e-12, nbits=200)
+    with pytest.raises(WaveError, match="does not cover"):
+        eye.samples_at(t, v, T0, 127, 560e-12)

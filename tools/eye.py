@@ -87,6 +87,28 @@ def eye_opening(t, v, t0, skip, bits, max_delay, step=None, ui=UI):
     return best_open, best_d
 
 
+def samples_at(t, v, t0, skip, delay, ui=UI):
+    """One PRBS7 period sampled at one delay: (values, sent bits), both indexed by the bit's
+    position in the pattern (0..126), from bits skip..skip+126."""
+    k = np.arange(skip, skip + PERIOD)
+    t_bits = t0 + k * ui + delay
+    if t_bits[0] < t[0] or t_bits[-1] > t[-1]:
+        raise WaveError("the file (%.4g to %.4g s) does not cover bits %d..%d at delay %.4g s"
+                        % (t[0], t[-1], skip, skip + PERIOD - 1, delay))
+    position = k % PERIOD
+    values = np.empty(PERIOD)
+    values[position] = np.interp(t_bits, t, v)
+    return values, prbs7(PERIOD).astype(bool)
+
+
+def edges_at(t, v, t0, skip, delay, ui=UI):
+    """Eye edges at one delay over one period: (inner edge of the ones, inner edge of the
+    zeros, mean of the ones, mean of the zeros), in V. The opening is the first less the second."""
+    values, sent = samples_at(t, v, t0, skip, delay, ui)
+    ones, zeros = values[sent], values[~sent]
+    return float(ones.min()), float(zeros.max()), float(ones.mean()), float(zeros.mean())
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="PRBS7 eye opening for each slope code")
     ap.add_argument("--bench", default="eye", help="bench name (file prefix BENCH_code{N}.txt)")

@@ -40,10 +40,10 @@ class BenchError(Exception):
     pass
 
 
-def expand_deck(path, header, netlist, root=ROOT, param_line=None):
+def expand_deck(path, header, netlist, root=ROOT, param_line=None, param_pattern=RX_PARAM):
     """Deck text: its title, the header and netlist includes, then its body with every .include
     inlined (relative to the including file) and $ROOT replaced by root. With param_line, the one
-    line matching RX_PARAM is replaced by it."""
+    line matching param_pattern is replaced by it."""
     if not os.path.isfile(path):
         raise BenchError("%s: missing" % path)
     with open(path) as f:
@@ -52,10 +52,10 @@ def expand_deck(path, header, netlist, root=ROOT, param_line=None):
         raise BenchError("%s: no title line" % path)
     body = inline(lines[1:], os.path.dirname(os.path.abspath(path)), root, depth=0)
     if param_line is not None:
-        hits = [i for i, ln in enumerate(body) if RX_PARAM.match(ln)]
+        hits = [i for i, ln in enumerate(body) if param_pattern.match(ln)]
         if len(hits) != 1:
-            raise BenchError("%s: expected one '.param s2v= s1v= s0v= t0rx=' line, found %d"
-                             % (path, len(hits)))
+            raise BenchError("%s: expected one '%s' line, found %d"
+                             % (path, param_pattern.pattern, len(hits)))
         body[hits[0]] = param_line
     return "\n".join([lines[0], ".include %s" % header, ".include %s" % netlist] + body) + "\n"
 
@@ -101,21 +101,42 @@ def check_log(text, name, want=()):
 
 def run_ngspice(deck_text, name, run_dir, want=()):
     """Write NAME.sp in run_dir, run ngspice -b there (log NAME.log) and check its log."""
-    deck = os.path.join(run_dir, name + ".sp")
-    with open(deck, "w") as f:
-        f.write(deck_text)
-    log = os.path.join(run_dir, name + ".log")
-    with open(log, "w") as f:
+    return run_ngspice_all([(deck_text, name, run_dir, want)])[0]
+
+
+def run_ngspice_all(jobs):
+    """run_ngspice for each (deck_text, name, run_dir, want), side by side, one ngspice process
+    (one thread) each; their figures in order. Every run ends before the first error is raised."""
+    started = []
+    for deck_text, name, run_dir, want in jobs:
+        deck = os.path.join(run_dir, name + ".sp")
+        with open(deck, "w") as f:
+            f.write(deck_text)
+        log = os.path.join(run_dir, name + ".log")
+        with open(log, "w") as f:
+            try:
+                p = subprocess.Popen(["ngspice", "-b", deck], cwd=run_dir, stdout=f,
+                                     stderr=subprocess.STDOUT)
+            except OSError as e:
+                p = e
+        started.append((p, name, log, want))
+    results, errors = [], []
+    for p, name, log, want in started:
+        if isinstance(p, OSError):
+            errors.append("%s: ngspice did not start (%s)" % (name, p))
+            continue
+        p.wait()
+        with open(log) as f:
+            text = f.read()
         try:
-            p = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=f,
-                               stderr=subprocess.STDOUT)
-        except OSError as e:
-            raise BenchError("%s: ngspice did not start (%s)" % (name, e))
-    with open(log) as f:
-        text = f.read()
-    if p.returncode != 0:
-        raise BenchError("%s: ngspice exit %d (see %s)" % (name, p.returncode, log))
-    return check_log(text, name, want)
+            if p.returncode != 0:
+                raise BenchError("%s: ngspice exit %d (see %s)" % (name, p.returncode, log))
+            results.append(check_log(text, name, want))
+        except BenchError as e:
+            errors.append(str(e))
+    if errors:
+        raise BenchError("; ".join(errors))
+    return results
 
 
 def read_scan(run_dir, t0=SCAN_T0, skip=SCAN_SKIP, bits=PERIOD, max_delay=MAX_DELAY):
