@@ -1,7 +1,9 @@
 * Smirel top bench, slope scan
 *
 * First deck of the top bench (tools/top.py): PRBS7 at the comparator input at each slope code,
-* the receiver as after reset. Writes top_scan_codeN (v(outp)-v(outn), 5 ps grid).
+* the receiver as after reset. Writes top_scan_codeN (v(outp)-v(outn), 5 ps grid). tools/top.py
+* runs it once a code, side by side (the loop's first and last code set); the adapt bench runs the
+* whole loop.
 .include ../spice/smirel.spice
 .include channel.spice
 .include prbs7_tx.spice

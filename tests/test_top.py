@@ -135,6 +135,21 @@ def test_expand_deck_param_line_needed_once(tmp_path):
         top.expand_deck(str(tmp_path / "deck.sp"), "/h", "/n", param_line=".param s2v=1")
 
 
+def test_scan_decks_one_code_each():
+    decks = top.scan_decks("/h", "/n")
+    assert sorted(decks) == list(range(8))
+    for c, text in decks.items():
+        assert ("let k = %d\n" % c) in text and ("while k < %d\n" % (c + 1)) in text
+        assert "let k = 0\n" not in text or c == 0
+
+
+def test_scan_decks_need_the_loop(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "top_scan.sp").write_text("* d\nR1 a 0 1k\n.end\n")
+    with pytest.raises(top.BenchError, match="let k = 0"):
+        top.scan_decks("/h", "/n", root=str(tmp_path))
+
+
 def test_the_projects_decks_expand():
     for deck, pl in ((top.SCAN_DECK, None), (top.RX_DECK, top.param_line(4, 704.526e-9))):
         text = top.expand_deck(os.path.join(ROOT, deck), "/h", "/n", param_line=pl)
@@ -191,7 +206,7 @@ STUB = textwrap.dedent('''\
     text = open(deck).read()
     run = os.path.dirname(deck)
     assert text.splitlines()[1].startswith(".include ")
-    if os.path.basename(deck) == "top_scan.sp":
+    if os.path.basename(deck).startswith("top_scan"):
         if mode == "scan_crash":
             sys.exit(1)
         write_scan(run)

@@ -139,6 +139,18 @@ def run_ngspice_all(jobs):
     return results
 
 
+def scan_decks(header, netlist, root=ROOT):
+    """The scan deck once a code: {code: deck text} whose loop runs that code alone, so that the
+    eight codes run side by side."""
+    text = expand_deck(os.path.join(root, SCAN_DECK), header, netlist, root)
+    first, last = "let k = 0\n", "while k < 8\n"
+    if text.count(first) != 1 or text.count(last) != 1:
+        raise BenchError("%s: expected one '%s' and one '%s' line"
+                         % (SCAN_DECK, first.strip(), last.strip()))
+    return {c: text.replace(first, "let k = %d\n" % c).replace(last, "while k < %d\n" % (c + 1))
+            for c in CODES}
+
+
 def read_scan(run_dir, t0=SCAN_T0, skip=SCAN_SKIP, bits=PERIOD, max_delay=MAX_DELAY):
     """{code: (opening V, delay s)} from the scan's files; WaveError if any is missing or bad."""
     results = {}
@@ -195,8 +207,8 @@ def main(argv=None):
         return 1
     try:
         # 1-2: the scan and the chosen code
-        run_ngspice(expand_deck(os.path.join(ROOT, SCAN_DECK), args.header, args.netlist),
-                    "top_scan", args.dir)
+        decks = scan_decks(args.header, args.netlist)
+        run_ngspice_all([(decks[c], "top_scan%d" % c, args.dir, ()) for c in CODES])
         results = read_scan(args.dir)
         code = choose_code(results)
         for c in CODES:
