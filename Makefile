@@ -14,6 +14,7 @@
 #   make model-offset  offset after calibration, model, 10,000 draws a code (doc/offset_hist_model.png)
 #   make model-eye     PRBS15 eye and bit errors at the slicer, model (after model-offset)
 #   make model-psrr    PSRR 10-500 MHz, model, 20 mismatch samples (doc/psrr_model.png)
+#   make model-adapt   adaptive slope on the model at tt, ss_cold, ff_hot over channels of 6-12 dB
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 CELLS := eq_core in_short cmfb_ota bias_gen slope_dac offset_dac strongarm
@@ -28,7 +29,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all deps build netlists rtl layout check-wells layout-plot test unit signoff main plots clean \
 	logic-bench reset-test flow body-compare \
-	model-params model-offset model-eye model-psrr
+	model-params model-offset model-eye model-psrr model-adapt
 all: main
 
 deps:
@@ -185,6 +186,32 @@ model-psrr: deps build
 	@echo "== model-psrr: VDD to differential output, 20 mismatch samples, fitted and swept =="
 	$(MODEL_SIM) model_supply --samples 20 --out build/model/supply
 	$(MODEL_REC) psrr --supply build/model/supply --out build/model/psrr.json --png doc/psrr_model.png
+
+# ---- Adaptive slope on the model (outside CI): the model fitted at each corner as model-params
+# fits it at tt, then the controller's scan (model/slope_adapt.py) over channels of 6, 8, 10 and
+# 12 dB at one clock phase with comparator offsets from fixed seeds (tools/model_adapt.py); table
+# printed and in build/model/adapt.json. ADAPT_STEP_<corner>: the eye monitor's threshold step
+# referred to outp - outn, mV, until the threshold bench's measured steps replace them.
+ADAPT_CORNERS := tt ss_cold ff_hot
+ADAPT_STEP_tt ?= 13.5
+ADAPT_STEP_ss_cold ?= 15.0
+ADAPT_STEP_ff_hot ?= 12.5
+ADAPT_SEEDS ?= 20
+ADAPT_JOBS ?= 2
+ADAPT_PARAMS = build/model/bench_$(1)/spec/model/$(1)/model_params.json
+
+model-adapt: deps build
+	@echo "== model-adapt 1/2: stage fixture, peaking and fit at $(ADAPT_CORNERS), $(ADAPT_JOBS) at once (20-60 s each) =="
+	$(MAKE) --no-print-directory -j $(ADAPT_JOBS) $(ADAPT_CORNERS:%=model-fit-%)
+	@echo "== model-adapt 2/2: the scan over the eight codes, channels of 6-12 dB, $(ADAPT_SEEDS) seeds =="
+	$(PYTHON) tools/model_adapt.py --seeds $(ADAPT_SEEDS) --out build/model/adapt.json \
+	  --params $(foreach c,$(ADAPT_CORNERS),$(c)=$(call ADAPT_PARAMS,$(c))) \
+	  --step $(foreach c,$(ADAPT_CORNERS),$(c)=$(ADAPT_STEP_$(c)))
+
+model-fit-%:
+	@echo "== model fit at $* =="
+	rm -rf build/model/bench_$*
+	signoff sim signoff/smirel.toml model --corner $* -j 1 --out build/model/bench_$*
 
 clean:
 	rm -rf build

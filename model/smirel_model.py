@@ -413,6 +413,67 @@ def channel_h(ladder, f, r_src, c_in):
     return 1 / a
 
 
+# Channels of other losses: the same ladder with its route L times as long. Each route section's
+# series R and shunt C (the capacitor after each R; the last one also holds the receive pad) scale
+# by L, the launch and receive pads do not. L is solved for the loss at 1 GHz from the
+# transmitter's source voltage to the pins with a receiver of C_RX_REF a side, so a channel is the
+# same at every corner.
+C_RX_REF = 105e-15              # the whole receiver at tt loads the channel as ~104 fF a side
+F_LOSS = 1e9
+
+
+def channel_loss_db(ladder, f, c_in=C_RX_REF, r_src=None):
+    """Loss (dB, positive) from the transmitter's source voltage to the receiver pins."""
+    r_src = R_TX if r_src is None else r_src
+    return -20 * np.log10(np.abs(channel_h(ladder, f, r_src, c_in)))
+
+
+def route_scaled(ladder, length):
+    """The ladder [C_launch, R, C, R, C, ..., R, C_last] with its route `length` times as long."""
+    kinds = [k for k, _ in ladder]
+    if len(ladder) < 5 or kinds != ["C"] + ["R", "C"] * ((len(ladder) - 1) // 2):
+        raise ModelError("channel ladder %s is not C, then R and C sections" % "".join(kinds))
+    section_c = [v for k, v in ladder[2:-1:2]]
+    if max(section_c) - min(section_c) > 1e-6 * max(section_c) or ladder[-1][1] < section_c[0]:
+        raise ModelError("channel ladder: route sections differ, so the pads cannot be told apart")
+    if not length > 0:
+        raise ModelError("route length factor %r" % length)
+    pad_rx = ladder[-1][1] - section_c[0]
+    out = [ladder[0]] + [(k, v * length) for k, v in ladder[1:-1]]
+    return out + [("C", pad_rx + section_c[0] * length)]
+
+
+def channel_of_loss(ladder, loss_db, c_in=C_RX_REF):
+    """(ladder, L): the route-scaled ladder whose loss at 1 GHz is loss_db."""
+    from scipy.optimize import brentq
+
+    def excess(length):
+        return channel_loss_db(route_scaled(ladder, length), [F_LOSS], c_in)[0] - loss_db
+
+    lo, hi = 0.05, 10.0
+    if not excess(lo) < 0 < excess(hi):
+        raise ModelError("no route length gives %.2f dB at 1 GHz" % loss_db)
+    length = brentq(excess, lo, hi, xtol=1e-9)
+    return route_scaled(ladder, length), length
+
+
+def channel_spice(ladder, name):
+    """A .subckt NAME txp txn rxp rxn of the ladder, one side each, as benches/channel.spice."""
+    sections = sum(1 for k, _ in ladder if k == "R")
+    lines = [".subckt %s txp txn rxp rxn" % name]
+    for side in "pn":
+        nodes = ["tx" + side] + ["ch%s%d" % (side, n) for n in range(1, sections)] + ["rx" + side]
+        n = 0
+        for kind, v in ladder:
+            if kind == "R":
+                n += 1
+                lines.append("Rch%s%d %s %s %.6g" % (side, n, nodes[n - 1], nodes[n], v))
+            else:
+                lines.append("Cch%s%d %s 0 %.6g" % (side, n, nodes[n], v))
+    lines.append(".ends %s" % name)
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------- long eye
 
 UI = 500e-12                    # 2 Gb/s

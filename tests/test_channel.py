@@ -6,13 +6,16 @@ to the receiver pins, differential, with the receiver connected:
 
 Two receivers: the stand-in capacitance of tests/cases/receiver_standin.spice,
 and the whole receiver (spice/smirel.spice and the seven leaf netlists in
-build/xschem, kit models at tt, vdd = 1.8 V) at every slope code. A missing file
-fails the test; nothing is skipped.
+build/xschem, kit models at tt, vdd = 1.8 V) at every slope code. The model's channels of
+6, 8, 10 and 12 dB (model/smirel_model.py, channel_of_loss), written as decks, are judged the
+same way with the stand-in, each within 0.2 dB of its loss. A missing file fails the test;
+nothing is skipped.
 """
 
 import os
 import re
 import subprocess
+import sys
 
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -21,6 +24,8 @@ STANDIN = os.path.join(ROOT, "tests", "cases", "receiver_standin.spice")
 TOP = os.path.join(ROOT, "spice", "smirel.spice")
 CELLS = ["eq_core", "in_short", "cmfb_ota", "bias_gen", "slope_dac", "offset_dac", "strongarm"]
 KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import smirel_model as sm  # noqa: E402
 
 LOSS_MIN, LOSS_MAX, DC_MAX = 7.8, 8.2, 0.5
 
@@ -132,3 +137,25 @@ def test_channel_with_receiver(tmp_path):
     figures, out = run_deck("\n".join(deck), tmp_path, "receiver", timeout=1200)
     for code in range(8):
         check(figures, out, "code%d" % code)
+
+
+def test_channel_family_with_standin(tmp_path):
+    # the model's channels of 6-12 dB (this channel's route scaled in length), written as decks
+    require(STANDIN)
+    base = sm.read_channel(CHANNEL)
+    for loss in (6, 8, 10, 12):
+        ladder, _ = sm.channel_of_loss(base, float(loss))
+        deck = "\n".join([
+            "* channel of %d dB with the receiver stand-in" % loss,
+            sm.channel_spice(ladder, "channel"),
+            ".include %s" % STANDIN,
+            TX,
+            "Xrx rxp rxn receiver_standin",
+            ".control", "set num_threads=1", measure_block("family"), ".endc", ".end", ""])
+        figures, out = run_deck(deck, tmp_path, "family%d" % loss)
+        key = "loss_1ghz_family_db"
+        assert key in figures, out[-3000:]
+        print("%d dB member: loss at 1 GHz %.3f dB, at DC %.3f dB"
+              % (loss, figures[key], figures["loss_dc_family_db"]))
+        assert abs(figures[key] - loss) <= 0.2, "%d dB member: %.3f dB" % (loss, figures[key])
+        assert abs(figures["loss_dc_family_db"]) < DC_MAX
