@@ -191,6 +191,8 @@ Longer records, outside CI (the datasheet has their results and commands):
     make model-offset          # offset after calibration on the model, 10,000 draws a code, tt
                                # (doc/offset_hist_model.png); model-eye: PRBS15 eye on the model after it
     make model-psrr            # PSRR 10-500 MHz on the model, 20 mismatch samples (doc/psrr_model.png)
+    make model-adapt           # adaptive slope on the model: fits at tt, ss_cold and ff_hot, then the controller's
+                               # scan over channels of 6-12 dB with 20 offset seeds (build/model/adapt.json, ~2 min)
     make logic-bench reset-test flow   # the calibration logic's bench, reset test and stock flow alone
 
 ## Layout of the repository

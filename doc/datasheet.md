@@ -301,6 +301,108 @@ mismatch, treats the channel's resistors as noiseless, and its supply rejection 
 only, as in the `psrr` bench. The long records ran once at tt (2026-12-21, `JOBS=2`; model-eye with
 model-offset about 9 min, model-psrr under a minute of simulation); no other corner.
 
+## Adaptive slope on the model
+
+The adaptive slope mode (Smirel architecture, section 7) lets the chip choose its slope code: an eye monitor
+beside the data comparator measures the vertical opening at each code, and the controller keeps the
+code with the widest eye. Until that runs on transistors, `make model-adapt` runs the controller's
+algorithm on the model at tt, ss_cold and ff_hot over channels of 6, 8, 10 and 12 dB, and tells you
+how close the adapted code comes to the best one.
+
+**What the target does.** It first fits the model at each corner from block simulations at that
+corner, as `make model-params` does at tt (`signoff sim signoff/smirel.toml model --corner C --out
+build/model/bench_C`, eq_core extracted, two corners at once). Then, for each corner and channel,
+`tools/model_adapt.py`:
+
+1. sends one period of PRBS7 (400 mVppd, 60 ps edges) through the channel and the fitted stage at each
+   of the eight codes, in periodic steady state;
+2. samples every code at one clock phase: the delay that gives code 4 its widest eye at that corner
+   and channel (the clock does not move with the code). The eye of each code at that phase is the
+   least '1' sample less the largest '0' sample, and the best code is the widest (the lower code on
+   equal eyes);
+3. runs the scan of `model/slope_adapt.py` for each of 20 seeds of comparator offsets, and reports the
+   seed whose adapted code has the least eye relative to the best code's at the same phase.
+
+The scan follows the controller's interface. Decision k of a probe samples bit position
+(p0 + 20 k) mod 127, so the 127 decisions visit each bit once. The data comparator decides 1 when
+outp - outn is above its offset, and the monitor decides 1 when outp - outn is above thr x step plus
+its own offset. For each code, e_top is the largest thr with no decision cmp = 1, mon = 0 and e_bot
+the smallest thr with no decision cmp = 0, mon = 1, each found by a binary search of six probes over
+-32..+31. The opening is e_top - e_bot. The widest opening is kept, the lower code on a tie, and if
+every opening is 0 or less the code stays at slope_in (4 here) with eye_steps = 0.
+
+| Setting | Value | Where it comes from |
+|---|---|---|
+| Threshold step, referred to outp - outn | 13.5 mV (tt), 15.0 mV (ss_cold), 12.5 mV (ff_hot) | Makefile defaults `ADAPT_STEP_tt`, `ADAPT_STEP_ss_cold`, `ADAPT_STEP_ff_hot`, within 11.7-16 mV (+31 steps reach 360 mV, and a step is at most 16 mV). Replace them with the threshold bench's measured steps when it has run |
+| Comparator offsets at the comparator input | sigma 9 mV for the data comparator and 9 mV for the monitor, 20 fixed seeds (seed 20261222) | the StrongARM's threshold, 20 mismatch samples at tt (`benches/model_cmp.sp`, 8.17 mV), rounded up. The monitor's own offset is not measured yet and is taken as equal |
+| Channels | the bench channel's four route sections scaled in length (each section's R and C times L), pads unchanged; L = 0.807, 1.003, 1.202, 1.405 for 6, 8, 10, 12 dB | L solved for the loss at 1 GHz from the transmitter's source voltage to the pins with 105 fF a side; the DC loss is 0 dB. `tests/test_channel.py` judges each in ngspice with the 110 fF stand-in (6.03, 8.03, 10.03, 12.03 dB) |
+| Time grid | 64 samples a UI (7.8 ps) | |
+
+Run: `make model-adapt` (2026-12-21, `ADAPT_JOBS=2`, 20 seeds), 1 min 37 s wall. The three fits took
+most of it, and the scan itself takes about 4 s. The table is printed and written to
+`build/model/adapt.json` with every seed's openings.
+
+| Corner | Channel loss | Best code (own phase) | Best code's eye | Adapted code, worst seed (codes over seeds) | eye_steps x step | Ratio adapted/best |
+|---|---|---|---|---|---|---|
+| tt | 6 dB | 3 (3) | 708.1 mV | 2 (2: 9, 3: 11) | 51 x 13.5 = 688.5 mV | 0.986 |
+| tt | 8 dB | 4 (4) | 581.6 mV | 3 (3: 11, 4: 9) | 42 x 13.5 = 567.0 mV | 0.986 |
+| tt | 10 dB | 4 (4) | 464.5 mV | 4 (4: 20) | 33 x 13.5 = 445.5 mV | 1.000 |
+| tt | 12 dB | 5 (5) | 370.8 mV | 5 (5: 20) | 27 x 13.5 = 364.5 mV | 1.000 |
+| ss_cold | 6 dB | 4 (4) | 872.4 mV | 3 (3: 14, 4: 6) | 57 x 15.0 = 855.0 mV | 0.991 |
+| ss_cold | 8 dB | 5 (5) | 696.4 mV | 4 (4: 19, 5: 1) | 45 x 15.0 = 675.0 mV | 0.999 |
+| ss_cold | 10 dB | 5 (5) | 567.1 mV | 5 (5: 20) | 37 x 15.0 = 555.0 mV | 1.000 |
+| ss_cold | 12 dB | 6 (6) | 411.3 mV | 5 (5: 10, 6: 10) | 26 x 15.0 = 390.0 mV | 0.973 |
+| ff_hot | 6 dB | 2 (1) | 475.1 mV | 1 (1: 12, 2: 8) | 37 x 12.5 = 462.5 mV | 0.994 |
+| ff_hot | 8 dB | 2 (2) | 470.4 mV | 2 (2: 20) | 37 x 12.5 = 462.5 mV | 1.000 |
+| ff_hot | 10 dB | 3 (3) | 376.6 mV | 3 (3: 20) | 29 x 12.5 = 362.5 mV | 1.000 |
+| ff_hot | 12 dB | 4 (4) | 297.1 mV | 3 (3: 9, 4: 11) | 22 x 12.5 = 275.0 mV | 0.942 |
+
+"Best code" is the widest eye at the fixed phase, and in parentheses the widest with each code at its
+own best phase. The clock phases were 484-594 ps after the bit leaves the transmitter, except 391 ps at
+ff_hot on 6 dB, where codes 0-2 lose 101-134 mV against their own best phases.
+
+How to read it:
+- On the 8 dB channel the model's best codes are 4, 5 and 2 at tt, ss_cold and ff_hot, as the
+  transistor scan of `top` chooses, and its eyes (582, 696, 470 mV) are within 18 mV of the `eye`
+  bench's (567, 679, 454 mV).
+- At tt the model finds code 5 widest on 12 dB, and code 4 on 10 dB with code 5 12 mV behind. The
+  model reads 0.10 and 0.16 dB low at codes 4 and 5 (model bench), which favours code 4 over what
+  the transistors would give. No transistor bench has run on the 10 and 12 dB channels yet.
+- The adapted code reaches 95 % of the best code's eye in 11 of the 12 rows. It misses at ff_hot on
+  12 dB (0.942, code 3 at 279.7 mV for code 4 at 297.1 mV). Each edge is found to one step, so an
+  eye of E steps reads floor(E) - 1 or ceil(E) - 1 steps depending on where the edges fall between
+  thresholds. Two codes whose eyes differ by less than two steps can read the same, and then the
+  lower code is kept. In the worst seed codes 3, 4 and 5 all read 22 steps.
+- eye_steps x step lies up to two steps below the eye at the adapted code, for the same reason.
+- The offsets cancel in the opening, so the table hardly depends on them. Run by hand with both sigmas
+  at 0 and at 18 mV, every row's worst ratio stayed within 0.014 of this table's and the least was
+  0.942 both times. With 200 seeds the worst ratios are those of this table.
+- The threshold range bounds the widest eye the monitor can tell apart. No edge reached +31 or -32 in
+  this run (the widest reading was 57 steps at ss_cold on 6 dB). Run by hand at ss_cold on 6 dB with
+  the least step the interface allows (11.7 mV, top threshold about 363 mV against eye edges near
+  +-436 mV), codes 0-5 all read 63 steps and code 0 was kept (0.952).
+
+You can change the settings on the command line, for example
+`make model-adapt ADAPT_STEP_ff_hot=14.0 ADAPT_SEEDS=200`, or run the scan alone on fitted
+models with `python3 tools/model_adapt.py --params tt=FILE ... --step tt=13.5 ...`, where
+`--sigma-data-mv`, `--sigma-mon-mv`, `--slope-in`, `--phase-code` and `--losses` set the rest.
+
+**What the model leaves out.** These results are only as good as the following simplifications:
+- The eye is the linear model's periodic steady state. It has no noise (0.13-0.21 mV rms input-referred
+  from .noise, far below a step), no large-signal compression, no comparator kickback or metastability.
+- Each code is in steady state when it is scanned. The W cycles of settling after a code change are
+  not modelled.
+- The stage's own offset and the calibration trim are left out. The data comparator's threshold is its
+  untrimmed offset, and the trim made at slope_in is not carried to the other codes.
+- The monitor's threshold is exactly thr x step. It has no DAC error or nonlinearity, and its offset
+  sigma is assumed, not measured.
+- The counts are noise-free and therefore monotonic in thr. Near an edge, noise can make them
+  non-monotonic on silicon, which the binary search does not allow for.
+- The scan is the Python in `model/slope_adapt.py`, written from the controller's interface. It has not
+  been compared with the RTL controller decision for decision.
+- The clock phase is one fixed delay set by code 4 on a 7.8 ps grid. There is no clock recovery.
+- The channels of 6, 10 and 12 dB are the model's own ladders. No transistor bench has run on them.
+
 ## The calibration logic's sign-off
 
 **Self-checking bench** (`logic`: `rtl/tb/sar_cal_tb.sv` around `rtl/tb/frontend_model.sv`, Icarus,
@@ -487,6 +589,6 @@ cm_body_F, cm_vsb_F). With the body tied, vbody is the body resistor's idle end 
 
 ## Not yet shown
 The body comparison runs at tt on the schematic only (its section above), and the model's long records
-at tt only. Noise is an estimate from .noise (ngspice's devices are silent in transient). THD misses
+at tt only. The adaptive slope mode runs on the model only (its section above). Noise is an estimate from .noise (ngspice's devices are silent in transient). THD misses
 the stretch limit at slope codes 0-2 (the row is judged at code 7). The top level between the blocks
 is not drawn: its wire loads are estimates.

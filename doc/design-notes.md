@@ -381,3 +381,20 @@ d_cosim where the bench needs it; each command ran from the project's root after
   model_code_step (min 0.15 dB) fails at every corner, model_peaking still holds (0.27 dB). `signoff
   run signoff/smirel.toml --only faults -j 2` was stopped: it first runs every clean row (eye, top,
   calib: most of CI's hour of CPU).
+- **Adapted code at 94.2 % of the best code's eye at ff_hot on 12 dB** (`make model-adapt`, 20 seeds,
+  step 12.5 mV; the target is 95 %). Seed 2 chose code 3 (279.7 mV at the fixed phase) for code 4
+  (297.1 mV). Cause: each edge is found to one threshold step, so an eye of E steps reads floor(E) - 1
+  or ceil(E) - 1 steps. Codes 3, 4 and 5 (22.4, 23.8 and 22.4 steps) all read 22, and on a tie the
+  lower code is kept. Offsets do not cause it, since the same row gives 0.942 with both offset sigmas
+  at 0. Run by hand with every step at the 16 mV bound (200 seeds), ff_hot on 10 dB misses as well
+  (0.943). Open: the interface's algorithm is fixed, and a finer step is bounded by the threshold
+  range (step >= 11.7 mV). Breaking ties by a finer measure (for example, a second pass over the
+  tied codes with the monitor's grid moved by half a step) needs its own review.
+- **Wide eyes saturate the threshold range at the least step** (run by hand: `tools/model_adapt.py`
+  at ss_cold, 6 dB, step 11.7 mV, 20 seeds). The eyes of codes 0-5 are 809-872 mV, so their edges
+  (up to +-436 mV) lie beyond +31 x 11.7 = 363 mV. Every one of those codes reads 63 steps, and code
+  0 is kept (0.952 of code 4's eye). At the default 15.0 mV step no edge reaches the range's end.
+  Cause: the range target (+-360 mV) was set from the 8 dB channel's edges. Fix, still to be made in
+  the threshold DAC: keep 31 steps above the widest edge plus three sigma of the monitor's offset,
+  about 15 mV a step at ss_cold for a 6 dB channel, or state 8 dB as the least loss for the adaptive
+  mode.
