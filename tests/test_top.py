@@ -58,9 +58,9 @@ def test_missing_code_fails():
 # ---- timing and the code's bits ----
 
 def test_receive_t0_known_answer():
-    # a delay of 524 ps puts bit 0 at 704.526 ns (clock edge at 775.05 ns = t0 + 140 UI + D)
-    assert abs(top.receive_t0(524e-12) - 704.526e-9) < 1e-15
-    assert abs(top.receive_t0(1.024e-9) - 704.026e-9) < 1e-15   # later eye, earlier t0
+    # a delay of 524 ps puts bit 0 at 754.526 ns (clock edge at 825.05 ns = t0 + 140 UI + D)
+    assert abs(top.receive_t0(524e-12) - 754.526e-9) < 1e-15
+    assert abs(top.receive_t0(1.024e-9) - 754.026e-9) < 1e-15   # later eye, earlier t0
 
 
 def test_receive_t0_out_of_range_fails():
@@ -70,9 +70,9 @@ def test_receive_t0_out_of_range_fails():
 
 
 def test_param_line_bits():
-    assert top.param_line(5, 704.526e-9) == ".param s2v=1 s1v=0 s0v=1 t0rx=704.526n"
-    assert top.param_line(6, 704e-9).startswith(".param s2v=1 s1v=1 s0v=0 ")
-    assert top.param_line(1, 704e-9).startswith(".param s2v=0 s1v=0 s0v=1 ")
+    assert top.param_line(5, 754.526e-9) == ".param s2v=1 s1v=0 s0v=1 t0rx=754.526n"
+    assert top.param_line(6, 754e-9).startswith(".param s2v=1 s1v=1 s0v=0 ")
+    assert top.param_line(1, 754e-9).startswith(".param s2v=0 s1v=0 s0v=1 ")
     assert top.RX_PARAM.match(top.param_line(3, 703.9e-9))
 
 
@@ -112,15 +112,15 @@ def test_expand_deck(tmp_path):
     (tmp_path / "sub").mkdir()
     (tmp_path / "sub" / "lib.spice").write_text("* lib\n.subckt s a b\nA1 x y m sim=\"$ROOT/v\"\n.ends\n")
     (tmp_path / "deck.sp").write_text("* My deck\n.include sub/lib.spice\n"
-                                      ".param s2v=1 s1v=0 s0v=0 t0rx=704.526n\nX1 a b s\n.end\n")
+                                      ".param s2v=1 s1v=0 s0v=0 t0rx=754.526n\nX1 a b s\n.end\n")
     text = top.expand_deck(str(tmp_path / "deck.sp"), "/h.spice", "/n.spice", root="/proj",
-                           param_line=".param s2v=0 s1v=1 s0v=0 t0rx=704n")
+                           param_line=".param s2v=0 s1v=1 s0v=0 t0rx=754n")
     lines = text.splitlines()
     assert lines[:3] == ["* My deck", ".include /h.spice", ".include /n.spice"]
     assert ".subckt s a b" in lines and 'A1 x y m sim="/proj/v"' in lines
-    assert ".param s2v=0 s1v=1 s0v=0 t0rx=704n" in lines
+    assert ".param s2v=0 s1v=1 s0v=0 t0rx=754n" in lines
     assert not any(ln.startswith(".include sub") for ln in lines)
-    assert "t0rx=704.526n" not in text
+    assert "t0rx=754.526n" not in text
 
 
 def test_expand_deck_missing_include_fails(tmp_path):
@@ -151,7 +151,7 @@ def test_scan_decks_need_the_loop(tmp_path, monkeypatch):
 
 
 def test_the_projects_decks_expand():
-    for deck, pl in ((top.SCAN_DECK, None), (top.RX_DECK, top.param_line(4, 704.526e-9))):
+    for deck, pl in ((top.SCAN_DECK, None), (top.RX_DECK, top.param_line(4, 754.526e-9))):
         text = top.expand_deck(os.path.join(ROOT, deck), "/h", "/n", param_line=pl)
         assert "$ROOT" not in text and ".subckt smirel " in text and ".subckt channel " in text
 
@@ -221,7 +221,7 @@ STUB = textwrap.dedent('''\
     d = np.array([p[(37 + 20 * i) % 127] for i in range(n)], float)
     if mode == "rx_bit_errors" or code != 5:
         d[[3, 50]] = 1 - d[[3, 50]]
-    edges = 775.05e-9 + np.arange(n) * 10e-9 + 0.6e-9
+    edges = 825.05e-9 + np.arange(n) * 10e-9 + 0.6e-9
     t = np.arange(0.0, edges[-1] + 5e-9, 50e-12)
     v = 1.8 * d[np.clip(np.searchsorted(edges, t) - 1, 0, n - 1)] * (t >= edges[0])
     if mode != "rx_no_record":
@@ -229,6 +229,8 @@ STUB = textwrap.dedent('''\
     print("cal_time_us = 0.535")
     print("dac_code = 15")
     print("r_on_short_ohm = 922")
+    print("slope_code_used = %d" % (6 if mode == "rx_wrong_code" else code))
+    print("mon_en_max_v = %.3f" % (1.8 if mode == "rx_mon_en" else 0.0))
 ''')
 
 
@@ -255,10 +257,10 @@ def test_command_chooses_and_receives(tmp_path):
     assert rc == 0, out
     assert f["chosen_code"] == 5 and abs(f["scan_eye_mv"] - 220.0) < 0.5
     assert f["bit_errors"] == 0 and f["cal_time_us"] == 0.535
-    # the receive deck's t0 follows the chosen code's delay: 775.05 - 70 - D ns
+    # the receive deck's t0 follows the chosen code's delay: 825.05 - 70 - D ns
     deck = (tmp_path / "run" / "top_rx.sp").read_text()
     assert abs(f["sample_delay_ps"] - 750.0) < 25.0
-    want = top.param_line(5, 775.05e-9 - 70e-9 - f["sample_delay_ps"] * 1e-12)
+    want = top.param_line(5, 825.05e-9 - 70e-9 - f["sample_delay_ps"] * 1e-12)
     assert want in deck.splitlines()
 
 
@@ -268,7 +270,7 @@ def test_command_counts_bit_errors(tmp_path):
     assert f["bit_errors"] == 2
 
 
-@pytest.mark.parametrize("mode", ["scan_crash", "rx_error", "rx_no_record"])
+@pytest.mark.parametrize("mode", ["scan_crash", "rx_error", "rx_no_record", "rx_wrong_code", "rx_mon_en"])
 def test_command_failures_exit_nonzero(tmp_path, mode):
     rc, f, out = run_with_stub(tmp_path, mode)
     assert rc != 0, out

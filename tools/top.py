@@ -28,8 +28,9 @@ MAX_DELAY = 2.5e-9                 # largest delay from the transmitter to the s
 
 RX_DECK = "benches/top.sp"
 RX_PARAM = re.compile(r"^\.param s2v=\S+ s1v=\S+ s0v=\S+ t0rx=\S+\s*$")
-T_FIRST = 775.05e-9                # clock edge (50 %) of the first judged decision
+T_FIRST = 825.05e-9                # clock edge (50 %) of the first judged decision
 EDGE_UI = 140                      # whole UI from t0 to that edge, less the delay D
+RX_FIGURES = ("cal_time_us", "dac_code", "r_on_short_ohm", "slope_code_used", "mon_en_max_v")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NG_ERROR = re.compile(r"(^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small"
@@ -185,6 +186,16 @@ def param_line(code, t0):
     return ".param s2v=%d s1v=%d s0v=%d t0rx=%.6gn" % (b[0], b[1], b[2], t0 * 1e9)
 
 
+def check_fixed_mode(figs, code, vdd):
+    """The receive deck ran the fixed-code mode: the controller's slope output is the chosen code
+    and mon_en stayed low (the monitor in reset through calibration and reception)."""
+    if int(figs["slope_code_used"]) != code:
+        raise BenchError("the controller's slope output is %d, not the chosen code %d"
+                         % (int(figs["slope_code_used"]), code))
+    if figs["mon_en_max_v"] > vdd / 2:
+        raise BenchError("mon_en rose to %.3f V in the fixed-code mode" % figs["mon_en_max_v"])
+
+
 def bench_args(name, description, argv=None):
     """A command bench's run folder, header and netlist (options, else signoff's environment);
     None, with the reason on stderr, when one is unset or missing."""
@@ -222,9 +233,10 @@ def main(argv=None):
         t0 = receive_t0(delay)
         figs = run_ngspice(expand_deck(os.path.join(ROOT, RX_DECK), args.header, args.netlist,
                                        param_line=param_line(code, t0)),
-                           "top_rx", args.dir, want=("cal_time_us", "dac_code", "r_on_short_ohm"))
-        for k in ("cal_time_us", "dac_code", "r_on_short_ohm"):
+                           "top_rx", args.dir, want=RX_FIGURES)
+        for k in RX_FIGURES:
             print("%s = %.6g" % (k, figs[k]))
+        check_fixed_mode(figs, code, float(os.environ.get("SIGNOFF_VDD", "1.8")))
     except (BenchError, WaveError) as e:
         print("top: %s" % e, file=sys.stderr)
         return 1

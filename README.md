@@ -18,19 +18,27 @@ deciding with a StrongARM comparator clocked at 100 MHz.
  TX (PRBS7, 50 ohm a side) -> lumped channel (8 dB at 1 GHz) -> inp, inn
                                                                   |
    +--[in_short]<-cal_short                                       v
-   |                 +---------------------------[eq_core]---------------- outp, outn --+--> [strongarm] --> cmp
+   |                 +---------------------------[eq_core]---------------- outp, outn --+--> [strongarm] --------------> cmp
    |                 |  pair, R_L loads, per-side tails (mirrored + CMFB-trimmed),        |        ^ clk 100 MHz
-   |                 |  C_s || R_fix || isolated nfet in a deep n-well (body: 10 kOhm)    |        |
-   |            vtail| vcmfb ^        vslope ^      | vcm_s   | vsrc                    +<-- [offset_dac] <-- dac[4:0],
-   |                 |       |               |      v         v                                   ^        slope, cal_short
-   |  iref -->  [bias_gen]  [cmfb_ota] <--vcm_ref  [slope_dac] <-- slope[2:0]                     | vbdac
-   |              vtail vbn vcm_ref ibstr vbdac --------------------------------------------------+
-   +------------------------------ [sar_cal] (SystemVerilog): clk rst_n cal_en cmp -> dac[4:0] cal_short cal_done
+   |                 |  C_s || R_fix || isolated nfet in a deep n-well (body: 10 kOhm)    +--> [eye_slicer] <- thp, thn --> mon
+   |            vtail| vcmfb ^        vslope ^      | vcm_s   | vsrc                    |        ^ mon_en   ^
+   |                 |       |               |      v         v                         |                   [eye_dac] <- thr[5:0]
+   |  iref -->  [bias_gen]  [cmfb_ota] <--vcm_ref  [slope_dac] <-- slope[2:0]           +<-- [offset_dac] <-- dac[4:0], slope, cal_short
+   |              vtail vbn vcm_ref ibstr vbdac ibth -----------------------------------------------^------------------^ ibth
+   +-- [smirel_ctrl] (SystemVerilog: sar_cal + slope_adapt)
+        clk rst_n cal_en adapt_en slope_in[2:0] cmp mon
+          -> slope[2:0] dac[4:0] cal_short cal_done thr[5:0] mon_en adapt_done eye_steps[6:0]
 ```
 
 Leaf cells are xschem schematics (`cells/NAME/NAME.sch`, netlisted by `make netlists`); the level above
-is hand-written SPICE (`spice/smirel.spice`); the logic is `rtl/sar_cal.sv`, run inside ngspice by
-d_cosim with Icarus (`benches/sar_cosim.spice`). Benches are plain ngspice decks in `benches/`.
+is hand-written SPICE (`spice/smirel.spice`); the logic is `rtl/smirel_ctrl.sv` (the calibration
+`rtl/sar_cal.sv` and the slope adaptation `rtl/slope_adapt.sv`), run inside ngspice by d_cosim with
+Icarus (`benches/ctrl_cosim.spice`). Benches are plain ngspice decks in `benches/`.
+
+In the fixed-code mode you set the slope code on slope_in, and the specification's rows judge this
+mode. In the adaptive mode (adapt_en) the eye monitor, a second StrongARM with a threshold pair on
+thp and thn from a signed 6-bit threshold DAC, measures the vertical opening at each of the eight
+codes, and the controller keeps the widest.
 
 ## Results
 
