@@ -2,12 +2,13 @@
 #   make            the main job: Python packages, netlists, logic, the whole circuit at tt, plots
 #   make deps       the Python packages that the project imports (also run by .ci/run)
 #   make netlists   xschem netlists of the seven leaf cells (build/xschem/NAME.spice)
-#   make rtl        the calibration logic compiled for ngspice's d_cosim (build/rtl/sar_cal.vvp)
+#   make rtl        the controller compiled for ngspice's d_cosim (build/rtl/smirel_ctrl.vvp), and the
+#                   calibration logic alone (build/rtl/sar_cal.vvp)
 #   make layout     the drawn eq_core (build/layout/eq_core.gds) and its LVS netlist (build/lvs/eq_core.spice)
 #   make check-wells  reads the extracted eq_core for its well junctions (after signoff extract)
-#   make logic-bench  the calibration logic's self-checking bench (Icarus)
-#   make reset-test   the calibration logic's reset test with unknown inputs (Icarus)
-#   make flow         the calibration logic through the stock OpenROAD flow, timed at slow and fast
+#   make logic-bench  the controller's self-checking bench (Icarus)
+#   make reset-test   the controller's reset test with unknown inputs (Icarus)
+#   make flow         the controller through the stock OpenROAD flow, timed at slow and fast
 #   make layout-plot  doc/eq_core_layout.png from the built GDS
 #   make test       what CI runs: build, the project's own tests, signoff run on every configuration
 #   make body-compare  the isolated device's body floating (the product) against tied to VSS (a patched copy)
@@ -78,13 +79,20 @@ check-wells: layout
 layout-plot: build/layout/eq_core.gds
 	$(PYTHON) tools/layout_png.py build/layout/eq_core.gds eq_core doc/eq_core_layout.png 700
 
-rtl: build/rtl/sar_cal.vvp
+CTRL_RTL := rtl/sar_cal.sv rtl/slope_adapt.sv rtl/smirel_ctrl.sv
 
-build/rtl/sar_cal.vvp: rtl/sar_cal.sv
+rtl: build/rtl/smirel_ctrl.vvp build/rtl/sar_cal.vvp
+
+build/rtl/smirel_ctrl.vvp: $(CTRL_RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s smirel_ctrl -o $@ $(CTRL_RTL)
 
-# The calibration logic: its Icarus benches (tools/rtl_bench.py) and the stock OpenROAD flow
+# The calibration logic alone, its adaptation inputs tied off (benches/sar_cosim.spice).
+build/rtl/sar_cal.vvp: rtl/sar_cal.sv rtl/tb/sar_cal_alone.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s sar_cal_alone -o $@ $^
+
+# The controller: its Icarus benches (tools/rtl_bench.py) and the stock OpenROAD flow
 # (flow/run.sh, NUM_CORES from the environment, default 2), each runnable alone.
 logic-bench:
 	$(PYTHON) tools/rtl_bench.py logic --out build/tb

@@ -1,15 +1,16 @@
-# sar_cal on sky130hd: the stock ORFS flow's design configuration (flow/run.sh passes it).
-export DESIGN_NAME     = sar_cal
-export DESIGN_NICKNAME = sar_cal
+# smirel_ctrl on sky130hd: the stock ORFS flow's design configuration (flow/run.sh passes it).
+export DESIGN_NAME     = smirel_ctrl
+export DESIGN_NICKNAME = smirel_ctrl
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(SMIREL_ROOT)/rtl/sar_cal.sv
+export VERILOG_FILES = $(SMIREL_ROOT)/rtl/sar_cal.sv $(SMIREL_ROOT)/rtl/slope_adapt.sv $(SMIREL_ROOT)/rtl/smirel_ctrl.sv
 export SDC_FILE      = $(SMIREL_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# About 100 cells after synthesis: a fixed die that holds two met5 power straps (pitch 27.2 um) and the ten pins.
-export DIE_AREA  = 0 0 70 70
-export CORE_AREA = 5 5 65 65
+# About 440 cells after synthesis (97 flip-flops): a fixed die with room for the 34 pins and
+# timing repair.
+export DIE_AREA  = 0 0 130 130
+export CORE_AREA = 5 5 125 125
 export PLACE_DENSITY = 0.50
 
 # Repair both timing corners (the kit's slow and fast Liberty), with hold margin.

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# sar_cal through the stock OpenROAD flow (ORFS, sky130hd), then timing at each corner alone.
+# smirel_ctrl through the stock OpenROAD flow (ORFS, sky130hd), then timing at each corner alone.
 #   flow/run.sh [WORK]   WORK defaults to $SIGNOFF_DIR/flow under signoff, else build/flow.
 # Prints the figures of tools/flow_report.py; exits non-zero if a step fails or a report is missing.
 set -euo pipefail
@@ -27,9 +27,9 @@ if ! "${ORFS[@]}" > flow.log 2>&1; then
 fi
 seconds=$(( $(date +%s) - start ))
 
-RES=$WORK/results/sky130hd/sar_cal/base
-REP=$WORK/reports/sky130hd/sar_cal/base
-LOG=$WORK/logs/sky130hd/sar_cal/base
+RES=$WORK/results/sky130hd/smirel_ctrl/base
+REP=$WORK/reports/sky130hd/smirel_ctrl/base
+LOG=$WORK/logs/sky130hd/smirel_ctrl/base
 for corner in slow fast; do
   var=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
   lib=$("${ORFS[@]}" --no-print-directory "print-$var" | sed -n "s/^$var: *//p")

@@ -1,4 +1,4 @@
-# sar_cal sign-off timing: the routed design and its extracted parasitics at one Liberty
+# smirel_ctrl sign-off timing: the routed design and its extracted parasitics at one Liberty
 # corner alone, with the constraints' 5 % derate. Environment: LIB, ODB, SPEF, SDC, REPORT.
 read_liberty $::env(LIB)
 read_db $::env(ODB)

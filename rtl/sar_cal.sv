@@ -11,12 +11,15 @@ module sar_cal (
     input  logic       rst_n,
     input  logic       cal_en,
     input  logic       cmp,
+    input  logic       start_hold,    // an adaptation runs: a rising cal_en is ignored
+    input  logic       slope_change,  // the slope code changes at this edge: the trim is void
     output logic [4:0] dac,
     output logic       cal_short,
     output logic       cal_done
 );
 
-  localparam logic [5:0] SETTLE_CYCLES = 6'd32;  // bias start-up target 0.3 us, with margin
+  // The first decision comes 44-45 cycles after cal_en: 1.3 x the slowest bias start-up (0.321 us).
+  localparam logic [5:0] SETTLE_CYCLES = 6'd42;
   localparam logic [5:0] BIT_SETTLE    = 6'd1;   // DAC and stage settle in << 10 ns
   localparam logic [5:0] CMP_LAT       = 6'd1;   // decision at edge n read at edge n+1
 
@@ -35,7 +38,7 @@ module sar_cal (
     end
   end
 
-  wire start = en_s2 & ~en_q;
+  wire start = en_s2 & ~en_q & ~start_hold;
 
   // Search state: running, the bit under test (one-hot), cycles since the bit
   // was set, and the first two votes.
@@ -71,6 +74,11 @@ module sar_cal (
       cnt       <= 6'd0;
       vote1     <= 1'b0;
       vote2     <= 1'b0;
+    end else if (slope_change) begin
+      // Stop a search made partly at the old code; dac keeps its value.
+      cal_short <= 1'b0;
+      cal_done  <= 1'b0;
+      busy      <= 1'b0;
     end else if (busy) begin
       cnt <= cnt + 6'd1;
       if (at_vote1) vote1 <= cmp;

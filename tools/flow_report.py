@@ -1,4 +1,4 @@
-"""Flow report: the figures of sar_cal's stock OpenROAD flow.
+"""Flow report: the figures of smirel_ctrl's stock OpenROAD flow.
 
 Reads the detailed router's log and DRC report, the timing report of each corner (flow/sta.tcl)
 and the flow's final reports, and prints `name = number`. Exits 1 when a report is missing or a

@@ -2,7 +2,8 @@
 //
 // Shorted inputs, equalizer, offset DAC and StrongARM comparator, reduced to the comparator's
 // decision on the differential output at zero input, in mV input-referred:
-//   v(code, cal_short) = os_mv - step_mv * (code + carry * [code >= 16] + half * [!cal_short] - 16)
+//   v(code, cal_short) = os_mv + code_os_mv * slope
+//                        - step_mv * (code + carry * [code >= 16] + half * [!cal_short] - 16)
 // cmp = 1 when v > 0 (outp above outn: more DAC current is needed). The bench sets the
 // variables below by name.
 
@@ -10,12 +11,14 @@
 
 module frontend_model (
     input  logic       clk,
+    input  logic [2:0] slope,
     input  logic [4:0] dac,
     input  logic       cal_short,
     output logic       cmp
 );
 
   real os_mv   = 0.0;   // offset of stage and comparator at code 16, search state
+  real code_os_mv = 0.0; // offset change a slope code (the trim depends on the code)
   real step_mv = 2.5;   // DAC code step
   real half    = 0.5;   // half-step unit released by cal_short's fall, in steps
   real carry   = 0.0;   // step error at the major carry (15 to 16), in steps
@@ -24,8 +27,9 @@ module frontend_model (
   // 0.3 ns, the DAC's switches and the stage, with margin). Transport delay: every change passes.
   localparam real T_SETTLE = 4.0;
   // Bias and common-mode loop: decisions taken within T_BIAS of the inputs being shorted
-  // are wrong (worst case: inverted).
-  localparam real T_BIAS = 300.0;
+  // are wrong (worst case: inverted). 1.3 x the slowest bias start-up (0.321 us), counted from
+  // cal_short's rise, 2-3 cycles after cal_en: stricter than the datasheet's margin.
+  localparam real T_BIAS = 417.3;
   localparam real T_CMP  = 1.0;    // clock edge to the SR latch's new decision
 
   logic [4:0] dac_seen;
@@ -49,12 +53,13 @@ module frontend_model (
     c = code;
     if (code >= 5'd16) c = c + carry;
     if (!shorted) c = c + half;
-    return os_mv - step_mv * (c - 16.0);
+    return os_mv + code_os_mv * slope - step_mv * (c - 16.0);
   endfunction
 
+  // Decide only while the inputs are shorted, the only time the logic reads this comparator.
   logic decision;
   initial cmp = 1'b0;
-  always @(posedge clk) begin
+  always @(posedge clk) if (cal_short === 1'b1) begin
     decision = (v_of(dac_seen, short_seen) > 0.0);
     if (short_seen && ($realtime - t_short) < T_BIAS) decision = !decision;
     if (flip_phase >= 0 && (n_edge % 4) == flip_phase) decision = !decision;

@@ -34,20 +34,35 @@ says where it comes from (**model**, **schematic** or **extracted** layout) and 
 | iref | in | 50 uA pushed into the pin (the benches use a source with 1 MOhm in parallel) |
 | clk | in | 100 MHz comparator clock; the comparator evaluates while clk is high |
 | slope2, slope1, slope0 | in | slope code, 0 to VDD logic levels; hold it static while calibrated |
-| dac4..dac0, cal_short | in | offset DAC code and input short: connect them to `sar_cal` |
+| dac4..dac0, cal_short | in | offset DAC code and input short: connect them to `smirel_ctrl` |
 | cmp | out | the decision, held until the next rising edge of clk: 1 when outp > outn |
 | outp, outn | out | equalizer outputs (the comparator's inputs), brought out for test |
 
-### Ports of the calibration logic (`sar_cal`, `rtl/sar_cal.sv`)
+### Ports of the controller (`smirel_ctrl`, `rtl/smirel_ctrl.sv`)
+
+The controller holds the calibration (`rtl/sar_cal.sv`) and the adaptive slope logic
+(`rtl/slope_adapt.sv`).
 
 | Port | Direction | What it does |
 |---|---|---|
-| clk | in | the same 100 MHz clock as the comparator |
+| clk | in | the same 100 MHz clock as the comparators |
 | rst_n | in | active-low reset: asserts asynchronously, release it synchronously to clk |
-| cal_en | in | a rising edge starts a calibration (a falling edge does nothing) |
+| cal_en | in | a rising edge starts a calibration (a falling edge does nothing); ignored while an adaptation runs |
+| adapt_en | in | a rising edge starts an adaptation (a falling edge does nothing); ignored while a calibration runs (cal_short high) |
+| slope_in[2:0] | in | the slope code of the fixed-code mode; registered, so slope follows it two clock edges later |
 | cmp | in | from `smirel`'s cmp; no synchroniser needed (same clock, settled a cycle before it is read) |
+| mon | in | from `smirel`'s mon (the eye monitor), read like cmp |
+| slope[2:0] | out | to `smirel`'s slope2..slope0: slope_in, the code under test during an adaptation, then the adapted code |
 | dac[4:0], cal_short | out | to `smirel`'s dac4..dac0 and cal_short |
-| cal_done | out | high when the trim is done |
+| cal_done | out | high when the trim is done; falls with any change of slope and when an adaptation starts |
+| thr[5:0] | out | to `smirel`'s thr5..thr0: the monitor's threshold code, two's complement (-32..+31) |
+| mon_en | out | to `smirel`'s mon_en: high only while the monitor probes |
+| adapt_done | out | high from the end of an adaptation until rst_n or the next adaptation |
+| eye_steps[6:0] | out | the adapted code's vertical opening in threshold steps; 0 when every code was closed |
+
+If cal_en and adapt_en rise on the same clock edge, the adaptation runs and the calibration does
+not. A change of slope_in in the fixed-code mode during a calibration stops it (cal_short and
+cal_done low, dac kept); raise cal_en again.
 
 ### Supplies, clock and reference current
 
@@ -83,14 +98,14 @@ By code at tt (`peaking` bench, eq_core extracted, the clean-clone CI run):
 
 ### Calibration sequence and timing
 
-At power-up, and whenever you raise `cal_en` again, `sar_cal` shorts the inputs and searches the
+At power-up, and whenever you raise `cal_en` again, the controller shorts the inputs and searches the
 5-bit offset DAC code that nulls the offset of the stage and the comparator together. Keep the
 transmitter idle at zero differential while it runs, and hold the slope code static.
 
 On every rising edge of `cal_en` (a new rising edge restarts the search from the middle code):
 
 1. dac = 10000, cal_done = 0, cal_short = 1 (inputs shorted).
-2. 32 cycles for the bias and the common-mode loop to settle at the middle code.
+2. 42 cycles for the bias and the common-mode loop to settle at the middle code.
 3. Bits 4 down to 0: the bit is set, one cycle to settle, three comparator decisions, majority; the
    bit is kept when the majority is 1 (V(outp) > V(outn): more DAC current is needed), else cleared.
 4. cal_short = 0: the inputs open, and the offset DAC's half-step unit (I_u/2) moves from outn to
@@ -101,21 +116,23 @@ Timing, with clk at 100 MHz:
   one cycle).
 - cal_en passes two synchronising flops and an edge detector, so the search starts 2 to 3 cycles
   after cal_en rises (edge E0).
-- Bit 4: dac = 10000 at E0, decisions at E0+32..E0+34, resolved at E0+35. Bits 3-0: set at m,
+- Bit 4: dac = 10000 at E0, decisions at E0+42..E0+44, resolved at E0+45. Bits 3-0: set at m,
   decisions at m+1..m+3, resolved at m+4 (4 cycles a bit).
-- cal_done rises at E0+51, 53 to 54 cycles (0.53-0.54 us) after cal_en: 0.535 us in `calib` and `top`.
+- cal_done rises at E0+61, 63 to 64 cycles (0.63-0.64 us) after cal_en.
 
-You may raise `cal_en` at the end of the supply ramp: the first decision comes 0.34-0.35 us after
-cal_en, after the bias has started (0.32 us at most over the three corners); the `calib` and `top`
+You may raise `cal_en` at the end of the supply ramp: the first decision comes 0.44-0.45 us after
+cal_en, at least 1.3 times the slowest bias start-up (0.321 us at ss_cold); the `calib` and `top`
 benches raise cal_en there. The residual offset after calibration is about half a DAC step at worst:
 2.52 mV of 20 seeds at ff_hot, where the step is coarsest, about 5.0 mV input-referred (figures below).
 
 ### Reset
 
-rst_n low asserts asynchronously; release it synchronously to clk. Reset sets dac = 10000,
-cal_short = 0 and cal_done = 0, so every output is defined. It also clears cal_en's synchronising
-flops: if cal_en is high when you release rst_n, the logic sees a rising edge and calibrates. To
-return to the middle code without a new search, lower cal_en before the reset.
+rst_n low asserts asynchronously; release it synchronously to clk. Reset sets dac = 10000 and
+every other output to 0 (slope = 000, cal_short, cal_done, thr, mon_en, adapt_done, eye_steps), so
+every output is defined; two clock edges after the release slope follows slope_in again (drive
+slope_in before you release rst_n). Reset also clears the synchronising flops of cal_en and
+adapt_en: if either is high when you release rst_n, the logic sees a rising edge and starts it.
+To return to the middle code without a new search, lower cal_en before the reset.
 
 ## Figures
 
@@ -301,53 +318,73 @@ mismatch, treats the channel's resistors as noiseless, and its supply rejection 
 only, as in the `psrr` bench. The long records ran once at tt (2026-12-21, `JOBS=2`; model-eye with
 model-offset about 9 min, model-psrr under a minute of simulation); no other corner.
 
-## The calibration logic's sign-off
+## The controller's sign-off
 
-**Self-checking bench** (`logic`: `rtl/tb/sar_cal_tb.sv` around `rtl/tb/frontend_model.sv`, Icarus,
-`tools/rtl_bench.py`; `make logic-bench`). The front end, as the logic sees it: the comparator decides
-on the offset at zero input less the DAC's correction, with the half-step unit released by cal_short's
-fall, a step error at the major carry, 4 ns of settling after a code changes, wrong decisions for
-300 ns after the inputs are shorted, and optionally one decision in four flipped. Each case's expected
-code comes from a linear scan of that model, not from a search. Cases: offsets over both signs and
-beyond both ends of the range; steps of 2.5 and 5 mV; carry errors of ±0.2 step; half-steps of 0.43
-and 0.55; one decision of three flipped at each phase; cal_en raised at several phases of the clock,
-re-raised in the middle of a search and after done, falling mid-search, held high; reset at every
-state; cal_done and cal_short never high together; the cycle count. Row logic_bench: 0 failures of
-6905 checks (`signoff sim signoff/smirel.toml logic`, 1.5 s).
+**Self-checking bench** (`logic`: `rtl/tb/smirel_ctrl_tb.sv` around `rtl/tb/frontend_model.sv` and
+`rtl/tb/eye_model.sv`, Icarus, `tools/rtl_bench.py`; `make logic-bench`). While the transmitter idles
+the comparator sees the front end as the calibration does: the offset at zero input (with a part
+that follows the slope code) less the DAC's correction, with the half-step unit released by
+cal_short's fall, a step error at the major carry, 4 ns of settling after a code changes, wrong
+decisions for 417.3 ns (1.3 x the slowest bias start-up) after the inputs are shorted, and
+optionally one decision in four flipped. While it sends PRBS7 both comparators see an eye: at each
+slope code 127 sample values, one per bit position, decision k on position (p0 + 20 k) mod 127, cmp
+above the data comparator's threshold, mon above the monitor's threshold at thr, with offsets
+between the two, 900 ns of settling after a slope change and 30 ns after a change of thr. Each
+case's expected answer comes from a linear scan of the model (every DAC code, every threshold), not
+from a search. Calibration cases: offsets over both signs and beyond both ends of the range; steps
+of 2.5 and 5 mV; carry errors of ±0.2 step; half-steps of 0.43 and 0.55; one decision of three
+flipped at each phase; cal_en raised at several phases of the clock, re-raised in the middle of a
+search and after done, falling mid-search, held high; reset at every state; a slope_in change after
+and during a calibration. Adaptation cases: code 5 the widest at three clock phases; a tie of two
+codes, then one step between them; eyes wider than the threshold range; every code closed with the
+comparators' offsets apart either way and with either comparator beyond the range; 16 random sets
+of eyes and comparators; calibration at the adapted code afterwards; adapt_en falling mid-scan and
+after done; cal_en raised during a scan; adapt_en raised during a calibration; both on one edge; a
+second adaptation; reset at six points of a scan. On every change it checks that cal_done and
+cal_short are never high together, that mon_en is low during a calibration and after adapt_done,
+that slope never changes with cal_done or cal_short high, that thr holds 4 cycles before and
+throughout each 128-cycle probe, and 96 probes a scan. Row logic_bench: 0 failures of 7552 checks;
+calibration 64 cycles, adaptation 13,491 cycles from the rise of adapt_en (`signoff sim
+signoff/smirel.toml logic`, about 16 s).
 
-**Reset test** (`reset`: `rtl/tb/sar_cal_reset_tb.sv`; `make reset-test`). rst_n falls with clk,
-cal_en and cmp unknown; the clock starts under reset; cal_en is driven low before the release and
-cmp stays unknown until the comparator runs; two calibrations run, and a second reset in mid-search
-makes cal_en and cmp unknown again. Every output bit is checked at each change and every 0.5 ns from
-the first fall of rst_n onwards. Row logic_reset: 0 unknown outputs over 6882 samples
-(`signoff sim signoff/smirel.toml reset`).
+**Reset test** (`reset`: `rtl/tb/smirel_ctrl_reset_tb.sv`; `make reset-test`). rst_n falls with clk
+and every input unknown; the clock starts under reset; cal_en, adapt_en and slope_in are driven
+before the release, cmp and mon stay unknown until the comparators run; a calibration, an
+adaptation and a calibration at its code run; a reset in mid-calibration and one in mid-probe make
+every input unknown again, released with cal_en and then adapt_en high. Every output bit is checked
+at each change and every 0.5 ns from the first fall of rst_n onwards. Row logic_reset: 0 unknown
+outputs over 550,276 samples, 3 calibrations and 2 adaptations completed (`signoff sim
+signoff/smirel.toml reset`).
 
 **Stock OpenROAD flow** (`flow`: `flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`; `make flow`).
-ORFS on sky130hd (sky130_fd_sc_hd), a 70 x 70 um die, repaired at CORNERS = slow fast with hold margin
-0.1 ns; then `flow/sta.tcl` times the routed design with its extracted parasitics at each Liberty
-loaded alone, with a 5 % derate (late paths 5 % slower, early ones 5 % faster). The constraints: clk
-100 MHz with 0.25 ns uncertainty; cmp arrives 0.2-3.0 ns after the edge (the comparator's latch);
-dac[4:0], cal_short and cal_done must reach the offset DAC within half a period (5 ns output delay).
+ORFS on sky130hd (sky130_fd_sc_hd) places and routes `smirel_ctrl` in a 130 x 130 um die, repaired
+at CORNERS = slow fast with hold margin 0.1 ns; then `flow/sta.tcl` times the routed design with its
+extracted parasitics at each Liberty loaded alone, with a 5 % derate (late paths 5 % slower, early
+ones 5 % faster). The constraints: clk 100 MHz with 0.25 ns uncertainty; cmp and mon arrive 0.2-3.0
+ns after the edge (the comparators' latches); cal_en, adapt_en, slope_in and rst_n 0-2 ns after it;
+every output must reach its DAC, switch or the chip's logic within half a period (5 ns output delay).
 
 | Flow figure | Limit | Result |
 |---|---|---|
 | Detailed-route violations (DRC and antenna) | 0 | 0 |
-| Setup slack, sky130_fd_sc_hd__ss_100C_1v60 | >= 0 | 2.53 ns |
-| Hold slack, ss_100C_1v60 | >= 0 | 0.835 ns |
-| Setup slack, sky130_fd_sc_hd__ff_n40C_1v95 | >= 0 | 4.008 ns |
-| Hold slack, ff_n40C_1v95 | >= 0 | 0.107 ns |
-| Cells (fill and taps not counted) | | 140, of which 24 flip-flops and 35 timing-repair buffers |
-| Cell area | | 1504 um2 |
+| Setup slack, sky130_fd_sc_hd__ss_100C_1v60 | >= 0 | 0.527 ns |
+| Hold slack, ss_100C_1v60 | >= 0 | 0.737 ns |
+| Setup slack, sky130_fd_sc_hd__ff_n40C_1v95 | >= 0 | 3.909 ns |
+| Hold slack, ff_n40C_1v95 | >= 0 | 0.096 ns |
+| Cells (fill and taps not counted) | | 611, of which 90 flip-flops and 106 timing-repair buffers |
+| Cell area | | 6267 um2 |
 
-Run: `signoff sim signoff/smirel.toml flow` (2026-12-20, NUM_CORES=2, 1 min 35 s); the CI run checks
-the same rows. The kit's slow and fast Liberty sit at 1.60 and 1.95 V, just outside the supply range
-on either side.
+Run: `signoff sim signoff/smirel.toml flow` (2026-12-21, NUM_CORES=2, 6 min 44 s, of which the flow
+396 s). The worst setup path at the slow Liberty runs from the lower edge's search register through
+the opening's adder and the comparison with the best opening to best_code; the worst hold at the
+fast one is a register's own feedback. The kit's slow and fast Liberty sit at 1.60 and 1.95 V, just
+outside the supply range on either side.
 
 **The logic's supply current.** In the whole-circuit benches the logic runs in d_cosim behind ideal
 bridges, so its current is in no power figure above. The flow's power report, at OpenSTA's default
-switching activity (not a measured activity of the calibration), gives 162 uW at the slow Liberty
-(ss, 1.60 V, 100 C: 101 uA) and 239 uW at the fast one (ff, 1.95 V, -40 C: 123 uA). Budget about
-0.1-0.12 mA from the logic supply while the clock runs.
+switching activity (not a measured activity of the calibration or the scan), gives 638 uW at the
+slow Liberty (ss, 1.60 V, 100 C: 399 uA) and 932 uW at the fast one (ff, 1.95 V, -40 C: 478 uA).
+Budget about 0.4-0.5 mA from the logic supply while the clock runs.
 
 ## Layout
 

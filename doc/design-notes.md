@@ -326,6 +326,50 @@ d_cosim where the bench needs it; each command ran from the project's root after
   signoff/smirel.toml logic` gives failures = 50 (every one at a flip of the third decision): row
   logic_bench missed.
 
+## Adaptive slope logic (smirel_ctrl)
+- **Setup missed at the slow Liberty** (first routed run of `smirel_ctrl`, `flow/run.sh`, NUM_CORES=2:
+  setup_slack_slow_ns = -0.041, hold_slack_fast_ns = 0.002). The worst path ran from the lower
+  edge's search register through the opening's adder, the comparison with the best opening, the
+  next slope code and the slope-change flag into the enables of the calibration's registers
+  (adaptation.search[1] to calibration.dac[0], arrival 10.09 ns against 10.05 ns required); slope_in
+  entered the same flag 2 ns late. Cause: the comparison and the code change shared one cycle, and
+  the flag fans out to every register of sar_cal. Fix: COMPARE registers the best opening and code,
+  the next cycle (NEXT) moves the slope; slope_in is registered. A code costs one cycle more (an
+  adaptation 13,491 cycles from the rise of adapt_en), and slope follows slope_in two edges late.
+  `signoff sim signoff/smirel.toml flow`: route_violations = 0, setup 0.527 ns slow and 3.909 ns
+  fast, hold 0.737 ns slow and 0.096 ns fast; 611 cells (90 flip-flops, 106 timing-repair buffers),
+  6267 um2 in a 130 x 130 um die; 396 s of flow. The worst setup path is now search to best_code.
+- **Bench read the previous case's answer.** Symptom: "cal_en and adapt_en together" failed with
+  the previous case's slope and eye_steps. Cause: adapt_done was still high from the case before,
+  and the case waited only for adapt_done high. Fix: the case first checks that the scan started
+  (slope 0, adapt_done low).
+- **Bench slow** (50 s for one run in Icarus). The expected opening counted the decisions between
+  the comparators at each of the 64 thresholds of each edge, about 0.46 s a case. The counts are
+  zero exactly when no sample lies between the data comparator's threshold and the monitor's, so
+  the lowest sample above the first and the highest at or below it decide every threshold: the
+  same linear scan, 31 s. Checks made on each change of an output instead of at every edge, and a
+  front-end model that decides only while the inputs are shorted, bring it to 16 s.
+- **Bench** (`rtl/tb/smirel_ctrl_tb.sv`, `rtl/tb/eye_model.sv`; bench `logic`): `signoff sim
+  signoff/smirel.toml logic`: failures = 0, checks = 7552, adapt_cycles = 13491, cal_cycles = 64.
+  Slips that it catches (`tests/test_logic_bench.py`, and a scratch run of fifteen): a tie won by the
+  higher code, the upper edge kept on its own side of zero, a falling adapt_en returning to
+  slope_in, the decision taken before mon_en rose counted, a code change leaving cal_done high, a
+  rising adapt_en not ignored during a calibration (nor cal_en during a scan), 126 decisions a probe,
+  one cycle of threshold settling, 60 cycles of slope settling, the closed-eye fallback missing, the
+  lower edge's test reading the upper's, a probe's flag not cleared, the calibration winning a
+  simultaneous start, and 41 cycles of wait before bit 4.
+- **Reset test** (`rtl/tb/smirel_ctrl_reset_tb.sv`; bench `reset`): unknown_outputs = 0 over 550,276
+  samples, 3 calibrations and 2 adaptations completed. With sar_cal's reset made synchronous, 7
+  output bits are unknown until the first clock edge; with slope_adapt's, 18.
+- **Planted fault `logic_edge_one_side`** (`tests/faults/logic_edge_one_side.patch`): an upper edge
+  below zero reads as zero. On a copy of the project with the patch applied, `python3
+  tools/rtl_bench.py logic` gives failures = 4, all in the closed-eye cases whose data comparator
+  sits below the monitor (one code of 2 steps and one of 32 steps read as open): row logic_bench
+  missed. `logic_last_vote` on the changed sar_cal still gives failures = 50.
+- **ngspice check of `benches/ctrl_cosim.spice`** (a scratch deck, ideal sources, vdd 1.8 V):
+  cal_done rises 633.4 ns (63.3 cycles) after cal_en; a rising adapt_en then takes slope to 000 and
+  cal_done low on the same edge, and mon_en rises 104 cycles later (100 of settling, 4 of threshold).
+
 ## Body comparison and THD against slope code
 - **THD misses the stretch limit at codes 0-2** (-31.07 / -32.64 / -34.45 dBc against -35, 500 mVppd
   at 200 MHz, tt, schematic; `make body-compare JOBS=3`, floating tree; -30.66 dBc at code 0 with eq_core
