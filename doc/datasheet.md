@@ -167,8 +167,8 @@ Figures from the model and from the calibration logic's benches have their own s
 | eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | layout | CI, `eq_core.toml` |
 | Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.276 dB | 0.267 dB | 0.265 dB | model against extracted | CI (model) |
 | Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.523 dB | 0.337 dB | 0.916 dB | model | CI (model) |
-| Logic bench failures / reset test unknown outputs | 0 / 0 | 0 of 6905 / 0 | | | RTL in Icarus | CI (logic, reset) |
-| Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 2.53, 0.835 ns; 4.008, 0.107 ns | | | sky130_fd_sc_hd, routed | CI (flow) |
+| Logic bench failures / reset test unknown outputs | 0 / 0 | 0 of 7552 / 0 | | | RTL in Icarus | signoff sim (logic, reset) |
+| Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 0.527, 0.737 ns; 3.909, 0.096 ns | | | sky130_fd_sc_hd, routed | signoff sim (flow) |
 
 Calibration off the typical corner (once, outside CI, eq_core extracted, code 4):
 `signoff sim signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4` gives 2.52 mV worst after
