@@ -23,8 +23,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 # Python packages that the project imports: measurements and plots (numpy, matplotlib), the model
-# (numpy, scipy), tests (pytest), reading and drawing the layout (klayout).
-PY_PACKAGES := numpy scipy pytest matplotlib klayout
+# (numpy, scipy), tests (pytest, pytest-xdist to run them side by side), reading and drawing the layout (klayout).
+PY_PACKAGES := numpy scipy pytest pytest-xdist matplotlib klayout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -107,7 +107,7 @@ flow:
 # The project's own tests: measurement tools, the channel.
 unit: deps build
 	@echo "== unit: the project's own tests =="
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
 # Every configuration in signoff/ (the .limits.toml files are the lock's copies, which they include).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

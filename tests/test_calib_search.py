@@ -33,7 +33,7 @@ def search_lines():
 
 
 def run_search(tmp_path, threshold, sign=1):
-    """(vd after the first search at 812 ns, vd after the second at 1.0 us) in V, with a clocked
+    """(vd after the first search at 912 ns, vd after the second at 1.1 us) in V, with a clocked
     comparator that decides 1 when sign * (vin - threshold) > 0."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -48,9 +48,9 @@ def run_search(tmp_path, threshold, sign=1):
         "Chold cmp 0 1p",
         "Rhold cmp 0 1e12",
         ".control",
-        "tran 20p 1.005u 0 50p",
-        "meas tran va find v(vda) at=812n",
-        "meas tran vb find v(vdb) at=1.0u",
+        "tran 20p 1.105u 0 50p",
+        "meas tran va find v(vda) at=912n",
+        "meas tran vb find v(vdb) at=1.1u",
         "echo \"va = $&va\"",
         "echo \"vb = $&vb\"",
         ".endc",
