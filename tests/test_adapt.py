@@ -51,20 +51,19 @@ def test_write_inputs(tmp_path):
     assert len(th) == 65
 
 
-GOOD = "adapted_code = 5\neye_steps = 41\nadapt_cycles = 13000\nadapt drive finished\n"
-
-
-def test_read_drive_good():
-    assert adapt.read_drive(GOOD) == {"adapted_code": 5, "eye_steps": 41, "adapt_cycles": 13000}
-
-
-@pytest.mark.parametrize("text", [
-    GOOD.replace("adapt drive finished\n", ""),
-    GOOD.replace("eye_steps = 41\n", ""),
-    GOOD + "eye_steps = 40\n",
-    GOOD.replace("= 41", "= 4x"),
-    GOOD.replace("adapted_code = 5", "adapted_code = 9"),
-])
-def test_read_drive_bad_fails(text):
-    with pytest.raises(adapt.BenchError):
-        adapt.read_drive(text)
+def test_logic_runs_on_written_inputs(tmp_path):
+    # code 5 clearly the widest: the others' eyes are 60 % of its own
+    rng = np.random.default_rng(7)
+    sent = rng.random(127) > 0.5
+    samples = {}
+    for c in range(8):
+        level = 0.30 if c == 5 else 0.18
+        samples[c] = np.where(sent, level, -level) + rng.uniform(-0.01, 0.01, 127)
+    transfer = {c: c * 0.012 for c in range(-32, 32)}
+    adapt.write_inputs(str(tmp_path), samples, transfer, 0.0)
+    drive = adapt.rtl_bench.run_adapt(str(tmp_path / "samples.txt"), str(tmp_path / "thresholds.txt"),
+                                      4, workdir=str(tmp_path / "logic"))
+    assert drive["adapted_code"] == 5
+    # edges 0.29 / -0.29 V: the last clean thresholds are 24 (0.288) and -24, an opening of 48 steps
+    assert drive["eye_steps"] == 48
+    assert 0 < drive["adapt_cycles"] <= 14000

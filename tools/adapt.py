@@ -10,8 +10,6 @@ a reading or the logic's run fails.
 """
 
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -21,19 +19,15 @@ from eye import WaveError, read_wave, samples_at  # noqa: E402
 from monitor import CODES as THRESHOLD_CODES  # noqa: E402
 from monitor import THRESHOLD_DECK, TRANSFER_FILE, read_transfer  # noqa: E402
 from prbs7 import PERIOD, UI  # noqa: E402
+import rtl_bench  # noqa: E402
 from top import (ROOT, SCAN_DECK, SCAN_FILE, SCAN_SKIP, SCAN_T0,  # noqa: E402
                  BenchError, bench_args, expand_deck, run_ngspice_all)
 
 CODES = range(8)
 SLOPE_IN = 4                        # the fixed code the logic starts from
 CLOCK_EDGE = 5.05e-9                # the scan deck's first rising clock edge (50 %)
-CLOCK_PERIOD = 10e-9
 MAX_DELAY = 2.5e-9
 CLOCK_HZ = 100e6
-
-RTL = ["rtl/sar_cal.sv", "rtl/slope_adapt.sv", "rtl/smirel_ctrl.sv", "rtl/tb/adapt_drive_tb.sv"]
-END_LINE = "adapt drive finished"
-DRIVE_FIGURES = ("adapted_code", "eye_steps", "adapt_cycles")
 
 
 def phase_delays(edge=CLOCK_EDGE, t0=SCAN_T0, ui=UI, max_delay=MAX_DELAY):
@@ -69,43 +63,6 @@ def write_inputs(folder, samples, transfer, cmp_threshold):
             f.write("%d %.4f\n" % (code, transfer[code] * 1e3))
 
 
-def read_drive(text):
-    """{figure: int} printed by the Icarus driver; BenchError if it did not finish or a figure is
-    missing, printed twice or not a whole number."""
-    if not any(ln.strip() == END_LINE for ln in text.splitlines()):
-        raise BenchError("the logic's run did not finish (no '%s' line)" % END_LINE)
-    figs = {}
-    for name in DRIVE_FIGURES:
-        found = re.findall(r"^%s = (.*)$" % name, text, re.M)
-        if len(found) != 1 or not re.fullmatch(r"-?\d+", found[0].strip()):
-            raise BenchError("the logic's run printed %s %d times or unreadable" % (name, len(found)))
-        figs[name] = int(found[0])
-    if figs["adapted_code"] not in CODES:
-        raise BenchError("adapted code %d is not a slope code" % figs["adapted_code"])
-    return figs
-
-
-def run_logic(folder, slope_in=SLOPE_IN, timeout=600):
-    vvp = os.path.join(folder, "adapt_drive.vvp")
-    cmd = ["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, s) for s in RTL]
-    try:
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
-        if p.returncode != 0:
-            raise BenchError("iverilog failed:\n" + p.stdout + p.stderr)
-        p = subprocess.run(["vvp", "-n", vvp, "+samples=samples.txt", "+thresholds=thresholds.txt",
-                            "+slope_in=%d" % slope_in], capture_output=True, text=True,
-                           timeout=timeout, cwd=folder)
-    except FileNotFoundError as e:
-        raise BenchError("Icarus is not on PATH (%s)" % e)
-    except subprocess.TimeoutExpired:
-        raise BenchError("the logic's run timed out after %d s" % timeout)
-    with open(os.path.join(folder, "adapt_drive.log"), "w") as f:
-        f.write(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise BenchError("vvp exited with %d:\n%s" % (p.returncode, p.stdout[-2000:] + p.stderr))
-    return read_drive(p.stdout)
-
-
 def main(argv=None):
     args = bench_args("adapt", "adaptive slope: the logic's choice on the front end's outputs", argv)
     if args is None:
@@ -135,8 +92,12 @@ def main(argv=None):
 
         # 3: the logic in Icarus
         write_inputs(args.dir, samples, transfer, cmp_threshold)
-        drive = run_logic(args.dir)
-    except (BenchError, WaveError) as e:
+        drive = rtl_bench.run_adapt(os.path.join(args.dir, "samples.txt"),
+                                    os.path.join(args.dir, "thresholds.txt"), SLOPE_IN,
+                                    workdir=os.path.join(args.dir, "logic"))
+        if drive["adapted_code"] not in CODES:
+            raise BenchError("adapted code %d is not a slope code" % drive["adapted_code"])
+    except (BenchError, WaveError, rtl_bench.BenchError) as e:
         print("adapt: %s" % e, file=sys.stderr)
         return 1
 
