@@ -1,8 +1,10 @@
 Smirel design review table
 ==========================
 
-One row a finding: the review of the plan (R1-R10), the review of the first landing (D1-D9) and a
-second review of the plan (S1). Each row gives the case that fails without the fix, its severity,
+One row a finding: the review of the plan (R1-R10), the review of the first landing (D1-D9), a
+second review of the plan (S1), the review of the adaptive slope plan (A1-A5), the review of the
+drawn stage, the model and the logic's sign-off (D10-D11), and what the adaptive slope work found
+(E1). Each row gives the case that fails without the fix, its severity,
 the fix or the reason for none, and the run that covers it. Runs are ``signoff run
 signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``signoff/pending``.
 
@@ -182,3 +184,73 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
        cal_short falls, over one code step, is 0.446-0.450 at tt, within 0.063 of 0.5 at every code and
        corner (schematic, ``signoff sim signoff/smirel.toml dac --corner C``: worst 0.054 tt, 0.047
        ss_cold, 0.063 ff_hot), positive: the released unit acts as half a code upwards.
+   * - A1. The second calibration runs with data on the inputs
+     - The first draft recalibrated at the chosen code inside the adaptive sequence while PRBS7 ran:
+       the input short (922 / 1299 / 602 ohm at tt / ss_cold / ff_hot) against 580 ohm of
+       differential source leaves 51-69 % of the drive across the shorted pins, beyond the DAC's
+       range: a random trim.
+     - high: offset after calibration fails
+     - The adaptation ends with the code latched, cal_done low and adapt_done high; you idle the
+       transmitter and raise cal_en, as after any code change (datasheet, "Adaptive slope mode").
+     - ``logic`` (self-checking bench): the A1 order, an adaptation, then an idle transmitter and
+       cal_en, the calibration at the adapted code.
+   * - A2. The threshold DAC centred on vcm_ref
+     - vcm_ref is 0.75 of the output CM (about 0.89 V at ss_cold against 1.3-1.4 V on the signal
+       pair): the threshold pair works near its threshold voltage, the range shrinks to about
+       +-150 mV against eye edges of +-190-338 mV, every code saturates and code 0 is chosen.
+     - high: wrong code
+     - eye_dac keeps its own replica of the stage's output CM (res_high_po like the loads, so that
+       its step follows the eye); the slicer's threshold pair matches its signal pair; range and step
+       referred to outp - outn at every corner.
+     - ``threshold`` at every corner, project rows threshold_range, threshold_step,
+       threshold_monotonic: {A2_RUN}
+   * - A3. Lowering adapt_en reverted the code and kept the trim
+     - The offset DAC's unit current follows the slope code: a trim made at code 2 is 12/16 of what
+       code 4 needs, about 3.5 mV input-referred at ff_hot plus the rounding residual.
+     - high: offset after calibration fails
+     - The adapted code is latched until rst_n or the next rising adapt_en; any change of the
+       controller's slope output clears cal_done.
+     - ``logic``: adapt_en falling mid-scan and after done; a slope_in change clearing cal_done.
+   * - A4. A free-running monitor kicks the data comparator during calibration
+     - Clocked at threshold 0 in the fixed-code mode, the monitor flips during the last SAR bits on
+       about 40 % of dies; its kick moves the data comparator's threshold by up to 1.2 mV
+       input-referred against margins of 0.48-1.29 mV.
+     - high: offset after calibration fails
+     - mon_en holds the monitor in reset (no kick, fixed load) except while probing; the controller
+       keeps it low in the fixed-code mode and during calibration.
+     - ``calib`` (20 seeds at tt) and ``top`` (every corner) with the monitor in the circuit and
+       mon_en low: {A4_RUN}
+   * - A5. A closed eye read as open
+     - With each edge searched only on its own side of zero, a closed eye reads 0 on one side and the
+       comparators' offset difference (sigma about 12 mV) on the other: about 20 % of dies report an
+       opening and apply an arbitrary code.
+     - high: wrong code
+     - Each edge is searched over the whole signed range; an opening of zero or less is closed and
+       slope_in is kept with eye_steps = 0.
+     - ``logic``: every code closed, with offsets of both signs; planted fault
+       ``logic_edge_one_side`` (the lower edge searched on its own side only), caught by row
+       logic_bench; ``adapt`` at every corner.
+   * - D10. CI over its aim
+     - The clean-clone run of the landed commit took 32 minutes on 8 cores: ``top``'s receive deck
+       (2.06 us with the SAR in d_cosim) took about 14 minutes a corner and is the critical path, and
+       the adaptive slope adds benches.
+     - medium: CI over its 30-minute aim
+     - The receive deck takes calib's 50 ps largest step (the same 127 decisions, offset K, DAC code
+       and calibration time as at 20 ps at tt, in 7 minutes instead of 14); ``top``'s scan runs its
+       eight codes side by side; the monitor and adapt benches run their decks side by side; the
+       project's tests run side by side. No bench or row is shortened.
+     - CI's wall time on a clean clone, stated in the README: {D10_RUN}
+   * - D11. The first SAR decision 20-30 ns after the bias settles
+     - At ss_cold the bias settles 0.321 us after the supply ramp and the first decision came
+       0.34 us after cal_en, raised at the end of that ramp.
+     - medium: bit 4 decided on a moving bias
+     - The SAR waits 42 cycles instead of 32 before bit 4: the first decision 0.44 us after cal_en,
+       1.37 times the slowest start-up; calibration 63-64 cycles, within 1 us.
+     - ``startup`` at every corner and in ``crossings.toml``, project row startup_margin (at least
+       1.3); ``calib`` prints first_decision_us and cal_time_us: {D11_RUN}
+   * - E1. The input short's on-resistance read 6 % high in the receive deck
+     - ``top`` printed r_on_short_ohm = 922 at tt with 20 ps steps; an operating point of the same
+       fixture gives 871 ohm, and the deck at 50 ps steps 871.4.
+     - low: a printed figure, no row
+     - The receive deck's 50 ps steps; the figure is quoted from the new run.
+     - ``top`` at tt, r_on_short_ohm.

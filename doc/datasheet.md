@@ -96,6 +96,44 @@ By code at tt (`peaking` bench, eq_core extracted, the clean-clone CI run):
 
 ![Equalizer response at tt over the eight codes](peaking_tt.png)
 
+### Adaptive slope mode
+
+Instead of scanning the codes yourself, you can let the controller choose the code from the eye at the
+comparator input. An eye monitor beside the data comparator (`eye_slicer`, a StrongARM whose second
+input pair sits on a threshold from the signed 6-bit DAC `eye_dac`) decides 1 when outp - outn is above
+the threshold. The controller counts, at each threshold, the decisions on which the two comparators
+disagree, finds the eye's upper and lower edges at each of the eight codes, and keeps the code with the
+widest opening. The fixed-code mode (slope_in) is unchanged, and it is what the specification's rows
+judge.
+
+Sequence:
+1. Calibrate as usual at slope_in (cal_done high), then send PRBS7 (or other random data) on the link.
+2. Raise `adapt_en`. The controller sets slope = 0 and lowers cal_done.
+3. For each code 0 to 7: 100 cycles for vslope and the common-mode loop to settle, then twelve probes,
+   six for the upper edge and six for the lower, each a binary search over the whole signed threshold
+   range -32..+31. A probe sets thr, waits 4 cycles with mon_en low, then holds mon_en high for 127
+   decisions (one PRBS7 period: the 1-in-20 subsampling visits each bit position once). The upper edge
+   is the largest threshold with no decision cmp = 1, mon = 0, the lower edge the smallest with no
+   decision cmp = 0, mon = 1, and the opening is their difference in steps.
+4. The widest opening wins, the lower code on equal openings. adapt_done rises and eye_steps holds the
+   winner's opening in steps. slope stays at the adapted code until rst_n or the next rising adapt_en;
+   lowering adapt_en changes nothing.
+5. When adapt_done rises, cal_done is low, because the trim made at one code is wrong at another. Idle
+   the transmitter at zero differential and raise `cal_en`: the calibration runs at the adapted code.
+   The input short cannot hold the pins against a running transmitter (51-69 % of the drive remains
+   across the shorted pins), so never calibrate with data on the link.
+
+If every opening is 0 or less (a closed eye at every code, or no data on the link), the controller keeps
+slope_in and reports eye_steps = 0. Because both edges are searched over the whole signed range with
+the same two comparators, their offsets cancel in the opening, and a closed eye never reads as open.
+
+The adaptation takes 13,491 cycles from the rise of adapt_en to adapt_done (135 us at 100 MHz; logic
+bench). mon_en is high only during probes: in the fixed-code mode and during a calibration the monitor
+stays in reset, so it neither kicks the data comparator nor changes its load.
+
+The threshold step, referred to outp - outn, follows the loads' resistor corner, so eye_steps in
+millivolts depends on the corner (`threshold` bench, schematic): {STEP_TABLE}
+
 ### Calibration sequence and timing
 
 At power-up, and whenever you raise `cal_en` again, the controller shorts the inputs and searches the

@@ -442,3 +442,22 @@ d_cosim where the bench needs it; each command ran from the project's root after
   the threshold DAC: keep 31 steps above the widest edge plus three sigma of the monitor's offset,
   about 15 mV a step at ss_cold for a 6 dB channel, or state 8 dB as the least loss for the adaptive
   mode.
+
+## CI time and the SAR's first decision
+- **The receive deck of `top` took about 14 minutes a corner** (`signoff sim signoff/smirel.toml top
+  --corner tt`, idle machine: scan 2 min 20 s, receive deck 13 min 50 s; 16 min 12 s in all), the
+  critical path of CI, which took 32 minutes on a clean clone. Cause: the deck's 20 ps largest step
+  over 2.06 us, at about 8 ms of CPU a time point. Fix: the calib deck's 50 ps. The same deck at 50
+  ps (scratch copy of the tt run's deck) gave the same 127 decisions (0 bit errors, offset K = 13),
+  DAC code 15 and calibration time 0.535364 us in 7 min 3 s. Without a largest step it was slower
+  (0.83 us simulated in the time the 50 ps run reached 1.84 us): the solver then cuts back. The
+  scan's eight codes now run side by side, one ngspice process a code.
+- **The input short's on-resistance moved from 922 to 871 ohm** between those two runs. An
+  operating point of the same fixture (in_short at 1.2 V +- 0.5 mV, tt) gives 871.4 ohm, so the 20 ps
+  transient read 6 % high; the figure is now quoted from the 50 ps run.
+- **The first SAR decision came 20-30 ns after the bias settled at ss_cold** (0.34 us after cal_en
+  against a start-up of 0.321 us). Fix: 42 cycles of wait before bit 4 instead of 32; the first
+  decision comes 0.44 us after cal_en, and `startup` prints decision_margin against the project row
+  startup_margin (at least 1.3): 1.372 at ss_cold (`signoff sim signoff/smirel.toml startup --corner
+  ss_cold`). The receive and calibration decks moved their later events by 50 and 100 ns to keep the
+  transmitter idle until cal_done.
