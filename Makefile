@@ -1,7 +1,7 @@
 # Smirel: build and run.
 #   make            the main job: Python packages, netlists, logic, the whole circuit at tt, plots
 #   make deps       the Python packages that the project imports (also run by .ci/run)
-#   make netlists   xschem netlists of the seven leaf cells (build/xschem/NAME.spice)
+#   make netlists   xschem netlists of the nine leaf cells (build/xschem/NAME.spice)
 #   make rtl        the calibration logic compiled for ngspice's d_cosim (build/rtl/sar_cal.vvp)
 #   make layout     the drawn eq_core (build/layout/eq_core.gds) and its LVS netlist (build/lvs/eq_core.spice)
 #   make check-wells  reads the extracted eq_core for its well junctions (after signoff extract)
@@ -16,7 +16,7 @@
 #   make model-psrr    PSRR 10-500 MHz, model, 20 mismatch samples (doc/psrr_model.png)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
-CELLS := eq_core in_short cmfb_ota bias_gen slope_dac offset_dac strongarm
+CELLS := eq_core in_short cmfb_ota bias_gen slope_dac offset_dac strongarm eye_slicer eye_dac
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 JOBS ?= $(shell nproc)

@@ -52,7 +52,7 @@ Rtxp stxp txp 50
 Rtxn stxn txn 50
 Xch txp txn inp inn channel
 
-Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn smirel
+Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn 0 0 0 0 0 0 0 mon smirel
 
 .save v(cmp) v(cal_done) v(VDD) v(vda) v(vdb) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(slope2) v(slope1) v(slope0)
 

@@ -20,6 +20,14 @@ Vd2 dac2 0 0
 Vd1 dac1 0 0
 Vd0 dac0 0 0
 Vcal cal_short 0 0
+* eye monitor held in reset (mon_en low), threshold code 0
+Vmonen mon_en 0 0
+Vthr5 thr5 0 0
+Vthr4 thr4 0 0
+Vthr3 thr3 0 0
+Vthr2 thr2 0 0
+Vthr1 thr1 0 0
+Vthr0 thr0 0 0
 Vtxp txp 0 1.2
 Vtxn txn 0 1.2
 Rtxp txp inp 50
@@ -29,10 +37,12 @@ Rtxn txn inn 50
 Xcore  VDD 0 inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody eq_core
 Xshort VDD 0 inp inn cal_short in_short
 Xcmfb  VDD 0 vcm_s vcm_ref vbn vcmfb_ota cmfb_ota
-Xbias  VDD 0 iref vtail vbn vcm_ref ibstr vbdac bias_gen
+Xbias  VDD 0 iref vtail vbn vcm_ref ibstr vbdac ibth bias_gen
 Xslope VDD 0 vsrc ibstr slope2 slope1 slope0 vslope slope_dac
 Xdac   VDD 0 vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn offset_dac
 Xcmp   VDD 0 clk outp outn cmp strongarm
+Xmon   VDD 0 clk mon_en outp outn thp thn mon eye_slicer
+Xthr   VDD 0 ibth thr5 thr4 thr3 thr2 thr1 thr0 thp thn eye_dac
 Cwoutp outp 0 15f
 Cwoutn outn 0 15f
 Cwinp inp 0 10f
@@ -43,6 +53,19 @@ Cwvslope vslope 0 10f
 Cwvsrc vsrc 0 10f
 Cwvcms vcm_s 0 10f
 Cwvbdac vbdac 0 10f
+Cwmonp outp 0 3f
+Cwmonn outn 0 3f
+Cwthp thp 0 5f
+Cwthn thn 0 5f
+Cwibth ibth 0 10f
+Cwmonen mon_en 0 10f
+Cwmon mon 0 10f
+Cwthr5 thr5 0 10f
+Cwthr4 thr4 0 10f
+Cwthr3 thr3 0 10f
+Cwthr2 thr2 0 10f
+Cwthr1 thr1 0 10f
+Cwthr0 thr0 0 10f
 
 * Tian's probes
 Vi vcmfb vcmfb_ota dc 0 ac 1

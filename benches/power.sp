@@ -4,7 +4,8 @@
 * at its middle code 16, cal_short low; PRBS7 at 2 Gb/s, 400 mVppd, through the 8 dB channel; clock
 * 100 MHz. Power is VDD times the average current drawn from the VDD source over 10 clock cycles
 * (40-140 ns) of a transient. The reference current (50 uA from the bench, pushed into iref from VDD)
-* is part of the VDD current. Not included: the calibration logic (its d_cosim model draws no supply
+* is part of the VDD current, and so is the eye monitor's threshold DAC (the monitor held in reset,
+* as in fixed-code mode). Not included: the calibration logic (its d_cosim model draws no supply
 * current; it is idle once calibrated) and the clock source's own charge into the comparator's clock
 * gates (a few uW).
 .include ../spice/smirel.spice
@@ -34,7 +35,16 @@ Rtxp stxp txp 50
 Rtxn stxn txn 50
 Xch txp txn inp inn channel
 
-Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn smirel
+* eye monitor held in reset (mon_en low), threshold code 0, mon on a node of its own
+Vmonen mon_en 0 0
+Vthr5 thr5 0 0
+Vthr4 thr4 0 0
+Vthr3 thr3 0 0
+Vthr2 thr2 0 0
+Vthr1 thr1 0 0
+Vthr0 thr0 0 0
+Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn mon_en thr5 thr4
++ thr3 thr2 thr1 thr0 mon smirel
 
 .save i(VDD) v(VDD)
 

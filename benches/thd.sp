@@ -28,7 +28,16 @@ Vtxn txn 0 sin(1.2 0.125 200e6 0 0 180)
 Rtxp txp inp 50
 Rtxn txn inn 50
 
-Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn smirel
+* eye monitor held in reset (mon_en low), threshold code 0, mon on a node of its own
+Vmonen mon_en 0 0
+Vthr5 thr5 0 0
+Vthr4 thr4 0 0
+Vthr3 thr3 0 0
+Vthr2 thr2 0 0
+Vthr1 thr1 0 0
+Vthr0 thr0 0 0
+Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn mon_en thr5 thr4
++ thr3 thr2 thr1 thr0 mon smirel
 
 .save outp outn inp inn
 .control

@@ -1,23 +1,27 @@
 * Smirel: self-calibrating receive equalizer, top level (hand-written).
-* Holds the seven leaf cells (xschem netlists, built by `make netlists`) and the
+* Holds the nine leaf cells (xschem netlists, built by `make netlists`) and the
 * estimated wire loads between them; no device of its own.
 *
 * Ports: supply, the receiver pins, the bench's reference current and clock, the
 * slope code, the offset DAC code and calibration short (from the SAR logic), the
-* comparator's decision, and the comparator's inputs (equalizer outputs) for benches.
+* comparator's decision, the comparator's inputs (equalizer outputs) for benches, then the eye
+* monitor's enable, threshold code (two's complement) and decision.
 *
 * offset_dac has one port more than the first plan: cal_short, which steers its
 * half-step unit (into outn during the search, into outp after it), so that the
 * keep/clear search rounds instead of truncating.
 
 .subckt smirel VDD VSS inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn
++ mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon
 Xcore  VDD VSS inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody eq_core
 Xshort VDD VSS inp inn cal_short in_short
 Xcmfb  VDD VSS vcm_s vcm_ref vbn vcmfb cmfb_ota
-Xbias  VDD VSS iref vtail vbn vcm_ref ibstr vbdac bias_gen
+Xbias  VDD VSS iref vtail vbn vcm_ref ibstr vbdac ibth bias_gen
 Xslope VDD VSS vsrc ibstr slope2 slope1 slope0 vslope slope_dac
 Xdac   VDD VSS vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn offset_dac
 Xcmp   VDD VSS clk outp outn cmp strongarm
+Xmon   VDD VSS clk mon_en outp outn thp thn mon eye_slicer
+Xthr   VDD VSS ibth thr5 thr4 thr3 thr2 thr1 thr0 thp thn eye_dac
 
 * Estimated wire loads (metal 1-3 at ~0.1 fF/um to substrate and neighbours).
 * Equalizer outputs to comparator and DAC: ~150 um of route each side.
@@ -33,4 +37,21 @@ Cwvslope vslope VSS 10f
 Cwvsrc vsrc VSS 10f
 Cwvcms vcm_s VSS 10f
 Cwvbdac vbdac VSS 10f
+* Eye monitor: the slicer beside the comparator (shared geometry), ~30 um more route each side.
+Cwmonp outp VSS 3f
+Cwmonn outn VSS 3f
+* Threshold pair, eye_dac to the slicer: ~50 um each.
+Cwthp thp VSS 5f
+Cwthn thn VSS 5f
+* ibth from bias_gen to eye_dac: ~100 um.
+Cwibth ibth VSS 10f
+* Logic nets from the pins to the monitor: ~100 um each.
+Cwmonen mon_en VSS 10f
+Cwmon mon VSS 10f
+Cwthr5 thr5 VSS 10f
+Cwthr4 thr4 VSS 10f
+Cwthr3 thr3 VSS 10f
+Cwthr2 thr2 VSS 10f
+Cwthr1 thr1 VSS 10f
+Cwthr0 thr0 VSS 10f
 .ends smirel

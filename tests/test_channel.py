@@ -5,7 +5,7 @@ to the receiver pins, differential, with the receiver connected:
 7.8-8.2 dB at 1 GHz and < 0.5 dB at DC (1 kHz; the receiver is unterminated).
 
 Two receivers: the stand-in capacitance of tests/cases/receiver_standin.spice,
-and the whole receiver (spice/smirel.spice and the seven leaf netlists in
+and the whole receiver (spice/smirel.spice and the nine leaf netlists in
 build/xschem, kit models at tt, vdd = 1.8 V) at every slope code. A missing file
 fails the test; nothing is skipped.
 """
@@ -19,7 +19,8 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CHANNEL = os.path.join(ROOT, "benches", "channel.spice")
 STANDIN = os.path.join(ROOT, "tests", "cases", "receiver_standin.spice")
 TOP = os.path.join(ROOT, "spice", "smirel.spice")
-CELLS = ["eq_core", "in_short", "cmfb_ota", "bias_gen", "slope_dac", "offset_dac", "strongarm"]
+CELLS = ["eq_core", "in_short", "cmfb_ota", "bias_gen", "slope_dac", "offset_dac", "strongarm", "eye_slicer",
+         "eye_dac"]
 KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
 LOSS_MIN, LOSS_MAX, DC_MAX = 7.8, 8.2, 0.5
@@ -120,8 +121,11 @@ def test_channel_with_receiver(tmp_path):
         "Vs2 slope2 0 0", "Vs1 slope1 0 0", "Vs0 slope0 0 0",
         "Vd4 dac4 0 {vdd}", "Vd3 dac3 0 0", "Vd2 dac2 0 0", "Vd1 dac1 0 0", "Vd0 dac0 0 0",
         "Vcs cal_short 0 0",
+        "* eye monitor held in reset, threshold code 0",
+        "Vmonen mon_en 0 0",
+        "Vthr5 thr5 0 0", "Vthr4 thr4 0 0", "Vthr3 thr3 0 0", "Vthr2 thr2 0 0", "Vthr1 thr1 0 0", "Vthr0 thr0 0 0",
         "Xrx VDD 0 rxp rxn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 "
-        "cal_short cmp outp outn smirel",
+        "cal_short cmp outp outn mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon smirel",
         ".control", "set num_threads=1",
     ]
     for code in range(8):

@@ -13,7 +13,8 @@ T {V_DS = I R - (V_GS,C - V_GS,M) ~ 0.27-0.32 V over the corners, as the stage t
 T {without the V_DS error of a plain diode. vcn biases every NMOS cascode; vbref, RC filtered, is vtail.} -400 -282 0 0 0.25 0.25 {}
 T {PMOS reference: MNP/MNPC sink 25 uA through MPD/MPDC and RCP (I R ~ 0.15 V); vpg biases the PMOS mirrors, vpc their cascodes.} -400 -260 0 0 0.25 0.25 {}
 T {Outputs: MPN/MPNC 20 uA into the vbn diode (cmfb_ota tail), MPB/MPBC 4.1 uA into slope_dac (ibstr), MPA/MPAC 10 uA into} -400 -238 0 0 0.25 0.25 {}
-T {the vbdac diode MBD (W=2 L=1, fixed convention), MNR/MNRC 54 uA through RR1 for vcm_ref. Fingers are ~6 um throughout, so W sets the ratios.} -400 -216 0 0 0.25 0.25 {}
+T {the vbdac diode MBD (W=2 L=1, fixed convention), MNR/MNRC 54 uA through RR1 for vcm_ref, MPT/MPTC 5 uA into eye_dac (ibth).} -400 -216 0 0 0.25 0.25 {}
+T {Fingers are ~6 um throughout, so W sets the ratios.} -400 -106 0 0 0.25 0.25 {}
 T {Every output current is set by cascoded devices whose V_DS does not follow VDD: VDD ripple on vbdac is ~3 mV/V at 1 MHz} -400 -194 0 0 0.25 0.25 {}
 T {(uncascoded mirrors let ~34 mV/V through); vtail, vbdac, vcm_ref are RC decoupled and vpg is held to VDD by CPG (R7).} -400 -172 0 0 0.25 0.25 {}
 T {vcm_ref = 0.75 (VDD - 20 R_L x 54 uA): a divided replica of the load, so the CMFB sets the load current whatever the} -400 -150 0 0 0.25 0.25 {}
@@ -26,6 +27,7 @@ C {devices/opin.sym} -400 200 0 0 {name=p5 lab=vbn}
 C {devices/opin.sym} -400 240 0 0 {name=p6 lab=vcm_ref}
 C {devices/opin.sym} -400 280 0 0 {name=p7 lab=ibstr}
 C {devices/opin.sym} -400 320 0 0 {name=p8 lab=vbdac}
+C {devices/opin.sym} -400 360 0 0 {name=p9 lab=ibth}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RCN W=0.69 L=13.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=vbref}
@@ -232,3 +234,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 1000 0 0 {name=CFD model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 4200 970 0 1 {name=l89 sig_type=std_logic lab=vbdac}
 C {devices/lab_pin.sym} 4200 1030 0 1 {name=l90 sig_type=std_logic lab=VSS}
 T {CFD: W=14 L=14: 0.4 pF decoupling of vbdac; 0.8 pF held the offset DAC start-up to 0.32 us at ss_cold (0.27 us with 0.4 pF)} 4240 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 500 0 0 {name=MPT L=0.5 W=12 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 470 0 1 {name=l91 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4180 500 0 0 {name=l92 sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 4220 530 0 1 {name=l93 sig_type=std_logic lab=xpt}
+C {devices/lab_pin.sym} 4220 500 0 1 {name=l94 sig_type=std_logic lab=VDD}
+T {MPT: W=12 L=0.5 nf=2: 0.2 of MPD (6 um fingers): 5 uA into the eye_dac diode (ibth), I_u = ibth / 6} 4240 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 500 0 0 {name=MPTC L=0.5 W=12 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4920 470 0 1 {name=l95 sig_type=std_logic lab=xpt}
+C {devices/lab_pin.sym} 4880 500 0 0 {name=l96 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 4920 530 0 1 {name=l97 sig_type=std_logic lab=ibth}
+C {devices/lab_pin.sym} 4920 500 0 1 {name=l98 sig_type=std_logic lab=VDD}
+T {MPTC: W=12 L=0.5 nf=2: cascode of MPT; ibth sits at the eye_dac diode's V_GS (~0.7 V), far below vpc} 4940 480 0 0 0.2 0.2 {}

@@ -36,5 +36,8 @@ T {ibstr} 95 -44 0 1 0.2 0.2 {}
 B 5 117.5 -22.5 122.5 -17.5 {name=vbdac dir=out}
 L 7 100 -20 120 -20 {}
 T {vbdac} 95 -24 0 1 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=ibth dir=out}
+L 7 100 0 120 0 {}
+T {ibth} 95 -4 0 1 0.2 0.2 {}
 T {@symname} -40 185 0 0 0.25 0.25 {}
 T {@name} -40 -200 0 0 0.25 0.25 {}

@@ -197,7 +197,7 @@ Longer records, outside CI (the datasheet has their results and commands):
 
 | Folder | What |
 |---|---|
-| `cells/` | the seven leaf cells, xschem schematics and symbols |
+| `cells/` | the nine leaf cells, xschem schematics and symbols |
 | `spice/smirel.spice` | the top level, hand-written |
 | `layout/eq_core.tcl` | the drawn equalizing stage, a Magic script with the kit's device generators (`make layout`) |
 | `rtl/sar_cal.sv`, `rtl/tb/` | the calibration logic; its self-checking bench, front-end model and reset test (Icarus) |

@@ -6,7 +6,7 @@ a StrongARM comparator clocked at 100 MHz that decides on its output, and a cali
 the offset of stage and comparator together at power-up. You set the peaking with a 3-bit slope
 code; the calibration logic (`rtl/sar_cal.sv`) runs the trim for you when you raise `cal_en`.
 
-What you get: the analog top level `spice/smirel.spice` (seven leaf cells, xschem schematics in
+What you get: the analog top level `spice/smirel.spice` (nine leaf cells, xschem schematics in
 `cells/`), the drawn equalizing stage eq_core (`layout/eq_core.tcl`), and the calibration logic in
 SystemVerilog. This datasheet tells you how to connect and run it, and what it does. Every figure
 says where it comes from (**model**, **schematic** or **extracted** layout) and which run made it.
@@ -37,6 +37,9 @@ says where it comes from (**model**, **schematic** or **extracted** layout) and 
 | dac4..dac0, cal_short | in | offset DAC code and input short: connect them to `sar_cal` |
 | cmp | out | the decision, held until the next rising edge of clk: 1 when outp > outn |
 | outp, outn | out | equalizer outputs (the comparator's inputs), brought out for test |
+| mon_en | in | eye monitor enable: low holds its slicer in reset (no kickback, fixed load); a change takes effect at the next rising edge of clk |
+| thr5..thr0 | in | eye monitor threshold code, two's complement (-32..+31): threshold = code x step on outp - outn |
+| mon | out | the monitor's decision, held until its next decision: 1 when outp - outn is above the threshold |
 
 ### Ports of the calibration logic (`sar_cal`, `rtl/sar_cal.sv`)
 
@@ -244,7 +247,7 @@ their operating voltages by sources in the bench, 1 V differential at the transm
 impedance (inputs at their common mode, a differential test current into outp and outn), 1 MHz to
 3 GHz. The fit never sees the peaking that it is compared with.
 
-**The model bench** (`model`, `tools/model_bench.py`, a command bench on the seven leaf cells) runs the
+**The model bench** (`model`, `tools/model_bench.py`, a command bench on the nine leaf cells) runs the
 fixture and the `peaking` bench at the corner, fits, and prints `peak_err_db`, the largest
 |model peaking - simulated peaking| at 1 GHz over the eight codes (row model_peaking, at most 0.5 dB),
 and `min_code_step_db`, the model's smallest peaking step between adjacent codes (the project's row
@@ -484,6 +487,25 @@ the body vbody (body_pp_mv) and of the device's V_DS, srcp - srcn (vds_pp_mv); V
 terminal against the body, least and greatest (vsb_min_mv, vsb_max_mv). From the AC run, at 10 MHz,
 100 MHz and 1 GHz: |midpoint|, |vbody| and |midpoint - vbody| over the input common mode (cm_mid_F,
 cm_body_F, cm_vsb_F). With the body tied, vbody is the body resistor's idle end and reads 0 V.
+
+**Eye monitor threshold (`threshold`).** The top cell for cell, the monitor's two cells on a supply
+source of their own and ibth through a 0 V source; slope code 0, offset DAC at code 16. A few
+operating points give the common modes and the stage's DC transfer, fitted as out0 + a x + b x^3
+(x the differential input, from +-10 mV and +-0.48 V / a). An AC run at 100 MHz, through 0 V sources
+between outp, outn and the slicer's inputs (the monitor's route on the slicer's side), gives the
+monitor's load in reset (mon_en low) and resolved (clock held high, 50 mV at the input); monitor_load_ff
+is the larger side and state. Then one transient: with the clock idle the code steps through -32..+31,
+16 ns a code, and thp - thn is read at the end of each; then with the clock running and mon_en high, at
+codes 31, 0 and -32 the slicer's flip point and at code 0 the data comparator's are each found as
+outp - outn by a bench servo on the transmitter's input: it starts from the input that the fitted
+transfer gives for thp - thn, and after each of nine decisions moves 48 mV / 2^k (output-referred)
+against it, 3-8 ns after the clock edge (last step 0.19 mV). servo_margin below 0.05 means that a flip
+point lay outside the search, and no threshold figure is printed. The threshold at every code is
+thp - thn plus the referral error (flip point less thp - thn) interpolated in the code between the three
+measured codes; `threshold_transfer.txt` in the run folder holds it (code, threshold in mV). range_mv is
+the smaller of -threshold(-32) and threshold(31), step_mv the largest step between adjacent codes,
+nonmonotonic the count of steps that do not rise, cmp_threshold_mv the data comparator's flip point.
+monitor_power_mw is VDD times the monitor's supply current and ibth, averaged while the servo runs.
 
 ## Not yet shown
 The body comparison runs at tt on the schematic only (its section above), and the model's long records

@@ -381,3 +381,48 @@ d_cosim where the bench needs it; each command ran from the project's root after
   model_code_step (min 0.15 dB) fails at every corner, model_peaking still holds (0.27 dB). `signoff
   run signoff/smirel.toml --only faults -j 2` was stopped: it first runs every clean row (eye, top,
   calib: most of CI's hour of CPU).
+
+## Eye monitor (eye_slicer, eye_dac, threshold bench), first cut
+- **Threshold bench at 9.5 CPU-minutes a corner** (first deck, `signoff sim signoff/smirel.toml threshold
+  --corner tt`, 9 min 29 s of CPU against a 3-minute budget). Cause: every operating point of the whole
+  top restarts with dynamic gmin stepping (542 iterations, 1.4 s), so 64 codes cost 90 s, and a DC
+  sweep of the code falls back to it at about half the codes (78 s at ss_cold); the servo transient had
+  ten 150 ns segments at a 20 ps step. Fix: thp - thn of all 64 codes from one transient staircase with
+  the clock idle (16 ns a code), then the slicer's flip point at codes 31, 0 and -32 and the data
+  comparator's at code 0, each by a nine-decision servo of 100 ns: 120-139 s of CPU a corner (the runs
+  at the end of this section).
+- **Slicer threshold 5-6 % above thp - thn** (`threshold`, tt, hold capacitors 0.25 pF: referral gain
+  1.058 at code -32 and 1.056 at +31, largest step 14.97 mV; the DAC's own step was at most 13.9 mV, and
+  ss_cold's is 7 % larger, so about 16 mV there). Cause: at each evaluation the falling tail node kicks
+  the four gates down through their gate-source capacitance, the more conducting gate more. outp and
+  outn lose a larger share of their differential to the kick than thp and thn held by 0.25 pF, so the
+  signal has to exceed thp - thn to balance. Fix: R_d 34.8 -> 32.6 um (step 6 % smaller), then hold
+  capacitors of 65 fF (W = L = 5.5 um), whose kick matches the outputs' (scratch runs at tt: 72 fF
+  1.014, 32 fF 0.974): referral gain 1.007 (tt), 1.027 (ss_cold), 1.008 (ff_hot).
+- **Servo out of reach at ss_cold** (`threshold`, ss_cold, servo_margin -0.0004: codes 31 and -32 at the
+  end of the search, no figure printed). Cause: the servo's start point was thp - thn over the stage's
+  small-signal gain (3.30), and the stage compresses by ~13 % at +-0.45 V out, so the flip points lay
+  ~60 mV from it against a reach of 80 mV. Fix: the bench fits the stage's transfer as
+  out0 + a x + b x^3 from two more operating points (at +-0.48 V / a) and starts one Newton step from
+  thp - thn; first step 48 mV (reach 96 mV). servo_margin 0.84-0.97 at the three corners.
+- **Enable could cut an evaluation short** (found by reading the gate against the controller's timing).
+  Cause: the first slicer gated clk with mon_en in a NAND, and mon_en comes from a flop on clk, so it
+  changes 0.3-0.5 ns after a rising edge while clk is high: a rising mon_en started an evaluation a UI
+  late, and a falling one reset the latch during regeneration. Fix: mon_en passes a latch that is open
+  while clk is low. Scratch run (slicer alone, tt, mon_en changing 0.4 ns after edges): the first
+  evaluation starts at the next edge, and the evaluation under way when mon_en falls completes.
+- **Threshold pair's CM 9-23 mV below the signal pair's** (`threshold`: out_cm_v / thr_cm_v 1.3098 /
+  1.2907 V at tt, 1.1698 / 1.1612 at ss_cold, 1.4445 / 1.4216 at ff_hot). Cause: ibth comes from
+  bias_gen's PMOS chain, whose 25 uA leg (MNP, one finger) moves 0.482-0.501 of MREF over the corners,
+  while the stage's CM follows MNR (1.052 of MREF at every corner); eye_dac's 64 I_u is 0.976-1.038 of
+  MNR. Not fixed: at code 31 a CM difference moves the threshold by about 0.8 mV a mV (slicer alone
+  with ideal sources at tt: 447.6 mV at equal CM, 431.6 mV with thp/thn 20 mV lower), which is within
+  the referral gains above. A mirror of MNR's own leg for ibth would remove it.
+
+The first cut's figures (`signoff sim signoff/smirel.toml threshold --corner C`, one corner at a time,
+eq_core extracted, the other blocks schematic), tt / ss_cold / ff_hot: range 412.1 / 453.1 / 379.5 mV,
+largest step 13.40 / 14.72 / 12.34 mV, no step of the wrong sign, data comparator's threshold
+0.10 / 0.07 / 0.05 mV (servo resolution +-0.19 mV), monitor power 0.130 / 0.118 / 0.144 mW, monitor
+load 7.79 / 7.74 / 7.82 fF a side, 139 / 120 / 127 s of CPU. With the monitor in reset the other
+benches at tt: peaking 10.90 dB (span 10.34), dac range 49.01 mV (half step 0.016), CMFB phase margin
+82.08 deg.
