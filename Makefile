@@ -118,8 +118,25 @@ signoff: build
 	  signoff run $$c -j $(JOBS) || rc=1; \
 	done; exit $$rc
 
-test: unit check-wells signoff
-	@echo "== signoff/pending =="; cat signoff/pending
+# What CI runs. The whole circuit's configuration is the longest, so it starts first, in the
+# background (its output in build/ci/smirel.log, printed when it ends); the project's tests and the
+# shorter configurations run beside it on a share of the cores.
+SIDE_JOBS := $(shell echo $$(( $(JOBS) > 4 ? $(JOBS) / 4 : 1 )))
+test: deps build check-wells
+	@mkdir -p build/ci; rc=0; \
+	echo "== signoff run signoff/smirel.toml: every check at every corner, in the background (the longest step) =="; \
+	signoff run signoff/smirel.toml -j $(JOBS) > build/ci/smirel.log 2>&1 & pid=$$!; \
+	echo "== unit: the project's own tests =="; \
+	$(PYTHON) -m pytest -q -n $(SIDE_JOBS) tests || rc=1; \
+	for c in $(filter-out signoff/smirel.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$c: every check at every corner =="; \
+	  signoff run $$c -j $(SIDE_JOBS) || rc=1; \
+	done; \
+	echo "== waiting for signoff run signoff/smirel.toml (build/ci/smirel.log) =="; \
+	wait $$pid || rc=1; \
+	cat build/ci/smirel.log; \
+	echo "== signoff/pending =="; cat signoff/pending; \
+	exit $$rc
 
 # The main job: the whole circuit at the typical corner. signoff prints its figures when a call
 # ends, so each bench is its own call, announced before it starts.

@@ -2,7 +2,7 @@
 *
 * First deck of the monitor bench (tools/monitor.py): PRBS7 at the comparator input at the
 * monitor's fixed slope code, the receiver as after reset, the eye monitor in reset. Writes
-* monitor_eye (v(outp)-v(outn), 5 ps grid) for tools/eye.py.
+* monitor_eye (v(outp)-v(outn), 5 ps grid) for tools/eye.py, and prints the output common mode.
 .include ../spice/smirel.spice
 .include channel.spice
 .include prbs7_tx.spice
@@ -50,6 +50,11 @@ set wr_singlescale
 set wr_vecnames
 * 16 bits to settle, one PRBS7 period, 2.5 ns of delay searched: 76 ns
 tran 5p 76n 0 20p
+* the stage's output common mode over the judged period, for the aperture deck
+meas tran outp_avg avg v(outp) from=10n to=76n
+meas tran outn_avg avg v(outn) from=10n to=76n
+let out_cm_v = (outp_avg + outn_avg) / 2
+echo "out_cm_v = $&out_cm_v"
 linearize v(outp) v(outn)
 wrdata monitor_eye v(outp)-v(outn)
 .endc

@@ -2,9 +2,8 @@ Smirel design review table
 ==========================
 
 One row a finding: the review of the plan (R1-R10), the review of the first landing (D1-D9), a
-second review of the plan (S1), the review of the adaptive slope plan (A1-A5), the review of the
-drawn stage, the model and the logic's sign-off (D10-D11), and what the adaptive slope work found
-(E1). Each row gives the case that fails without the fix, its severity,
+second review of the plan (S1), the review of the adaptive slope plan (A1-A5) and the review of
+the drawn stage, the model and the logic's sign-off (D10-D11). Each row gives the case that fails without the fix, its severity,
 the fix or the reason for none, and the run that covers it. Runs are ``signoff run
 signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``signoff/pending``.
 
@@ -248,9 +247,3 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
        1.37 times the slowest start-up; calibration 63-64 cycles, within 1 us.
      - ``startup`` at every corner and in ``crossings.toml``, project row startup_margin (at least
        1.3); ``calib`` prints first_decision_us and cal_time_us: {D11_RUN}
-   * - E1. The input short's on-resistance read 6 % high in the receive deck
-     - ``top`` printed r_on_short_ohm = 922 at tt with 20 ps steps; an operating point of the same
-       fixture gives 871 ohm, and the deck at 50 ps steps 871.4.
-     - low: a printed figure, no row
-     - The receive deck's 50 ps steps; the figure is quoted from the new run.
-     - ``top`` at tt, r_on_short_ohm.

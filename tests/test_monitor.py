@@ -89,8 +89,34 @@ def test_unsigned_codes():
 
 def test_probe_t0_known():
     assert abs(monitor.probe_t0(0.55e-9) - (105.05e-9 - 20e-9 - 0.55e-9)) < 1e-15
+    # a comparator that samples 115 ps after the edge: the pattern starts 115 ps later
+    assert abs(monitor.probe_t0(0.55e-9, 115e-12) - (105.05e-9 - 20e-9 - 0.55e-9 + 115e-12)) < 1e-15
     with pytest.raises(monitor.BenchError):
         monitor.probe_t0(3e-9)
+    with pytest.raises(monitor.BenchError):
+        monitor.probe_t0(0.55e-9, -20e-12)
+
+
+# ---- aperture_from ----
+
+def test_aperture_known():
+    d = [1] * 24 + [0] * 19               # crossings at -120 + 10 k ps: last 1 at 110, first 0 at 120
+    assert abs(monitor.aperture_from(d) - 115e-12) < 1e-16
+    d = [1] * 5 + [0] * 38
+    assert abs(monitor.aperture_from(d) - (-75e-12)) < 1e-16
+
+
+@pytest.mark.parametrize("d", [[1] * 43, [0] * 43, [0] * 20 + [1] * 23, [1] * 10 + [0] * 3 + [1] * 2 + [0] * 28,
+                               [1] * 20 + [-1] + [0] * 22])
+def test_aperture_bad_fails(d):
+    with pytest.raises(monitor.BenchError):
+        monitor.aperture_from(d)
+
+
+def test_aperture_deck_expands():
+    text = monitor.expand_deck(os.path.join(ROOT, monitor.APERTURE_DECK), "/h", "/n",
+                               param_line=".param vcm=1.3098", param_pattern=monitor.APERTURE_PARAM)
+    assert ".param vcm=1.3098" in text and "wrdata aperture_mon v(mon)" in text
 
 
 # ---- count_probes ----

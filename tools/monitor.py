@@ -17,7 +17,7 @@ from ber import decisions_from_wave  # noqa: E402
 from eye import WaveError, edges_at, eye_opening, read_wave  # noqa: E402
 from prbs7 import PERIOD, UI  # noqa: E402
 from top import (ROOT, BenchError, bench_args, expand_deck,  # noqa: E402
-                 run_ngspice_all)
+                 finish_ngspice, run_ngspice, run_ngspice_all, start_ngspice)
 
 SLOPE_CODE = 4                      # the monitor's fixed slope code (tt's choice)
 CODES = range(-32, 32)              # signed threshold codes
@@ -32,12 +32,19 @@ EYE_T0 = 2e-9
 EYE_SKIP = 16
 MAX_DELAY = 2.5e-9
 
+APERTURE_DECK = "benches/aperture.sp"
+APERTURE_PARAM = re.compile(r"^\.param vcm=\S+\s*$")
+APERTURE_X0 = -120e-12              # ramp's zero crossing after edge 0, and its step an edge
+APERTURE_DX = 10e-12
+APERTURE_EDGES = 43
+
 PROBE_DECK = "benches/monitor.sp"
 PROBE_PARAM = re.compile(r"^\.param slope_code=\S+ ua=\S+ ub=\S+ t0rx=\S+\s*$")
 T_FIRST = (105.05e-9, 435.05e-9)    # first decision's rising clock edge of each probe
 DECISIONS = 30                      # decisions a probe
 EDGE_UI = 40                        # whole UI from the pattern's start to the first decision
 PERIOD_CLK = 10e-9
+CLOCK_EDGE0 = 5.05e-9               # the decks' first rising clock edge (50 %)
 
 
 def read_transfer(path):
@@ -90,11 +97,28 @@ def unsigned(code):
     return code % 64
 
 
-def probe_t0(delay, t_first=T_FIRST[0], edge_ui=EDGE_UI, ui=UI):
-    """The pattern's start so that the first probe's clock edges sample at delay D."""
+def aperture_from(decisions, x0=APERTURE_X0, dx=APERTURE_DX):
+    """The sampling instant after the clock edge's 50 % point, from decisions on a ramp that
+    crosses zero x0 + k dx after edge k: ones while the instant lies after the crossing, then
+    zeros. BenchError on an undecided level or anything but one turn from ones to zeros."""
+    d = np.asarray(decisions)
+    if np.any(d < 0):
+        raise BenchError("an undecided level in the aperture deck")
+    turns = np.flatnonzero(np.diff(d) != 0)
+    if len(turns) != 1 or d[0] != 1 or d[-1] != 0:
+        raise BenchError("the aperture deck's decisions %s do not turn once from 1 to 0"
+                         % "".join(str(int(x)) for x in d))
+    return x0 + dx * (turns[0] + 0.5)
+
+
+def probe_t0(delay, aperture=0.0, t_first=T_FIRST[0], edge_ui=EDGE_UI, ui=UI):
+    """The pattern's start so that the comparators sample the first probe at delay D: their
+    sampling instant lies `aperture` after the clock edge's 50 % point."""
     if not 0 <= delay <= MAX_DELAY:
         raise BenchError("sampling delay %.4g s outside 0..%.4g s" % (delay, MAX_DELAY))
-    return t_first - edge_ui * ui - delay
+    if not 0 <= aperture <= 0.5 * UI:
+        raise BenchError("aperture %.4g s outside 0..%.4g s" % (aperture, 0.5 * UI))
+    return t_first - edge_ui * ui - delay + aperture
 
 
 def probe_line(slope_code, code_a, code_b, t0):
@@ -123,12 +147,28 @@ def main(argv=None):
         return 1
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        # 1: the threshold transfer and the eye at the monitor's code, side by side
-        run_ngspice_all([
-            (expand_deck(os.path.join(ROOT, THRESHOLD_DECK), args.header, args.netlist),
-             "threshold", args.dir, ("cmp_threshold_mv",)),
-            (expand_deck(os.path.join(ROOT, EYE_DECK), args.header, args.netlist),
-             "monitor_eye", args.dir, ())])
+        # 1: the threshold transfer beside the eye at the monitor's code, then the aperture at
+        # the eye's common mode
+        threshold = start_ngspice(expand_deck(os.path.join(ROOT, THRESHOLD_DECK), args.header,
+                                              args.netlist), "threshold", args.dir,
+                                  ("cmp_threshold_mv",))
+        try:
+            out_cm = run_ngspice(expand_deck(os.path.join(ROOT, EYE_DECK), args.header,
+                                             args.netlist), "monitor_eye", args.dir,
+                                 ("out_cm_v",))["out_cm_v"]
+            run_ngspice(expand_deck(os.path.join(ROOT, APERTURE_DECK), args.header, args.netlist,
+                                    param_line=".param vcm=%.4f" % out_cm,
+                                    param_pattern=APERTURE_PARAM), "aperture", args.dir)
+        finally:
+            finish_ngspice([threshold])
+        apertures = []
+        for name in ("aperture_cmp", "aperture_mon"):
+            t, v = read_wave(os.path.join(args.dir, name))
+            apertures.append(aperture_from(decisions_from_wave(t, v, CLOCK_EDGE0, PERIOD_CLK,
+                                                               APERTURE_EDGES, vdd)))
+        aperture = float(np.mean(apertures))
+        print("aperture_cmp_ps = %.1f" % (apertures[0] * 1e12))
+        print("aperture_mon_ps = %.1f" % (apertures[1] * 1e12))
         transfer = read_transfer(os.path.join(args.dir, TRANSFER_FILE))
         t, v = read_wave(os.path.join(args.dir, EYE_FILE), uniform=True)
         opening, delay = eye_opening(t, v, EYE_T0, EYE_SKIP, PERIOD, MAX_DELAY)
@@ -144,7 +184,7 @@ def main(argv=None):
             print("%s_mv = %.3f" % (name, transfer[code] * 1e3))
 
         # 2: the probes, upper edge and lower edge side by side
-        t0 = probe_t0(delay)
+        t0 = probe_t0(delay, aperture)
         jobs = []
         for side, (a, b) in (("upper", codes[:2]), ("lower", codes[2:])):
             folder = os.path.join(args.dir, side)

@@ -108,19 +108,27 @@ def run_ngspice(deck_text, name, run_dir, want=()):
 def run_ngspice_all(jobs):
     """run_ngspice for each (deck_text, name, run_dir, want), side by side, one ngspice process
     (one thread) each; their figures in order. Every run ends before the first error is raised."""
-    started = []
-    for deck_text, name, run_dir, want in jobs:
-        deck = os.path.join(run_dir, name + ".sp")
-        with open(deck, "w") as f:
-            f.write(deck_text)
-        log = os.path.join(run_dir, name + ".log")
-        with open(log, "w") as f:
-            try:
-                p = subprocess.Popen(["ngspice", "-b", deck], cwd=run_dir, stdout=f,
-                                     stderr=subprocess.STDOUT)
-            except OSError as e:
-                p = e
-        started.append((p, name, log, want))
+    return finish_ngspice([start_ngspice(*job) for job in jobs])
+
+
+def start_ngspice(deck_text, name, run_dir, want=()):
+    """Write NAME.sp in run_dir and start ngspice -b on it (log NAME.log); finish_ngspice waits."""
+    deck = os.path.join(run_dir, name + ".sp")
+    with open(deck, "w") as f:
+        f.write(deck_text)
+    log = os.path.join(run_dir, name + ".log")
+    with open(log, "w") as f:
+        try:
+            p = subprocess.Popen(["ngspice", "-b", deck], cwd=run_dir, stdout=f,
+                                 stderr=subprocess.STDOUT)
+        except OSError as e:
+            p = e
+    return p, name, log, want
+
+
+def finish_ngspice(started):
+    """Wait for runs that start_ngspice began; their checked figures in order, or BenchError
+    naming every run that failed."""
     results, errors = [], []
     for p, name, log, want in started:
         if isinstance(p, OSError):

@@ -452,9 +452,12 @@ d_cosim where the bench needs it; each command ran from the project's root after
   DAC code 15 and calibration time 0.535364 us in 7 min 3 s. Without a largest step it was slower
   (0.83 us simulated in the time the 50 ps run reached 1.84 us): the solver then cuts back. The
   scan's eight codes now run side by side, one ngspice process a code.
-- **The input short's on-resistance moved from 922 to 871 ohm** between those two runs. An
-  operating point of the same fixture (in_short at 1.2 V +- 0.5 mV, tt) gives 871.4 ohm, so the 20 ps
-  transient read 6 % high; the figure is now quoted from the 50 ps run.
+- **The input short's on-resistance reads 871 or 922 ohm.** The scratch 50 ps copy of the receive
+  deck printed r_on_short_ohm = 871.4, as an operating point of the same fixture (in_short at
+  1.2 V +- 0.5 mV, tt: 871.4 ohm); the deck at 20 ps, and the new deck with the controller at 50 ps
+  (`signoff sim signoff/smirel.toml top --corner tt`), print 922.3. The figure is an average of the
+  fixture's current over 1.9-2.0 us of the transient; why it differs from the operating point was
+  not found. The datasheet quotes both.
 - **The first SAR decision came 20-30 ns after the bias settled at ss_cold** (0.34 us after cal_en
   against a start-up of 0.321 us). Fix: 42 cycles of wait before bit 4 instead of 32; the first
   decision comes 0.44 us after cal_en, and `startup` prints decision_margin against the project row
