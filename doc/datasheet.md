@@ -4,11 +4,12 @@ Smirel is a receive equalizer for a 2 Gb/s die-to-die link, in SKY130 (sky130A).
 the receiver pins and your data path: a continuous-time linear equalizer (CTLE) that peaks at 1 GHz,
 a StrongARM comparator clocked at 100 MHz that decides on its output, and a calibration that trims
 the offset of stage and comparator together at power-up. You set the peaking with a 3-bit slope
-code; the calibration logic (`rtl/sar_cal.sv`) runs the trim for you when you raise `cal_en`.
+code, or let the controller choose it from the eye; the controller (`rtl/smirel_ctrl.sv`) runs the trim for
+you when you raise `cal_en`.
 
 What you get: the analog top level `spice/smirel.spice` (nine leaf cells, xschem schematics in
-`cells/`), the drawn equalizing stage eq_core (`layout/eq_core.tcl`), and the calibration logic in
-SystemVerilog. This datasheet tells you how to connect and run it, and what it does. Every figure
+`cells/`), the drawn equalizing stage eq_core (`layout/eq_core.tcl`), and the controller in
+SystemVerilog (the calibration and the adaptive slope logic). This datasheet tells you how to connect and run it, and what it does. Every figure
 says where it comes from (**model**, **schematic** or **extracted** layout) and which run made it.
 
 ## Operating conditions
@@ -37,6 +38,9 @@ says where it comes from (**model**, **schematic** or **extracted** layout) and 
 | dac4..dac0, cal_short | in | offset DAC code and input short: connect them to `smirel_ctrl` |
 | cmp | out | the decision, held until the next rising edge of clk: 1 when outp > outn |
 | outp, outn | out | equalizer outputs (the comparator's inputs), brought out for test |
+| mon_en | in | eye monitor's enable from `smirel_ctrl`: while it is low the monitor stays in reset |
+| thr5..thr0 | in | the monitor's threshold code, two's complement (-32..+31), from `smirel_ctrl` |
+| mon | out | the monitor's decision, held like cmp: 1 when outp - outn is above the threshold |
 | mon_en | in | eye monitor enable: low holds its slicer in reset (no kickback, fixed load); a change takes effect at the next rising edge of clk |
 | thr5..thr0 | in | eye monitor threshold code, two's complement (-32..+31): threshold = code x step on outp - outn |
 | mon | out | the monitor's decision, held until its next decision: 1 when outp - outn is above the threshold |
