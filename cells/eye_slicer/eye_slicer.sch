@@ -39,6 +39,7 @@ C {devices/lab_pin.sym} 280 230 0 1 {name=l5 sig_type=std_logic lab=clkd_n}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l6 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 280 170 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {PMOS of the clk inverter} 300 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=Ml1p L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -58,6 +59,7 @@ C {devices/lab_pin.sym} 800 230 0 1 {name=l13 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l14 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l15 sig_type=std_logic lab=l1p}
 C {devices/lab_pin.sym} 800 200 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {clock switch of the input stage (PMOS)} 820 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=Ml2n L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,6 +69,7 @@ C {devices/lab_pin.sym} 1060 170 0 1 {name=l17 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l18 sig_type=std_logic lab=clkd_n}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l19 sig_type=std_logic lab=l1n}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {clock switch of the input stage (NMOS)} 1080 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=Ml1n L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -76,6 +79,7 @@ C {devices/lab_pin.sym} 1320 170 0 1 {name=l21 sig_type=std_logic lab=l1n}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l22 sig_type=std_logic lab=mon_en}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {input stage NMOS (mon_en)} 1340 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=Mlin L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -95,6 +99,7 @@ C {devices/lab_pin.sym} 1840 230 0 1 {name=l29 sig_type=std_logic lab=en_l}
 C {devices/lab_pin.sym} 1800 200 0 0 {name=l30 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1840 170 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1840 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {PMOS of the latched-enable inverter} 1860 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=Mf1p L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,6 +119,7 @@ C {devices/lab_pin.sym} 280 450 0 1 {name=l37 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 240 420 0 0 {name=l38 sig_type=std_logic lab=clkd_n}
 C {devices/lab_pin.sym} 280 390 0 1 {name=l39 sig_type=std_logic lab=f1p}
 C {devices/lab_pin.sym} 280 420 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {clock switch of the keeper (PMOS)} 300 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 420 0 0 {name=Mf2n L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -123,6 +129,7 @@ C {devices/lab_pin.sym} 540 390 0 1 {name=l41 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 500 420 0 0 {name=l42 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 540 450 0 1 {name=l43 sig_type=std_logic lab=f1n}
 C {devices/lab_pin.sym} 540 420 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {clock switch of the keeper (NMOS)} 560 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 420 0 0 {name=Mf1n L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -132,6 +139,7 @@ C {devices/lab_pin.sym} 800 390 0 1 {name=l45 sig_type=std_logic lab=f1n}
 C {devices/lab_pin.sym} 760 420 0 0 {name=l46 sig_type=std_logic lab=en_l}
 C {devices/lab_pin.sym} 800 450 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 420 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {keeper NMOS} 820 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 420 0 0 {name=Mg1n L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -191,6 +199,7 @@ C {devices/lab_pin.sym} 280 670 0 1 {name=l69 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 240 640 0 0 {name=l70 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 280 610 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 640 0 1 {name=l72 sig_type=std_logic lab=VDD}
+T {PMOS of the clkb driver} 300 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 640 0 0 {name=Mt L=0.15 W=3 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -300,6 +309,7 @@ C {devices/lab_pin.sym} 1060 890 0 1 {name=l113 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 1020 860 0 0 {name=l114 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1060 830 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 860 0 1 {name=l116 sig_type=std_logic lab=VDD}
+T {as M7} 1080 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 860 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -309,6 +319,7 @@ C {devices/lab_pin.sym} 1320 890 0 1 {name=l117 sig_type=std_logic lab=di_p}
 C {devices/lab_pin.sym} 1280 860 0 0 {name=l118 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1320 830 0 1 {name=l119 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 860 0 1 {name=l120 sig_type=std_logic lab=VDD}
+T {as M7} 1340 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 860 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -318,6 +329,7 @@ C {devices/lab_pin.sym} 1580 890 0 1 {name=l121 sig_type=std_logic lab=di_n}
 C {devices/lab_pin.sym} 1540 860 0 0 {name=l122 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1580 830 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 860 0 1 {name=l124 sig_type=std_logic lab=VDD}
+T {as M7} 1600 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 860 0 0 {name=Mban L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -337,6 +349,7 @@ C {devices/lab_pin.sym} 20 1110 0 1 {name=l129 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=l130 sig_type=std_logic lab=outa}
 C {devices/lab_pin.sym} 20 1050 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1080 0 1 {name=l132 sig_type=std_logic lab=VDD}
+T {weak PMOS of that inverter} 40 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1080 0 0 {name=Mbbn L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -346,6 +359,7 @@ C {devices/lab_pin.sym} 280 1050 0 1 {name=l133 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 240 1080 0 0 {name=l134 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 280 1110 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 1080 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {as Mban, on outb} 300 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1080 0 0 {name=Mbbp L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -355,6 +369,7 @@ C {devices/lab_pin.sym} 540 1110 0 1 {name=l137 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 500 1080 0 0 {name=l138 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 540 1050 0 1 {name=l139 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 1080 0 1 {name=l140 sig_type=std_logic lab=VDD}
+T {as Mbap} 560 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1080 0 0 {name=Mcan L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -374,6 +389,7 @@ C {devices/lab_pin.sym} 1060 1110 0 1 {name=l145 sig_type=std_logic lab=sa_n}
 C {devices/lab_pin.sym} 1020 1080 0 0 {name=l146 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1060 1050 0 1 {name=l147 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 1080 0 1 {name=l148 sig_type=std_logic lab=VDD}
+T {PMOS of that inverter} 1080 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1080 0 0 {name=Mcbn L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -383,6 +399,7 @@ C {devices/lab_pin.sym} 1320 1050 0 1 {name=l149 sig_type=std_logic lab=sb_n}
 C {devices/lab_pin.sym} 1280 1080 0 0 {name=l150 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1320 1110 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 1080 0 1 {name=l152 sig_type=std_logic lab=VSS}
+T {as Mcan, on xb} 1340 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1080 0 0 {name=Mcbp L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -392,6 +409,7 @@ C {devices/lab_pin.sym} 1580 1110 0 1 {name=l153 sig_type=std_logic lab=sb_n}
 C {devices/lab_pin.sym} 1540 1080 0 0 {name=l154 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1580 1050 0 1 {name=l155 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 1080 0 1 {name=l156 sig_type=std_logic lab=VDD}
+T {as Mcap} 1600 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 1080 0 0 {name=Mqn1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -411,6 +429,7 @@ C {devices/lab_pin.sym} 20 1270 0 1 {name=l161 sig_type=std_logic lab=q_x}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l162 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l164 sig_type=std_logic lab=VSS}
+T {NAND latch, as Mqn1} 40 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1300 0 0 {name=Mqpa L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -420,6 +439,7 @@ C {devices/lab_pin.sym} 280 1330 0 1 {name=l165 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 240 1300 0 0 {name=l166 sig_type=std_logic lab=sa_n}
 C {devices/lab_pin.sym} 280 1270 0 1 {name=l167 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 1300 0 1 {name=l168 sig_type=std_logic lab=VDD}
+T {NAND latch pull-up} 300 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1300 0 0 {name=Mqpb L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -429,6 +449,7 @@ C {devices/lab_pin.sym} 540 1330 0 1 {name=l169 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 500 1300 0 0 {name=l170 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 540 1270 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 1300 0 1 {name=l172 sig_type=std_logic lab=VDD}
+T {NAND latch pull-up} 560 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1300 0 0 {name=Mqbn1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -438,6 +459,7 @@ C {devices/lab_pin.sym} 800 1270 0 1 {name=l173 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 760 1300 0 0 {name=l174 sig_type=std_logic lab=sb_n}
 C {devices/lab_pin.sym} 800 1330 0 1 {name=l175 sig_type=std_logic lab=qb_x}
 C {devices/lab_pin.sym} 800 1300 0 1 {name=l176 sig_type=std_logic lab=VSS}
+T {other NAND, as Mqn1} 820 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=Mqbn2 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -447,6 +469,7 @@ C {devices/lab_pin.sym} 1060 1270 0 1 {name=l177 sig_type=std_logic lab=qb_x}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l178 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1060 1330 0 1 {name=l179 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 1300 0 1 {name=l180 sig_type=std_logic lab=VSS}
+T {other NAND, as Mqn2} 1080 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1300 0 0 {name=Mqbpa L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -456,6 +479,7 @@ C {devices/lab_pin.sym} 1320 1330 0 1 {name=l181 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=l182 sig_type=std_logic lab=sb_n}
 C {devices/lab_pin.sym} 1320 1270 0 1 {name=l183 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 1300 0 1 {name=l184 sig_type=std_logic lab=VDD}
+T {other NAND pull-up} 1340 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1300 0 0 {name=Mqbpb L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -465,6 +489,7 @@ C {devices/lab_pin.sym} 1580 1330 0 1 {name=l185 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=l186 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1580 1270 0 1 {name=l187 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 1300 0 1 {name=l188 sig_type=std_logic lab=VDD}
+T {other NAND pull-up} 1600 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 1300 0 0 {name=Mo1n L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -484,6 +509,7 @@ C {devices/lab_pin.sym} 20 1550 0 1 {name=l193 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} -20 1520 0 0 {name=l194 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 20 1490 0 1 {name=l195 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1520 0 1 {name=l196 sig_type=std_logic lab=VDD}
+T {PMOS of the first buffer inverter} 40 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1520 0 0 {name=Mo2n L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -503,6 +529,7 @@ C {devices/lab_pin.sym} 540 1550 0 1 {name=l201 sig_type=std_logic lab=mon}
 C {devices/lab_pin.sym} 500 1520 0 0 {name=l202 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 540 1490 0 1 {name=l203 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 1520 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {PMOS of the output inverter} 560 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1520 0 0 {name=Mo3n L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -512,6 +539,7 @@ C {devices/lab_pin.sym} 800 1490 0 1 {name=l205 sig_type=std_logic lab=qb_n}
 C {devices/lab_pin.sym} 760 1520 0 0 {name=l206 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 800 1550 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 1520 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {dummy load on qb, as Mo1n} 820 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1520 0 0 {name=Mo3p L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -521,3 +549,4 @@ C {devices/lab_pin.sym} 1060 1550 0 1 {name=l209 sig_type=std_logic lab=qb_n}
 C {devices/lab_pin.sym} 1020 1520 0 0 {name=l210 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1060 1490 0 1 {name=l211 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 1520 0 1 {name=l212 sig_type=std_logic lab=VDD}
+T {as Mo1p} 1080 1500 0 0 0.2 0.2 {}

@@ -389,7 +389,7 @@ d_cosim where the bench needs it; each command ran from the project's root after
   sweep of the code falls back to it at about half the codes (78 s at ss_cold); the servo transient had
   ten 150 ns segments at a 20 ps step. Fix: thp - thn of all 64 codes from one transient staircase with
   the clock idle (16 ns a code), then the slicer's flip point at codes 31, 0 and -32 and the data
-  comparator's at code 0, each by a nine-decision servo of 100 ns: 120-139 s of CPU a corner (the runs
+  comparator's at code 0, each by a nine-decision servo of 100 ns: 110-127 s of CPU a corner (the runs
   at the end of this section).
 - **Slicer threshold 5-6 % above thp - thn** (`threshold`, tt, hold capacitors 0.25 pF: referral gain
   1.058 at code -32 and 1.056 at +31, largest step 14.97 mV; the DAC's own step was at most 13.9 mV, and
@@ -418,11 +418,27 @@ d_cosim where the bench needs it; each command ran from the project's root after
   MNR. Not fixed: at code 31 a CM difference moves the threshold by about 0.8 mV a mV (slicer alone
   with ideal sources at tt: 447.6 mV at equal CM, 431.6 mV with thp/thn 20 mV lower), which is within
   the referral gains above. A mirror of MNR's own leg for ibth would remove it.
+- **Bit devices of 2^k fingers missed 2^k units** (`threshold`, ss_cold: step_mv 16.04 against the 16 mV
+  limit, the DAC's own steps 13.5-15.7 mV; ff_hot: smallest DAC step 8.9 mV against 12.2 mV average).
+  Tried to cut eye_dac from 112 to 38 devices with one device a bit (2^k fingers of the unit, its own
+  mismatch draw at the sigma of 2^k units). Cause: the kit's model gives a 32-finger device a current
+  that differs from 32 single-finger units by up to a quarter of a step at the corners, so the major
+  carry's step moves. Fix: back to separate unit devices (95 devices with one inverter a bit instead
+  of two): largest step 14.74 mV at ss_cold, smallest DAC step 10.9 mV at ff_hot.
+- **Whole-top transients cost 75 % more CPU with the monitor** (the `power` bench, 140 ns of the whole top
+  with the monitor in reset, tt, run side by side with a copy of the tree before the monitor: 66 s
+  before, 116 s after; the same 8240 timepoints and ~25,900 iterations). Removing one cell from a copy
+  of the deck: without eye_dac 76 s, without eye_slicer 95 s. The circuit grows from 1574 to 2451
+  equations and from 227 to 352 MB; each kit transistor carries its own model, so the added devices
+  slow all of them. Not fixed: the rule of separate unit instances keeps eye_dac's 64 units. With each
+  bit's units as one instance of mult = 2^k (the kit divides that instance's draw by sqrt(L W mult), so
+  a group that switches together keeps the statistics of 2^k units) the same run takes 92 s.
 
-The first cut's figures (`signoff sim signoff/smirel.toml threshold --corner C`, one corner at a time,
-eq_core extracted, the other blocks schematic), tt / ss_cold / ff_hot: range 412.1 / 453.1 / 379.5 mV,
-largest step 13.40 / 14.72 / 12.34 mV, no step of the wrong sign, data comparator's threshold
-0.10 / 0.07 / 0.05 mV (servo resolution +-0.19 mV), monitor power 0.130 / 0.118 / 0.144 mW, monitor
-load 7.79 / 7.74 / 7.82 fF a side, 139 / 120 / 127 s of CPU. With the monitor in reset the other
-benches at tt: peaking 10.90 dB (span 10.34), dac range 49.01 mV (half step 0.016), CMFB phase margin
-82.08 deg.
+The first cut's figures (`signoff sim signoff/smirel.toml threshold --corner C --out
+build/monitor/thr7_C`, one corner at a time, eq_core extracted, the other blocks schematic),
+tt / ss_cold / ff_hot: range 411.9 / 453.2 / 379.5 mV, largest step 13.40 / 14.74 / 12.35 mV, no step
+of the wrong sign, data comparator's threshold 0.09 / 0.09 / 0.05 mV (servo resolution +-0.19 mV),
+monitor power 0.130 / 0.118 / 0.143 mW, monitor load 7.79 / 7.74 / 7.82 fF a side, 127 / 126 / 110 s of
+CPU. With the monitor in reset the other benches at tt: peaking 10.90 dB (span 10.34; 10.93 and 10.34
+before), dac range 49.01 mV (half step 0.016), CMFB phase margin 82.08 deg (82.10 before), power
+4.43 mW (4.33 before).
