@@ -7,7 +7,7 @@ S {}
 E {}
 T {offset_dac: 5-bit binary current DAC that steers offset current into outp (bit = 1) or outn (bit = 0),} -400 -200 0 0 0.3 0.3 {}
 T {plus a half-step unit (I_u/2) into outn while cal_short = 1 and into outp while cal_short = 0.} -400 -170 0 0 0.3 0.3 {}
-T {Each bit's current source is one nfet_01v8 of 2^k fingers W=2 L=1 (the geometry of the bias_gen diode on vbdac): one mismatch draw for the area of its units.} -400 -140 0 0 0.3 0.3 {}
+T {Every unit is an nfet_01v8 W=2 L=1 (the geometry of the bias_gen diode on vbdac); a bit's 2^k units are one instance with mult = 2^k, whose mismatch the kit draws for their whole area.} -400 -140 0 0 0.3 0.3 {}
 T {I_u follows the slope code: I_u = (10 uA / 4) x n(code) / 4, n(code) = 20 - 2*slope0 - 4*slope1 - 8*slope2 PMOS units,} -400 -110 0 0 0.3 0.3 {}
 T {so I_u ~ 1/K(code), K = 1 + gm R_deg / 2 (1/K is close to linear in the code), and the input-referred range 30 I_u K / gm} -400 -80 0 0 0.3 0.3 {}
 T {stays within ~37-52 mV over codes and corners (dac bench). Retune: the counts of always-on units and of the units that} -400 -50 0 0 0.3 0.3 {}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 460 200 0 0 {name=l7 sig_type=std_logic lab=vbdac}
 C {devices/lab_pin.sym} 500 230 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 200 0 1 {name=l9 sig_type=std_logic lab=VSS}
 T {W=2 L=1: copy of the bias_gen diode, 10 uA} 520 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=Mpd L=1 W=8 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=Mpd L=1 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -56,8 +56,8 @@ C {devices/lab_pin.sym} 740 230 0 1 {name=l10 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l11 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 740 170 0 1 {name=l12 sig_type=std_logic lab=vpd1}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l13 sig_type=std_logic lab=VDD}
-T {W=8 L=1 nf=4: PMOS diode of four unit fingers, each 10/4 uA; no MIM on vpb, so 10 uA slews it down in ~30 ns at start-up} 760 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=Mpdw L=0.15 W=4 nf=4 mult=1
+T {W=2 L=1 mult=4: PMOS diode, each unit carries 10/4 uA; no MIM on vpb, so 10 uA slews it down in ~30 ns at start-up} 760 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=Mpdw L=0.15 W=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -66,8 +66,8 @@ C {devices/lab_pin.sym} 980 230 0 1 {name=l14 sig_type=std_logic lab=vpd1}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l17 sig_type=std_logic lab=VDD}
-T {W=4 L=0.15 nf=4: always-on copy of the unit switches: the diode's fingers see the same source drop} 1000 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=Mpw_on L=0.15 W=6 nf=6 mult=1
+T {W=1 L=0.15 mult=4: always-on copy of the unit switches: the diode units see the same source drop} 1000 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=Mpw_on L=0.15 W=1 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -76,8 +76,8 @@ C {devices/lab_pin.sym} 260 450 0 1 {name=l42 sig_type=std_logic lab=vpu1}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 390 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 260 420 0 1 {name=l45 sig_type=std_logic lab=VDD}
-T {W=6 L=0.15 nf=6: source switch of the six always-on units, gate VSS: V_SG = VDD when on, so a few mV of drop} 280 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 420 0 0 {name=Mpu_on L=1 W=12 nf=6 mult=1
+T {W=1 L=0.15 mult=6: source switches of the always-on units, gate VSS: V_SG = VDD when on, so a few mV of drop} 280 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 420 0 0 {name=Mpu_on L=1 W=2 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -86,8 +86,8 @@ C {devices/lab_pin.sym} 500 450 0 1 {name=l46 sig_type=std_logic lab=vbu}
 C {devices/lab_pin.sym} 460 420 0 0 {name=l47 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 500 390 0 1 {name=l48 sig_type=std_logic lab=vpu1}
 C {devices/lab_pin.sym} 500 420 0 1 {name=l49 sig_type=std_logic lab=VDD}
-T {W=12 L=1 nf=6: six PMOS unit fingers, always on} 520 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 640 0 0 {name=Mpw_s0 L=0.15 W=2 nf=2 mult=1
+T {W=2 L=1 mult=6: PMOS current units, always on} 520 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 640 0 0 {name=Mpw_s0 L=0.15 W=1 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -96,8 +96,8 @@ C {devices/lab_pin.sym} 740 670 0 1 {name=l90 sig_type=std_logic lab=vpu7}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l91 sig_type=std_logic lab=slope0}
 C {devices/lab_pin.sym} 740 610 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 640 0 1 {name=l93 sig_type=std_logic lab=VDD}
-T {W=2 L=0.15 nf=2: source switch, gate slope0: V_SG = VDD when on, so a few mV of drop} 760 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 640 0 0 {name=Mpu_s0 L=1 W=4 nf=2 mult=1
+T {W=1 L=0.15 mult=2: source switches, gate slope0: V_SG = VDD when on, so a few mV of drop} 760 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 640 0 0 {name=Mpu_s0 L=1 W=2 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 980 670 0 1 {name=l94 sig_type=std_logic lab=vbu}
 C {devices/lab_pin.sym} 940 640 0 0 {name=l95 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 980 610 0 1 {name=l96 sig_type=std_logic lab=vpu7}
 C {devices/lab_pin.sym} 980 640 0 1 {name=l97 sig_type=std_logic lab=VDD}
-T {W=4 L=1 nf=2: two PMOS unit fingers, off while slope0 = 1} 1000 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 640 0 0 {name=Mpw_s1 L=0.15 W=4 nf=4 mult=1
+T {W=2 L=1 mult=2: PMOS current units, off while slope0 = 1} 1000 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 640 0 0 {name=Mpw_s1 L=0.15 W=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -116,8 +116,8 @@ C {devices/lab_pin.sym} 1700 670 0 1 {name=l106 sig_type=std_logic lab=vpu9}
 C {devices/lab_pin.sym} 1660 640 0 0 {name=l107 sig_type=std_logic lab=slope1}
 C {devices/lab_pin.sym} 1700 610 0 1 {name=l108 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 640 0 1 {name=l109 sig_type=std_logic lab=VDD}
-T {W=4 L=0.15 nf=4: source switch, gate slope1: V_SG = VDD when on, so a few mV of drop} 1720 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 640 0 0 {name=Mpu_s1 L=1 W=8 nf=4 mult=1
+T {W=1 L=0.15 mult=4: source switches, gate slope1: V_SG = VDD when on, so a few mV of drop} 1720 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 640 0 0 {name=Mpu_s1 L=1 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -126,8 +126,8 @@ C {devices/lab_pin.sym} 1940 670 0 1 {name=l110 sig_type=std_logic lab=vbu}
 C {devices/lab_pin.sym} 1900 640 0 0 {name=l111 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 1940 610 0 1 {name=l112 sig_type=std_logic lab=vpu9}
 C {devices/lab_pin.sym} 1940 640 0 1 {name=l113 sig_type=std_logic lab=VDD}
-T {W=8 L=1 nf=4: four PMOS unit fingers, off while slope1 = 1} 1960 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 860 0 0 {name=Mpw_s2 L=0.15 W=8 nf=8 mult=1
+T {W=2 L=1 mult=4: PMOS current units, off while slope1 = 1} 1960 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 860 0 0 {name=Mpw_s2 L=0.15 W=1 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -136,8 +136,8 @@ C {devices/lab_pin.sym} 1220 890 0 1 {name=l138 sig_type=std_logic lab=vpu13}
 C {devices/lab_pin.sym} 1180 860 0 0 {name=l139 sig_type=std_logic lab=slope2}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l140 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 860 0 1 {name=l141 sig_type=std_logic lab=VDD}
-T {W=8 L=0.15 nf=8: source switch, gate slope2: V_SG = VDD when on, so a few mV of drop} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 860 0 0 {name=Mpu_s2 L=1 W=16 nf=8 mult=1
+T {W=1 L=0.15 mult=8: source switches, gate slope2: V_SG = VDD when on, so a few mV of drop} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 860 0 0 {name=Mpu_s2 L=1 W=2 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -146,8 +146,8 @@ C {devices/lab_pin.sym} 1460 890 0 1 {name=l142 sig_type=std_logic lab=vbu}
 C {devices/lab_pin.sym} 1420 860 0 0 {name=l143 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 1460 830 0 1 {name=l144 sig_type=std_logic lab=vpu13}
 C {devices/lab_pin.sym} 1460 860 0 1 {name=l145 sig_type=std_logic lab=VDD}
-T {W=16 L=1 nf=8: eight PMOS unit fingers, off while slope2 = 1} 1480 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1300 0 0 {name=Md L=1 W=8 nf=4 mult=1
+T {W=2 L=1 mult=8: PMOS current units, off while slope2 = 1} 1480 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1300 0 0 {name=Md L=1 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 260 1270 0 1 {name=l202 sig_type=std_logic lab=vbu}
 C {devices/lab_pin.sym} 220 1300 0 0 {name=l203 sig_type=std_logic lab=vbu}
 C {devices/lab_pin.sym} 260 1330 0 1 {name=l204 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 1300 0 1 {name=l205 sig_type=std_logic lab=VSS}
-T {W=8 L=1 nf=4: diode bank of four unit fingers, the geometry of the unit sources: I_u = I_in / 4} 280 1280 0 0 0.2 0.2 {}
+T {W=2 L=1 mult=4: diode bank, the geometry of the unit sources: I_u = I_in / 4} 280 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1300 0 0 {name=Cbu model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1270 0 0 {name=l218 sig_type=std_logic lab=vbu}
 C {devices/lab_pin.sym} 1200 1330 0 0 {name=l219 sig_type=std_logic lab=VSS}
@@ -170,7 +170,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1300 0 0 {name=Cbg model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1680 1270 0 0 {name=l223 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 1680 1330 0 0 {name=l224 sig_type=std_logic lab=VSS}
 T {24x24 um MIM ~ 1.2 pF (+ ~0.4 pF of unit gates): vbg pole ~ 5 MHz; also divides down what the unit Cgd couple in} 1720 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1300 0 0 {name=Mu4 L=1 W=32 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1300 0 0 {name=Mu4 L=1 W=2 nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 1940 1270 0 1 {name=l225 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 1900 1300 0 0 {name=l226 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 1940 1330 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 1300 0 1 {name=l228 sig_type=std_logic lab=VSS}
-T {W=32 L=1 nf=16: bit 4's sixteen unit fingers} 1960 1280 0 0 0.2 0.2 {}
+T {W=2 L=1 mult=16: bit 4's unit sources} 1960 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1740 0 0 {name=Msp4 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 2180 1770 0 1 {name=l309 sig_type=std_logic lab=gp4}
 C {devices/lab_pin.sym} 2140 1740 0 0 {name=l310 sig_type=std_logic lab=gn4}
 C {devices/lab_pin.sym} 2180 1710 0 1 {name=l311 sig_type=std_logic lab=vddf}
 C {devices/lab_pin.sym} 2180 1740 0 1 {name=l312 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1960 0 0 {name=Mu3 L=1 W=16 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1960 0 0 {name=Mu3 L=1 W=2 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 20 1930 0 1 {name=l313 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} -20 1960 0 0 {name=l314 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 20 1990 0 1 {name=l315 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1960 0 1 {name=l316 sig_type=std_logic lab=VSS}
-T {W=16 L=1 nf=8: bit 3's eight unit fingers} 40 1940 0 0 0.2 0.2 {}
+T {W=2 L=1 mult=8: bit 3's unit sources} 40 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 1960 0 0 {name=Msp3 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} 740 2210 0 1 {name=l365 sig_type=std_logic lab=gp3}
 C {devices/lab_pin.sym} 700 2180 0 0 {name=l366 sig_type=std_logic lab=gn3}
 C {devices/lab_pin.sym} 740 2150 0 1 {name=l367 sig_type=std_logic lab=vddf}
 C {devices/lab_pin.sym} 740 2180 0 1 {name=l368 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2180 0 0 {name=Mu2 L=1 W=8 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 2180 0 0 {name=Mu2 L=1 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -313,7 +313,7 @@ C {devices/lab_pin.sym} 980 2150 0 1 {name=l369 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 940 2180 0 0 {name=l370 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 980 2210 0 1 {name=l371 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 2180 0 1 {name=l372 sig_type=std_logic lab=VSS}
-T {W=8 L=1 nf=4: bit 2's four unit fingers} 1000 2160 0 0 0.2 0.2 {}
+T {W=2 L=1 mult=4: bit 2's unit sources} 1000 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 2180 0 0 {name=Msp2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -371,7 +371,7 @@ C {devices/lab_pin.sym} 740 2430 0 1 {name=l405 sig_type=std_logic lab=gp2}
 C {devices/lab_pin.sym} 700 2400 0 0 {name=l406 sig_type=std_logic lab=gn2}
 C {devices/lab_pin.sym} 740 2370 0 1 {name=l407 sig_type=std_logic lab=vddf}
 C {devices/lab_pin.sym} 740 2400 0 1 {name=l408 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2400 0 0 {name=Mu1 L=1 W=4 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 2400 0 0 {name=Mu1 L=1 W=2 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 980 2370 0 1 {name=l409 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 940 2400 0 0 {name=l410 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 980 2430 0 1 {name=l411 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 2400 0 1 {name=l412 sig_type=std_logic lab=VSS}
-T {W=4 L=1 nf=2: bit 1's two unit fingers} 1000 2380 0 0 0.2 0.2 {}
+T {W=2 L=1 mult=2: bit 1's unit sources} 1000 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 2400 0 0 {name=Msp1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -447,7 +447,7 @@ C {devices/lab_pin.sym} 500 2590 0 1 {name=l441 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} 460 2620 0 0 {name=l442 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 500 2650 0 1 {name=l443 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 2620 0 1 {name=l444 sig_type=std_logic lab=VSS}
-T {W=2 L=1: bit 0's unit} 520 2600 0 0 0.2 0.2 {}
+T {W=2 L=1: bit 0's unit source} 520 2600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2620 0 0 {name=Msp0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
