@@ -165,7 +165,7 @@ by `make layout-plot` (`tools/layout_png.py` from the built GDS).
 - The plan's unit currents are separate instances. In offset_dac and eye_dac the units of one bit (and
   offset_dac's slope-switched PMOS units and diode banks) are one instance with the kit's mult = n: n
   copies of the unit's model, and one mismatch draw for the area of n units, as n units that always
-  switch together give. It cuts the top from 448 devices to 319 and the whole-circuit benches' CPU
+  switch together give. It cuts the top from 425 devices to 296 and the whole-circuit benches' CPU
   with it.
 - The threshold DAC's thp and thn sit 9-23 mV below the stage's output common mode over the corners
   (`threshold`), because its bias comes through bias_gen's PMOS chain rather than the leg that sets the

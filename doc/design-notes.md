@@ -528,10 +528,10 @@ before), dac range 49.01 mV (half step 0.016), CMFB phase margin 82.08 deg (82.1
 - **The monitor made every whole-circuit transient about 75 % dearer** (the eye monitor's first cut:
   `power` at tt from 66 to 116 s of CPU; `top` at tt took 22 min for its receive deck with the machine
   loaded). Cause: eye_dac's 64 unit sources and offset_dac's 31 unit sources, 20 PMOS slope units and
-  diode banks were separate instances, 176 of the top's 448 devices. Fix: the units of one bit (or of
+  diode banks were separate instances: the top had 425 devices. Fix: the units of one bit (or of
   one slope group, or one diode bank) are one instance with the kit's mult = n. It simulates n
   copies of the unit's own model (xschem writes m = n), and the kit draws its mismatch once for the
   area of n units (its sigma has 1/sqrt(l w mult)), which is what n units that always switch together
   give. One device of n fingers (nf = n) is not the same: eye_dac's bit 5 as 32 fingers missed 32
-  units by up to 0.27 step at ff_hot. The top now has 319 devices; `dac` after the change: 49.01 mV
+  units by up to 0.27 step at ff_hot. The top now has 296 devices; `dac` after the change: 49.01 mV
   and half step 0.016 at tt, as before.
