@@ -139,7 +139,17 @@ bench). mon_en is high only during probes: in the fixed-code mode and during a c
 stays in reset, so it neither kicks the data comparator nor changes its load.
 
 The threshold step, referred to outp - outn, follows the loads' resistor corner, so eye_steps in
-millivolts depends on the corner (`threshold` bench, schematic): {STEP_TABLE}
+millivolts depends on the corner. Multiply eye_steps by the mean step to read the opening in millivolts
+(`threshold` and `adapt` benches, 8 dB channel, {RUN_NAME}):
+
+| Corner | Mean step | Largest step | Range (+31 / -32) | eye_steps at the adapted code | That opening | Adapted code |
+|---|---|---|---|---|---|---|
+{STEP_ROWS}
+
+eye_steps reads one or two steps below the opening at the comparators' sampling instant, because
+each edge is found to one step. The adapted code's eye is at least 95 % of the best code's at the same
+clock phase at every corner (`adapt` row adapt_choice), and the model extends this to channels of 6 to
+12 dB (see "Adaptive slope on the model").
 
 ### Calibration sequence and timing
 

@@ -535,3 +535,8 @@ before), dac range 49.01 mV (half step 0.016), CMFB phase margin 82.08 deg (82.1
   give. One device of n fingers (nf = n) is not the same: eye_dac's bit 5 as 32 fingers missed 32
   units by up to 0.27 step at ff_hot. The top now has 296 devices; `dac` after the change: 49.01 mV
   and half step 0.016 at tt, as before.
+- **Two more ways to a shorter CI, both dropped.** KLU in place of Sparse: a 250 ns copy of a `calib`
+  run (tt, sample 10, machine loaded by CI) took 54.7 s of CPU with KLU against 56.2 s with Sparse;
+  the devices' evaluation, not the matrix, sets the cost (7,380 time points, 7.5 ms each). A 100 ps
+  largest step in `calib`: the same sample trimmed to DAC code 16 instead of 14, with offsets of
+  1.93 / 1.93 mV after / before trim instead of 0.58 / 4.94 mV, in 189 s of CPU; the bench keeps 50 ps.
