@@ -93,7 +93,8 @@ if settle < 0
 end
 echo "settle_us = $&settle"
 * the SAR's first decision against this start-up: 42 cycles of wait and two of synchroniser from
-* cal_en, which rises at the ramp's end (rtl/sar_cal.sv; calib prints it as first_decision_us)
+* cal_en, which rises at the ramp's end (rtl/sar_cal.sv); calib measures 0.445 us
+* (first_decision_us), and 0.44 errs on the short side
 let t_first_decision = 0.44
 let settle_floor = settle
 if settle_floor < 0.001
