@@ -216,11 +216,11 @@ model-psrr: deps build
 # fits it at tt, then the controller's scan (model/slope_adapt.py) over channels of 6, 8, 10 and
 # 12 dB at one clock phase with comparator offsets from fixed seeds (tools/model_adapt.py); table
 # printed and in build/model/adapt.json. ADAPT_STEP_<corner>: the eye monitor's threshold step
-# referred to outp - outn, mV, until the threshold bench's measured steps replace them.
+# referred to outp - outn, mV: the threshold bench's mean step at that corner (the clean-clone CI run).
 ADAPT_CORNERS := tt ss_cold ff_hot
-ADAPT_STEP_tt ?= 13.5
-ADAPT_STEP_ss_cold ?= 15.0
-ADAPT_STEP_ff_hot ?= 12.5
+ADAPT_STEP_tt ?= 13.28
+ADAPT_STEP_ss_cold ?= 14.61
+ADAPT_STEP_ff_hot ?= 12.24
 ADAPT_SEEDS ?= 20
 ADAPT_JOBS ?= 2
 ADAPT_PARAMS = build/model/bench_$(1)/spec/model/$(1)/model_params.json

@@ -202,7 +202,9 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
        its step follows the eye); the slicer's threshold pair matches its signal pair; range and step
        referred to outp - outn at every corner.
      - ``threshold`` at every corner, project rows threshold_range, threshold_step,
-       threshold_monotonic: {A2_RUN}
+       threshold_monotonic: the clean-clone CI run, range 411.9 / 453.2 / 379.5 mV, largest step 13.40 /
+       14.75 / 12.35 mV, no step of the wrong sign at tt / ss_cold / ff_hot; the slicer's threshold 0.7-2.8 %
+       above thp - thn.
    * - A3. Lowering adapt_en reverted the code and kept the trim
      - The offset DAC's unit current follows the slope code: a trim made at code 2 is 12/16 of what
        code 4 needs, about 3.5 mV input-referred at ff_hot plus the rounding residual.
@@ -218,7 +220,8 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - mon_en holds the monitor in reset (no kick, fixed load) except while probing; the controller
        keeps it low in the fixed-code mode and during calibration.
      - ``calib`` (20 seeds at tt) and ``top`` (every corner) with the monitor in the circuit and
-       mon_en low: {A4_RUN}
+       mon_en low: the clean-clone CI run, offset after calibration 0.14-1.82 mV over 20 seeds
+       (limit 3), 0 bit errors at every corner, mon_en_max_v = 0 in both.
    * - A5. A closed eye read as open
      - With each edge searched only on its own side of zero, a closed eye reads 0 on one side and the
        comparators' offset difference (sigma about 12 mV) on the other: about 20 % of dies report an
@@ -237,8 +240,12 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - The receive deck takes calib's 50 ps largest step (the same 127 decisions, offset K, DAC code
        and calibration time as at 20 ps at tt, in 7 minutes instead of 14); ``top``'s scan runs its
        eight codes side by side; the monitor and adapt benches run their decks side by side; the
-       project's tests run side by side. No bench or row is shortened.
-     - CI's wall time on a clean clone, stated in the README: {D10_RUN}
+       project's tests and the short configurations run beside ``smirel.toml``; the offset and
+       threshold DACs' units of one bit are one instance with the kit's mult (425 devices to 296). No
+       bench or row is shortened. Not enough: the adaptive slope's monitor and benches added more.
+     - CI's wall time on a clean clone, stated in the README: 42 min 3 s (2026-12-21, 8 cores), not
+       met. ``top`` starts 21 minutes in, behind the 20 ``calib`` seeds in the locked rows' order,
+       and its receive deck takes about 17 minutes a corner. Open.
    * - D11. The first SAR decision 20-30 ns after the bias settles
      - At ss_cold the bias settles 0.321 us after the supply ramp and the first decision came
        0.34 us after cal_en, raised at the end of that ramp.
@@ -246,4 +253,5 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - The SAR waits 42 cycles instead of 32 before bit 4: the first decision 0.44 us after cal_en,
        1.37 times the slowest start-up; calibration 63-64 cycles, within 1 us.
      - ``startup`` at every corner and in ``crossings.toml``, project row startup_margin (at least
-       1.3); ``calib`` prints first_decision_us and cal_time_us: {D11_RUN}
+       1.3); ``calib`` prints first_decision_us and cal_time_us: the clean-clone CI run, decision_margin 1.78 / 1.37 / 2.49 at tt /
+       ss_cold / ff_hot and 1.45-2.30 at the crossings; first_decision_us 0.445, cal_time_us 0.635.

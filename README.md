@@ -42,50 +42,71 @@ codes, and the controller keeps the widest.
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, which runs `signoff run -j 8` on
-`signoff/crossings.toml`, `signoff/eq_core.toml` and `signoff/smirel.toml`) on a clean clone with an
-empty HOME, 2026-12-21, 8 cores. **eq_core is drawn** (`layout/eq_core.tcl`) and every bench that holds
-it simulates its extraction (Magic, capacitance only); the other six blocks are **schematic**
-transistors (xschem netlists, the kit's models, estimated wire loads); the SAR logic runs in d_cosim
-where a bench needs it. The model's rows compare `model/smirel_model.py`, fitted at each corner to
-block simulations of the same netlists, with the extracted stage; the logic's rows come from Icarus
-and the stock OpenROAD flow. Bench decks are `benches/NAME.sp`; corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
--20 C, resistors and capacitors high), ff_hot (ff, 1.89 V, 105 C, low). Rows with samples run 20
-fixed-seed mismatch samples at tt. signoff's table words every row of `smirel.toml` "met on the
-schematic", since six of its seven blocks are; the netlist column below says which blocks were drawn.
-Last lines: `SIGNOFF PASS crossings`, `SIGNOFF PASS eq_core`, `SIGNOFF PASS smirel`; `signoff/pending` is
-empty. The four planted faults are caught: `dac_msb_crossed` (offset DAC bits 4 and 3 crossed, row
+All figures below come from one run of `.ci/run` (`make test`, which runs `signoff run` on
+`signoff/smirel.toml` with 8 jobs beside the project's tests and `signoff/crossings.toml` and
+`signoff/eq_core.toml` with 2 jobs each) on a clean clone with an empty HOME, 2026-12-21, 8 cores.
+**eq_core is drawn** (`layout/eq_core.tcl`) and every bench that holds it simulates its extraction
+(Magic, capacitance only); the other eight blocks are **schematic** transistors (xschem netlists, the
+kit's models, estimated wire loads); the controller runs in d_cosim where a bench needs it. The model's
+rows compare `model/smirel_model.py`, fitted at each corner to block simulations of the same netlists,
+with the extracted stage; the logic's rows come from Icarus and the stock OpenROAD flow. Bench decks
+are `benches/NAME.sp`; corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors
+high), ff_hot (ff, 1.89 V, 105 C, low). Rows with samples run 20 fixed-seed mismatch samples at tt.
+signoff's table words every row of `smirel.toml` "met on the schematic", since eight of its nine blocks
+are; the netlist column below says which blocks were drawn. Last lines: `SIGNOFF PASS crossings`,
+`SIGNOFF PASS eq_core`, `SIGNOFF PASS smirel`; `signoff/pending` is empty; the project's tests: 250
+passed. The five planted faults are caught: `dac_msb_crossed` (offset DAC bits 4 and 3 crossed, row
 dac_range), `slope_tap4_on_tap3` (a slope tap wired to its neighbour, the model's row model_code_step),
-`logic_last_vote` (the majority replaced by the third vote, row logic_bench) and, in `eq_core.toml`,
-`layout_pwell_tap_on_vss` (LVS).
+`logic_last_vote` (the majority replaced by the third vote, row logic_bench), `logic_edge_one_side`
+(the monitor's lower edge searched on its own side of zero only, row logic_bench) and, in
+`eq_core.toml`, `layout_pwell_tap_on_vss` (LVS).
+
+The specification's rows judge the fixed-code mode:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Peaking at code 7 (1 GHz over 20 MHz) | >= 6 dB | 10.93 | 11.99 | 9.62 | peaking | eq_core extracted |
-| Peaking span over the 8 codes | >= 3 dB | 10.34 | 11.74 | 8.13 | peaking | eq_core extracted |
+| Peaking at code 7 (1 GHz over 20 MHz) | >= 6 dB | 10.90 | 11.96 | 9.59 | peaking | eq_core extracted |
+| Peaking span over the 8 codes | >= 3 dB | 10.34 | 11.73 | 8.13 | peaking | eq_core extracted |
 | Drawn stage alone, peaking at code 7 (`eq_core.toml`) | >= 6 dB | 11.07 | 12.16 | 9.75 | core_ac | eq_core extracted |
-| Vertical eye at the comparator input, PRBS7, best code | >= 100 mV | 567 (code 4) | 679 (code 5) | 454 (code 2) | eye | eq_core extracted |
-| Offset after calibration, worst of 20 seeds | <= 3 mV | 1.71 (0.004-1.71) | - | - | calib | eq_core extracted |
-| Calibration time, worst of 20 seeds | <= 1 us | 0.535 | - | - | calib | eq_core extracted |
-| Offset before trim (printed) | - | 0.06-10.8 mV | - | - | calib | eq_core extracted |
+| Vertical eye at the comparator input, PRBS7, best code | >= 100 mV | 565 (code 4) | 676 (code 5) | 453 (code 2) | eye | eq_core extracted |
+| Offset after calibration, worst of 20 seeds, monitor present, mon_en low | <= 3 mV | 1.82 (0.14-1.82) | - | - | calib | eq_core extracted, controller in d_cosim |
+| Calibration time, worst of 20 seeds | <= 1 us | 0.635 | - | - | calib | eq_core extracted, controller in d_cosim |
+| Offset before trim (printed) | - | 0.19-14.6 mV | - | - | calib | eq_core extracted |
 | DAC range, input-referred, least side and code | >= 30 mV | 49.0 | 37.0 | 53.1 | dac | eq_core extracted |
-| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 40.3 | - | - | psrr | eq_core extracted |
-| CMFB phase margin | >= 55 deg | 82.1 | 80.3 | 84.5 | cmfb | eq_core extracted |
+| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 40.4 | - | - | psrr | eq_core extracted |
+| CMFB phase margin | >= 55 deg | 82.1 | 80.2 | 84.5 | cmfb | eq_core extracted |
 | Bias start-up after the supply ramp | <= 1 us | 0.247 | 0.321 | 0.177 | startup | eq_core extracted |
-| Supply power | <= 7 mW | 4.33 | - | - | power | eq_core extracted |
-| Whole circuit, bit errors over 127 decisions (tt row) | 0 | 0 (code 4) | - | - | top | eq_core extracted, SAR in d_cosim |
-| Whole circuit, bit errors over 127 decisions (every corner) | 0 | 0 (code 4) | 0 (code 5) | 0 (code 2) | top | eq_core extracted, SAR in d_cosim |
+| Supply power, monitor in reset | <= 7 mW | 4.43 | - | - | power | eq_core extracted |
+| Whole circuit, bit errors over 127 decisions (tt row) | 0 | 0 (code 4) | - | - | top | eq_core extracted, controller in d_cosim |
+| Whole circuit, bit errors over 127 decisions (every corner) | 0 | 0 (code 4) | 0 (code 5) | 0 (code 2) | top | eq_core extracted, controller in d_cosim |
 | THD, 500 mVppd 200 MHz, code 7 (stretch) | <= -35 dBc | -42.8 | - | - | thd | eq_core extracted |
 | Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 | - | - | noise | eq_core extracted |
-| Half-step unit against half a code step (project row) | <= 0.05 step | 0.016 | 0.032 | 0.007 | dac | eq_core extracted |
 | eq_core area, bounding box (reported) | - | 4815 um2 (53.0 x 90.8 um) | | | `eq_core.toml` | layout |
-| Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.276 | 0.267 | 0.265 | model | model against eq_core extracted |
-| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.523 | 0.337 | 0.916 | model | model |
-| Logic self-checking bench, failures | 0 | 0 (of 6905 checks) | - | - | logic | RTL, Icarus |
-| Logic reset test, unknown outputs | 0 | 0 | - | - | reset | RTL, Icarus |
-| Logic flow, detailed-route violations | 0 | 0 | - | - | flow | sky130_fd_sc_hd, routed |
-| Logic setup / hold slack, slow Liberty (ss 100 C 1.60 V), 5 % derate | >= 0 ns | 2.53 / 0.835 | - | - | flow | routed, extracted RC |
-| Logic setup / hold slack, fast Liberty (ff -40 C 1.95 V), 5 % derate | >= 0 ns | 4.008 / 0.107 | - | - | flow | routed, extracted RC |
+| Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.276 | 0.268 | 0.266 | model | model against eq_core extracted |
+| Controller's self-checking bench, failures | 0 | 0 (of 7552 checks) | - | - | logic | RTL, Icarus |
+| Controller's reset test, unknown outputs | 0 | 0 | - | - | reset | RTL, Icarus |
+| Controller's flow, detailed-route violations | 0 | 0 | - | - | flow | sky130_fd_sc_hd, routed |
+| Controller's setup / hold slack, slow Liberty (ss 100 C 1.60 V), 5 % derate | >= 0 ns | 0.527 / 0.737 | - | - | flow | routed, extracted RC |
+| Controller's setup / hold slack, fast Liberty (ff -40 C 1.95 V), 5 % derate | >= 0 ns | 3.909 / 0.096 | - | - | flow | routed, extracted RC |
+
+The project's own rows (not in the specification; the monitor's and the adaptation's limits are the
+architecture's targets):
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Half-step unit against half a code step | <= 0.05 step | 0.016 | 0.032 | 0.007 | dac | eq_core extracted |
+| SAR's first decision over the bias start-up | >= 1.3 | 1.78 | 1.37 | 2.49 | startup | eq_core extracted |
+| Model's smallest peaking step between codes | >= 0.15 dB | 0.522 | 0.337 | 0.916 | model | model |
+| Monitor's threshold range, referred to outp - outn | >= 360 mV | 411.9 | 453.2 | 379.5 | threshold | eq_core extracted |
+| Monitor's largest threshold step | <= 16 mV | 13.40 | 14.75 | 12.35 | threshold | eq_core extracted |
+| Monitor's threshold steps of the wrong sign | 0 | 0 | 0 | 0 | threshold | eq_core extracted |
+| Power the monitor adds | <= 0.3 mW | 0.130 | - | - | threshold | schematic blocks |
+| Load the monitor adds on outp or outn, route included | <= 10 fF | 7.79 | 7.74 | 7.82 | threshold | schematic blocks |
+| Monitor's disagreements 3 steps inside the eye's edges (30 decisions each) | 0 | 0 | 0 | 0 | monitor | eq_core extracted |
+| The same on the rails, the smaller count | >= 1 | 6 | 6 | 7 | monitor | eq_core extracted |
+| Adapted code's eye over the best code's, same clock phase (model figure, transistor inputs) | >= 0.95 | 1.000 (code 4) | 1.000 (code 5) | 1.000 (code 2) | adapt | eq_core extracted, controller in Icarus |
+| Adaptation time | <= 140 us | 134.9 | 134.9 | 134.9 | adapt | RTL, Icarus |
+| Controller area after the flow (reported) | - | 6267 um2, 611 cells | | | flow | routed |
 
 The drawn stage (`signoff/eq_core.toml`): DRC with no error in the kit's KLayout deck and in Magic's
 full rules, LVS match (17 devices, 12 ports, against the schematic less its two well-junction diodes,
@@ -94,32 +115,40 @@ by LVS. `make check-wells` reads the extraction: C(vbody, VDD) 12.8 fF, the isol
 
 Also printed by the same run: `top` scans the eight slope codes at each corner through the same circuit
 (one PRBS7 period each, judged by `tools/eye.py` at the comparator input) and chooses codes 4 / 5 / 2 at
-tt / ss_cold / ff_hot (scanned eyes 564 / 676 / 453 mV), calibrates (trimmed DAC code 15 at every
-corner, 0.535 us) and receives at that code; the input short's on-resistance is 922 / 1299 / 602 ohm.
+tt / ss_cold / ff_hot (scanned eyes 562 / 674 / 451 mV), calibrates in the fixed-code mode with mon_en
+low throughout (trimmed DAC code 15 at every corner, 0.635 us; the first decision 0.445 us after
+cal_en in `calib`) and receives at that code; the input short's on-resistance fixture reads
+922 / 1299 / 602 ohm. `adapt` chooses the same codes as `top`'s scan, with eye_steps 41 / 45 / 36
+(545 / 658 / 441 mV). `monitor` places its clock by the comparators' measured aperture (115 / 150 /
+95 ps after the clock edge) and probes at thresholds of 225 / 277 / 171 mV inside upper edges of
+277 / 326 / 215 mV.
 
 **Crossings** (`signoff/crossings.toml`, the project's own rows at the specification's limits, every
 block schematic), same run: SIGNOFF PASS.
 
-| Corner | Peaking, code 7 | Span | DAC range | CMFB PM | Start-up | Half-step |
-|---|---|---|---|---|---|---|
-| tt | 11.04 dB | 10.19 dB | 49.8 mV | 83.0 deg | 0.247 us | 0.016 |
-| ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.42 | 10.65 | 41.8 | 82.5 | 0.265 | 0.032 |
-| ff_hot_low (ff, 1.71 V, 105 C, passives low) | 9.42 | 7.78 | 52.2 | 84.9 | 0.191 | 0.004 |
-| ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.38 | 9.30 | 43.1 | 83.7 | 0.214 | 0.031 |
-| ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.30 | 12.00 | 34.7 | 81.0 | 0.303 | 0.017 |
+| Corner | Peaking, code 7 | Span | DAC range | CMFB PM | Start-up | Half-step | First decision over start-up |
+|---|---|---|---|---|---|---|---|
+| tt | 11.02 dB | 10.19 dB | 49.8 mV | 83.0 deg | 0.247 us | 0.016 | 1.78 |
+| ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.40 | 10.64 | 41.8 | 82.5 | 0.266 | 0.032 | 1.66 |
+| ff_hot_low (ff, 1.71 V, 105 C, passives low) | 9.41 | 7.78 | 52.2 | 84.9 | 0.191 | 0.004 | 2.30 |
+| ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.37 | 9.30 | 43.1 | 83.7 | 0.214 | 0.031 | 2.06 |
+| ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.28 | 11.99 | 34.7 | 81.0 | 0.304 | 0.017 | 1.45 |
 
 **Calibration off the typical corner** (recorded once, outside CI; `doc/design-notes.md`): `signoff sim
 signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4`, eq_core extracted: worst 2.52 mV (the
 DAC's step there is ~5.0 mV, half a step 2.5 mV); `--corner ss_cold --samples 5`: worst 1.14 mV.
 
-**What CI costs** (the same run; wall time 17 min 59 s on 8 cores): Python packages (already present)
-and build, then the project's tests 61 s, `crossings.toml` 24 s of simulation, `eq_core.toml` about
-15 s (DRC, LVS, extraction, core_ac, the fault), `smirel.toml` 15 min 21 s of simulation plus its three
-planted faults 52 s. CPU by bench in `smirel.toml` (seconds a run): top ~400 a corner, calib ~76 a
-seed (20 seeds), eye ~212 a corner, the logic's flow 100 (once), thd 54, model ~20 a corner, dac ~23
-a corner, power 20, psrr 3 a seed, peaking, startup, cmfb, noise, logic and reset under 10 each
-(the first landing's run folders for the transistor benches, this run's for flow and model): about
-65 CPU-minutes, so a 2-core machine needs about 40 minutes.
+**What CI costs** (the same run): **42 min 3 s** of wall time on 8 cores, against the 30 minutes that
+CI aims at. That aim is not met. Python packages (already present), build and the well reading took
+about 15 s; then `smirel.toml` ran for 41 min 46 s, its four planted faults 99 s of it, while the
+project's tests (3 min 46 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. The
+critical path is `top`: the specification's rows run in the locked table's order, so `top` starts
+once the 20 `calib` seeds and the three `eye` corners have taken the cores (21 minutes in, this run),
+and its receive deck (2.1 us, the controller in d_cosim) then takes about 17 minutes a corner. Wall
+time by run, with every core busy: calib 7-8 min a seed, eye about 12 min a corner, top about
+19 min a corner, monitor about 8, adapt about 4-5, threshold about 2, the controller's flow 9,
+thd 5, power 3, model 1-3, dac 1, the rest under 20 s. The design notes record what was tried
+against this time ("CI time and the SAR's first decision").
 
 **Body floating against tied** (recorded outside CI: `make body-compare JOBS=3`, 2026-12-20, tt,
 both trees on the schematic, `signoff sim --schematic`, i.e. eq_core's LVS netlist): peaking at every

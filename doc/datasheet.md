@@ -74,8 +74,9 @@ cal_done low, dac kept); raise cal_en again.
 ### Supplies, clock and reference current
 
 - **Supply.** One VDD for the analog top. The supply current is 2.42 mA at tt with the clock stopped
-  (`peaking` bench's operating point, schematic, the body-comparison run below); with the clock and
-  PRBS7 data running the power is 4.33 mW at tt (figures below).
+  (`peaking` bench's operating point, schematic, the body-comparison run below, which predates the eye
+  monitor); with the clock and PRBS7 data running the power is 4.43 mW at tt (figures below), the eye
+  monitor in reset. The monitor adds 0.13 mW at tt while it probes (`threshold`).
 - **Clock.** 100 MHz from your clock source; the benches drive it through 50 ohm with 100 ps edges.
   The comparator decides on a rising edge; its SR latch holds the decision about 1 ns later.
 - **Reference current.** 50 uA into `iref`. The bias starts up from it within 0.18-0.32 us of the end
@@ -140,11 +141,13 @@ stays in reset, so it neither kicks the data comparator nor changes its load.
 
 The threshold step, referred to outp - outn, follows the loads' resistor corner, so eye_steps in
 millivolts depends on the corner. Multiply eye_steps by the mean step to read the opening in millivolts
-(`threshold` and `adapt` benches, 8 dB channel, {RUN_NAME}):
+(`threshold` and `adapt` benches, 8 dB channel, schematic blocks with eq_core extracted, the clean-clone CI run):
 
-| Corner | Mean step | Largest step | Range (+31 / -32) | eye_steps at the adapted code | That opening | Adapted code |
+| Corner | Mean step | Largest step | Threshold at +31 / -32 | eye_steps (x mean step) | Eye at the adapted code, clock phase | Adapted code |
 |---|---|---|---|---|---|---|
-{STEP_ROWS}
+| tt | 13.28 mV | 13.40 mV | +411.9 / -425.0 mV | 41 (544.7 mV) | 562.5 mV | 4 |
+| ss_cold | 14.61 mV | 14.75 mV | +453.2 / -467.4 mV | 45 (657.6 mV) | 673.9 mV | 5 |
+| ff_hot | 12.24 mV | 12.35 mV | +379.5 / -391.6 mV | 36 (440.6 mV) | 450.9 mV | 2 |
 
 eye_steps reads one or two steps below the opening at the comparators' sampling instant, because
 each edge is found to one step. The adapted code's eye is at least 95 % of the best code's at the same
@@ -192,38 +195,48 @@ To return to the middle code without a new search, lower cal_en before the reset
 ## Figures
 
 Unless a row names another run, every figure comes from one `.ci/run` on a clean clone (2026-12-21,
-8 cores: `signoff run -j 8` on `signoff/smirel.toml`, `signoff/eq_core.toml` and
+8 cores: `signoff run` on `signoff/smirel.toml` with 8 jobs, beside `signoff/eq_core.toml` and
 `signoff/crossings.toml`). Source: **eq_core extracted** (Magic, capacitance only) means the drawn
-stage's extraction with the other six blocks as schematic transistor netlists (xschem netlists with
+stage's extraction with the other eight blocks as schematic transistor netlists (xschem netlists with
 the kit's models and estimated wire loads between blocks); **schematic** means every block as schematic.
-Figures from the model and from the calibration logic's benches have their own sections below. Bench decks are
-`benches/NAME.sp`. Rows with seeds run fixed-seed mismatch samples at tt.
+Figures from the model and from the controller's benches have their own sections below. Bench decks are
+`benches/NAME.sp`. Rows with seeds run fixed-seed mismatch samples at tt. Every figure is in the
+fixed-code mode with the eye monitor present and mon_en low, except the monitor's own rows.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run (bench) |
 |---|---|---|---|---|---|---|
-| Peaking at code 7, 1 GHz over 20 MHz | >= 6 dB | 10.93 dB | 11.99 dB | 9.62 dB | extracted | CI (peaking) |
-| Peaking span, codes 0-7 | >= 3 dB | 10.34 dB | 11.74 dB | 8.13 dB | extracted | CI (peaking) |
+| Peaking at code 7, 1 GHz over 20 MHz | >= 6 dB | 10.90 dB | 11.96 dB | 9.59 dB | extracted | CI (peaking) |
+| Peaking span, codes 0-7 | >= 3 dB | 10.34 dB | 11.73 dB | 8.13 dB | extracted | CI (peaking) |
 | Drawn stage alone, peaking at code 7 | >= 6 dB | 11.07 dB | 12.16 dB | 9.75 dB | extracted | CI, `eq_core.toml` (core_ac) |
-| Eye at the comparator input, best code | >= 100 mV | 567 mV (4) | 679 mV (5) | 454 mV (2) | extracted | CI (eye) |
-| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.71 mV | | | extracted | CI (calib) |
-| Offset before trim, 20 seeds | printed | 0.06-10.8 mV | | | extracted | CI (calib) |
-| Calibration time | <= 1 us | 0.535 us | 0.535 us | 0.535 us | extracted | CI (calib at tt, top) |
+| Eye at the comparator input, best code | >= 100 mV | 565 mV (4) | 676 mV (5) | 453 mV (2) | extracted | CI (eye) |
+| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.82 mV | | | extracted | CI (calib) |
+| Offset before trim, 20 seeds | printed | 0.19-14.6 mV | | | extracted | CI (calib) |
+| Calibration time | <= 1 us | 0.635 us | 0.635 us | 0.635 us | extracted | CI (calib at tt, top) |
+| First SAR decision after cal_en | | 0.445 us | | | extracted | CI (calib) |
+| First decision over the bias start-up (project row) | >= 1.3 | 1.78 | 1.37 | 2.49 | extracted | CI (startup) |
 | DAC range, input-referred, least side and code | >= 30 mV | 49.0 mV | 37.0 mV | 53.1 mV | extracted | CI (dac) |
 | Half-step unit, off half a code step, worst code | <= 0.05 step | 0.016 | 0.032 | 0.007 | extracted | CI (dac) |
-| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 40.3 dB | | | extracted | CI (psrr) |
-| CMFB phase margin | >= 55 deg | 82.1 deg | 80.3 deg | 84.5 deg | extracted | CI (cmfb) |
+| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 40.4 dB | | | extracted | CI (psrr) |
+| CMFB phase margin | >= 55 deg | 82.1 deg | 80.2 deg | 84.5 deg | extracted | CI (cmfb) |
 | Bias start-up after the supply ramp | <= 1 us | 0.247 us | 0.321 us | 0.177 us | extracted | CI (startup) |
-| Supply power, clock and data running | <= 7 mW | 4.33 mW | | | extracted | CI (power) |
+| Supply power, clock and data running | <= 7 mW | 4.43 mW | | | extracted | CI (power) |
 | Slope code that `top` chooses | | 4 | 5 | 2 | extracted | CI (top) |
-| Bit errors, whole circuit, 127 decisions, at that code | 0 | 0 | 0 | 0 | extracted, logic in d_cosim | CI (top) |
+| Bit errors, whole circuit, 127 decisions, at that code | 0 | 0 | 0 | 0 | extracted, controller in d_cosim | CI (top) |
 | THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -42.8 dBc | | | extracted | CI (thd) |
 | Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 mV | | | extracted | CI (noise) |
-| Input short on-resistance | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | extracted | CI (top) |
+| Input short on-resistance, transient fixture | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | extracted | CI (top) |
 | eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | layout | CI, `eq_core.toml` |
-| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.276 dB | 0.267 dB | 0.265 dB | model against extracted | CI (model) |
-| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.523 dB | 0.337 dB | 0.916 dB | model | CI (model) |
-| Logic bench failures / reset test unknown outputs | 0 / 0 | 0 of 7552 / 0 | | | RTL in Icarus | signoff sim (logic, reset) |
-| Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 0.527, 0.737 ns; 3.909, 0.096 ns | | | sky130_fd_sc_hd, routed | signoff sim (flow) |
+| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.276 dB | 0.268 dB | 0.266 dB | model against extracted | CI (model) |
+| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.522 dB | 0.337 dB | 0.916 dB | model | CI (model) |
+| Controller's bench failures / reset test unknown outputs | 0 / 0 | 0 of 7552 / 0 | | | RTL in Icarus | CI (logic, reset) |
+| Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 0.527, 0.737 ns; 3.909, 0.096 ns | | | sky130_fd_sc_hd, routed | CI (flow) |
+| Monitor's threshold range / largest step (project rows) | >= 360 / <= 16 mV | 411.9 / 13.40 mV | 453.2 / 14.75 mV | 379.5 / 12.35 mV | extracted | CI (threshold) |
+| Monitor's added power / load a side (project rows) | <= 0.3 mW / <= 10 fF | 0.130 mW / 7.79 fF | - / 7.74 fF | - / 7.82 fF | extracted | CI (threshold) |
+| Monitor inside / on the rails, counts of 30 (project rows) | 0 / >= 1 | 0 / 6 | 0 / 6 | 0 / 7 | extracted | CI (monitor) |
+| Adapted code, its eye over the best code's (project row) | >= 0.95 | 4, 1.000 | 5, 1.000 | 2, 1.000 | model figure, transistor inputs | CI (adapt) |
+
+The input short's on-resistance reads 871 ohm at tt from an operating point of the same fixture; the
+transient fixture's 922 ohm is an average of its current over 1.9-2.0 us of the receive deck.
 
 Calibration off the typical corner (once, outside CI, eq_core extracted, code 4):
 `signoff sim signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4` gives 2.52 mV worst after

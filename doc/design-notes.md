@@ -540,3 +540,19 @@ before), dac range 49.01 mV (half step 0.016), CMFB phase margin 82.08 deg (82.1
   the devices' evaluation, not the matrix, sets the cost (7,380 time points, 7.5 ms each). A 100 ps
   largest step in `calib`: the same sample trimmed to DAC code 16 instead of 14, with offsets of
   1.93 / 1.93 mV after / before trim instead of 0.58 / 4.94 mV, in 189 s of CPU; the bench keeps 50 ps.
+- **CI took 42 min 3 s on a clean clone** (`.ci/run`, 8 cores, empty HOME, 2026-12-21), against the
+  30-minute aim; every configuration ended SIGNOFF PASS. Cause: signoff runs the rows in the locked
+  table's order, so `top` started 21 minutes in, once the 20 `calib` seeds (7-8 min each with every
+  core busy) and the three `eye` corners (about 12 min each) had taken the cores; its receive deck then
+  took about 17 minutes a corner. The monitor's cells, though their units are now merged, and the
+  monitor and adapt benches (about 8 and 5 minutes a corner) added the rest. Tried, in this order: the
+  receive deck's 50 ps step, the scan side by side, the units merged with mult, the tests and short
+  configurations beside `smirel.toml` (all kept), then KLU and a 100 ps step in `calib` (dropped,
+  above). Open: the next candidates are fewer time points in `calib` and `top` without a coarser step
+  (the calibration phase, where the transmitter idles, dominates both), and the cost of the d_cosim
+  bridges, which were not measured.
+- **The offset after calibration with the monitor present** is 0.14-1.82 mV over 20 seeds (`calib`,
+  CI run), within the 3 mV limit. The architecture's target, the same within 0.2 mV as without the
+  monitor, was not checked seed by seed: merging the DAC units changed the mismatch draws, so the
+  earlier run's seeds (1.71 mV worst) are other dies, and a run without the monitor on the same draws
+  was not made.
