@@ -211,11 +211,12 @@ finding of the design review, with its severity and the run that covers it, in `
 Two commands do all the set-up on a fresh machine (with the tools listed below on PATH):
 
     make          # the main job: Python packages, build, peaking, eye and the whole circuit at tt, plots
-    make test     # what CI runs: build, the project's own tests, the well reading of the extracted stage,
-                  # `signoff run` on every configuration in signoff/, pending list
+    make test     # what CI runs: build, the well reading of the extracted stage, then `signoff run` on
+                  # signoff/smirel.toml in the background (build/ci/smirel.log) beside the project's own
+                  # tests and the other configurations in signoff/, pending list
 
 Both start with `make deps`, which installs the Python packages that the project imports (numpy,
-scipy, pytest, matplotlib, klayout) with pip; `.ci/run` runs it too, so the list lives in the Makefile alone. Each
+scipy, pytest, pytest-xdist, matplotlib, klayout) with pip; `.ci/run` runs it too, so the list lives in the Makefile alone. Each
 long step prints a line (`== main 2/4: ...`) before it starts: `signoff` prints its figures only when
 a call ends, so `make` runs the main job's benches one call at a time.
 

@@ -418,54 +418,48 @@ every opening is 0 or less the code stays at slope_in (4 here) with eye_steps = 
 
 | Setting | Value | Where it comes from |
 |---|---|---|
-| Threshold step, referred to outp - outn | 13.5 mV (tt), 15.0 mV (ss_cold), 12.5 mV (ff_hot) | Makefile defaults `ADAPT_STEP_tt`, `ADAPT_STEP_ss_cold`, `ADAPT_STEP_ff_hot`, within 11.7-16 mV (+31 steps reach 360 mV, and a step is at most 16 mV). Replace them with the threshold bench's measured steps when it has run |
+| Threshold step, referred to outp - outn | 13.28 mV (tt), 14.61 mV (ss_cold), 12.24 mV (ff_hot) | the `threshold` bench's mean step at each corner (the clean-clone CI run), the Makefile defaults `ADAPT_STEP_tt`, `ADAPT_STEP_ss_cold`, `ADAPT_STEP_ff_hot` |
 | Comparator offsets at the comparator input | sigma 9 mV for the data comparator and 9 mV for the monitor, 20 fixed seeds (seed 20261222) | the StrongARM's threshold, 20 mismatch samples at tt (`benches/model_cmp.sp`, 8.17 mV), rounded up. The monitor's own offset is not measured yet and is taken as equal |
 | Channels | the bench channel's four route sections scaled in length (each section's R and C times L), pads unchanged; L = 0.807, 1.003, 1.202, 1.405 for 6, 8, 10, 12 dB | L solved for the loss at 1 GHz from the transmitter's source voltage to the pins with 105 fF a side; the DC loss is 0 dB. `tests/test_channel.py` judges each in ngspice with the 110 fF stand-in (6.03, 8.03, 10.03, 12.03 dB) |
 | Time grid | 64 samples a UI (7.8 ps) | |
 
-Run: `make model-adapt` (2026-12-21, `ADAPT_JOBS=2`, 20 seeds), 1 min 37 s wall. The three fits took
-most of it, and the scan itself takes about 4 s. The table is printed and written to
+Run: `make model-adapt` (2026-12-21, `ADAPT_JOBS=2`, 20 seeds, the measured steps). The three fits
+take most of its two minutes, and the scan itself about 4 s. The table is printed and written to
 `build/model/adapt.json` with every seed's openings.
 
 | Corner | Channel loss | Best code (own phase) | Best code's eye | Adapted code, worst seed (codes over seeds) | eye_steps x step | Ratio adapted/best |
 |---|---|---|---|---|---|---|
-| tt | 6 dB | 3 (3) | 708.1 mV | 2 (2: 9, 3: 11) | 51 x 13.5 = 688.5 mV | 0.986 |
-| tt | 8 dB | 4 (4) | 581.6 mV | 3 (3: 11, 4: 9) | 42 x 13.5 = 567.0 mV | 0.986 |
-| tt | 10 dB | 4 (4) | 464.5 mV | 4 (4: 20) | 33 x 13.5 = 445.5 mV | 1.000 |
-| tt | 12 dB | 5 (5) | 370.8 mV | 5 (5: 20) | 27 x 13.5 = 364.5 mV | 1.000 |
-| ss_cold | 6 dB | 4 (4) | 872.4 mV | 3 (3: 14, 4: 6) | 57 x 15.0 = 855.0 mV | 0.991 |
-| ss_cold | 8 dB | 5 (5) | 696.4 mV | 4 (4: 19, 5: 1) | 45 x 15.0 = 675.0 mV | 0.999 |
-| ss_cold | 10 dB | 5 (5) | 567.1 mV | 5 (5: 20) | 37 x 15.0 = 555.0 mV | 1.000 |
-| ss_cold | 12 dB | 6 (6) | 411.3 mV | 5 (5: 10, 6: 10) | 26 x 15.0 = 390.0 mV | 0.973 |
-| ff_hot | 6 dB | 2 (1) | 475.1 mV | 1 (1: 12, 2: 8) | 37 x 12.5 = 462.5 mV | 0.994 |
-| ff_hot | 8 dB | 2 (2) | 470.4 mV | 2 (2: 20) | 37 x 12.5 = 462.5 mV | 1.000 |
-| ff_hot | 10 dB | 3 (3) | 376.6 mV | 3 (3: 20) | 29 x 12.5 = 362.5 mV | 1.000 |
-| ff_hot | 12 dB | 4 (4) | 297.1 mV | 3 (3: 9, 4: 11) | 22 x 12.5 = 275.0 mV | 0.942 |
+| tt | 6 dB | 3 (3) | 705.4 mV | 2 (2: 10, 3: 10) | 52 x 13.3 = 690.6 mV | 0.986 |
+| tt | 8 dB | 4 (4) | 579.7 mV | 3 (3: 9, 4: 11) | 42 x 13.3 = 557.8 mV | 0.985 |
+| tt | 10 dB | 4 (4) | 462.7 mV | 4 (4: 20) | 34 x 13.3 = 451.5 mV | 1.000 |
+| tt | 12 dB | 5 (5) | 369.8 mV | 5 (5: 20) | 27 x 13.3 = 358.6 mV | 1.000 |
+| ss_cold | 6 dB | 4 (4) | 869.4 mV | 3 (3: 10, 4: 10) | 58 x 14.6 = 847.4 mV | 0.991 |
+| ss_cold | 8 dB | 4 (5) | 692.9 mV | 4 (4: 20) | 47 x 14.6 = 686.7 mV | 1.000 |
+| ss_cold | 10 dB | 5 (5) | 565.1 mV | 5 (5: 20) | 38 x 14.6 = 555.2 mV | 1.000 |
+| ss_cold | 12 dB | 6 (6) | 409.8 mV | 5 (5: 4, 6: 16) | 27 x 14.6 = 394.5 mV | 0.972 |
+| ff_hot | 6 dB | 2 (1) | 472.1 mV | 1 (1: 17, 2: 3) | 37 x 12.2 = 452.9 mV | 0.994 |
+| ff_hot | 8 dB | 2 (2) | 469.0 mV | 2 (2: 20) | 37 x 12.2 = 452.9 mV | 1.000 |
+| ff_hot | 10 dB | 3 (3) | 375.5 mV | 3 (3: 20) | 30 x 12.2 = 367.2 mV | 1.000 |
+| ff_hot | 12 dB | 4 (4) | 296.2 mV | 4 (4: 20) | 23 x 12.2 = 281.5 mV | 1.000 |
 
 "Best code" is the widest eye at the fixed phase, and in parentheses the widest with each code at its
-own best phase. The clock phases were 484-594 ps after the bit leaves the transmitter, except 391 ps at
-ff_hot on 6 dB, where codes 0-2 lose 101-134 mV against their own best phases.
+own best phase.
 
 How to read it:
-- On the 8 dB channel the model's best codes are 4, 5 and 2 at tt, ss_cold and ff_hot, as the
-  transistor scan of `top` chooses, and its eyes (582, 696, 470 mV) are within 18 mV of the `eye`
-  bench's (567, 679, 454 mV).
-- At tt the model finds code 5 widest on 12 dB, and code 4 on 10 dB with code 5 12 mV behind. The
-  model reads 0.10 and 0.16 dB low at codes 4 and 5 (model bench), which favours code 4 over what
-  the transistors would give. No transistor bench has run on the 10 and 12 dB channels yet.
-- The adapted code reaches 95 % of the best code's eye in 11 of the 12 rows. It misses at ff_hot on
-  12 dB (0.942, code 3 at 279.7 mV for code 4 at 297.1 mV). Each edge is found to one step, so an
-  eye of E steps reads floor(E) - 1 or ceil(E) - 1 steps depending on where the edges fall between
-  thresholds. Two codes whose eyes differ by less than two steps can read the same, and then the
-  lower code is kept. In the worst seed codes 3, 4 and 5 all read 22 steps.
+- On the 8 dB channel the model's best codes are 4 and 2 at tt and ff_hot, as the transistor scan of
+  `top` chooses. At ss_cold the model's phase (set by code 4) puts code 4 ahead, while code 5 is widest
+  at its own best phase, as in `top`'s scan.
+- At tt the model finds code 5 widest on 12 dB, and code 4 on 10 dB. The model reads 0.10 and
+  0.16 dB low at codes 4 and 5 (model bench), which favours code 4 over what the transistors would
+  give. No transistor bench has run on the 10 and 12 dB channels.
+- The adapted code reaches at least 97.2 % of the best code's eye in every row. Each edge is found to
+  one step, so an eye of E steps reads floor(E) - 1 or ceil(E) - 1 steps depending on where the edges
+  fall between thresholds; two codes whose eyes differ by less than two steps can read the same, and
+  then the lower code is kept. With the earlier assumed steps (13.5 / 15.0 / 12.5 mV) ff_hot on 12 dB
+  read 0.942 this way (design notes).
 - eye_steps x step lies up to two steps below the eye at the adapted code, for the same reason.
-- The offsets cancel in the opening, so the table hardly depends on them. Run by hand with both sigmas
-  at 0 and at 18 mV, every row's worst ratio stayed within 0.014 of this table's and the least was
-  0.942 both times. With 200 seeds the worst ratios are those of this table.
-- The threshold range bounds the widest eye the monitor can tell apart. No edge reached +31 or -32 in
-  this run (the widest reading was 57 steps at ss_cold on 6 dB). Run by hand at ss_cold on 6 dB with
-  the least step the interface allows (11.7 mV, top threshold about 363 mV against eye edges near
-  +-436 mV), codes 0-5 all read 63 steps and code 0 was kept (0.952).
+- The threshold range bounds the widest eye the monitor can tell apart. The widest reading was 58
+  steps (ss_cold, 6 dB), below the range's 63.
 
 You can change the settings on the command line, for example
 `make model-adapt ADAPT_STEP_ff_hot=14.0 ADAPT_SEEDS=200`, or run the scan alone on fitted

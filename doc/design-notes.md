@@ -434,6 +434,8 @@ d_cosim where the bench needs it; each command ran from the project's root after
   (0.943). Open: the interface's algorithm is fixed, and a finer step is bounded by the threshold
   range (step >= 11.7 mV). Breaking ties by a finer measure (for example, a second pass over the
   tied codes with the monitor's grid moved by half a step) needs its own review.
+  With the threshold bench's measured mean steps (13.28 / 14.61 / 12.24 mV, CI run) `make model-adapt`
+  gives at least 0.972 in every row, 1.000 at ff_hot on 12 dB; the tie rule is unchanged.
 - **Wide eyes saturate the threshold range at the least step** (run by hand: `tools/model_adapt.py`
   at ss_cold, 6 dB, step 11.7 mV, 20 seeds). The eyes of codes 0-5 are 809-872 mV, so their edges
   (up to +-436 mV) lie beyond +31 x 11.7 = 363 mV. Every one of those codes reads 63 steps, and code
