@@ -390,9 +390,10 @@ model-offset about 9 min, model-psrr under a minute of simulation); no other cor
 
 The adaptive slope mode (Smirel architecture, section 7) lets the chip choose its slope code: an eye monitor
 beside the data comparator measures the vertical opening at each code, and the controller keeps the
-code with the widest eye. Until that runs on transistors, `make model-adapt` runs the controller's
-algorithm on the model at tt, ss_cold and ff_hot over channels of 6, 8, 10 and 12 dB, and tells you
-how close the adapted code comes to the best one.
+code with the widest eye. The `adapt` bench checks the choice with transistor inputs on the 8 dB
+channel (figures above); `make model-adapt` runs the controller's algorithm on the model at tt, ss_cold
+and ff_hot over channels of 6, 8, 10 and 12 dB, and tells you how close the adapted code comes to the
+best one there.
 
 **What the target does.** It first fits the model at each corner from block simulations at that
 corner, as `make model-params` does at tt (`signoff sim signoff/smirel.toml model --corner C --out
