@@ -147,8 +147,10 @@ once the 20 `calib` seeds and the three `eye` corners have taken the cores (21 m
 and its receive deck (2.1 us, the controller in d_cosim) then takes about 17 minutes a corner. Wall
 time by run, with every core busy: calib 7-8 min a seed, eye about 12 min a corner, top about
 19 min a corner, monitor about 8, adapt about 4-5, threshold about 2, the controller's flow 9,
-thd 5, power 3, model 1-3, dac 1, the rest under 20 s. The design notes record what was tried
-against this time ("CI time and the SAR's first decision").
+thd 5, power 3, model 1-3, dac 1, the rest under 20 s. All cores were busy for about the first 25
+minutes, and 3 to 6 runs for the rest: about 250 CPU-minutes, an estimate from the load and not
+measured per run. A 2-core machine would need about two hours, at CI's 120-minute limit. The design
+notes record what was tried against this time ("CI time and the SAR's first decision").
 
 **Body floating against tied** (recorded outside CI: `make body-compare JOBS=3`, 2026-12-20, tt,
 both trees on the schematic, `signoff sim --schematic`, i.e. eq_core's LVS netlist): peaking at every
