@@ -149,7 +149,7 @@ millivolts depends on the corner. Multiply eye_steps by the mean step to read th
 | ss_cold | 14.61 mV | 14.75 mV | +453.2 / -467.4 mV | 45 (657.6 mV) | 673.9 mV | 5 |
 | ff_hot | 12.24 mV | 12.35 mV | +379.5 / -391.6 mV | 36 (440.6 mV) | 450.9 mV | 2 |
 
-eye_steps reads one or two steps below the opening at the comparators' sampling instant, because
+eye_steps reads one or two steps below the eye at the clock phase, because
 each edge is found to one step. The adapted code's eye is at least 95 % of the best code's at the same
 clock phase at every corner (`adapt` row adapt_choice), and the model extends this to channels of 6 to
 12 dB (see "Adaptive slope on the model").
