@@ -94,11 +94,11 @@ period a code after 16 bits of settling, judged by `tools/eye.py`'s opening; on 
 lower code): it chooses code 4 at tt, 5 at ss_cold and 2 at ff_hot with the 8 dB channel. After a
 change of code, raise `cal_en` again.
 
-By code at tt (`peaking` bench, eq_core extracted, the clean-clone CI run):
+By code at tt (`peaking` bench, eq_core extracted, the clean-clone CI run, the eye monitor in reset):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Peaking, 1 GHz over 20 MHz, dB | 0.59 | 1.16 | 2.00 | 3.06 | 4.53 | 6.34 | 8.56 | 10.93 |
+| Peaking, 1 GHz over 20 MHz, dB | 0.57 | 1.13 | 1.97 | 3.03 | 4.50 | 6.31 | 8.53 | 10.90 |
 | Gain at 20 MHz | 2.61 | 2.46 | 2.26 | 2.03 | 1.76 | 1.46 | 1.16 | 0.90 |
 | Input over the pair's gate-source voltage (vin_vgs) | 1.26 | 1.33 | 1.44 | 1.57 | 1.76 | 2.02 | 2.37 | 2.79 |
 
@@ -245,8 +245,8 @@ so the rounding's half step, 2.5 mV, is most of the 3 mV limit there.
 
 At the crossings (`signoff/crossings.toml`, every block schematic, the same CI run: ss, 1.71 V, -20 C
 with passives typical or low; ff, 1.71 V, 105 C, passives low; ff, 1.89 V, -20 C, passives high):
-peaking at code 7 9.42-12.30 dB, span 7.78-12.00 dB, DAC range 34.7-52.2 mV, CMFB phase margin
-81.0-84.9 deg, start-up 0.191-0.303 us. The README's results table gives each corner.
+peaking at code 7 9.41-12.28 dB, span 7.78-11.99 dB, DAC range 34.7-52.2 mV, CMFB phase margin
+81.0-84.9 deg, start-up 0.191-0.304 us, the first decision 1.45-2.30 times the start-up. The README's results table gives each corner.
 
 ![Eye at the comparator input at tt](eye_tt.png)
 
@@ -339,18 +339,19 @@ parameter outside its physical range. About 25 s a corner.
 
 | Model bench, eq_core extracted | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peak_err_db (<= 0.5 dB) | 0.276 | 0.267 | 0.265 |
-| min_code_step_db (>= 0.15 dB) | 0.523 | 0.337 | 0.916 |
+| peak_err_db (<= 0.5 dB) | 0.276 | 0.268 | 0.266 |
+| min_code_step_db (>= 0.15 dB) | 0.522 | 0.337 | 0.916 |
 | gm, each input device | 9.93 mS | 10.66 mS | 8.94 mS |
 | 1/g_o | 1.76 kOhm | 2.19 kOhm | 1.45 kOhm |
 | C_s, floating | 2.06 pF | 2.24 pF | 1.88 pF |
 | R_L, each side | 441 ohm | 491 ohm | 394 ohm |
-| C_L, each side | 124 fF | 127 fF | 121 fF |
+| C_L, each side | 129 fF | 132 fF | 126 fF |
 | R_deg, code 0 to code 7 | 80 to 708 ohm | 64 to 782 ohm | 123 to 627 ohm |
 | Offset DAC step, input-referred, over the codes | 3.25-3.52 mV | 2.45-3.49 mV | 3.54-4.87 mV |
 | Half-step unit, in steps | 0.511-0.516 | 0.526-0.532 | 0.493-0.499 |
 
-Run: `signoff sim signoff/smirel.toml model --corner C` for each corner (2026-12-21); the CI run checks
+Run: `signoff sim signoff/smirel.toml model --corner C` for each corner, as `make model-adapt` runs it
+(2026-12-21, with the eye monitor in the top, eq_core extracted); the CI run checks
 the same two rows at every corner. The model reads high at code 0 (+0.12 dB at tt) and low at the top
 codes (-0.28 dB at code 7).
 
