@@ -371,7 +371,8 @@ within ±0.07 mV at every code; no draw above 3 mV at any code.
 (its element values read from `benches/channel.spice`), the stage at each code, the input noise from
 .noise as a seeded Gaussian, the worst residual offset of the offset record (-2.22 mV, from code 7,
 applied as a conservative case), sampled at the best phase. At tt the model's best code is 4, as the
-transistor scan of `top` chooses; clean eye 584 mV (the transistor `eye` bench: 567 mV, PRBS7), with
+transistor scan of `top` chooses; clean eye 584 mV (the transistor `eye` bench, PRBS7: 567 mV before the eye
+monitor was added, 565 mV with it), with
 noise (0.55 mV rms at the output) and the offset 581 mV; 0 bit errors in 32,767.
 
 **PSRR against frequency** (`make model-psrr`). The supply fixture `benches/model_supply.sp` gives the
