@@ -251,9 +251,9 @@ peaking at code 7 9.41-12.28 dB, span 7.78-11.99 dB, DAC range 34.7-52.2 mV, CMF
 ![Eye at the comparator input at tt](eye_tt.png)
 
 Both plots (`peaking_tt.png` above, `eye_tt.png`): `tools/plots.py` from the `peaking` and `eye` benches
-at tt with eq_core extracted, run as `make`'s main job runs them (`signoff sim signoff/smirel.toml
-peaking --corner tt` and `... eye --corner tt`, 2026-12-21): peaking at code 7 10.93 dB, eye 567 mV at
-code 4, the CI run's figures.
+at tt with eq_core extracted, drawn from the run folders of the clean-clone CI run (2026-12-21, the
+eye monitor in reset; `make`'s main job draws them from its own `signoff sim` runs): peaking at code 7
+10.90 dB, eye 565 mV at code 4.
 
 ## The body technique: floating against tied
 
