@@ -243,8 +243,8 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
        project's tests and the short configurations run beside ``smirel.toml``; the offset and
        threshold DACs' units of one bit are one instance with the kit's mult (425 devices to 296). No
        bench or row is shortened. Not enough: the adaptive slope's monitor and benches added more.
-     - CI's wall time on a clean clone, stated in the README: 42 min 3 s (2026-12-21, 8 cores), not
-       met. ``top`` starts 21 minutes in, behind the 20 ``calib`` seeds in the locked rows' order,
+     - CI's wall time on a clean clone, stated in the README: 42 min 3 s and, in a second run, 37 min
+       49 s (2026-12-21, 8 cores), not met. ``top`` starts 21 minutes in, behind the 20 ``calib`` seeds in the locked rows' order,
        and its receive deck takes about 17 minutes a corner. Open.
    * - D11. The first SAR decision 20-30 ns after the bias settles
      - At ss_cold the bias settles 0.321 us after the supply ramp and the first decision came

@@ -139,7 +139,9 @@ signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4`, eq_core extracted:
 DAC's step there is ~5.0 mV, half a step 2.5 mV); `--corner ss_cold --samples 5`: worst 1.14 mV.
 
 **What CI costs** (the same run): **42 min 3 s** of wall time on 8 cores, against the 30 minutes that
-CI aims at. That aim is not met. Python packages (already present), build and the well reading took
+CI aims at. A second clean-clone run (`.ci/run`, empty HOME, ../shared beside the clone) of the final
+sources, which differ from the first only in documents and a deck comment, took **37 min 49 s** and gave
+the same figures to the last digit printed; `top` started 19 minutes in. The 30-minute aim is not met. Python packages (already present), build and the well reading took
 about 15 s; then `smirel.toml` ran for 41 min 46 s, its four planted faults 99 s of it, while the
 project's tests (3 min 46 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. The
 critical path is `top`: the specification's rows run in the locked table's order, so `top` starts

@@ -543,7 +543,8 @@ before), dac range 49.01 mV (half step 0.016), CMFB phase margin 82.08 deg (82.1
   largest step in `calib`: the same sample trimmed to DAC code 16 instead of 14, with offsets of
   1.93 / 1.93 mV after / before trim instead of 0.58 / 4.94 mV, in 189 s of CPU; the bench keeps 50 ps.
 - **CI took 42 min 3 s on a clean clone** (`.ci/run`, 8 cores, empty HOME, 2026-12-21), against the
-  30-minute aim; every configuration ended SIGNOFF PASS. Cause: signoff runs the rows in the locked
+  30-minute aim; every configuration ended SIGNOFF PASS. A second clean-clone run of the final sources
+  took 37 min 49 s with the same figures. Cause: signoff runs the rows in the locked
   table's order, so `top` started 21 minutes in, once the 20 `calib` seeds (7-8 min each with every
   core busy) and the three `eye` corners (about 12 min each) had taken the cores; its receive deck then
   took about 17 minutes a corner. The monitor's cells, though their units are now merged, and the
