@@ -1,18 +1,9 @@
-* Smirel: self-calibrating receive equalizer, top level (hand-written).
-* Holds the nine leaf cells (xschem netlists, built by `make netlists`) and the
-* estimated wire loads between them; no device of its own.
-*
-* Ports: supply, the receiver pins, the bench's reference current and clock, the
-* slope code, the offset DAC code and calibration short (from the SAR logic), the
-* comparator's decision, the comparator's inputs (equalizer outputs) for benches, then the eye
-* monitor's enable, threshold code (two's complement) and decision.
-*
-* offset_dac has one port more than the first plan: cal_short, which steers its
-* half-step unit (into outn during the search, into outp after it), so that the
-* keep/clear search rounds instead of truncating.
+* Smirel top level
 
 .subckt smirel VDD VSS inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn
 + mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon
+
+* Leaf cells
 Xcore  VDD VSS inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody eq_core
 Xshort VDD VSS inp inn cal_short in_short
 Xcmfb  VDD VSS vcm_s vcm_ref vbn vcmfb cmfb_ota
