@@ -5,9 +5,9 @@ an accelerator chip, in SKY130 (1.71-1.89 V, -20 to 105 C, input common mode 1.2
 resistor-loaded NMOS pair with RC source degeneration peaks at 1 GHz; the degeneration resistor is an
 `nfet_01v8` in triode inside a deep n-well tied to VDD, its isolated p-well body returned to ground
 through a 10 kOhm `res_high_po`, so that above a few hundred megahertz the body follows the device's
-common mode. A run against a copy with the body tied to VSS (results below, "Body floating against
-tied") shows the body following the device's common mode at 1 GHz, and the differential figures
-(peaking, PSRR, THD) moving by less than 0.4 dB. A 3-bit slope code sets that
+common mode. A run against a copy with the body tied to VSS (datasheet, "The body technique: floating
+against tied") shows the body following the device's common mode at 1 GHz, and the differential
+figures (peaking, PSRR, THD) moving by less than 0.4 dB. A 3-bit slope code sets that
 device's gate voltage and with it the peaking. At power-up a successive-approximation loop in
 SystemVerilog shorts the inputs and trims the offset of stage and comparator with a 5-bit current DAC,
 deciding with a StrongARM comparator clocked at 100 MHz.
@@ -42,24 +42,13 @@ codes, and the controller keeps the widest.
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, which runs `signoff run` on
-`signoff/smirel.toml` with 8 jobs beside the project's tests and `signoff/crossings.toml` and
-`signoff/eq_core.toml` with 2 jobs each) on a clean clone with an empty HOME, 2026-12-21, 8 cores.
-**eq_core is drawn** (`layout/eq_core.tcl`) and every bench that holds it simulates its extraction
-(Magic, capacitance only); the other eight blocks are **schematic** transistors (xschem netlists, the
-kit's models, estimated wire loads); the controller runs in d_cosim where a bench needs it. The model's
-rows compare `model/smirel_model.py`, fitted at each corner to block simulations of the same netlists,
-with the extracted stage; the logic's rows come from Icarus and the stock OpenROAD flow. Bench decks
-are `benches/NAME.sp`; corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors
-high), ff_hot (ff, 1.89 V, 105 C, low). Rows with samples run 20 fixed-seed mismatch samples at tt.
-signoff's table words every row of `smirel.toml` "met on the schematic", since eight of its nine blocks
-are; the netlist column below says which blocks were drawn. Last lines: `SIGNOFF PASS crossings`,
-`SIGNOFF PASS eq_core`, `SIGNOFF PASS smirel`; `signoff/pending` is empty; the project's tests: 250
-passed. The five planted faults are caught: `dac_msb_crossed` (offset DAC bits 4 and 3 crossed, row
-dac_range), `slope_tap4_on_tap3` (a slope tap wired to its neighbour, the model's row model_code_step),
-`logic_last_vote` (the majority replaced by the third vote, row logic_bench), `logic_edge_one_side`
-(the monitor's lower edge searched on its own side of zero only, row logic_bench) and, in
-`eq_core.toml`, `layout_pwell_tap_on_vss` (LVS).
+Every figure below comes from one clean-clone CI run (`.ci/run`, 2026-12-21, 8 cores). eq_core is
+drawn and simulated from its extraction, and the other eight blocks are schematic transistors. The
+Netlist column names what each row simulated. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+-20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 105 C, low), and rows with samples run
+20 fixed-seed mismatch samples at tt. The run ended with `SIGNOFF PASS crossings`, `SIGNOFF PASS
+eq_core` and `SIGNOFF PASS smirel`, `signoff/pending` is empty, and the project's 250 tests passed.
+The datasheet's section "The CI run" tells you how the run was made and what else it printed.
 
 The specification's rows judge the fixed-code mode:
 
@@ -81,6 +70,8 @@ The specification's rows judge the fixed-code mode:
 | Whole circuit, bit errors over 127 decisions (every corner) | 0 | 0 (code 4) | 0 (code 5) | 0 (code 2) | top | eq_core extracted, controller in d_cosim |
 | THD, 500 mVppd 200 MHz, code 7 (stretch) | <= -35 dBc | -42.8 | - | - | thd | eq_core extracted |
 | Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 | - | - | noise | eq_core extracted |
+| eq_core DRC errors, the kit's KLayout deck and Magic's full rules | 0 | 0 | | | `eq_core.toml` | layout |
+| eq_core LVS, against the schematic less its two well-junction diodes | match | match (17 devices, 12 ports) | | | `eq_core.toml` | layout |
 | eq_core area, bounding box (reported) | - | 4815 um2 (53.0 x 90.8 um) | | | `eq_core.toml` | layout |
 | Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.276 | 0.268 | 0.266 | model | model against eq_core extracted |
 | Controller's self-checking bench, failures | 0 | 0 (of 7552 checks) | - | - | logic | RTL, Icarus |
@@ -108,23 +99,8 @@ architecture's targets):
 | Adaptation time | <= 140 us | 134.9 | 134.9 | 134.9 | adapt | RTL, Icarus |
 | Controller area after the flow (reported) | - | 6267 um2, 611 cells | | | flow | routed |
 
-The drawn stage (`signoff/eq_core.toml`): DRC with no error in the kit's KLayout deck and in Magic's
-full rules, LVS match (17 devices, 12 ports, against the schematic less its two well-junction diodes,
-which the extraction holds as capacitances), 655 fF of extracted wiring, the planted layout fault caught
-by LVS. `make check-wells` reads the extraction: C(vbody, VDD) 12.8 fF, the isolated p-well's junction.
-
-Also printed by the same run: `top` scans the eight slope codes at each corner through the same circuit
-(one PRBS7 period each, judged by `tools/eye.py` at the comparator input) and chooses codes 4 / 5 / 2 at
-tt / ss_cold / ff_hot (scanned eyes 562 / 674 / 451 mV), calibrates in the fixed-code mode with mon_en
-low throughout (trimmed DAC code 15 at every corner, 0.635 us; the first decision 0.445 us after
-cal_en in `calib`) and receives at that code; the input short's on-resistance fixture reads
-922 / 1299 / 602 ohm. `adapt` chooses the same codes as `top`'s scan, with eye_steps 41 / 45 / 36
-(545 / 658 / 441 mV). `monitor` places its clock by the comparators' measured aperture (115 / 150 /
-95 ps after the clock edge) and probes at thresholds of 225 / 277 / 171 mV inside upper edges of
-277 / 326 / 215 mV.
-
-**Crossings** (`signoff/crossings.toml`, the project's own rows at the specification's limits, every
-block schematic), same run: SIGNOFF PASS.
+At the crossings (`signoff/crossings.toml`, the project's own rows at the specification's limits,
+every block schematic) the same run ended with SIGNOFF PASS:
 
 | Corner | Peaking, code 7 | Span | DAC range | CMFB PM | Start-up | Half-step | First decision over start-up |
 |---|---|---|---|---|---|---|---|
@@ -134,39 +110,13 @@ block schematic), same run: SIGNOFF PASS.
 | ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.37 | 9.30 | 43.1 | 83.7 | 0.214 | 0.031 | 2.06 |
 | ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.28 | 11.99 | 34.7 | 81.0 | 0.304 | 0.017 | 1.45 |
 
-**Calibration off the typical corner** (recorded once, outside CI; `doc/design-notes.md`): `signoff sim
-signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4`, eq_core extracted: worst 2.52 mV (the
-DAC's step there is ~5.0 mV, half a step 2.5 mV); `--corner ss_cold --samples 5`: worst 1.14 mV.
+CI's time is stated as two figures from a clean-clone run: the wall time on an idle machine and the
+sum of the run times, which does not depend on the load. Neither has been recorded yet. The two
+clean-clone runs so far were made on a loaded machine and took 42 min 3 s and 37 min 49 s of wall
+time on 8 cores. The datasheet's section "CI and its cost" has what those runs measured.
 
-**What CI costs** (the same run): **42 min 3 s** of wall time on 8 cores, against the 30 minutes that
-CI aims at. A second clean-clone run (`.ci/run`, empty HOME, ../shared beside the clone) of the final
-sources, which differ from the first only in documents and a deck comment, took **37 min 49 s** and gave
-the same figures to the last digit printed; `top` started 19 minutes in. The 30-minute aim is not met. Python packages (already present), build and the well reading took
-about 15 s; then `smirel.toml` ran for 41 min 46 s, its four planted faults 99 s of it, while the
-project's tests (3 min 46 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. The
-critical path is `top`: the specification's rows run in the locked table's order, so `top` starts
-once the 20 `calib` seeds and the three `eye` corners have taken the cores (21 minutes in, this run),
-and its receive deck (2.1 us, the controller in d_cosim) then takes about 17 minutes a corner. Wall
-time by run, with every core busy: calib 7-8 min a seed, eye about 12 min a corner, top about
-19 min a corner, monitor about 8, adapt about 4-5, threshold about 2, the controller's flow 9,
-thd 5, power 3, model 1-3, dac 1, the rest under 20 s. All cores were busy for about the first 25
-minutes, and 3 to 6 runs for the rest: about 250 CPU-minutes, an estimate from the load and not
-measured per run. A 2-core machine would need about two hours, at CI's 120-minute limit. The design
-notes record what was tried against this time ("CI time and the SAR's first decision").
-
-**Body floating against tied** (recorded outside CI: `make body-compare JOBS=3`, 2026-12-20, tt,
-both trees on the schematic, `signoff sim --schematic`, i.e. eq_core's LVS netlist): peaking at every
-code within 0.001 dB; PSRR, worst of 20 seeds, 39.41 dB floating against 39.37 dB tied; THD at
-200 MHz, 500 mVppd, from -31.07 dBc (code 0) to -43.95 dBc (code 7) floating, 0.12-0.37 dB lower
-than tied at codes 0-6 and within 0.01 dB at code 7; for 1 V of input common mode at 1 GHz, the
-device's V_SB is 0.32 V floating against 0.77 V tied (code 0). The datasheet has the whole table and
-`doc/thd_vs_code.png`.
-
-The datasheet (`doc/datasheet.md`) is the user guide: interface, calibration, the figures with their
-sources, by code. The plots `doc/eye_tt.png` and `doc/peaking_tt.png` are drawn by `tools/plots.py`
-from the `eye` and `peaking` benches at tt with eq_core extracted (`make` draws them anew),
-`doc/thd_vs_code.png` by `tools/body_compare.py` (`make body-compare`), and `doc/eq_core_layout.png`
-by `make layout-plot` (`tools/layout_png.py` from the built GDS).
+The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
+them, records outside CI, and the plots with the runs that drew them.
 
 ## Departures from the first plan
 
@@ -207,8 +157,9 @@ by `make layout-plot` (`tools/layout_png.py` from the built GDS).
   tt). The monitor bench places its clock by it; `top`'s receive deck places the clock's 50 % point at
   the scanned best delay, as before, so it decides about 115 ps past it.
 
-Design failures met on the way, with their causes and fixes, are in `doc/design-notes.md`; each
-finding of the design review, with its severity and the run that covers it, in `doc/design_review.rst`.
+Design failures met on the way, with their causes and fixes, are in the design notes. Each finding of
+the design review, with its severity and the run that covers it, is in the design review table. The
+datasheet, the design notes and the review table are in `doc/`.
 
 ## Set-up and use
 
@@ -265,4 +216,4 @@ Longer records, outside CI (the datasheet has their results and commands):
 | `tests/` | tests of the measurements, the model, the logic's runner, the top, monitor and adapt commands, the well reading and the channel (`pytest`); `tests/cases/`: inputs the project writes; `tests/faults/`: the planted faults' patches |
 | `signoff/` | sign-off configurations (`smirel`, `eq_core`, `crossings`), the locked limits' copies, the pending list |
 | `compare/` | the body comparison: its configuration (the product's plus the body bench) and the patch that ties the body to VSS in a copy |
-| `doc/` | review table, design notes, plots |
+| `doc/` | datasheet, review table, design notes, plots |

@@ -28,6 +28,8 @@ says where it comes from (**model**, **schematic** or **extracted** layout) and 
 
 ### Ports of the analog top (`smirel`, `spice/smirel.spice`)
 
+The table lists the ports in the subcircuit's order.
+
 | Port | Direction | What you connect |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V nominal (1.71-1.89 V) and ground |
@@ -38,11 +40,8 @@ says where it comes from (**model**, **schematic** or **extracted** layout) and 
 | dac4..dac0, cal_short | in | offset DAC code and input short: connect them to `smirel_ctrl` |
 | cmp | out | the decision, held until the next rising edge of clk: 1 when outp > outn |
 | outp, outn | out | equalizer outputs (the comparator's inputs), brought out for test |
-| mon_en | in | eye monitor's enable from `smirel_ctrl`: while it is low the monitor stays in reset |
-| thr5..thr0 | in | the monitor's threshold code, two's complement (-32..+31), from `smirel_ctrl` |
-| mon | out | the monitor's decision, held like cmp: 1 when outp - outn is above the threshold |
-| mon_en | in | eye monitor enable: low holds its slicer in reset (no kickback, fixed load); a change takes effect at the next rising edge of clk |
-| thr5..thr0 | in | eye monitor threshold code, two's complement (-32..+31): threshold = code x step on outp - outn |
+| mon_en | in | eye monitor's enable from `smirel_ctrl`: low holds its slicer in reset (no kickback, fixed load); a change takes effect at the next rising edge of clk |
+| thr5..thr0 | in | eye monitor's threshold code from `smirel_ctrl`, two's complement (-32..+31): threshold = code x step on outp - outn |
 | mon | out | the monitor's decision, held until its next decision: 1 when outp - outn is above the threshold |
 
 ### Ports of the controller (`smirel_ctrl`, `rtl/smirel_ctrl.sv`)
@@ -194,10 +193,9 @@ To return to the middle code without a new search, lower cal_en before the reset
 
 ## Figures
 
-Unless a row names another run, every figure comes from one `.ci/run` on a clean clone (2026-12-21,
-8 cores: `signoff run` on `signoff/smirel.toml` with 8 jobs, beside `signoff/eq_core.toml` and
-`signoff/crossings.toml`). Source: **eq_core extracted** (Magic, capacitance only) means the drawn
-stage's extraction with the other eight blocks as schematic transistor netlists (xschem netlists with
+Unless a row names another run, every figure comes from one clean-clone CI run (2026-12-21, 8
+cores), described in "The CI run" below. Source: **eq_core extracted** (Magic, capacitance only)
+means the drawn stage's extraction with the other eight blocks as schematic transistor netlists (xschem netlists with
 the kit's models and estimated wire loads between blocks); **schematic** means every block as schematic.
 Figures from the model and from the controller's benches have their own sections below. Bench decks are
 `benches/NAME.sp`. Rows with seeds run fixed-seed mismatch samples at tt. Every figure is in the
@@ -255,6 +253,47 @@ at tt with eq_core extracted, drawn from the run folders of the clean-clone CI r
 eye monitor in reset; `make`'s main job draws them from its own `signoff sim` runs): peaking at code 7
 10.90 dB, eye 565 mV at code 4.
 
+### The CI run
+
+CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. After the build and the well
+reading of the extracted stage, `signoff run` checks `signoff/smirel.toml` with 8 jobs. The project's
+tests run beside it, and so do `signoff/crossings.toml` and `signoff/eq_core.toml` with 2 jobs each.
+The run quoted in this datasheet was made on 2026-12-21 on 8 cores.
+
+eq_core is drawn (`layout/eq_core.tcl`), and every bench that holds it simulates its extraction
+(Magic, capacitance only). The other eight blocks are schematic transistors (xschem netlists, the
+kit's models, estimated wire loads), and the controller runs in d_cosim where a bench needs it. The
+model's rows compare `model/smirel_model.py`, fitted at each corner to block simulations of the same
+netlists, with the extracted stage. The logic's rows come from Icarus and the stock OpenROAD flow.
+
+The run ended with `SIGNOFF PASS crossings`, `SIGNOFF PASS eq_core` and `SIGNOFF PASS smirel`.
+`signoff/pending` is empty, and the project's 250 tests passed. signoff's own table words every row
+of `smirel.toml` as "met on the schematic", because eight of its nine blocks are schematic. The Source
+column above says which block was drawn.
+
+The five planted faults are all caught:
+
+| Fault | What it plants | Caught by |
+|---|---|---|
+| `dac_msb_crossed` | offset DAC bits 4 and 3 crossed | row dac_range |
+| `slope_tap4_on_tap3` | a slope tap wired to its neighbour | the model's row model_code_step |
+| `logic_last_vote` | the majority replaced by the third vote | row logic_bench |
+| `logic_edge_one_side` | the monitor's lower edge searched on its own side of zero only | row logic_bench |
+| `layout_pwell_tap_on_vss` (`eq_core.toml`) | the isolated p-well's tap wired to VSS | LVS |
+
+The same run also prints the figures below. `top` scans the eight slope codes at each corner through
+the same circuit (one PRBS7 period each, judged by `tools/eye.py` at the comparator input). It then
+calibrates in the fixed-code mode with mon_en low throughout and receives at the code it chose.
+`adapt` chooses the same codes as `top`'s scan (see "Adaptive slope mode"). `monitor` places its
+clock by the comparators' measured aperture and probes inside the eye's upper edge.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Scanned eye at the chosen code | 562 mV (4) | 674 mV (5) | 451 mV (2) | top |
+| Trimmed DAC code | 15 | 15 | 15 | top |
+| Comparators' aperture after the clock edge | 115 ps | 150 ps | 95 ps | monitor |
+| Monitor's probe threshold, inside the upper edge | 225 mV in 277 mV | 277 mV in 326 mV | 171 mV in 215 mV | monitor |
+
 ## The body technique: floating against tied
 
 The degeneration device sits in a deep n-well tied to VDD, and its isolated p-well (vbody) returns to
@@ -267,7 +306,8 @@ whose device has its body tied straight to VSS (`compare/body_tied.patch`, appli
 less its two well-junction diodes, so the p-well's junction to the deep n-well, 12.8 fF in the
 extraction, is absent from both). THD and the body bench also run on the product with eq_core
 **extracted**, where that junction is present. Run: `make body-compare JOBS=3`, 2026-12-20; the table
-is `build/body_compare/table.md`, written by `tools/body_compare.py`.
+is `build/body_compare/table.md`, written by `tools/body_compare.py`, which also draws
+`thd_vs_code.png`.
 
 What it measured, floating against tied:
 
@@ -557,13 +597,20 @@ Budget about 0.4-0.5 mA from the logic supply while the clock runs.
 
 ![eq_core as drawn](eq_core_layout.png)
 
-`layout/eq_core.tcl` draws the equalizing stage with Magic's sky130 device generators (`make layout`;
-the picture: `make layout-plot`). From the bottom: the tail row, common-centroid (C1 M1 M2 C2 C2 M2 M1
-C1, mirrored and CMFB-trimmed tails); the input pair, common-centroid with a dummy at each end; the
-isolated degeneration device in its deep n-well (tied to VDD through its n-well ring, the p-well tapped
-to vbody) between R_fix and the 10 kOhm body resistor; the loads and the CM sensing resistors. The two
-C_s halves sit side by side over the tail row and the pair. Every net has a metal3 spine on the right,
-with VSS spines between differential pairs. DRC clean (KLayout deck and Magic), LVS match, 4815 um2.
+`layout/eq_core.tcl` draws the equalizing stage with Magic's sky130 device generators (`make layout`).
+The picture comes from `make layout-plot` (`tools/layout_png.py` from the built GDS). From the bottom:
+the tail row, common-centroid (C1 M1 M2 C2 C2 M2 M1 C1, mirrored and CMFB-trimmed tails); the input
+pair, common-centroid with a dummy at each end; the isolated degeneration device in its deep n-well
+(tied to VDD through its n-well ring, the p-well tapped to vbody) between R_fix and the 10 kOhm body
+resistor; the loads and the CM sensing resistors. The two C_s halves sit side by side over the tail row
+and the pair. Every net has a metal3 spine on the right, with VSS spines between differential pairs.
+
+In the CI run (`signoff/eq_core.toml`) the drawn stage has no DRC error in the kit's KLayout deck or in
+Magic's full rules. LVS matches, 17 devices and 12 ports, against the schematic less its two
+well-junction diodes, which the extraction holds as capacitances. The extraction has 655 fF of wiring,
+and LVS catches the planted layout fault. `make check-wells` reads the extraction and finds
+C(vbody, VDD) = 12.8 fF, the isolated p-well's junction. The bounding box is 4815 um2
+(53.0 x 90.8 um).
 
 ## Test signals
 
@@ -707,6 +754,49 @@ measured codes; `threshold_transfer.txt` in the run folder holds it (code, thres
 the smaller of -threshold(-32) and threshold(31), step_mv the largest step between adjacent codes,
 nonmonotonic the count of steps that do not rise, cmp_threshold_mv the data comparator's flip point.
 monitor_power_mw is VDD times the monitor's supply current and ibth, averaged while the servo runs.
+
+## CI and its cost
+
+CI's time is stated as two figures from a clean-clone run: the wall time on an idle machine, and the
+sum of the run times, which does not depend on the machine's load. The specification aims at 30
+minutes of wall time, and CI's limit is 120 minutes. Neither figure has been recorded yet. The two
+clean-clone runs so far were made on a loaded machine and did not sum their run times, so their wall
+times depend on that load and do not tell whether CI meets its aim.
+
+The first run (`.ci/run`, 8 cores, empty HOME, 2026-12-21) took 42 min 3 s of wall time on the loaded
+machine. The second (`.ci/run`, empty HOME, ../shared beside the clone) ran sources that differ from
+the first only in documents and a deck comment. It took 37 min 49 s, also loaded, and gave the same
+figures to the last digit printed.
+
+In the first run, the Python packages (already present), the build and the well reading took about
+15 s. Then `smirel.toml` ran for 41 min 46 s, its four planted faults 99 s of it, while the project's
+tests (3 min 46 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. The critical path
+is `top`. signoff runs the specification's rows in the locked table's order, so `top` starts once the
+20 `calib` seeds and the three `eye` corners have taken the cores (21 minutes in for the first run, 19
+for the second). Its receive deck (2.1 us, the controller in d_cosim) then took about 17 minutes a
+corner.
+
+Wall time by run in the first run, on the loaded machine with every core busy:
+
+| Run | Wall time |
+|---|---|
+| calib | 7-8 min a seed |
+| eye | about 12 min a corner |
+| top | about 19 min a corner |
+| monitor | about 8 min a corner |
+| adapt | about 4-5 min a corner |
+| threshold | about 2 min a corner |
+| the controller's flow | 9 min |
+| thd | 5 min |
+| power | 3 min |
+| model | 1-3 min |
+| dac | 1 min |
+| every other run | under 20 s |
+
+Every core was busy for about the first 25 minutes, and 3 to 6 runs for the rest. That makes about
+250 CPU-minutes, an estimate from the load and not measured per run. At that estimate a 2-core
+machine would need about two hours, at CI's 120-minute limit. The design notes record what was tried
+against this time ("CI time and the SAR's first decision").
 
 ## Not yet shown
 The body comparison runs at tt on the schematic only (its section above), and the model's long records
