@@ -2,10 +2,13 @@ Smirel design review table
 ==========================
 
 One row a finding: the review of the plan (R1-R10), the review of the first landing (D1-D9), a
-second review of the plan (S1), the review of the adaptive slope plan (A1-A5) and the review of
-the drawn stage, the model and the logic's sign-off (D10-D11). Each row gives the case that fails without the fix, its severity,
-the fix or the reason for none, and the run that covers it. Runs are ``signoff run
-signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``signoff/pending``.
+second review of the plan (S1), the review of the adaptive slope plan (A1-A5), the review of the
+drawn stage, the model and the logic's sign-off (D10-D11), the review of the eye monitor and the
+adaptive slope as landed (D12, D13, S2) and the review of the offset trim and small-block plans
+(T1-T5). Each row gives the case that fails without the fix, its severity, the fix or the reason for
+none, and the run that covers it. Runs are ``signoff run signoff/smirel.toml`` rows unless named
+otherwise; a pending key is a row of ``signoff/pending``. A row whose run has not been made says
+so and is open.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +135,8 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - ``calib`` finds each offset by a binary search that the bench runs between decisions (21
        decisions, 1.0 us of transient; last step 4 uV after trim): ~76 s a seed instead of ~370 s.
        The planted faults aim at ``dac`` and ``model`` (circuits), LVS (layout) and ``logic``.
-     - CI wall time 17 min 59 s on 8 cores with every configuration, the model, the flow and four faults (README, "What CI costs");
-       ``tests/test_calib_search.py``.
+     - CI wall time 17 min 59 s on 8 cores with every configuration, the model, the flow and four
+       faults (clean-clone CI run of that landing); ``tests/test_calib_search.py``.
    * - D6. Review table not where and what the specification says
      - The table was a Markdown file without a severity column, outside ``doc/``.
      - low: document
@@ -243,9 +246,11 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
        project's tests and the short configurations run beside ``smirel.toml``; the offset and
        threshold DACs' units of one bit are one instance with the kit's mult (425 devices to 296). No
        bench or row is shortened. Not enough: the adaptive slope's monitor and benches added more.
-     - CI's wall time on a clean clone, stated in the README: 42 min 3 s and, in a second run, 37 min
-       49 s (2026-12-21, 8 cores), not met. ``top`` starts 21 minutes in, behind the 20 ``calib`` seeds in the locked rows' order,
-       and its receive deck takes about 17 minutes a corner. Open.
+     - CI's time from a clean clone, stated in the README and the datasheet ("CI and its cost"). The
+       two runs so far, 42 min 3 s and 37 min 49 s of wall time (2026-12-21, 8 cores), were made on a
+       loaded machine, so they do not settle the aim (D13). In them ``top`` started 21 and 19 minutes
+       in, behind the 20 ``calib`` seeds in the locked rows' order, and its receive deck took about
+       17 minutes a corner. Open until the idle-machine run of D13.
    * - D11. The first SAR decision 20-30 ns after the bias settles
      - At ss_cold the bias settles 0.321 us after the supply ramp and the first decision came
        0.34 us after cal_en, raised at the end of that ramp.
@@ -255,3 +260,94 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - ``startup`` at every corner and in ``crossings.toml``, project row startup_margin (at least
        1.3); ``calib`` prints first_decision_us and cal_time_us: the clean-clone CI run, decision_margin 1.78 / 1.37 / 2.49 at tt /
        ss_cold / ff_hot and 1.45-2.30 at the crossings; first_decision_us 0.445, cal_time_us 0.635.
+   * - D12. A tail of dies near 3 mV at ff_hot
+     - At ff_hot the DAC's step reaches 4.88 mV input-referred. The step at the major carry (code 15
+       to 16, where about a fifth of the dies trim) is 0.65-1.16 of the mean step over 20 samples at
+       tt and 0.69-1.13 at ff_hot, so a 3-sigma carry leaves about 3 mV. The model's offset record
+       leaves the DAC's mismatch out and runs at tt only, so it cannot count the tail.
+     - high: offset row on a tail of dies
+     - Smirel architecture, section 9: the model's offset record draws the DAC's unit mismatch at
+       three corners first; larger unit devices, with the carry's 12 % shortfall found and removed;
+       a step that follows gm/K(code). Not built yet.
+     - ``make model-offset`` at tt, ss_cold and ff_hot with the DAC's mismatch (no draw above 3 mV in
+       10,000 a code at each corner); ``dac`` with 20 samples at tt, the step at the carry (sigma at
+       most 0.08, every sample 0.8-1.2); ``calib`` at ss_cold and ff_hot (``make calib-corners``,
+       T5). Open: none of these runs has been made. ``make model-offset`` still runs at tt only,
+       without the DAC's mismatch.
+   * - D13. The README's CI time is not this design's
+     - The README and the design notes gave 42 and 38 minutes of wall time and called the 30-minute
+       aim missed. Both runs were made on a loaded machine. A clean clone of the same commit on an
+       idle 8-core machine took 15 minutes (the review's run).
+     - low: document
+     - CI's time is stated as two figures from a clean-clone run: the wall time on an idle machine,
+       and the sum of the run times, which does not depend on the load. The README and the datasheet
+       ("CI and its cost") give the 42 and 38 minute runs as loaded-machine runs and no longer call
+       the aim missed.
+     - The README's and the datasheet's CI time from a clean-clone run on an idle machine, with its
+       run times summed. Open: that run has not been made yet.
+   * - S2. Style of the top-level netlist and the README
+     - ``spice/smirel.spice`` opened with a paragraph on its ports and cited the first plan. The
+       README carried paragraphs of run facts after its results tables (how the CI run was made, what
+       else it printed, calibration off the typical corner, CI's cost, body floating against tied).
+     - low: style
+     - The netlist begins with a title line and has a label above each group, and every wire load
+       keeps its basis. The README keeps what the IP is, its diagram, its results tables with the run
+       and netlist behind them, its departures, its set-up and the repository table. The run facts
+       moved to the datasheet ("The CI run", "CI and its cost", "Layout"), which already held the
+       calibration off the typical corner and the body comparison.
+     - This restructure, read against the specification's style paragraph. A diff of
+       ``spice/smirel.spice`` that ignores comment lines shows no netlist change.
+   * - T1. A differential replica's own offset
+     - A 1/24 replica of the half-stage within 0.15 mW has input devices of W = 2, L = 0.15 (8.7 mV
+       sigma for the pair), and its tail copies add up to 12 mV at code 7 input-referred. With a drive
+       of at most about 100 mV the step is off by 9-15 % on each die, differently at each code, and a
+       -1 sigma die at the low-resistor crossing has a range under 30 mV. ``dac`` without samples
+       cannot see it.
+     - high: DAC range and offset on some dies (plan)
+     - No small-drive replica (Smirel architecture, section 9). Any error that a die's unit reference
+       shares across bits is drawn once per die and code in the model, and ``dac`` runs with samples.
+     - ``make model-offset`` at three corners with the DAC's mismatch; ``dac`` with 20 samples at tt
+       (the step at the carry). Open: the step circuit is not built and neither run has been made.
+   * - T2. The resistor alone uses the band
+     - A step set by a res_high_po moves with it by 1.20 over the three corners and 1.29 over the
+       crossings. The range needs a step of at least 2.06 mV, and a residual of 1.5 mV needs one of
+       at most 2.73 mV: a ratio of 1.33, which leaves 3 % for everything else.
+     - medium: step band (plan)
+     - Ratio target 1.5 (largest over smallest step over codes, corners and crossings), residual
+       target 2.0 mV, and the band's low end checked at the low-resistor crossing (Smirel
+       architecture, section 9).
+     - The step-ratio row of ``dac`` at every corner and in ``signoff/crossings.toml``. Open: the row
+       is planned and not yet in either configuration.
+   * - T3. A replica's V_DS at ss_cold
+     - With PMOS diode loads at 1.71 V a replica's drains sit near 0.61 V against the stage's 1.17 V,
+       so its sources sit at least 34 mV below vsrc and its triode device sees 0.134 V of overdrive
+       instead of 0.10 V at code 6. K(6) moves from 4.27 to about 4.0.
+     - medium: step tracking (plan)
+     - Any replica sees the stage's own V_DS and V_SB at ss_cold, 1.71 V (Smirel architecture,
+       section 9).
+     - ``dac`` and ``peaking`` at every corner. Open: no replica is built yet, so these runs do not
+       cover it so far.
+   * - T4. Drawing breaks benches and LVS
+     - ``startup`` and ``cmfb`` read drain currents of cmfb_ota, slope_dac and bias_gen devices, which
+       extraction renames, so the runs are void once those blocks are drawn. slope_dac's segments
+       (6:5:4:4:4:5:10 units of unequal length) fail LVS against a string of equal drawn units,
+       because netgen sums series resistors' lengths against heads of about 718 ohm each. slope_dac
+       and in_short hold well diodes, which the LVS netlist leaves out for eq_core only.
+     - high: void runs and failed LVS once drawn (plan)
+     - Benches read node voltages and source currents before a block is drawn; each drawn block's LVS
+       netlist leaves out its well diodes; the string is drawn as the schematic has it, or the
+       schematic is re-cut first (Smirel architecture, section 10).
+     - Planned with the start-up and power-down work and the drawing of the small blocks (Smirel
+       architecture, sections 10 and 11): every bench that holds a drawn block on its extraction at
+       every corner, and LVS of each drawn block. Not done yet.
+   * - T5. CPU of the added seeds
+     - ``calib`` seeds at ss_cold and ff_hot cost about 2 and 1.5 times a tt seed. Ten more in CI add
+       about a fifth of CI's CPU, and 20 at each corner about as much again as all of CI.
+     - medium: CI time
+     - A CPU line in Smirel architecture, section 9 (at most 15 % more than the present sum of run
+       times). CI keeps ``calib`` at tt with 20 seeds. The off-typical seeds and the model's
+       three-corner record are make targets with recorded results.
+     - ``make calib-corners`` (``calib``, 20 seeds at ss_cold and at ff_hot) and ``make
+       model-offset`` at three corners, with their results recorded. Open: neither target exists
+       yet. The runs recorded so far are D4's (2.52 mV worst of 20 seeds at ff_hot, 1.14 mV of 5 at
+       ss_cold).
