@@ -12,8 +12,9 @@
 #   make layout-plot  doc/eq_core_layout.png from the built GDS
 #   make test       what CI runs: build, the project's own tests, signoff run on every configuration
 #   make body-compare  the isolated device's body floating (the product) against tied to VSS (a patched copy)
-#   make model-offset  offset after calibration, model, 10,000 draws a code (doc/offset_hist_model.png)
-#   make model-eye     PRBS15 eye and bit errors at the slicer, model (after model-offset)
+#   make model-offset  offset after calibration, model with the DAC's unit mismatch, 10,000 draws a code
+#                      at tt, ss_cold and ff_hot (doc/offset_hist_model.png); model-offset-C: one corner
+#   make model-eye     PRBS15 eye and bit errors at the slicer, model, tt (after model-offset-tt)
 #   make model-psrr    PSRR 10-500 MHz, model, 20 mismatch samples (doc/psrr_model.png)
 #   make model-adapt   adaptive slope on the model at tt, ss_cold, ff_hot over channels of 6-12 dB
 SHELL := /bin/bash
@@ -30,7 +31,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all deps build netlists rtl layout check-wells layout-plot test unit signoff main plots clean \
 	logic-bench reset-test flow body-compare \
-	model-params model-offset model-eye model-psrr model-adapt
+	model-params model-offset model-offset-plot model-eye model-psrr model-adapt
 all: main
 
 deps:
@@ -184,32 +185,51 @@ body-compare: deps build
 	$(PYTHON) tools/body_compare.py $(BODY_OUT) doc/thd_vs_code.png
 
 # ---- Long records on the model (model/smirel_model.py, tools/model_records.py) ----
-# Block simulations at tt through signoff (eq_core extracted, the other blocks schematic), then the
-# model; results in build/model/*.json and printed.
-MODEL_SIM = signoff sim signoff/smirel.toml --corner tt -j $(JOBS)
-MODEL_PARAMS = build/model/bench/spec/model/tt/model_params.json
+# Block simulations through signoff (eq_core extracted, the other blocks schematic), then the
+# model; results in build/model/*.json and printed. model-offset runs at each of MODEL_CORNERS in
+# turn: the stage fit, .noise, the stage's and the comparator's offsets and the offset DAC's
+# currents (20 mismatch samples each), then 10,000 draws a slope code with the DAC's unit mismatch
+# (build/model/offset_C.json); then the plot of the three corners.
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_SAMPLES ?= 20
+MODEL_SIM = signoff sim signoff/smirel.toml -j $(JOBS)
+MODEL_PARAMS_AT = build/model/$(1)/bench/spec/model/$(1)/model_params.json
+MODEL_PARAMS = $(call MODEL_PARAMS_AT,tt)
 MODEL_REC = $(PYTHON) tools/model_records.py
 
 model-params: deps build
 	@echo "== model: stage fixture, peaking and fit at tt; noise densities from .noise =="
-	$(MODEL_SIM) model --out build/model/bench
-	$(MODEL_SIM) model_noise --out build/model/noise
+	rm -rf build/model/tt/bench build/model/tt/noise
+	$(MODEL_SIM) model --corner tt --out build/model/tt/bench
+	$(MODEL_SIM) model_noise --corner tt --out build/model/tt/noise
 
-model-offset: model-params
-	@echo "== model-offset: stage offset and comparator threshold, 20 mismatch samples each =="
-	$(MODEL_SIM) model_mismatch --samples 20 --out build/model/mismatch
-	$(MODEL_SIM) model_cmp --samples 20 --out build/model/cmp
-	$(MODEL_REC) offset --params $(MODEL_PARAMS) --mismatch build/model/mismatch --cmp build/model/cmp \
-	  --noise build/model/noise --out build/model/offset.json --png doc/offset_hist_model.png
+model-offset: deps build
+	@for c in $(MODEL_CORNERS); do $(MAKE) --no-print-directory model-offset-$$c || exit 1; done
+	$(MAKE) --no-print-directory model-offset-plot
 
-model-eye: model-offset
+model-offset-%: deps build
+	@echo "== model-offset at $*: stage fit, .noise; $(MODEL_SAMPLES) samples of stage, comparator and DAC (~10 min on 3 cores) =="
+	rm -rf build/model/$*
+	$(MODEL_SIM) model --corner $* --out build/model/$*/bench
+	$(MODEL_SIM) model_noise --corner $* --out build/model/$*/noise
+	$(MODEL_SIM) model_mismatch --corner $* --samples $(MODEL_SAMPLES) --out build/model/$*/mismatch
+	$(MODEL_SIM) model_cmp --corner $* --samples $(MODEL_SAMPLES) --out build/model/$*/cmp
+	$(MODEL_SIM) model_dac --corner $* --samples $(MODEL_SAMPLES) --out build/model/$*/dac
+	@echo "== model-offset at $*: 10,000 draws a slope code, the DAC's unit mismatch drawn =="
+	$(MODEL_REC) offset --params $(call MODEL_PARAMS_AT,$*) --mismatch build/model/$*/mismatch \
+	  --cmp build/model/$*/cmp --noise build/model/$*/noise --dac build/model/$*/dac --out build/model/offset_$*.json
+
+model-offset-plot:
+	$(MODEL_REC) offset-plot --json $(MODEL_CORNERS:%=build/model/offset_%.json) --png doc/offset_hist_model.png
+
+model-eye: model-offset-tt
 	@echo "== model-eye: PRBS15 through the channel, the stage, noise and the worst residual offset =="
-	$(MODEL_REC) eye --params $(MODEL_PARAMS) --noise build/model/noise --offset build/model/offset.json \
+	$(MODEL_REC) eye --params $(MODEL_PARAMS) --noise build/model/tt/noise --offset build/model/offset_tt.json \
 	  --out build/model/eye.json
 
 model-psrr: deps build
 	@echo "== model-psrr: VDD to differential output, 20 mismatch samples, fitted and swept =="
-	$(MODEL_SIM) model_supply --samples 20 --out build/model/supply
+	$(MODEL_SIM) model_supply --corner tt --samples 20 --out build/model/supply
 	$(MODEL_REC) psrr --supply build/model/supply --out build/model/psrr.json --png doc/psrr_model.png
 
 # ---- Adaptive slope on the model (outside CI): the model fitted at each corner as model-params

@@ -10,7 +10,7 @@ import re
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 
 CODES = range(8)
 F_LO, F_HI = 20e6, 1e9          # peaking: gain at 1 GHz over gain at 20 MHz (the peaking row's)
@@ -240,26 +240,132 @@ def dac_from_currents(i0, i31, i16, i16h, gm0):
     return dict(step_v=step, half=half, range_v=rng)
 
 
-def calibrate(v_os, step, half, noise_v, rng, bits=5, votes=3, mid=16):
+# The DAC's output against code 16 in the search state (cal_short high), in mean steps:
+#   D(c) = sum_b w_b (c_b - m_b)        c_b, m_b: bit b of code c and of code 16
+# and the half-step unit adds h once the search ends. Ideal: w_b = 2^b, so D(c) = c - 16.
+
+IDEAL_WEIGHTS = (1.0, 2.0, 4.0, 8.0, 16.0)
+
+
+def dac_output(code, weights, mid=16):
+    """D(code) = sum_b w_b (code_b - mid_b); weights (..., bits) broadcast against code."""
+    w = np.asarray(weights, dtype=float)
+    b = np.arange(w.shape[-1])
+    c_b = (np.asarray(code)[..., None] >> b) & 1
+    m_b = (mid >> b) & 1
+    return np.sum(w * (c_b - m_b), axis=-1)
+
+
+def calibrate(v_os, step, half, noise_v, rng, weights=IDEAL_WEIGHTS, votes=3, mid=16):
     """Residual input-referred offset after the rounded keep/clear search.
 
     v_os: input-referred decision offset of stage and comparator together (array, V);
-    step: the DAC's input-referred step at the code (V); half: the half-step unit in steps;
-    noise_v: input-referred rms noise of one decision (V). The decision during the search is
-    d = v_os - step (code - mid) + noise: a 1 keeps the bit (sar_cal: more DAC current);
-    each bit takes the majority of `votes` decisions; after the search the half-step unit moves,
-    and the residual is v_os - step (code + half - mid)."""
+    step: the DAC's input-referred mean step at the slope code (V); half: the half-step unit in
+    mean steps (a number, or one a die); weights: each bit's weight in mean steps (five numbers,
+    or five a die); noise_v: input-referred rms noise of one decision (V). The decision at trial
+    code c is d = v_os - step D(c) + noise: a 1 keeps the bit (sar_cal: more DAC current); each
+    bit takes the majority of `votes` decisions; after the search the half-step unit moves, and
+    the residual is v_os - step (D(code) + half)."""
     v_os = np.atleast_1d(np.asarray(v_os, dtype=float))
+    w = np.asarray(weights, dtype=float)
+    bits = w.shape[-1]
     code = np.full(v_os.shape, 1 << (bits - 1), dtype=int)
     for b in range(bits - 1, -1, -1):
         code = code | (1 << b)                  # the bit set (the top one is set from the start)
-        d = v_os - step * (code - mid)
+        d = v_os - step * dac_output(code, w, mid)
         ones = np.zeros(v_os.shape, dtype=int)
         for _ in range(votes):
             ones += (d + noise_v * rng.standard_normal(v_os.shape)) > 0
         keep = ones * 2 > votes
         code = np.where(keep, code, code & ~(1 << b))
-    return v_os - step * (code + half - mid), code
+    return v_os - step * (dac_output(code, w, mid) + half), code
+
+
+# ---------------------------------------------------------------- the DAC's unit mismatch
+#
+# From the DAC fixture (benches/model_dac.sp), outputs held at their common mode, one slope code,
+# sample n: the differential current I_n(c) at codes c = 0, 1, 2, 4, 8, 15, 16, 31 and I_n(16h)
+# with cal_short high. With s_bar the mean over the samples of the mean step (I(31) - I(0)) / 31:
+#   u_nb = (I_n(2^b) - I_n(0)) / s_bar         bit b, in mean steps
+#   u_nh = (I_n(16) - I_n(16h)) / s_bar         the half-step unit
+#   mu_b = mean over n of u_nb, T = sum_b mu_b  nominal weights, as measured (not 2^b)
+# A die's bit is its nominal weight times the unit reference r, which all bits share at a slope
+# code, and its own current error e_b (the kit's mismatch for its devices' area):
+#   u_b = r mu_b (1 + e_b),   r = 1 + e_r,   e_r ~ N(0, sigma_r),   e_b ~ N(0, sigma_b)
+# A bit against the sum of the others, t - u_b with t = sum_b u_b, does not see r:
+#   var ln(u_b / (t - u_b)) = sigma_b^2 + sum_{c != b} mu_c^2 sigma_c^2 / (T - mu_b)^2
+# five equations, solved for sigma_b^2 >= 0. Then the whole scale and the half-step unit:
+#   var(t / T)       = sigma_r^2 + sum_b mu_b^2 sigma_b^2 / T^2
+#   var ln(u_h / t)  = sigma_h^2 + sum_b mu_b^2 sigma_b^2 / T^2
+# (a negative difference, sampling noise about a small variance, reads as zero). A sigma from N
+# samples carries about 1/sqrt(2 (N - 1)) of its own uncertainty: +-16 % from 20.
+
+DAC_CODES = (0, 1, 2, 4, 8, 15, 16, 31)
+HALF = "16h"                    # code 16 with cal_short high
+DAC_SUM_MAX = 0.05              # steps: codes 15 and 31 are the sums of their bits within this, or it fails
+DAC_WEIGHT_TOL = 0.25           # each bit within 25 % of 2^b, the half-step unit within 0.25-0.75
+
+
+def dac_spread(i):
+    """Nominal weights and spreads at one slope code from the fixture's samples.
+    i: {code: currents over the samples} for DAC_CODES and HALF, in any one unit.
+    ModelError when samples are too few, a current is not finite, a code is not the sum of its
+    bits, or a weight is far from its binary value."""
+    try:
+        cur = {c: np.asarray(i[c], dtype=float) for c in DAC_CODES + (HALF,)}
+    except KeyError as e:
+        raise ModelError("DAC fixture: code %s missing" % e)
+    n = len(cur[0])
+    if n < 3 or any(v.shape != (n,) for v in cur.values()):
+        raise ModelError("DAC fixture: %d samples, or codes with different counts" % n)
+    if not all(np.all(np.isfinite(v)) for v in cur.values()):
+        raise ModelError("DAC fixture: a current is not finite")
+    s = (cur[31] - cur[0]) / 31.0               # each sample's mean step
+    s_bar = s.mean()
+    if s_bar == 0 or np.any(np.sign(s) != np.sign(s_bar)):
+        raise ModelError("DAC fixture: no step, or its sign differs between samples")
+    u = np.array([(cur[1 << b] - cur[0]) / s_bar for b in range(5)])     # (bit, sample)
+    u_h = (cur[16] - cur[HALF]) / s_bar
+    sums = {15: (cur[15] - cur[0]) / s_bar - u[:4].sum(axis=0), 31: 31 * s / s_bar - u.sum(axis=0)}
+    sum_err = max(float(np.max(np.abs(e))) for e in sums.values())
+    for c, e in sums.items():
+        if not np.max(np.abs(e)) <= DAC_SUM_MAX:
+            raise ModelError("DAC fixture: code %d differs from the sum of its bits by %.3f step"
+                             % (c, np.max(np.abs(e))))
+    mu = u.mean(axis=1)
+    mu_h = float(u_h.mean())
+    for b in range(5):
+        if not abs(mu[b] / 2 ** b - 1) <= DAC_WEIGHT_TOL:
+            raise ModelError("DAC fixture: bit %d weighs %.3f steps" % (b, mu[b]))
+    if not 0.25 <= mu_h <= 0.75 or np.any(u <= 0) or np.any(u_h <= 0):
+        raise ModelError("DAC fixture: half-step unit %.3f steps, or a bit of the wrong sign" % mu_h)
+    t, big_t = u.sum(axis=0), mu.sum()
+    v = np.array([np.var(np.log(u[b] / (t - u[b])), ddof=1) for b in range(5)])
+    m = np.array([[1.0 if c == b else mu[c] ** 2 / (big_t - mu[b]) ** 2 for c in range(5)] for b in range(5)])
+    var_b = nnls(m, v)[0]
+    own = float(np.sum(mu ** 2 * var_b)) / big_t ** 2
+    var_r = max(float(np.var(t / big_t, ddof=1)) - own, 0.0)
+    var_h = max(float(np.var(np.log(u_h / t), ddof=1)) - own, 0.0)
+    carry = (cur[16] - cur[15]) / s_bar
+    sig, sig_r = np.sqrt(var_b), math.sqrt(var_r)
+    return dict(samples=n, sum_err=sum_err, mu=[float(x) for x in mu], mu_h=mu_h,
+                sigma=[float(x) for x in sig], sigma_h=math.sqrt(var_h), sigma_ref=sig_r, carry=float(carry.mean()),
+                carry_sigma=float(carry.std(ddof=1)), carry_sigma_model=carry_sigma(mu, sig, sig_r))
+
+
+def carry_sigma(mu, sigma, sigma_ref):
+    """sigma of D(16) - D(15) = r (u_4 - sum_{b<4} u_b) from the spreads, to first order."""
+    mu, sigma = np.asarray(mu), np.asarray(sigma)
+    return float(math.sqrt(np.sum((mu * sigma) ** 2) + (sigma_ref * (mu[4] - mu[:4].sum())) ** 2))
+
+
+def draw_dac(sp, n, rng):
+    """n dies at one slope code: weights (n, 5) and half-step (n,), in nominal mean steps.
+        w_b = r mu_b (1 + sigma_b z_b),   h = r mu_h (1 + sigma_h z_h),   r = 1 + sigma_r z_r"""
+    r = 1 + sp["sigma_ref"] * rng.standard_normal(n)
+    w = r[:, None] * np.asarray(sp["mu"]) * (1 + np.asarray(sp["sigma"]) * rng.standard_normal((n, 5)))
+    h = r * sp["mu_h"] * (1 + sp["sigma_h"] * rng.standard_normal(n))
+    return w, h
 
 
 # ---------------------------------------------------------------- noise (estimated from .noise)

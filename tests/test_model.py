@@ -252,7 +252,8 @@ def test_records_fail_on_missing_inputs(tmp_path):
     import model_records
     assert model_records.main(["psrr", "--supply", str(tmp_path)]) != 0
     assert model_records.main(["offset", "--params", str(tmp_path / "none.json"), "--mismatch",
-                               str(tmp_path), "--cmp", str(tmp_path), "--noise", str(tmp_path)]) != 0
+                               str(tmp_path), "--cmp", str(tmp_path), "--noise", str(tmp_path),
+                               "--dac", str(tmp_path)]) != 0
 
 
 # ---- the bench's figures: worst error and smallest step, both orders ----

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Long records on the model: PRBS15 eye, offset after calibration, PSRR against frequency.
 
-    python3 tools/model_records.py offset --params P --mismatch DIR --cmp DIR --noise DIR --out J --png F
+    python3 tools/model_records.py offset --params P --mismatch DIR --cmp DIR --noise DIR --dac DIR --out J
+    python3 tools/model_records.py offset-plot --json J [J ...] --png F
     python3 tools/model_records.py eye    --params P --noise DIR --offset J --out J
     python3 tools/model_records.py psrr   --supply DIR --out J --png F
 
@@ -25,7 +26,6 @@ import smirel_model as sm  # noqa: E402
 
 SEED = 20261220
 DRAWS = 10000
-LIMIT_MV = 3.0
 
 
 def load_params(path):
@@ -42,12 +42,20 @@ def load_params(path):
     return st, dac, c_in, p.get("corner", "")
 
 
-def sample_logs(folder, bench):
-    """{sample: log text} of a signoff sim --samples run; ModelError when none is there."""
+def sample_logs(folder, bench, corner=None):
+    """{sample: log text} of a signoff sim --samples run; ModelError when none is there, or when a
+    sample ran at a corner other than `corner`."""
     logs = sorted(glob.glob(os.path.join(folder, "spec", bench, "*_sample_*", "run.log")))
     if not logs:
         raise sm.ModelError("%s: no sample of bench %s" % (folder, bench))
-    return {os.path.basename(os.path.dirname(p)): open(p).read() for p in logs}
+    out = {}
+    for p in logs:
+        name = os.path.basename(os.path.dirname(p))
+        if corner and name.rsplit("_sample_", 1)[0] != corner:
+            raise sm.ModelError("%s: sample %s is not at corner %s" % (folder, name, corner))
+        with open(p) as f:
+            out[name] = f.read()
+    return out
 
 
 def noise_file(folder, code):
@@ -59,19 +67,71 @@ def noise_file(folder, code):
 
 # ---------------------------------------------------------------- offset
 
+LIMITS_MV = (1.5, 3.0)          # shares of draws above these
+DAC_MIN_SAMPLES = 10
+KEEP_DRAWS = 10000              # residuals of the worst code kept in the JSON, for the plot
+
+
+def dac_fixture(folder, corner=None):
+    """[sm.dac_spread of each slope code] from the DAC fixture's samples (benches/model_dac.sp)."""
+    logs = sample_logs(folder, "model_dac", corner)
+    if len(logs) < DAC_MIN_SAMPLES:
+        raise sm.ModelError("%s: %d DAC samples, at least %d needed" % (folder, len(logs), DAC_MIN_SAMPLES))
+    keys = [str(c) for c in sm.DAC_CODES] + [sm.HALF]
+    names = ["idac_ua_c%d_d%s" % (k, c) for k in sm.CODES for c in keys]
+    figs = [sm.read_figures(t, names) for t in logs.values()]
+    out = []
+    for k in sm.CODES:
+        cur = {c: [f["idac_ua_c%d_d%s" % (k, c)] for f in figs] for c in sm.DAC_CODES}
+        cur[sm.HALF] = [f["idac_ua_c%d_d%s" % (k, sm.HALF)] for f in figs]
+        try:
+            out.append(sm.dac_spread(cur))
+        except sm.ModelError as e:
+            raise sm.ModelError("%s, slope code %d: %s" % (folder, k, e))
+    return out
+
+
+def tail_figures(res_by_code, limits=LIMITS_MV):
+    """Worst |residual|, its 99.9th percentile and the shares above each limit (mV), per code and
+    over all codes; the worst code (the lowest of equals) and its worst signed residual."""
+    def figs(r):
+        a = np.abs(r)
+        f = dict(worst_mv=float(a.max()), p999_mv=float(np.percentile(a, 99.9)))
+        for lim in limits:
+            f[share_key(lim)] = float(np.mean(a > lim))
+        return f
+    codes = sorted(res_by_code)
+    out = dict(codes={k: figs(res_by_code[k]) for k in codes},
+               all=figs(np.concatenate([res_by_code[k] for k in codes])))
+    wc = max(codes, key=lambda k: (out["codes"][k]["worst_mv"], -k))
+    r = res_by_code[wc]
+    out["worst_code"] = wc
+    out["worst_signed_mv"] = float(r[np.argmax(np.abs(r))])
+    return out
+
+
+def share_key(lim):
+    return "share_above_%s" % ("%g" % lim).replace(".", "p")
+
+
 def offset_record(args):
+    """At each slope code, 10,000 dies: v_os = stage + comparator / A (normal, from the samples), the
+    die's own DAC (sm.draw_dac), the search against it (sm.calibrate); the same v_os with an
+    ideal DAC for comparison."""
     st, dac, _, corner = load_params(args.params)
-    mm = sample_logs(args.mismatch, "model_mismatch")
-    cmp_ = sample_logs(args.cmp, "model_cmp")
+    mm = sample_logs(args.mismatch, "model_mismatch", corner)
+    cmp_ = sample_logs(args.cmp, "model_cmp", corner)
+    spread = dac_fixture(args.dac, corner)
     names = ["gain_dc_c%d" % k for k in sm.CODES] + ["stage_os_mv_c%d" % k for k in sm.CODES]
     mmv = [sm.read_figures(t, names) for t in mm.values()]
     cth = np.array([sm.read_figures(t, ["cmp_th_mv"])["cmp_th_mv"] for t in cmp_.values()]) * 1e-3
     if len(mmv) < 5 or len(cth) < 5:
         raise sm.ModelError("too few mismatch samples: %d stage, %d comparator" % (len(mmv), len(cth)))
     rng = np.random.default_rng(SEED)
-    out = dict(corner=corner, samples_stage=len(mmv), samples_cmp=len(cth), draws=DRAWS,
-               cmp_mean_mv=float(cth.mean() * 1e3), cmp_sigma_mv=float(cth.std(ddof=1) * 1e3), codes={})
-    res_all = {}
+    out = dict(corner=corner, samples_stage=len(mmv), samples_cmp=len(cth), samples_dac=spread[0]["samples"],
+               draws=DRAWS, cmp_mean_mv=float(cth.mean() * 1e3), cmp_sigma_mv=float(cth.std(ddof=1) * 1e3),
+               codes={})
+    res_all, res_ideal, trim_all = {}, {}, {}
     for k in sm.CODES:
         os_k = np.array([m["stage_os_mv_c%d" % k] for m in mmv]) * 1e-3
         gain = float(np.mean([m["gain_dc_c%d" % k] for m in mmv]))
@@ -79,50 +139,104 @@ def offset_record(args):
         n_in = sm.noise_rms(nz[:, 0], nz[:, 2], f_max=1e9)
         v_os = (os_k.mean() + os_k.std(ddof=1) * rng.standard_normal(DRAWS)
                 + (cth.mean() + cth.std(ddof=1) * rng.standard_normal(DRAWS)) / gain)
-        res, _ = sm.calibrate(v_os, dac[k]["step_v"], dac[k]["half"], n_in, rng)
-        res_all[k] = res
-        a = np.abs(res) * 1e3
+        w, h = sm.draw_dac(spread[k], DRAWS, rng)
+        step = dac[k]["step_v"]
+        res, trim = sm.calibrate(v_os, step, h, n_in, rng, weights=w)
+        res_all[k], trim_all[k] = res * 1e3, trim
+        res_ideal[k] = sm.calibrate(v_os, step, dac[k]["half"], n_in, rng)[0] * 1e3
+        sp = spread[k]
         out["codes"][k] = dict(stage_mean_mv=float(os_k.mean() * 1e3), stage_sigma_mv=float(os_k.std(ddof=1) * 1e3),
-                               gain=gain, noise_in_mv=n_in * 1e3, step_mv=dac[k]["step_v"] * 1e3,
-                               half=dac[k]["half"], before_sigma_mv=float(v_os.std() * 1e3),
-                               worst_mv=float(a.max()), mean_mv=float(res.mean() * 1e3),
-                               sigma_mv=float(res.std() * 1e3), share_above=float(np.mean(a > LIMIT_MV)))
-    worst_code = max(sm.CODES, key=lambda k: out["codes"][k]["worst_mv"])
-    out["worst_mv"] = out["codes"][worst_code]["worst_mv"]
-    out["worst_code"] = worst_code
-    out["worst_signed_mv"] = float(res_all[worst_code][np.argmax(np.abs(res_all[worst_code]))] * 1e3)
+                               gain=gain, noise_in_mv=n_in * 1e3, step_mv=step * 1e3,
+                               before_sigma_mv=float(v_os.std() * 1e3), mean_mv=float(res_all[k].mean()),
+                               sigma_mv=float(res_all[k].std()), ideal_worst_mv=float(np.abs(res_ideal[k]).max()),
+                               dac=sp)
+    tail = tail_figures(res_all)
+    ideal = tail_figures(res_ideal)
+    for k in sm.CODES:
+        out["codes"][k].update(tail["codes"][k])
+    wc = tail["worst_code"]
+    worst_trim = int(trim_all[wc][np.argmax(np.abs(res_all[wc]))])
+    out.update(worst_mv=tail["all"]["worst_mv"], worst_code=wc, worst_trim_code=worst_trim,
+               worst_signed_mv=tail["worst_signed_mv"], all_codes=tail["all"], ideal_all_codes=ideal["all"],
+               worst_code_residuals_mv=[round(float(v), 4) for v in res_all[wc][:KEEP_DRAWS]])
+    print("offset record, corner %s" % corner)
     print("offset_samples_stage = %d" % len(mmv))
     print("offset_samples_cmp = %d" % len(cth))
+    print("offset_samples_dac = %d" % spread[0]["samples"])
     print("cmp_sigma_mv = %.4g" % out["cmp_sigma_mv"])
     for k in sm.CODES:
-        c = out["codes"][k]
-        for key in ("stage_sigma_mv", "step_mv", "half", "noise_in_mv", "worst_mv", "mean_mv", "sigma_mv",
-                    "share_above"):
+        c, sp = out["codes"][k], spread[k]
+        for key in ("stage_sigma_mv", "step_mv", "noise_in_mv", "mean_mv", "sigma_mv", "worst_mv", "p999_mv") \
+                + tuple(share_key(lim) for lim in LIMITS_MV) + ("ideal_worst_mv",):
             print("%s_c%d = %.4g" % (key, k, c[key]))
-    print("offset_worst_mv = %.4g" % out["worst_mv"])
-    print("offset_worst_code = %d" % worst_code)
+        for b in range(5):
+            print("dac_w%d_c%d = %.4f" % (b, k, sp["mu"][b]))
+        print("dac_half_c%d = %.4f" % (k, sp["mu_h"]))
+        for b in range(5):
+            print("dac_sigma%d_pct_c%d = %.3f" % (b, k, 100 * sp["sigma"][b]))
+        print("dac_sigma_half_pct_c%d = %.3f" % (k, 100 * sp["sigma_h"]))
+        print("dac_sigma_ref_pct_c%d = %.3f" % (k, 100 * sp["sigma_ref"]))
+        print("dac_carry_c%d = %.4f" % (k, sp["carry"]))
+        print("dac_carry_sigma_c%d = %.4f" % (k, sp["carry_sigma"]))
+        print("dac_carry_sigma_model_c%d = %.4f" % (k, sp["carry_sigma_model"]))
+        print("dac_sum_err_c%d = %.2g" % (k, sp["sum_err"]))
+    for key in ("worst_mv", "p999_mv") + tuple(share_key(lim) for lim in LIMITS_MV):
+        print("offset_%s = %.4g" % (key, tail["all"][key]))
+    print("offset_worst_code = %d" % tail["worst_code"])
+    print("offset_worst_signed_mv = %.4g" % tail["worst_signed_mv"])
+    print("offset_worst_dac_code = %d" % worst_trim)
+    print("offset_ideal_dac_worst_mv = %.4g" % ideal["all"]["worst_mv"])
+    print("offset_ideal_dac_p999_mv = %.4g" % ideal["all"]["p999_mv"])
     write_json(args.out, out)
-    if args.png:
-        plot_offset(res_all[worst_code] * 1e3, worst_code, out, args.png)
     return 0
 
 
-def plot_offset(res_mv, code, out, path):
+def plot_offset(records, path):
+    """One panel a corner: the worst code's residuals, counts on a log scale."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    c = out["codes"][code]
-    fig, ax = plt.subplots(figsize=(5.2, 3.2), dpi=100)
-    ax.hist(res_mv, bins=80, color="0.35")
-    for x in (-LIMIT_MV, LIMIT_MV):
-        ax.axvline(x, color="r", lw=1)
-    ax.set_xlabel("input-referred offset after calibration (mV)")
-    ax.set_ylabel("draws")
-    ax.set_title("Offset after calibration, model (%s, code %d, %d draws)\nworst %.2f mV, sigma %.2f mV"
-                 % (out["corner"], code, len(res_mv), c["worst_mv"], c["sigma_mv"]), fontsize=9)
+    fig, axes = plt.subplots(1, len(records), figsize=(2.6 * len(records) + 0.4, 3.3), dpi=100, sharey=True)
+    axes = np.atleast_1d(axes)
+    bins = np.linspace(-4.5, 4.5, 91)
+    for ax, out in zip(axes, records):
+        r = np.clip(out["worst_code_residuals_mv"], bins[0], bins[-1])
+        ax.hist(r, bins=bins, color="0.35")
+        ax.set_yscale("log")
+        for x in (-LIMITS_MV[1], LIMITS_MV[1]):
+            ax.axvline(x, color="r", lw=1)
+        for x in (-LIMITS_MV[0], LIMITS_MV[0]):
+            ax.axvline(x, color="0.6", lw=0.8, ls="--")
+        a = out["all_codes"]
+        ax.set_title("%s, slope code %d: worst %.2f mV\nall codes: p99.9 %.2f mV,\n%.1f %% > 1.5 mV, %.1e > 3 mV"
+                     % (out["corner"], out["worst_code"], out["worst_mv"], a["p999_mv"],
+                        100 * a[share_key(LIMITS_MV[0])], a[share_key(LIMITS_MV[1])]), fontsize=8)
+        ax.set_xlabel("offset after calibration (mV)", fontsize=8)
+        ax.tick_params(labelsize=7)
+    axes[0].set_ylabel("draws of %d" % records[0]["draws"], fontsize=8)
+    fig.suptitle("Offset after calibration, model with the DAC's unit mismatch, worst slope code a corner\n"
+                 "(make model-offset: 20 samples of model_mismatch, model_cmp, model_dac; eq_core extracted)",
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def offset_plot(args):
+    records = []
+    for path in args.json:
+        try:
+            with open(path) as f:
+                out = json.load(f)
+            missing = [key for key in ("corner", "draws", "worst_code", "worst_mv", "all_codes",
+                                       "worst_code_residuals_mv") if key not in out]
+            if missing or not out["worst_code_residuals_mv"]:
+                raise ValueError("no %s" % (missing or "residuals"))
+        except (OSError, ValueError, KeyError, TypeError) as e:
+            raise sm.ModelError("%s: %s" % (path, e))
+        records.append(out)
+    plot_offset(records, args.png)
+    return 0
 
 
 # ---------------------------------------------------------------- eye
@@ -224,10 +338,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="what", required=True)
     o = sub.add_parser("offset")
-    for a in ("--params", "--mismatch", "--cmp", "--noise"):
+    for a in ("--params", "--mismatch", "--cmp", "--noise", "--dac"):
         o.add_argument(a, required=True)
     o.add_argument("--out")
-    o.add_argument("--png")
+    op = sub.add_parser("offset-plot")
+    op.add_argument("--json", nargs="+", required=True)
+    op.add_argument("--png", required=True)
     e = sub.add_parser("eye")
     for a in ("--params", "--noise", "--offset"):
         e.add_argument(a, required=True)
@@ -240,7 +356,8 @@ def main(argv=None):
     p.add_argument("--png")
     args = ap.parse_args(argv)
     try:
-        return dict(offset=offset_record, eye=eye_record, psrr=psrr_record)[args.what](args)
+        run = {"offset": offset_record, "offset-plot": offset_plot, "eye": eye_record, "psrr": psrr_record}
+        return run[args.what](args)
     except sm.ModelError as e:
         print("model %s: %s" % (args.what, e), file=sys.stderr)
         return 1
