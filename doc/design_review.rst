@@ -30,7 +30,8 @@ signoff/smirel.toml`` rows unless named otherwise; a pending key is a row of ``s
      - I_u follows the slope code; a half-step unit on cal_short rounds the search.
      - ``calib``, rows offset_after_cal and cal_time, 20 seeds at tt; the logic's self-checking bench
        (row logic_bench: rounding with half-steps of 0.43-0.55 and carry errors of +-0.2 step);
-       ``make model-offset`` (10,000 draws a code on the model, tt).
+       ``make model-offset`` (10,000 draws a code on the model with the DAC's unit mismatch, tt,
+       ss_cold and ff_hot).
    * - R3. Peaking budgeted from its asymptote K; channel loss ambiguous
      - K = 3.5 with f_z at 300-400 MHz gives 6.2-7.4 dB at 1 GHz, ~5.9 dB at ff_hot; the 8 dB was
        not tied to a node.

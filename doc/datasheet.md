@@ -355,25 +355,40 @@ Run: `signoff sim signoff/smirel.toml model --corner C` for each corner, as `mak
 the same two rows at every corner. The model reads high at code 0 (+0.12 dB at tt) and low at the top
 codes (-0.28 dB at code 7).
 
-**Offset after calibration, many draws** (`make model-offset`; `tools/model_records.py offset`). The
-σ of the stage's offset comes from `benches/model_mismatch.sp` (DC operating points of the whole top,
-20 mismatch samples: 2.67 mV at code 0 to 5.80 mV at code 7, input-referred), the comparator's from
-`benches/model_cmp.sp` (the StrongARM alone, its threshold found by a slow ramp, 20 samples: 8.17 mV
-at its own input); the DAC's step and half-step from the model bench; the input noise from .noise
-(`benches/model_noise.sp`, 0.128-0.213 mV rms over the codes, an estimate). The model then runs the
-5-bit keep/clear search with a majority of three and the half-step release on 10,000 draws a code
-(fixed seed 20261220). At tt: worst residual 2.22 mV (code 7), 1.94 mV at code 4 with σ 0.96 mV; mean
-within ±0.07 mV at every code; no draw above 3 mV at any code.
+**Offset after calibration, many draws** (`make model-offset JOBS=3`; `tools/model_records.py
+offset`). At each of tt, ss_cold and ff_hot the σ of the stage's offset comes from
+`benches/model_mismatch.sp` (DC operating points of the whole top, 20 mismatch samples; at tt 2.71 mV
+at code 0 to 5.77 mV at code 7, input-referred), the comparator's from `benches/model_cmp.sp` (the
+StrongARM alone, its threshold found by a slow ramp, 20 samples; 8.17 mV at its own input at tt); the
+DAC's mean step from the model bench; the input noise from .noise (`benches/model_noise.sp`,
+0.128-0.213 mV rms over the codes at tt, an estimate). The offset DAC comes from its own fixture,
+`benches/model_dac.sp` (its output currents with outp and outn held at their common mode, 20
+samples): each bit's nominal weight as measured (the step from code 15 to 16 is 0.82-0.92 of the
+mean step), each bit's and the half-step unit's own mismatch, and that of the unit reference which
+they share. Each die draws its own DAC; the model runs the 5-bit keep/clear search against that
+DAC's real output, with a majority of three and the half-step release, on 10,000 draws a slope code
+(fixed seed 20261220). Over the 80,000 draws of a corner:
 
-![Offset after calibration, model, tt](offset_hist_model.png)
+| Corner | Worst | 99.9th percentile | Above 1.5 mV | Above 3 mV | Ideal DAC: worst |
+|---|---|---|---|---|---|
+| tt | 3.23 mV (code 6) | 2.11 mV | 12.0 % | 1 draw | 2.15 mV |
+| ss_cold | 3.01 mV (code 6) | 2.05 mV | 2.9 % | 1 draw | 2.21 mV |
+| ff_hot | 3.56 mV (code 4) | 2.81 mV | 32.0 % | 23 draws | 2.78 mV |
 
-**Long eye** (`make model-eye`; after model-offset). PRBS15 (32,767 bits) through the lumped channel
+Every worst draw trimmed to DAC code 15: a die whose step at the major carry is long keeps more
+than half a step. Twenty transistor seeds (`calib`) are too few to show this tail; expect about
+three dies in 10,000 above 3 mV at ff_hot with today's DAC (Smirel design notes, "Offset trim's
+tail on the model").
+
+![Offset after calibration, model with the DAC's unit mismatch, worst slope code at tt, ss_cold and ff_hot](offset_hist_model.png)
+
+**Long eye** (`make model-eye`; after model-offset-tt). PRBS15 (32,767 bits) through the lumped channel
 (its element values read from `benches/channel.spice`), the stage at each code, the input noise from
-.noise as a seeded Gaussian, the worst residual offset of the offset record (-2.22 mV, from code 7,
-applied as a conservative case), sampled at the best phase. At tt the model's best code is 4, as the
-transistor scan of `top` chooses; clean eye 584 mV (the transistor `eye` bench, PRBS7: 567 mV before the eye
+.noise as a seeded Gaussian, the worst residual offset of the tt offset record (+3.23 mV, from code
+6, applied as a conservative case), sampled at the best phase. At tt the model's best code is 4, as the
+transistor scan of `top` chooses; clean eye 582 mV (the transistor `eye` bench, PRBS7: 567 mV before the eye
 monitor was added, 565 mV with it), with
-noise (0.55 mV rms at the output) and the offset 581 mV; 0 bit errors in 32,767.
+noise (0.54 mV rms at the output) and the offset 579 mV; 0 bit errors in 32,767.
 
 **PSRR against frequency** (`make model-psrr`). The supply fixture `benches/model_supply.sp` gives the
 transfer from VDD to the differential output at slope code 7 and DAC codes 0, 16 and 31 for 20
@@ -383,10 +398,10 @@ code 31; the fixture's own least values are 40.87, 47.34 and 41.31 dB, and the `
 
 ![PSRR against frequency, model, tt](psrr_model.png)
 
-What the model leaves out: it is linear (no THD), has no comparator noise or kickback and no DAC unit
-mismatch, treats the channel's resistors as noiseless, and its supply rejection is at slope code 7
-only, as in the `psrr` bench. The long records ran once at tt (2026-12-21, `JOBS=2`; model-eye with
-model-offset about 9 min, model-psrr under a minute of simulation); no other corner.
+What the model leaves out: it is linear (no THD), has no comparator noise or kickback, treats the
+channel's resistors as noiseless, and its supply rejection is at slope code 7 only, as in the `psrr`
+bench. The offset record ran at tt, ss_cold and ff_hot (2026-12-21, `JOBS=3`, 30 min, 80 min of
+CPU); the long eye and PSRR ran at tt only (model-psrr under a minute of simulation).
 
 ## Adaptive slope on the model
 

@@ -559,3 +559,71 @@ before), dac range 49.01 mV (half step 0.016), CMFB phase margin 82.08 deg (82.1
   monitor, was not checked seed by seed: merging the DAC units changed the mismatch draws, so the
   earlier run's seeds (1.71 mV worst) are other dies, and a run without the monitor on the same draws
   was not made.
+
+## Offset trim's tail on the model (the DAC's unit mismatch, three corners)
+The offset record now draws the offset DAC's unit mismatch and runs at tt, ss_cold and ff_hot
+(architecture, section 9, "Count the tail first"; review findings T1, T5 and D12). The fixture
+`benches/model_dac.sp` reads the DAC from its ports only: outp and outn held at the output common
+mode, the differential current at DAC codes 0, 1, 2, 4, 8, 15, 16, 31 and 16 with cal_short high,
+eight slope codes, 20 mismatch samples. Per slope code the model takes each bit's nominal weight in
+mean steps, each bit's and the half-step unit's own current sigma, and the sigma of the unit
+reference that all of them share; each die draws its own bits and half-step unit, and one reference
+a slope code. The search decides against the die's real DAC output at each trial code
+(`calibrate`, `draw_dac` and `dac_spread` in model/smirel_model.py). Run: `make model-offset
+JOBS=3` (its targets model-offset-tt, -ss_cold and -ff_hot in turn, then model-offset-plot; the
+record's step was run again alone once the worst draw's DAC code was added to its print, with the
+same figures), eq_core extracted, the other blocks schematic, 10,000 draws a slope code (seed
+20261220); figures over the 80,000 draws of the eight slope codes, then the same draws with an
+ideal DAC:
+
+| Corner | Worst (slope code) | 99.9th percentile | Above 1.5 mV | Above 3 mV | Ideal DAC: worst, 99.9th |
+|---|---|---|---|---|---|
+| tt | 3.23 mV (6) | 2.11 mV | 12.0 % | 1 draw (1.3e-5) | 2.15, 1.95 mV |
+| ss_cold | 3.01 mV (6) | 2.05 mV | 2.9 % | 1 draw (1.3e-5) | 2.21, 1.93 mV |
+| ff_hot | 3.56 mV (4) | 2.81 mV | 32.0 % | 23 draws (2.9e-4) | 2.78, 2.60 mV |
+
+Each corner's worst draw trimmed to DAC code 15, as did 20 of the 23 above 3 mV at ff_hot (nine of
+the 23 at slope code 4, seven at 5): a long carry leaves up to its length less the half-step of a
+step, 0.73 step (3.56 mV) at ff_hot. The section's target, no draw above 3 mV in 10,000 a code at
+each corner, is not met at any corner by today's DAC.
+
+The DAC as the fixture reads it (sigmas of each part's own current, %; slope codes 0 / 4 / 7):
+
+| Corner | Bit 0 | Bit 1 | Bit 2 | Bit 3 | Bit 4 | Half-step | Reference | Carry 15 to 16, nominal (sigma) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.09 / 2.62 / 3.38 | 1.58 / 2.00 / 2.57 | 1.28 / 1.59 / 2.04 | 0.62 / 0.78 / 1.01 | 0.50 / 0.63 / 0.81 | 1.36 / 1.65 / 2.06 | 4.02 / 4.17 / 4.46 | 0.822 / 0.879 / 0.912 (0.123 / 0.154 / 0.195) |
+| ss_cold | 2.36 / 2.94 / 3.76 | 1.79 / 2.24 / 2.86 | 1.44 / 1.79 / 2.28 | 0.70 / 0.88 / 1.13 | 0.57 / 0.71 / 0.90 | 1.52 / 1.83 / 2.28 | 4.46 / 4.62 / 4.94 | 0.805 / 0.871 / 0.909 (0.138 / 0.172 / 0.217) |
+| ff_hot | 1.80 / 2.29 / 2.96 | 1.35 / 1.73 / 2.23 | 1.09 / 1.38 / 1.78 | 0.53 / 0.68 / 0.88 | 0.43 / 0.55 / 0.70 | 1.19 / 1.44 / 1.79 | 3.45 / 3.60 / 3.84 | 0.832 / 0.885 / 0.916 (0.106 / 0.134 / 0.170) |
+
+The carry is in mean steps, its sigma measured over the 20 samples; the model's sigma from the
+spreads is 3-5 % below it at every code and corner (0.147 against 0.154 at tt, code 4). Codes 15 and
+31 are the sums of their bits within 4e-4 step at tt and ss_cold and 0.013 step at ff_hot (four of
+the 20 samples there at 0.006-0.013, at every slope code; the fixture fails above 0.05). The
+nominal weights are the samples' means (bit 4: 15.91-15.96 steps, bit 3: 8.04-8.05, half-step unit
+0.514-0.519 at tt), so the model carries the short carry as measured. A sigma from 20 samples
+carries about +-16 % of its own uncertainty.
+- **The first estimator read the bits' sigmas from noise** (the variance of the bits' sum less the
+  sum of their variances taken as the shared reference's; tt, slope code 4: bit 1 at 0.69 % and
+  bit 4 at 1.16 %, against 2.00 % and 0.63 % from the estimator below; the model's carry sigma
+  0.213 against 0.154 measured). Cause: the unit reference's 4.2 % is most of each bit's variance,
+  so a bit's own variance was a small difference of two large estimates, each +-32 % from 20
+  samples. Fix: each bit against the sum of the other bits, which does not see the reference; the
+  five own variances solved together, then the reference's from the mean step (model/smirel_model.py,
+  the DAC's unit mismatch). The bits then follow the area law: their sigmas times sqrt(2^b) lie
+  within +-20 % of their mean at every code and corner.
+- **Sigma from the kit's area law, judged.** The kit draws a bit's mismatch once for its whole
+  area (mult = 2^b), so its sigma scales as 1/sqrt(2^b) by construction, and the bits' sigmas
+  above follow it. Pooling the five bits by that law would narrow the unit's sigma to about +-7 %;
+  the model draws each bit's own estimate instead, since the law fixes the areas of a design that is
+  about to change. The kit's Pelgrom coefficients alone
+  are not better: the current's sigma needs each unit's gm/I_D at its own bias and corner (read
+  inside the DAC), and they give neither the shared reference nor the nominal weights.
+- **The unit reference moves by 3.5-4.9 % a die** (sigma, over the slope codes and corners). It
+  scales the step and the range of that die alike, so it leaves the rounding unchanged but takes
+  10-15 % of the range from a -3 sigma die, which the range target (+-31 mV every code, corner and
+  crossing) must hold with.
+
+CPU (`/usr/bin/time`, 3 simulations at once, machine loaded by other work): tt 1,882 s (11 min 50 s
+wall), ss_cold 1,687 s (10 min 43 s), ff_hot 1,208 s (7 min 36 s), 80 min in all; `model_dac`'s
+20 samples at tt took 781 s in a run of their own, and each record about 2 s. None of it runs in
+CI.
