@@ -16,6 +16,7 @@
 #                      at tt, ss_cold and ff_hot (doc/offset_hist_model.png); model-offset-C: one corner
 #   make model-eye     PRBS15 eye and bit errors at the slicer, model, tt (after model-offset-tt)
 #   make model-psrr    PSRR 10-500 MHz, model, 20 mismatch samples (doc/psrr_model.png)
+#   make calib-corners  calibration at ss_cold and ff_hot, 20 mismatch samples each (outside CI: its CPU)
 #   make model-adapt   adaptive slope on the model at tt, ss_cold, ff_hot over channels of 6-12 dB
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -30,7 +31,7 @@ PY_PACKAGES := numpy scipy pytest pytest-xdist matplotlib klayout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all deps build netlists rtl layout check-wells layout-plot test unit signoff main plots clean \
-	logic-bench reset-test flow body-compare \
+	logic-bench reset-test flow body-compare calib-corners \
 	model-params model-offset model-offset-plot model-eye model-psrr model-adapt
 all: main
 
@@ -260,3 +261,15 @@ model-fit-%:
 
 clean:
 	rm -rf build
+
+# ---- Calibration off the typical corner (outside CI: 40 transient runs, about 2 and 1.5 times a tt
+# seed's CPU each). signoff prints each row's worst sample; the runs stay in build/calib_corners/.
+CALIB_CORNERS := ss_cold ff_hot
+CALIB_SAMPLES ?= 20
+calib-corners: deps build
+	@for c in $(CALIB_CORNERS); do \
+	  echo "== calib-corners: calib at $$c, $(CALIB_SAMPLES) mismatch samples (tens of minutes) =="; \
+	  rm -rf build/calib_corners/$$c; \
+	  signoff sim signoff/smirel.toml calib --corner $$c --samples $(CALIB_SAMPLES) -j $(JOBS) \
+	    --out build/calib_corners/$$c || exit 1; \
+	done

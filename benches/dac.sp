@@ -1,7 +1,8 @@
 * Smirel offset DAC bench: input-referred range and step over the slope codes, half-step unit
 *
-* Rows dac_range (range_mv) and half_step (halfstep_err). Whole top, DC operating points at each
-* of the eight slope codes; the method is in the datasheet, "How the figures are measured".
+* Rows dac_range (range_mv), half_step (halfstep_err) and the step's band (step_ratio, step_min_mv,
+* step_max_mv). Whole top, DC operating points at each of the eight slope codes; the method is in the
+* datasheet, "How the figures are measured".
 .include ../spice/smirel.spice
 
 .param s2v=0 s1v=0 s0v=0
@@ -49,6 +50,8 @@ set num_threads=1
 let k = 0
 let rmin = 1e9
 let hmax = 0
+let smin = 1e9
+let smax = 0
 let dvid = 2e-3
 while k < 8
   let b2 = floor(k/4)
@@ -116,6 +119,12 @@ while k < 8
   if abs(hs - 0.5) > hmax
     let hmax = abs(hs - 0.5)
   end
+  if stp < smin
+    let smin = stp
+  end
+  if stp > smax
+    let smax = stp
+  end
   if rhi < rmin
     let rmin = rhi
   end
@@ -126,5 +135,9 @@ while k < 8
 end
 echo "range_mv = $&rmin"
 echo "halfstep_err = $&hmax"
+let sratio = smax / smin
+echo "step_min_mv = $&smin"
+echo "step_max_mv = $&smax"
+echo "step_ratio = $&sratio"
 .endc
 .end

@@ -669,7 +669,16 @@ step_mv_c = |Vout(31) - Vout(0)| / (31 A), and gain_dc_c = A. range_mv is the le
 codes. The half-step unit: at code 16 the output with cal_short high (the unit into outn, as during
 the search) and low (into outp, after it), over one code step (Vout(31) - Vout(0)) / 31, is
 halfstep_c, +0.5 when the released unit acts as half a code upwards, which turns the keep/clear search
-into rounding; halfstep_err is the largest |halfstep_c - 0.5| over the codes.
+into rounding; halfstep_err is the largest |halfstep_c - 0.5| over the codes. step_min_mv and step_max_mv are the
+least and largest step_mv_c over the codes, and step_ratio their quotient (project rows dac_step_min,
+dac_step_max and dac_step_ratio, at every corner and crossing: the two bounds, 2.07 and 3.1 mV, hold
+the step's band within 1.5 over every corner, and 15 steps of 2.07 mV give the 31 mV range target).
+
+**Offset DAC's major carry (`dac_carry`).** The same fixture at slope code 4 with 20 mismatch samples
+at tt: the differential output at DAC codes 0, 15, 16 and 31 (cal_short low); carry_step is
+(Vout(16) - Vout(15)) over the mean step (Vout(31) - Vout(0)) / 31, which is 1 for an exact carry.
+The project rows take its sigma over the samples (dac_carry_sigma, at most 0.08) and every sample
+(dac_carry, 0.8-1.2).
 
 **Calibration (`calib`).** The whole circuit with the SAR logic in d_cosim: VDD ramps in 100 ns,
 rst_n and cal_en rise at the ramp's end, and cal_time_us runs from cal_en to cal_done. Then each

@@ -627,3 +627,48 @@ CPU (`/usr/bin/time`, 3 simulations at once, machine loaded by other work): tt 1
 wall), ss_cold 1,687 s (10 min 43 s), ff_hot 1,208 s (7 min 36 s), 80 min in all; `model_dac`'s
 20 samples at tt took 781 s in a run of their own, and each record about 2 s. None of it runs in
 CI.
+
+## Offset DAC redrawn: the carry and a step that follows the stage
+- **The major carry fell 12 % short on every die** (step from DAC code 15 to 16 over the mean step:
+  0.880 at tt, slope code 4, nominal, scratch operating points of the whole top). Cause: the unit
+  sources' drains sat at their steering switches' sources, 0.89 V for bit 0 and 0.73 V for bit 4
+  (one W=2 switch carries bit 4's 16 units), and a W=2 L=1 unit lost 1.4 % of its current over that
+  drop (7.378 against 7.273 uA); sixteen units 0.4 % short against fifteen 0.2-1 % long leave 0.12 of
+  a step. Fix: a cascode above every bit's units, mult = 2^k devices of W=2 L=0.5 at the units'
+  current density and one gate (vcas, Mcb), so every unit's drain sits at one voltage: 0.993-0.999
+  at every slope code and corner (same scratch runs).
+- **The carry's sigma was 0.087 with units of W=4 L=2** (20 samples of `dac_carry`, tt: `signoff sim
+  signoff/smirel.toml dac_carry --samples 20`), against the target of 0.08; the carry draws on
+  5.6 times a unit's sigma. Fix: W=4 L=3 (six times the old unit's area, and a higher overdrive): 0.058,
+  every sample within 0.896-1.125. The diode bank and the half-step stack took the same geometry,
+  and the 1.2 pF MIM on vbg went (the units' gates now hold it); vbg's resistor fell from 20 to
+  15 kOhm.
+- **The half-step stack gave 0.46 of a unit** (two W=4 L=2 in series, `dac` at tt). Fix: W=4.3 in the
+  stack: 0.505-0.514 of a step at tt.
+- **The step's band, 2.0 over codes, corners and crossings, cannot close with one reference
+  current.** The step is 2 I_u K(code)/gm; the stage's tails are a fixed copy of the reference, so
+  G_m = gm/K falls 1.7x from cold to hot at code 0 and 2.1x at code 3, while at code 7, where the
+  degeneration device is off and R_deg = R_fix, it moves only 1.22x, and with the resistor corner
+  the other way (the string's drop sets R_tri ~ 1/(mu R), R_fix ~ R). From the G_m that `dac`
+  implies at the three corners and the four crossings, a linear program over a free current per
+  corner and a free level per code leaves at least 1.52: no reference that scales all codes alike
+  meets 1.5, so the codes' shape must come from something that follows the degeneration device.
+- **Attempt 1: a triode copy of the degeneration device sets I_u at codes 0-6.** Mt (W=4 L=2,
+  in triode at ~0.1 V) has its gate a resistor drop (5 uA in Rx) above its own threshold
+  reference Mdt, as the degeneration device's gate is a string drop above slope_dac's replica, so
+  its conductance goes with mobility, temperature and the string's resistor corner; Mc holds its
+  drain at Ry's drop against Mcr; its current feeds the tracking units, which the slope bits
+  switch as before, and fixed units take code 7 alone (a NAND3 decode). With ideal sources
+  instead of Mc and Mcr, and an optimal split per code, the band was 1.22-1.29 (scratch sweeps);
+  the circuit gave 1.45 over the seven corners (scratch, `dac`'s method). Kept, with Rx 19.5 kOhm.
+- **Attempt 2: Mt's V_DS from a VDD divider** (Ry under a 170 kOhm top, ~0.05-0.1 V): 1.41-1.43 on
+  codes 0-6, since Mt's current then scales as R and not R^2. Dropped: the divider puts VDD on I_u
+  at low frequency, ahead of only the unit gates' filter, and the PSRR row is judged at 10 MHz.
+- **Attempt 3: a wide threshold reference** (Mdt W=32, its own overdrive near zero) follows the
+  temperature better (ff_hot over ss_cold at code 4: 1.18 against 1.35) but scales as R^1.7:
+  1.84 on codes 0-6. Dropped. The band left, 1.44 (ss_rc_low 2.12 mV at code 6 to ff_rc_high
+  3.06 mV at code 6), comes from the mobility's pull at hot corners against the R^2 of Mt's
+  overdrive and V_DS at the low-resistor one.
+- **Start-up moved with the units.** W=4 L=2 units: start-up 0.135 us at ss_cold; W=4 L=3:
+  0.251 us at ss_cold, 0.246 us at ff_rc_high, first decision 1.76x and 1.79x the start-up
+  (`startup`, schematic blocks with eq_core extracted), against 0.321 us and 1.37 before.
