@@ -13,7 +13,7 @@ T {V_DS = I R - (V_GS,C - V_GS,M) ~ 0.27-0.32 V over the corners, as the stage t
 T {without the V_DS error of a plain diode. vcn biases every NMOS cascode; vbref, RC filtered, is vtail.} -400 -282 0 0 0.25 0.25 {}
 T {PMOS reference: MNP/MNPC sink 25 uA through MPD/MPDC and RCP (I R ~ 0.15 V); vpg biases the PMOS mirrors, vpc their cascodes.} -400 -260 0 0 0.25 0.25 {}
 T {Outputs: MPN/MPNC 20 uA into the vbn diode (cmfb_ota tail), MPB/MPBC 4.1 uA into slope_dac (ibstr), MPA/MPAC 10 uA into} -400 -238 0 0 0.25 0.25 {}
-T {the vbdac diode MBD (W=2 L=1, fixed convention), MNR/MNRC 54 uA through RR1 for vcm_ref, MPT/MPTC 5 uA into eye_dac (ibth).} -400 -216 0 0 0.25 0.25 {}
+T {the vbdac diode MBD (W=4 L=2, matched by Mr in offset_dac), MNR/MNRC 54 uA through RR1 for vcm_ref, MPT/MPTC 5 uA into eye_dac (ibth).} -400 -216 0 0 0.25 0.25 {}
 T {Fingers are ~6 um throughout, so W sets the ratios.} -400 -106 0 0 0.25 0.25 {}
 T {Every output current is set by cascoded devices whose V_DS does not follow VDD: VDD ripple on vbdac is ~3 mV/V at 1 MHz} -400 -194 0 0 0.25 0.25 {}
 T {(uncascoded mirrors let ~34 mV/V through); vtail, vbdac, vcm_ref are RC decoupled and vpg is held to VDD by CPG (R7).} -400 -172 0 0 0.25 0.25 {}
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} -20 750 0 0 {name=l66 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {MBN: W=16 L=1: diode for the OTA tail (1:1)} 40 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 750 0 0 {name=MBD L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 750 0 0 {name=MBD L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 720 720 0 1 {name=l69 sig_type=std_logic lab=dacd}
 C {devices/lab_pin.sym} 680 750 0 0 {name=l70 sig_type=std_logic lab=dacd}
 C {devices/lab_pin.sym} 720 780 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 750 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {MBD: W=2 L=1 nf=1: the DAC reference diode at 10 uA (fixed convention)} 740 730 0 0 0.2 0.2 {}
+T {MBD: W=4 L=2 nf=1: the DAC reference diode at 10 uA; four times the area of W=2 L=1, so its copy in offset_dac (Mr) errs by half as much} 740 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RFT W=0.35 L=19.57 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l73 sig_type=std_logic lab=vbref}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l74 sig_type=std_logic lab=vtail}

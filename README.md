@@ -131,11 +131,15 @@ them, records outside CI, and the plots with the runs that drew them.
   cycle before the edge that reads it): 4 cycles a bit. It waits 42 cycles before bit 4, not the plan's
   32, so that its first decision comes at least 1.3 times the slowest bias start-up after cal_en:
   63-64 cycles in all.
-- The offset DAC's input-referred step is 2.5-5.0 mV over codes and corners (`dac`, schematic) against
-  the plan's 2.4 mV target: a range of >= 36 mV at ss_cold sets I_u, and K/gm moves 1.5x over corners.
-  The rounding keeps the residual within half a step (limit 3 mV; 1.71 mV worst of 20 seeds at tt and
-  2.52 mV at ff_hot, eq_core extracted). The half-step unit is sized to half a code step (0.49-0.53 of
-  a step over codes and corners, project row half_step).
+- The offset DAC's unit current follows the stage (architecture, section 9) instead of a fixed copy of
+  the reference. At slope codes 0-6 it comes from a triode device whose gate sits a resistor drop above
+  its own threshold reference, as the degeneration device's gate sits a string drop above slope_dac's
+  replica; at code 7, where that device is off, a fixed set of units takes over. The device is not a
+  replica of the half-stage (its source is at VSS and its overdrive is referred to its own threshold),
+  so the stage's V_DS and V_SB do not enter it. The input-referred step is 2.19-2.99 mV over codes,
+  corners and crossings (`dac`, eq_core extracted), a band of 1.37, against the plan's 2.4 mV at every
+  code; the range is at least 32.8 mV. The unit sources are cascoded, W=4 L=3 (six times the first
+  unit's area), and the half-step unit is 0.49-0.52 of a code step (project row half_step).
 - Wire loads: `spice/smirel.spice` keeps its estimated loads on the nets between blocks (eq_core's
   ports to the comparator, DAC, short switch, bias and CM loop), since the level above is not drawn;
   eq_core's own wiring comes from its extraction, and the schematic has no estimate of it to remove.
@@ -148,8 +152,8 @@ them, records outside CI, and the plots with the runs that drew them.
 - The plan's unit currents are separate instances. In offset_dac and eye_dac the units of one bit (and
   offset_dac's slope-switched PMOS units and diode banks) are one instance with the kit's mult = n: n
   copies of the unit's model, and one mismatch draw for the area of n units, as n units that always
-  switch together give. It cuts the top from 425 devices to 296 and the whole-circuit benches' CPU
-  with it.
+  switch together give. It cut the top from 425 devices to 296 and the whole-circuit benches' CPU
+  with it; the offset DAC's tracking current and cascodes have since brought it to 327.
 - The threshold DAC's thp and thn sit 9-23 mV below the stage's output common mode over the corners
   (`threshold`), because its bias comes through bias_gen's PMOS chain rather than the leg that sets the
   stage's common mode; the threshold's referral to outp - outn stays within 0.7-2.8 %.

@@ -178,9 +178,47 @@ Timing, with clk at 100 MHz:
 - cal_done rises at E0+61, 63 to 64 cycles (0.63-0.64 us) after cal_en.
 
 You may raise `cal_en` at the end of the supply ramp: the first decision comes 0.44-0.45 us after
-cal_en, at least 1.3 times the slowest bias start-up (0.321 us at ss_cold); the `calib` and `top`
-benches raise cal_en there. The residual offset after calibration is about half a DAC step at worst:
-2.52 mV of 20 seeds at ff_hot, where the step is coarsest, about 5.0 mV input-referred (figures below).
+cal_en, at least 1.3 times the slowest bias start-up (0.251 us at ss_cold); the `calib` and `top`
+benches raise cal_en there. The residual offset after calibration is about half a DAC step at worst
+(see "Offset DAC" below for the step and the runs at each corner).
+
+### Offset DAC
+
+The offset DAC steers binary units (1, 2, 4, 8 and 16 times I_u) into outp (bit = 1) or outn
+(bit = 0), and a half unit into outn while cal_short is high and into outp after it. A unit moved
+from one side to the other shifts the decision by 2 I_u K(code)/gm referred to the input, where
+gm/K(code) is the stage's transconductance at the slope code. The stage's tails are a fixed copy of
+the reference current, so gm/K falls from cold to hot and moves with the resistor corner, and I_u
+follows it:
+- At slope codes 0-6 I_u comes from a triode device whose gate sits a resistor drop above its own
+  threshold reference, as the degeneration device's gate sits a string drop above slope_dac's
+  replica. Its current follows that device's mobility, temperature and resistor corner, and the
+  slope bits switch its units so that I_u falls with the code as gm/K does.
+- At code 7 the degeneration device is off (R_deg = R_fix) and gm/K moves little over the corners,
+  so a fixed set of units from the bias reference takes over.
+- Every unit source is cascoded at one drain voltage, so the major carry (code 15 to 16) has no
+  systematic error, and the units are six times the area of the first design's, so its spread is
+  about half.
+
+The input-referred step at each slope code (`dac`, the mean over the 31 codes; eq_core extracted,
+the other blocks schematic; the CI run for the three corners and `signoff/crossings.toml` for the
+others):
+
+| Corner | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Largest over smallest | Range |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.53 | 2.49 | 2.48 | 2.47 | 2.54 | 2.63 | 2.76 | 2.81 mV | 1.135 | 37.1 mV |
+| ss_cold | 2.64 | 2.54 | 2.45 | 2.37 | 2.34 | 2.41 | 2.72 | 2.85 | 1.218 | 35.1 |
+| ff_hot | 2.61 | 2.71 | 2.85 | 2.91 | 2.94 | 2.83 | 2.59 | 2.78 | 1.136 | 38.8 |
+| ss_cold_rtyp | 2.48 | 2.40 | 2.35 | 2.29 | 2.29 | 2.34 | 2.50 | 2.62 | 1.141 | 34.4 |
+| ff_hot_low | 2.67 | 2.77 | 2.90 | 2.96 | 2.96 | 2.83 | 2.57 | 2.79 | 1.153 | 38.5 |
+| ss_rc_low | 2.26 | 2.24 | 2.23 | 2.22 | 2.23 | 2.22 | 2.19 | 2.34 | 1.071 | 32.8 |
+| ff_rc_high | 2.46 | 2.39 | 2.33 | 2.28 | 2.30 | 2.45 | 2.99 | 2.95 | 1.313 | 34.2 |
+
+Over every code, corner and crossing the step lies within 2.19-2.99 mV, a band of 1.37 (the first
+design's was 2.45-4.94 mV, a band of 2.0). The step at the major carry over the mean step is
+0.993-0.999 at every code and corner without mismatch, and over 20 mismatch samples at tt
+(`dac_carry`, slope code 4) it has a sigma of 0.058, every sample within 0.896-1.125. The DAC adds
+0.07 mW to the supply power at tt (4.50 against 4.43 mW, `power`).
 
 ### Reset
 

@@ -660,15 +660,24 @@ CI.
   drain at Ry's drop against Mcr; its current feeds the tracking units, which the slope bits
   switch as before, and fixed units take code 7 alone (a NAND3 decode). With ideal sources
   instead of Mc and Mcr, and an optimal split per code, the band was 1.22-1.29 (scratch sweeps);
-  the circuit gave 1.45 over the seven corners (scratch, `dac`'s method). Kept, with Rx 19.5 kOhm.
+  the circuit gave 1.45 over the seven corners (scratch, `dac`'s method). Kept.
 - **Attempt 2: Mt's V_DS from a VDD divider** (Ry under a 170 kOhm top, ~0.05-0.1 V): 1.41-1.43 on
   codes 0-6, since Mt's current then scales as R and not R^2. Dropped: the divider puts VDD on I_u
   at low frequency, ahead of only the unit gates' filter, and the PSRR row is judged at 10 MHz.
 - **Attempt 3: a wide threshold reference** (Mdt W=32, its own overdrive near zero) follows the
   temperature better (ff_hot over ss_cold at code 4: 1.18 against 1.35) but scales as R^1.7:
-  1.84 on codes 0-6. Dropped. The band left, 1.44 (ss_rc_low 2.12 mV at code 6 to ff_rc_high
-  3.06 mV at code 6), comes from the mobility's pull at hot corners against the R^2 of Mt's
-  overdrive and V_DS at the low-resistor one.
+  1.84 on codes 0-6. Dropped.
+- **The unit reference shared by every bit moved 6.1 % a die** (sigma; `benches/model_dac.sp`, 20
+  samples at tt, read by the model's estimator), against 4.0 % before the tracking current: a
+  -1 sigma die at ss_rc_low kept about 29.9 mV of range. Causes, estimated from the devices' areas and overdrives: bias_gen's diode MBD and its copy
+  Mr (W=2 L=1, about 4 % between them), the fixed PMOS copies that feed Rx and Ry (W=2 L=1, about 3 %
+  against their diode), and Rx and Ry at the minimum width. Fix: MBD and Mr W=4 L=2, the fixed PMOS
+  units W=4 L=2 (5.1 %), then Rx and Ry at W=0.69 (twice the length for the same resistance); Rx
+  went from 19.5 to 47 um, since the wider resistor's heads changed its value and the band's centre
+  moved. Band after this: 1.37 (ss_rc_low 2.19 mV at code 6 to ff_rc_high 2.99 mV at code 6), range
+  32.8 mV or more (`dac` at tt, ss_cold, ff_hot and the four crossings, scratch runs of the final
+  netlists). The mobility's pull at the hot corners against the R^2 of Mt's overdrive and V_DS at
+  the low-resistor corner is what the band has left.
 - **Start-up moved with the units.** W=4 L=2 units: start-up 0.135 us at ss_cold; W=4 L=3:
   0.251 us at ss_cold, 0.246 us at ff_rc_high, first decision 1.76x and 1.79x the start-up
   (`startup`, schematic blocks with eq_core extracted), against 0.321 us and 1.37 before.
