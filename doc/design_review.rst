@@ -251,7 +251,7 @@ so and is open.
        two runs so far, 42 min 3 s and 37 min 49 s of wall time (2026-12-21, 8 cores), were made on a
        loaded machine, so they do not settle the aim (D13). In them ``top`` started 21 and 19 minutes
        in, behind the 20 ``calib`` seeds in the locked rows' order, and its receive deck took about
-       17 minutes a corner. Open until the idle-machine run of D13.
+       17 minutes a corner. The idle-machine run of D13 took 22 min 11 s: within the aim.
    * - D11. The first SAR decision 20-30 ns after the bias settles
      - At ss_cold the bias settles 0.321 us after the supply ramp and the first decision came
        0.34 us after cal_en, raised at the end of that ramp.
@@ -267,14 +267,15 @@ so and is open.
        tt and 0.69-1.13 at ff_hot, so a 3-sigma carry leaves about 3 mV. The model's offset record
        leaves the DAC's mismatch out and runs at tt only, so it cannot count the tail.
      - high: offset row on a tail of dies
-     - Smirel architecture, section 9: the model's offset record draws the DAC's unit mismatch at
-       three corners first; larger unit devices, with the carry's 12 % shortfall found and removed;
-       a step that follows gm/K(code). Not built yet.
-     - ``make model-offset`` at tt, ss_cold and ff_hot with the DAC's mismatch (no draw above 3 mV in
-       10,000 a code at each corner); ``dac`` with 20 samples at tt, the step at the carry (sigma at
-       most 0.08, every sample 0.8-1.2); ``calib`` at ss_cold and ff_hot (``make calib-corners``,
-       T5). Open: none of these runs has been made. ``make model-offset`` still runs at tt only,
-       without the DAC's mismatch.
+     - Smirel architecture, section 9. The model's offset record draws the DAC's unit mismatch at
+       three corners; on the first DAC it counted 1, 1 and 23 draws above 3 mV in 80,000 at tt,
+       ss_cold and ff_hot. The carry's 12 % shortfall came from the unit sources' drains at their
+       switches' sources (0.73-0.89 V): every bit is now cascoded at the units' density. Units of
+       W=4 L=3 (six times the area). The step follows the stage (a triode tracking current at slope
+       codes 0-6, fixed units at code 7): 2.19-2.99 mV over codes, corners and crossings.
+     - ``dac_carry`` with 20 samples at tt (rows dac_carry_sigma and dac_carry): sigma 0.058, every
+       sample 0.897-1.128. ``make model-offset`` on the new DAC: worst 2.01 / 2.16 / 2.26 mV at tt / ss_cold / ff_hot, no draw above 3 mV. ``make calib-corners``:
+       worst of 20 seeds 1.09 mV at ss_cold and 1.38 mV at ff_hot (target 2.0 mV). ``calib`` at tt in CI: 0.14-1.18 mV over 20 seeds.
    * - D13. The README's CI time is not this design's
      - The README and the design notes gave 42 and 38 minutes of wall time and called the 30-minute
        aim missed. Both runs were made on a loaded machine. A clean clone of the same commit on an
@@ -284,8 +285,10 @@ so and is open.
        and the sum of the run times, which does not depend on the load. The README and the datasheet
        ("CI and its cost") give the 42 and 38 minute runs as loaded-machine runs and no longer call
        the aim missed.
-     - The README's and the datasheet's CI time from a clean-clone run on an idle machine, with its
-       run times summed. Open: that run has not been made yet.
+     - The clean-clone CI run of the redrawn offset DAC under ``/usr/bin/time`` on an idle 8-core
+       machine: 22 min 11 s of wall time and 155.3 CPU-minutes; the signoff runs' own wall times add
+       up to 155.5 minutes. The commit before it, in a clean clone on the same machine while other
+       simulations shared it: 153.0 CPU-minutes. README and datasheet ("CI and its cost").
    * - S2. Style of the top-level netlist and the README
      - ``spice/smirel.spice`` opened with a paragraph on its ports and cited the first plan. The
        README carried paragraphs of run facts after its results tables (how the CI run was made, what
@@ -305,29 +308,37 @@ so and is open.
        -1 sigma die at the low-resistor crossing has a range under 30 mV. ``dac`` without samples
        cannot see it.
      - high: DAC range and offset on some dies (plan)
-     - No small-drive replica (Smirel architecture, section 9). Any error that a die's unit reference
-       shares across bits is drawn once per die and code in the model, and ``dac`` runs with samples.
-     - ``make model-offset`` at three corners with the DAC's mismatch; ``dac`` with 20 samples at tt
-       (the step at the carry). Open: the step circuit is not built and neither run has been made.
+     - No replica of the half-stage is used: the tracking current comes from one triode device, its
+       gate a resistor drop above its own threshold reference. What a die's unit reference shares
+       over the bits is drawn once per die and code: the model fixture reads it at 4.9-5.1 % (sigma,
+       tt; 3.5 % at code 7, where fixed units set I_u), against 4.0-4.5 % on the first DAC, after
+       bias_gen's MBD, its copy Mr and the fixed PMOS units went to W=4 L=2 and Rx and Ry to twice
+       the width (6.1 % before).
+     - ``make model-offset`` at three corners with the DAC's mismatch: unit reference 4.9-5.9 % a die over tt and ss_cold, 4.0 % at ff_hot; worst 2.26 mV, no draw above 3 mV. ``dac_carry`` with 20
+       samples at tt.
    * - T2. The resistor alone uses the band
      - A step set by a res_high_po moves with it by 1.20 over the three corners and 1.29 over the
        crossings. The range needs a step of at least 2.06 mV, and a residual of 1.5 mV needs one of
        at most 2.73 mV: a ratio of 1.33, which leaves 3 % for everything else.
      - medium: step band (plan)
-     - Ratio target 1.5 (largest over smallest step over codes, corners and crossings), residual
-       target 2.0 mV, and the band's low end checked at the low-resistor crossing (Smirel
-       architecture, section 9).
-     - The step-ratio row of ``dac`` at every corner and in ``signoff/crossings.toml``. Open: the row
-       is planned and not yet in either configuration.
+     - Ratio target 1.5, residual target 2.0 mV, the band's low end checked at the low-resistor
+       crossing (Smirel architecture, section 9). The tracking current's overdrive and V_DS are
+       resistor drops, so it follows the slope string's resistor corner as the degeneration device
+       does; at code 7 the fixed units leave the step to follow R_fix.
+     - Rows dac_step_ratio (at most 1.5 at each corner), dac_step_min (at least 2.07 mV) and
+       dac_step_max (at most 3.1 mV), which bound the band over all corners to 1.5, in
+       ``signoff/smirel.toml`` and ``signoff/crossings.toml``: 2.19 mV at ss_rc_low, code 6, to
+       2.99 mV at ff_rc_high, code 6, a band of 1.37; range 32.8 mV or more.
    * - T3. A replica's V_DS at ss_cold
      - With PMOS diode loads at 1.71 V a replica's drains sit near 0.61 V against the stage's 1.17 V,
        so its sources sit at least 34 mV below vsrc and its triode device sees 0.134 V of overdrive
        instead of 0.10 V at code 6. K(6) moves from 4.27 to about 4.0.
      - medium: step tracking (plan)
-     - Any replica sees the stage's own V_DS and V_SB at ss_cold, 1.71 V (Smirel architecture,
-       section 9).
-     - ``dac`` and ``peaking`` at every corner. Open: no replica is built yet, so these runs do not
-       cover it so far.
+     - No replica of the half-stage is built. The tracking device's overdrive is referred to its own
+       threshold reference at the same source potential (VSS), so neither the stage's V_SB nor its
+       V_DS enters it; its V_DS is held at Ry's drop by a matched source follower pair.
+     - ``dac`` at every corner and crossing, ss_cold and ss_rc_low at 1.71 V included (table in the
+       datasheet, "Offset DAC"), and ``peaking`` at every corner.
    * - T4. Drawing breaks benches and LVS
      - ``startup`` and ``cmfb`` read drain currents of cmfb_ota, slope_dac and bias_gen devices, which
        extraction renames, so the runs are void once those blocks are drawn. slope_dac's segments
@@ -345,10 +356,7 @@ so and is open.
      - ``calib`` seeds at ss_cold and ff_hot cost about 2 and 1.5 times a tt seed. Ten more in CI add
        about a fifth of CI's CPU, and 20 at each corner about as much again as all of CI.
      - medium: CI time
-     - A CPU line in Smirel architecture, section 9 (at most 15 % more than the present sum of run
-       times). CI keeps ``calib`` at tt with 20 seeds. The off-typical seeds and the model's
-       three-corner record are make targets with recorded results.
-     - ``make calib-corners`` (``calib``, 20 seeds at ss_cold and at ff_hot) and ``make
-       model-offset`` at three corners, with their results recorded. Open: neither target exists
-       yet. The runs recorded so far are D4's (2.52 mV worst of 20 seeds at ff_hot, 1.14 mV of 5 at
-       ss_cold).
+     - CI keeps ``calib`` at tt with 20 seeds. The off-typical seeds and the model's three-corner
+       record are make targets with recorded results; the carry's 20 samples run in a short bench of
+       their own (``dac_carry``, four operating points a sample).
+     - ``make calib-corners``: worst of 20 seeds 1.09 mV at ss_cold and 1.38 mV at ff_hot, 101.6 CPU-minutes. ``make model-offset``: 81 CPU-minutes. CI's CPU: 155.3 CPU-minutes against 153.0 before the redrawn DAC (+1.5 %).

@@ -47,33 +47,34 @@ drawn and simulated from its extraction, and the other eight blocks are schemati
 Netlist column names what each row simulated. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 105 C, low), and rows with samples run
 20 fixed-seed mismatch samples at tt. The run ended with `SIGNOFF PASS crossings`, `SIGNOFF PASS
-eq_core` and `SIGNOFF PASS smirel`, `signoff/pending` is empty, and the project's 250 tests passed.
+eq_core` and `SIGNOFF PASS smirel`, and the project's 276 tests passed. No row of the specification is pending;
+`signoff/pending` lists one target of the project's own that is missed, PSRR's 40 dB (39.5 dB).
 The datasheet's section "The CI run" tells you how the run was made and what else it printed.
 
 The specification's rows judge the fixed-code mode:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Peaking at code 7 (1 GHz over 20 MHz) | >= 6 dB | 10.90 | 11.96 | 9.59 | peaking | eq_core extracted |
-| Peaking span over the 8 codes | >= 3 dB | 10.34 | 11.73 | 8.13 | peaking | eq_core extracted |
+| Peaking at code 7 (1 GHz over 20 MHz) | >= 6 dB | 10.92 | 11.97 | 9.61 | peaking | eq_core extracted |
+| Peaking span over the 8 codes | >= 3 dB | 10.34 | 11.75 | 8.10 | peaking | eq_core extracted |
 | Drawn stage alone, peaking at code 7 (`eq_core.toml`) | >= 6 dB | 11.07 | 12.16 | 9.75 | core_ac | eq_core extracted |
-| Vertical eye at the comparator input, PRBS7, best code | >= 100 mV | 565 (code 4) | 676 (code 5) | 453 (code 2) | eye | eq_core extracted |
-| Offset after calibration, worst of 20 seeds, monitor present, mon_en low | <= 3 mV | 1.82 (0.14-1.82) | - | - | calib | eq_core extracted, controller in d_cosim |
+| Vertical eye at the comparator input, PRBS7, best code | >= 100 mV | 571 (code 4) | 677 (code 5) | 465 (code 2) | eye | eq_core extracted |
+| Offset after calibration, worst of 20 seeds, monitor present, mon_en low | <= 3 mV | 1.18 (0.14-1.18) | - | - | calib | eq_core extracted, controller in d_cosim |
 | Calibration time, worst of 20 seeds | <= 1 us | 0.635 | - | - | calib | eq_core extracted, controller in d_cosim |
-| Offset before trim (printed) | - | 0.19-14.6 mV | - | - | calib | eq_core extracted |
-| DAC range, input-referred, least side and code | >= 30 mV | 49.0 | 37.0 | 53.1 | dac | eq_core extracted |
-| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 40.4 | - | - | psrr | eq_core extracted |
-| CMFB phase margin | >= 55 deg | 82.1 | 80.2 | 84.5 | cmfb | eq_core extracted |
-| Bias start-up after the supply ramp | <= 1 us | 0.247 | 0.321 | 0.177 | startup | eq_core extracted |
-| Supply power, monitor in reset | <= 7 mW | 4.43 | - | - | power | eq_core extracted |
+| Offset before trim (printed) | - | 0.31-10.7 mV | - | - | calib | eq_core extracted |
+| DAC range, input-referred, least side and code | >= 30 mV | 37.1 | 35.1 | 38.8 | dac | eq_core extracted |
+| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 39.5 | - | - | psrr | eq_core extracted |
+| CMFB phase margin | >= 55 deg | 81.9 | 80.1 | 84.3 | cmfb | eq_core extracted |
+| Bias start-up after the supply ramp | <= 1 us | 0.250 | 0.296 | 0.205 | startup | eq_core extracted |
+| Supply power, monitor in reset | <= 7 mW | 4.50 | - | - | power | eq_core extracted |
 | Whole circuit, bit errors over 127 decisions (tt row) | 0 | 0 (code 4) | - | - | top | eq_core extracted, controller in d_cosim |
 | Whole circuit, bit errors over 127 decisions (every corner) | 0 | 0 (code 4) | 0 (code 5) | 0 (code 2) | top | eq_core extracted, controller in d_cosim |
-| THD, 500 mVppd 200 MHz, code 7 (stretch) | <= -35 dBc | -42.8 | - | - | thd | eq_core extracted |
+| THD, 500 mVppd 200 MHz, code 7 (stretch) | <= -35 dBc | -43.1 | - | - | thd | eq_core extracted |
 | Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 | - | - | noise | eq_core extracted |
 | eq_core DRC errors, the kit's KLayout deck and Magic's full rules | 0 | 0 | | | `eq_core.toml` | layout |
 | eq_core LVS, against the schematic less its two well-junction diodes | match | match (17 devices, 12 ports) | | | `eq_core.toml` | layout |
 | eq_core area, bounding box (reported) | - | 4815 um2 (53.0 x 90.8 um) | | | `eq_core.toml` | layout |
-| Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.276 | 0.268 | 0.266 | model | model against eq_core extracted |
+| Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.208 | 0.273 | 0.139 | model | model against eq_core extracted |
 | Controller's self-checking bench, failures | 0 | 0 (of 7552 checks) | - | - | logic | RTL, Icarus |
 | Controller's reset test, unknown outputs | 0 | 0 | - | - | reset | RTL, Icarus |
 | Controller's flow, detailed-route violations | 0 | 0 | - | - | flow | sky130_fd_sc_hd, routed |
@@ -85,16 +86,18 @@ architecture's targets):
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Half-step unit against half a code step | <= 0.05 step | 0.016 | 0.032 | 0.007 | dac | eq_core extracted |
-| SAR's first decision over the bias start-up | >= 1.3 | 1.78 | 1.37 | 2.49 | startup | eq_core extracted |
-| Model's smallest peaking step between codes | >= 0.15 dB | 0.522 | 0.337 | 0.916 | model | model |
-| Monitor's threshold range, referred to outp - outn | >= 360 mV | 411.9 | 453.2 | 379.5 | threshold | eq_core extracted |
-| Monitor's largest threshold step | <= 16 mV | 13.40 | 14.75 | 12.35 | threshold | eq_core extracted |
+| Half-step unit against half a code step | <= 0.05 step | 0.010 | 0.018 | 0.007 | dac | eq_core extracted |
+| Offset DAC's step over the slope codes, least and largest (largest over least) | 2.07-3.1 mV (<= 1.5) | 2.47-2.81 (1.135) | 2.34-2.85 (1.218) | 2.59-2.94 (1.136) | dac | eq_core extracted |
+| Offset DAC's step from code 15 to 16 over the mean step, 20 samples, slope code 4: sigma, and every sample | <= 0.08; 0.8-1.2 | 0.058; 0.898-1.128 | - | - | dac_carry | eq_core extracted |
+| SAR's first decision over the bias start-up | >= 1.3 | 1.76 | 1.49 | 2.15 | startup | eq_core extracted |
+| Model's smallest peaking step between codes | >= 0.15 dB | 0.547 | 0.346 | 0.941 | model | model |
+| Monitor's threshold range, referred to outp - outn | >= 360 mV | 412.0 | 452.7 | 378.9 | threshold | eq_core extracted |
+| Monitor's largest threshold step | <= 16 mV | 13.40 | 14.74 | 12.33 | threshold | eq_core extracted |
 | Monitor's threshold steps of the wrong sign | 0 | 0 | 0 | 0 | threshold | eq_core extracted |
 | Power the monitor adds | <= 0.3 mW | 0.130 | - | - | threshold | schematic blocks |
 | Load the monitor adds on outp or outn, route included | <= 10 fF | 7.79 | 7.74 | 7.82 | threshold | schematic blocks |
 | Monitor's disagreements 3 steps inside the eye's edges (30 decisions each) | 0 | 0 | 0 | 0 | monitor | eq_core extracted |
-| The same on the rails, the smaller count | >= 1 | 6 | 6 | 7 | monitor | eq_core extracted |
+| The same on the rails, the smaller count | >= 1 | 6 | 6 | 8 | monitor | eq_core extracted |
 | Adapted code's eye over the best code's, same clock phase (model figure, transistor inputs) | >= 0.95 | 1.000 (code 4) | 1.000 (code 5) | 1.000 (code 2) | adapt | eq_core extracted, controller in Icarus |
 | Adaptation time | <= 140 us | 134.9 | 134.9 | 134.9 | adapt | RTL, Icarus |
 | Controller area after the flow (reported) | - | 6267 um2, 611 cells | | | flow | routed |
@@ -102,18 +105,19 @@ architecture's targets):
 At the crossings (`signoff/crossings.toml`, the project's own rows at the specification's limits,
 every block schematic) the same run ended with SIGNOFF PASS:
 
-| Corner | Peaking, code 7 | Span | DAC range | CMFB PM | Start-up | Half-step | First decision over start-up |
-|---|---|---|---|---|---|---|---|
-| tt | 11.02 dB | 10.19 dB | 49.8 mV | 83.0 deg | 0.247 us | 0.016 | 1.78 |
-| ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.40 | 10.64 | 41.8 | 82.5 | 0.266 | 0.032 | 1.66 |
-| ff_hot_low (ff, 1.71 V, 105 C, passives low) | 9.41 | 7.78 | 52.2 | 84.9 | 0.191 | 0.004 | 2.30 |
-| ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.37 | 9.30 | 43.1 | 83.7 | 0.214 | 0.031 | 2.06 |
-| ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.28 | 11.99 | 34.7 | 81.0 | 0.304 | 0.017 | 1.45 |
+| Corner | Peaking, code 7 | Span | DAC range | DAC step, least-largest (ratio) | CMFB PM | Start-up | Half-step | First decision over start-up |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.03 dB | 10.19 dB | 37.7 mV | 2.52-2.82 mV (1.120) | 82.8 deg | 0.251 us | 0.010 | 1.76 |
+| ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.41 | 10.65 | 34.4 | 2.29-2.62 (1.141) | 82.3 | 0.268 | 0.017 | 1.64 |
+| ff_hot_low (ff, 1.71 V, 105 C, passives low) | 9.42 | 7.76 | 38.5 | 2.57-2.96 (1.153) | 84.7 | 0.218 | 0.006 | 2.01 |
+| ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.38 | 9.29 | 32.8 | 2.19-2.34 (1.071) | 83.5 | 0.237 | 0.015 | 1.85 |
+| ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.30 | 12.01 | 34.2 | 2.28-2.99 (1.313) | 80.8 | 0.288 | 0.024 | 1.53 |
 
-CI's time is stated as two figures from a clean-clone run: the wall time on an idle machine and the
-sum of the run times, which does not depend on the load. Neither has been recorded yet. The two
-clean-clone runs so far were made on a loaded machine and took 42 min 3 s and 37 min 49 s of wall
-time on 8 cores. The datasheet's section "CI and its cost" has what those runs measured.
+CI's time, from the same run on an otherwise idle 8-core machine: 22 min 11 s of wall time, and
+155 CPU-minutes, the user and system time of every process that `.ci/run` started (`/usr/bin/time`),
+which does not depend on the load. The signoff runs alone add up to 155.5 minutes. The commit before
+the offset DAC was redrawn used 153 CPU-minutes in a clean clone on the same machine. The datasheet's
+section "CI and its cost" gives the time of each bench.
 
 The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
 them, records outside CI, and the plots with the runs that drew them.
@@ -198,8 +202,10 @@ Longer records, outside CI (the datasheet has their results and commands):
     make body-compare JOBS=3   # body floating against tied to VSS (a patched copy in build/body_tied/):
                                # peaking, PSRR, THD and the body bench at codes 0-7, tt; table in
                                # build/body_compare/table.md, plot doc/thd_vs_code.png (~12 min on 3 cores)
-    make model-offset          # offset after calibration on the model, 10,000 draws a code, tt
-                               # (doc/offset_hist_model.png); model-eye: PRBS15 eye on the model after it
+    make model-offset JOBS=3   # offset after calibration on the model with the DAC's unit mismatch, 10,000
+                               # draws a code at tt, ss_cold and ff_hot (doc/offset_hist_model.png, ~30 min);
+                               # model-eye: PRBS15 eye on the model after it
+    make calib-corners         # calib at ss_cold and ff_hot, 20 mismatch samples each (~40 min on 8 cores)
     make model-psrr            # PSRR 10-500 MHz on the model, 20 mismatch samples (doc/psrr_model.png)
     make model-adapt           # adaptive slope on the model: fits at tt, ss_cold and ff_hot, then the controller's
                                # scan over channels of 6-12 dB with 20 offset seeds (build/model/adapt.json, ~2 min)

@@ -74,7 +74,7 @@ cal_done low, dac kept); raise cal_en again.
 
 - **Supply.** One VDD for the analog top. The supply current is 2.42 mA at tt with the clock stopped
   (`peaking` bench's operating point, schematic, the body-comparison run below, which predates the eye
-  monitor); with the clock and PRBS7 data running the power is 4.43 mW at tt (figures below), the eye
+  monitor); with the clock and PRBS7 data running the power is 4.50 mW at tt (figures below), the eye
   monitor in reset. The monitor adds 0.13 mW at tt while it probes (`threshold`).
 - **Clock.** 100 MHz from your clock source; the benches drive it through 50 ohm with 100 ps edges.
   The comparator decides on a rising edge; its SR latch holds the decision about 1 ns later.
@@ -144,9 +144,9 @@ millivolts depends on the corner. Multiply eye_steps by the mean step to read th
 
 | Corner | Mean step | Largest step | Threshold at +31 / -32 | eye_steps (x mean step) | Eye at the adapted code, clock phase | Adapted code |
 |---|---|---|---|---|---|---|
-| tt | 13.28 mV | 13.40 mV | +411.9 / -425.0 mV | 41 (544.7 mV) | 562.5 mV | 4 |
-| ss_cold | 14.61 mV | 14.75 mV | +453.2 / -467.4 mV | 45 (657.6 mV) | 673.9 mV | 5 |
-| ff_hot | 12.24 mV | 12.35 mV | +379.5 / -391.6 mV | 36 (440.6 mV) | 450.9 mV | 2 |
+| tt | 13.28 mV | 13.40 mV | +412.0 / -424.7 mV | 42 (557.8 mV) | 568.7 mV | 4 |
+| ss_cold | 14.61 mV | 14.74 mV | +452.7 / -467.5 mV | 45 (657.3 mV) | 674.8 mV | 5 |
+| ff_hot | 12.22 mV | 12.33 mV | +378.9 / -390.9 mV | 37 (452.1 mV) | 462.4 mV | 2 |
 
 eye_steps reads one or two steps below the eye at the clock phase, because
 each edge is found to one step. The adapted code's eye is at least 95 % of the best code's at the same
@@ -178,7 +178,7 @@ Timing, with clk at 100 MHz:
 - cal_done rises at E0+61, 63 to 64 cycles (0.63-0.64 us) after cal_en.
 
 You may raise `cal_en` at the end of the supply ramp: the first decision comes 0.44-0.45 us after
-cal_en, at least 1.3 times the slowest bias start-up (0.251 us at ss_cold); the `calib` and `top`
+cal_en, at least 1.3 times the slowest bias start-up (0.296 us at ss_cold); the `calib` and `top`
 benches raise cal_en there. The residual offset after calibration is about half a DAC step at worst
 (see "Offset DAC" below for the step and the runs at each corner).
 
@@ -200,9 +200,9 @@ follows it:
   systematic error, and the units are six times the area of the first design's, so its spread is
   about half.
 
-The input-referred step at each slope code (`dac`, the mean over the 31 codes; eq_core extracted,
-the other blocks schematic; the CI run for the three corners and `signoff/crossings.toml` for the
-others):
+The input-referred step at each slope code (`dac`, the mean over the 31 codes; the CI run, with
+eq_core extracted at the three corners of `smirel.toml` and every block schematic at the crossings of
+`signoff/crossings.toml`):
 
 | Corner | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Largest over smallest | Range |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -219,6 +219,15 @@ design's was 2.45-4.94 mV, a band of 2.0). The step at the major carry over the 
 0.993-0.999 at every code and corner without mismatch, and over 20 mismatch samples at tt
 (`dac_carry`, slope code 4) it has a sigma of 0.058, every sample within 0.896-1.125. The DAC adds
 0.07 mW to the supply power at tt (4.50 against 4.43 mW, `power`).
+
+The residual offset after calibration, worst of 20 seeds at slope code 4 (`calib`, eq_core
+extracted, the controller in d_cosim), is 1.18 mV at tt (the CI run), 1.09 mV at ss_cold and
+1.38 mV at ff_hot (`make calib-corners`), against 1.82, 1.14 (5 seeds) and 2.52 mV with the first
+DAC. The model counts the tail that 20 seeds cannot: over 10,000 dies a slope code, with each die's
+DAC drawn from the kit's mismatch, the worst is 2.01 / 2.16 / 2.26 mV at tt / ss_cold / ff_hot and
+none is above 3 mV ("The model", below). The shared unit reference varies by 4-6 % a die (sigma),
+which scales that die's step and range alike: a -1 sigma die at ss_rc_low keeps a range of about
+31 mV.
 
 ### Reset
 
@@ -241,55 +250,60 @@ fixed-code mode with the eye monitor present and mon_en low, except the monitor'
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run (bench) |
 |---|---|---|---|---|---|---|
-| Peaking at code 7, 1 GHz over 20 MHz | >= 6 dB | 10.90 dB | 11.96 dB | 9.59 dB | extracted | CI (peaking) |
-| Peaking span, codes 0-7 | >= 3 dB | 10.34 dB | 11.73 dB | 8.13 dB | extracted | CI (peaking) |
+| Peaking at code 7, 1 GHz over 20 MHz | >= 6 dB | 10.92 dB | 11.97 dB | 9.61 dB | extracted | CI (peaking) |
+| Peaking span, codes 0-7 | >= 3 dB | 10.34 dB | 11.75 dB | 8.10 dB | extracted | CI (peaking) |
 | Drawn stage alone, peaking at code 7 | >= 6 dB | 11.07 dB | 12.16 dB | 9.75 dB | extracted | CI, `eq_core.toml` (core_ac) |
-| Eye at the comparator input, best code | >= 100 mV | 565 mV (4) | 676 mV (5) | 453 mV (2) | extracted | CI (eye) |
-| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.82 mV | | | extracted | CI (calib) |
-| Offset before trim, 20 seeds | printed | 0.19-14.6 mV | | | extracted | CI (calib) |
+| Eye at the comparator input, best code | >= 100 mV | 571 mV (4) | 677 mV (5) | 465 mV (2) | extracted | CI (eye) |
+| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.18 mV | 1.09 mV | 1.38 mV | extracted | CI (calib) at tt; `make calib-corners` at ss_cold and ff_hot |
+| Offset before trim, 20 seeds | printed | 0.31-10.7 mV | | | extracted | CI (calib) |
 | Calibration time | <= 1 us | 0.635 us | 0.635 us | 0.635 us | extracted | CI (calib at tt, top) |
 | First SAR decision after cal_en | | 0.445 us | | | extracted | CI (calib) |
-| First decision over the bias start-up (project row) | >= 1.3 | 1.78 | 1.37 | 2.49 | extracted | CI (startup) |
-| DAC range, input-referred, least side and code | >= 30 mV | 49.0 mV | 37.0 mV | 53.1 mV | extracted | CI (dac) |
-| Half-step unit, off half a code step, worst code | <= 0.05 step | 0.016 | 0.032 | 0.007 | extracted | CI (dac) |
-| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 40.4 dB | | | extracted | CI (psrr) |
-| CMFB phase margin | >= 55 deg | 82.1 deg | 80.2 deg | 84.5 deg | extracted | CI (cmfb) |
-| Bias start-up after the supply ramp | <= 1 us | 0.247 us | 0.321 us | 0.177 us | extracted | CI (startup) |
-| Supply power, clock and data running | <= 7 mW | 4.43 mW | | | extracted | CI (power) |
+| First decision over the bias start-up (project row) | >= 1.3 | 1.76 | 1.49 | 2.15 | extracted | CI (startup) |
+| DAC range, input-referred, least side and code | >= 30 mV | 37.1 mV | 35.1 mV | 38.8 mV | extracted | CI (dac) |
+| DAC step over the slope codes, least-largest (project rows: 2.07-3.1 mV, ratio <= 1.5) | | 2.47-2.81 mV (1.135) | 2.34-2.85 mV (1.218) | 2.59-2.94 mV (1.136) | extracted | CI (dac) |
+| DAC step from code 15 to 16 over the mean step, 20 seeds, code 4: sigma; every seed (project rows) | <= 0.08; 0.8-1.2 | 0.058; 0.898-1.128 | | | extracted | CI (dac_carry) |
+| Half-step unit, off half a code step, worst code | <= 0.05 step | 0.010 | 0.018 | 0.007 | extracted | CI (dac) |
+| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 39.5 dB | | | extracted | CI (psrr) |
+| CMFB phase margin | >= 55 deg | 81.9 deg | 80.1 deg | 84.3 deg | extracted | CI (cmfb) |
+| Bias start-up after the supply ramp | <= 1 us | 0.250 us | 0.296 us | 0.205 us | extracted | CI (startup) |
+| Supply power, clock and data running | <= 7 mW | 4.50 mW | | | extracted | CI (power) |
 | Slope code that `top` chooses | | 4 | 5 | 2 | extracted | CI (top) |
 | Bit errors, whole circuit, 127 decisions, at that code | 0 | 0 | 0 | 0 | extracted, controller in d_cosim | CI (top) |
-| THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -42.8 dBc | | | extracted | CI (thd) |
-| Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 mV | | | extracted | CI (noise) |
+| THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -43.1 dBc | | | extracted | CI (thd) |
+| Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.210 mV | | | extracted | CI (noise) |
 | Input short on-resistance, transient fixture | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | extracted | CI (top) |
 | eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | layout | CI, `eq_core.toml` |
-| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.276 dB | 0.268 dB | 0.266 dB | model against extracted | CI (model) |
-| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.522 dB | 0.337 dB | 0.916 dB | model | CI (model) |
+| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.208 dB | 0.273 dB | 0.139 dB | model against extracted | CI (model) |
+| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.547 dB | 0.346 dB | 0.941 dB | model | CI (model) |
 | Controller's bench failures / reset test unknown outputs | 0 / 0 | 0 of 7552 / 0 | | | RTL in Icarus | CI (logic, reset) |
 | Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 0.527, 0.737 ns; 3.909, 0.096 ns | | | sky130_fd_sc_hd, routed | CI (flow) |
-| Monitor's threshold range / largest step (project rows) | >= 360 / <= 16 mV | 411.9 / 13.40 mV | 453.2 / 14.75 mV | 379.5 / 12.35 mV | extracted | CI (threshold) |
+| Monitor's threshold range / largest step (project rows) | >= 360 / <= 16 mV | 412.0 / 13.40 mV | 452.7 / 14.74 mV | 378.9 / 12.33 mV | extracted | CI (threshold) |
 | Monitor's added power / load a side (project rows) | <= 0.3 mW / <= 10 fF | 0.130 mW / 7.79 fF | - / 7.74 fF | - / 7.82 fF | extracted | CI (threshold) |
-| Monitor inside / on the rails, counts of 30 (project rows) | 0 / >= 1 | 0 / 6 | 0 / 6 | 0 / 7 | extracted | CI (monitor) |
+| Monitor inside / on the rails, counts of 30 (project rows) | 0 / >= 1 | 0 / 6 | 0 / 6 | 0 / 8 | extracted | CI (monitor) |
 | Adapted code, its eye over the best code's (project row) | >= 0.95 | 4, 1.000 | 5, 1.000 | 2, 1.000 | model figure, transistor inputs | CI (adapt) |
 
 The input short's on-resistance reads 871 ohm at tt from an operating point of the same fixture; the
 transient fixture's 922 ohm is an average of its current over 1.9-2.0 us of the receive deck.
 
-Calibration off the typical corner (once, outside CI, eq_core extracted, code 4):
-`signoff sim signoff/smirel.toml calib --corner ff_hot --samples 20 -j 4` gives 2.52 mV worst after
-trim, `--corner ss_cold --samples 5` 1.14 mV. At ff_hot the DAC's input-referred step is about 5.0 mV,
-so the rounding's half step, 2.5 mV, is most of the 3 mV limit there.
+Calibration off the typical corner (`make calib-corners`, outside CI, 2026-12-21, the commit of
+the CI run, eq_core extracted, slope code 4, 20 mismatch samples at each corner; 20 min 53 s on 5
+jobs beside the model's offset record, 101.6 CPU-minutes): after trim, worst 1.09 mV at ss_cold
+(0.30-1.09 mV; before trim up to 7.7 mV) and 1.38 mV at ff_hot (0.11-1.38 mV; before trim up to
+16.2 mV), calibration 0.635 us at both. With the first DAC the same runs gave 2.52 mV at ff_hot
+(its step there was about 5.0 mV) and 1.14 mV of 5 seeds at ss_cold.
 
 At the crossings (`signoff/crossings.toml`, every block schematic, the same CI run: ss, 1.71 V, -20 C
 with passives typical or low; ff, 1.71 V, 105 C, passives low; ff, 1.89 V, -20 C, passives high):
-peaking at code 7 9.41-12.28 dB, span 7.78-11.99 dB, DAC range 34.7-52.2 mV, CMFB phase margin
-81.0-84.9 deg, start-up 0.191-0.304 us, the first decision 1.45-2.30 times the start-up. The README's results table gives each corner.
+peaking at code 7 9.42-12.30 dB, span 7.76-12.01 dB, DAC range 32.8-38.5 mV, the DAC's step 2.19-2.99 mV
+(largest over smallest at one corner at most 1.313), CMFB phase margin 80.8-84.7 deg, start-up
+0.218-0.288 us, the first decision 1.53-2.01 times the start-up. The README's results table gives each corner.
 
 ![Eye at the comparator input at tt](eye_tt.png)
 
 Both plots (`peaking_tt.png` above, `eye_tt.png`): `tools/plots.py` from the `peaking` and `eye` benches
 at tt with eq_core extracted, drawn from the run folders of the clean-clone CI run (2026-12-21, the
 eye monitor in reset; `make`'s main job draws them from its own `signoff sim` runs): peaking at code 7
-10.90 dB, eye 565 mV at code 4.
+10.92 dB, eye 571 mV at code 4.
 
 ### The CI run
 
@@ -305,15 +319,18 @@ model's rows compare `model/smirel_model.py`, fitted at each corner to block sim
 netlists, with the extracted stage. The logic's rows come from Icarus and the stock OpenROAD flow.
 
 The run ended with `SIGNOFF PASS crossings`, `SIGNOFF PASS eq_core` and `SIGNOFF PASS smirel`.
-`signoff/pending` is empty, and the project's 250 tests passed. signoff's own table words every row
+No row was pending (the run's `signoff/pending` was empty; it has since taken one target of the
+project's own that is missed, PSRR's 40 dB, under a key that names no configuration), and the
+project's 276 tests passed. signoff's own table words every row
 of `smirel.toml` as "met on the schematic", because eight of its nine blocks are schematic. The Source
 column above says which block was drawn.
 
-The five planted faults are all caught:
+The six planted faults are all caught:
 
 | Fault | What it plants | Caught by |
 |---|---|---|
 | `dac_msb_crossed` | offset DAC bits 4 and 3 crossed | row dac_range |
+| `dac_tracking_gate_on_vth` | the offset DAC's tracking device with its gate on its threshold reference | row dac_step_ratio |
 | `slope_tap4_on_tap3` | a slope tap wired to its neighbour | the model's row model_code_step |
 | `logic_last_vote` | the majority replaced by the third vote | row logic_bench |
 | `logic_edge_one_side` | the monitor's lower edge searched on its own side of zero only | row logic_bench |
@@ -327,10 +344,10 @@ clock by the comparators' measured aperture and probes inside the eye's upper ed
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Scanned eye at the chosen code | 562 mV (4) | 674 mV (5) | 451 mV (2) | top |
+| Scanned eye at the chosen code | 569 mV (4) | 675 mV (5) | 463 mV (2) | top |
 | Trimmed DAC code | 15 | 15 | 15 | top |
-| Comparators' aperture after the clock edge | 115 ps | 150 ps | 95 ps | monitor |
-| Monitor's probe threshold, inside the upper edge | 225 mV in 277 mV | 277 mV in 326 mV | 171 mV in 215 mV | monitor |
+| Comparators' aperture after the clock edge | 115 ps | 155 ps | 95 ps | monitor |
+| Monitor's probe threshold, inside the upper edge | 239 mV in 281 mV | 277 mV in 327 mV | 183 mV in 221 mV | monitor |
 
 ## The body technique: floating against tied
 
@@ -425,8 +442,8 @@ parameter outside its physical range. About 25 s a corner.
 | R_L, each side | 441 ohm | 491 ohm | 394 ohm |
 | C_L, each side | 129 fF | 132 fF | 126 fF |
 | R_deg, code 0 to code 7 | 80 to 708 ohm | 64 to 782 ohm | 123 to 627 ohm |
-| Offset DAC step, input-referred, over the codes | 3.25-3.52 mV | 2.45-3.49 mV | 3.54-4.87 mV |
-| Half-step unit, in steps | 0.511-0.516 | 0.526-0.532 | 0.493-0.499 |
+| Offset DAC step, input-referred, over the codes | 2.47-2.81 mV | 2.34-2.86 mV | 2.59-2.94 mV |
+| Half-step unit, in steps | 0.503-0.510 | 0.512-0.518 | 0.493-0.497 |
 
 Run: `signoff sim signoff/smirel.toml model --corner C` for each corner, as `make model-adapt` runs it
 (2026-12-21, with the eye monitor in the top, eq_core extracted); the CI run checks
@@ -441,22 +458,23 @@ StrongARM alone, its threshold found by a slow ramp, 20 samples; 8.17 mV at its 
 DAC's mean step from the model bench; the input noise from .noise (`benches/model_noise.sp`,
 0.128-0.213 mV rms over the codes at tt, an estimate). The offset DAC comes from its own fixture,
 `benches/model_dac.sp` (its output currents with outp and outn held at their common mode, 20
-samples): each bit's nominal weight as measured (the step from code 15 to 16 is 0.82-0.92 of the
+samples): each bit's nominal weight as measured (the step from code 15 to 16 is 0.99-1.01 of the
 mean step), each bit's and the half-step unit's own mismatch, and that of the unit reference which
 they share. Each die draws its own DAC; the model runs the 5-bit keep/clear search against that
 DAC's real output, with a majority of three and the half-step release, on 10,000 draws a slope code
 (fixed seed 20261220). Over the 80,000 draws of a corner:
 
-| Corner | Worst | 99.9th percentile | Above 1.5 mV | Above 3 mV | Ideal DAC: worst |
-|---|---|---|---|---|---|
-| tt | 3.23 mV (code 6) | 2.11 mV | 12.0 % | 1 draw | 2.15 mV |
-| ss_cold | 3.01 mV (code 6) | 2.05 mV | 2.9 % | 1 draw | 2.21 mV |
-| ff_hot | 3.56 mV (code 4) | 2.81 mV | 32.0 % | 23 draws | 2.78 mV |
+| Corner | Worst | 99.9th percentile | Above 1.5 mV | Above 3 mV | Ideal DAC: worst | Unit reference, sigma a die |
+|---|---|---|---|---|---|---|
+| tt | 2.01 mV (code 7) | 1.64 mV | 0.53 % | none | 1.74 mV | 4.9-5.0 % (3.5 % at code 7) |
+| ss_cold | 2.16 mV (code 7) | 1.65 mV | 0.53 % | none | 1.73 mV | 5.7-5.9 % (4.0 %) |
+| ff_hot | 2.26 mV (code 4) | 1.73 mV | 1.6 % | none | 1.85 mV | 4.0 % (2.9 %) |
 
-Every worst draw trimmed to DAC code 15: a die whose step at the major carry is long keeps more
-than half a step. Twenty transistor seeds (`calib`) are too few to show this tail; expect about
-three dies in 10,000 above 3 mV at ff_hot with today's DAC (Smirel design notes, "Offset trim's
-tail on the model").
+Run: `make model-offset JOBS=3` (2026-12-21, the netlists of the CI run, 30 min 30 s beside
+`make calib-corners`, 81 CPU-minutes). Every worst draw trimmed to DAC code 15. No draw of the 80,000
+at any corner is above 3 mV. The first DAC left 1, 1 and 23 draws above 3 mV at tt, ss_cold and
+ff_hot, and 12.0, 2.9 and 32.0 % above 1.5 mV, because its step at the major carry fell 12 % short
+and its step reached 4.9 mV at ff_hot (Smirel design notes, "Offset trim's tail on the model").
 
 ![Offset after calibration, model with the DAC's unit mismatch, worst slope code at tt, ss_cold and ff_hot](offset_hist_model.png)
 
@@ -465,7 +483,7 @@ tail on the model").
 .noise as a seeded Gaussian, the worst residual offset of the tt offset record (+3.23 mV, from code
 6, applied as a conservative case), sampled at the best phase. At tt the model's best code is 4, as the
 transistor scan of `top` chooses; clean eye 582 mV (the transistor `eye` bench, PRBS7: 567 mV before the eye
-monitor was added, 565 mV with it), with
+monitor was added, 565 mV with it, 571 mV with the redrawn offset DAC), with
 noise (0.54 mV rms at the output) and the offset 579 mV; 0 bit errors in 32,767.
 
 **PSRR against frequency** (`make model-psrr`). The supply fixture `benches/model_supply.sp` gives the
@@ -478,7 +496,7 @@ code 31; the fixture's own least values are 40.87, 47.34 and 41.31 dB, and the `
 
 What the model leaves out: it is linear (no THD), has no comparator noise or kickback, treats the
 channel's resistors as noiseless, and its supply rejection is at slope code 7 only, as in the `psrr`
-bench. The offset record ran at tt, ss_cold and ff_hot (2026-12-21, `JOBS=3`, 30 min, 80 min of
+bench. The offset record ran at tt, ss_cold and ff_hot (2026-12-21, `JOBS=3`, 30 min 30 s, 81 min of
 CPU); the long eye and PSRR ran at tt only (model-psrr under a minute of simulation).
 
 ## Adaptive slope on the model
@@ -514,7 +532,7 @@ every opening is 0 or less the code stays at slope_in (4 here) with eye_steps = 
 
 | Setting | Value | Where it comes from |
 |---|---|---|
-| Threshold step, referred to outp - outn | 13.28 mV (tt), 14.61 mV (ss_cold), 12.24 mV (ff_hot) | the `threshold` bench's mean step at each corner (the clean-clone CI run), the Makefile defaults `ADAPT_STEP_tt`, `ADAPT_STEP_ss_cold`, `ADAPT_STEP_ff_hot` |
+| Threshold step, referred to outp - outn | 13.28 mV (tt), 14.61 mV (ss_cold), 12.24 mV (ff_hot) | the `threshold` bench's mean step at each corner (the clean-clone CI run before the offset DAC was redrawn), the Makefile defaults `ADAPT_STEP_tt`, `ADAPT_STEP_ss_cold`, `ADAPT_STEP_ff_hot` |
 | Comparator offsets at the comparator input | sigma 9 mV for the data comparator and 9 mV for the monitor, 20 fixed seeds (seed 20261222) | the StrongARM's threshold, 20 mismatch samples at tt (`benches/model_cmp.sp`, 8.17 mV), rounded up. The monitor's own offset is not measured yet and is taken as equal |
 | Channels | the bench channel's four route sections scaled in length (each section's R and C times L), pads unchanged; L = 0.807, 1.003, 1.202, 1.405 for 6, 8, 10, 12 dB | L solved for the loss at 1 GHz from the transmitter's source voltage to the pins with 105 fF a side; the DC loss is 0 dB. `tests/test_channel.py` judges each in ngspice with the 110 fF stand-in (6.03, 8.03, 10.03, 12.03 dB) |
 | Time grid | 64 samples a UI (7.8 ps) | |
@@ -819,49 +837,52 @@ monitor_power_mw is VDD times the monitor's supply current and ibth, averaged wh
 
 ## CI and its cost
 
-CI's time is stated as two figures from a clean-clone run: the wall time on an idle machine, and the
-sum of the run times, which does not depend on the machine's load. The specification aims at 30
-minutes of wall time, and CI's limit is 120 minutes. Neither figure has been recorded yet. The two
-clean-clone runs so far were made on a loaded machine and did not sum their run times, so their wall
-times depend on that load and do not tell whether CI meets its aim.
+CI is stated by two figures of one clean-clone run: its wall time on an idle machine, and its CPU
+time, which does not depend on the load. The specification aims at 30 minutes of wall time, and CI's
+limit is 120 minutes.
 
-The first run (`.ci/run`, 8 cores, empty HOME, 2026-12-21) took 42 min 3 s of wall time on the loaded
-machine. The second (`.ci/run`, empty HOME, ../shared beside the clone) ran sources that differ from
-the first only in documents and a deck comment. It took 37 min 49 s, also loaded, and gave the same
-figures to the last digit printed.
+The run behind every CI figure in this datasheet (`.ci/run` wrapped in `/usr/bin/time -v`, a fresh
+clone with ../shared beside it, empty HOME, 8 cores, 2026-12-21; the machine ran nothing else but a
+few seconds of one scratch operating point) took **22 min 11 s** of wall time and **155.3 CPU-minutes**
+(9,184 s user and 137 s system time over every process that `.ci/run` started). The commit before
+the offset DAC was redrawn, run the same way in a fresh clone on the same machine the same day,
+took 153.0 CPU-minutes (9,049 s user, 133 s system); its wall time, 28 min 53 s, is not comparable,
+because other simulations shared the machine. The redrawn DAC adds 1.5 % of CPU: 29 more devices in
+every whole-circuit bench, the 20 samples of `dac_carry` and a fifth planted fault.
 
-In the first run, the Python packages (already present), the build and the well reading took about
-15 s. Then `smirel.toml` ran for 41 min 46 s, its four planted faults 99 s of it, while the project's
-tests (3 min 46 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. The critical path
-is `top`. signoff runs the specification's rows in the locked table's order, so `top` starts once the
-20 `calib` seeds and the three `eye` corners have taken the cores (21 minutes in for the first run, 19
-for the second). Its receive deck (2.1 us, the controller in d_cosim) then took about 17 minutes a
-corner.
+`smirel.toml` ran for 20 min 1 s of checks and 109 s of planted faults, while the project's tests
+(1 min 32 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. Each run's own wall time,
+from its folder's files (the deck or command written at its start, its log at its end), summed by
+bench over the corners and samples:
 
-Wall time by run in the first run, on the loaded machine with every core busy:
+| Bench | Runs | Sum of the runs' wall times |
+|---|---|---|
+| calib | 20 samples | 58.6 min |
+| top | 3 corners (each with its eight scan decks side by side) | 30.9 min |
+| eye | 3 | 21.0 min |
+| monitor | 3 | 13.1 min |
+| adapt | 3 | 7.8 min |
+| the controller's flow | 1 | 5.3 min |
+| threshold | 3 | 3.0 min |
+| dac in `crossings.toml` | 5 | 2.9 min |
+| thd | 1 | 2.3 min |
+| model | 3 | 2.3 min |
+| dac_carry | 20 samples | 1.6 min |
+| dac | 3 | 1.4 min |
+| power | 1 | 1.3 min |
+| psrr | 20 samples | 1.0 min |
+| every other bench | | 3.1 min |
+| all 123 runs | | 155.5 min |
 
-| Run | Wall time |
-|---|---|
-| calib | 7-8 min a seed |
-| eye | about 12 min a corner |
-| top | about 19 min a corner |
-| monitor | about 8 min a corner |
-| adapt | about 4-5 min a corner |
-| threshold | about 2 min a corner |
-| the controller's flow | 9 min |
-| thd | 5 min |
-| power | 3 min |
-| model | 1-3 min |
-| dac | 1 min |
-| every other run | under 20 s |
-
-Every core was busy for about the first 25 minutes, and 3 to 6 runs for the rest. That makes about
-250 CPU-minutes, an estimate from the load and not measured per run. At that estimate a 2-core
-machine would need about two hours, at CI's 120-minute limit. The design notes record what was tried
-against this time ("CI time and the SAR's first decision").
+A 2-core machine would need about 155 / 2, some 80 minutes, within CI's 120-minute limit. The
+design notes record what was tried against CI's time ("CI time and the SAR's first decision").
 
 ## Not yet shown
-The body comparison runs at tt on the schematic only (its section above), and the model's long records
-at tt only. The adaptive slope mode runs on the model only (its section above). Noise is an estimate from .noise (ngspice's devices are silent in transient). THD misses
+The body comparison runs at tt on the schematic only (its section above), and the model's long eye and
+PSRR records at tt only (its offset record runs at three corners). The adaptive slope mode runs on the model only (its section above). Noise is an estimate from .noise (ngspice's devices are silent in transient). THD misses
 the stretch limit at slope codes 0-2 (the row is judged at code 7). The top level between the blocks
-is not drawn: its wire loads are estimates.
+is not drawn: its wire loads are estimates. The worst of 20 seeds of PSRR, 39.5 dB, is 0.5 dB short of
+the architecture's 40 dB target (the limit is 30 dB): the offset DAC's cascode gate carries supply
+ripple, and a capacitor that holds it slows the start-up (Smirel design notes). The step at the DAC's
+major carry has a sigma of 0.058 over `dac_carry`'s 20 seeds and 0.090 over the model fixture's 20
+other seeds, so its true sigma is near the 0.08 target.
