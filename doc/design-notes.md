@@ -702,10 +702,10 @@ CI.
   0.288 us at ff_rc_high, the first decision 1.49 and 1.53 times the start-up (the clean-clone CI
   run), against 0.321 us and 1.37 on the first DAC.
 - **Result against the targets of the Smirel architecture, section 9.** Offset after calibration,
-  worst of 20 seeds: 1.18 mV at tt (CI), 1.09 mV at ss_cold and 1.38 mV at ff_hot (`make calib-
-  corners`); target 2.0 mV, met. The model with the new DAC's mismatch (`make model-offset JOBS=3`):
-  worst 2.01 / 2.16 / 2.26 mV of 80,000 draws at tt / ss_cold / ff_hot, none above 3 mV; target met.
-  The band of the step: 1.37 over codes, corners and crossings; target 1.5, met. Carry: see above.
-  Added power 0.07 mW (target 0.15). Calibration time unchanged, 0.635 us. PSRR 39.5 dB against the
-  40 dB target: missed (above; `signoff/pending`). CI: 155.3 CPU-minutes against 153.0 (+1.5 %,
-  target 15 %).
+  worst of 20 seeds: 1.18 mV at tt (CI), 1.09 mV at ss_cold and 1.38 mV at ff_hot (`make
+  calib-corners`); target 2.0 mV, met. The model with the new DAC's mismatch (`make model-offset
+  JOBS=3`): worst 2.01 / 2.16 / 2.26 mV of 80,000 draws at tt / ss_cold / ff_hot, none above 3 mV;
+  target met. The band of the step: 1.37 over codes, corners and crossings; target 1.5, met. Carry:
+  see above. Added power 0.07 mW (target 0.15). Calibration time unchanged, 0.635 us. PSRR 39.5 dB
+  against the 40 dB target: missed (above; `signoff/pending`). CI: 155.3 CPU-minutes against 153.0
+  (+1.5 %, target 15 %).
