@@ -842,7 +842,7 @@ time, which does not depend on the load. The specification aims at 30 minutes of
 limit is 120 minutes.
 
 The run behind every CI figure in this datasheet (`.ci/run` wrapped in `/usr/bin/time -v`, a fresh
-clone with ../shared beside it, empty HOME, 8 cores, 2026-12-21; the machine ran nothing else but a
+clone with the shared lock folder beside it, empty HOME, 8 cores, 2026-12-21; the machine ran nothing else but a
 few seconds of one scratch operating point) took **22 min 11 s** of wall time and **155.3 CPU-minutes**
 (9,184 s user and 137 s system time over every process that `.ci/run` started). The commit before
 the offset DAC was redrawn, run the same way in a fresh clone on the same machine the same day,
