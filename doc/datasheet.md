@@ -215,9 +215,10 @@ eq_core extracted at the three corners of `smirel.toml` and every block schemati
 | ff_rc_high | 2.46 | 2.39 | 2.33 | 2.28 | 2.30 | 2.45 | 2.99 | 2.95 | 1.313 | 34.2 |
 
 Over every code, corner and crossing the step lies within 2.19-2.99 mV, a band of 1.37 (the first
-design's was 2.45-4.94 mV, a band of 2.0). The step at the major carry over the mean step is
-0.993-0.999 at every code and corner without mismatch, and over 20 mismatch samples at tt
-(`dac_carry`, slope code 4) it has a sigma of 0.058, every sample within 0.896-1.125. The DAC adds
+design's was 2.45-4.94 mV, a band of 2.0). The step at the major carry has no systematic error:
+over the model fixture's 20 samples its mean is 1.002-1.003 of the mean step at slope code 4 at every
+corner. Over the 20 mismatch samples of `dac_carry` at tt (slope code 4) it has a sigma of 0.058, every
+sample within 0.898-1.128. The DAC adds
 0.07 mW to the supply power at tt (4.50 against 4.43 mW, `power`).
 
 The residual offset after calibration, worst of 20 seeds at slope code 4 (`calib`, eq_core

@@ -643,7 +643,7 @@ CI.
 - **The carry's sigma was 0.087 with units of W=4 L=2** (20 samples of `dac_carry`, tt: `signoff sim
   signoff/smirel.toml dac_carry --samples 20`), against the target of 0.08; the carry draws on
   5.6 times a unit's sigma. Fix: W=4 L=3 (six times the old unit's area, and a higher overdrive): 0.058,
-  every sample within 0.896-1.125. The diode bank and the half-step stack took the same geometry,
+  every sample within 0.896-1.125 (0.898-1.128 in the CI run, after the reference's devices grew). The diode bank and the half-step stack took the same geometry,
   and the 1.2 pF MIM on vbg went (the units' gates now hold it); vbg's resistor fell from 20 to
   15 kOhm.
 - **The half-step stack gave 0.46 of a unit** (two W=4 L=2 in series, `dac` at tt). Fix: W=4.3 in the
