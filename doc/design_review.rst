@@ -274,7 +274,7 @@ so and is open.
        W=4 L=3 (six times the area). The step follows the stage (a triode tracking current at slope
        codes 0-6, fixed units at code 7): 2.19-2.99 mV over codes, corners and crossings.
      - ``dac_carry`` with 20 samples at tt (rows dac_carry_sigma and dac_carry): sigma 0.058, every
-       sample 0.897-1.128. ``make model-offset`` on the new DAC: worst 2.01 / 2.16 / 2.26 mV at tt / ss_cold / ff_hot, no draw above 3 mV. ``make calib-corners``:
+       sample 0.898-1.128. ``make model-offset`` on the new DAC: worst 2.01 / 2.16 / 2.26 mV at tt / ss_cold / ff_hot, no draw above 3 mV. ``make calib-corners``:
        worst of 20 seeds 1.09 mV at ss_cold and 1.38 mV at ff_hot (target 2.0 mV). ``calib`` at tt in CI: 0.14-1.18 mV over 20 seeds.
    * - D13. The README's CI time is not this design's
      - The README and the design notes gave 42 and 38 minutes of wall time and called the 30-minute
