@@ -285,9 +285,9 @@ so and is open.
        and the sum of the run times, which does not depend on the load. The README and the datasheet
        ("CI and its cost") give the 42 and 38 minute runs as loaded-machine runs and no longer call
        the aim missed.
-     - The clean-clone CI run of the redrawn offset DAC under ``/usr/bin/time`` on an idle 8-core
-       machine: 22 min 11 s of wall time and 155.3 CPU-minutes; the signoff runs' own wall times add
-       up to 155.5 minutes. The commit before it, in a clean clone on the same machine while other
+     - Clean clones of the redrawn offset DAC under ``/usr/bin/time`` on an idle 8-core machine:
+       22 min 11 s and 155.3 CPU-minutes, and for the final commit 21 min 23 s and 152.0 CPU-minutes
+       (the signoff runs' own wall times add up to 150.9 minutes). The commit before it, in a clean clone on the same machine while other
        simulations shared it: 153.0 CPU-minutes. README and datasheet ("CI and its cost").
    * - S2. Style of the top-level netlist and the README
      - ``spice/smirel.spice`` opened with a paragraph on its ports and cited the first plan. The
@@ -359,4 +359,4 @@ so and is open.
      - CI keeps ``calib`` at tt with 20 seeds. The off-typical seeds and the model's three-corner
        record are make targets with recorded results; the carry's 20 samples run in a short bench of
        their own (``dac_carry``, four operating points a sample).
-     - ``make calib-corners``: worst of 20 seeds 1.09 mV at ss_cold and 1.38 mV at ff_hot, 101.6 CPU-minutes. ``make model-offset``: 81 CPU-minutes. CI's CPU: 155.3 CPU-minutes against 153.0 before the redrawn DAC (+1.5 %).
+     - ``make calib-corners``: worst of 20 seeds 1.09 mV at ss_cold and 1.38 mV at ff_hot, 101.6 CPU-minutes. ``make model-offset``: 81 CPU-minutes. CI's CPU: 152.0-155.3 CPU-minutes against 153.0 before the redrawn DAC.

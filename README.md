@@ -113,11 +113,13 @@ every block schematic) the same run ended with SIGNOFF PASS:
 | ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.38 | 9.29 | 32.8 | 2.19-2.34 (1.071) | 83.5 | 0.237 | 0.015 | 1.85 |
 | ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.30 | 12.01 | 34.2 | 2.28-2.99 (1.313) | 80.8 | 0.288 | 0.024 | 1.53 |
 
-CI's time, from the same run on an otherwise idle 8-core machine: 22 min 11 s of wall time, and
-155 CPU-minutes, the user and system time of every process that `.ci/run` started (`/usr/bin/time`),
-which does not depend on the load. The signoff runs alone add up to 155.5 minutes. The commit before
-the offset DAC was redrawn used 153 CPU-minutes in a clean clone on the same machine. The datasheet's
-section "CI and its cost" gives the time of each bench.
+CI's time on an idle 8-core machine, from a clean clone of the final commit (`.ci/run` under
+`/usr/bin/time`, empty HOME, 2026-12-21; every figure above came out the same as in the run above):
+21 min 23 s of wall time and 152.0 CPU-minutes, the user and system time of every process that
+`.ci/run` started, which does not depend on the load. Each signoff run's own wall time, summed over
+the 123 runs: 150.9 minutes. The commit before the offset DAC was redrawn used 153.0 CPU-minutes in
+a clean clone on the same machine. The datasheet's section "CI and its cost" gives the time of each
+bench.
 
 The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
 them, records outside CI, and the plots with the runs that drew them.

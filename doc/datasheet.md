@@ -842,40 +842,42 @@ CI is stated by two figures of one clean-clone run: its wall time on an idle mac
 time, which does not depend on the load. The specification aims at 30 minutes of wall time, and CI's
 limit is 120 minutes.
 
-The run behind every CI figure in this datasheet (`.ci/run` wrapped in `/usr/bin/time -v`, a fresh
-clone with the shared lock folder beside it, empty HOME, 8 cores, 2026-12-21; the machine ran nothing else but a
-few seconds of one scratch operating point) took **22 min 11 s** of wall time and **155.3 CPU-minutes**
-(9,184 s user and 137 s system time over every process that `.ci/run` started). The commit before
-the offset DAC was redrawn, run the same way in a fresh clone on the same machine the same day,
-took 153.0 CPU-minutes (9,049 s user, 133 s system); its wall time, 28 min 53 s, is not comparable,
-because other simulations shared the machine. The redrawn DAC adds 1.5 % of CPU: 29 more devices in
-every whole-circuit bench, the 20 samples of `dac_carry` and a fifth planted fault.
+A clean clone of the final commit (`.ci/run` wrapped in `/usr/bin/time -v`, the shared lock folder
+beside it, empty HOME, 8 cores, nothing else running, 2026-12-21) took **21 min 23 s** of wall time
+and **152.0 CPU-minutes** (8,981 s user and 139 s system time over every process that `.ci/run`
+started), with the same figures as the run quoted above (which took 22 min 11 s and 155.3
+CPU-minutes on the same machine, a few seconds of one scratch simulation beside it). The commit
+before the offset DAC was redrawn, run the same way in a fresh clone on the same machine the same
+day, took 153.0 CPU-minutes (9,049 s user, 133 s system); its wall time, 28 min 53 s, is not
+comparable, because other simulations shared the machine. The redrawn DAC's 29 more devices in every
+whole-circuit bench, the 20 samples of `dac_carry` and a fifth planted fault cost about as much as
+the run-to-run spread of the CPU time (within 2 %).
 
-`smirel.toml` ran for 20 min 1 s of checks and 109 s of planted faults, while the project's tests
-(1 min 32 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. Each run's own wall time,
-from its folder's files (the deck or command written at its start, its log at its end), summed by
-bench over the corners and samples:
+In the final run `smirel.toml` ran for 19 min 16 s of checks and 114 s of planted faults, while the
+project's tests (2 min 15 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. Each
+run's own wall time, from its folder's files (the deck or command written at its start, its log at
+its end), summed by bench over the corners and samples:
 
 | Bench | Runs | Sum of the runs' wall times |
 |---|---|---|
-| calib | 20 samples | 58.6 min |
-| top | 3 corners (each with its eight scan decks side by side) | 30.9 min |
-| eye | 3 | 21.0 min |
-| monitor | 3 | 13.1 min |
-| adapt | 3 | 7.8 min |
-| the controller's flow | 1 | 5.3 min |
-| threshold | 3 | 3.0 min |
-| dac in `crossings.toml` | 5 | 2.9 min |
-| thd | 1 | 2.3 min |
-| model | 3 | 2.3 min |
-| dac_carry | 20 samples | 1.6 min |
-| dac | 3 | 1.4 min |
-| power | 1 | 1.3 min |
-| psrr | 20 samples | 1.0 min |
-| every other bench | | 3.1 min |
-| all 123 runs | | 155.5 min |
+| calib | 20 samples | 57.1 min |
+| top | 3 corners (each with its eight scan decks side by side) | 28.3 min |
+| eye | 3 | 21.3 min |
+| monitor | 3 | 11.3 min |
+| adapt | 3 | 6.6 min |
+| the controller's flow | 1 | 5.0 min |
+| dac in `crossings.toml` | 5 | 3.8 min |
+| threshold | 3 | 3.2 min |
+| model | 3 | 2.7 min |
+| thd | 1 | 2.6 min |
+| dac | 3 | 1.7 min |
+| power | 1 | 1.6 min |
+| dac_carry | 20 samples | 1.5 min |
+| psrr | 20 samples | 1.2 min |
+| every other bench | | 3.2 min |
+| all 123 runs | | 150.9 min |
 
-A 2-core machine would need about 155 / 2, some 80 minutes, within CI's 120-minute limit. The
+A 2-core machine would need about 152 / 2, some 80 minutes, within CI's 120-minute limit. The
 design notes record what was tried against CI's time ("CI time and the SAR's first decision").
 
 ## Not yet shown

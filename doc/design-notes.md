@@ -707,5 +707,5 @@ CI.
   JOBS=3`): worst 2.01 / 2.16 / 2.26 mV of 80,000 draws at tt / ss_cold / ff_hot, none above 3 mV;
   target met. The band of the step: 1.37 over codes, corners and crossings; target 1.5, met. Carry:
   see above. Added power 0.07 mW (target 0.15). Calibration time unchanged, 0.635 us. PSRR 39.5 dB
-  against the 40 dB target: missed (above; `signoff/pending`). CI: 155.3 CPU-minutes against 153.0
-  (+1.5 %, target 15 %).
+  against the 40 dB target: missed (above; `signoff/pending`). CI: 155.3 and, for the final commit, 152.0
+  CPU-minutes against 153.0 (target: at most 15 % more).
