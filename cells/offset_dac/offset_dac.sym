@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -60 -150 60 -150 {}
-L 4 -60 150 60 150 {}
-L 4 -60 -150 -60 150 {}
-L 4 60 -150 60 150 {}
+L 4 -60 190 60 190 {}
+L 4 -60 -150 -60 190 {}
+L 4 60 -150 60 190 {}
 B 5 -82.5 -132.5 -77.5 -127.5 {name=VDD dir=inout}
 L 7 -80 -130 -60 -130 {}
 T {VDD} -55 -134 0 0 0.2 0.2 {}
@@ -54,5 +54,11 @@ T {outp} -55 106 0 0 0.2 0.2 {}
 B 5 -82.5 127.5 -77.5 132.5 {name=outn dir=inout}
 L 7 -80 130 -60 130 {}
 T {outn} -55 126 0 0 0.2 0.2 {}
-T {@symname} -60 155 0 0 0.25 0.25 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=chg dir=in}
+L 7 -80 150 -60 150 {}
+T {chg} -55 146 0 0 0.2 0.2 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=kick dir=in}
+L 7 -80 170 -60 170 {}
+T {kick} -55 166 0 0 0.2 0.2 {}
+T {@symname} -60 195 0 0 0.25 0.25 {}
 T {@name} -60 -175 0 0 0.25 0.25 {}
