@@ -20,9 +20,9 @@
 
 .param tr0=10n trise=200n tclk=10n
 * runs 1-3: the supply ramp (ramp=1), released at its end; run 4: the supply steady and pd high from
-* the operating point (ramp=0) until tpd; its fall reaches the window's count pd_sync_cycles later
+* the operating point (ramp=0) until tpd; its fall reaches the window's count pd_sync_stages later
 .param ramp=1 tpd=250n
-.param trel={ramp > 0.5 ? tr0+trise : tpd+pd_sync_cycles*tclk}
+.param trel={ramp > 0.5 ? tr0+trise : tpd+pd_sync_stages*tclk}
 .param code=7
 VDD VDD 0 pwl(0 {(1-ramp)*vdd} {tr0} {(1-ramp)*vdd} {tr0+trise} {vdd})
 Vhi vhi 0 pwl(0 {(1-ramp)*vdd} {tr0} {(1-ramp)*vdd} {tr0+trise} {vdd})

@@ -709,3 +709,53 @@ CI.
   see above. Added power 0.07 mW (target 0.15). Calibration time unchanged, 0.635 us. PSRR 39.5 dB
   against the 40 dB target: missed (above; `signoff/pending`). CI: 155.3 and, for the final commit, 152.0
   CPU-minutes against 153.0 (target: at most 15 % more).
+
+## Start-up charge path (offset_dac), architecture section 11
+- **Hand count of the gate chain at slope code 7, ss_cold (before the charge path).** Gate areas at
+  about 8.5 fF/um2. bias_gen: vbdac follows MBD (10 uA) through RFD (20 kOhm) onto CFD (0.4 pF),
+  about 40 ns once the PMOS reference is up at the ramp's end. vpf: Mr's 10 uA swings ~1.2 V on
+  ~1.3 pF (Mpf and its 15 copies, 19 units of W=4 L=2): up to 0.15 us, partly hidden under the
+  ramp. vbu: code 7's 25 uA into Md's gates and Cbu (~1.3 pF), ~0.72 V: 37 ns. vbg: Rbg (15 kOhm)
+  on the units' ~3.2 pF, 48 ns a time constant, seven of them to 0.43 mV: 0.34 us. vcas: 2.5 uA on
+  ~0.44 pF to 1.06 V: 0.19 us. Measured: 0.296 us (`signoff sim signoff/smirel.toml startup --corner
+  ss_cold`, before). With Rbg bypassed and the currents into vpf, vbu and vcas raised two to five
+  times (20, 25 and 40 uA more), the same count gives ~40 ns (bias_gen) + ~35 ns (vpf) + ~75 ns (vbu
+  with vbg, 5.3 pF) + ~50 ns of tail = 0.2 us: the target, at most 0.2 us at every corner and
+  crossing, and a first decision at least 1.3 times that (0.26 us) with the 21.5 cycles of the search
+  after it give a calibration under 0.5 us.
+- **Attempt 1: Rbg bypass with kick copies of short length (W/L scaled, L = 1).** No gain at code 0
+  (0.393 us at ss_cold) and 0.212 us at code 7: at a kick's end every node jumped, because the short
+  copies sat 33-130 mV away from the chain's levels (vpf +61 mV, vpt +129 mV in an operating point
+  with the kick held on). Cause: a short device's threshold is not the long one's, so equal W/L is
+  not equal density. Fix: exact copies (the chain's own W and L, always-on source switch copies
+  where the original has one): in the held operating point vpf moved +1.2 mV, vbu -0.1 mV.
+- **Attempt 2: exact copies switched at their sources, then at their drains.** 0.13-0.17 us at code 7
+  over the corners, but the kick's end still moved vpf by 30-60 mV: a copy whose source switch opens
+  leaves its source node to fall onto vpf through its gate-source capacitance, and a switch in the
+  drain dumps its channel charge into vpf; vpf then needed 60-80 ns (its time constant is ~20 ns).
+  PSRR fell to 36.8 dB (20 seeds, tt): the copies' PMOS drain junctions, on VDD's n-well, sat on
+  vbu and vcas. Fix: the charge path as a shadow of the chain (its own nodes vpfk, vbuk and vcask,
+  at the chain's densities), joined to vpf, vbu and vcas by single switches while kick is high, and
+  NMOS joins on vbu; its branches run on until chg falls, so that opening the joins moves no
+  current.
+- **Attempt 3: the shadow's reference switched off at chg's end** moved vbdac by ~2.4 mV through
+  Mrx's gate (also with a 20 ns ramp on its switch), and vpf by 4-8 mV after it: 0.21-0.22 us. Fix:
+  Mrx always on (20 uA, 36 uW); the shadow's branches into vbuk and vcask stop at chg's end through
+  source switches, whose coupling lands on vpfk, which is already apart from vpf.
+- **Result** (`signoff sim signoff/smirel.toml startup --corner C` and `signoff/crossings.toml`,
+  schematic, kick 11 and chg 14 cycles): 0.140 us at every corner and crossing at slope code 7; the
+  last signal to settle is the supply's current, which carries the shadow's branches until chg
+  falls. The windows were chosen by sweeping them at ss_cold: kick 8-12, chg 12-17 cycles gave
+  0.137-0.23 us; the start-up follows chg's end once the nodes are settled before it.
+- **PSRR met the 40 dB target again**: with vcas now charged by the shadow (~40 uA), Ccas went from
+  0.16 to 0.5 pF (16x16 um): 40.18 dB worst of 20 seeds at tt, DAC code 0 (`signoff sim
+  signoff/smirel.toml psrr --corner tt --samples 20`), against 39.4 dB before.
+- **Slope codes 0-6 start slower than code 7** (not met at the 0.2 us target; printed as
+  settle_code4_us and settle_code0_us): 0.18-0.33 us at code 4 and 0.27-0.45 us at code 0 over the
+  corners and crossings. The last signals are vslope and vcmfb: at code 0 slope_dac's tap is the
+  top of its string, whose ~95 kOhm with the degeneration device's gate is a pole of ~60 ns
+  (vslope 1.06 V at 0.25 us, 1.26 V at 0.30 us, 1.42 V at 0.50 us at ss_cold), and the tracking
+  generator (vdr at 5 uA on Mc's and Mcr's gates, vpt at I_t on 45 units' gates) feeds vbu 60-90 ns
+  after vpf. A precharge of vdr from vbdac and of vpt from vpf pulled vbdac 23 mV and vpf 27 mV
+  (their sources are filtered, not stiff), and was dropped. The code-7 bench is the architecture's
+  basis (the hand count at code 7); the slower codes stand in `signoff/pending` as a target.
