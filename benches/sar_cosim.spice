@@ -20,8 +20,15 @@
 * Before the first rising clock edge the outputs are 0 (XSPICE's initial
 * state); a clock edge with rst_n low sets dac = 10000 and clears the rest.
 *
+* The logic is rtl/tb/sar_cal_alone.sv: no power-down and no charge window. The
+* search starts 3 clock edges after cal_en rises and takes its first decision
+* the SAR's wait (SETTLE_CYCLES) after that: raise cal_en only once the bias has
+* started up.
+* The controller with both is benches/ctrl_cosim.spice.
+*
 * Module port order (inputs, then outputs, vector MSB first) must match the
-* d_cosim instance: sar_cal(clk, rst_n, cal_en, cmp, dac[4:0], cal_short, cal_done).
+* d_cosim instance: sar_cal_alone(clk, rst_n, cal_en, cmp, dac[4:0], cal_short,
+* cal_done).
 
 .subckt sar_cosim VDD VSS clk rst_n cal_en cmp dac4 dac3 dac2 dac1 dac0 cal_short cal_done
 

@@ -27,11 +27,12 @@ module adapt_drive_tb;
   logic [5:0] thr;
   logic       mon_en, adapt_done;
   logic [6:0] eye_steps;
+  logic       chg, kick;
 
   always #5 clk = ~clk;
 
-  smirel_ctrl dut (.clk, .rst_n, .cal_en, .adapt_en, .slope_in, .cmp, .mon, .slope, .dac,
-                   .cal_short, .cal_done, .thr, .mon_en, .adapt_done, .eye_steps);
+  smirel_ctrl dut (.clk, .rst_n, .cal_en, .adapt_en, .slope_in, .cmp, .mon, .pd(1'b0), .slope, .dac,
+                   .cal_short, .cal_done, .thr, .mon_en, .adapt_done, .eye_steps, .chg, .kick);
   eye_model eye (.clk, .slope, .thr, .mon_en, .cmp, .mon);
 
   // ---- Reading ----
@@ -157,9 +158,16 @@ module adapt_drive_tb;
     read_samples(samples_path);
     read_thresholds(thresholds_path);
 
-    // Reset, release, then one adaptation.
+    // Reset, release, the charge window, then one adaptation.
     repeat (3) @(posedge clk);
     #2 rst_n = 1'b1;
+    n = 0;
+    while (n < CYCLE_LIMIT && chg !== 1'b0) begin
+      @(posedge clk);
+      n++;
+      #1;
+    end
+    if (chg !== 1'b0) $fatal(1, "adapt drive: chg still high %0d cycles after the release", CYCLE_LIMIT);
     repeat (5) @(posedge clk);
     #2 adapt_en = 1'b1;
     n = 0;

@@ -1,4 +1,8 @@
 // sar_cal_alone: the calibration logic without the adaptation
+//
+// No power-down and no charge window (those are smirel_ctrl's): a cal_en raised with rst_n's
+// release starts at once, and the first decision comes SETTLE_CYCLES after the start, so raise
+// cal_en only once the bias has started up.
 
 `timescale 1ns / 1ps
 
@@ -15,6 +19,8 @@ module sar_cal_alone (
   sar_cal calibration (
       .clk,
       .rst_n,
+      .stop_n      (rst_n),
+      .window      (1'b0),
       .cal_en,
       .cmp,
       .start_hold  (1'b0),
