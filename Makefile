@@ -2,8 +2,9 @@
 #   make            the main job: Python packages, netlists, logic, the whole circuit at tt, plots
 #   make deps       the Python packages that the project imports (also run by .ci/run)
 #   make netlists   xschem netlists of the nine leaf cells (build/xschem/NAME.spice)
-#   make rtl        the controller compiled for ngspice's d_cosim (build/rtl/smirel_ctrl.vvp), and the
-#                   calibration logic alone (build/rtl/sar_cal.vvp)
+#   make rtl        the controller compiled for ngspice's d_cosim (build/rtl/smirel_ctrl.vvp), the
+#                   calibration logic alone (build/rtl/sar_cal.vvp), and the controller's timing for the
+#                   analog benches (build/rtl/ctrl_timing.spice)
 #   make layout     the drawn eq_core (build/layout/eq_core.gds) and its LVS netlist (build/lvs/eq_core.spice)
 #   make check-wells  reads the extracted eq_core for its well junctions (after signoff extract)
 #   make logic-bench  the controller's self-checking bench (Icarus)
@@ -84,7 +85,7 @@ layout-plot: build/layout/eq_core.gds
 
 CTRL_RTL := rtl/sar_cal.sv rtl/slope_adapt.sv rtl/smirel_ctrl.sv
 
-rtl: build/rtl/smirel_ctrl.vvp build/rtl/sar_cal.vvp
+rtl: build/rtl/smirel_ctrl.vvp build/rtl/sar_cal.vvp build/rtl/ctrl_timing.spice
 
 build/rtl/smirel_ctrl.vvp: $(CTRL_RTL)
 	@mkdir -p build/rtl
@@ -94,6 +95,11 @@ build/rtl/smirel_ctrl.vvp: $(CTRL_RTL)
 build/rtl/sar_cal.vvp: rtl/sar_cal.sv rtl/tb/sar_cal_alone.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s sar_cal_alone -o $@ $^
+
+# The RTL's timing constants as ngspice parameters (charge window, the SAR's wait, first decision).
+build/rtl/ctrl_timing.spice: rtl/smirel_ctrl.sv rtl/sar_cal.sv tools/ctrl_timing.py
+	@mkdir -p build/rtl
+	$(PYTHON) tools/ctrl_timing.py --rtl-dir rtl --out $@
 
 # The controller: its Icarus benches (tools/rtl_bench.py) and the stock OpenROAD flow
 # (flow/run.sh, NUM_CORES from the environment, default 2), each runnable alone.
