@@ -1,6 +1,7 @@
 """The controller's Icarus benches (tools/rtl_bench.py): the logic passes, logic with a slip
-fails, a run that does not finish or prints garbled figures fails, and the adaptation driver
-gives the known answers of its case files and stops on a garbled file."""
+fails (also in power-down and the charge window), a run that does not finish, prints garbled
+figures or lacks a timing constant fails, and the adaptation driver gives the known answers of its
+case files and stops on a garbled file."""
 
 import os
 import shutil
@@ -43,34 +44,62 @@ def test_logic_passes(tmp_path):
     need_icarus()
     rc, figs, out = bench(tmp_path, "logic")
     assert rc == 0, out
-    assert figs["failures"] == 0 and figs["checks"] >= 7000
+    assert figs["failures"] == 0 and figs["checks"] >= 10000
     # adapt_en to adapt_done: 3 edges to the start, then 8 x (100 + 12 x (4 + 128) + 2)
     assert figs["adapt_cycles"] == 13491 and figs["adapt_cycles"] <= 14000
-    # cal_en to cal_done: 3 edges to the start, then 42 + 3 + 4 x 4
-    assert figs["cal_cycles"] == 64
+    # cal_en to cal_done: 3 edges to the start, then 10 + 3 + 4 x 4, and the edge of cal_done
+    assert figs["cal_cycles"] == 33
 
 
 @pytest.mark.parametrize("name,old,new", [
     # the majority replaced by the last decision
     ("sar_cal.sv", "(vote1 & vote2) | (vote1 & cmp) | (vote2 & cmp)", "cmp"),
-    # 41 cycles of settling instead of 42
-    ("sar_cal.sv", "SETTLE_CYCLES = 6'd42", "SETTLE_CYCLES = 6'd41"),
+    # 9 cycles of settling instead of 10: the power-up's first decision 258 ns after the release
+    ("sar_cal.sv", "SETTLE_CYCLES  = 6'd10", "SETTLE_CYCLES  = 6'd9"),
     # a rising cal_en ignored while a search runs
-    ("sar_cal.sv", "end else if (start) begin", "end else if (start && !busy) begin"),
+    ("sar_cal.sv", "end else if (start) begin\n      cal_short <= 1'b1;",
+     "end else if (start && !busy) begin\n      cal_short <= 1'b1;"),
     # the bit under test read one cycle early
-    ("sar_cal.sv", "CMP_LAT       = 6'd1", "CMP_LAT       = 6'd0"),
+    ("sar_cal.sv", "CMP_LAT        = 6'd1", "CMP_LAT        = 6'd0"),
     # a tie won by the higher code
     ("slope_adapt.sv", "wider    = opening > $signed", "wider    = opening >= $signed"),
     # the upper edge searched on its own side of zero only
     ("slope_adapt.sv", "top_edge <= kept;", "top_edge <= kept[5] ? kept : HALF;"),
     # a falling adapt_en returns to slope_in
-    ("slope_adapt.sv", "else if (state == IDLE && !latched)", "else if (state == IDLE && (!latched || !en_s2))"),
+    ("slope_adapt.sv", "slope_next = latched ? res_code : slope_in_q;",
+     "slope_next = (latched && en_sync[EN_SYNC_STAGES-1]) ? res_code : slope_in_q;"),
     # the decision taken before mon_en rose counted in a probe
     ("slope_adapt.sv", "if (count != 7'd0) seen <= seen | hit;", "seen <= seen | hit;"),
     # a code change that leaves cal_done high
     ("smirel_ctrl.sv", "      .slope_change,\n      .dac,", "      .slope_change(1'b0),\n      .dac,"),
     # a rising adapt_en not ignored during a calibration
-    ("slope_adapt.sv", "wire start = en_s2 & ~en_q & ~start_hold;", "wire start = en_s2 & ~en_q;"),
+    ("slope_adapt.sv", "& ~window & ~start_hold;", "& ~window;"),
+    # pd's fall not synchronised: the window counts from pd's fall itself
+    ("smirel_ctrl.sv", "wire hold = pd_sync[PD_SYNC_STAGES-1];", "wire hold = pd;"),
+    # pd seen only on clock edges: a pulse with the clock stopped leaves no synchronised hold
+    ("smirel_ctrl.sv", "always_ff @(posedge clk or posedge pd) begin", "always_ff @(posedge clk) begin"),
+    # the charge window one cycle short
+    ("smirel_ctrl.sv", "WIN_BITS'(CHARGE_CYCLES - 1)", "WIN_BITS'(CHARGE_CYCLES - 2)"),
+    # kick as long as chg
+    ("smirel_ctrl.sv", "WIN_BITS'(KICK_CYCLES - 1)) kick", "WIN_BITS'(CHARGE_CYCLES - 1)) kick"),
+    # a rising cal_en during the window dropped
+    ("sar_cal.sv", "if (rise && window) pend <= 1'b1;", "if (1'b0) pend <= 1'b1;"),
+    # a rising adapt_en during the window dropped
+    ("slope_adapt.sv", "if (rise && window) pend <= 1'b1;", "if (1'b0) pend <= 1'b1;"),
+    # a start taken while the window still runs
+    ("sar_cal.sv", "wire start = (rise | (pend & ~busy)) & ~window & ~start_hold;",
+     "wire start = (rise | (pend & ~busy)) & ~start_hold;"),
+    # a pd that finds the controller idle clears cal_done and the code
+    ("smirel_ctrl.sv", "  sar_cal calibration (\n      .clk,\n      .rst_n,",
+     "  sar_cal calibration (\n      .clk,\n      .rst_n       (stop_n),"),
+    # pd does not stop a scan
+    ("slope_adapt.sv", "always_ff @(posedge clk or negedge stop_n) begin\n    if (!stop_n) begin\n      state",
+     "always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin\n      state"),
+    # pd does not stop a calibration
+    ("sar_cal.sv", "always_ff @(posedge clk or negedge stop_n) begin\n    if (!stop_n) begin\n      cal_short",
+     "always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin\n      cal_short"),
+    # slope not held through pd
+    ("slope_adapt.sv", "if (!hold) slope <= slope_next;", "slope <= slope_next;"),
 ])
 def test_logic_slips_fail(tmp_path, name, old, new):
     need_icarus()
@@ -87,23 +116,39 @@ def test_reset_passes(tmp_path):
     assert figs["calibrations_done"] == 3 and figs["adaptations_done"] == 2
 
 
-@pytest.mark.parametrize("name,anchor,unknown", [
-    # dac[4:0], cal_short, cal_done
-    ("sar_cal.sv", "      dac       <= 5'b10000;\n      cal_short <= 1'b0;", 7),
-    # slope[2:0], thr[5:0], mon_en, adapt_done, eye_steps[6:0]
-    ("slope_adapt.sv", "      state      <= IDLE;", 18),
+@pytest.mark.parametrize("name,reset,anchor,unknown", [
+    # dac[4:0], cal_done
+    ("sar_cal.sv", "rst_n", "      dac      <= 5'b10000;", 6),
+    # cal_short
+    ("sar_cal.sv", "stop_n", "      cal_short <= 1'b0;", 1),
+    # slope[2:0], adapt_done, eye_steps[5:0] (eye_steps[6] is 0 either way)
+    ("slope_adapt.sv", "rst_n", "      slope      <= 3'd0;", 10),
+    # thr[5:0], mon_en
+    ("slope_adapt.sv", "stop_n", "      state      <= IDLE;", 7),
+    # chg, kick
+    ("smirel_ctrl.sv", "stop_n", "      win  <= '0;", 2),
 ])
-def test_reset_synchronous_fails(tmp_path, name, anchor, unknown):
+def test_reset_synchronous_fails(tmp_path, name, reset, anchor, unknown):
     """A synchronous reset leaves the block's outputs unknown until the first clock edge."""
     need_icarus()
     with open(os.path.join(RTL_DIR, name)) as f:
         text = f.read()
-    head = "always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin\n" + anchor
+    head = "always_ff @(posedge clk or negedge %s) begin\n    if (!%s) begin\n" % (reset, reset) + anchor
     assert head in text
-    rtl = slipped(tmp_path, name, head, head.replace(" or negedge rst_n", ""))
+    rtl = slipped(tmp_path, name, head, head.replace(" or negedge " + reset, ""))
     rc, figs, out = bench(tmp_path, "reset", rtl)
     assert rc == 0, out
     assert figs["unknown_outputs"] == unknown
+
+
+@pytest.mark.parametrize("old,new", [
+    ("localparam int CHARGE_CYCLES ", "localparam int CHARGE_CYCLEZ "),   # missing
+    ("CHARGE_CYCLES  = 16;", "CHARGE_CYCLES  = 1b6;"),                 # garbled
+])
+def test_logic_without_timing_constant_fails(tmp_path, old, new):
+    need_icarus()
+    rc, figs, out = bench(tmp_path, "logic", slipped(tmp_path, "smirel_ctrl.sv", old, new))
+    assert rc != 0 and "timing constants" in out and not figs, out
 
 
 def test_logic_that_does_not_compile_fails(tmp_path):
@@ -123,12 +168,12 @@ def test_missing_source_fails(tmp_path):
     assert rc != 0 and "missing source" in out and not figs
 
 
-GOOD = "checks = 7551\nfailures = 0\nadapt_cycles = 13491\ncal_cycles = 64\nlogic bench finished\n"
+GOOD = "checks = 10920\nfailures = 0\nadapt_cycles = 13491\ncal_cycles = 33\nlogic bench finished\n"
 
 
 def test_read_figures_known_answer():
     assert rtl_bench.read_figures("FAIL x: y\n" + GOOD.replace("failures = 0", "failures = 3"), "logic") == \
-        {"failures": 3, "checks": 7551, "adapt_cycles": 13491, "cal_cycles": 64}
+        {"failures": 3, "checks": 10920, "adapt_cycles": 13491, "cal_cycles": 33}
 
 
 @pytest.mark.parametrize("text", [
@@ -137,10 +182,10 @@ def test_read_figures_known_answer():
     GOOD.replace("failures = 0", "failures = -1"),              # unreadable
     GOOD.replace("failures = 0\n", ""),                         # missing
     GOOD + "failures = 0\n",                                    # printed twice
-    GOOD.replace("checks = 7551", "checks = 12"),               # a bench that checked little
+    GOOD.replace("checks = 10920", "checks = 7552"),            # a bench that checked little
     GOOD.replace("adapt_cycles = 13491", "adapt_cycles = -1"),  # no adaptation measured
     GOOD.replace("adapt_cycles = 13491\n", ""),                 # missing
-    GOOD.replace("cal_cycles = 64", "cal_cycles = 0"),          # no calibration measured
+    GOOD.replace("cal_cycles = 33", "cal_cycles = 0"),          # no calibration measured
     "",
 ])
 def test_read_figures_garbled_fails(text):

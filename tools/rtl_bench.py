@@ -5,9 +5,12 @@
     python3 tools/rtl_bench.py adapt --samples PATH --thresholds PATH [--slope-in N]
                                         one adaptation on measured eyes and thresholds
 
+The logic bench gets the RTL's timing constants as plusargs, read by tools/ctrl_timing.py from
+the same sources it compiles, and checks the charge window and the first decision against them.
+
 Works in $SIGNOFF_DIR (else build/tb). Prints the bench's failure lines on stderr and its
-figures as `name = number`; exits 1 when Icarus fails, the run times out, or the end line or a
-figure is missing or unreadable.
+figures as `name = number`; exits 1 when Icarus fails, the run times out, a timing constant cannot
+be read, or the end line or a figure is missing or unreadable.
 """
 
 import argparse
@@ -17,6 +20,8 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ctrl_timing  # noqa: E402
 
 # The controller's sources, in the order Icarus reads them.
 RTL_FILES = ["sar_cal.sv", "slope_adapt.sv", "smirel_ctrl.sv"]
@@ -26,7 +31,7 @@ BENCHES = {
     # full run prints)
     "logic": ("smirel_ctrl_tb", ["rtl/tb/frontend_model.sv", "rtl/tb/eye_model.sv", "rtl/tb/smirel_ctrl_tb.sv"],
               "logic bench finished",
-              {"failures": 0, "checks": 5000, "adapt_cycles": 1, "cal_cycles": 1}),
+              {"failures": 0, "checks": 10000, "adapt_cycles": 1, "cal_cycles": 1}),
     "reset": ("smirel_ctrl_reset_tb", ["rtl/tb/smirel_ctrl_reset_tb.sv"], "reset test finished",
               {"unknown_outputs": 0, "samples": 100000, "calibrations_done": 3, "adaptations_done": 2}),
     "adapt": ("adapt_drive_tb", ["rtl/tb/eye_model.sv", "rtl/tb/adapt_drive_tb.sv"], "adapt drive finished",
@@ -68,6 +73,13 @@ def run(bench, workdir, rtl_dir, plusargs=(), timeout=600):
     for path in rtl:
         if not os.path.isfile(path):
             raise BenchError("missing source %s" % path)
+    if bench == "logic":
+        try:
+            consts = ctrl_timing.read_constants(rtl_dir)
+        except ctrl_timing.TimingError as e:
+            raise BenchError("timing constants: %s" % e)
+        consts["first_decision_cycles"] = ctrl_timing.first_decision_cycles(consts)
+        plusargs = ["+%s=%d" % kv for kv in sorted(consts.items())] + list(plusargs)
     cmd = ["iverilog", "-g2012", "-s", top, "-o", vvp] + rtl + [os.path.join(ROOT, s) for s in sources]
     try:
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)

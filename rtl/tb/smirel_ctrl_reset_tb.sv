@@ -1,7 +1,9 @@
 // smirel_ctrl_reset_tb: reset test of the controller with unknown inputs
 //
-// Prints "unknown_outputs = N" (output bits ever unknown once rst_n has fallen), the samples
-// taken, the calibrations and adaptations completed, then "reset test finished".
+// pd is unknown with the other inputs, toggles at random under one of the resets, and pulses
+// while the controller idles. Prints "unknown_outputs = N" (output bits ever unknown once rst_n
+// has fallen), the samples taken, the calibrations and adaptations completed, then "reset test
+// finished".
 
 `timescale 1ns / 1ps
 
@@ -14,18 +16,20 @@ module smirel_ctrl_reset_tb;
   logic [2:0] slope_in = 3'bxxx;
   logic       cmp = 1'bx;
   logic       mon = 1'bx;
+  logic       pd = 1'bx;
   logic [2:0] slope;
   logic [4:0] dac;
   logic       cal_short, cal_done;
   logic [5:0] thr;
   logic       mon_en, adapt_done;
   logic [6:0] eye_steps;
+  logic       chg, kick;
 
-  smirel_ctrl dut (.clk, .rst_n, .cal_en, .adapt_en, .slope_in, .cmp, .mon, .slope, .dac,
-                   .cal_short, .cal_done, .thr, .mon_en, .adapt_done, .eye_steps);
+  smirel_ctrl dut (.clk, .rst_n, .cal_en, .adapt_en, .slope_in, .cmp, .mon, .pd, .slope, .dac,
+                   .cal_short, .cal_done, .thr, .mon_en, .adapt_done, .eye_steps, .chg, .kick);
 
-  localparam int WIDTH = 25;
-  wire [WIDTH-1:0] outs = {slope, dac, cal_short, cal_done, thr, mon_en, adapt_done, eye_steps};
+  localparam int WIDTH = 27;
+  wire [WIDTH-1:0] outs = {slope, dac, cal_short, cal_done, thr, mon_en, adapt_done, eye_steps, chg, kick};
   logic [WIDTH-1:0] ever_unknown = '0;
   logic watching = 1'b0;
   int   samples = 0;
@@ -35,14 +39,16 @@ module smirel_ctrl_reset_tb;
   always #0.5 if (watching) note();
 
   function automatic string name_of(input int i);
-    if (i >= 22) return $sformatf("slope[%0d]", i - 22);
-    if (i >= 17) return $sformatf("dac[%0d]", i - 17);
-    if (i == 16) return "cal_short";
-    if (i == 15) return "cal_done";
-    if (i >= 9) return $sformatf("thr[%0d]", i - 9);
-    if (i == 8) return "mon_en";
-    if (i == 7) return "adapt_done";
-    return $sformatf("eye_steps[%0d]", i);
+    if (i >= 24) return $sformatf("slope[%0d]", i - 24);
+    if (i >= 19) return $sformatf("dac[%0d]", i - 19);
+    if (i == 18) return "cal_short";
+    if (i == 17) return "cal_done";
+    if (i >= 11) return $sformatf("thr[%0d]", i - 11);
+    if (i == 10) return "mon_en";
+    if (i == 9) return "adapt_done";
+    if (i >= 2) return $sformatf("eye_steps[%0d]", i - 2);
+    if (i == 1) return "chg";
+    return "kick";
   endfunction
 
   task automatic note();
@@ -68,6 +74,22 @@ module smirel_ctrl_reset_tb;
     mon <= #1 lfsr[3] ^ lfsr[6];
   end
 
+  // pd at random under reset: a new value 2 ns after each edge, from its own sequence.
+  logic [7:0] pd_lfsr = 8'h3C;
+  bit pd_run = 1'b0;
+  always @(posedge clk) if (pd_run) begin
+    pd_lfsr <= {pd_lfsr[6:0], pd_lfsr[7] ^ pd_lfsr[5] ^ pd_lfsr[4] ^ pd_lfsr[3]};
+    pd <= #2 pd_lfsr[0];
+  end
+
+  // A pd pulse of `n` cycles, from 2 ns after an edge.
+  task automatic pd_pulse(input int n);
+    @(posedge clk);
+    #2 pd = 1'b1;
+    repeat (n) @(posedge clk);
+    #2 pd = 1'b0;
+  endtask
+
   // The test must also have run the logic: count completed calibrations and adaptations.
   int dones = 0;
   int adaptations = 0;
@@ -81,6 +103,7 @@ module smirel_ctrl_reset_tb;
     cmp_run = 1'b0;
     cmp = 1'bx;
     mon = 1'bx;
+    pd = 1'bx;
   endtask
 
   int n_unknown;
@@ -99,13 +122,14 @@ module smirel_ctrl_reset_tb;
     #2 cal_en = 1'b0;
     adapt_en = 1'b0;
     slope_in = 3'd4;
+    pd = 1'b0;
     @(posedge clk);
     #2 rst_n = 1'b1;
     repeat (10) @(posedge clk);
     cmp_run = 1'b1;
-    repeat (5) @(posedge clk);
+    repeat (15) @(posedge clk);
 
-    // A calibration, an adaptation, a calibration at its code.
+    // A calibration, an adaptation, a pd pulse while idle, a calibration at its code.
     #2 cal_en = 1'b1;
     repeat (80) @(posedge clk);
     #2 cal_en = 1'b0;
@@ -113,7 +137,9 @@ module smirel_ctrl_reset_tb;
     wait (adapt_done === 1'b1);
     repeat (5) @(posedge clk);
     #2 adapt_en = 1'b0;
-    cal_en = 1'b1;
+    pd_pulse(7);
+    repeat (30) @(posedge clk);
+    #2 cal_en = 1'b1;
     repeat (80) @(posedge clk);
     #2 cal_en = 1'b0;
     repeat (5) @(posedge clk);
@@ -127,6 +153,7 @@ module smirel_ctrl_reset_tb;
     #2 cal_en = 1'b1;
     adapt_en = 1'b0;
     slope_in = 3'd2;
+    pd = 1'b0;
     @(posedge clk);
     #2 rst_n = 1'b1;
     cmp_run = 1'b1;
@@ -139,10 +166,14 @@ module smirel_ctrl_reset_tb;
     repeat (50) @(posedge clk);
     #3.3 rst_n = 1'b0;
     inputs_unknown();
-    repeat (10) @(posedge clk);
+    pd_run = 1'b1;
+    repeat (20) @(posedge clk);
+    #1 pd_run = 1'b0;
+    @(posedge clk);
     #2 cal_en = 1'b0;
     adapt_en = 1'b1;
     slope_in = 3'd6;
+    pd = 1'b0;
     @(posedge clk);
     #2 rst_n = 1'b1;
     cmp_run = 1'b1;

@@ -2,6 +2,11 @@
 //
 // Calibration cases run against the front-end model (transmitter idle), adaptation cases
 // against the eye model (PRBS7 running). Expected codes come from linear scans of the models.
+// The power-down cases check pd in every state of both searches, with rst_n, with the clock
+// stopped, and starts kept through the charge window.
+// Plusargs (tools/rtl_bench.py passes tools/ctrl_timing.py's reading of the RTL): +kick_cycles,
+// +charge_cycles, +settle_cycles, +first_decision_cycles, +pd_sync_stages, +en_sync_stages;
+// a missing one is a failure.
 // Prints "FAIL <case>: <what>" for each failed check, then "checks = M", "failures = N",
 // "adapt_cycles = N", "cal_cycles = N" and "logic bench finished".
 
@@ -10,9 +15,7 @@
 module smirel_ctrl_tb;
 
   localparam real PERIOD = 10.0;          // 100 MHz
-  localparam int  CYCLES_MIN = 63;        // cal_en to cal_done
-  localparam int  CYCLES_MAX = 64;
-  localparam real T_BUDGET = 650.0;       // ns, calibration within 65 cycles
+  localparam real T_BUDGET = 500.0;       // ns, calibration time (Smirel architecture, section 11)
   localparam int  ADAPT_MIN = 13490;      // adapt_en to adapt_done
   localparam int  ADAPT_MAX = 13491;
   localparam int  ADAPT_BUDGET = 14000;   // cycles, 140 us
@@ -21,7 +24,7 @@ module smirel_ctrl_tb;
   localparam int  THR_SETTLE = 4;         // cycles of a still threshold before mon_en rises
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'bx;           // power-on: unknown, then low at 0.5 ns
   logic       cal_en = 1'b0;
   logic       adapt_en = 1'b0;
   logic [2:0] slope_in = 3'd4;
@@ -32,16 +35,21 @@ module smirel_ctrl_tb;
   logic [5:0] thr;
   logic       mon_en, adapt_done;
   logic [6:0] eye_steps;
+  logic       pd = 1'b0;
+  logic       chg, kick;
 
-  always #(PERIOD / 2) clk = ~clk;        // rising edges at 5, 15, 25 ... ns
+  // Rising edges at 5, 15, 25 ... ns; with clk_run low the clock stops low, and it restarts on
+  // the same grid.
+  bit clk_run = 1'b1;
+  always #(PERIOD / 2) if (clk_run || clk) clk = ~clk;
 
-  smirel_ctrl dut (.clk, .rst_n, .cal_en, .adapt_en, .slope_in, .cmp, .mon, .slope, .dac,
-                   .cal_short, .cal_done, .thr, .mon_en, .adapt_done, .eye_steps);
+  smirel_ctrl dut (.clk, .rst_n, .cal_en, .adapt_en, .slope_in, .cmp, .mon, .pd, .slope, .dac,
+                   .cal_short, .cal_done, .thr, .mon_en, .adapt_done, .eye_steps, .chg, .kick);
 
   // The comparator sees the shorted front end while the transmitter idles, the eye otherwise.
   logic cmp_idle, cmp_data;
   bit   tx_on = 1'b0;
-  frontend_model fe (.clk, .slope, .dac, .cal_short, .cmp(cmp_idle));
+  frontend_model fe (.clk, .slope, .dac, .cal_short, .wake(rst_n & ~pd), .chg, .cmp(cmp_idle));
   eye_model eye (.clk, .slope, .thr, .mon_en, .cmp(cmp_data), .mon);
   assign cmp = tx_on ? cmp_data : cmp_idle;
 
@@ -50,6 +58,11 @@ module smirel_ctrl_tb;
   string case_name = "start";
   int last_adapt_cycles = -1;
   int last_cal_cycles = -1;
+
+  // The RTL's timing constants (plusargs) and the counts that follow from them.
+  int kick_cycles, charge_cycles, settle_cycles, first_decision_cycles, pd_sync_stages, en_sync_stages;
+  int cal_edges;    // clock edges from cal_en's rise to cal_done (start edge, wait, 5 bits, flag)
+  int cycles_min, cycles_max;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -107,7 +120,7 @@ module smirel_ctrl_tb;
       protocol_fail($sformatf("mon_en rose %0.1f ns after thr changed", $realtime - t_thr));
   end
 
-  always @(negedge mon_en) if (rst_n === 1'b1) begin
+  always @(negedge mon_en) if (rst_n === 1'b1 && pd === 1'b0) begin
     int run;
     run = $rtoi(($realtime - t_mon) / PERIOD + 0.5);
     probes++;
@@ -219,7 +232,7 @@ module smirel_ctrl_tb;
       n++;
     end
     check(cal_done === 1'b1, {"cal_done after the ", when});
-    check(n >= CYCLES_MIN && n <= CYCLES_MAX, $sformatf("cal_done %0d cycles after the %s", n, when));
+    check(n >= cycles_min && n <= cycles_max, $sformatf("cal_done %0d cycles after the %s", n, when));
     check_result(1'b1);
   endtask
 
@@ -240,8 +253,8 @@ module smirel_ctrl_tb;
   endtask
 
   task automatic check_timing(input real t_cal, input int n_edges);
-    check(n_edges >= CYCLES_MIN && n_edges <= CYCLES_MAX,
-          $sformatf("cal_done at clock edge %0d after cal_en, datasheet %0d-%0d", n_edges, CYCLES_MIN, CYCLES_MAX));
+    check(n_edges >= cycles_min && n_edges <= cycles_max,
+          $sformatf("cal_done at clock edge %0d after cal_en, datasheet %0d-%0d", n_edges, cycles_min, cycles_max));
     check(t_cal <= T_BUDGET, $sformatf("calibration took %0.1f ns, budget %0.1f", t_cal, T_BUDGET));
   endtask
 
@@ -465,8 +478,131 @@ module smirel_ctrl_tb;
     rst_n = 1'b0;
     #0.5;
     check(slope === 3'd0 && dac === 5'b10000 && cal_short === 1'b0 && cal_done === 1'b0 &&
-          thr === 6'd0 && mon_en === 1'b0 && adapt_done === 1'b0 && eye_steps === 7'd0,
+          thr === 6'd0 && mon_en === 1'b0 && adapt_done === 1'b0 && eye_steps === 7'd0 &&
+          chg === 1'b1 && kick === 1'b1,
           {"outputs at their reset values 0.5 ns after rst_n falls ", when});
+  endtask
+
+  // ---- Power-down and the charge window ----
+
+  // Clock edges since time 0, and the last edge at which the calibration read its first decision
+  // (bit 4's first vote; sampled before the edge's updates). The decision was taken CMP_LAT
+  // edges earlier.
+  int      edge_no = 0;
+  int      first_read_edge = -1;
+  realtime first_read_time = 0.0;
+  always @(posedge clk) begin
+    edge_no++;
+    if (dut.calibration.busy === 1'b1 && dut.calibration.bit_oh[4] === 1'b1 &&
+        dut.calibration.at_vote1 === 1'b1) begin
+      first_read_edge = edge_no;
+      first_read_time = $realtime;
+    end
+  end
+
+  function automatic int first_decision_edge();
+    return first_read_edge - int'(dut.calibration.CMP_LAT);
+  endfunction
+
+  // The time of that decision's edge (the clock runs while the SAR waits).
+  function automatic real first_decision_time();
+    return first_read_time - PERIOD * int'(dut.calibration.CMP_LAT);
+  endfunction
+
+  // The charge window from a release between edges (rst_n's release; pd's fall with lead =
+  // pd_sync_stages, or the clock's restart after a pd with the clock stopped): after edge n, kick
+  // is high for n < lead + kick_cycles and chg for n < lead + charge_cycles, and no search starts
+  // while chg is high. Returns 0.9 ns after edge lead + charge_cycles + 2.
+  task automatic check_window(input int lead, input string what);
+    for (int n = 1; n <= lead + charge_cycles + 2; n++) begin
+      @(posedge clk);
+      #0.9;
+      check(kick === (n < lead + kick_cycles) && chg === (n < lead + charge_cycles),
+            $sformatf("after edge %0d of the %s: kick %b chg %b, expected %b %b", n, what, kick, chg,
+                      n < lead + kick_cycles, n < lead + charge_cycles));
+      if (n <= lead + charge_cycles)
+        check(cal_short === 1'b0 && mon_en === 1'b0,
+              $sformatf("no search during the window, edge %0d of the %s", n, what));
+    end
+  endtask
+
+  // pd raised 1.3 ns after the caller's time: 0.5 ns later chg and kick are high, cal_short,
+  // mon_en and thr low, and dac, slope and the flags as they were.
+  task automatic pd_rise(input string when);
+    logic [4:0] dac0;
+    logic [2:0] slope0;
+    logic       done0, adone0;
+    logic [6:0] steps0;
+    #1.3;
+    dac0 = dac;
+    slope0 = slope;
+    done0 = cal_done;
+    adone0 = adapt_done;
+    steps0 = eye_steps;
+    pd = 1'b1;
+    #0.5;
+    check(chg === 1'b1 && kick === 1'b1, {"chg and kick high 0.5 ns after pd rose ", when});
+    check(cal_short === 1'b0 && mon_en === 1'b0 && thr === 6'd0,
+          {"cal_short, mon_en and thr low 0.5 ns after pd rose ", when});
+    check(dac === dac0 && slope === slope0 && cal_done === done0 && adapt_done === adone0 &&
+          eye_steps === steps0, {"dac, slope and the flags held at pd's rise ", when});
+  endtask
+
+  task automatic pd_fall();
+    #1.3;
+    pd = 1'b0;
+  endtask
+
+  // Stop the clock at its next falling edge; restart it 1 ns after a falling-edge slot, so that
+  // its next rising edge lies on the grid.
+  task automatic clock_stop();
+    @(negedge clk);
+    clk_run = 1'b0;
+  endtask
+
+  task automatic clock_start();
+    real t;
+    t = $realtime - PERIOD * $floor($realtime / PERIOD);
+    #(PERIOD - t + 1.0);
+    clk_run = 1'b1;
+  endtask
+
+  // Wait for cal_done (at most 100 cycles); the number of cycles waited.
+  task automatic wait_cal_done(output int n);
+    n = 0;
+    while (n < 100 && cal_done !== 1'b1) begin
+      cycles(1);
+      n++;
+    end
+    check(cal_done === 1'b1, "cal_done within 100 cycles");
+  endtask
+
+  // Wait for adapt_done (at most the budget and 1000 cycles).
+  task automatic wait_adapt_done();
+    int n;
+    n = 0;
+    while (n < ADAPT_BUDGET + 1000 && adapt_done !== 1'b1) begin
+      cycles(1);
+      n++;
+    end
+    check(adapt_done === 1'b1, "adapt_done within the budget");
+  endtask
+
+  // Run the scan until just after the edge at which it enters state st at slope code c (upper or
+  // lower edge's search when st is ARM or PROBE), then extra more edges; 2 ns after that edge.
+  // States: 1 SETTLE, 2 ARM, 3 PROBE, 4 COMPARE, 5 NEXT (slope_adapt's state_t).
+  task automatic scan_to(input int st, input int c, input int up, input int extra);
+    int n;
+    n = 0;
+    do begin
+      @(posedge clk);
+      #0.9;
+      n++;
+    end while (n < ADAPT_BUDGET && !(int'(dut.adaptation.state) == st && int'(dut.adaptation.code) == c &&
+               (up < 0 || int'(dut.adaptation.upper) == up)));
+    check(n < ADAPT_BUDGET, $sformatf("scan reached state %0d at code %0d", st, c));
+    repeat (extra) @(posedge clk);
+    #(extra > 0 ? 2.0 : 1.1);
   endtask
 
   real t;
@@ -476,6 +612,22 @@ module smirel_ctrl_tb;
   int want_steps;
 
   initial begin
+    // The RTL's timing constants.
+    if (!($value$plusargs("kick_cycles=%d", kick_cycles) && $value$plusargs("charge_cycles=%d", charge_cycles) &&
+          $value$plusargs("settle_cycles=%d", settle_cycles) &&
+          $value$plusargs("first_decision_cycles=%d", first_decision_cycles) &&
+          $value$plusargs("pd_sync_stages=%d", pd_sync_stages) &&
+          $value$plusargs("en_sync_stages=%d", en_sync_stages))) begin
+      failures++;
+      $display("FAIL plusargs: the timing constants are not all given");
+    end
+    // cal_en's rise to cal_done: the synchroniser and the start edge, the wait to the first
+    // decision, bit 4's three decisions and their resolution, 4 edges for each of bits 3-0, and
+    // the edge that raises cal_done.
+    cal_edges = en_sync_stages + 1 + settle_cycles + 3 + 4 * 4 + 1;
+    cycles_min = cal_edges - 1;
+    cycles_max = cal_edges;
+
     // PRBS7, x^7 + x^6 + 1, from all ones.
     begin
       logic [6:0] lfsr;
@@ -486,11 +638,15 @@ module smirel_ctrl_tb;
       end
     end
 
-    // Power-up: reset low, released synchronously after a few cycles with cal_en low.
+    // Power-up: reset low (chg and kick high), released synchronously after a few cycles with
+    // cal_en low; the charge window from the release.
+    case_name = "power-up";
+    #0.5 rst_n = 1'b0;
+    #0.5 check(chg === 1'b1 && kick === 1'b1, "chg and kick high 0.5 ns after rst_n falls");
     cycles(3);
     after_edge(2.0);
     rst_n = 1'b1;
-    cycles(3);
+    check_window(0, "release");
     case_name = "fixed code after reset";
     check(slope === slope_in && mon_en === 1'b0 && adapt_done === 1'b0, "slope = slope_in, monitor off");
 
@@ -536,10 +692,14 @@ module smirel_ctrl_tb;
     // 4. cal_en re-raised in the middle of a search (low for 1 or 3 cycles), with a new offset:
     // reload 10000, cal_done cleared, a fresh search to the new offset's code.
     for (int lo = 1; lo <= 3; lo += 2) begin
-      for (int k = 0; k < 11; k++) begin
+      for (int k = 0; k < 12; k++) begin
         int at;
-        at = (k == 0) ? 5 : (k == 1) ? 20 : (k == 2) ? 43 : (k == 3) ? 44 : (k == 4) ? 45 :
-             (k == 5) ? 46 : (k == 6) ? 50 : (k == 7) ? 54 : (k == 8) ? 57 : (k == 9) ? 60 : 62;
+        // In the wait, around bit 4's decisions (first at settle_cycles + 3), in bits 3-0, at
+        // the last decisions and at the edge that raises cal_done.
+        at = (k == 0) ? 5 : (k == 1) ? 8 : (k == 2) ? settle_cycles + 1 : (k == 3) ? settle_cycles + 2 :
+             (k == 4) ? settle_cycles + 3 : (k == 5) ? settle_cycles + 4 : (k == 6) ? settle_cycles + 8 :
+             (k == 7) ? settle_cycles + 12 : (k == 8) ? settle_cycles + 15 : (k == 9) ? settle_cycles + 18 :
+             (k == 10) ? settle_cycles + 20 : settle_cycles + 21;
         case_name = $sformatf("re-enable at cycle %0d, low %0d", at, lo);
         set_model(-23.4, 2.5, 0.5, 0.0, -1);
         raise_and_run(at);
@@ -579,7 +739,7 @@ module smirel_ctrl_tb;
     cal_en = 1'b1;
     cycles(4);
     check_started("4 cycles after cal_en");
-    cycles(38);
+    cycles(settle_cycles + 1);
     check(dac === 5'b10000 && cal_short === 1'b1, "middle code held while the bias settles");
     cycles(30);
     check_result(1'b1);
@@ -600,6 +760,7 @@ module smirel_ctrl_tb;
       cycles(10);
       check(dac === 5'b10000 && cal_short === 1'b0 && cal_done === 1'b0 && slope === slope_in,
             "idle after release, slope = slope_in");
+      cycles(charge_cycles);
       fe.os_mv = 21.7 - 0.37 * k;
       run_cal(t, n);
       if (t >= 0.0) begin
@@ -608,16 +769,41 @@ module smirel_ctrl_tb;
       end
     end
 
-    // 8. Release of reset with cal_en already high (the benches' power-up): a search starts.
-    case_name = "release with cal_en high";
-    set_model(4.4, 2.5, 0.5, 0.0, -1);
-    after_edge(3.3);
-    rst_n = 1'b0;
-    cal_en = 1'b1;
-    cycles(3);
-    after_edge(2.0);
-    rst_n = 1'b1;
-    check_search_from("release");
+    // 8. cal_en raised with the release of reset (the benches' power-up), and held high through
+    // the reset: the search starts when the charge window ends, its first decision
+    // first_decision_cycles edges after the release, cal_done 20 edges later, within the budget.
+    for (int k = 0; k < 2; k++) begin
+      realtime t0;
+      int rel;
+      case_name = k ? "release with cal_en high" : "cal_en raised with the release";
+      set_model(4.4 - 3.1 * k, 2.5, 0.5, 0.0, -1);
+      after_edge(3.3);
+      rst_n = 1'b0;
+      cal_en = k ? 1'b1 : 1'b0;
+      cycles(3);
+      after_edge(2.0);
+      rst_n = 1'b1;
+      cal_en = 1'b1;
+      t0 = $realtime;
+      rel = edge_no;
+      first_read_edge = -1;
+      check_window(0, "release");
+      check(cal_short === 1'b1 && cal_done === 1'b0 && dac === 5'b10000,
+            "started at the edge after the window, middle code at the next");
+      wait_cal_done(n);
+      check(first_decision_edge() - rel == first_decision_cycles,
+            $sformatf("first decision at edge %0d after the release, first_decision_cycles = %0d",
+                      first_decision_edge() - rel, first_decision_cycles));
+      // The first decision at least 1.3 x the bias start-up after the release (the model's T_BIAS).
+      check(first_decision_time() - t0 >= fe.T_BIAS,
+            $sformatf("first decision %0.1f ns after the release, at least %0.1f", first_decision_time() - t0, fe.T_BIAS));
+      check(edge_no - rel == first_decision_cycles + 20,
+            $sformatf("cal_done at edge %0d after the release, expected %0d", edge_no - rel,
+                      first_decision_cycles + 20));
+      check($realtime - 2.0 - t0 <= T_BUDGET,
+            $sformatf("calibration took %0.1f ns from the release, budget %0.1f", $realtime - 2.0 - t0, T_BUDGET));
+      check_result(1'b1);
+    end
 
     // 9. A new slope_in in fixed-code mode: slope follows two edges later (slope_in is
     // registered) and cal_done falls with it; during a search the search stops. The same code
@@ -816,7 +1002,7 @@ module smirel_ctrl_tb;
       int at;
       logic adapt_done0;
       logic [6:0] steps0;
-      at = (k == 0) ? 1 : (k == 1) ? 30 : 60;
+      at = (k == 0) ? 1 : (k == 1) ? settle_cycles + 5 : cal_edges - 4;
       case_name = $sformatf("adapt_en at cycle %0d of a calibration", at);
       tx_on = 1'b0;
       set_model(8.8 - 4.0 * k, 2.5, 0.5, 0.0, -1);
@@ -920,6 +1106,370 @@ module smirel_ctrl_tb;
       n++;
     end
     check_adapt(slope_in);
+
+    // ==== Power-down ====
+
+    // 21. pd in every cycle of a calibration and after it, the clock running: the search stops
+    // at once (cal_short low, dac held), cal_done stays low when the search was interrupted and
+    // high when it had finished; the window runs from pd's synchronised fall and nothing restarts,
+    // except a rise of cal_en not yet taken when pd rose, which starts when the window ends. Then
+    // a fresh calibration gives the code.
+    tx_on = 1'b0;
+    adapt_en = 1'b0;
+    slope_in = 3'd4;
+    cycles(3);
+    for (int k = 0; k <= cal_edges + 3; k++) begin
+      logic [4:0] dac_at;
+      logic       done_at, want_done;
+      bit         started, finished;
+      case_name = $sformatf("pd at cycle %0d of a calibration", k);
+      set_model(-14.6 + 0.83 * k, 2.5, 0.5, 0.0, -1);
+      raise_and_run(k);
+      started = (k > en_sync_stages);   // the start edge is edge en_sync_stages + 1
+      finished = (k >= cal_edges);
+      dac_at = dac;
+      done_at = cal_done;
+      want_done = finished ? 1'b1 : (started ? 1'b0 : done_at);
+      pd_rise("in a calibration");
+      check(cal_done === want_done, $sformatf("cal_done %b at pd's rise, expected %b", cal_done, want_done));
+      cycles(6);
+      check(dac === dac_at && cal_short === 1'b0 && cal_done === want_done && chg === 1'b1 && kick === 1'b1,
+            "dac, cal_short and cal_done held through pd, chg and kick high");
+      pd_fall();
+      check_window(pd_sync_stages, "window after pd's fall");
+      if (!started) begin
+        check(cal_short === 1'b1 && cal_done === 1'b0, "the kept start taken when the window ended");
+        wait_cal_done(n);
+        check_result(1'b1);
+      end else begin
+        check(cal_short === 1'b0 && dac === dac_at && cal_done === want_done,
+              "no restart after the window: dac held, cal_done as at pd's rise");
+        cycles(cal_edges + 5);
+        check(cal_short === 1'b0 && dac === dac_at && cal_done === want_done, "still idle");
+        run_cal(t, n);
+        if (t >= 0.0) begin
+          check_result(1'b1);
+          check_timing(t, n);
+        end
+      end
+    end
+
+    // 22. pd with rst_n.
+    // rst_n falls during pd and is released while pd is high: outputs at their reset values,
+    // chg high; the window runs from pd's synchronised fall, and the cal_en raised under reset
+    // starts then.
+    case_name = "reset during pd";
+    set_model(9.3, 2.5, 0.5, 0.0, -1);
+    cal_en = 1'b0;
+    cycles(3);
+    after_edge(2.0);
+    pd_rise("before a reset");
+    cycles(2);
+    reset_now("during pd");
+    cycles(3);
+    cal_en = 1'b1;
+    cycles(2);
+    after_edge(2.0);
+    rst_n = 1'b1;
+    cycles(5);
+    check(chg === 1'b1 && kick === 1'b1 && cal_short === 1'b0 && cal_done === 1'b0 && dac === 5'b10000,
+          "released under pd: window held, nothing started");
+    pd_fall();
+    first_read_edge = -1;
+    begin
+      int ref_edge;
+      ref_edge = edge_no;
+      check_window(pd_sync_stages, "window after pd's fall");
+      check(cal_short === 1'b1, "the start kept through reset and pd taken when the window ended");
+      wait_cal_done(n);
+      check(first_decision_edge() - ref_edge == pd_sync_stages + first_decision_cycles,
+            $sformatf("first decision at edge %0d after pd's fall, expected %0d", first_decision_edge() - ref_edge,
+                      pd_sync_stages + first_decision_cycles));
+      check_result(1'b1);
+    end
+
+    // pd rises and falls under reset (the clock running), a cycle and more before the release:
+    // the window runs from the release.
+    case_name = "pd within a reset";
+    reset_now("idle");
+    cycles(1);
+    after_edge(2.0);
+    pd = 1'b1;
+    #0.5 check(chg === 1'b1 && kick === 1'b1, "chg and kick high under reset and pd");
+    cycles(3);
+    after_edge(2.0);
+    pd = 1'b0;
+    cycles(3);
+    after_edge(2.0);
+    rst_n = 1'b1;
+    check_window(0, "release after pd within reset");
+    check(cal_short === 1'b1, "cal_en held high through the reset: a search starts after the window");
+    wait_cal_done(n);
+    check_result(1'b1);
+
+    // pd falls at the instant of the release: the window runs from pd's synchronised fall.
+    case_name = "pd falls with the release";
+    cal_en = 1'b0;
+    reset_now("idle");
+    after_edge(2.0);
+    pd = 1'b1;
+    cycles(3);
+    after_edge(2.0);
+    rst_n = 1'b1;
+    pd = 1'b0;
+    check_window(pd_sync_stages, "release with pd's fall");
+    check(cal_done === 1'b0 && dac === 5'b10000 && slope === slope_in, "idle after the window");
+
+    // A reset inside the window after pd: the window runs again from the release.
+    case_name = "reset in the window after pd";
+    after_edge(2.0);
+    pd_rise("idle");
+    cycles(4);
+    pd_fall();
+    cycles(pd_sync_stages + 5);
+    check(chg === 1'b1 && kick === 1'b1, "in the window");
+    reset_now("in the window after pd");
+    cycles(2);
+    after_edge(2.0);
+    rst_n = 1'b1;
+    check_window(0, "release in the window after pd");
+    cycles(2);
+    run_cal(t, n);
+    check_result(1'b1);
+    check_timing(t, n);
+
+    // 23. pd with the clock stopped.
+    // A pulse in mid-calibration with the clock stopped: chg from pd's rise, the search stopped;
+    // the full window runs once the clock returns, and nothing restarts.
+    case_name = "pd pulse with the clock stopped, mid-calibration";
+    set_model(-6.4, 2.5, 0.5, 0.0, -1);
+    raise_and_run(20);
+    clock_stop();
+    begin
+      logic [4:0] dac_at;
+      dac_at = dac;
+      #3.0;
+      pd_rise("with the clock stopped");
+      #50.0;
+      pd_fall();
+      #200.0;
+      check(chg === 1'b1 && kick === 1'b1 && cal_short === 1'b0 && cal_done === 1'b0 && dac === dac_at,
+            "after the pulse, clock stopped: chg and kick high, search stopped, dac held");
+      clock_start();
+      check_window(pd_sync_stages, "window after the clock's restart");
+      check(cal_short === 1'b0 && cal_done === 1'b0 && dac === dac_at, "no restart, cal_done low, dac held");
+      cycles(cal_edges + 5);
+      check(cal_short === 1'b0 && cal_done === 1'b0, "still idle");
+    end
+    run_cal(t, n);
+    check_result(1'b1);
+    check_timing(t, n);
+
+    // pd with the clock stopped, cal_en raised during it, the clock back before pd falls: chg
+    // high throughout, the window from pd's synchronised fall, then the kept calibration.
+    case_name = "clock back before pd falls";
+    set_model(3.9, 2.5, 0.5, 0.0, -1);
+    cal_en = 1'b0;
+    cycles(3);
+    clock_stop();
+    #3.0;
+    pd_rise("with the clock stopped");
+    #100.0;
+    cal_en = 1'b1;
+    #100.0;
+    clock_start();
+    cycles(10);
+    check(chg === 1'b1 && kick === 1'b1 && cal_short === 1'b0 && cal_done === 1'b1,
+          "clock back under pd: chg and kick high, nothing started, cal_done kept");
+    pd_fall();
+    begin
+      int ref_edge;
+      ref_edge = edge_no;
+      first_read_edge = -1;
+      check_window(pd_sync_stages, "window after pd's fall");
+      check(cal_short === 1'b1 && cal_done === 1'b0, "the start kept through pd taken when the window ended");
+      wait_cal_done(n);
+      check(first_decision_edge() - ref_edge == pd_sync_stages + first_decision_cycles,
+            $sformatf("first decision at edge %0d after pd's fall, expected %0d", first_decision_edge() - ref_edge,
+                      pd_sync_stages + first_decision_cycles));
+      check_result(1'b1);
+    end
+
+    // 24. cal_en raised two cycles before, with, and two cycles after pd falls: the start is kept
+    // and taken when the window ends; the first decision pd_sync_stages + first_decision_cycles
+    // edges after pd's fall. Then a rise that falls again inside the window, kept as well.
+    for (int off = -2; off <= 4; off += 2) begin
+      int      ref_edge;
+      realtime t_fall;
+      if (off < 4) case_name = $sformatf("cal_en %0d cycles from pd's fall", off);
+      else case_name = "cal_en pulse in the window";
+      set_model(-11.2 + 5.3 * off, 2.5, 0.5, 0.0, -1);
+      cal_en = 1'b0;
+      cycles(3);
+      after_edge(2.0);
+      pd_rise("idle, calibrated");
+      cycles(6);
+      if (off < 0) begin
+        #1.3 cal_en = 1'b1;
+        cycles(-off);
+        pd_fall();
+      end else if (off == 0) begin
+        #1.3 cal_en = 1'b1;
+        pd = 1'b0;
+      end else
+        pd_fall();
+      ref_edge = edge_no;
+      t_fall = $realtime;
+      first_read_edge = -1;
+      fork
+        check_window(pd_sync_stages, "window after pd's fall");
+        if (off > 0) begin
+          cycles(2);
+          #1.3 cal_en = 1'b1;
+          if (off == 4) begin
+            cycles(3);
+            cal_en = 1'b0;
+          end
+        end
+      join
+      check(cal_short === 1'b1 && cal_done === 1'b0, "the kept start taken when the window ended");
+      wait_cal_done(n);
+      check(first_decision_edge() - ref_edge == pd_sync_stages + first_decision_cycles,
+            $sformatf("first decision at edge %0d after pd's fall, expected %0d", first_decision_edge() - ref_edge,
+                      pd_sync_stages + first_decision_cycles));
+      check(first_decision_time() - t_fall >= fe.T_BIAS,
+            $sformatf("first decision %0.1f ns after pd's fall, at least %0.1f", first_decision_time() - t_fall, fe.T_BIAS));
+      check_result(1'b1);
+    end
+
+    // cal_en and adapt_en both raised during pd: when the window ends the adaptation runs, and
+    // the calibration does not, also once the scan ends.
+    case_name = "cal_en and adapt_en during pd";
+    tx_on = 1'b1;
+    eyes_random();
+    cal_en = 1'b0;
+    adapt_en = 1'b0;
+    cycles(3);
+    after_edge(2.0);
+    pd_rise("idle");
+    cycles(3);
+    cal_en = 1'b1;
+    adapt_en = 1'b1;
+    cycles(3);
+    pd_fall();
+    check_window(pd_sync_stages, "window after pd's fall");
+    check(slope === 3'd0 && adapt_done === 1'b0 && cal_short === 1'b0, "the scan started, no calibration");
+    code0 = 5'd0;
+    n = 0;
+    while (n < ADAPT_BUDGET + 1000 && adapt_done !== 1'b1) begin
+      @(posedge clk);
+      #0.9;
+      if (cal_short !== 1'b0) code0 = 5'd1;
+      n++;
+    end
+    check_adapt(slope_in);
+    cycles(200);
+    check(code0 == 5'd0 && cal_short === 1'b0 && cal_done === 1'b0, "no calibration ran");
+    cal_en = 1'b0;
+
+    // 25. pd in every state of the adaptation: before the start (kept, the scan runs after the
+    // window), SETTLE, ARM, PROBE on either edge, COMPARE and NEXT at inner codes and at code 7,
+    // and IDLE after done. An interrupted scan leaves adapt_done and eye_steps low, slope held
+    // through pd and then slope_in; an idle pd keeps everything. Then a fresh adaptation.
+    for (int k = 0; k < 12; k++) begin
+      logic [2:0] slope_at;
+      logic [6:0] steps_at;
+      logic       adone_at;
+      int         st, c, up, extra;
+      // state, slope code, edge's search (1 upper, 0 lower, -1 either), edges into the state
+      st = (k == 1 || k == 7) ? 1 : (k == 2 || k == 8) ? 2 : (k == 3 || k == 4) ? 3 :
+           (k == 5 || k == 9) ? 4 : (k == 6 || k == 10) ? 5 : 0;
+      c = (k == 1 || k == 2 || k == 3) ? 0 : (k == 4) ? 3 : (k == 5) ? 2 : (k == 6) ? 4 : (k == 7) ? 5 :
+          (k == 8) ? 6 : 7;
+      up = (k == 3) ? 1 : (k == 4 || k == 8) ? 0 : -1;
+      extra = (k == 1) ? 10 : (k == 3 || k == 4) ? 60 : (k == 8) ? 2 : 0;
+      if (k == 0) case_name = "pd before an adaptation's start";
+      else if (k == 11) case_name = "pd after an adaptation";
+      else case_name = $sformatf("pd in adaptation state %0d at code %0d", st, c);
+      eyes_random();
+      slope_in = 3'd1 + k[2:0] % 3'd6;
+      adapt_en = 1'b0;
+      cycles(3);
+      after_edge(2.0);
+      adapt_en = 1'b1;
+      if (k == 0)
+        cycles(1);
+      else if (k == 11) begin
+        cycles(4);
+        wait_adapt_done();
+        cycles(3);
+      end else
+        scan_to(st, c, up, extra);
+      slope_at = slope;
+      steps_at = eye_steps;
+      adone_at = adapt_done;
+      check(adone_at === (k == 0 || k == 11), "case built as intended: adapt_done high before the start or after done");
+      pd_rise("in an adaptation");
+      cycles(6);
+      check(slope === slope_at && mon_en === 1'b0 && thr === 6'd0 && chg === 1'b1,
+            "slope held through pd, the monitor off");
+      check(adapt_done === adone_at && eye_steps === steps_at,
+            "adapt_done and eye_steps low when interrupted, kept when idle or not yet started");
+      pd_fall();
+      check_window(pd_sync_stages, "window after pd's fall");
+      if (k == 0) begin
+        check(slope === 3'd0 && adapt_done === 1'b0, "the kept start taken when the window ended");
+        wait_adapt_done();
+        check_adapt(slope_in);
+      end else if (k == 11) begin
+        check(slope === slope_at && adapt_done === 1'b1 && eye_steps === steps_at && mon_en === 1'b0,
+              "idle pd: slope, adapt_done and eye_steps kept");
+      end else begin
+        check(slope === slope_in && adapt_done === 1'b0 && eye_steps === 7'd0 && mon_en === 1'b0 &&
+              thr === 6'd0 && cal_done === 1'b0, "interrupted: slope_in, adapt_done low, monitor off");
+        cycles(500);
+        check(slope === slope_in && adapt_done === 1'b0 && mon_en === 1'b0, "nothing restarts");
+        run_adapt(n);
+        check_adapt(slope_in);
+      end
+    end
+
+    // An idle pd keeps both flags: calibrated at the adapted code, then pd with the clock running
+    // and with the clock stopped (back after pd falls).
+    for (int k = 0; k < 2; k++) begin
+      logic [4:0] dac_at;
+      logic [2:0] slope_at;
+      logic [6:0] steps_at;
+      case_name = k ? "idle pd with the clock stopped" : "idle pd, both flags";
+      tx_on = 1'b0;
+      set_model(-2.7 + 4.0 * k, 2.5, 0.5, 0.0, -1);
+      run_cal(t, n);
+      check_result(1'b1);
+      check(adapt_done === 1'b1 && cal_done === 1'b1, "case built as intended: both flags high");
+      dac_at = dac;
+      slope_at = slope;
+      steps_at = eye_steps;
+      if (k) begin
+        clock_stop();
+        #3.0;
+        pd_rise("idle, clock stopped");
+        #80.0;
+        pd_fall();
+        #120.0;
+        clock_start();
+      end else begin
+        after_edge(2.0);
+        pd_rise("idle");
+        cycles(7);
+        pd_fall();
+      end
+      check_window(pd_sync_stages, k ? "window after the clock's restart" : "window after pd's fall");
+      cycles(50);
+      check(cal_done === 1'b1 && adapt_done === 1'b1 && dac === dac_at && slope === slope_at &&
+            eye_steps === steps_at && cal_short === 1'b0 && mon_en === 1'b0,
+            "cal_done, adapt_done, dac, slope and eye_steps kept");
+    end
+    tx_on = 1'b1;
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
