@@ -7,7 +7,7 @@ export VERILOG_FILES = $(SMIREL_ROOT)/rtl/sar_cal.sv $(SMIREL_ROOT)/rtl/slope_ad
 export SDC_FILE      = $(SMIREL_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# About 440 cells after synthesis (97 flip-flops): a fixed die with room for the 34 pins and
+# About 590 cells after synthesis (102 flip-flops): a fixed die with room for the 37 pins and
 # timing repair.
 export DIE_AREA  = 0 0 130 130
 export CORE_AREA = 5 5 125 125
