@@ -53,11 +53,12 @@ The controller holds the calibration (`rtl/sar_cal.sv`) and the adaptive slope l
 |---|---|---|
 | clk | in | the same 100 MHz clock as the comparators |
 | rst_n | in | active-low reset: asserts asynchronously, release it synchronously to clk |
-| cal_en | in | a rising edge starts a calibration (a falling edge does nothing); ignored while an adaptation runs |
-| adapt_en | in | a rising edge starts an adaptation (a falling edge does nothing); ignored while a calibration runs (cal_short high) |
+| cal_en | in | a rising edge starts a calibration (a falling edge does nothing); ignored while an adaptation runs; one that comes during pd or the charge window starts when the window ends |
+| adapt_en | in | a rising edge starts an adaptation (a falling edge does nothing); ignored while a calibration runs (cal_short high); kept through pd and the window like cal_en |
 | slope_in[2:0] | in | the slope code of the fixed-code mode; registered, so slope follows it two clock edges later |
 | cmp | in | from `smirel`'s cmp; no synchroniser needed (same clock, settled a cycle before it is read) |
 | mon | in | from `smirel`'s mon (the eye monitor), read like cmp |
+| pd | in | power-down, high = off; asynchronous, like rst_n (see "Power-down" below) |
 | slope[2:0] | out | to `smirel`'s slope2..slope0: slope_in, the code under test during an adaptation, then the adapted code |
 | dac[4:0], cal_short | out | to `smirel`'s dac4..dac0 and cal_short |
 | cal_done | out | high when the trim is done; falls with any change of slope and when an adaptation starts |
@@ -65,6 +66,7 @@ The controller holds the calibration (`rtl/sar_cal.sv`) and the adaptive slope l
 | mon_en | out | to `smirel`'s mon_en: high only while the monitor probes |
 | adapt_done | out | high from the end of an adaptation until rst_n or the next adaptation |
 | eye_steps[6:0] | out | the adapted code's vertical opening in threshold steps; 0 when every code was closed |
+| chg, kick | out | to `smirel`'s chg and kick, the offset DAC's start-up charge path (chg: filter bypass closed, kick: boost currents on): high while rst_n is low or pd high, then for the charge window |
 
 If cal_en and adapt_en rise on the same clock edge, the adaptation runs and the calibration does
 not. A change of slope_in in the fixed-code mode during a calibration stops it (cal_short and
@@ -161,26 +163,45 @@ transmitter idle at zero differential while it runs, and hold the slope code sta
 
 On every rising edge of `cal_en` (a new rising edge restarts the search from the middle code):
 
-1. dac = 10000, cal_done = 0, cal_short = 1 (inputs shorted).
-2. 42 cycles for the bias and the common-mode loop to settle at the middle code.
+1. cal_done = 0, cal_short = 1 (inputs shorted); dac = 10000 one edge later.
+2. The wait for the common-mode loop to settle at the middle code: the first decision comes
+   SETTLE_CYCLES = 10 cycles after the start. After power-up or pd a calibration starts only once
+   the charge window, which is there for the bias to start up, has ended (below).
 3. Bits 4 down to 0: the bit is set, one cycle to settle, three comparator decisions, majority; the
    bit is kept when the majority is 1 (V(outp) > V(outn): more DAC current is needed), else cleared.
-4. cal_short = 0: the inputs open, and the offset DAC's half-step unit (I_u/2) moves from outn to
-   outp, which turns the keep/clear search's floor into rounding. cal_done = 1.
+4. One edge after bit 0's majority: cal_short = 0, so the inputs open and the offset DAC's half-step
+   unit (I_u/2) moves from outn to outp, which turns the keep/clear search's floor into rounding.
+   cal_done = 1.
 
 Timing, with clk at 100 MHz:
 - The decision taken at edge n is what cmp holds at edge n+1, where the search reads it (a latency of
   one cycle).
 - cal_en passes two synchronising flops and an edge detector, so the search starts 2 to 3 cycles
   after cal_en rises (edge E0).
-- Bit 4: dac = 10000 at E0, decisions at E0+42..E0+44, resolved at E0+45. Bits 3-0: set at m,
+- Bit 4: dac = 10000 at E0+1, decisions at E0+10..E0+12, resolved at E0+13. Bits 3-0: set at m,
   decisions at m+1..m+3, resolved at m+4 (4 cycles a bit).
-- cal_done rises at E0+61, 63 to 64 cycles (0.63-0.64 us) after cal_en.
+- cal_done rises at E0+30, 32 to 33 cycles (0.32-0.33 us) after cal_en.
 
-You may raise `cal_en` at the end of the supply ramp: the first decision comes 0.44-0.45 us after
-cal_en, at least 1.3 times the slowest bias start-up (0.296 us at ss_cold); the `calib` and `top`
-benches raise cal_en there. The residual offset after calibration is about half a DAC step at worst
-(see "Offset DAC" below for the step and the runs at each corner).
+The charge window: after rst_n's release, and after pd's fall, chg and kick stay high, kick for
+KICK_CYCLES = 10 clock edges and chg for CHARGE_CYCLES = 16, counted from the release or from pd's
+fall passed through two synchronising flops (18 edges after pd's fall). A rise of cal_en or
+adapt_en during pd or the window starts when the window ends, on the edge after chg falls. So you
+may raise `cal_en` together with rst_n at the end of the supply ramp (the `calib` and `top` benches
+do): the first decision comes max(CHARGE_CYCLES, 2) + 1 + SETTLE_CYCLES = 27 cycles (0.27 us) after
+the release, at least 1.3 times the start-up target of 0.2 us, and cal_done 20 cycles later
+(0.47 us). KICK_CYCLES, CHARGE_CYCLES and SETTLE_CYCLES are the RTL's present values, to be set
+from the start-up bench; `make rtl` writes them and the first decision's count for the analog
+benches as ngspice parameters (`build/rtl/ctrl_timing.spice`, from `tools/ctrl_timing.py`). The
+residual offset after calibration is about half a DAC step at worst (see "Offset DAC" below for the
+step and the runs at each corner).
+
+**Power-down.** pd is asynchronous, like rst_n. Its rise stops a calibration or an adaptation at
+once: cal_short and mon_en fall, thr goes to 0, dac and slope hold, and chg and kick rise, also with
+the clock stopped. A pd that finds the controller idle keeps cal_done, adapt_done and the codes. A
+pd that interrupts a search aborts it: cal_done or adapt_done stays low (a start had lowered it),
+and after an interrupted adaptation slope returns to slope_in (a scan's start drops the previously
+adapted code). The charge window then runs in full once the clock runs again; an aborted search does
+not resume, so raise cal_en or adapt_en again.
 
 ### Offset DAC
 
@@ -232,12 +253,13 @@ which scales that die's step and range alike: a -1 sigma die at ss_rc_low keeps 
 
 ### Reset
 
-rst_n low asserts asynchronously; release it synchronously to clk. Reset sets dac = 10000 and
-every other output to 0 (slope = 000, cal_short, cal_done, thr, mon_en, adapt_done, eye_steps), so
-every output is defined; two clock edges after the release slope follows slope_in again (drive
-slope_in before you release rst_n). Reset also clears the synchronising flops of cal_en and
-adapt_en: if either is high when you release rst_n, the logic sees a rising edge and starts it.
-To return to the middle code without a new search, lower cal_en before the reset.
+rst_n low asserts asynchronously; release it synchronously to clk. Reset sets dac = 10000, chg and
+kick to 1 and every other output to 0 (slope = 000, cal_short, cal_done, thr, mon_en, adapt_done,
+eye_steps), so every output is defined; two clock edges after the release slope follows slope_in
+again (drive slope_in before you release rst_n). Reset also clears the synchronising flops of cal_en
+and adapt_en: if either is high when you release rst_n, the logic sees a rising edge and starts it
+when the charge window ends. To return to the middle code without a new search, lower cal_en before
+the reset.
 
 ## Figures
 
@@ -600,40 +622,51 @@ models with `python3 tools/model_adapt.py --params tt=FILE ... --step tt=13.5 ..
 ## The controller's sign-off
 
 **Self-checking bench** (`logic`: `rtl/tb/smirel_ctrl_tb.sv` around `rtl/tb/frontend_model.sv` and
-`rtl/tb/eye_model.sv`, Icarus, `tools/rtl_bench.py`; `make logic-bench`). While the transmitter idles
-the comparator sees the front end as the calibration does: the offset at zero input (with a part
-that follows the slope code) less the DAC's correction, with the half-step unit released by
+`rtl/tb/eye_model.sv`, Icarus, `tools/rtl_bench.py`; `make logic-bench`). While the transmitter
+idles the comparator sees the front end as the calibration does: the offset at zero input (with a
+part that follows the slope code) less the DAC's correction, with the half-step unit released by
 cal_short's fall, a step error at the major carry, 4 ns of settling after a code changes, wrong
-decisions for 417.3 ns (1.3 x the slowest bias start-up) after the inputs are shorted, and
-optionally one decision in four flipped. While it sends PRBS7 both comparators see an eye: at each
-slope code 127 sample values, one per bit position, decision k on position (p0 + 20 k) mod 127, cmp
-above the data comparator's threshold, mon above the monitor's threshold at thr, with offsets
-between the two, 900 ns of settling after a slope change and 30 ns after a change of thr. Each
-case's expected answer comes from a linear scan of the model (every DAC code, every threshold), not
-from a search. Calibration cases: offsets over both signs and beyond both ends of the range; steps
-of 2.5 and 5 mV; carry errors of ±0.2 step; half-steps of 0.43 and 0.55; one decision of three
-flipped at each phase; cal_en raised at several phases of the clock, re-raised in the middle of a
-search and after done, falling mid-search, held high; reset at every state; a slope_in change after
-and during a calibration. Adaptation cases: code 5 the widest at three clock phases; a tie of two
-codes, then one step between them; eyes wider than the threshold range; every code closed with the
-comparators' offsets apart either way and with either comparator beyond the range; 16 random sets
-of eyes and comparators; calibration at the adapted code afterwards; adapt_en falling mid-scan and
-after done; cal_en raised during a scan; adapt_en raised during a calibration; both on one edge; a
-second adaptation; reset at six points of a scan. On every change it checks that cal_done and
-cal_short are never high together, that mon_en is low during a calibration and after adapt_done,
-that slope never changes with cal_done or cal_short high, that thr holds 4 cycles before and
-throughout each 128-cycle probe, and 96 probes a scan. Row logic_bench: 0 failures of 7552 checks;
-calibration 64 cycles, adaptation 13,491 cycles from the rise of adapt_en (`signoff sim
-signoff/smirel.toml logic`, about 16 s).
+decisions while the front end is off (rst_n low or pd high) and for 260 ns after it wakes (1.3 x the
+0.2 us start-up target; 417.3 ns, 1.3 x the slowest start-up without the charge path, if chg is
+already low then), and optionally one decision in four flipped. While it sends PRBS7 both
+comparators see an eye: at each slope code 127 sample values, one per bit position, decision k on
+position (p0 + 20 k) mod 127, cmp above the data comparator's threshold, mon above the monitor's
+threshold at thr, with offsets between the two, 900 ns of settling after a slope change and 30 ns
+after a change of thr. Each case's expected answer comes from a linear scan of the model (every DAC
+code, every threshold), not from a search. Calibration cases: offsets over both signs and beyond
+both ends of the range; steps of 2.5 and 5 mV; carry errors of ±0.2 step; half-steps of 0.43 and
+0.55; one decision of three flipped at each phase; cal_en raised at several phases of the clock,
+re-raised in the middle of a search and after done, falling mid-search, held high; reset at every
+state; a slope_in change after and during a calibration. Adaptation cases: code 5 the widest at
+three clock phases; a tie of two codes, then one step between them; eyes wider than the threshold
+range; every code closed with the comparators' offsets apart either way and with either comparator
+beyond the range; 16 random sets of eyes and comparators; calibration at the adapted code
+afterwards; adapt_en falling mid-scan and after done; cal_en raised during a scan; adapt_en raised
+during a calibration; both on one edge; a second adaptation; reset at six points of a scan.
+Power-down cases, each checking the flags and codes after it: pd in every cycle of a calibration and
+after it; pd in each state of a scan (SETTLE, ARM, PROBE on either edge, COMPARE and NEXT at an
+inner code and at code 7, IDLE after done) and before a scan's start; pd with rst_n (reset during
+pd, pd within a reset, pd falling with the release, reset inside the window); a pd pulse with the
+clock stopped, and the clock back before and after pd falls; cal_en raised two cycles before, with
+and two cycles after pd falls, a cal_en pulse inside the window, cal_en and adapt_en both during pd;
+chg and kick edge by edge after each release and each fall of pd; the first decision's edge after
+the release and after pd's fall against `tools/ctrl_timing.py`'s count (passed in by
+`tools/rtl_bench.py`), and at least 260 ns after the wake-up. On every change it checks that
+cal_done and cal_short are never high together, that mon_en is low during a calibration and after
+adapt_done, that slope never changes with cal_done or cal_short high, that thr holds 4 cycles before
+and throughout each 128-cycle probe, and 96 probes a scan. Row logic_bench: 0 failures of 10,920
+checks; calibration 33 cycles, adaptation 13,491 cycles from the rise of adapt_en (`signoff sim
+signoff/smirel.toml logic`, about 13 s).
 
 **Reset test** (`reset`: `rtl/tb/smirel_ctrl_reset_tb.sv`; `make reset-test`). rst_n falls with clk
-and every input unknown; the clock starts under reset; cal_en, adapt_en and slope_in are driven
-before the release, cmp and mon stay unknown until the comparators run; a calibration, an
-adaptation and a calibration at its code run; a reset in mid-calibration and one in mid-probe make
-every input unknown again, released with cal_en and then adapt_en high. Every output bit is checked
-at each change and every 0.5 ns from the first fall of rst_n onwards. Row logic_reset: 0 unknown
-outputs over 550,276 samples, 3 calibrations and 2 adaptations completed (`signoff sim
-signoff/smirel.toml reset`).
+and every input unknown, pd too; the clock starts under reset; cal_en, adapt_en, slope_in and pd are
+driven before the release, cmp and mon stay unknown until the comparators run; a calibration, an
+adaptation, a pd pulse while idle and a calibration at its code run; a reset in mid-calibration and
+one in mid-probe make every input unknown again (pd toggling at random under the second), released
+with cal_en and then adapt_en high. Every output bit, chg and kick included, is checked at each
+change and every 0.5 ns from the first fall of rst_n onwards. Row logic_reset: 0 unknown outputs
+over 552,073 samples, 3 calibrations and 2 adaptations completed (`signoff sim signoff/smirel.toml
+reset`).
 
 **Stock OpenROAD flow** (`flow`: `flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`; `make flow`).
 ORFS on sky130hd (sky130_fd_sc_hd) places and routes `smirel_ctrl` in a 130 x 130 um die, repaired
@@ -641,29 +674,34 @@ at CORNERS = slow fast with hold margin 0.1 ns; then `flow/sta.tcl` times the ro
 extracted parasitics at each Liberty loaded alone, with a 5 % derate (late paths 5 % slower, early
 ones 5 % faster). The constraints: clk 100 MHz with 0.25 ns uncertainty; cmp and mon arrive 0.2-3.0
 ns after the edge (the comparators' latches); cal_en, adapt_en, slope_in and rst_n 0-2 ns after it;
-every output must reach its DAC, switch or the chip's logic within half a period (5 ns output delay).
+pd is asynchronous and not timed (its fall reaches the logic through its synchroniser); every
+output must reach its DAC, switch or the chip's logic within half a period (5 ns output delay).
 
 | Flow figure | Limit | Result |
 |---|---|---|
 | Detailed-route violations (DRC and antenna) | 0 | 0 |
-| Setup slack, sky130_fd_sc_hd__ss_100C_1v60 | >= 0 | 0.527 ns |
-| Hold slack, ss_100C_1v60 | >= 0 | 0.737 ns |
-| Setup slack, sky130_fd_sc_hd__ff_n40C_1v95 | >= 0 | 3.909 ns |
+| Setup slack, sky130_fd_sc_hd__ss_100C_1v60 | >= 0 | 0.585 ns |
+| Hold slack, ss_100C_1v60 | >= 0 | 0.742 ns |
+| Setup slack, sky130_fd_sc_hd__ff_n40C_1v95 | >= 0 | 3.703 ns |
 | Hold slack, ff_n40C_1v95 | >= 0 | 0.096 ns |
-| Cells (fill and taps not counted) | | 611, of which 90 flip-flops and 106 timing-repair buffers |
-| Cell area | | 6267 um2 |
+| Cells (fill and taps not counted) | | 699, of which 102 flip-flops and 112 timing-repair buffers |
+| Cell area | | 7072 um2 |
 
-Run: `signoff sim signoff/smirel.toml flow` (2026-12-21, NUM_CORES=2, 6 min 44 s, of which the flow
-396 s). The worst setup path at the slow Liberty runs from the lower edge's search register through
-the opening's adder and the comparison with the best opening to best_code; the worst hold at the
-fast one is a register's own feedback. The kit's slow and fast Liberty sit at 1.60 and 1.95 V, just
-outside the supply range on either side.
+Run: `make flow` (flow/run.sh, 2026-12-21, NUM_CORES=2; the flow 229 s). The worst setup path at the
+slow Liberty runs from the lower edge's search register through the opening's adder and the
+comparison with the best opening to best_code; the worst hold at the fast one is a register's own
+feedback. The kit's slow and fast Liberty sit at 1.60 and 1.95 V, just outside the supply range on
+either side.
 
 **The logic's supply current.** In the whole-circuit benches the logic runs in d_cosim behind ideal
 bridges, so its current is in no power figure above. The flow's power report, at OpenSTA's default
-switching activity (not a measured activity of the calibration or the scan), gives 638 uW at the
-slow Liberty (ss, 1.60 V, 100 C: 399 uA) and 932 uW at the fast one (ff, 1.95 V, -40 C: 478 uA).
-Budget about 0.4-0.5 mA from the logic supply while the clock runs.
+switching activity (not a measured activity of the calibration or the scan), gives 1010 uW at the
+slow Liberty (ss, 1.60 V, 100 C: 631 uA) and 1470 uW at the fast one (ff, 1.95 V, -40 C: 754 uA),
+against 638 and 932 uW before pd and the charge window (90 flip-flops). At the slow Liberty 349 uW
+of it is the clock tree (OpenSTA's report_power by instance on the routed design: 9 clock buffers
+and 4 load cells); no run compared the two trees, so the share of the difference that the tree
+makes is not known. Budget
+about 0.65-0.75 mA from the logic supply while the clock runs.
 
 ## Layout
 

@@ -370,6 +370,53 @@ d_cosim where the bench needs it; each command ran from the project's root after
   cal_done rises 633.4 ns (63.3 cycles) after cal_en; a rising adapt_en then takes slope to 000 and
   cal_done low on the same edge, and mon_en rises 104 cycles later (100 of settling, 4 of threshold).
 
+## Power-down and the charge window (smirel_ctrl)
+- **A pd rising at a start or an end could leave a flag over a part-made code** (found by reading the
+  first cut against pd's asynchronous rise; the bench raises pd between edges, so no run shows it).
+  pd clears the searches' run state at once, while the kept state (codes and flags) changes only
+  on clock edges. A pd within a flop's setup time of an edge at which several kept flops change
+  (a start clearing cal_done and reloading dac, bit 0's last bit with cal_done, a scan's end with
+  adapt_done, its code and eye_steps) can take some of them and not the others: cal_done high over
+  a half-reloaded code. Fix: at most one kept flag changes at an edge, and never with the code it
+  vouches for. dac = 10000 one edge after the start, cal_done one edge after bit 0's majority (a
+  calibration one cycle longer, 33 cycles from cal_en); the scan's result is written at code 7's
+  COMPARE and adapt_done rises at NEXT; eye_steps is adapt_done AND the result; an idle scan takes
+  slope again from the kept result. Either side of the race is then a consistent state.
+- **Bench's first-decision time wrong after a stopped clock.** Symptom: four failures "first decision
+  at least the model's T_BIAS after pd's fall" in a run that had stopped the clock earlier. Cause:
+  the time was computed from the edge count, which no longer maps to time once the clock has
+  stopped. Fix: the monitor records the edge's time.
+- **Bench read a flag before the new start took it down** ("pd after an adaptation": adapt_done
+  still high from the case before when the case waited for it). Fix: wait 4 edges first. And
+  "adapt_en at cycle 60 of a calibration" fell after the shortened calibration's end; its points are
+  now set from SETTLE_CYCLES and the calibration's length.
+- **Bench** (`rtl/tb/smirel_ctrl_tb.sv`; bench `logic`, the RTL's constants passed in by
+  `tools/rtl_bench.py` from `tools/ctrl_timing.py`): `signoff sim signoff/smirel.toml logic`:
+  failures = 0, checks = 10920, adapt_cycles = 13491, cal_cycles = 33. Slips that it catches
+  (`tests/test_logic_bench.py`): pd's fall not synchronised, pd seen only on clock edges, the window
+  one cycle short, kick as long as chg, a rise of cal_en or adapt_en during the window dropped, a
+  start taken inside the window, an idle pd clearing cal_done and the code, pd stopping neither
+  search, slope not held through pd, and 9 cycles of wait instead of 10 (the first decision 258 ns
+  after the release).
+- **Reset test** (`rtl/tb/smirel_ctrl_reset_tb.sv`; bench `reset`): `signoff sim signoff/smirel.toml
+  reset`: unknown_outputs = 0 over 552,073 samples, 3 calibrations and 2 adaptations completed. With
+  a synchronous reset, the kept state of sar_cal leaves 6 output bits unknown until the first clock
+  edge, its run state 1, slope_adapt's kept state 10 and run state 7, the window 2.
+- **Planted fault `logic_start_dropped_in_window`** (`tests/faults/logic_start_dropped_in_window.patch`):
+  a rise of cal_en during the window is lost. On a copy with the patch, `python3 tools/rtl_bench.py
+  logic` gives failures = 66 (the power-up calibration raised with rst_n's release never runs); on the
+  changed RTL `logic_last_vote` still gives 50 and `logic_edge_one_side` 4.
+- **Stock flow** (`make flow`, NUM_CORES=2): route_violations = 0, setup 0.585 ns slow and 3.703 ns
+  fast, hold 0.742 ns slow and 0.096 ns fast; 699 cells (102 flip-flops, 112 timing-repair buffers),
+  7072 um2; 229 s of flow. pd is a false path in `flow/constraint.sdc`.
+- **ngspice check of `benches/ctrl_cosim.spice`** (a scratch deck, ideal sources, vdd 1.8 V, rst_n
+  and cal_en rising at 100 ns): kick falls at 195.4 ns and chg at 255.4 ns (edges 10 and 16 after
+  the release), cal_short rises at 265.4 ns and cal_done at 565.4 ns. A pd pulse at 800-900 ns: chg
+  high 0.4 ns after pd rose, low again at 1075.4 ns (edge 18 after pd fell). A pd pulse at
+  1600-1700 ns with the clock stopped over 1500-2001 ns: chg high at 1600.4 ns, still high at 1900 ns,
+  low at 2175.4 ns (edge 18 after the clock's return at 2005 ns). chg and kick are high 0.35 ns into
+  the run, before the first clock edge (rst_n low).
+
 ## Body comparison and THD against slope code
 - **THD misses the stretch limit at codes 0-2** (-31.07 / -32.64 / -34.45 dBc against -35, 500 mVppd
   at 200 MHz, tt, schematic; `make body-compare JOBS=3`, floating tree; -30.66 dBc at code 0 with eq_core
