@@ -168,12 +168,12 @@ def test_missing_source_fails(tmp_path):
     assert rc != 0 and "missing source" in out and not figs
 
 
-GOOD = "checks = 10920\nfailures = 0\nadapt_cycles = 13491\ncal_cycles = 33\nlogic bench finished\n"
+GOOD = "checks = 10922\nfailures = 0\nadapt_cycles = 13491\ncal_cycles = 33\nlogic bench finished\n"
 
 
 def test_read_figures_known_answer():
     assert rtl_bench.read_figures("FAIL x: y\n" + GOOD.replace("failures = 0", "failures = 3"), "logic") == \
-        {"failures": 3, "checks": 10920, "adapt_cycles": 13491, "cal_cycles": 33}
+        {"failures": 3, "checks": 10922, "adapt_cycles": 13491, "cal_cycles": 33}
 
 
 @pytest.mark.parametrize("text", [
@@ -182,7 +182,7 @@ def test_read_figures_known_answer():
     GOOD.replace("failures = 0", "failures = -1"),              # unreadable
     GOOD.replace("failures = 0\n", ""),                         # missing
     GOOD + "failures = 0\n",                                    # printed twice
-    GOOD.replace("checks = 10920", "checks = 7552"),            # a bench that checked little
+    GOOD.replace("checks = 10922", "checks = 7552"),            # a bench that checked little
     GOOD.replace("adapt_cycles = 13491", "adapt_cycles = -1"),  # no adaptation measured
     GOOD.replace("adapt_cycles = 13491\n", ""),                 # missing
     GOOD.replace("cal_cycles = 33", "cal_cycles = 0"),          # no calibration measured

@@ -588,6 +588,27 @@ module smirel_ctrl_tb;
     check(adapt_done === 1'b1, "adapt_done within the budget");
   endtask
 
+  // Called as pd falls: the window from pd's synchronised fall, then the calibration whose start
+  // was kept through pd or the window, its first decision pd_sync_stages + first_decision_cycles
+  // edges after pd's fall and at least the model's T_BIAS after it, and its result.
+  task automatic kept_cal_after_pd(input string kept_through);
+    int      ref_edge, n;
+    realtime t_fall;
+    ref_edge = edge_no;
+    t_fall = $realtime;
+    first_read_edge = -1;
+    check_window(pd_sync_stages, "window after pd's fall");
+    check(cal_short === 1'b1 && cal_done === 1'b0,
+          {"the start kept through ", kept_through, " taken when the window ended"});
+    wait_cal_done(n);
+    check(first_decision_edge() - ref_edge == pd_sync_stages + first_decision_cycles,
+          $sformatf("first decision at edge %0d after pd's fall, expected %0d", first_decision_edge() - ref_edge,
+                    pd_sync_stages + first_decision_cycles));
+    check(first_decision_time() - t_fall >= fe.T_BIAS,
+          $sformatf("first decision %0.1f ns after pd's fall, at least %0.1f", first_decision_time() - t_fall, fe.T_BIAS));
+    check_result(1'b1);
+  endtask
+
   // Run the scan until just after the edge at which it enters state st at slope code c (upper or
   // lower edge's search when st is ARM or PROBE), then extra more edges; 2 ns after that edge.
   // States: 1 SETTLE, 2 ARM, 3 PROBE, 4 COMPARE, 5 NEXT (slope_adapt's state_t).
@@ -1175,18 +1196,7 @@ module smirel_ctrl_tb;
     check(chg === 1'b1 && kick === 1'b1 && cal_short === 1'b0 && cal_done === 1'b0 && dac === 5'b10000,
           "released under pd: window held, nothing started");
     pd_fall();
-    first_read_edge = -1;
-    begin
-      int ref_edge;
-      ref_edge = edge_no;
-      check_window(pd_sync_stages, "window after pd's fall");
-      check(cal_short === 1'b1, "the start kept through reset and pd taken when the window ended");
-      wait_cal_done(n);
-      check(first_decision_edge() - ref_edge == pd_sync_stages + first_decision_cycles,
-            $sformatf("first decision at edge %0d after pd's fall, expected %0d", first_decision_edge() - ref_edge,
-                      pd_sync_stages + first_decision_cycles));
-      check_result(1'b1);
-    end
+    kept_cal_after_pd("reset and pd");
 
     // pd rises and falls under reset (the clock running), a cycle and more before the release:
     // the window runs from the release.
@@ -1282,25 +1292,12 @@ module smirel_ctrl_tb;
     check(chg === 1'b1 && kick === 1'b1 && cal_short === 1'b0 && cal_done === 1'b1,
           "clock back under pd: chg and kick high, nothing started, cal_done kept");
     pd_fall();
-    begin
-      int ref_edge;
-      ref_edge = edge_no;
-      first_read_edge = -1;
-      check_window(pd_sync_stages, "window after pd's fall");
-      check(cal_short === 1'b1 && cal_done === 1'b0, "the start kept through pd taken when the window ended");
-      wait_cal_done(n);
-      check(first_decision_edge() - ref_edge == pd_sync_stages + first_decision_cycles,
-            $sformatf("first decision at edge %0d after pd's fall, expected %0d", first_decision_edge() - ref_edge,
-                      pd_sync_stages + first_decision_cycles));
-      check_result(1'b1);
-    end
+    kept_cal_after_pd("pd");
 
     // 24. cal_en raised two cycles before, with, and two cycles after pd falls: the start is kept
     // and taken when the window ends; the first decision pd_sync_stages + first_decision_cycles
     // edges after pd's fall. Then a rise that falls again inside the window, kept as well.
     for (int off = -2; off <= 4; off += 2) begin
-      int      ref_edge;
-      realtime t_fall;
       if (off < 4) case_name = $sformatf("cal_en %0d cycles from pd's fall", off);
       else case_name = "cal_en pulse in the window";
       set_model(-11.2 + 5.3 * off, 2.5, 0.5, 0.0, -1);
@@ -1318,11 +1315,8 @@ module smirel_ctrl_tb;
         pd = 1'b0;
       end else
         pd_fall();
-      ref_edge = edge_no;
-      t_fall = $realtime;
-      first_read_edge = -1;
       fork
-        check_window(pd_sync_stages, "window after pd's fall");
+        kept_cal_after_pd((off < 0) ? "pd" : "the window");
         if (off > 0) begin
           cycles(2);
           #1.3 cal_en = 1'b1;
@@ -1332,14 +1326,6 @@ module smirel_ctrl_tb;
           end
         end
       join
-      check(cal_short === 1'b1 && cal_done === 1'b0, "the kept start taken when the window ended");
-      wait_cal_done(n);
-      check(first_decision_edge() - ref_edge == pd_sync_stages + first_decision_cycles,
-            $sformatf("first decision at edge %0d after pd's fall, expected %0d", first_decision_edge() - ref_edge,
-                      pd_sync_stages + first_decision_cycles));
-      check(first_decision_time() - t_fall >= fe.T_BIAS,
-            $sformatf("first decision %0.1f ns after pd's fall, at least %0.1f", first_decision_time() - t_fall, fe.T_BIAS));
-      check_result(1'b1);
     end
 
     // cal_en and adapt_en both raised during pd: when the window ends the adaptation runs, and

@@ -654,7 +654,7 @@ the release and after pd's fall against `tools/ctrl_timing.py`'s count (passed i
 `tools/rtl_bench.py`), and at least 260 ns after the wake-up. On every change it checks that
 cal_done and cal_short are never high together, that mon_en is low during a calibration and after
 adapt_done, that slope never changes with cal_done or cal_short high, that thr holds 4 cycles before
-and throughout each 128-cycle probe, and 96 probes a scan. Row logic_bench: 0 failures of 10,920
+and throughout each 128-cycle probe, and 96 probes a scan. Row logic_bench: 0 failures of 10,922
 checks; calibration 33 cycles, adaptation 13,491 cycles from the rise of adapt_en (`signoff sim
 signoff/smirel.toml logic`, about 13 s).
 

@@ -392,7 +392,7 @@ d_cosim where the bench needs it; each command ran from the project's root after
   now set from SETTLE_CYCLES and the calibration's length.
 - **Bench** (`rtl/tb/smirel_ctrl_tb.sv`; bench `logic`, the RTL's constants passed in by
   `tools/rtl_bench.py` from `tools/ctrl_timing.py`): `signoff sim signoff/smirel.toml logic`:
-  failures = 0, checks = 10920, adapt_cycles = 13491, cal_cycles = 33. Slips that it catches
+  failures = 0, checks = 10922, adapt_cycles = 13491, cal_cycles = 33. Slips that it catches
   (`tests/test_logic_bench.py`): pd's fall not synchronised, pd seen only on clock edges, the window
   one cycle short, kick as long as chg, a rise of cal_en or adapt_en during the window dropped, a
   start taken inside the window, an idle pd clearing cal_done and the code, pd stopping neither
@@ -404,7 +404,7 @@ d_cosim where the bench needs it; each command ran from the project's root after
   edge, its run state 1, slope_adapt's kept state 10 and run state 7, the window 2.
 - **Planted fault `logic_start_dropped_in_window`** (`tests/faults/logic_start_dropped_in_window.patch`):
   a rise of cal_en during the window is lost. On a copy with the patch, `python3 tools/rtl_bench.py
-  logic` gives failures = 66 (the power-up calibration raised with rst_n's release never runs); on the
+  logic` gives failures = 68 (the power-up calibration raised with rst_n's release never runs); on the
   changed RTL `logic_last_vote` still gives 50 and `logic_edge_one_side` 4.
 - **Stock flow** (`make flow`, NUM_CORES=2): route_violations = 0, setup 0.585 ns slow and 3.703 ns
   fast, hold 0.742 ns slow and 0.096 ns fast; 699 cells (102 flip-flops, 112 timing-repair buffers),
