@@ -29,10 +29,10 @@ module sar_cal (
   // First decision for cal_en raised with rst_n's release (the benches' power-up): the start edge
   // E0 comes max(CHARGE_CYCLES, EN_SYNC_STAGES) + 1 edges after the release (the charge window,
   // or cal_en's synchroniser if longer, then the edge that takes the start), and the first
-  // decision at E0 + SETTLE_CYCLES: 16 + 1 + 10 = 27 cycles with the constants below and
+  // decision at E0 + SETTLE_CYCLES: 14 + 1 + 12 = 27 cycles with the constants below and
   // smirel_ctrl's. For cal_en raised during pd, add PD_SYNC_STAGES to the count from pd's fall.
   // tools/ctrl_timing.py writes these counts for the analog benches.
-  localparam logic [5:0] SETTLE_CYCLES  = 6'd10;  // placeholder: bias charged in the window; common mode at the middle code
+  localparam logic [5:0] SETTLE_CYCLES  = 6'd12;  // 0.27 us in all: 1.3 x the 0.2 us start-up target and 1.9 x the 0.14 us measured
   localparam int         EN_SYNC_STAGES = 2;      // flops of cal_en's synchroniser
   localparam logic [5:0] BIT_SETTLE     = 6'd1;   // DAC and stage settle in << 10 ns
   localparam logic [5:0] CMP_LAT        = 6'd1;   // decision at edge n read at edge n+1

@@ -29,10 +29,11 @@ module smirel_ctrl (
 );
 
   // Charge window of the offset DAC's start-up path, in clock cycles after rst_n's release or
-  // pd's synchronised fall (kick: boost currents on; chg: filter bypass closed). Placeholders
-  // until the start-up bench sets them; CHARGE_CYCLES > KICK_CYCLES.
-  localparam int KICK_CYCLES    = 10;  // 0.1 us at 100 MHz: half the gate chain's slew-limited 0.2 us (section 11)
-  localparam int CHARGE_CYCLES  = 16;  // the kick, then 6 cycles for the chain to settle with the filters bypassed
+  // pd's synchronised fall (kick: the offset DAC's shadow joined to its chain; chg: Rbg bypassed
+  // and the shadow's branches on). Set with the start-up bench (benches/startup.sp, sweep at
+  // ss_cold in the design notes); CHARGE_CYCLES > KICK_CYCLES.
+  localparam int KICK_CYCLES    = 11;  // 0.11 us at 100 MHz: vpf, vbu with vbg and vcas at their levels at ss_cold
+  localparam int CHARGE_CYCLES  = 14;  // the kick, then 3 cycles for vbg to follow vbu through the bypass
   localparam int PD_SYNC_STAGES = 2;   // flops from pd's fall to the window's first count
   localparam int WIN_BITS       = $clog2(CHARGE_CYCLES + 1);
 

@@ -47,15 +47,15 @@ def test_logic_passes(tmp_path):
     assert figs["failures"] == 0 and figs["checks"] >= 10000
     # adapt_en to adapt_done: 3 edges to the start, then 8 x (100 + 12 x (4 + 128) + 2)
     assert figs["adapt_cycles"] == 13491 and figs["adapt_cycles"] <= 14000
-    # cal_en to cal_done: 3 edges to the start, then 10 + 3 + 4 x 4, and the edge of cal_done
-    assert figs["cal_cycles"] == 33
+    # cal_en to cal_done: 3 edges to the start, then 12 + 3 + 4 x 4, and the edge of cal_done
+    assert figs["cal_cycles"] == 35
 
 
 @pytest.mark.parametrize("name,old,new", [
     # the majority replaced by the last decision
     ("sar_cal.sv", "(vote1 & vote2) | (vote1 & cmp) | (vote2 & cmp)", "cmp"),
-    # 9 cycles of settling instead of 10: the power-up's first decision 258 ns after the release
-    ("sar_cal.sv", "SETTLE_CYCLES  = 6'd10", "SETTLE_CYCLES  = 6'd9"),
+    # 10 cycles of settling instead of 12: the power-up's first decision 250 ns after the release
+    ("sar_cal.sv", "SETTLE_CYCLES  = 6'd12", "SETTLE_CYCLES  = 6'd10"),
     # a rising cal_en ignored while a search runs
     ("sar_cal.sv", "end else if (start) begin\n      cal_short <= 1'b1;",
      "end else if (start && !busy) begin\n      cal_short <= 1'b1;"),
@@ -143,7 +143,7 @@ def test_reset_synchronous_fails(tmp_path, name, reset, anchor, unknown):
 
 @pytest.mark.parametrize("old,new", [
     ("localparam int CHARGE_CYCLES ", "localparam int CHARGE_CYCLEZ "),   # missing
-    ("CHARGE_CYCLES  = 16;", "CHARGE_CYCLES  = 1b6;"),                 # garbled
+    ("CHARGE_CYCLES  = 14;", "CHARGE_CYCLES  = 1b4;"),                 # garbled
 ])
 def test_logic_without_timing_constant_fails(tmp_path, old, new):
     need_icarus()

@@ -165,7 +165,7 @@ On every rising edge of `cal_en` (a new rising edge restarts the search from the
 
 1. cal_done = 0, cal_short = 1 (inputs shorted); dac = 10000 one edge later.
 2. The wait for the common-mode loop to settle at the middle code: the first decision comes
-   SETTLE_CYCLES = 10 cycles after the start. After power-up or pd a calibration starts only once
+   SETTLE_CYCLES = 12 cycles after the start. After power-up or pd a calibration starts only once
    the charge window, which is there for the bias to start up, has ended (below).
 3. Bits 4 down to 0: the bit is set, one cycle to settle, three comparator decisions, majority; the
    bit is kept when the majority is 1 (V(outp) > V(outn): more DAC current is needed), else cleared.
@@ -178,19 +178,19 @@ Timing, with clk at 100 MHz:
   one cycle).
 - cal_en passes two synchronising flops and an edge detector, so the search starts 2 to 3 cycles
   after cal_en rises (edge E0).
-- Bit 4: dac = 10000 at E0+1, decisions at E0+10..E0+12, resolved at E0+13. Bits 3-0: set at m,
+- Bit 4: dac = 10000 at E0+1, decisions at E0+12..E0+14, resolved at E0+15. Bits 3-0: set at m,
   decisions at m+1..m+3, resolved at m+4 (4 cycles a bit).
-- cal_done rises at E0+30, 32 to 33 cycles (0.32-0.33 us) after cal_en.
+- cal_done rises at E0+32, 34 to 35 cycles (0.34-0.35 us) after cal_en.
 
 The charge window: after rst_n's release, and after pd's fall, chg and kick stay high, kick for
-KICK_CYCLES = 10 clock edges and chg for CHARGE_CYCLES = 16, counted from the release or from pd's
-fall passed through two synchronising flops (18 edges after pd's fall). A rise of cal_en or
+KICK_CYCLES = 11 clock edges and chg for CHARGE_CYCLES = 14, counted from the release or from pd's
+fall passed through two synchronising flops (16 edges after pd's fall). A rise of cal_en or
 adapt_en during pd or the window starts when the window ends, on the edge after chg falls. So you
 may raise `cal_en` together with rst_n at the end of the supply ramp (the `calib` and `top` benches
 do): the first decision comes max(CHARGE_CYCLES, 2) + 1 + SETTLE_CYCLES = 27 cycles (0.27 us) after
 the release, at least 1.3 times the start-up target of 0.2 us, and cal_done 20 cycles later
-(0.47 us). KICK_CYCLES, CHARGE_CYCLES and SETTLE_CYCLES are the RTL's present values, to be set
-from the start-up bench; `make rtl` writes them and the first decision's count for the analog
+(0.47 us). KICK_CYCLES and CHARGE_CYCLES were set with the start-up bench (see "Start-up and
+power-down"); `make rtl` writes them and the first decision's count for the analog
 benches as ngspice parameters (`build/rtl/ctrl_timing.spice`, from `tools/ctrl_timing.py`). The
 residual offset after calibration is about half a DAC step at worst (see "Offset DAC" below for the
 step and the runs at each corner).
@@ -654,8 +654,8 @@ the release and after pd's fall against `tools/ctrl_timing.py`'s count (passed i
 `tools/rtl_bench.py`), and at least 260 ns after the wake-up. On every change it checks that
 cal_done and cal_short are never high together, that mon_en is low during a calibration and after
 adapt_done, that slope never changes with cal_done or cal_short high, that thr holds 4 cycles before
-and throughout each 128-cycle probe, and 96 probes a scan. Row logic_bench: 0 failures of 10,922
-checks; calibration 33 cycles, adaptation 13,491 cycles from the rise of adapt_en (`signoff sim
+and throughout each 128-cycle probe, and 96 probes a scan. Row logic_bench: 0 failures of 10,760
+checks; calibration 35 cycles, adaptation 13,491 cycles from the rise of adapt_en (`signoff sim
 signoff/smirel.toml logic`, about 13 s).
 
 **Reset test** (`reset`: `rtl/tb/smirel_ctrl_reset_tb.sv`; `make reset-test`). rst_n falls with clk
