@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {bias_gen: low-voltage cascode mirrors from the 50 uA reference; vcm_ref replica of the load} -400 -420 0 0 0.4 0.4 {}
-T {Ports: VDD VSS iref vtail vbn vcm_ref ibstr vbdac. No self-biased loop: every branch is driven from the bench reference,} -400 -370 0 0 0.25 0.25 {}
+T {Ports: VDD VSS iref vtail vbn vcm_ref ibstr vbdac ibth pd. No self-biased loop: every branch is driven from the bench reference,} -400 -370 0 0 0.25 0.25 {}
 T {so there is no zero-current state (iref -> NMOS reference -> MNP/MNPC -> PMOS reference -> PMOS outputs, all feed-forward).} -400 -348 0 0 0.25 0.25 {}
 T {NMOS reference: iref enters at vcn; RCN drops I R ~ 0.35 V to vbref, the gate of MREF; MREFC (gate vcn) holds MREF at} -400 -326 0 0 0.25 0.25 {}
 T {V_DS = I R - (V_GS,C - V_GS,M) ~ 0.27-0.32 V over the corners, as the stage tails (V_DS 0.29-0.43 V), so vtail copies 50 uA} -400 -304 0 0 0.25 0.25 {}
@@ -15,6 +15,8 @@ T {PMOS reference: MNP/MNPC sink 25 uA through MPD/MPDC and RCP (I R ~ 0.15 V); 
 T {Outputs: MPN/MPNC 20 uA into the vbn diode (cmfb_ota tail), MPB/MPBC 4.1 uA into slope_dac (ibstr), MPA/MPAC 10 uA into} -400 -238 0 0 0.25 0.25 {}
 T {the vbdac diode MBD (W=4 L=2, matched by Mr in offset_dac), MNR/MNRC 54 uA through RR1 for vcm_ref, MPT/MPTC 5 uA into eye_dac (ibth).} -400 -216 0 0 0.25 0.25 {}
 T {Fingers are ~6 um throughout, so W sets the ratios.} -400 -106 0 0 0.25 0.25 {}
+T {Power-down (pd high): MCBR, MCTL, MCBN, MCBD, MCBV and MCTH clamp every NMOS gate that leaves the block (and vbref) to VSS, MCPG the PMOS} -400 -84 0 0 0.25 0.25 {}
+T {mirrors' gate vpg to VDD, and MSR2 opens the vcm_ref divider (vcm_ref rests at VDD): no static current. The clamps are off in operation.} -400 -62 0 0 0.25 0.25 {}
 T {Every output current is set by cascoded devices whose V_DS does not follow VDD: VDD ripple on vbdac is ~3 mV/V at 1 MHz} -400 -194 0 0 0.25 0.25 {}
 T {(uncascoded mirrors let ~34 mV/V through); vtail, vbdac, vcm_ref are RC decoupled and vpg is held to VDD by CPG (R7).} -400 -172 0 0 0.25 0.25 {}
 T {vcm_ref = 0.75 (VDD - 20 R_L x 54 uA): a divided replica of the load, so the CMFB sets the load current whatever the} -400 -150 0 0 0.25 0.25 {}
@@ -28,6 +30,7 @@ C {devices/opin.sym} -400 240 0 0 {name=p6 lab=vcm_ref}
 C {devices/opin.sym} -400 280 0 0 {name=p7 lab=ibstr}
 C {devices/opin.sym} -400 320 0 0 {name=p8 lab=vbdac}
 C {devices/opin.sym} -400 360 0 0 {name=p9 lab=ibth}
+C {devices/ipin.sym} -400 400 0 0 {name=p10 lab=pd}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RCN W=0.69 L=13.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=vbref}
@@ -218,7 +221,7 @@ C {devices/lab_pin.sym} 1380 1000 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {RR1: W=1.41 L=38.73: 20 x R_L; with 54 uA it drops what R_L drops at 1.08 mA} 1440 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 1000 0 0 {name=RR2 W=1.41 L=118.63 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 970 0 1 {name=l81 sig_type=std_logic lab=vcm_ref}
-C {devices/lab_pin.sym} 2100 1030 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 1030 0 1 {name=l82 sig_type=std_logic lab=vrr2}
 C {devices/lab_pin.sym} 2080 1000 0 0 {name=l83 sig_type=std_logic lab=VSS}
 T {RR2: W=1.41 L=118.63: 3 x RR1: the same division as the CM sensing (RA against RS1 || RS2)} 2140 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1000 0 0 {name=CCR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -254,3 +257,103 @@ C {devices/lab_pin.sym} 4880 500 0 0 {name=l96 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 4920 530 0 1 {name=l97 sig_type=std_logic lab=ibth}
 C {devices/lab_pin.sym} 4920 500 0 1 {name=l98 sig_type=std_logic lab=VDD}
 T {MPTC: W=12 L=0.5 nf=2: cascode of MPT; ibth sits at the eye_dac diode's V_GS (~0.7 V), far below vpc} 4940 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1220 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1250 0 0 {name=l100 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 1280 0 1 {name=l101 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 20 1250 0 1 {name=l102 sig_type=std_logic lab=VDD}
+T {MPI/MNI: W=0.84/0.42 L=0.15: local inverter, pdb for MCPG and MSR2 (~5 fF of gates); no static current} 40 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1250 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1220 0 1 {name=l103 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 680 1250 0 0 {name=l104 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 720 1280 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 1250 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {MNI: the inverter's NMOS} 740 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1250 0 0 {name=MCPG L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1220 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 1250 0 0 {name=l108 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1420 1280 0 1 {name=l109 sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 1420 1250 0 1 {name=l110 sig_type=std_logic lab=VDD}
+T {MCPG: W=1 L=0.15: vpg to VDD with pd, every PMOS mirror off (vpc follows through RCP); off in operation (V_SG = 0)} 1440 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=MCBR L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1220 0 1 {name=l111 sig_type=std_logic lab=vbref}
+C {devices/lab_pin.sym} 2080 1250 0 0 {name=l112 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2120 1280 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 1250 0 1 {name=l114 sig_type=std_logic lab=VSS}
+T {MCBR: W=1 L=0.15: vbref to VSS with pd: MREF, MNP, MNR off; iref then rests near VSS through RCN} 2140 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1250 0 0 {name=MCTL L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1220 0 1 {name=l115 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 2780 1250 0 0 {name=l116 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2820 1280 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2820 1250 0 1 {name=l118 sig_type=std_logic lab=VSS}
+T {MCTL: W=1 L=0.15: vtail to VSS with pd (the stage tails' gate; CFT discharged at once, not through RFT)} 2840 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1250 0 0 {name=MCBN L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 1220 0 1 {name=l119 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3480 1250 0 0 {name=l120 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3520 1280 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3520 1250 0 1 {name=l122 sig_type=std_logic lab=VSS}
+T {MCBN: W=1 L=0.15: vbn to VSS with pd (cmfb_ota's tail)} 3540 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCBD L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l123 sig_type=std_logic lab=dacd}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l124 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l126 sig_type=std_logic lab=VSS}
+T {MCBD: W=1 L=0.15: the vbdac diode MBD to VSS with pd} 40 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1500 0 0 {name=MCBV L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1470 0 1 {name=l127 sig_type=std_logic lab=vbdac}
+C {devices/lab_pin.sym} 680 1500 0 0 {name=l128 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 720 1530 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 1500 0 1 {name=l130 sig_type=std_logic lab=VSS}
+T {MCBV: W=1 L=0.15: vbdac to VSS with pd (offset_dac's gate; CFD discharged at once, not through RFD)} 740 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=MCTH L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1470 0 1 {name=l131 sig_type=std_logic lab=ibth}
+C {devices/lab_pin.sym} 1380 1500 0 0 {name=l132 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1420 1530 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 1500 0 1 {name=l134 sig_type=std_logic lab=VSS}
+T {MCTH: W=1 L=0.15: ibth to VSS with pd: eye_dac's diode gate would otherwise decay for microseconds with its units on} 1440 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=MSR2 L=0.15 W=8 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1470 0 1 {name=l135 sig_type=std_logic lab=vrr2}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=l136 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2120 1530 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 1500 0 1 {name=l138 sig_type=std_logic lab=VSS}
+T {MSR2: W=8 nf=4 L=0.15: RR2's return to VSS, on in operation, open with pd. Twin of cmfb_ota's MSA (W=12 nf=6, same 2 um fingers and L): the switches are in RA : RR2 = 2 : 3, so both dividers shift alike at every corner and the 0.75 ratio holds. Operating point at tt: MSR2 116.0 Ohm against RR2's 27.60 kOhm, MSA 77.3 Ohm against RA's 18.39 kOhm, 0.42 % each; W=2 nf=2 (1.2 %) moved vcm_ref by 3.5 mV and the CMFB phase margin by 0.07 deg at ss_cold} 2140 1480 0 0 0.2 0.2 {}

@@ -39,5 +39,8 @@ T {vbdac} 95 -24 0 1 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=ibth dir=out}
 L 7 100 0 120 0 {}
 T {ibth} 95 -4 0 1 0.2 0.2 {}
+B 5 -122.5 -102.5 -117.5 -97.5 {name=pd dir=in}
+L 7 -120 -100 -100 -100 {}
+T {pd} -95 -104 0 0 0.2 0.2 {}
 T {@symname} -40 185 0 0 0.25 0.25 {}
 T {@name} -40 -200 0 0 0.25 0.25 {}

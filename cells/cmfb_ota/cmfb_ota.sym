@@ -30,5 +30,8 @@ T {vbn} -95 -44 0 0 0.2 0.2 {}
 B 5 117.5 -22.5 122.5 -17.5 {name=vcmfb dir=out}
 L 7 100 -20 120 -20 {}
 T {vcmfb} 95 -24 0 1 0.2 0.2 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=pd dir=in}
+L 7 -120 -20 -100 -20 {}
+T {pd} -95 -24 0 0 0.2 0.2 {}
 T {@symname} -40 145 0 0 0.25 0.25 {}
 T {@name} -40 -160 0 0 0.25 0.25 {}
