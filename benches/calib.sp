@@ -14,8 +14,9 @@
 * trim (10 steps of 32 mV / 2^k: +-64 mV, last 62.5 uV); rising clock edges at 5.05 ns + n 10 ns
 .param ta=805.05n tb=1005.05n
 VDD VDD 0 pwl(0 0 {tramp} {vdd})
-* reference current: 50 uA pushed into iref, 1 MOhm in parallel
-Iref VDD iref 50u
+* reference current: 50 uA pushed into iref, off while pd is high (its owner switches it with pd),
+* 1 MOhm in parallel
+Biref VDD iref I=50u*max(0, min(1, 1 - v(pd)/{vdd}))
 Rref VDD iref 1Meg
 * clock 100 MHz, 100 ps edges, through 50 ohm
 Vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -32,9 +33,11 @@ Vs1 slope_in1 0 {vdd*(floor(slope_code/2)-2*floor(slope_code/4))}
 Vs0 slope_in0 0 {vdd*(slope_code-2*floor(slope_code/2))}
 Vad adapt_en 0 0
 
-Xctrl VDD 0 clk rst_n cal_en adapt_en slope_in2 slope_in1 slope_in0 cmp mon
+* power-down low (operating); the controller drives the offset DAC's charge window and boost
+Vpd pd 0 0
+Xctrl VDD 0 clk rst_n cal_en adapt_en slope_in2 slope_in1 slope_in0 cmp mon pd
 + slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cal_done
-+ thr5 thr4 thr3 thr2 thr1 thr0 mon_en adapt_done eye6 eye5 eye4 eye3 eye2 eye1 eye0 ctrl_cosim
++ thr5 thr4 thr3 thr2 thr1 thr0 mon_en adapt_done eye6 eye5 eye4 eye3 eye2 eye1 eye0 chg kick ctrl_cosim
 * search windows: 2 to 4 ns after each rising clock edge (cmp holds the decision), area 2 ns
 Vwin win 0 pulse(0 1 7.05n 100p 100p 1.9n 10n)
 * integrators (1 pF, 1 TOhm to hold a DC point): after trim (vda) and before trim (vdb); in each
@@ -57,7 +60,7 @@ Rtxn stxn txn 50
 Xch txp txn inp inn channel
 
 Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn
-+ mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon smirel
++ mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon pd chg kick smirel
 
 .save v(cmp) v(cal_done) v(VDD) v(vda) v(vdb) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(slope2) v(slope1) v(slope0)
 + v(mon_en)

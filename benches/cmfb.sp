@@ -2,12 +2,19 @@
 *
 * Row cmfb_phase_margin (pm_deg): Tian's return ratio through two probes at vcmfb, from two AC
 * runs; the operating point is the closed loop's. The top is spice/smirel.spice's, cell for cell
-* with its wire loads, opened at cmfb_ota's output. Method and conditions: Smirel datasheet, section
+* with its wire loads, opened at cmfb_ota's output; cmfb_ota's VDD pin has a supply source of its
+* own (Vota), whose current is the OTA's tail current. The bench reads node voltages and source
+* currents only, so that it holds for a drawn block. Method and conditions: Smirel datasheet, section
 * "How the figures are measured".
 .include ../spice/smirel.spice
 
 VDD VDD 0 {vdd}
-Iref VDD iref 50u
+* cmfb_ota's supply alone: its current is the tail's (the mirror load returns it all; the local
+* inverter draws none)
+Vota vdd_ota 0 {vdd}
+* reference current: 50 uA pushed into iref, off while pd is high (its owner switches it with pd),
+* 1 MOhm in parallel
+Biref VDD iref I=50u*max(0, min(1, 1 - v(pd)/{vdd}))
 Rref VDD iref 1Meg
 Vclk clk_src 0 0
 Rclk clk_src clk 50
@@ -33,13 +40,18 @@ Vtxn txn 0 1.2
 Rtxp txp inp 50
 Rtxn txn inn 50
 
+* power-down low (operating); the offset DAC's charge window and boost off
+Vpd pd 0 0
+Vchg chg 0 0
+Vkick kick 0 0
+
 * the top, opened at the OTA output
 Xcore  VDD 0 inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody eq_core
 Xshort VDD 0 inp inn cal_short in_short
-Xcmfb  VDD 0 vcm_s vcm_ref vbn vcmfb_ota cmfb_ota
-Xbias  VDD 0 iref vtail vbn vcm_ref ibstr vbdac ibth bias_gen
+Xcmfb  vdd_ota 0 vcm_s vcm_ref vbn vcmfb_ota pd cmfb_ota
+Xbias  VDD 0 iref vtail vbn vcm_ref ibstr vbdac ibth pd bias_gen
 Xslope VDD 0 vsrc ibstr slope2 slope1 slope0 vslope slope_dac
-Xdac   VDD 0 vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn offset_dac
+Xdac   VDD 0 vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn chg kick offset_dac
 Xcmp   VDD 0 clk outp outn cmp strongarm
 Xmon   VDD 0 clk mon_en outp outn thp thn mon eye_slicer
 Xthr   VDD 0 ibth thr5 thr4 thr3 thr2 thr1 thr0 thp thn eye_dac
@@ -66,6 +78,9 @@ Cwthr3 thr3 0 10f
 Cwthr2 thr2 0 10f
 Cwthr1 thr1 0 10f
 Cwthr0 thr0 0 10f
+Cwpd pd 0 10f
+Cwchg chg 0 10f
+Cwkick kick 0 10f
 
 * Tian's probes
 Vi vcmfb vcmfb_ota dc 0 ac 1
@@ -82,19 +97,13 @@ let v_tail = v(xcmfb.tail)
 let v_d1 = v(xcmfb.d1)
 let hr_tail = v_tail
 let hr_out = v_cmfb - v_tail
-* cmfb_ota stays schematic (it is never drawn): the reads of its devices below are printed
-* figures of the schematic only, judged by no row
-let i_ota = @m.xcmfb.xm5.msky130_fd_pr__nfet_01v8[id]*1e6
-let vdsat_tail = @m.xcmfb.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_in = @m.xcmfb.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let i_ota = -i(vota)*1e6
 echo "out_cm_v = $&vcm_out"
 echo "ota_vcm_s_v = $&v_cms"
 echo "ota_vcm_ref_v = $&v_ref"
 echo "ota_out_v = $&v_cmfb"
 echo "ota_tail_node_v = $&v_tail"
 echo "ota_mirror_node_v = $&v_d1"
-echo "ota_tail_vdsat_v = $&vdsat_tail"
-echo "ota_in_vdsat_v = $&vdsat_in"
 echo "ota_out_minus_tail_v = $&hr_out"
 echo "ota_tail_ua = $&i_ota"
 ac dec 40 1e3 1e11

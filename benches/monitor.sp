@@ -22,8 +22,9 @@
 .param b1={vdd*(floor(ub/2)-2*floor(ub/4))} b0={vdd*(ub-2*floor(ub/2))}
 
 VDD VDD 0 {vdd}
-* reference current: 50 uA pushed into iref, 1 MOhm in parallel
-Iref VDD iref 50u
+* reference current: 50 uA pushed into iref, off while pd is high (its owner switches it with pd),
+* 1 MOhm in parallel
+Biref VDD iref I=50u*max(0, min(1, 1 - v(pd)/{vdd}))
 Rref VDD iref 1Meg
 * clock 100 MHz, 100 ps edges, through 50 ohm
 Vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -52,8 +53,12 @@ Rtxp stxp txp 50
 Rtxn stxn txn 50
 Xch txp txn inp inn channel
 
+* power-down low (operating); the offset DAC's charge window and boost off
+Vpd pd 0 0
+Vchg chg 0 0
+Vkick kick 0 0
 Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn
-+ mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon smirel
++ mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon pd chg kick smirel
 
 .save v(cmp) v(mon)
 

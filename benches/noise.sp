@@ -6,7 +6,9 @@
 .include ../spice/smirel.spice
 
 VDD VDD 0 {vdd}
-Iref VDD iref 50u
+* reference current: 50 uA pushed into iref, off while pd is high (its owner switches it with pd),
+* 1 MOhm in parallel
+Biref VDD iref I=50u*max(0, min(1, 1 - v(pd)/{vdd}))
 Rref VDD iref 1Meg
 Vclk clk_src 0 0
 Rclk clk_src clk 50
@@ -34,8 +36,12 @@ Vthr3 thr3 0 0
 Vthr2 thr2 0 0
 Vthr1 thr1 0 0
 Vthr0 thr0 0 0
+* power-down low (operating); the offset DAC's charge window and boost off
+Vpd pd 0 0
+Vchg chg 0 0
+Vkick kick 0 0
 Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn mon_en thr5 thr4
-+ thr3 thr2 thr1 thr0 mon smirel
++ thr3 thr2 thr1 thr0 mon pd chg kick smirel
 
 .control
 set num_threads=1

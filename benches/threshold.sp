@@ -16,8 +16,9 @@
 
 VDD VDD 0 {vdd}
 VDDM vddm 0 {vdd}
-* reference current: 50 uA pushed into iref, 1 MOhm in parallel
-Iref VDD iref 50u
+* reference current: 50 uA pushed into iref, off while pd is high (its owner switches it with pd),
+* 1 MOhm in parallel
+Biref VDD iref I=50u*max(0, min(1, 1 - v(pd)/{vdd}))
 Rref VDD iref 1Meg
 * clock 100 MHz from 1.035 us, 100 ps edges, through 50 ohm; Vclkh holds it high for the
 * resolved-state load
@@ -89,12 +90,16 @@ Bint 0 xint I = v(win)*1p/4.6n*(v(sel) > 0.5 ? (v(cmp) > {vdd}/2 ? -1 : 1) : (v(
 + *(((floor((time - 1035n)/10n + 1e-3) - 10*floor(floor((time - 1035n)/10n + 1e-3)/10)) >= 1) ? v(step0)*pow(0.5, (floor((time - 1035n)/10n + 1e-3) - 10*floor(floor((time - 1035n)/10n + 1e-3)/10)) - 1) : 0)
 
 * the top, cell for cell (spice/smirel.spice), the monitor on vddm, its inputs through 0 V sources
+* power-down low (operating); the offset DAC's charge window and boost off
+Vpd pd 0 0
+Vchg chg 0 0
+Vkick kick 0 0
 Xcore  VDD 0 inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody eq_core
 Xshort VDD 0 inp inn cal_short in_short
-Xcmfb  VDD 0 vcm_s vcm_ref vbn vcmfb cmfb_ota
-Xbias  VDD 0 iref vtail vbn vcm_ref ibstr vbdac ibth bias_gen
+Xcmfb  VDD 0 vcm_s vcm_ref vbn vcmfb pd cmfb_ota
+Xbias  VDD 0 iref vtail vbn vcm_ref ibstr vbdac ibth pd bias_gen
 Xslope VDD 0 vsrc ibstr slope2 slope1 slope0 vslope slope_dac
-Xdac   VDD 0 vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn offset_dac
+Xdac   VDD 0 vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn chg kick offset_dac
 Xcmp   VDD 0 clk outp outn cmp strongarm
 Xmon   vddm 0 clk mon_en monp monn thp thn mon eye_slicer
 Xthr   vddm 0 ibth_dac thr5 thr4 thr3 thr2 thr1 thr0 thp thn eye_dac
@@ -126,6 +131,9 @@ Cwthr3 thr3 0 10f
 Cwthr2 thr2 0 10f
 Cwthr1 thr1 0 10f
 Cwthr0 thr0 0 10f
+Cwpd pd 0 10f
+Cwchg chg 0 10f
+Cwkick kick 0 10f
 
 .control
 set num_threads=1

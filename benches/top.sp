@@ -15,8 +15,9 @@
 * edge, 825.05 ns, is t0 + 140 UI + the scanned delay; calibration ends near 735 ns)
 .param s2v=1 s1v=0 s0v=0 t0rx=754.526n
 VDD VDD 0 pwl(0 0 {tramp} {vdd})
-* reference current: 50 uA pushed into iref, 1 MOhm in parallel
-Iref VDD iref 50u
+* reference current: 50 uA pushed into iref, off while pd is high (its owner switches it with pd),
+* 1 MOhm in parallel
+Biref VDD iref I=50u*max(0, min(1, 1 - v(pd)/{vdd}))
 Rref VDD iref 1Meg
 * clock 100 MHz, 100 ps edges, through 50 ohm
 Vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -30,9 +31,11 @@ Vs1 slope_in1 0 {s1v*vdd}
 Vs0 slope_in0 0 {s0v*vdd}
 Vad adapt_en 0 0
 
-Xctrl VDD 0 clk rst_n cal_en adapt_en slope_in2 slope_in1 slope_in0 cmp mon
+* power-down low (operating); the controller drives the offset DAC's charge window and boost
+Vpd pd 0 0
+Xctrl VDD 0 clk rst_n cal_en adapt_en slope_in2 slope_in1 slope_in0 cmp mon pd
 + slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cal_done
-+ thr5 thr4 thr3 thr2 thr1 thr0 mon_en adapt_done eye6 eye5 eye4 eye3 eye2 eye1 eye0 ctrl_cosim
++ thr5 thr4 thr3 thr2 thr1 thr0 mon_en adapt_done eye6 eye5 eye4 eye3 eye2 eye1 eye0 chg kick ctrl_cosim
 * transmitter: idle at 1.2 V a side until t0, then PRBS7; Thevenin 50 ohm a side; the channel
 Xtx stxp stxn prbs7_tx t0={t0rx}
 Rtxp stxp txp 50
@@ -40,7 +43,7 @@ Rtxn stxn txn 50
 Xch txp txn inp inn channel
 
 Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn
-+ mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon smirel
++ mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon pd chg kick smirel
 
 * on-resistance fixture: a second in_short, on, its pins at 1.2 V +- 0.5 mV
 Vswa swa 0 1.2005

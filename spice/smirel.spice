@@ -1,15 +1,15 @@
 * Smirel top level
 
 .subckt smirel VDD VSS inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn
-+ mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon
++ mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon pd chg kick
 
 * Leaf cells
 Xcore  VDD VSS inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody eq_core
 Xshort VDD VSS inp inn cal_short in_short
-Xcmfb  VDD VSS vcm_s vcm_ref vbn vcmfb cmfb_ota
-Xbias  VDD VSS iref vtail vbn vcm_ref ibstr vbdac ibth bias_gen
+Xcmfb  VDD VSS vcm_s vcm_ref vbn vcmfb pd cmfb_ota
+Xbias  VDD VSS iref vtail vbn vcm_ref ibstr vbdac ibth pd bias_gen
 Xslope VDD VSS vsrc ibstr slope2 slope1 slope0 vslope slope_dac
-Xdac   VDD VSS vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn offset_dac
+Xdac   VDD VSS vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn chg kick offset_dac
 Xcmp   VDD VSS clk outp outn cmp strongarm
 Xmon   VDD VSS clk mon_en outp outn thp thn mon eye_slicer
 Xthr   VDD VSS ibth thr5 thr4 thr3 thr2 thr1 thr0 thp thn eye_dac
@@ -45,4 +45,8 @@ Cwthr3 thr3 VSS 10f
 Cwthr2 thr2 VSS 10f
 Cwthr1 thr1 VSS 10f
 Cwthr0 thr0 VSS 10f
+* Power-down from its pin to bias_gen and cmfb_ota, charge window and boost to offset_dac: ~100 um each.
+Cwpd pd VSS 10f
+Cwchg chg VSS 10f
+Cwkick kick VSS 10f
 .ends smirel

@@ -117,8 +117,8 @@ def test_channel_with_receiver(tmp_path):
     ] + leaves + [
         TX,
         "VDD VDD 0 {vdd}",
-        "* reference current pushed into iref, 1 MOhm in parallel",
-        "Iref VDD iref 50u",
+        "* reference current pushed into iref (off while pd is high), 1 MOhm in parallel",
+        "Biref VDD iref I=50u*max(0, min(1, 1 - v(pd)/{vdd}))",
         "Rref VDD iref 1Meg",
         "* clock idle low through 50 ohm; DAC at its middle; input short open",
         "Vclk clks 0 0",
@@ -129,8 +129,10 @@ def test_channel_with_receiver(tmp_path):
         "* eye monitor held in reset, threshold code 0",
         "Vmonen mon_en 0 0",
         "Vthr5 thr5 0 0", "Vthr4 thr4 0 0", "Vthr3 thr3 0 0", "Vthr2 thr2 0 0", "Vthr1 thr1 0 0", "Vthr0 thr0 0 0",
+        "* power-down low (operating); the offset DAC's charge window and boost off",
+        "Vpd pd 0 0", "Vchg chg 0 0", "Vkick kick 0 0",
         "Xrx VDD 0 rxp rxn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 "
-        "cal_short cmp outp outn mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon smirel",
+        "cal_short cmp outp outn mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon pd chg kick smirel",
         ".control", "set num_threads=1",
     ]
     for code in range(8):

@@ -15,7 +15,7 @@ TOP = os.path.join(ROOT, "spice", "smirel.spice")
 
 # Node changes of each copy, by instance name: {name: {top node: bench node}}
 COPIES = {
-    "cmfb.sp": {"Xcmfb": {"vcmfb": "vcmfb_ota"}},
+    "cmfb.sp": {"Xcmfb": {"VDD": "vdd_ota", "vcmfb": "vcmfb_ota"}},
     "threshold.sp": {
         "Xmon": {"VDD": "vddm", "outp": "monp", "outn": "monn"},
         "Xthr": {"VDD": "vddm", "ibth": "ibth_dac"},
