@@ -85,3 +85,34 @@ def test_transmitter_in_ngspice(tmp_path):
     t80 = np.interp(-0.2 + 0.4 * 0.8, vw, tw)
     assert abs(t50 - (t0 + 6 * prbs7.UI)) < 1.5e-12
     assert abs((t80 - t20) - 60e-12) < 1.5e-12
+
+
+def test_burst_in_ngspice(tmp_path):
+    """prbs7_burst: the same bits as prbs7_tx for its periods, then both sides idle at 1.2 V."""
+    t0 = 5e-9
+    deck = tmp_path / "burst.cir"
+    data = tmp_path / "burst.txt"
+    deck.write_text("\n".join([
+        "* prbs7_burst check",
+        ".include %s" % TX,
+        "Xtx txp txn prbs7_burst t0=5n",
+        "Rp txp 0 1G", "Rn txn 0 1G",
+        ".control", "set num_threads=1",
+        "tran 1p 300n",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        "linearize v(txp) v(txn)",
+        "wrdata %s v(txp) v(txn)" % data,
+        ".endc", ".end", ""]))
+    p = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=300)
+    assert data.is_file(), p.stdout + p.stderr
+    d = np.loadtxt(data, skiprows=1)
+    t, vp, vn = d[:, 0], d[:, 1], d[:, 2]
+    assert np.allclose(vp + vn, 2.4, atol=1e-6)
+    nbits = prbs7.BURST_PERIODS * prbs7.PERIOD
+    mid = t0 + (np.arange(nbits) + 0.5) * prbs7.UI
+    expect = np.where(prbs7.prbs7(nbits) == 1, 0.2, -0.2)
+    assert np.allclose(np.interp(mid, t, vp - vn), expect, atol=1e-6)
+    idle = (t < t0 - 60e-12) | (t > t0 + nbits * prbs7.UI + 60e-12)
+    assert (t > t0 + nbits * prbs7.UI + 100e-9).any()
+    assert np.allclose(vp[idle], 1.2, atol=1e-6)

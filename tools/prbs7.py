@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""PRBS7 pattern of the Smirel benches, and the transmitter that sends it.
+"""PRBS7 pattern of the Smirel benches, and the transmitters that send it: without end
+(prbs7_tx) and for a burst of whole periods (prbs7_burst).
 
 Usage: python3 tools/prbs7.py [--t0 2e-9] [--out benches/prbs7_tx.spice]
 """
@@ -11,6 +12,7 @@ import sys
 import numpy as np
 
 UI = 500e-12          # unit interval at 2 Gb/s
+BURST_PERIODS = 2     # prbs7_burst: 254 bits, then idle (benches/pd.sp)
 EDGE = 100e-12        # 0-100 % linear edge = 60 ps 20-80 %
 VCM = 1.2             # transmitter common mode
 VSIDE = 0.1           # +-100 mV a side: 400 mVppd differential
@@ -60,6 +62,22 @@ def pwl_points(bits, level_of):
     return pts, r_time
 
 
+def burst_points(bits, level_of):
+    """PWL (time, value) points for one side of a burst, time 0 = t0 - EDGE/2: every bit of
+    bits, then an edge back to the idle level at the end of the last bit. No repeat."""
+    pts = [(0.0, VCM)]
+    prev = VCM
+    for k in range(len(bits) + 1):
+        v = level_of(bits[k]) if k < len(bits) else VCM
+        tk = k * UI
+        if v != prev:
+            if pts[-1][0] < tk:
+                pts.append((tk, prev))
+            pts.append((tk + EDGE, v))
+        prev = v
+    return pts
+
+
 def spice_text(t0=2e-9):
     bits = prbs7()
     lines = [
@@ -74,6 +92,11 @@ def spice_text(t0=2e-9):
         "* of bits (three periods, 381 bits, end at t0 + 190.5 ns).",
         "* The 50 ohm source resistors belong to the bench: txp and txn are the",
         "* Thevenin voltages, referred to ground.",
+        "* prbs7_burst sends the same bits, levels and edges for %d periods (%d bits, end"
+        % (BURST_PERIODS, BURST_PERIODS * PERIOD),
+        "* at t0 + %s), then idles at 1.2 V: after the burst its sources set no more"
+        % _ns(BURST_PERIODS * PERIOD * UI),
+        "* breakpoints, so a long run that needs data only at its start steps freely.",
         "",
         ".subckt prbs7_tx txp txn t0=%s" % _eng(t0),
     ]
@@ -85,6 +108,16 @@ def spice_text(t0=2e-9):
         lines.extend("+ " + w for w in wrapped)
         lines.append("+ ) r=%s td={t0-%s}" % (_eng(r_time), _eng(EDGE / 2)))
     lines.append(".ends prbs7_tx")
+    lines.append("")
+    lines.append(".subckt prbs7_burst txp txn t0=%s" % _eng(t0))
+    burst = np.resize(bits, BURST_PERIODS * PERIOD)
+    for name, node, sign in (("Vtxp", "txp", +1), ("Vtxn", "txn", -1)):
+        pts = burst_points(burst, lambda b, s=sign: VCM + s * VSIDE * (1 if b else -1))
+        body = " ".join("%s %s" % (_eng(t), _volt(v)) for t, v in pts)
+        lines.append("%s %s 0 PWL(" % (name, node))
+        lines.extend("+ " + w for w in _wrap(body))
+        lines.append("+ ) td={t0-%s}" % _eng(EDGE / 2))
+    lines.append(".ends prbs7_burst")
     return "\n".join(lines) + "\n"
 
 
@@ -94,6 +127,11 @@ def _eng(t):
     if abs(ps - t * 1e12) > 1e-6:
         raise ValueError("time %r is not a whole picosecond" % t)
     return "%dp" % ps
+
+
+def _ns(t):
+    """Time in nanoseconds for a comment."""
+    return ("%.1f" % (t * 1e9)).rstrip("0").rstrip(".") + " ns"
 
 
 def _volt(v):
