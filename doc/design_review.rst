@@ -5,7 +5,7 @@ One row a finding: the review of the plan (R1-R10), the review of the first land
 second review of the plan (S1), the review of the adaptive slope plan (A1-A5), the review of the
 drawn stage, the model and the logic's sign-off (D10-D11), the review of the eye monitor and the
 adaptive slope as landed (D12, D13, S2) and the review of the offset trim and small-block plans
-(T1-T5). Each row gives the case that fails without the fix, its severity, the fix or the reason for
+(T1-T5), and the review of the start-up and power-down plan (P1, P5 here). Each row gives the case that fails without the fix, its severity, the fix or the reason for
 none, and the run that covers it. Runs are ``signoff run signoff/smirel.toml`` rows unless named
 otherwise; a pending key is a row of ``signoff/pending``. A row whose run has not been made says
 so and is open.
@@ -349,9 +349,11 @@ so and is open.
      - Benches read node voltages and source currents before a block is drawn; each drawn block's LVS
        netlist leaves out its well diodes; the string is drawn as the schematic has it, or the
        schematic is re-cut first (Smirel architecture, section 10).
-     - Planned with the start-up and power-down work and the drawing of the small blocks (Smirel
-       architecture, sections 10 and 11): every bench that holds a drawn block on its extraction at
-       every corner, and LVS of each drawn block. Not done yet.
+     - ``cmfb`` reads node voltages and source currents only (the OTA's tail current from a supply
+       source on its VDD pin; its V_dsat reads are gone): pm_deg 81.86 and 80.01 deg at tt and
+       ss_cold against 81.90 and 80.06 before, the difference from the power-down switches
+       (``signoff sim``, schematic blocks). Open: ``startup``'s reads, every bench on a drawn block's
+       extraction at every corner, and LVS of each drawn block.
    * - T5. CPU of the added seeds
      - ``calib`` seeds at ss_cold and ff_hot cost about 2 and 1.5 times a tt seed. Ten more in CI add
        about a fifth of CI's CPU, and 20 at each corner about as much again as all of CI.
@@ -360,3 +362,22 @@ so and is open.
        record are make targets with recorded results; the carry's 20 samples run in a short bench of
        their own (``dac_carry``, four operating points a sample).
      - ``make calib-corners``: worst of 20 seeds 1.09 mV at ss_cold and 1.38 mV at ff_hot, 101.6 CPU-minutes. ``make model-offset``: 81 CPU-minutes. CI's CPU: 152.0-155.3 CPU-minutes against 153.0 before the redrawn DAC.
+   * - P1. pd does not power the stage down
+     - With vbn off the OTA's tail stops and vcmfb floats at 0.76 V on CC, so the trim tails keep about
+       0.6 mA through the pair and loads; the sensing path and the vcm_ref divider stay across the
+       supply.
+     - high: power-down current 0.72 mA against 2 uA (plan)
+     - bias_gen clamps vtail, vbn, vbdac, ibth and vbref to VSS and vpg to VDD and opens RR2's return;
+       cmfb_ota clamps vcmfb to VSS and opens RA's return (MSR2 and MSA twins, 0.42 % of RR2 and RA)
+       and its mirror's supply, which the pair would otherwise feed into the vcmfb clamp (85 uA).
+     - ``pd`` at every corner and crossing, rows pd_supply (0.39 uA at tt), pd_supply_all and
+       pd_vcmfb; fault pd_vcmfb_floating (542 uA, vcmfb 0.75 V at tt). Open: the current falls as 1/t
+       and is not at rest 2.8 us after pd, through the offset DAC's unclamped gate chain.
+   * - P5. A blocked reference current
+     - The benches' ideal 50 uA source with 1 MOhm, blocked by an NMOS, drives iref to about 12 V;
+       blocked by a PMOS, it forward-biases 50 uA into the n-well.
+     - medium: a false power-down figure (plan)
+     - The reference's owner switches it off with pd; every bench's source is 50 uA x (1 - pd/VDD),
+       clipped to 0-50 uA, beside its 1 MOhm, and is 50 uA where pd is low.
+     - ``pd`` prints iref's voltage: 14 mV at tt with pd high. With pd low the source is the plain one:
+       the peaking bench's operating point drew the same supply current with either (scratch run, tt).

@@ -43,6 +43,8 @@ The table lists the ports in the subcircuit's order.
 | mon_en | in | eye monitor's enable from `smirel_ctrl`: low holds its slicer in reset (no kickback, fixed load); a change takes effect at the next rising edge of clk |
 | thr5..thr0 | in | eye monitor's threshold code from `smirel_ctrl`, two's complement (-32..+31): threshold = code x step on outp - outn |
 | mon | out | the monitor's decision, held until its next decision: 1 when outp - outn is above the threshold |
+| pd | in | power-down, high = off: bias_gen and cmfb_ota clamp every bias gate to its off rail and open their dividers; stop the clock and switch the reference current off with it |
+| chg, kick | in | the offset DAC's charge window and boost for its start-up: connect them to `smirel_ctrl` (low in operation) |
 
 ### Ports of the controller (`smirel_ctrl`, `rtl/smirel_ctrl.sv`)
 
@@ -79,7 +81,19 @@ cal_done low, dac kept); raise cal_en again.
 - **Clock.** 100 MHz from your clock source; the benches drive it through 50 ohm with 100 ps edges.
   The comparator decides on a rising edge; its SR latch holds the decision about 1 ns later.
 - **Reference current.** 50 uA into `iref`. The bias starts up from it within 0.18-0.32 us of the end
-  of the supply ramp (figures below); keep it flowing through the ramp.
+  of the supply ramp (figures below); keep it flowing through the ramp. Switch it off while pd is
+  high: the benches' source (a behavioural source, 50 uA x (1 - pd/VDD) clipped to 0-50 uA, with
+  1 MOhm in parallel) follows pd. With pd high and the source off, iref rests at 14 mV at tt (the
+  bench's 1 MOhm into bias_gen's clamped reference); a source that stayed on against a blocked pin
+  would drive it far outside the rails.
+- **Power-down.** Raise pd and stop the clock (low): bias_gen clamps vtail, vbn, vbdac, ibth and its
+  own reference gate to VSS and the PMOS mirrors' gate to VDD and opens the vcm_ref divider;
+  cmfb_ota clamps vcmfb to VSS and opens RA's return and its mirror's supply. The outputs then rest at
+  VDD. From the receiving state (`pd` bench, schematic, `signoff sim`), the receiver draws 0.39 uA at
+  tt 2.8 us after pd rose (0.34 uA at ss_cold, 2.26 uA at ff_hot), and vcmfb sits within 0.002 mV of
+  VSS at tt (0.61 mV at ff_hot). The current is not at rest there: it falls as 1/t (0.64 uA at
+  1.8 us, 0.39 uA at 2.8 us at tt), about 85 % of it through the loads into the offset DAC's units,
+  whose gate chain (vpf, vbu) floats down slowly once vbdac is clamped (Smirel design notes).
 
 ### The slope code and how to choose it
 
@@ -697,6 +711,10 @@ The benches' data comes from `tools/prbs7.py`, which writes the transmitter `ben
   t0 + (k+1) UI. Before t0 both sides idle at 1.2 V (zero differential, as during calibration).
 - The 127-bit period repeats without end, so a bench takes as many bits as its run lasts: three
   periods (381 bits) end at t0 + 190.5 ns.
+- Burst: subcircuit `prbs7_burst txp txn t0=2n` sends the same bits, levels and edges for two periods
+  (254 bits, to t0 + 127 ns) and then idles at 1.2 V a side. Its sources set no breakpoints after the
+  burst, so a long run that needs data only at its start (`pd`, 3 us) steps freely: 24 s a corner
+  against 100 s with the endless transmitter gated off.
 
 ## How the figures are measured
 
@@ -786,8 +804,22 @@ T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2)), with v and i the load side's v
 current in run 1 (Vi = 1) and run 2 (Ii = 1). The probes are zero at DC, so the operating point is the
 closed loop's. T is positive at DC for negative feedback; pm_deg = 180 + phase(T) where |T| = 1. The
 bench's netlist is the top's, cell for cell with its wire loads, except that cmfb_ota's output reaches
-eq_core's vcmfb through the probes; slope code 7. It also prints the OTA's operating point (inputs,
-tail, output, headroom, and its devices' current and V_dsat, read on the schematic) and the DC loop gain.
+eq_core's vcmfb through the probes; slope code 7; pd, chg and kick low. It also prints the OTA's
+operating point from node voltages (inputs, tail node, mirror node, output, headroom) and its tail
+current from a supply source of its own on cmfb_ota's VDD pin (the mirror returns the whole tail
+current and the local inverter draws none), and the DC loop gain. It reads no device current or
+parameter, so that it holds for a drawn OTA.
+
+**Power-down (`pd`).** A transient from the receiving state of the power bench (slope code 4, DAC
+code 16, cal_short low, clock 100 MHz, PRBS7 through the channel): the transmitter sends two periods
+(`prbs7_burst`, 2-129 ns) and then idles at 1.2 V, pd rises at 130 ns (1 ns edge), the clock stops low
+after its 13th cycle and the reference source follows pd. An operating point with pd high would leave
+vcmfb floating, so the run takes every node from where it was. The reference source and its 1 MOhm
+hang on a supply source of their own, so pd_supply_ua is the receiver's own current from VDD, averaged
+over 2.9-3.0 us; pd_settle_pct compares it with its average over 1.9-2.0 us. pd_vcmfb_mv, pd_iref_v
+and pd_out_v (the lower output) are read at 3 us, with the clamped gates (vtail, vbn, vbdac, ibth,
+VDD - vpg) and vcm_ref and vcm_s. Rows pd_supply (at most 2 uA, tt), pd_supply_all (printed at every
+corner) and pd_vcmfb (at most 50 mV).
 
 **Eye (`eye`, `tools/eye.py`).** The bench writes, for each slope code, v(outp) - v(outn) against time
 (`eye_codeN.txt`). Bit k leaves the transmitter at t0 + k UI and is sampled at t0 + k UI + D; the
@@ -888,4 +920,6 @@ is not drawn: its wire loads are estimates. The worst of 20 seeds of PSRR, 39.5 
 the architecture's 40 dB target (the limit is 30 dB): the offset DAC's cascode gate carries supply
 ripple, and a capacitor that holds it slows the start-up (Smirel design notes). The step at the DAC's
 major carry has a sigma of 0.058 over `dac_carry`'s 20 seeds and 0.090 over the model fixture's 20
-other seeds, so its true sigma is near the 0.08 target.
+other seeds, so its true sigma is near the 0.08 target. The power-down current is not at rest 2.8 us after pd rose: it falls
+as 1/t through the offset DAC's unclamped gate chain (Supplies, "Power-down"). The power-down bench
+runs with chg and kick low, as in operation.

@@ -709,3 +709,31 @@ CI.
   see above. Added power 0.07 mW (target 0.15). Calibration time unchanged, 0.635 us. PSRR 39.5 dB
   against the 40 dB target: missed (above; `signoff/pending`). CI: 155.3 and, for the final commit, 152.0
   CPU-minutes against 153.0 (target: at most 15 % more).
+
+## Power-down in bias_gen and cmfb_ota (Smirel architecture, section 11)
+- **vcmfb clamp fought the OTA: 85 uA with pd high, vcmfb at 0.22 V** (`pd`, tt, schematic). Cause:
+  in power-down vcm_s and vcm_ref both rest at VDD (the outputs at VDD, both dividers open), so the
+  OTA's pair conducts from the mirror's diode through the tail node into the vcmfb clamp, and M4 drives
+  vcmfb from the same mirror. Fix: a PMOS switch in the mirror's supply (MSM), open with pd: 0.39 uA
+  and vcmfb within 0.002 mV of VSS at tt.
+- **Phase margin moved by 0.2-0.3 deg with the first switch sizes** (`cmfb` at tt and ss_cold: 81.69
+  and 79.77 deg against 81.90 and 80.06 before). Causes, each found by removing one device from the
+  run's netlist: MSM at W=4 dropped the mirror's supply by 24 mV (0.15 deg at tt), and the divider
+  return switches at 1.2 % of RA and RR2 raised vcm_s and vcm_ref by 3.5-4.7 mV (0.07 deg at ss_cold);
+  the clamps changed nothing visible. A switch in M1's drain instead of MSM cost more (0.2 deg at W=1,
+  0.5 deg at W=3), as did one in M2's drain at W=1, which also moved the loop gain by 1 dB. Fix: MSM
+  W=24 (159 Ohm, 3.0 mV), the return switches at 0.42 % (MSA W=12, MSR2 W=8): 81.86 and 80.01 deg.
+- **The power-down current is not at rest after 2.8 us** (`pd`, tt: 0.64 uA at 1.8 us after pd, 0.39
+  uA at 2.8 us, pd_settle_pct 66 %). Cause: the offset DAC's gate chain has no clamp. With vbdac at VSS
+  its reference device Mr is off, and its diode-connected nodes (vpf, vpt, vcas, vbu with Cbu) float
+  towards their off rails only through the diodes' own subthreshold current, which falls as 1/t; the
+  units under vbu (0.41 V at 3 us) keep drawing from the loads, about 85 % of the current (outputs 75
+  uV below VDD, 0.45 kOhm loads). bias_gen reaches only vbdac, so the fix belongs in offset_dac (a
+  clamp on vpf and vbu, or the held vbu/vbg of the architecture's start-up plan). Not mended here: the
+  row pd_supply is met at tt, and the figure only falls with time.
+- **The peaking bench's supply current read 46.5 uA more** (i_vdd_ma 2.5133 -> 2.5598 mA, tt) with the
+  same node voltages. Cause: the operating point put the eye monitor's SR latch at its metastable point
+  (q = qb = 0.84 V, 47 uA of crowbar current), as it had already put the data comparator's; the new
+  nodes changed which solution the solver found. The bench's peaking figures are unchanged; its
+  supply figure is an operating point of two latches, not the receiver's current (`power` reads 2.4997
+  mA from a transient, against 2.5002 mA before).
