@@ -99,7 +99,7 @@ Xshort VDD 0 inp inn cal_short in_short
 Xcmfb  VDD 0 vcm_s vcm_ref vbn vcmfb pd cmfb_ota
 Xbias  VDD 0 iref vtail vbn vcm_ref ibstr vbdac ibth pd bias_gen
 Xslope VDD 0 vsrc ibstr slope2 slope1 slope0 vslope slope_dac
-Xdac   VDD 0 vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn chg kick offset_dac
+Xdac   VDD 0 vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn chg kick pd offset_dac
 Xcmp   VDD 0 clk outp outn cmp strongarm
 Xmon   vddm 0 clk mon_en monp monn thp thn mon eye_slicer
 Xthr   vddm 0 ibth_dac thr5 thr4 thr3 thr2 thr1 thr0 thp thn eye_dac

@@ -9,7 +9,7 @@ Xshort VDD VSS inp inn cal_short in_short
 Xcmfb  VDD VSS vcm_s vcm_ref vbn vcmfb pd cmfb_ota
 Xbias  VDD VSS iref vtail vbn vcm_ref ibstr vbdac ibth pd bias_gen
 Xslope VDD VSS vsrc ibstr slope2 slope1 slope0 vslope slope_dac
-Xdac   VDD VSS vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn chg kick offset_dac
+Xdac   VDD VSS vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn chg kick pd offset_dac
 Xcmp   VDD VSS clk outp outn cmp strongarm
 Xmon   VDD VSS clk mon_en outp outn thp thn mon eye_slicer
 Xthr   VDD VSS ibth thr5 thr4 thr3 thr2 thr1 thr0 thp thn eye_dac

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -60 -150 60 -150 {}
-L 4 -60 190 60 190 {}
-L 4 -60 -150 -60 190 {}
-L 4 60 -150 60 190 {}
+L 4 -60 210 60 210 {}
+L 4 -60 -150 -60 210 {}
+L 4 60 -150 60 210 {}
 B 5 -82.5 -132.5 -77.5 -127.5 {name=VDD dir=inout}
 L 7 -80 -130 -60 -130 {}
 T {VDD} -55 -134 0 0 0.2 0.2 {}
@@ -60,5 +60,8 @@ T {chg} -55 146 0 0 0.2 0.2 {}
 B 5 -82.5 167.5 -77.5 172.5 {name=kick dir=in}
 L 7 -80 170 -60 170 {}
 T {kick} -55 166 0 0 0.2 0.2 {}
-T {@symname} -60 195 0 0 0.25 0.25 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=pd dir=in}
+L 7 -80 190 -60 190 {}
+T {pd} -55 186 0 0 0.2 0.2 {}
+T {@symname} -60 215 0 0 0.25 0.25 {}
 T {@name} -60 -175 0 0 0.25 0.25 {}
