@@ -834,3 +834,29 @@ CI.
   nodes changed which solution the solver found. The bench's peaking figures are unchanged; its
   supply figure is an operating point of two latches, not the receiver's current (`power` reads 2.4997
   mA from a transient, against 2.5002 mA before).
+
+## Power-down in offset_dac, and the wake-up from a long power-down
+- **The DAC's units kept drawing in power-down** (finding of the power-down bench, above). Fix:
+  offset_dac's own pin pd clamps vbu, vbg and vcas to VSS and vpf, vpt to VDD (W=1 L=0.15 each, a
+  local inverter for pdb): 0.018 uA at tt, 0.011 uA at ss_cold, 1.93 uA at ff_hot (leakage at 105 C,
+  printed), from 0.39 uA at tt (`signoff sim signoff/smirel.toml pd --corner C`). The clamps are off
+  in operation; with them, PSRR, the DAC's step and the start-up from the ramp did not move.
+- **Wake-up from a long power-down misses its 0.2 us target** (`startup`, run 3: the operating point
+  with pd high, then pd's fall): 0.471 us at tt, 0.620 us at ss_cold, 0.335 us at ff_hot, 0.33-0.59 us
+  at the crossings. Cause: in the ramp the PMOS reference (vpg) and vbdac come up with the supply,
+  before the window counts; from pd's clamps they start only at pd's fall. At ss_cold vbref is back
+  10 ns after pd's fall, vpg falls from VDD to 0.59 V at MNP's 25 uA in 60-80 ns, vbdac follows 40-50
+  ns later (MPA's 10 uA into MBD and CFD), so the offset DAC's chain starts ~0.1-0.15 us after pd's
+  fall, when its kick (pd_sync_stages + KICK_CYCLES = 13 cycles) is nearly over; vbg and vcmfb then
+  settle through Rbg. Attempts:
+  1. The power-up window as it is (kick 11, chg 14 cycles after pd's synchronised fall): the figures
+     above.
+  2. RFT and RFD in bias_gen bypassed while chg is high (W=2 L=0.15 NMOS each): wake 0.347 us at tt
+     and 0.581 us at ss_cold, but the start-up from the ramp went from 0.140 to 0.204-0.212 us, since
+     opening the bypasses puts their channel charge on vtail and vbdac, which then settle through
+     their own poles. Dropped.
+  3. A longer window after pd (a scratch deck of run 3 at ss_cold with kick/chg of 17/20, 19/22 and
+     22/25 cycles): 0.378, 0.373 and 0.373 us; the last to settle stays vcmfb, which follows vbg.
+  A wake-up within 0.2 us needs bias_gen's PMOS reference to come back within a few tens of
+  nanoseconds (a charge path in bias_gen at the density of MPD and its mirrors), or references held
+  through power-down. Not built: `signoff/pending` lists the row wake with these figures.
