@@ -737,3 +737,8 @@ CI.
   nodes changed which solution the solver found. The bench's peaking figures are unchanged; its
   supply figure is an operating point of two latches, not the receiver's current (`power` reads 2.4997
   mA from a transient, against 2.5002 mA before).
+- **A seed is another die after the change.** `calib` at tt, 20 seeds, before and after the power-down
+  devices (the controller's wrapper with pd unread and chg and kick low): the offset before trim of
+  seed 1 went from 5.31 to 7.31 mV, and no seed kept its value, since the added devices take mismatch
+  draws ahead of the later blocks' devices. The offset after trim: worst 1.18 mV (rms 0.69 mV) before,
+  1.29 mV (rms 0.64 mV) after, on different dies; calibration time 0.635 us in both.
