@@ -860,3 +860,9 @@ CI.
   A wake-up within 0.2 us needs bias_gen's PMOS reference to come back within a few tens of
   nanoseconds (a charge path in bias_gen at the density of MPD and its mirrors), or references held
   through power-down. Not built: `signoff/pending` lists the row wake with these figures.
+
+- **A seed is another die after the change.** `calib` at tt, 20 seeds, before and after the power-down
+  devices (the controller's wrapper with pd unread and chg and kick low): the offset before trim of
+  seed 1 went from 5.31 to 7.31 mV, and no seed kept its value, since the added devices take mismatch
+  draws ahead of the later blocks' devices. The offset after trim: worst 1.18 mV (rms 0.69 mV) before,
+  1.29 mV (rms 0.64 mV) after, on different dies; calibration time 0.635 us in both.
