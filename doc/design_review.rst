@@ -5,7 +5,7 @@ One row a finding: the review of the plan (R1-R10), the review of the first land
 second review of the plan (S1), the review of the adaptive slope plan (A1-A5), the review of the
 drawn stage, the model and the logic's sign-off (D10-D11), the review of the eye monitor and the
 adaptive slope as landed (D12, D13, S2) and the review of the offset trim and small-block plans
-(T1-T5), and the review of the start-up and power-down plan (P1, P5 here). Each row gives the case that fails without the fix, its severity, the fix or the reason for
+(T1-T5), and the review of the start-up and power-down plan (P1-P5). Each row gives the case that fails without the fix, its severity, the fix or the reason for
 none, and the run that covers it. Runs are ``signoff run signoff/smirel.toml`` rows unless named
 otherwise; a pending key is a row of ``signoff/pending``. A row whose run has not been made says
 so and is open.
@@ -352,8 +352,11 @@ so and is open.
      - ``cmfb`` reads node voltages and source currents only (the OTA's tail current from a supply
        source on its VDD pin; its V_dsat reads are gone): pm_deg 81.86 and 80.01 deg at tt and
        ss_cold against 81.90 and 80.06 before, the difference from the power-down switches
-       (``signoff sim``, schematic blocks). Open: ``startup``'s reads, every bench on a drawn block's
-       extraction at every corner, and LVS of each drawn block.
+       (``signoff sim``, schematic blocks). ``startup`` watches eq_core's nodes, the supply's current
+       and the gates vtail, vbn, vbdac, vslope and vcmfb (0.43 mV bands): the start-up from the ramp
+       read 0.140 us at every corner with either set of reads (the supply's current is the last
+       signal). Open: every bench on a drawn block's extraction at every corner, and LVS of each
+       drawn block.
    * - T5. CPU of the added seeds
      - ``calib`` seeds at ss_cold and ff_hot cost about 2 and 1.5 times a tt seed. Ten more in CI add
        about a fifth of CI's CPU, and 20 at each corner about as much again as all of CI.
@@ -370,9 +373,51 @@ so and is open.
      - bias_gen clamps vtail, vbn, vbdac, ibth and vbref to VSS and vpg to VDD and opens RR2's return;
        cmfb_ota clamps vcmfb to VSS and opens RA's return (MSR2 and MSA twins, 0.42 % of RR2 and RA)
        and its mirror's supply, which the pair would otherwise feed into the vcmfb clamp (85 uA).
-     - ``pd`` at every corner and crossing, rows pd_supply (0.39 uA at tt), pd_supply_all and
-       pd_vcmfb; fault pd_vcmfb_floating (542 uA, vcmfb 0.75 V at tt). Open: the current falls as 1/t
-       and is not at rest 2.8 us after pd, through the offset DAC's unclamped gate chain.
+     - ``pd`` at every corner and crossing, rows pd_supply, pd_supply_all and pd_vcmfb; fault
+       pd_vcmfb_floating (542 uA, vcmfb 0.75 V at tt). The current first fell as 1/t through the
+       offset DAC's unclamped gate chain (0.39 uA at tt 2.8 us after pd); offset_dac's own pd now
+       clamps vbu, vbg, vcas and vpf, vpt: 0.018 uA at tt, 1.93 uA at ff_hot (``signoff sim``).
+   * - P2. The start-up sits in offset_dac's gate chain, and it is slew-limited
+     - At ss_cold bias_gen's outputs settle by 0.09 us and vcmfb at 0.32 us, waiting for vbg (seven
+       Rbg Cbg time constants); with every filter bypassed the chain still charges 0.3-2.2 pF from
+       10-50 uA in turn, about 0.2 us at code 7; ``startup`` typed the first decision's time, so a
+       shorter wait would print a false margin.
+     - high: calibration on a moving bias (plan)
+     - A hand count of the chain at code 7 set the targets (design notes). offset_dac's charge path
+       is a shadow of its chain at the chain's densities (vpfk, vbuk, vcask), joined to vpf, vbu and
+       vcas while kick is high (11 cycles), with Rbg bypassed while chg is high (14 cycles); opening
+       the joins moves no current, and vbu sees only NMOS joins. ``startup`` reads the window, the
+       wait and the first decision's count from the RTL's constants (``build/rtl/ctrl_timing.spice``,
+       written by ``make rtl``). Ccas went to 0.5 pF, since the shadow charges vcas.
+     - ``startup`` at every corner and crossing, rows bias_startup, startup_fast (0.140 us everywhere
+       at code 7) and startup_margin (first decision 0.27 us, 1.92x); ``calib``, rows cal_time and
+       cal_time_fast (0.465 us); ``psrr`` (40.2 dB at tt, 20 seeds, the 40 dB target met). Slope codes
+       4 and 0 start in 0.18-0.32 and 0.27-0.45 us (printed rows; pending key
+       target:startup_slope_codes), and the wake-up from pd misses 0.2 us (pending key
+       smirel:spec:wake).
+   * - P3. The controller sees pd only on clock edges
+     - pd pulsed while the clock is stopped is never seen, so no charge window runs and the shorter
+       wait decides on a moving bias; cal_en raised a cycle before the synchronised pd falls is
+       consumed and no calibration starts.
+     - high: a missed or wrong calibration after power-down (plan)
+     - pd is asynchronous in smirel_ctrl: its rise sets chg and kick at once and stops both searches;
+       its fall passes two flops that pd sets, and the window counts from there. A rising cal_en or
+       adapt_en during pd or the window is kept and taken when chg falls.
+     - ``logic`` (row logic_bench): a pd pulse with the clock stopped, the clock restarting before and
+       after pd falls, cal_en two cycles before, with and two cycles after pd falls, chg and kick edge
+       by edge against the RTL's counts; ``reset`` with pd unknown and at random; fault
+       logic_start_dropped_in_window.
+   * - P4. cal_done cannot tell a held trim from an interrupted one
+     - pd during bit 3's test holds a DAC code up to 8 steps (about 26 mV) from the trim, and cal_done
+       reads low as after a pd on a finished trim; clearing it after every pd also blocks an
+       adaptation until a new calibration.
+     - medium: a wrong trim taken for a finished one (plan)
+     - A pd that finds the controller idle keeps cal_done and adapt_done; one that interrupts a search
+       aborts it and leaves its flag low (an interrupted adaptation returns the slope to slope_in). No
+       edge changes a flag together with the code that it vouches for, so a pd at any instant leaves
+       no flag over a half-updated code (cal_done rises one edge after bit 0's majority).
+     - ``logic``: pd in every state of both searches (each bit and vote of the SAR, every state of
+       the adaptation) and with rst_n, the flags and codes checked after each.
    * - P5. A blocked reference current
      - The benches' ideal 50 uA source with 1 MOhm, blocked by an NMOS, drives iref to about 12 V;
        blocked by a PMOS, it forward-biases 50 uA into the n-well.

@@ -82,20 +82,14 @@ cal_done low, dac kept); raise cal_en again.
   monitor in reset. The monitor adds 0.13 mW at tt while it probes (`threshold`).
 - **Clock.** 100 MHz from your clock source; the benches drive it through 50 ohm with 100 ps edges.
   The comparator decides on a rising edge; its SR latch holds the decision about 1 ns later.
-- **Reference current.** 50 uA into `iref`. The bias starts up from it within 0.18-0.32 us of the end
-  of the supply ramp (figures below); keep it flowing through the ramp. Switch it off while pd is
-  high: the benches' source (a behavioural source, 50 uA x (1 - pd/VDD) clipped to 0-50 uA, with
-  1 MOhm in parallel) follows pd. With pd high and the source off, iref rests at 14 mV at tt (the
-  bench's 1 MOhm into bias_gen's clamped reference); a source that stayed on against a blocked pin
-  would drive it far outside the rails.
-- **Power-down.** Raise pd and stop the clock (low): bias_gen clamps vtail, vbn, vbdac, ibth and its
-  own reference gate to VSS and the PMOS mirrors' gate to VDD and opens the vcm_ref divider;
-  cmfb_ota clamps vcmfb to VSS and opens RA's return and its mirror's supply. The outputs then rest at
-  VDD. From the receiving state (`pd` bench, schematic, `signoff sim`), the receiver draws 0.39 uA at
-  tt 2.8 us after pd rose (0.34 uA at ss_cold, 2.26 uA at ff_hot), and vcmfb sits within 0.002 mV of
-  VSS at tt (0.61 mV at ff_hot). The current is not at rest there: it falls as 1/t (0.64 uA at
-  1.8 us, 0.39 uA at 2.8 us at tt), about 85 % of it through the loads into the offset DAC's units,
-  whose gate chain (vpf, vbu) floats down slowly once vbdac is clamped (Smirel design notes).
+- **Reference current.** 50 uA into `iref`. The bias starts up from it 0.140 us after the end of the
+  supply ramp at slope code 7 (see "Start-up and power-down"); keep it flowing through the ramp.
+  Switch it off while pd is high: the benches' source (a behavioural source, 50 uA x (1 - pd/VDD)
+  clipped to 0-50 uA, with 1 MOhm in parallel) follows pd. With pd high and the source off, iref
+  rests at 14 mV at tt (the bench's 1 MOhm into bias_gen's clamped reference); a source that stayed
+  on against a blocked pin would drive it far outside the rails.
+- **Power-down.** Raise pd and stop the clock (low): every bias gate goes to its off rail and the
+  outputs rest at VDD; the receiver then draws 0.018 uA at tt. See "Start-up and power-down".
 
 ### The slope code and how to choose it
 
@@ -274,6 +268,60 @@ again (drive slope_in before you release rst_n). Reset also clears the synchroni
 and adapt_en: if either is high when you release rst_n, the logic sees a rising edge and starts it
 when the charge window ends. To return to the middle code without a new search, lower cal_en before
 the reset.
+
+### Start-up and power-down
+
+**Power-up.** Ramp VDD with the reference current flowing, hold rst_n low through the ramp and
+release it at its end (the benches raise cal_en with the release). While rst_n is low, and for the
+charge window after its release, the controller holds kick (KICK_CYCLES = 11 clock edges) and chg
+(CHARGE_CYCLES = 14) high. While kick is high, offset_dac joins a shadow of its gate chain to the
+chain's nodes: exact copies of its diodes and their feeds at the same current densities, which add
+20 uA into vpf, 25 uA into vbu (with vbg) and about 40 uA into vcas without moving their settled
+voltages; while chg is high, the unit gates' filter resistor Rbg is bypassed. In operation every
+switch of the charge path is open: the filters keep their corners, and only the shadow's 20 uA
+reference keeps running (36 uW, in the power figure). A calibration asked for during the window
+starts when it ends; its first decision comes 27 clock edges after the release (0.27 us at 100 MHz).
+
+| Start-up at slope code 7, from the end of the supply ramp (`startup`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Bias start-up: every watched signal in its band (target <= 0.2 us; limit 1 us) | 0.140 us | 0.140 us | 0.140 us |
+| First decision over the start-up (>= 1.3) | 1.92 | 1.92 | 1.92 |
+| The same start-up at slope code 4 / 0 (printed; not met at 0.2 us) | 0.237 / 0.356 us | 0.321 / 0.450 us | 0.183 / 0.284 us |
+
+The start-up is the window's length at every corner and crossing: the supply's current is the last
+signal in its band, once the shadow's branches stop at chg's fall; the gates are settled before it.
+At slope codes 0-6 the offset DAC's tracking generator and slope_dac's string (a ~60 ns pole at code
+0) are slower (`signoff/pending`, target:startup_slope_codes); the calibration's first decision
+still comes after code 4's start-up at tt (0.27 against 0.237 us).
+
+**Power-down.** pd is a pin of `smirel` and of `smirel_ctrl`. Raise it (asynchronously: the
+controller sees it at once, even with the clock stopped) and then stop the clock low and switch the
+reference current off.
+
+- What turns off: bias_gen clamps vtail, vbn, vbdac, ibth and its own reference gate to VSS and the
+  PMOS mirrors' gate to VDD, and opens the vcm_ref divider; cmfb_ota clamps vcmfb to VSS and opens
+  RA's return and its mirror's supply; offset_dac clamps its unit and cascode gates to VSS and its
+  PMOS gates to VDD. The outputs rest at VDD, iref near VSS (14 mV at tt through the bench's 1 MOhm).
+- What the controller holds: both searches stop at pd's rise (cal_short and mon_en low, the DAC code
+  and the slope held). A pd that finds the controller idle keeps cal_done and adapt_done, so the
+  trim and the adapted code survive a power-down; a pd that interrupts a search aborts it, leaves its
+  flag low (an interrupted adaptation returns the slope to slope_in) and you start it again.
+- Supply current with pd high and the clock stopped (`pd` bench: entered from the receiving state,
+  averaged 2.77-2.87 us after pd rose, the reference source and its 1 MOhm excluded): 0.018 uA at tt
+  (limit 2 uA), 0.011 uA at ss_cold, 1.93 uA at ff_hot (leakage at 105 C); vcmfb within 0.002 mV of
+  VSS at tt.
+
+**Back to a calibrated receiver.** Switch the reference current on, start the clock and lower pd
+(in any order within a cycle or two: the controller synchronises pd's fall through two flops, and
+its window counts from there, so the charge path runs the same window as at power-up). If the
+receiver was calibrated before pd and the slope code is unchanged, cal_done is still high and the
+trim applies as soon as the bias is back; to recalibrate, raise cal_en at pd's fall or later (a rise
+during pd or the window waits for the window's end). The bias takes longer to come back from
+power-down than from the supply ramp, because bias_gen's references restart only at pd's fall: 0.471
+us at tt, 0.620 us at ss_cold and 0.335 us at ff_hot from pd's fall at slope code 7 (`startup`, the
+operating point with pd high as the start; target 0.2 us, not met, `signoff/pending`). Wait at least
+that long before you use cmp or start a calibration after power-down; a calibration raised with pd's
+fall takes its first decision 0.29 us after it, before the bias is back at ss_cold.
 
 ## Figures
 
