@@ -23,11 +23,12 @@ deciding with a StrongARM comparator clocked at 100 MHz.
    |                 |  C_s || R_fix || isolated nfet in a deep n-well (body: 10 kOhm)    +--> [eye_slicer] <- thp, thn --> mon
    |            vtail| vcmfb ^        vslope ^      | vcm_s   | vsrc                    |        ^ mon_en   ^
    |                 |       |               |      v         v                         |                   [eye_dac] <- thr[5:0]
-   |  iref -->  [bias_gen]  [cmfb_ota] <--vcm_ref  [slope_dac] <-- slope[2:0]           +<-- [offset_dac] <-- dac[4:0], slope, cal_short
+   |  iref -->  [bias_gen]  [cmfb_ota] <--vcm_ref  [slope_dac] <-- slope[2:0]           +<-- [offset_dac] <-- dac[4:0], slope, cal_short, chg, kick
    |              vtail vbn vcm_ref ibstr vbdac ibth -----------------------------------------------^------------------^ ibth
+   |               ^ pd        ^ pd                                                             ^ pd
    +-- [smirel_ctrl] (SystemVerilog: sar_cal + slope_adapt)
-        clk rst_n cal_en adapt_en slope_in[2:0] cmp mon
-          -> slope[2:0] dac[4:0] cal_short cal_done thr[5:0] mon_en adapt_done eye_steps[6:0]
+        clk rst_n cal_en adapt_en slope_in[2:0] cmp mon pd
+          -> slope[2:0] dac[4:0] cal_short cal_done thr[5:0] mon_en adapt_done eye_steps[6:0] chg kick
 ```
 
 Leaf cells are xschem schematics (`cells/NAME/NAME.sch`, netlisted by `make netlists`); the level above
