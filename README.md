@@ -135,9 +135,16 @@ them, records outside CI, and the plots with the runs that drew them.
   NMOS stays in its isolated p-well; a PMOS in its own n-well carries the on-resistance; both wells are
   held at the input common mode through 200 kOhm.
 - The SAR reads cmp without a synchroniser (the comparator is clocked by the same clock and settles a
-  cycle before the edge that reads it): 4 cycles a bit. It waits 42 cycles before bit 4, not the plan's
-  32, so that its first decision comes at least 1.3 times the slowest bias start-up after cal_en:
-  63-64 cycles in all.
+  cycle before the edge that reads it): 4 cycles a bit. After power-up and after power-down it waits
+  for the offset DAC's charge window (14 cycles), then 12 cycles before bit 4: its first decision
+  comes 27 cycles after a cal_en raised with the reset's release, at least 1.3 times the start-up
+  target of 0.2 us; a calibration takes 34-35 cycles from cal_en outside the window.
+- The start-up charge path (architecture, section 11) is a shadow of the offset DAC's gate chain at
+  the chain's own densities, joined to it while kick is high, rather than bypassed filters with
+  boosted currents: opening the joins then moves no current, so the chain's nodes are settled when
+  the window ends. Its reference (20 uA, 36 uW) keeps running in operation, because switching it
+  would kick vbdac through its gate. offset_dac has a pin pd of its own, which clamps its unit and
+  cascode gates, since clamping vbdac alone left its gate chain to float down for microseconds.
 - The offset DAC's unit current follows the stage (architecture, section 9) instead of a fixed copy of
   the reference. At slope codes 0-6 it comes from a triode device whose gate sits a resistor drop above
   its own threshold reference, as the degeneration device's gate sits a string drop above slope_dac's
