@@ -13,6 +13,28 @@ import prbs7  # noqa: E402
 TX = os.path.join(ROOT, "benches", "prbs7_tx.spice")
 
 
+
+def run_tx(tmp_path, subckt, tstop):
+    """Time, txp and txn of the transmitter subcircuit subckt (t0 = 5 ns) from ngspice, to tstop."""
+    deck = tmp_path / ("%s.cir" % subckt)
+    data = tmp_path / ("%s.txt" % subckt)
+    deck.write_text("\n".join([
+        "* %s check" % subckt,
+        ".include %s" % TX,
+        "Xtx txp txn %s t0=5n" % subckt,
+        "Rp txp 0 1G", "Rn txn 0 1G",
+        ".control", "set num_threads=1",
+        "tran 1p %s" % tstop,
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        "linearize v(txp) v(txn)",
+        "wrdata %s v(txp) v(txn)" % data,
+        ".endc", ".end", ""]))
+    p = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=300)
+    assert data.is_file(), p.stdout + p.stderr
+    d = np.loadtxt(data, skiprows=1)
+    return d[:, 0], d[:, 1], d[:, 2]
+
 def test_known_first_bits():
     # b[n] = b[n-7] xor b[n-6], b[-7..-1] = 1, worked by hand
     assert "".join(map(str, prbs7.prbs7(14))) == "00000010000011"
@@ -47,24 +69,7 @@ def test_generated_file_is_current(tmp_path):
 def test_transmitter_in_ngspice(tmp_path):
     """Levels, bit timing, 20-80 % edge, idle before t0 and the endless repeat."""
     t0 = 5e-9
-    deck = tmp_path / "tx.cir"
-    data = tmp_path / "tx.txt"
-    deck.write_text("\n".join([
-        "* prbs7_tx check",
-        ".include %s" % TX,
-        "Xtx txp txn prbs7_tx t0=5n",
-        "Rp txp 0 1G", "Rn txn 0 1G",
-        ".control", "set num_threads=1",
-        "tran 1p 200n",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-        "linearize v(txp) v(txn)",
-        "wrdata %s v(txp) v(txn)" % data,
-        ".endc", ".end", ""]))
-    p = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                       text=True, timeout=300)
-    assert data.is_file(), p.stdout + p.stderr
-    d = np.loadtxt(data, skiprows=1)
-    t, vp, vn = d[:, 0], d[:, 1], d[:, 2]
+    t, vp, vn = run_tx(tmp_path, "prbs7_tx", "200n")
     # common mode 1.2 V throughout; idle (zero differential) before t0
     assert np.allclose(vp + vn, 2.4, atol=1e-6)
     pre = t < t0 - 60e-12
@@ -90,24 +95,7 @@ def test_transmitter_in_ngspice(tmp_path):
 def test_burst_in_ngspice(tmp_path):
     """prbs7_burst: the same bits as prbs7_tx for its periods, then both sides idle at 1.2 V."""
     t0 = 5e-9
-    deck = tmp_path / "burst.cir"
-    data = tmp_path / "burst.txt"
-    deck.write_text("\n".join([
-        "* prbs7_burst check",
-        ".include %s" % TX,
-        "Xtx txp txn prbs7_burst t0=5n",
-        "Rp txp 0 1G", "Rn txn 0 1G",
-        ".control", "set num_threads=1",
-        "tran 1p 300n",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-        "linearize v(txp) v(txn)",
-        "wrdata %s v(txp) v(txn)" % data,
-        ".endc", ".end", ""]))
-    p = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                       text=True, timeout=300)
-    assert data.is_file(), p.stdout + p.stderr
-    d = np.loadtxt(data, skiprows=1)
-    t, vp, vn = d[:, 0], d[:, 1], d[:, 2]
+    t, vp, vn = run_tx(tmp_path, "prbs7_burst", "300n")
     assert np.allclose(vp + vn, 2.4, atol=1e-6)
     nbits = prbs7.BURST_PERIODS * prbs7.PERIOD
     mid = t0 + (np.arange(nbits) + 0.5) * prbs7.UI

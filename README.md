@@ -167,7 +167,8 @@ them, records outside CI, and the plots with the runs that drew them.
   offset_dac's slope-switched PMOS units and diode banks) are one instance with the kit's mult = n: n
   copies of the unit's model, and one mismatch draw for the area of n units, as n units that always
   switch together give. It cut the top from 425 devices to 296 and the whole-circuit benches' CPU
-  with it; the offset DAC's tracking current and cascodes have since brought it to 327.
+  with it; the offset DAC's tracking current and cascodes brought it to 327, and the start-up charge path
+  and the power-down switches to 367.
 - The threshold DAC's thp and thn sit 9-23 mV below the stage's output common mode over the corners
   (`threshold`), because its bias comes through bias_gen's PMOS chain rather than the leg that sets the
   stage's common mode; the threshold's referral to outp - outn stays within 0.7-2.8 %.
