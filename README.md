@@ -47,9 +47,11 @@ Every figure below comes from one clean-clone CI run (`.ci/run`, 2026-12-21, 8 c
 drawn and simulated from its extraction, and the other eight blocks are schematic transistors. The
 Netlist column names what each row simulated. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 105 C, low), and rows with samples run
-20 fixed-seed mismatch samples at tt. The run ended with `SIGNOFF PASS crossings`, `SIGNOFF PASS
-eq_core` and `SIGNOFF PASS smirel`, and the project's 276 tests passed. No row of the specification is pending;
-`signoff/pending` lists one target of the project's own that is missed, PSRR's 40 dB (39.5 dB).
+20 fixed-seed mismatch samples at tt. The run ended with `SIGNOFF OPEN crossings`, `SIGNOFF PASS
+eq_core` and `SIGNOFF OPEN smirel`, open only on the project's own row wake (the wake-up from a long
+power-down, 0.33-0.62 us against its 0.2 us target), which `signoff/pending` lists; the project's 312
+tests passed. No row of the specification is pending; `signoff/pending` also lists one target of the
+project's own that no row judges: the start-up at slope codes 0-6.
 The datasheet's section "The CI run" tells you how the run was made and what else it printed.
 
 The specification's rows judge the fixed-code mode:
@@ -60,27 +62,27 @@ The specification's rows judge the fixed-code mode:
 | Peaking span over the 8 codes | >= 3 dB | 10.34 | 11.75 | 8.10 | peaking | eq_core extracted |
 | Drawn stage alone, peaking at code 7 (`eq_core.toml`) | >= 6 dB | 11.07 | 12.16 | 9.75 | core_ac | eq_core extracted |
 | Vertical eye at the comparator input, PRBS7, best code | >= 100 mV | 571 (code 4) | 677 (code 5) | 465 (code 2) | eye | eq_core extracted |
-| Offset after calibration, worst of 20 seeds, monitor present, mon_en low | <= 3 mV | 1.18 (0.14-1.18) | - | - | calib | eq_core extracted, controller in d_cosim |
-| Calibration time, worst of 20 seeds | <= 1 us | 0.635 | - | - | calib | eq_core extracted, controller in d_cosim |
-| Offset before trim (printed) | - | 0.31-10.7 mV | - | - | calib | eq_core extracted |
-| DAC range, input-referred, least side and code | >= 30 mV | 37.1 | 35.1 | 38.8 | dac | eq_core extracted |
-| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 39.5 | - | - | psrr | eq_core extracted |
-| CMFB phase margin | >= 55 deg | 81.9 | 80.1 | 84.3 | cmfb | eq_core extracted |
-| Bias start-up after the supply ramp | <= 1 us | 0.250 | 0.296 | 0.205 | startup | eq_core extracted |
-| Supply power, monitor in reset | <= 7 mW | 4.50 | - | - | power | eq_core extracted |
+| Offset after calibration, worst of 20 seeds, monitor present, mon_en low | <= 3 mV | 1.32 (0.04-1.32) | - | - | calib | eq_core extracted, controller in d_cosim |
+| Calibration time, worst of 20 seeds | <= 1 us | 0.465 | - | - | calib | eq_core extracted, controller in d_cosim |
+| Offset before trim (printed) | - | 0.06-9.19 mV | - | - | calib | eq_core extracted |
+| DAC range, input-referred, least side and code | >= 30 mV | 37.1 | 35.2 | 38.5 | dac | eq_core extracted |
+| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 40.2 | - | - | psrr | eq_core extracted |
+| CMFB phase margin | >= 55 deg | 81.9 | 80.0 | 84.3 | cmfb | eq_core extracted |
+| Bias start-up after the supply ramp | <= 1 us | 0.140 | 0.140 | 0.140 | startup | eq_core extracted |
+| Supply power, monitor in reset | <= 7 mW | 4.53 | - | - | power | eq_core extracted |
 | Whole circuit, bit errors over 127 decisions (tt row) | 0 | 0 (code 4) | - | - | top | eq_core extracted, controller in d_cosim |
 | Whole circuit, bit errors over 127 decisions (every corner) | 0 | 0 (code 4) | 0 (code 5) | 0 (code 2) | top | eq_core extracted, controller in d_cosim |
 | THD, 500 mVppd 200 MHz, code 7 (stretch) | <= -35 dBc | -43.1 | - | - | thd | eq_core extracted |
-| Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.211 | - | - | noise | eq_core extracted |
+| Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.210 | - | - | noise | eq_core extracted |
 | eq_core DRC errors, the kit's KLayout deck and Magic's full rules | 0 | 0 | | | `eq_core.toml` | layout |
 | eq_core LVS, against the schematic less its two well-junction diodes | match | match (17 devices, 12 ports) | | | `eq_core.toml` | layout |
 | eq_core area, bounding box (reported) | - | 4815 um2 (53.0 x 90.8 um) | | | `eq_core.toml` | layout |
-| Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.208 | 0.273 | 0.139 | model | model against eq_core extracted |
-| Controller's self-checking bench, failures | 0 | 0 (of 7552 checks) | - | - | logic | RTL, Icarus |
+| Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.207 | 0.273 | 0.138 | model | model against eq_core extracted |
+| Controller's self-checking bench, failures | 0 | 0 (of 10,760 checks) | - | - | logic | RTL, Icarus |
 | Controller's reset test, unknown outputs | 0 | 0 | - | - | reset | RTL, Icarus |
 | Controller's flow, detailed-route violations | 0 | 0 | - | - | flow | sky130_fd_sc_hd, routed |
-| Controller's setup / hold slack, slow Liberty (ss 100 C 1.60 V), 5 % derate | >= 0 ns | 0.527 / 0.737 | - | - | flow | routed, extracted RC |
-| Controller's setup / hold slack, fast Liberty (ff -40 C 1.95 V), 5 % derate | >= 0 ns | 3.909 / 0.096 | - | - | flow | routed, extracted RC |
+| Controller's setup / hold slack, slow Liberty (ss 100 C 1.60 V), 5 % derate | >= 0 ns | 0.754 / 0.712 | - | - | flow | routed, extracted RC |
+| Controller's setup / hold slack, fast Liberty (ff -40 C 1.95 V), 5 % derate | >= 0 ns | 3.820 / 0.094 | - | - | flow | routed, extracted RC |
 
 The project's own rows (not in the specification; the monitor's and the adaptation's limits are the
 architecture's targets):
@@ -88,9 +90,15 @@ architecture's targets):
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Half-step unit against half a code step | <= 0.05 step | 0.010 | 0.018 | 0.007 | dac | eq_core extracted |
-| Offset DAC's step over the slope codes, least and largest (largest over least) | 2.07-3.1 mV (<= 1.5) | 2.47-2.81 (1.135) | 2.34-2.85 (1.218) | 2.59-2.94 (1.136) | dac | eq_core extracted |
-| Offset DAC's step from code 15 to 16 over the mean step, 20 samples, slope code 4: sigma, and every sample | <= 0.08; 0.8-1.2 | 0.058; 0.898-1.128 | - | - | dac_carry | eq_core extracted |
-| SAR's first decision over the bias start-up | >= 1.3 | 1.76 | 1.49 | 2.15 | startup | eq_core extracted |
+| Offset DAC's step over the slope codes, least and largest (largest over least) | 2.07-3.1 mV (<= 1.5) | 2.47-2.81 (1.135) | 2.34-2.85 (1.218) | 2.57-2.92 (1.137) | dac | eq_core extracted |
+| Offset DAC's step from code 15 to 16 over the mean step, 20 samples, slope code 4: sigma, and every sample | <= 0.08; 0.8-1.2 | 0.047; 0.913-1.089 | - | - | dac_carry | eq_core extracted |
+| Bias start-up from the supply ramp at slope code 7, charge window from the RTL's constants | <= 0.2 us | 0.140 | 0.140 | 0.140 | startup | eq_core extracted |
+| SAR's first decision (0.27 us after cal_en) over the bias start-up | >= 1.3 | 1.92 | 1.92 | 1.92 | startup | eq_core extracted |
+| Calibration time, worst of 20 seeds | <= 0.5 us | 0.465 | - | - | calib | eq_core extracted, controller in d_cosim |
+| Wake-up from a long power-down (operating point with pd high), slope code 7 (pending) | <= 0.2 us | **0.471** | **0.620** | **0.335** | startup | eq_core extracted |
+| Start-up at slope code 4 / 0 (printed) | - | 0.237 / 0.356 | 0.321 / 0.450 | 0.183 / 0.284 | startup | eq_core extracted |
+| Supply current with pd high, clock stopped, reference off (tt; printed at the other corners) | <= 2 uA | 0.018 | 0.011 | 1.93 | pd | eq_core extracted |
+| vcmfb with pd high | <= 50 mV | 0.002 | 0.001 | 0.61 | pd | eq_core extracted |
 | Model's smallest peaking step between codes | >= 0.15 dB | 0.547 | 0.346 | 0.941 | model | model |
 | Monitor's threshold range, referred to outp - outn | >= 360 mV | 412.0 | 452.7 | 378.9 | threshold | eq_core extracted |
 | Monitor's largest threshold step | <= 16 mV | 13.40 | 14.74 | 12.33 | threshold | eq_core extracted |
@@ -101,26 +109,26 @@ architecture's targets):
 | The same on the rails, the smaller count | >= 1 | 6 | 6 | 8 | monitor | eq_core extracted |
 | Adapted code's eye over the best code's, same clock phase (model figure, transistor inputs) | >= 0.95 | 1.000 (code 4) | 1.000 (code 5) | 1.000 (code 2) | adapt | eq_core extracted, controller in Icarus |
 | Adaptation time | <= 140 us | 134.9 | 134.9 | 134.9 | adapt | RTL, Icarus |
-| Controller area after the flow (reported) | - | 6267 um2, 611 cells | | | flow | routed |
+| Controller area after the flow (reported) | - | 6974 um2, 705 cells | | | flow | routed |
 
 At the crossings (`signoff/crossings.toml`, the project's own rows at the specification's limits,
-every block schematic) the same run ended with SIGNOFF PASS:
+every block schematic) the same run ended with SIGNOFF OPEN, open only on the row wake:
 
-| Corner | Peaking, code 7 | Span | DAC range | DAC step, least-largest (ratio) | CMFB PM | Start-up | Half-step | First decision over start-up |
-|---|---|---|---|---|---|---|---|---|
-| tt | 11.03 dB | 10.19 dB | 37.7 mV | 2.52-2.82 mV (1.120) | 82.8 deg | 0.251 us | 0.010 | 1.76 |
-| ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.41 | 10.65 | 34.4 | 2.29-2.62 (1.141) | 82.3 | 0.268 | 0.017 | 1.64 |
-| ff_hot_low (ff, 1.71 V, 105 C, passives low) | 9.42 | 7.76 | 38.5 | 2.57-2.96 (1.153) | 84.7 | 0.218 | 0.006 | 2.01 |
-| ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.38 | 9.29 | 32.8 | 2.19-2.34 (1.071) | 83.5 | 0.237 | 0.015 | 1.85 |
-| ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.30 | 12.01 | 34.2 | 2.28-2.99 (1.313) | 80.8 | 0.288 | 0.024 | 1.53 |
+| Corner | Peaking, code 7 | Span | DAC range | DAC step, least-largest (ratio) | CMFB PM | Start-up | Half-step | First decision over start-up | Wake-up (pending) | pd current |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.03 dB | 10.19 dB | 37.7 mV | 2.52-2.82 mV (1.120) | 82.8 deg | 0.140 us | 0.010 | 1.92 | 0.455 us | 0.016 uA |
+| ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.41 | 10.65 | 34.4 | 2.29-2.62 (1.141) | 82.3 | 0.140 | 0.017 | 1.92 | 0.549 | 0.009 |
+| ff_hot_low (ff, 1.71 V, 105 C, passives low) | 9.42 | 7.75 | 38.3 | 2.55-2.94 (1.153) | 84.7 | 0.140 | 0.006 | 1.92 | 0.331 | 1.33 |
+| ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.38 | 9.29 | 32.8 | 2.19-2.34 (1.071) | 83.5 | 0.140 | 0.015 | 1.92 | 0.420 | 0.009 |
+| ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.30 | 12.01 | 34.2 | 2.28-2.99 (1.313) | 80.8 | 0.141 | 0.024 | 1.92 | 0.585 | 0.011 |
 
-CI's time on an idle 8-core machine, from a clean clone of the final commit (`.ci/run` under
-`/usr/bin/time`, empty HOME, 2026-12-21; every figure above came out the same as in the run above):
-21 min 23 s of wall time and 152.0 CPU-minutes, the user and system time of every process that
-`.ci/run` started, which does not depend on the load. Each signoff run's own wall time, summed over
-the 123 runs: 150.9 minutes. The commit before the offset DAC was redrawn used 153.0 CPU-minutes in
-a clean clone on the same machine. The datasheet's section "CI and its cost" gives the time of each
-bench.
+CI's time on an idle 8-core machine, from a clean clone of commit aa735d1 (`.ci/run` under
+`/usr/bin/time`, the shared lock folder beside it, empty HOME, 2026-12-21; the later commits change
+only documents): 25 min 06 s of wall time and 183.5 CPU-minutes, the user and system time of every
+process that `.ci/run` started, which does not depend on the load. Each signoff run's own wall time,
+summed over the 184 runs: 204.1 minutes. The last commit before the charge path and power-down used
+152.0 CPU-minutes on the same machine; the datasheet's section "CI and its cost" gives the time of
+each bench and where the difference went.
 
 The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
 them, records outside CI, and the plots with the runs that drew them.

@@ -236,19 +236,20 @@ eq_core extracted at the three corners of `smirel.toml` and every block schemati
 | Corner | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Largest over smallest | Range |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 2.53 | 2.49 | 2.48 | 2.47 | 2.54 | 2.63 | 2.76 | 2.81 mV | 1.135 | 37.1 mV |
-| ss_cold | 2.64 | 2.54 | 2.45 | 2.37 | 2.34 | 2.41 | 2.72 | 2.85 | 1.218 | 35.1 |
-| ff_hot | 2.61 | 2.71 | 2.85 | 2.91 | 2.94 | 2.83 | 2.59 | 2.78 | 1.136 | 38.8 |
-| ss_cold_rtyp | 2.48 | 2.40 | 2.35 | 2.29 | 2.29 | 2.34 | 2.50 | 2.62 | 1.141 | 34.4 |
-| ff_hot_low | 2.67 | 2.77 | 2.90 | 2.96 | 2.96 | 2.83 | 2.57 | 2.79 | 1.153 | 38.5 |
+| ss_cold | 2.64 | 2.54 | 2.45 | 2.37 | 2.34 | 2.41 | 2.72 | 2.85 | 1.218 | 35.2 |
+| ff_hot | 2.60 | 2.70 | 2.83 | 2.90 | 2.92 | 2.81 | 2.57 | 2.77 | 1.137 | 38.5 |
+| ss_cold_rtyp | 2.48 | 2.41 | 2.35 | 2.29 | 2.29 | 2.34 | 2.50 | 2.62 | 1.141 | 34.4 |
+| ff_hot_low | 2.65 | 2.75 | 2.88 | 2.94 | 2.94 | 2.82 | 2.55 | 2.78 | 1.153 | 38.3 |
 | ss_rc_low | 2.26 | 2.24 | 2.23 | 2.22 | 2.23 | 2.22 | 2.19 | 2.34 | 1.071 | 32.8 |
 | ff_rc_high | 2.46 | 2.39 | 2.33 | 2.28 | 2.30 | 2.45 | 2.99 | 2.95 | 1.313 | 34.2 |
 
 Over every code, corner and crossing the step lies within 2.19-2.99 mV, a band of 1.37 (the first
 design's was 2.45-4.94 mV, a band of 2.0). The step at the major carry has no systematic error:
 over the model fixture's 20 samples its mean is 1.002-1.003 of the mean step at slope code 4 at every
-corner. Over the 20 mismatch samples of `dac_carry` at tt (slope code 4) it has a sigma of 0.058, every
-sample within 0.898-1.128. The DAC adds
-0.07 mW to the supply power at tt (4.50 against 4.43 mW, `power`).
+corner. Over the 20 mismatch samples of `dac_carry` at tt (slope code 4) it has a sigma of 0.047, every
+sample within 0.913-1.089 (0.058 and 0.898-1.128 on the dies that the same seeds drew before the
+power-down devices took mismatch draws ahead of them). The DAC adds 0.07 mW to the supply power at
+tt (4.50 against 4.43 mW, `power`), and its start-up shadow's reference 0.036 mW more (4.53 mW).
 
 The residual offset after calibration, worst of 20 seeds at slope code 4 (`calib`, eq_core
 extracted, the controller in d_cosim), is 1.18 mV at tt (the CI run), 1.09 mV at ss_cold and
@@ -339,29 +340,31 @@ fixed-code mode with the eye monitor present and mon_en low, except the monitor'
 | Peaking span, codes 0-7 | >= 3 dB | 10.34 dB | 11.75 dB | 8.10 dB | extracted | CI (peaking) |
 | Drawn stage alone, peaking at code 7 | >= 6 dB | 11.07 dB | 12.16 dB | 9.75 dB | extracted | CI, `eq_core.toml` (core_ac) |
 | Eye at the comparator input, best code | >= 100 mV | 571 mV (4) | 677 mV (5) | 465 mV (2) | extracted | CI (eye) |
-| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.18 mV | 1.09 mV | 1.38 mV | extracted | CI (calib) at tt; `make calib-corners` at ss_cold and ff_hot |
-| Offset before trim, 20 seeds | printed | 0.31-10.7 mV | | | extracted | CI (calib) |
-| Calibration time | <= 1 us | 0.635 us | 0.635 us | 0.635 us | extracted | CI (calib at tt, top) |
-| First SAR decision after cal_en | | 0.445 us | | | extracted | CI (calib) |
-| First decision over the bias start-up (project row) | >= 1.3 | 1.76 | 1.49 | 2.15 | extracted | CI (startup) |
-| DAC range, input-referred, least side and code | >= 30 mV | 37.1 mV | 35.1 mV | 38.8 mV | extracted | CI (dac) |
-| DAC step over the slope codes, least-largest (project rows: 2.07-3.1 mV, ratio <= 1.5) | | 2.47-2.81 mV (1.135) | 2.34-2.85 mV (1.218) | 2.59-2.94 mV (1.136) | extracted | CI (dac) |
-| DAC step from code 15 to 16 over the mean step, 20 seeds, code 4: sigma; every seed (project rows) | <= 0.08; 0.8-1.2 | 0.058; 0.898-1.128 | | | extracted | CI (dac_carry) |
+| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.32 mV | CALSS | CALFF | extracted | CI (calib) at tt; `make calib-corners` at ss_cold and ff_hot |
+| Offset before trim, 20 seeds | printed | 0.06-9.19 mV | | | extracted | CI (calib) |
+| Calibration time (project row: <= 0.5 us) | <= 1 us | 0.465 us | 0.465 us | 0.465 us | extracted | CI (calib at tt, top) |
+| First SAR decision after cal_en | | 0.265 us | | | extracted | CI (calib) |
+| First decision over the bias start-up (project row) | >= 1.3 | 1.92 | 1.92 | 1.92 | extracted | CI (startup) |
+| DAC range, input-referred, least side and code | >= 30 mV | 37.1 mV | 35.2 mV | 38.5 mV | extracted | CI (dac) |
+| DAC step over the slope codes, least-largest (project rows: 2.07-3.1 mV, ratio <= 1.5) | | 2.47-2.81 mV (1.135) | 2.34-2.85 mV (1.218) | 2.57-2.92 mV (1.137) | extracted | CI (dac) |
+| DAC step from code 15 to 16 over the mean step, 20 seeds, code 4: sigma; every seed (project rows) | <= 0.08; 0.8-1.2 | 0.047; 0.913-1.089 | | | extracted | CI (dac_carry) |
 | Half-step unit, off half a code step, worst code | <= 0.05 step | 0.010 | 0.018 | 0.007 | extracted | CI (dac) |
-| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 39.5 dB | | | extracted | CI (psrr) |
-| CMFB phase margin | >= 55 deg | 81.9 deg | 80.1 deg | 84.3 deg | extracted | CI (cmfb) |
-| Bias start-up after the supply ramp | <= 1 us | 0.250 us | 0.296 us | 0.205 us | extracted | CI (startup) |
-| Supply power, clock and data running | <= 7 mW | 4.50 mW | | | extracted | CI (power) |
+| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 40.2 dB | | | extracted | CI (psrr) |
+| CMFB phase margin | >= 55 deg | 81.9 deg | 80.0 deg | 84.3 deg | extracted | CI (cmfb) |
+| Bias start-up after the supply ramp, slope code 7 (project row: <= 0.2 us) | <= 1 us | 0.140 us | 0.140 us | 0.140 us | extracted | CI (startup) |
+| Wake-up from a long power-down, slope code 7 (project row, pending) | <= 0.2 us | 0.471 us | 0.620 us | 0.335 us | extracted | CI (startup) |
+| Supply current with pd high, clock stopped (project row at tt) | <= 2 uA | 0.018 uA | 0.011 uA | 1.93 uA | extracted | CI (pd) |
+| Supply power, clock and data running | <= 7 mW | 4.53 mW | | | extracted | CI (power) |
 | Slope code that `top` chooses | | 4 | 5 | 2 | extracted | CI (top) |
 | Bit errors, whole circuit, 127 decisions, at that code | 0 | 0 | 0 | 0 | extracted, controller in d_cosim | CI (top) |
 | THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -43.1 dBc | | | extracted | CI (thd) |
 | Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.210 mV | | | extracted | CI (noise) |
 | Input short on-resistance, transient fixture | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | extracted | CI (top) |
 | eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | layout | CI, `eq_core.toml` |
-| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.208 dB | 0.273 dB | 0.139 dB | model against extracted | CI (model) |
-| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.547 dB | 0.346 dB | 0.941 dB | model | CI (model) |
-| Controller's bench failures / reset test unknown outputs | 0 / 0 | 0 of 7552 / 0 | | | RTL in Icarus | CI (logic, reset) |
-| Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 0.527, 0.737 ns; 3.909, 0.096 ns | | | sky130_fd_sc_hd, routed | CI (flow) |
+| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.207 dB | 0.273 dB | 0.138 dB | model against extracted | CI (model) |
+| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.547 dB | 0.345 dB | 0.940 dB | model | CI (model) |
+| Controller's bench failures / reset test unknown outputs | 0 / 0 | 0 of 10,760 / 0 | | | RTL in Icarus | CI (logic, reset) |
+| Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 0.754, 0.712 ns; 3.820, 0.094 ns | | | sky130_fd_sc_hd, routed | CI (flow) |
 | Monitor's threshold range / largest step (project rows) | >= 360 / <= 16 mV | 412.0 / 13.40 mV | 452.7 / 14.74 mV | 378.9 / 12.33 mV | extracted | CI (threshold) |
 | Monitor's added power / load a side (project rows) | <= 0.3 mW / <= 10 fF | 0.130 mW / 7.79 fF | - / 7.74 fF | - / 7.82 fF | extracted | CI (threshold) |
 | Monitor inside / on the rails, counts of 30 (project rows) | 0 / >= 1 | 0 / 6 | 0 / 6 | 0 / 8 | extracted | CI (monitor) |
@@ -379,9 +382,10 @@ jobs beside the model's offset record, 101.6 CPU-minutes): after trim, worst 1.0
 
 At the crossings (`signoff/crossings.toml`, every block schematic, the same CI run: ss, 1.71 V, -20 C
 with passives typical or low; ff, 1.71 V, 105 C, passives low; ff, 1.89 V, -20 C, passives high):
-peaking at code 7 9.42-12.30 dB, span 7.76-12.01 dB, DAC range 32.8-38.5 mV, the DAC's step 2.19-2.99 mV
+peaking at code 7 9.42-12.30 dB, span 7.75-12.01 dB, DAC range 32.8-38.3 mV, the DAC's step 2.19-2.99 mV
 (largest over smallest at one corner at most 1.313), CMFB phase margin 80.8-84.7 deg, start-up
-0.218-0.288 us, the first decision 1.53-2.01 times the start-up. The README's results table gives each corner.
+0.140-0.141 us, the first decision 1.92 times the start-up, the wake-up from power-down 0.33-0.59 us
+(pending), the power-down current 0.009-1.33 uA. The README's results table gives each corner.
 
 ![Eye at the comparator input at tt](eye_tt.png)
 
@@ -403,14 +407,14 @@ kit's models, estimated wire loads), and the controller runs in d_cosim where a 
 model's rows compare `model/smirel_model.py`, fitted at each corner to block simulations of the same
 netlists, with the extracted stage. The logic's rows come from Icarus and the stock OpenROAD flow.
 
-The run ended with `SIGNOFF PASS crossings`, `SIGNOFF PASS eq_core` and `SIGNOFF PASS smirel`.
-No row was pending (the run's `signoff/pending` was empty; it has since taken one target of the
-project's own that is missed, PSRR's 40 dB, under a key that names no configuration), and the
-project's 276 tests passed. signoff's own table words every row
+The run ended with `SIGNOFF OPEN crossings`, `SIGNOFF PASS eq_core` and `SIGNOFF OPEN smirel`:
+open only on the project's row wake (the wake-up from a long power-down, listed in `signoff/pending`
+with its three attempts), and the project's 312 tests passed. No row of the specification was
+pending; the pending list also held one target that no row judges (the start-up at slope codes 0-6). signoff's own table words every row
 of `smirel.toml` as "met on the schematic", because eight of its nine blocks are schematic. The Source
 column above says which block was drawn.
 
-The six planted faults are all caught:
+The eight planted faults are all caught:
 
 | Fault | What it plants | Caught by |
 |---|---|---|
@@ -419,6 +423,8 @@ The six planted faults are all caught:
 | `slope_tap4_on_tap3` | a slope tap wired to its neighbour | the model's row model_code_step |
 | `logic_last_vote` | the majority replaced by the third vote | row logic_bench |
 | `logic_edge_one_side` | the monitor's lower edge searched on its own side of zero only | row logic_bench |
+| `logic_start_dropped_in_window` | a calibration asked for during the charge window dropped | row logic_bench |
+| `pd_vcmfb_floating` | cmfb_ota's vcmfb clamp left out of power-down | row pd_vcmfb |
 | `layout_pwell_tap_on_vss` (`eq_core.toml`) | the isolated p-well's tap wired to VSS | LVS |
 
 The same run also prints the figures below. `top` scans the eight slope codes at each corner through
@@ -859,20 +865,31 @@ transmitter at zero differential until calibration ends, then sends PRBS7 throug
 clock's rising edges at the scan's best sampling delay; `tools/ber.py` counts bit errors over 127
 decisions (20 UI apart, so every bit of the pattern is decided once) at the best cyclic alignment.
 
-**Start-up (`startup`).** VDD ramps from 0 to its corner value in 200 ns, from 10 ns; the reference
-current flows throughout; logic inputs that sit high follow the supply (slope code 7, DAC code 16).
-A transient only, since an operating point would hide a false state. settle_us runs from the end of the
-ramp to the last time that any of these leaves its band around its value at 3 us:
+**Start-up (`startup`).** Four transients of 3 us. In the first three VDD ramps from 0 to its
+corner value in 200 ns, from 10 ns, at slope codes 7, 4 and 0; the reference current flows
+throughout; logic inputs that sit high follow the supply (DAC code 16); kick and chg are high through
+the ramp and fall kick_cycles and charge_cycles clock periods (10 ns) after its end, the counts that
+`make rtl` writes from the RTL's constants (`build/rtl/ctrl_timing.spice`; the comparator's clock
+is not run). In the fourth the supply is steady and the run starts from the operating point with pd
+high (the node voltages of a long power-down: every clamp on, the reference source off); pd falls at
+250 ns, the reference returns with it, and kick and chg fall pd_sync_stages plus their counts later.
+A transient only, since an operating point would hide a false state. settle_us (and the codes' and
+the wake-up's figures) run from the end of the ramp (or pd's fall) to the last time that any of these
+leaves its band around its value at 3 us:
 - within 2 %: the drop across each load, VDD - v(outp) and VDD - v(outn) (the load's current: its side
   of the pair plus the DAC's share); the supply current; vsrc (the sources' common mode, the tails'
-  V_DS); the output common mode; and, in the blocks that stay schematic, the drain currents of the CMFB
-  OTA's tail, of the slope string's replica and of the DAC's reference diode;
-- within 0.43 mV: vtail and vcmfb, the gates of the mirrored and the trimmed tails. A MOS's gm/I_D is
-  at most q/kT, 45.9 /V at -20 C, so 0.43 mV moves a tail's current by at most 2 % at every corner.
+  V_DS); the output common mode;
+- within 0.43 mV: vtail and vcmfb (the gates of the mirrored and the trimmed tails), vbn (the CMFB
+  OTA's tail gate), vbdac (the DAC's reference gate) and vslope (the degeneration device's gate). A
+  MOS's gm/I_D is at most q/kT, 45.9 /V at -20 C, so 0.43 mV moves a current by at most 2 % at every
+  corner.
 
-The first landing's bench read the four tails' and the pair's drain currents in eq_core instead; those
-reads fail on the extracted stage. The gate bands are the stricter test: at tt the trimmed tail's gate
-settles at 0.457 us where its current was within 2 % at 0.403 us (both schematic).
+Every watched signal is a node voltage or a source's current, so the bench holds once the blocks are
+drawn; it read the drain currents of the CMFB OTA's tail, of the slope string's replica and of the
+DAC's reference diode before (2 % bands), and at code 7 those were never the last signal. The first
+landing's bench read the four tails' and the pair's drain currents in eq_core instead; those reads fail
+on the extracted stage. decision_margin is first_decision_cycles periods (the RTL's count from a
+cal_en raised with the reset's release to the first decision) over settle_us.
 
 **Noise (`noise`).** A .noise run at slope code 7 of the idle receiver, an estimate: ngspice's devices
 are silent in transient, so this is the stage's small-signal noise, not that of the clocked circuit.
@@ -960,52 +977,57 @@ CI is stated by two figures of one clean-clone run: its wall time on an idle mac
 time, which does not depend on the load. The specification aims at 30 minutes of wall time, and CI's
 limit is 120 minutes.
 
-A clean clone of the final commit (`.ci/run` wrapped in `/usr/bin/time -v`, the shared lock folder
-beside it, empty HOME, 8 cores, nothing else running, 2026-12-21) took **21 min 23 s** of wall time
-and **152.0 CPU-minutes** (8,981 s user and 139 s system time over every process that `.ci/run`
-started), with the same figures as the run quoted above (which took 22 min 11 s and 155.3
-CPU-minutes on the same machine, a few seconds of one scratch simulation beside it). The commit
-before the offset DAC was redrawn, run the same way in a fresh clone on the same machine the same
-day, took 153.0 CPU-minutes (9,049 s user, 133 s system); its wall time, 28 min 53 s, is not
-comparable, because other simulations shared the machine. The redrawn DAC's 29 more devices in every
-whole-circuit bench, the 20 samples of `dac_carry` and a fifth planted fault cost about as much as
-the run-to-run spread of the CPU time (within 2 %).
+A clean clone of commit aa735d1 (`.ci/run` wrapped in `/usr/bin/time -v`, the shared lock folder
+beside it, empty HOME, 8 cores, nothing else running, 2026-12-21; the commits after it change only
+documents) took **25 min 06 s** of wall time and **183.5 CPU-minutes** (10,854 s user and 153 s system
+time over every process that `.ci/run` started). The last commit before the start-up charge path and
+the power-down mode took 21 min 23 s and 152.0 CPU-minutes the same way on the same machine. The 31.5
+CPU-minutes more went mostly to `calib` (83.5 against 57.1 minutes for its 20 samples: the 25 more
+devices of the charge path and the power-down switches in every sample, and the charge window that
+the deck's reset pulse before its untrimmed search now runs again), then to the new `pd` bench (at
+every corner and crossing), `startup`'s four transients a corner (the supply ramp at slope codes 7, 4
+and 0, and the wake-up), two more planted faults and 36 more tests.
 
-In the final run `smirel.toml` ran for 19 min 16 s of checks and 114 s of planted faults, while the
-project's tests (2 min 15 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. Each
+In that run `smirel.toml` ran for 23 min 12 s of checks and 102 s of planted faults, while the
+project's tests (7 min 12 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. Each
 run's own wall time, from its folder's files (the deck or command written at its start, its log at
 its end), summed by bench over the corners and samples:
 
 | Bench | Runs | Sum of the runs' wall times |
 |---|---|---|
-| calib | 20 samples | 57.1 min |
-| top | 3 corners (each with its eight scan decks side by side) | 28.3 min |
-| eye | 3 | 21.3 min |
-| monitor | 3 | 11.3 min |
-| adapt | 3 | 6.6 min |
-| the controller's flow | 1 | 5.0 min |
-| dac in `crossings.toml` | 5 | 3.8 min |
-| threshold | 3 | 3.2 min |
-| model | 3 | 2.7 min |
-| thd | 1 | 2.6 min |
+| calib | 20 samples | 83.5 min |
+| top | 3 corners (each with its eight scan decks side by side) | 27.3 min |
+| eye | 3 | 27.1 min |
+| planted faults (`smirel.toml`: 7, each its row at every corner) | | 17.3 min |
+| monitor | 3 | 10.4 min |
+| adapt | 3 | 7.2 min |
+| dac in `crossings.toml` | 5 | 3.9 min |
+| the controller's flow | 1 | 3.6 min |
+| thd | 1 | 2.8 min |
+| pd in `crossings.toml` | 5 | 2.6 min |
+| model | 3 | 2.6 min |
+| threshold | 3 | 2.2 min |
+| startup | 3 | 1.9 min |
+| power | 1 | 1.8 min |
 | dac | 3 | 1.7 min |
-| power | 1 | 1.6 min |
-| dac_carry | 20 samples | 1.5 min |
+| startup in `crossings.toml` | 5 | 1.7 min |
+| pd | 3 | 1.5 min |
 | psrr | 20 samples | 1.2 min |
-| every other bench | | 3.2 min |
-| all 123 runs | | 150.9 min |
+| dac_carry | 20 samples | 1.2 min |
+| every other run (peaking, cmfb, logic, reset, noise, eq_core's checks, extraction) | | 2.6 min |
+| all 184 runs | | 204.1 min |
 
-A 2-core machine would need about 152 / 2, some 80 minutes, within CI's 120-minute limit. The
+A 2-core machine would need about 184 / 2, some 95 minutes, within CI's 120-minute limit. The
 design notes record what was tried against CI's time ("CI time and the SAR's first decision").
 
 ## Not yet shown
 The body comparison runs at tt on the schematic only (its section above), and the model's long eye and
 PSRR records at tt only (its offset record runs at three corners). The adaptive slope mode runs on the model only (its section above). Noise is an estimate from .noise (ngspice's devices are silent in transient). THD misses
 the stretch limit at slope codes 0-2 (the row is judged at code 7). The top level between the blocks
-is not drawn: its wire loads are estimates. The worst of 20 seeds of PSRR, 39.5 dB, is 0.5 dB short of
-the architecture's 40 dB target (the limit is 30 dB): the offset DAC's cascode gate carries supply
-ripple, and a capacitor that holds it slows the start-up (Smirel design notes). The step at the DAC's
-major carry has a sigma of 0.058 over `dac_carry`'s 20 seeds and 0.090 over the model fixture's 20
-other seeds, so its true sigma is near the 0.08 target. The power-down current is not at rest 2.8 us after pd rose: it falls
-as 1/t through the offset DAC's unclamped gate chain (Supplies, "Power-down"). The power-down bench
-runs with chg and kick low, as in operation.
+is not drawn: its wire loads are estimates. The step at the DAC's
+major carry has a sigma of 0.047 over `dac_carry`'s 20 seeds in this run (0.058 on the dies that the
+same seeds drew before the power-down devices took draws ahead of them) and 0.090 over the model
+fixture's 20 other seeds, so its true sigma is near the 0.08 target. The power-down bench
+runs with chg and kick low, as in operation. The wake-up from a long power-down misses its 0.2 us
+target (0.33-0.62 us; "Start-up and power-down"), and the start-up at slope codes 0-6 is slower than
+at code 7 (0.18-0.45 us); both stand in `signoff/pending`.
