@@ -866,3 +866,16 @@ CI.
   seed 1 went from 5.31 to 7.31 mV, and no seed kept its value, since the added devices take mismatch
   draws ahead of the later blocks' devices. The offset after trim: worst 1.18 mV (rms 0.69 mV) before,
   1.29 mV (rms 0.64 mV) after, on different dies; calibration time 0.635 us in both.
+- **Result in CI** (clean clone of commit aa735d1, `.ci/run`, eq_core extracted, 2026-12-21): start-up
+  from the ramp 0.140-0.141 us at every corner and crossing (target 0.2 us), the first decision 1.92
+  times it; calibration 0.465 us (target 0.5 us) and offset after it 1.32 mV worst of 20 seeds at tt
+  (other dies than the 1.18 mV before: the added devices take mismatch draws ahead of the later
+  blocks'; the residual stays within half a step at code 4, 1.27 mV, plus the comparator's share);
+  PSRR 40.17 dB (target 40 dB, met); phase margin 81.9 / 80.0 / 84.3 deg (80.1 at ss_cold before);
+  power-down current 0.018 uA at tt; wake-up 0.33-0.62 us (missed, pending). `smirel.toml` and
+  `crossings.toml` ended SIGNOFF OPEN on the row wake alone, `eq_core.toml` SIGNOFF PASS.
+- **CI's CPU rose from 152.0 to 183.5 CPU-minutes**, 25 min 06 s of wall time. `calib` took 83.5
+  minutes for its 20 samples against 57.1: the 25 more devices in every sample, and the deck's reset
+  pulse before its untrimmed search now restarts the charge window, whose joins and bypass switch
+  inside that search's transient. The `pd` bench at eight corners, `startup`'s four transients a
+  corner, two more faults and 36 more tests take most of the rest (datasheet, "CI and its cost").
