@@ -354,8 +354,9 @@ so and is open.
        ss_cold against 81.90 and 80.06 before, the difference from the power-down switches
        (``signoff sim``, schematic blocks). ``startup`` watches eq_core's nodes, the supply's current
        and the gates vtail, vbn, vbdac, vslope and vcmfb (0.43 mV bands): the start-up from the ramp
-       read 0.140 us at every corner with either set of reads (the supply's current is the last
-       signal). Open: every bench on a drawn block's extraction at every corner, and LVS of each
+       read 0.140434 / 0.140359 / 0.140441 us at tt / ss_cold / ff_hot with either set of reads
+       (the CI run's decks, and scratch copies of them with the old device reads; the supply's
+       current is the last signal). Open: every bench on a drawn block's extraction at every corner, and LVS of each
        drawn block.
    * - T5. CPU of the added seeds
      - ``calib`` seeds at ss_cold and ff_hot cost about 2 and 1.5 times a tt seed. Ten more in CI add
