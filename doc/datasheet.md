@@ -748,14 +748,14 @@ output must reach its DAC, switch or the chip's logic within half a period (5 ns
 | Flow figure | Limit | Result |
 |---|---|---|
 | Detailed-route violations (DRC and antenna) | 0 | 0 |
-| Setup slack, sky130_fd_sc_hd__ss_100C_1v60 | >= 0 | 0.585 ns |
-| Hold slack, ss_100C_1v60 | >= 0 | 0.742 ns |
-| Setup slack, sky130_fd_sc_hd__ff_n40C_1v95 | >= 0 | 3.703 ns |
-| Hold slack, ff_n40C_1v95 | >= 0 | 0.096 ns |
-| Cells (fill and taps not counted) | | 699, of which 102 flip-flops and 112 timing-repair buffers |
-| Cell area | | 7072 um2 |
+| Setup slack, sky130_fd_sc_hd__ss_100C_1v60 | >= 0 | 0.754 ns |
+| Hold slack, ss_100C_1v60 | >= 0 | 0.712 ns |
+| Setup slack, sky130_fd_sc_hd__ff_n40C_1v95 | >= 0 | 3.820 ns |
+| Hold slack, ff_n40C_1v95 | >= 0 | 0.094 ns |
+| Cells (fill and taps not counted) | | 705 (a `make flow` run of the same logic with a 16-cycle window had 102 flip-flops and 112 timing-repair buffers in 699) |
+| Cell area | | 6974 um2 |
 
-Run: `make flow` (flow/run.sh, 2026-12-21, NUM_CORES=2; the flow 229 s). The worst setup path at the
+Run: the CI run's `flow` bench (flow/run.sh, 2026-12-21; the flow 212 s). The worst setup path at the
 slow Liberty runs from the lower edge's search register through the opening's adder and the
 comparison with the best opening to best_code; the worst hold at the fast one is a register's own
 feedback. The kit's slow and fast Liberty sit at 1.60 and 1.95 V, just outside the supply range on
@@ -763,13 +763,13 @@ either side.
 
 **The logic's supply current.** In the whole-circuit benches the logic runs in d_cosim behind ideal
 bridges, so its current is in no power figure above. The flow's power report, at OpenSTA's default
-switching activity (not a measured activity of the calibration or the scan), gives 1010 uW at the
-slow Liberty (ss, 1.60 V, 100 C: 631 uA) and 1470 uW at the fast one (ff, 1.95 V, -40 C: 754 uA),
-against 638 and 932 uW before pd and the charge window (90 flip-flops). At the slow Liberty 349 uW
-of it is the clock tree (OpenSTA's report_power by instance on the routed design: 9 clock buffers
-and 4 load cells); no run compared the two trees, so the share of the difference that the tree
-makes is not known. Budget
-about 0.65-0.75 mA from the logic supply while the clock runs.
+switching activity (not a measured activity of the calibration or the scan), gives 1140 uW at the
+slow Liberty (ss, 1.60 V, 100 C: 713 uA) and 1660 uW at the fast one (ff, 1.95 V, -40 C: 851 uA) in
+the CI run, against 638 and 932 uW before pd and the charge window (90 flip-flops); a `make flow`
+run with a 16-cycle window gave 1010 and 1470 uW, of which 349 uW at the slow Liberty was the clock
+tree (OpenSTA's report_power by instance on the routed design: 9 clock buffers and 4 load cells). No
+run compared the trees, so the cause of the rise is not known. Budget about 0.7-0.85 mA from the
+logic supply while the clock runs.
 
 ## Layout
 
