@@ -365,7 +365,7 @@ so and is open.
      - CI keeps ``calib`` at tt with 20 seeds. The off-typical seeds and the model's three-corner
        record are make targets with recorded results; the carry's 20 samples run in a short bench of
        their own (``dac_carry``, four operating points a sample).
-     - ``make calib-corners``: worst of 20 seeds 1.09 mV at ss_cold and 1.38 mV at ff_hot, 101.6 CPU-minutes. ``make model-offset``: 81 CPU-minutes. CI's CPU: 152.0-155.3 CPU-minutes against 153.0 before the redrawn DAC.
+     - ``make calib-corners``: worst of 20 seeds 1.09 mV at ss_cold and 1.38 mV at ff_hot, 101.6 CPU-minutes; with the charge path and power-down devices (other dies for the same seeds), 1.29 and 1.50 mV, 135.3 minutes of summed run time. ``make model-offset``: 81 CPU-minutes. CI's CPU: 152.0-155.3 CPU-minutes against 153.0 before the redrawn DAC.
    * - P1. pd does not power the stage down
      - With vbn off the OTA's tail stops and vcmfb floats at 0.76 V on CC, so the trim tails keep about
        0.6 mA through the pair and loads; the sensing path and the vcm_ref divider stay across the

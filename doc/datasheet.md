@@ -252,8 +252,8 @@ power-down devices took mismatch draws ahead of them). The DAC adds 0.07 mW to t
 tt (4.50 against 4.43 mW, `power`), and its start-up shadow's reference 0.036 mW more (4.53 mW).
 
 The residual offset after calibration, worst of 20 seeds at slope code 4 (`calib`, eq_core
-extracted, the controller in d_cosim), is 1.18 mV at tt (the CI run), 1.09 mV at ss_cold and
-1.38 mV at ff_hot (`make calib-corners`), against 1.82, 1.14 (5 seeds) and 2.52 mV with the first
+extracted, the controller in d_cosim), is 1.32 mV at tt (the CI run), 1.29 mV at ss_cold and
+1.50 mV at ff_hot (`make calib-corners`), against 1.82, 1.14 (5 seeds) and 2.52 mV with the first
 DAC. The model counts the tail that 20 seeds cannot: over 10,000 dies a slope code, with each die's
 DAC drawn from the kit's mismatch, the worst is 2.01 / 2.16 / 2.26 mV at tt / ss_cold / ff_hot and
 none is above 3 mV ("The model", below). The shared unit reference varies by 4-6 % a die (sigma),
@@ -340,7 +340,7 @@ fixed-code mode with the eye monitor present and mon_en low, except the monitor'
 | Peaking span, codes 0-7 | >= 3 dB | 10.34 dB | 11.75 dB | 8.10 dB | extracted | CI (peaking) |
 | Drawn stage alone, peaking at code 7 | >= 6 dB | 11.07 dB | 12.16 dB | 9.75 dB | extracted | CI, `eq_core.toml` (core_ac) |
 | Eye at the comparator input, best code | >= 100 mV | 571 mV (4) | 677 mV (5) | 465 mV (2) | extracted | CI (eye) |
-| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.32 mV | CALSS | CALFF | extracted | CI (calib) at tt; `make calib-corners` at ss_cold and ff_hot |
+| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.32 mV | 1.29 mV | 1.50 mV | extracted | CI (calib) at tt; `make calib-corners` at ss_cold and ff_hot |
 | Offset before trim, 20 seeds | printed | 0.06-9.19 mV | | | extracted | CI (calib) |
 | Calibration time (project row: <= 0.5 us) | <= 1 us | 0.465 us | 0.465 us | 0.465 us | extracted | CI (calib at tt, top) |
 | First SAR decision after cal_en | | 0.265 us | | | extracted | CI (calib) |
@@ -373,12 +373,15 @@ fixed-code mode with the eye monitor present and mon_en low, except the monitor'
 The input short's on-resistance reads 871 ohm at tt from an operating point of the same fixture; the
 transient fixture's 922 ohm is an average of its current over 1.9-2.0 us of the receive deck.
 
-Calibration off the typical corner (`make calib-corners`, outside CI, 2026-12-21, the commit of
-the CI run, eq_core extracted, slope code 4, 20 mismatch samples at each corner; 20 min 53 s on 5
-jobs beside the model's offset record, 101.6 CPU-minutes): after trim, worst 1.09 mV at ss_cold
-(0.30-1.09 mV; before trim up to 7.7 mV) and 1.38 mV at ff_hot (0.11-1.38 mV; before trim up to
-16.2 mV), calibration 0.635 us at both. With the first DAC the same runs gave 2.52 mV at ff_hot
-(its step there was about 5.0 mV) and 1.14 mV of 5 seeds at ss_cold.
+Calibration off the typical corner (`make calib-corners JOBS=7`, outside CI, 2026-12-21, the
+circuit of the CI run, eq_core extracted, slope code 4, 20 mismatch samples at each corner; 29 min
+on 7 jobs, 135.3 minutes of summed run time): after trim, worst 1.29 mV at ss_cold (0.004-1.29 mV;
+before trim up to 6.9 mV) and 1.50 mV at ff_hot (0.02-1.50 mV; before trim up to 15.3 mV),
+calibration 0.465 us at both. Before the charge path and the power-down devices the same seeds (other
+dies, since those devices take mismatch draws first) gave 1.09 and 1.38 mV; with the first DAC, 2.52
+mV at ff_hot (its step there was about 5.0 mV) and 1.14 mV of 5 seeds at ss_cold. At ss_cold the
+first decision (0.27 us) comes before slope code 4's start-up has settled to its bands (0.321 us);
+the worst residual, 1.29 mV, is 0.12 mV above half a step there (2.34 mV).
 
 At the crossings (`signoff/crossings.toml`, every block schematic, the same CI run: ss, 1.71 V, -20 C
 with passives typical or low; ff, 1.71 V, 105 C, passives low; ff, 1.89 V, -20 C, passives high):

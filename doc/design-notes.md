@@ -879,3 +879,7 @@ CI.
   pulse before its untrimmed search now restarts the charge window, whose joins and bypass switch
   inside that search's transient. The `pd` bench at eight corners, `startup`'s four transients a
   corner, two more faults and 36 more tests take most of the rest (datasheet, "CI and its cost").
+- **Calibration at the other corners** (`make calib-corners JOBS=7`, 20 seeds, slope code 4, the CI
+  run's circuit): worst 1.29 mV at ss_cold and 1.50 mV at ff_hot (1.09 and 1.38 mV before, other
+  dies), within the 2.0 mV target. At ss_cold the first decision (0.27 us) comes before code 4's
+  start-up has settled to its bands (0.321 us); the worst residual there is 0.12 mV above half a step.
