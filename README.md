@@ -124,7 +124,8 @@ every block schematic) the same run ended with SIGNOFF OPEN, open only on the ro
 
 CI's time on an idle 8-core machine, from a clean clone of commit aa735d1 (`.ci/run` under
 `/usr/bin/time`, the shared lock folder beside it, empty HOME, 2026-12-21; the later commits change
-only documents and the wording of two rows of `signoff/pending`): 25 min 06 s of wall time and 183.5 CPU-minutes, the user and system time of every
+only documents, the wording of two rows of `signoff/pending` and one comment in the offset DAC's
+schematic, which leaves its netlist as it was): 25 min 06 s of wall time and 183.5 CPU-minutes, the user and system time of every
 process that `.ci/run` started, which does not depend on the load. Each signoff run's own wall time,
 summed over the 184 runs: 204.1 minutes. The last commit before the charge path and power-down used
 152.0 CPU-minutes on the same machine; the datasheet's section "CI and its cost" gives the time of

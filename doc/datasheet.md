@@ -982,7 +982,8 @@ limit is 120 minutes.
 
 A clean clone of commit aa735d1 (`.ci/run` wrapped in `/usr/bin/time -v`, the shared lock folder
 beside it, empty HOME, 8 cores, nothing else running, 2026-12-21; the commits after it change only
-documents and the wording of two rows of `signoff/pending`) took **25 min 06 s** of wall time and **183.5 CPU-minutes** (10,854 s user and 153 s system
+documents, the wording of two rows of `signoff/pending` and one comment in the offset DAC's
+schematic, which leaves its netlist as it was) took **25 min 06 s** of wall time and **183.5 CPU-minutes** (10,854 s user and 153 s system
 time over every process that `.ci/run` started). The last commit before the start-up charge path and
 the power-down mode took 21 min 23 s and 152.0 CPU-minutes the same way on the same machine. The 31.5
 CPU-minutes more went mostly to `calib` (83.5 against 57.1 minutes for its 20 samples: the 25 more
