@@ -258,17 +258,22 @@ module smirel_ctrl_tb;
     check(t_cal <= T_BUDGET, $sformatf("calibration took %0.1f ns, budget %0.1f", t_cal, T_BUDGET));
   endtask
 
-  task automatic one_case(input string name, input real os, input real step, input real half,
-                          input real carry, input int flip, input bit rounding);
+  // A calibration run to its end, its result and timing checked (when it ended).
+  task automatic cal_checked(input bit rounding);
     real t;
     int n;
-    case_name = name;
-    set_model(os, step, half, carry, flip);
     run_cal(t, n);
     if (t >= 0.0) begin
       check_result(rounding);
       check_timing(t, n);
     end
+  endtask
+
+  task automatic one_case(input string name, input real os, input real step, input real half,
+                          input real carry, input int flip, input bit rounding);
+    case_name = name;
+    set_model(os, step, half, carry, flip);
+    cal_checked(rounding);
   endtask
 
   // ---- Eyes ----
@@ -783,11 +788,7 @@ module smirel_ctrl_tb;
             "idle after release, slope = slope_in");
       cycles(charge_cycles);
       fe.os_mv = 21.7 - 0.37 * k;
-      run_cal(t, n);
-      if (t >= 0.0) begin
-        check_result(1'b1);
-        check_timing(t, n);
-      end
+      cal_checked(1'b1);
     end
 
     // 8. cal_en raised with the release of reset (the benches' power-up), and held high through
@@ -1167,11 +1168,7 @@ module smirel_ctrl_tb;
               "no restart after the window: dac held, cal_done as at pd's rise");
         cycles(cal_edges + 5);
         check(cal_short === 1'b0 && dac === dac_at && cal_done === want_done, "still idle");
-        run_cal(t, n);
-        if (t >= 0.0) begin
-          check_result(1'b1);
-          check_timing(t, n);
-        end
+        cal_checked(1'b1);
       end
     end
 
