@@ -35,7 +35,7 @@ Vchg chg 0 pwl(0 {(1-ramp)*vdd} {tr0} {(1-ramp)*vdd} {tr0+trise} {vdd} {trel+cha
 + {trel+charge_cycles*tclk+100p} 0)
 * reference current: 50 uA pushed into iref while pd is low (its owner switches it off with pd),
 * 1 MOhm in parallel
-Biref VDD iref I = 50u * (v(pd) < {vdd/2} ? 1 : 0)
+Biref VDD iref I=50u*max(0, min(1, 1 - v(pd)/{vdd}))
 Rref VDD iref 1Meg
 Vclk clk_src 0 0
 Rclk clk_src clk 50
