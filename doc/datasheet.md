@@ -283,7 +283,7 @@ switch of the charge path is open: the filters keep their corners, and only the 
 reference keeps running (36 uW, in the power figure). A calibration asked for during the window
 starts when it ends; its first decision comes 27 clock edges after the release (0.27 us at 100 MHz).
 
-| Start-up at slope code 7, from the end of the supply ramp (`startup`) | tt | ss_cold | ff_hot |
+| Start-up at slope code 7, from the end of the supply ramp (`startup`, the CI run, eq_core extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Bias start-up: every watched signal in its band (target <= 0.2 us; limit 1 us) | 0.140 us | 0.140 us | 0.140 us |
 | First decision over the start-up (>= 1.3) | 1.92 | 1.92 | 1.92 |
@@ -307,7 +307,7 @@ reference current off.
   and the slope held). A pd that finds the controller idle keeps cal_done and adapt_done, so the
   trim and the adapted code survive a power-down; a pd that interrupts a search aborts it, leaves its
   flag low (an interrupted adaptation returns the slope to slope_in) and you start it again.
-- Supply current with pd high and the clock stopped (`pd` bench: entered from the receiving state,
+- Supply current with pd high and the clock stopped (`pd` bench in the CI run, eq_core extracted: entered from the receiving state,
   averaged 2.77-2.87 us after pd rose, the reference source and its 1 MOhm excluded): 0.018 uA at tt
   (limit 2 uA), 0.011 uA at ss_cold, 1.93 uA at ff_hot (leakage at 105 C); vcmfb within 0.002 mV of
   VSS at tt.
@@ -319,7 +319,7 @@ receiver was calibrated before pd and the slope code is unchanged, cal_done is s
 trim applies as soon as the bias is back; to recalibrate, raise cal_en at pd's fall or later (a rise
 during pd or the window waits for the window's end). The bias takes longer to come back from
 power-down than from the supply ramp, because bias_gen's references restart only at pd's fall: 0.471
-us at tt, 0.620 us at ss_cold and 0.335 us at ff_hot from pd's fall at slope code 7 (`startup`, the
+us at tt, 0.620 us at ss_cold and 0.335 us at ff_hot from pd's fall at slope code 7 (`startup` in the CI run, eq_core extracted, the
 operating point with pd high as the start; target 0.2 us, not met, `signoff/pending`). Wait at least
 that long before you use cmp or start a calibration after power-down; a calibration raised with pd's
 fall takes its first decision 0.29 us after it, before the bias is back at ss_cold.
