@@ -981,10 +981,14 @@ time, which does not depend on the load. The specification aims at 30 minutes of
 limit is 120 minutes.
 
 A clean clone of commit aa735d1 (`.ci/run` wrapped in `/usr/bin/time -v`, the shared lock folder
-beside it, empty HOME, 8 cores, nothing else running, 2026-12-21; the commits after it change only
-documents, the wording of two rows of `signoff/pending` and one comment in the offset DAC's
-schematic, which leaves its netlist as it was) took **25 min 06 s** of wall time and **183.5 CPU-minutes** (10,854 s user and 153 s system
-time over every process that `.ci/run` started). The last commit before the start-up charge path and
+beside it, empty HOME, 8 cores, nothing else running, 2026-12-21), the run that this datasheet
+quotes, took **25 min 06 s** of wall time and **183.5 CPU-minutes** (10,854 s user and 153 s system
+time over every process that `.ci/run` started). A clean clone of the final code, commit 0b4179d
+(the same way; after aa735d1 only documents, one schematic comment, the logic bench's calibration
+checks gathered into one task, and `startup`'s reference source written as in the other decks),
+took **24 min 39 s** and **180.3 CPU-minutes** (10,658 s user, 160 s system; its runs' own wall times
+sum to 199.9 minutes), with the same verdicts and every figure the same except the wake-up's, which
+moved in its fourth digit. The last commit before the start-up charge path and
 the power-down mode took 21 min 23 s and 152.0 CPU-minutes the same way on the same machine. The 31.5
 CPU-minutes more went mostly to `calib` (83.5 against 57.1 minutes for its 20 samples: the 25 more
 devices of the charge path and the power-down switches in every sample, and the charge window that
