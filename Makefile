@@ -5,12 +5,13 @@
 #   make rtl        the controller compiled for ngspice's d_cosim (build/rtl/smirel_ctrl.vvp), the
 #                   calibration logic alone (build/rtl/sar_cal.vvp), and the controller's timing for the
 #                   analog benches (build/rtl/ctrl_timing.spice)
-#   make layout     the drawn eq_core (build/layout/eq_core.gds) and its LVS netlist (build/lvs/eq_core.spice)
+#   make layout     the drawn blocks (build/layout/NAME.gds: eq_core, strongarm, eye_slicer, offset_dac)
+#                   and eq_core's LVS netlist (build/lvs/eq_core.spice)
 #   make check-wells  reads the extracted eq_core for its well junctions (after signoff extract)
 #   make logic-bench  the controller's self-checking bench (Icarus)
 #   make reset-test   the controller's reset test with unknown inputs (Icarus)
 #   make flow         the controller through the stock OpenROAD flow, timed at slow and fast
-#   make layout-plot  doc/eq_core_layout.png from the built GDS
+#   make layout-plot  doc/NAME_layout.png of each drawn block from its built GDS
 #   make test       what CI runs: build, the project's own tests, signoff run on every configuration
 #   make body-compare  the isolated device's body floating (the product) against tied to VSS (a patched copy)
 #   make model-offset  offset after calibration, model with the DAC's unit mismatch, 10,000 draws a code
@@ -50,17 +51,34 @@ build/xschem/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath build/xschem) -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# ---- the drawn stage ----
-layout: build/layout/eq_core.gds build/lvs/eq_core.spice
+# ---- the drawn blocks ----
+# Each block's Magic script (layout/NAME.tcl) draws it with the kit's device generators; the blocks
+# after eq_core share the procedures in layout/common.tcl, and the two comparators their geometry.
+DRAWN := eq_core strongarm eye_slicer offset_dac
+layout: $(DRAWN:%=build/layout/%.gds) build/lvs/eq_core.spice build/pex/offset_dac.spice
 
-# Magic draws and checks it; a Magic DRC error fails the build.
-build/layout/eq_core.gds: layout/eq_core.tcl
+# Magic draws and checks each; a Magic DRC error fails the build. The script prints its area.
+build/layout/%.gds: layout/%.tcl $(filter-out $(DRAWN:%=layout/%.tcl),$(wildcard layout/*.tcl))
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/eq_core.tcl > build/layout/eq_core.log 2>&1 \
-	  || { tail -20 build/layout/eq_core.log; rm -f $@; exit 1; }
-	@grep -q '^MAGIC DRC COUNT: 0$$' build/layout/eq_core.log \
-	  || { grep '^MAGIC DRC' build/layout/eq_core.log; rm -f $@; exit 1; }
-	@grep '^BBOX_UM' build/layout/eq_core.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; rm -f $@; exit 1; }
+	@test -f $@ || { tail -20 build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
+	@grep -q '^MAGIC DRC COUNT: 0$$' build/layout/$*.log \
+	  || { grep '^MAGIC DRC' build/layout/$*.log; rm -f $@; exit 1; }
+	@grep '^BBOX_UM\|^AREA_UM2' build/layout/$*.log
+
+# offset_dac's netlist for simulation (its `extracted` key): Magic's capacitance-only extraction
+# with parallel devices merged (tools/pex_merged.tcl). With one device a unit (346 MOS where the
+# schematic has 109, some with m), the whole circuit's calibration run at tt took 315 s instead
+# of 172 s; merged, they are one device a group again, with every extracted capacitance kept.
+# signoff checks that it matches the schematic and holds Magic's capacitance.
+build/pex/%.spice: build/layout/%.gds tools/pex_merged.tcl
+	@mkdir -p build/pex
+	cd build/pex && PEX_GDS=$(abspath $<) PEX_CELL=$* PEX_OUT=$(abspath $@) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath tools/pex_merged.tcl) > $*.log 2>&1 \
+	  || { tail -20 build/pex/$*.log; rm -f $@; exit 1; }
+	@grep -q '^PEX DONE' build/pex/$*.log || { grep 'PEX ERROR' build/pex/$*.log; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
 
 # The netlist LVS compares: the schematic less its two well-junction diodes (XDPW, XDNW), which
 # the extraction holds as capacitances; simulations of the schematic keep the diodes.
@@ -79,9 +97,12 @@ check-wells: layout
 	signoff extract signoff/eq_core.toml eq_core
 	$(PYTHON) tools/check_wells.py build/extracted/eq_core.spice build/layout/eq_core.gds eq_core
 
-# The datasheet's picture of the drawn stage (tools/layout_png.py, KLayout's Python module).
-layout-plot: build/layout/eq_core.gds
-	$(PYTHON) tools/layout_png.py build/layout/eq_core.gds eq_core doc/eq_core_layout.png 700
+# The datasheet's pictures of the drawn blocks (tools/layout_png.py, KLayout's Python module).
+layout-plot: $(DRAWN:%=build/layout/%.gds)
+	@for c in $(DRAWN); do \
+	  echo "$(PYTHON) tools/layout_png.py build/layout/$$c.gds $$c doc/$${c}_layout.png 700"; \
+	  $(PYTHON) tools/layout_png.py build/layout/$$c.gds $$c doc/$${c}_layout.png 700 || exit 1; \
+	done
 
 CTRL_RTL := rtl/sar_cal.sv rtl/slope_adapt.sv rtl/smirel_ctrl.sv
 

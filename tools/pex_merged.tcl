@@ -1,0 +1,31 @@
+# Extraction for simulation with parallel devices merged (Magic, capacitance only).
+# Run in the output folder: magic -dnull -noconsole -rcfile SKY130A.magicrc pex_merged.tcl, with
+# PEX_GDS (the GDS), PEX_CELL (its top cell) and PEX_OUT (the netlist) in the environment.
+# The settings are those of a flat, capacitance-only LVS extraction (ext2spice lvs, hierarchy off,
+# every coupling capacitance kept), plus `merge aggressive`: devices in parallel with the same W
+# and L become one device of M units, as the schematic writes them with m. A DAC of a few hundred
+# unit fingers then simulates at the schematic's cost; each capacitance stays as extracted.
+crashbackups stop
+drc off
+if {[catch {
+    gds read $::env(PEX_GDS)
+    if {[cellname list exists $::env(PEX_CELL)] eq 0} {error "no cell $::env(PEX_CELL) in $::env(PEX_GDS)"}
+    load $::env(PEX_CELL)
+    select top cell
+    expand
+    extract do local
+    extract no resistance
+    extract do aliases
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice merge aggressive
+    ext2spice -o $::env(PEX_OUT)
+} problem]} {
+    puts "PEX ERROR: $problem"
+    quit -noprompt
+}
+puts "PEX DONE"
+quit -noprompt
