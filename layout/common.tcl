@@ -200,3 +200,262 @@ proc finish {cell out ymin ymax ports} {
     if {$n > 0} {puts "MAGIC DRC: [drc listall why]"}
     if {$bad} {puts "overlapping tracks"; exit 1}
 }
+
+# ---- gfet: fet with the generator's own outline ----
+# fet's stripe pitch at L = 0.15 (0.48 um, set by two gate contacts) is 0.04 um wider than a
+# one-finger device's (0.44 um), and its PMOS ring lies 0.055 um further out than the
+# generator's, which is where the NMOS one is. gfet hands fet the ring offsets that make fet's
+# outline the generator's, so that a flipped device lands on the mirror image of an unflipped
+# one and each via1 sits within 0.02 um of its stripe's centre. Same arguments as fet.
+proc gring {t l nf} {
+    return [list [expr {$nf == 1 && $l < 0.2 ? 0.55 : 0.57}] [expr {$t eq "n" ? 0.785 : 0.83}]]
+}
+proc gfet {t args} {
+    global RING_X RING_Y
+    lassign [list $RING_X($t) $RING_Y($t)] rx ry
+    lassign $args name w l nf
+    lassign [gring $t $l $nf] RING_X($t) RING_Y($t)
+    set xr [fet $t {*}$args]
+    lassign [list $rx $ry] RING_X($t) RING_Y($t)
+    return $xr
+}
+proc gfet_width {t l nf} {
+    return [expr {$nf * [pitch $l] + 2.0 * [lindex [gring $t $l $nf] 0]}]
+}
+
+# ---- a row mirror-symmetric about a vertical axis ----
+# mirror_row T X0 YC GAP LEFT RIGHT: devices of type T placed outwards from the axis x = x0,
+# LEFT to its left and RIGHT to its right, GAP between guard rings (half of it each side of the
+# axis). Each device is {NAME W L NF G D S}; for an odd NF, D is the stripe nearest the axis and S
+# the outer one, so that a right-hand device given as the mirror of a left-hand one (the same
+# pins) is drawn as its mirror image: flipped. Returns {xmin xmax}, the outer rings' edges.
+proc mirror_row {t x0 yc gap left right} {
+    set xmin [expr {$x0 - $gap / 2.0}]
+    set xr $xmin
+    foreach dev $left {
+        lassign $dev name w l nf g d s
+        set xmin [expr {$xr - [gfet_width $t $l $nf]}]
+        gfet $t $name $w $l $nf $xmin $yc $g $d $s
+        set xr [expr {$xmin - $gap}]
+    }
+    set xmax [expr {$x0 + $gap / 2.0}]
+    set xl $xmax
+    foreach dev $right {
+        lassign $dev name w l nf g d s
+        # fet counts stripes from the left: the inner one (even) takes its s
+        if {$nf % 2} {lassign [list $d $s] s d}
+        set xmax [gfet $t $name $w $l $nf $xl $yc $g $d $s 1]
+        set xl [expr {$xmax + $gap}]
+    }
+    return [list $xmin $xmax]
+}
+# half height of a row of devices (guard rings included): the widest finger's
+proc row_half {t devs} {
+    set h 0.0
+    foreach dev $devs {
+        lassign $dev name w l nf
+        set h [expr {max($h, double($w) / $nf / 2.0 + [lindex [gring $t $l $nf] 1] + 0.15)}]
+    }
+    return $h
+}
+# levels LIST ?K?: the current row's track heights (TY), bottom to top at a pitch of 0.8 um: the
+# first K (by default half) from 0.6 um below the centre line down, the others from 0.6 um above
+# it up (a via2 at the centre line would lie 0.11 um from the next stripe's via1). An element
+# that is a list of nets puts them on one height (local nets whose tracks do not meet); =NET is a
+# shield, a second track of NET over the same span as its first, with no hooks (see shields).
+proc levels {list {k ""}} {
+    global TY SHIELD
+    array unset TY
+    set SHIELD {}
+    if {$k eq ""} {set k [expr {[llength $list] / 2}]}
+    set i 0
+    foreach nets $list {
+        set y [expr {$i < $k ? -0.6 - 0.8 * ($k - 1 - $i) : 0.6 + 0.8 * ($i - $k)}]
+        foreach n $nets {
+            if {[string index $n 0] eq "="} {lappend SHIELD [string range $n 1 end] $y} else {set TY($n) $y}
+        }
+        incr i
+    }
+}
+# flip_levels: each net with a shield at the mirror height of its track (about the centre line)
+# swaps the two; between the halves of a mirrored row, so that the right half's stubs run as the
+# left half's, mirrored (each side's stubs then cross the same nets)
+proc flip_levels {} {
+    global SHIELD TY
+    set sh {}
+    foreach {n y} $SHIELD {
+        if {[info exists TY($n)] && abs($TY($n) + $y) < 0.01} {
+            lappend sh $n $TY($n)
+            set TY($n) $y
+        } else {
+            lappend sh $n $y
+        }
+    }
+    set SHIELD $sh
+}
+# shields: after a row's devices, the tracks of its shields, each over the span of its net's
+# tracks in the row
+proc shields {} {
+    global SHIELD ROW TRK TRKR
+    foreach {n y} $SHIELD {
+        if {![dict exists $TRK [trk $n]]} {error "shield of $n, which has no track in the row"}
+        set ks [list [trk $n] [list $n [format %.3f [expr {$ROW + $y}]]]]
+        set x1 [tcl::mathfunc::min {*}[lmap k $ks {expr {[dict exists $TRK $k] ? [dict get $TRK $k] : 1e9}}]]
+        set x2 [tcl::mathfunc::max {*}[lmap k $ks {expr {[dict exists $TRKR $k] ? [dict get $TRKR $k] : -1e9}}]]
+        foreach k $ks {
+            dict set TRK $k $x1
+            dict set TRKR $k $x2
+        }
+    }
+}
+# next_row T HALF: sets the next row up (as `row`) and returns its centre line, from the current
+# TY (this row's track heights) and HALF (its devices' half height): its lowest track 0.3 um
+# clear of the highest below, its guard rings 0.4 um clear of the rings below (1.2 um between an
+# n-row and a p-row, for the p-row's n-well). The first row starts above y = 0.
+set ROW_TOP {0.0 0.0 n}
+proc next_row {t half} {
+    global ROW_TOP TY SHIELD
+    lassign $ROW_TOP tt td tk
+    set lv [concat [lmap {n v} [array get TY] {set v}] [lmap {n v} $SHIELD {set v}]]
+    set lo [tcl::mathfunc::min {*}$lv]
+    set hi [tcl::mathfunc::max {*}$lv]
+    set clr [expr {$tk eq $t ? 0.4 : 1.2}]
+    set yc [expr {max($tt + 0.7 - $lo, $td + $clr + $half)}]
+    row $yc
+    set ROW_TOP [list [expr {$yc + $hi + 0.2}] [expr {$yc + $half}] $t]
+    return $yc
+}
+
+# ---- local nets: a block's inner nodes, kept off the spines at the right ----
+# A net with no spine in `spines` is local: each of its tracks runs only from its leftmost to its
+# rightmost hook, and a net on several rows joins its tracks with metal4 spines of its own
+# (`lspine NET X ...`, anywhere along the tracks, which are extended to reach them), each from
+# the net's lowest to its highest track. Two local nets may share a track height where their
+# tracks do not meet. `hook` keeps each track's leftmost hook; the trace below records the
+# rightmost and every hook's place (TRKH).
+set TRKR [dict create]
+set TRKH [dict create]
+proc hook_right {cmd op} {
+    global ROW TY TRKR TRKH
+    lassign $cmd - net x
+    set key [list $net [format %.3f [expr {$ROW + $TY($net)}]]]
+    if {![dict exists $TRKR $key] || [dict get $TRKR $key] < $x} {dict set TRKR $key $x}
+    dict lappend TRKH $key $x
+}
+trace add execution hook enter hook_right
+proc lspine {net args} {global LSX; set LSX($net) $args}
+# lreach NET Y: NET's spines reach height Y too (past a row's tracks, so that they cross all
+# of its tracks alike)
+set LREACH {}
+proc lreach {net y} {global LREACH; lappend LREACH $net $y}
+# lpair A B: two local nets that mirror each other; their spines get the same height range
+set LPAIR {}
+proc lpair {a b} {global LPAIR; lappend LPAIR $a $b}
+# the track of NET in the current row (its key)
+proc trk {net} {
+    global ROW TY
+    return [list $net [format %.3f [expr {$ROW + $TY($net)}]]]
+}
+# same_span A B: two local nets' tracks in the current row both from the leftmost of their
+# hooks to the rightmost (the two sides of a differential node see the same wire)
+proc same_span {a b} {
+    global TRK TRKR
+    set ka [trk $a]
+    set kb [trk $b]
+    set x1 [expr {min([dict get $TRK $ka], [dict get $TRK $kb])}]
+    set x2 [expr {max([dict get $TRKR $ka], [dict get $TRKR $kb])}]
+    foreach k [list $ka $kb] {dict set TRK $k $x1; dict set TRKR $k $x2}
+}
+# same_length A B: two nets with spines at the right get tracks of one length in the current row
+# (the shorter starts further left)
+proc same_length {a b} {
+    global TRK SX
+    set ka [trk $a]
+    set kb [trk $b]
+    set la [expr {$SX($a) - [dict get $TRK $ka]}]
+    set lb [expr {$SX($b) - [dict get $TRK $kb]}]
+    if {$la < $lb} {dict set TRK $ka [expr {$SX($a) - $lb}]} else {dict set TRK $kb [expr {$SX($b) - $la}]}
+}
+# clashes LIST WHAT: the pairs of pieces {NET C A1 A2} in LIST (0.4 um wide about C, from A1 to
+# A2 along) of two nets that come closer than 0.3 um (metal3's, metal4's spacing); prints each
+# and returns their count
+proc clashes {list what} {
+    set n 0
+    set len [llength $list]
+    for {set i 0} {$i < $len} {incr i} {
+        lassign [lindex $list $i] na ca a1 a2
+        for {set j [expr {$i + 1}]} {$j < $len} {incr j} {
+            lassign [lindex $list $j] nb cb b1 b2
+            if {$na ne $nb && abs($ca - $cb) < 0.7 && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3} {
+                puts "$what CLASH: $na at $ca and $nb at $cb"
+                incr n
+            }
+        }
+    }
+    return $n
+}
+# finish_local CELL OUT YMIN YMAX PORTS: the local nets' tracks and spines, a check that no two
+# nets' tracks (local or not) or spines come closer than metal3's and metal4's spacing, then
+# `finish`. Exits 1 on a clash, after writing the GDS.
+proc finish_local {cell out ymin ymax ports} {
+    global TRK TRKR TRKH LSX SX spine_nets LPAIR LREACH
+    set trks {}
+    set ys [dict create]
+    dict for {key x1} $TRK {
+        lassign $key net y
+        if {[lsearch $spine_nets $net] >= 0} {
+            lappend trks [list $net $y [expr {min($x1, $SX($net)) - 0.2}] [expr {$SX($net) + 0.2}]]
+            continue
+        }
+        set x2 [dict get $TRKR $key]
+        set xs [expr {[info exists LSX($net)] ? $LSX($net) : {}}]
+        foreach x $xs {
+            set x1 [expr {min($x1, $x)}]
+            set x2 [expr {max($x2, $x)}]
+        }
+        # metal3's minimum area (0.24 um2): at least 0.6 um long
+        if {$x2 - $x1 < 0.2} {
+            set xm [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$xm - 0.1}]
+            set x2 [expr {$xm + 0.1}]
+        }
+        R m3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+        foreach x $xs {v3 $x $y}
+        lappend trks [list $net $y [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]]
+        dict lappend ys $net $y
+        set TRK [dict remove $TRK $key]
+    }
+    # two hooks of one net closer than their via2s' metal2 spacing: one metal2 piece
+    dict for {key xs} $TRKH {
+        set y [lindex $key 1]
+        set xs [lsort -real $xs]
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            if {$xb - $xa < 0.6} {R m2 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]}
+        }
+    }
+    set sps {}
+    foreach n $spine_nets {lappend sps [list $n $SX($n) $ymin $ymax]}
+    set bad 0
+    foreach {n y} $LREACH {dict lappend ys $n $y}
+    foreach {a b} $LPAIR {
+        set yl [concat [dict get $ys $a] [dict get $ys $b]]
+        dict set ys $a $yl
+        dict set ys $b $yl
+    }
+    dict for {net yl} $ys {
+        set y1 [tcl::mathfunc::min {*}$yl]
+        set y2 [tcl::mathfunc::max {*}$yl]
+        if {![info exists LSX($net)]} {
+            if {$y2 > $y1} {puts "LOCAL NET WITHOUT SPINE: $net"; set bad 1}
+            continue
+        }
+        foreach x $LSX($net) {
+            R m4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+            lappend sps [list $net $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]]
+        }
+    }
+    incr bad [clashes $trks TRACK]
+    incr bad [clashes $sps SPINE]
+    finish $cell $out $ymin $ymax $ports
+    if {$bad} {puts "clashing tracks or spines"; exit 1}
+}
