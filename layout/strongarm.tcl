@@ -1,0 +1,37 @@
+# strongarm layout: the data comparator drawn with the kit's device generators.
+# Run from the project's root; writes build/layout/strongarm.gds.
+# Floorplan (layout/slicer_core.tcl), bottom to top: clock PMOS; the tail on the axis with the
+# clock NMOS beside it; the input pair in common centroid; the latch's NMOS with the two
+# buffers; the latch's PMOS and reset devices with the buffers' PMOS; the SR latch and output
+# inverters (PMOS, then NMOS). Every row is mirror-symmetric about the pair's axis, but for the
+# clock buffer and the output inverter, which have one side each.
+
+cellname rename (UNNAMED) strongarm
+source layout/common.tcl
+set cell strongarm
+set ports {VDD VSS clk inp inn cmp}
+# the inputs side by side between the two supplies, so that each has one quiet neighbour
+set gnets {clk VSS inn inp VDD cmp}
+set outnet cmp
+
+# Clock buffer clk -> clk_n -> clkb: Mc1 left of the axis, Mc2 right of it, Mc2's drain next to
+# clkb's spine.
+set clock_p {
+    {{Mc1p 1 0.15 1 clk clk_n VDD}}
+    {{Mc2p 2 0.15 1 clk_n clkb VDD}}
+}
+set clock_p_levels {VDD clk clk_n clkb}
+set clock_n {
+    {{Mc1n 0.5 0.15 1 clk clk_n VSS}}
+    {{Mc2n 1 0.15 1 clk_n clkb VSS}}
+}
+set clock_n_levels {VSS clk clk_n clkb tail}
+set clock_spines {clk_n -1.0}
+
+# M1 and M2 (W = 3.6, nf = 2) as halves of one finger each
+set pair {{M2 1.8 0.3 1 inn di_n tail} {M1 1.8 0.3 1 inp di_p tail}}
+set pair_levels {=VSS di_n inn tail VSS =VSS =tail inp di_p =VSS}
+set pair_inputs {{inp inn}}
+
+source layout/slicer_core.tcl
+quit -noprompt
