@@ -13,10 +13,13 @@
 #   clock P      the clock buffer's (and gating logic's) PMOS
 #   clock N      the tail Mt on the axis as two mirrored halves, the clock's NMOS beside it
 #   input pair   common centroid with dummies at both ends
-#   latch N      M3 | M4, then the first (Mba) and second (Mca) buffers
-#   latch P      M9 M5 M7 | M8 M6 M10, then Mba's and Mca's PMOS (one n-well with the row above)
-#   SR P         the NAND latch's PMOS, then the output inverters
-#   SR N         the NAND latch's NMOS, then the output inverters
+#   latch N      Mcan Mban M3 | M4 Mbbn Mcbn: the latch's NMOS, then the first (Mba) and
+#                second (Mca) buffers
+#   latch P      Mcap Mbap M7 M5 M9 | M10 M6 M8 Mbbp Mcbp (one n-well with the row above)
+#   SR P         Mo2p Mo1p Mqpa Mqpb | Mqbpb Mqbpa Mo3p: the NAND latch, the output inverters
+#   SR N         the same in NMOS (Mqn1 and Mqn2 in series)
+# The rows grow from the axis outwards, the nodes that set the comparator's speed (tail, di_p,
+# di_n, outa, outb) on the devices nearest to it.
 # The right half of each row is the left half mirrored (outa <-> outb, di_p <-> di_n, ...), so
 # each side of the comparator sees the same devices, wires and neighbours. clkb runs on a spine
 # on the axis from its buffer up to the reset devices, past the tail's gates, so it couples
