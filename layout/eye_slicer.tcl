@@ -11,9 +11,9 @@ cellname rename (UNNAMED) eye_slicer
 source layout/common.tcl
 set cell eye_slicer
 set ports {VDD VSS clk mon_en inp inn thp thn mon}
-# the inputs side by side between the two supplies, so that each has one quiet neighbour; the
-# thresholds (static) beside them
-set gnets {clk mon_en mon thn thp VSS inn inp VDD}
+# the thresholds between the two supplies and the inputs between VSS and mon_en (static while
+# the monitor runs), each with quiet neighbours alike; the output and the clock away from them
+set gnets {mon clk VDD thn thp VSS inn inp mon_en}
 set outnet mon
 
 # Clock rows. Left of the axis the clock path: Mc2 (clk_n -> clkb) next to the axis, the NAND
