@@ -168,4 +168,5 @@ foreach r [concat $rows {{n 0 0 0 0}}] {
 }
 spines $gnets [expr {$xmax + 1.2}]
 lassign $ROW_TOP ytop
+file mkdir build/layout
 finish_local $cell build/layout/$cell.gds -0.5 [expr {$ytop + 1.5}] $ports
