@@ -6,7 +6,7 @@
 set out build/layout/offset_dac.gds
 if {[info exists ::env(OD_OUT)]} {set out $::env(OD_OUT)}
 # OD_PARTS draws a subset while debugging
-set parts {array}
+set parts {array bottom chain res caps}
 if {[info exists ::env(OD_PARTS)]} {set parts $::env(OD_PARTS)}
 proc part {p} {global parts; return [expr {[lsearch $parts $p] >= 0}]}
 
@@ -108,12 +108,284 @@ proc unit_rows {x0 yc0} {
     dev n DB0 4 $L [expr {$xe + $gap}] $y(0) VSS [lrepeat 3 VSS] 1
 }
 
-if {[part array]} {
-    unit_rows 0 30
+
+# a row of devices from x at height yc, each {t name wf l g stripes ?flip?}; returns its right edge
+set XMAX 0
+proc devrow {x yc items} {
+    global gap XMAX
+    foreach it $items {
+        lassign $it t name wf l g stripes flip
+        if {$flip eq ""} {set flip 0}
+        set x [expr {[dev $t $name $wf $l $x $yc $g $stripes $flip] + $gap}]
+    }
+    set XMAX [expr {max($XMAX, $x - $gap)}]
+    return [expr {$x - $gap}]
+}
+proc devrow_w {items} {
+    global gap
+    set w [expr {-$gap}]
+    foreach it $items {set w [expr {$w + [dev_w [lindex $it 3] [expr {[llength [lindex $it 5]] - 1}]] + $gap}]}
+    return $w
 }
 
-if {[part array] && $parts eq "array"} {
+# ---- floorplan: heights of the left column (bottom up) and the array's centre ----
+set yP 3.0
+set yN [expr {$yP + 5.6}]
+set yS [expr {$yN + 6.4}]
+set yK [expr {$yS + 6.4}]
+set yA [expr {$yK + 5.6 + 24.83}]
+set AX [expr {[dev_w 3 1] + $gap + [dev_w 3 8] / 2.0}]
+# the right column starts past a channel of seven spines: the nets that both columns use
+set XR [expr {$AX + 19.63 + 7.2}]
+set k 0
+foreach n {VSS VDD vbu vbg vcas vbuk vddf} {dict set SPINE_AT $n [expr {$AX + 20.85 + 0.8 * $k}]; incr k}
+
+if {[part array]} {
+    unit_rows 0 $yA
+}
+
+# ================= cascodes, steering switches, gate drivers =================
+# Below the array, centred on it. Cascodes in one row, a device a bit (gate vcas, fingers of
+# W2 L0.5 at the units' density, each finger from c_i to t_i). Under them a column a bit (4 3 2 1 0,
+# then the half step): the steering pair (Msp on outp, Msn on outn, one finger each, so each output
+# sees one minimum drain stripe a bit), then its two drivers on vddf, the NMOS row and the PMOS
+# row: the left device drives gp (Msp's gate), the right one gn (Msn's gate and the left one's
+# input). outp and outn run the same length, each over the six columns.
+if {[part bottom]} {
+    rowband k $yK 3
+    set items {}
+    foreach {i m} {4 16 3 8 2 4 1 2 0 1} {lappend items [list n MK$i 2 0.5 vcas [chain [rep $m [list c$i t$i]]]]}
+    lappend items [list n MHK 1 0.5 vcas {ch th}]
+    devrow [expr {$AX - [devrow_w $items] / 2.0}] $yK $items
+
+    set sw {}
+    set dn {}
+    set dp {}
+    foreach i {4 3 2 1 0} {
+        set w [expr {$i >= 3 ? 2 : 1}]
+        lappend sw [list n MSP$i $w 0.15 gp$i [list outp t$i]] [list n MSN$i $w 0.15 gn$i [list t$i outn] 1]
+        lappend dn [list n MGP${i}N 0.42 0.15 gn$i [list gp$i VSS]] [list n MGN${i}N 0.42 0.15 dac$i [list VSS gn$i] 1]
+        lappend dp [list p MGP${i}P 0.84 0.15 gn$i [list gp$i vddf]] [list p MGN${i}P 0.84 0.15 dac$i [list vddf gn$i] 1]
+    }
+    lappend sw [list n MHP 1 0.15 hp {outp th}] [list n MHN 1 0.15 hn {th outn} 1]
+    lappend dn [list n MHD1N 0.42 0.15 cal_short {hp VSS}] [list n MHD2N 0.42 0.15 hp {VSS hn} 1]
+    lappend dp [list p MHD1P 0.84 0.15 cal_short {hp vddf}] [list p MHD2P 0.84 0.15 hp {vddf hn} 1]
+    set x0 [expr {$AX - [devrow_w $sw] / 2.0}]
+    rowband s $yS 4
+    devrow $x0 $yS $sw
+    rowband n $yN 3
+    devrow $x0 $yN $dn
+    rowband p $yP 3
+    set x1 [devrow $x0 $yP $dp]
+    nwell_row [expr {$x0 - 0.5}] [expr {$x1 + 0.5}] $yP 1.6
+    set SAME_LEN {{outp outn}}
+}
+
+# ================= bias chain (right column) =================
+# PMOS rows under one n-well at the top, NMOS rows below. Each mirror's copies are fingers of
+# its reference's W and L, side by side in the reference's row: vpf's (Mp7, Mpc, Mpf, Mpa, Mpb),
+# vpfk's (the shadow: Mbx, Mpfx; Mpcx at L0.5), vpt's (Mpt between the two halves of the
+# slope-weighted units Mpu_*). Their source switches (W1 L0.15, grouped by gate: VSS for the
+# always-on copies, n7, chgb, c7 and the slope bits) sit in the rows next to them, each over or
+# under the devices it feeds: vpf's above its row, the others' between the vpfk and vpt rows.
+# Rows from the top: switches, vpf, vpfk, switches, vpt | NMOS: joins and tracking branch, Mcb
+# and Mcbx with the logic, Mcbx's second half.
+# the next row's centre below a row: rings 0.4 um apart, bands (0.8 um a step) 0.8 um apart
+proc below {y wa na wb nb} {
+    return [expr {$y - max(($wa + $wb) / 2.0 + 2.3, 0.8 * ($na + $nb) + 0.8)}]
+}
+set y1 [expr {$yA + 24.83}]
+set y2 [below $y1 1 4 4 4]
+set y3 [below $y2 4 4 4 4]
+set y3s [below $y3 4 4 1 4]
+set y4 [below $y3s 1 4 2 4]
+# NMOS rows: clear of the n-well (0.2 um past the PMOS ring) by 0.8 um
+set y5 [expr {min([below $y4 2 4 4 4], $y4 - 1.0 - 1.1 - 0.8 - 2.0 - 0.95)}]
+set y6 [below $y5 4 4 0.42 4]
+set y7 [below $y6 0.42 4 0.42 1]
+# where each device of a row lies
+proc devrow_at {x yc items} {
+    global gap DX XMAX
+    foreach it $items {
+        lassign $it t name wf l g stripes flip
+        if {$flip eq ""} {set flip 0}
+        set xe [dev $t $name $wf $l $x $yc $g $stripes $flip]
+        set DX($name) [list $x $xe]
+        set x [expr {$xe + $gap}]
+    }
+    set XMAX [expr {max($XMAX, $x - $gap)}]
+    return [expr {$x - $gap}]
+}
+# the x at which a row of width w is centred over devices a..b
+proc over {a b w} {
+    global DX
+    return [expr {([lindex $DX($a) 0] + [lindex $DX($b) 1] - $w) / 2.0}]
+}
+if {[part chain]} {
+    rowband r2 $y2 4
+    set items [list \
+        [list p MP7 4 2 vpf [chain [rep 10 {vp7 vbu}]]] \
+        [list p MPC 4 2 vpf {vcas vpc1}] \
+        [list p MPF 4 2 vpf [chain [rep 4 {vpf1 vpf}]]] \
+        [list p MPA 4 2 vpf [chain [rep 2 {vpa1 vov}]]] \
+        [list p MPB 4 2 vpf [chain [rep 2 {vpb1 vdr}]]] \
+        [list p MNA2 0.84 0.15 slope2 {VDD n7}] \
+        [list p MNA1 0.84 0.15 slope1 {VDD n7}] \
+        [list p MNA0 0.84 0.15 slope0 {VDD n7}] \
+        [list p MC7P 0.84 0.15 n7 {VDD c7}]]
+    set xe2 [devrow_at $XR $y2 $items]
+
+    # vpf's switches above their devices
+    rowband r1 $y1 4
+    set sw7 [list [list p SW7 1 0.15 n7 [chain [rep 10 {VDD vp7}]]]]
+    devrow [over MP7 MP7 [devrow_w $sw7]] $y1 $sw7
+    set sw0 [list [list p SW0A 1 0.15 VSS [chain [concat [rep 1 {vpc1 VDD}] [rep 4 {VDD vpf1}] [rep 2 {VDD vpa1}] [rep 2 {VDD vpb1}]]]] \
+        [list p MZP 1 0.15 pdb {vpf VDD vpt}]]
+    set xe1 [devrow [over MPC MPB [devrow_w $sw0]] $y1 $sw0]
+
+    rowband r3 $y3 4
+    set items [list \
+        [list p MKBP 0.84 0.15 kick {VDD kickb}] \
+        [list p MCBP 0.84 0.15 chg {VDD chgb}] \
+        [list p MPBP 0.84 0.15 pd {VDD pdb}] \
+        [list p MJCAS 1.5 0.15 kickb {vcas vcask}] \
+        [list p MBX 4 2 vpfk [chain [rep 10 {vbuk vbx}]]] \
+        [list p MPFX 4 2 vpfk [chain [rep 8 {vpfx vpfk}]]] \
+        [list p MPCX 1 0.5 vpfk [chain [rep 16 {vpcx vcask}]]]]
+    set xe3 [devrow_at $XR $y3 $items]
+
+    rowband r4 $y4 4
+    set mpua [chain [concat [rep 7 {vpu_0 vbu}] [rep 8 {vbu vpu_s2}] [rep 4 {vbu vpu_s1}] [rep 2 {vbu vpu_s0}]]]
+    set mpub [chain [concat [rep 2 {vbu vpu_s0}] [rep 4 {vbu vpu_s1}] [rep 8 {vbu vpu_s2}] [rep 6 {vbu vpu_0}]]]
+    set items [list \
+        [list p MPUA 2 1 vpt $mpua] \
+        [list p MPT 2 1 vpt [chain [rep 4 {vpt1 vpt}]]] \
+        [list p MPUB 2 1 vpt $mpub 1]]
+    set xe4 [devrow_at $XR $y4 $items]
+
+    # the vpfk and vpt rows' switches between them
+    rowband r3s $y3s 4
+    set swa [list [list p SWCA 1 0.15 chgb [chain [rep 10 {VDD vbx}]]]]
+    devrow [over MBX MBX [devrow_w $swa]] $y3s $swa
+    set swb [list \
+        [list p SWU 1 0.15 c7 [chain [rep 13 {VDD vpu_0}]]] \
+        [list p SWS2 1 0.15 slope2 [chain [rep 16 {VDD vpu_s2}]]] \
+        [list p SW0B 1 0.15 VSS [chain [concat [rep 8 {VDD vpfx}] [rep 4 {VDD vpt1}]]]] \
+        [list p SWS1 1 0.15 slope1 [chain [rep 8 {VDD vpu_s1}]]] \
+        [list p SWS0 1 0.15 slope0 [chain [rep 4 {VDD vpu_s0}]]] \
+        [list p SWCB 1 0.15 chgb [chain [rep 4 {VDD vpcx}]]]]
+    set xe5 [devrow [expr {[lindex $DX(MBX) 1] + $gap}] $y3s $swb]
+    set xr [expr {max($xe1, $xe2, $xe3, $xe4, $xe5)}]
+    R nwell [expr {$XR - 0.5}] [expr {$y4 - 2.2}] [expr {$xr + 0.5}] [expr {$y1 + 1.7}]
+
+    # NMOS: the joins and clamps at L0.15 next to the channel, the reference pair on vbdac (Mr
+    # and the shadow's Mrx: one device), the tracking branch (Mdt, Mt, Mc, Mcr, W4 fingers at L2)
+    rowband r5 $y5 4
+    set items [list \
+        [list n MJBU 2 0.15 kick {vbuk vbu}] \
+        [list n MBG 1 0.15 chg {vbu vbg}] \
+        [list n MZN 1 0.15 pd {vbg VSS vbu}] \
+        [list n MZC 1 0.15 pd {VSS vcas}] \
+        [list n MJCN 1 0.15 kick {vcas vcask}] \
+        [list n MJPF 2 0.15 kick {vpfk vpf}] \
+        [list n MRR 4 2 vbdac {vpf VSS vpfk VSS}] \
+        [list n MDT 4 2 vth {VSS vth}] \
+        [list n MT 4 2 vov {VSS vtd}] \
+        [list n MC 4 2 vdr [chain [rep 4 {vtd vpt}]]] \
+        [list n MCR 4 2 vdr [chain [rep 4 {vdk vdr}]]]]
+    devrow $XR $y5 $items
+
+    # the cascode bias diode Mcb beside its shadow Mcbx (W0.42 L4), and the small logic
+    rowband r6 $y6 4
+    set items [list \
+        [list n MKBN 0.42 0.15 kick {kickb VSS}] \
+        [list n MCBN 0.42 0.15 chg {chgb VSS}] \
+        [list n MPBN 0.42 0.15 pd {pdb VSS}] \
+        [list n MCB 0.42 4 vcas {VSS vcas}] \
+        [list n MCBXA 0.42 4 vcask [chain [rep 8 {VSS vcask}]]] \
+        [list n MC7N 0.42 0.15 n7 {c7 VSS}] \
+        [list n MNB2 0.42 0.15 slope2 {n7 x71}] \
+        [list n MNB1 0.42 0.15 slope1 {x71 x70}] \
+        [list n MNB0 0.42 0.15 slope0 {x70 VSS}]]
+    devrow $XR $y6 $items
+    rowband r7 $y7 1
+    devrow [expr {$XR + 3 * ([dev_w 0.15 1] + $gap) + [dev_w 4 1] + $gap}] $y7 [list [list n MCBXB 0.42 4 vcask [chain [rep 8 {VSS vcask}]]]]
+}
+
+# ================= resistors =================
+# Each one straight generator device of the schematic's W and L (LVS merges series resistors by
+# summed length), standing. Rbg in the channel between the columns, next to the spines of vbg
+# and vbu; Rf, Rx and Ry in a column at the right edge, each end joining a row where its net
+# already has a track (VDD in the vpt row, vdk and vth in the NMOS rows, vov at the top) or the
+# band under the MIMs (vddf and VSS, to their spines in the channel).
+set ylo -1.0
+if {[part res]} {
+    band lo [around $ylo {0 -0.8 -1.6}]
+    set xq [expr {$XMAX + 1.6}]
+    # bottom contact 1.625 um above the ring's lower edge, the top one l + 3.665
+    set yb [expr {$ylo - 1.625}]
+    res RF 0.35 50 $xq $yb
+    set xc [expr {$xq + 0.74}]
+    hk vddf $xc [expr {$yb + 1.625}]
+    use r4
+    hk VDD $xc [expr {$yb + 53.665}]
+    set xq [expr {$xq + 1.48 + $gap}]
+    set yb [expr {$y1 + 2.8 - 50.665}]
+    res RX 0.69 47 $xq $yb
+    set xc [expr {$xq + 0.91}]
+    use r6
+    hk vth $xc [expr {$yb + 1.625}]
+    use r1
+    hk vov $xc [expr {$yb + 50.665}]
+    set xq [expr {$xq + 1.82 + $gap}]
+    set yb [expr {$y5 - 42.805}]
+    res RY 0.69 39.14 $xq $yb
+    set xc [expr {$xq + 0.91}]
+    use lo
+    hk VSS $xc [expr {$yb + 1.625}]
+    use r5
+    hk vdk $xc [expr {$yb + 42.805}]
+    # Rbg beside the array, its ends in the bands of rows -1 (vbg's track there) and +2
+    set yb [expr {$yA - 6.32 - 1.625}]
+    res RBG 0.35 15 [expr {$AX + 20.4}] $yb
+    set xc [expr {$AX + 20.4 + 0.74}]
+    use u-1
+    hk vbg $xc [expr {$yb + 1.625}]
+    use u2
+    hk vbu $xc [expr {$yb + 18.665}]
+}
+
+# ================= MIM capacitors, side by side at the bottom right =================
+# Cbu, Ccas, Cf. Each bottom plate (metal3) rises in a tab to a VSS track just above the caps;
+# each top plate (metal4) rises past its bottom plate to a via3 and a track of its own, higher.
+# No track or spine crosses a cap.
+if {[part caps]} {
+    set x [expr {$XR + 1.0}]
+    set k 0
+    foreach {nm w net} {CBU 16 vbu CCAS 16 vcas CF 22 vddf} {
+        lassign [mim $nm $w $w $x 0.5] cx cy sx hy
+        set top [expr {$cy + $hy}]
+        set yv [expr {$top + 2.4 + 0.8 * $k}]
+        set xt [expr {$cx - 2.0}]
+        R m4 [expr {$xt - 0.2}] $cy [expr {$xt + 0.2}] $yv
+        v3 $xt $yv
+        hk3 $net $xt $yv
+        set xb [expr {$cx + 2.0}]
+        R m3 [expr {$xb - 0.2}] [expr {$top - 0.1}] [expr {$xb + 0.2}] [expr {$top + 1.8}]
+        hk3 VSS $xb [expr {$top + 1.6}]
+        set xr [expr {$x + 2 * ($w / 2.0 + 0.93)}]
+        # the cap layer lies 0.2 um inside the plate; keep other metal3 1.34 um from it
+        keep3 - [expr {$x + 0.2 - 1.1}] [expr {0.7 - 1.1}] [expr {$xr - 1.66 + 1.1}] [expr {$top - 0.2 + 1.1}]
+        keep4 [expr {$x - 0.3}] 0.0 [expr {$xr + 0.3}] [expr {$yv + 0.5}]
+        set x [expr {$xr + 1.5}]
+        if {$nm eq "CCAS"} {set k 0} else {incr k}
+    }
+}
+
+if {$parts eq "array"} {
     set PORTS {VSS vbg vbu vbuk c0 c1 c2 c3 c4 ch}
+} else {
+    set PORTS {VDD VSS vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp outn chg kick pd}
 }
 route
 done offset_dac $out

@@ -116,6 +116,22 @@ proc chain {fingers} {
 # N copies of a finger
 proc rep {n f} {return [lrepeat $n $f]}
 
+# ---- res_high_po lying on its side: ring's left end at x, centre line yc; terminals lo (left)
+# and hi (right) hooked in the current band. Returns the right edge of its implant.
+proc hres {name w l x yc lo hi} {
+    res $name $w $l $x [expr {$yc - $w / 2.0 - 0.565}]
+    select cell $name
+    clockwise 90
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set cx [expr {($bx1 + $bx2) / 400.0}]
+    set cy [expr {($by1 + $by2) / 400.0}]
+    set e [expr {($l - 0.16) / 2.0 + 1.1}]
+    hk $lo [expr {$cx - $e}] $cy
+    hk $hi [expr {$cx + $e}] $cy
+    return [expr {$bx2 / 200.0}]
+}
+
 # ---- routing ----
 set PORTS {}
 set SPINE_AT [dict create]
@@ -141,24 +157,46 @@ proc route {} {
         set bs [lsort -unique [lmap h [dict get $NB $net] {lindex $h 3}]]
         if {[llength $bs] > 1 || [lsearch $PORTS $net] >= 0} {
             set ys {}
-            foreach b $bs {lappend ys {*}[dict get $BANDS $b]}
-            set xs [lmap h [dict get $NB $net] {lindex $h 1}]
-            set xm [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-            if {[dict exists $SPINE_AT $net]} {set xm [dict get $SPINE_AT $net]}
-            lappend need [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $xm]
+            set spans {}
+            foreach b $bs {
+                lappend ys {*}[dict get $BANDS $b]
+                set xs [lmap h [dict get $NB $net] {expr {[lindex $h 3] eq $b ? [lindex $h 1] : [continue]}}]
+                lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $b]
+            }
+            lappend need [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $spans]
         }
     }
+    # a band's congestion: the nets in it
+    set crowd [dict create]
+    foreach h $HOOKS {dict set seen [lindex $h 3] [lindex $h 0] 1}
+    dict for {b ns} $seen {dict set crowd $b [dict size $ns]}
     set need [lsort -decreasing -command {apply {{a b} {
         set d [expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}]
         expr {$d < 0 ? -1 : ($d > 0 ? 1 : 0)}}}} $need]
     set placed {}
     array unset SX
     foreach s $need {
-        lassign $s net y1 y2 xm
-        set xm [expr {round($xm * 20.0) / 20.0}]
+        lassign $s net y1 y2 spans
+        # candidate columns by the metal3 they add to the net's tracks (none inside every band's
+        # span), then by distance from the middle of the spans
+        set lo [tcl::mathfunc::min {*}[lmap sp $spans {lindex $sp 0}]]
+        set hi [tcl::mathfunc::max {*}[lmap sp $spans {lindex $sp 1}]]
+        if {[dict exists $SPINE_AT $net]} {set lo [dict get $SPINE_AT $net]; set hi $lo}
+        set xm [expr {round(($lo + $hi) / 2.0 * 20.0) / 20.0}]
+        set cands {}
+        for {set k -150} {$k <= 150} {incr k} {
+            set x [expr {$xm + 0.4 * $k}]
+            set cost 0.0
+            foreach sp $spans {
+                lassign $sp a b bn
+                set cost [expr {$cost + (max(0.0, $a - $x) + max(0.0, $x - $b)) * [dict get $crowd $bn]}]
+            }
+            if {[dict exists $SPINE_AT $net]} {set cost [expr {abs($x - $xm)}]}
+            lappend cands [list [expr {round($cost * 10.0)}] [expr {abs($k)}] $x]
+        }
         set ok 0
-        for {set k 0} {$k < 400} {incr k} {
-            set x [expr {$xm + 0.8 * (($k + 1) / 2) * ($k % 2 ? 1 : -1)}]
+        foreach c [lsort -integer -index 0 [lsort -integer -index 1 $cands]] {
+            set x [lindex $c 2]
             set bad 0
             foreach o $placed {
                 lassign $o on ox oy1 oy2
@@ -173,6 +211,7 @@ proc route {} {
         if {!$ok} {error "route: no column for $net's spine"}
         set SX($net) $x
         lappend placed [list $net $x $y1 $y2]
+        if {[info exists ::env(OD_DEBUG)]} {puts "SPINE $net [format %.2f $x] [format %.2f $y1] [format %.2f $y2] spans $spans"}
     }
     # ---- tracks: one a net and band, from its leftmost to its rightmost point ----
     set ivs {}
@@ -193,21 +232,27 @@ proc route {} {
             lappend ivs [list $net $b $x1 $x2]
         }
     }
-    # nets drawn the same length (outp, outn): each gets the union of their spans in a band
+    # nets drawn the same length (outp, outn): in each band that holds them all, the shorter ones
+    # grow at their outer ends to the longest one's length
     foreach group $SAME_LEN {
-        set span [dict create]
-        foreach iv $ivs {
-            lassign $iv net b x1 x2
-            if {[lsearch $group $net] < 0} continue
-            if {[dict exists $span $b]} {
-                lassign [dict get $span $b] a1 a2
-                dict set span $b [list [expr {min($a1, $x1)}] [expr {max($a2, $x2)}]]
-            } else {dict set span $b [list $x1 $x2]}
+        foreach b [dict keys $BANDS] {
+            set mine [lmap iv $ivs {expr {[lindex $iv 1] eq $b && [lsearch $group [lindex $iv 0]] >= 0 ? $iv : [continue]}}]
+            if {[llength $mine] < 2} continue
+            set len 0
+            set mid 0
+            foreach iv $mine {
+                set len [expr {max($len, [lindex $iv 3] - [lindex $iv 2])}]
+                set mid [expr {$mid + ([lindex $iv 3] + [lindex $iv 2]) / 2.0 / [llength $mine]}]
+            }
+            set ivs [lmap iv $ivs {
+                lassign $iv net bb x1 x2
+                if {$bb eq $b && [lsearch $group $net] >= 0} {
+                    set more [expr {$len - ($x2 - $x1)}]
+                    if {($x1 + $x2) / 2.0 < $mid} {set x1 [expr {$x1 - $more}]} else {set x2 [expr {$x2 + $more}]}
+                    list $net $b $x1 $x2
+                } else {set iv}
+            }]
         }
-        set ivs [lmap iv $ivs {
-            lassign $iv net b x1 x2
-            if {[lsearch $group $net] >= 0} {list $net $b {*}[dict get $span $b]} else {set iv}
-        }]
     }
     set ivs [lsort -decreasing -command {apply {{a b} {
         set d [expr {([lindex $a 3] - [lindex $a 2]) - ([lindex $b 3] - [lindex $b 2])}]
@@ -222,7 +267,7 @@ proc route {} {
             set bad 0
             foreach o $done {
                 lassign $o on ob oy ox1 ox2
-                if {$on ne $net && abs($oy - $y) < 0.75 && $x1 - 0.75 < $ox2 && $ox1 - 0.75 < $x2} {set bad 1; break}
+                if {($on ne $net || abs($oy - $y) > 0.01) && abs($oy - $y) < 0.75 && $x1 - 0.75 < $ox2 && $ox1 - 0.75 < $x2} {set bad 1; break}
             }
             if {!$bad} {
                 foreach kz $KEEP3 {
@@ -232,7 +277,13 @@ proc route {} {
             }
             if {!$bad} {set got $y; break}
         }
-        if {$got eq ""} {error "route: no height for $net in band $b ([format %.2f $x1]..[format %.2f $x2])"}
+        if {$got eq ""} {
+            foreach o $done {
+                lassign $o on ob oy ox1 ox2
+                if {[lsearch [dict get $BANDS $b] $oy] >= 0 && $x1 - 0.75 < $ox2 && $ox1 - 0.75 < $x2} {puts "  at [format %.2f $oy]: $on ([format %.2f $ox1]..[format %.2f $ox2])"}
+            }
+            error "route: no height for $net in band $b ([format %.2f $x1]..[format %.2f $x2])"
+        }
         lappend done [list $net $b $got $x1 $x2]
         dict set TY "$net $b" $got
     }
@@ -242,7 +293,9 @@ proc route {} {
         if {$kind ne "v1"} continue
         set yt [dict get $TY "$net $b"]
         v1 $x $y
-        if {abs($yt - $y) > 0.01} {R m2 [expr {$x - 0.1}] [expr {min($y, $yt)}] [expr {$x + 0.1}] [expr {max($y, $yt)}]}
+        # a short stub as wide as its pads, so that they leave no notch
+        set sw [expr {abs($yt - $y) < 0.7 ? 0.16 : 0.1}]
+        if {abs($yt - $y) > 0.01} {R m2 [expr {$x - $sw}] [expr {min($y, $yt)}] [expr {$x + $sw}] [expr {max($y, $yt)}]}
         v2 $x $yt
     }
     # via2 pads of one net closer than metal2's spacing: one pad
