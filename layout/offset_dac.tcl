@@ -202,7 +202,7 @@ set y4 [below $y3s 1 4 2 4]
 # NMOS rows: clear of the n-well (0.2 um past the PMOS ring) by 0.8 um
 set y5 [expr {min([below $y4 2 4 4 4], $y4 - 1.0 - 1.1 - 0.8 - 2.0 - 0.95)}]
 set y6 [below $y5 4 4 0.42 4]
-set y7 [below $y6 0.42 4 0.42 1]
+set y7 [below $y6 0.42 4 0.42 2]
 # where each device of a row lies
 proc devrow_at {x yc items} {
     global gap DX XMAX
@@ -228,26 +228,31 @@ if {[part chain]} {
         [list p MPC 4 2 vpf {vcas vpc1}] \
         [list p MPF 4 2 vpf [chain [rep 4 {vpf1 vpf}]]] \
         [list p MPA 4 2 vpf [chain [rep 2 {vpa1 vov}]]] \
-        [list p MPB 4 2 vpf [chain [rep 2 {vpb1 vdr}]]] \
-        [list p MNA2 0.84 0.15 slope2 {VDD n7}] \
-        [list p MNA1 0.84 0.15 slope1 {VDD n7}] \
-        [list p MNA0 0.84 0.15 slope0 {VDD n7}] \
-        [list p MC7P 0.84 0.15 n7 {VDD c7}]]
+        [list p MPB 4 2 vpf [chain [rep 2 {vpb1 vdr}]]]]
     set xe2 [devrow_at $XR $y2 $items]
 
     # vpf's switches above their devices
     rowband r1 $y1 4
+    # kickb, chgb and pdb's PMOS at the left, near the joins and clamps that their inputs drive
+    devrow $XR $y1 [list \
+        [list p MKBP 0.84 0.15 kick {VDD kickb}] \
+        [list p MCBP 0.84 0.15 chg {VDD chgb}] \
+        [list p MPBP 0.84 0.15 pd {VDD pdb}]]
     set sw7 [list [list p SW7 1 0.15 n7 [chain [rep 10 {VDD vp7}]]]]
     devrow [over MP7 MP7 [devrow_w $sw7]] $y1 $sw7
     set sw0 [list [list p SW0A 1 0.15 VSS [chain [concat [rep 1 {vpc1 VDD}] [rep 4 {VDD vpf1}] [rep 2 {VDD vpa1}] [rep 2 {VDD vpb1}]]]] \
         [list p MZP 1 0.15 pdb {vpf VDD vpt}]]
     set xe1 [devrow [over MPC MPB [devrow_w $sw0]] $y1 $sw0]
+    # the slope decoder's PMOS (n7 = NAND of the slope bits, c7 = NOT n7)
+    set lg [list \
+        [list p MNA2 0.84 0.15 slope2 {VDD n7}] \
+        [list p MNA1 0.84 0.15 slope1 {VDD n7}] \
+        [list p MNA0 0.84 0.15 slope0 {VDD n7}] \
+        [list p MC7P 0.84 0.15 n7 {VDD c7}]]
+    set xe1 [devrow [expr {$xe1 + $gap}] $y1 $lg]
 
     rowband r3 $y3 4
     set items [list \
-        [list p MKBP 0.84 0.15 kick {VDD kickb}] \
-        [list p MCBP 0.84 0.15 chg {VDD chgb}] \
-        [list p MPBP 0.84 0.15 pd {VDD pdb}] \
         [list p MJCAS 1.5 0.15 kickb {vcas vcask}] \
         [list p MBX 4 2 vpfk [chain [rep 10 {vbuk vbx}]]] \
         [list p MPFX 4 2 vpfk [chain [rep 8 {vpfx vpfk}]]] \
@@ -265,16 +270,15 @@ if {[part chain]} {
 
     # the vpfk and vpt rows' switches between them
     rowband r3s $y3s 4
-    set swa [list [list p SWCA 1 0.15 chgb [chain [rep 10 {VDD vbx}]]]]
-    devrow [over MBX MBX [devrow_w $swa]] $y3s $swa
     set swb [list \
+        [list p SWCA 1 0.15 chgb [chain [rep 10 {VDD vbx}]]] \
         [list p SWU 1 0.15 c7 [chain [rep 13 {VDD vpu_0}]]] \
         [list p SWS2 1 0.15 slope2 [chain [rep 16 {VDD vpu_s2}]]] \
         [list p SW0B 1 0.15 VSS [chain [concat [rep 8 {VDD vpfx}] [rep 4 {VDD vpt1}]]]] \
         [list p SWS1 1 0.15 slope1 [chain [rep 8 {VDD vpu_s1}]]] \
         [list p SWS0 1 0.15 slope0 [chain [rep 4 {VDD vpu_s0}]]] \
         [list p SWCB 1 0.15 chgb [chain [rep 4 {VDD vpcx}]]]]
-    set xe5 [devrow [expr {[lindex $DX(MBX) 1] + $gap}] $y3s $swb]
+    set xe5 [devrow [expr {$XR + 1.0}] $y3s $swb]
     set xr [expr {max($xe1, $xe2, $xe3, $xe4, $xe5)}]
     R nwell [expr {$XR - 0.5}] [expr {$y4 - 2.2}] [expr {$xr + 0.5}] [expr {$y1 + 1.7}]
 
@@ -308,51 +312,50 @@ if {[part chain]} {
         [list n MNB1 0.42 0.15 slope1 {x71 x70}] \
         [list n MNB0 0.42 0.15 slope0 {x70 VSS}]]
     devrow $XR $y6 $items
-    rowband r7 $y7 1
+    band r7 [around $y7 {0.8 -0.8 -1.6}]
     devrow [expr {$XR + 3 * ([dev_w 0.15 1] + $gap) + [dev_w 4 1] + $gap}] $y7 [list [list n MCBXB 0.42 4 vcask [chain [rep 8 {VSS vcask}]]]]
 }
 
 # ================= resistors =================
 # Each one straight generator device of the schematic's W and L (LVS merges series resistors by
 # summed length), standing. Rbg in the channel between the columns, next to the spines of vbg
-# and vbu; Rf, Rx and Ry in a column at the right edge, each end joining a row where its net
-# already has a track (VDD in the vpt row, vdk and vth in the NMOS rows, vov at the top) or the
-# band under the MIMs (vddf and VSS, to their spines in the channel).
-set ylo -1.0
+# and vbu, its ends in the array's rows -1 (on vbg's track) and +2. Rf, Rx and Ry in a column at
+# the right edge, each end joining a row where its net already has a track: Rf from Cf's vddf
+# track to VDD's in the switch row, Rx from vth's in the lowest NMOS row to vov's at the top, Ry
+# from vdk's in the tracking row down to Cf's bottom plate (VSS), which a short metal3 reaches.
+# bottom contact 1.625 um above the ring's lower edge, the top one l + 3.665
+proc res_ends {name w l x yb} {
+    res $name $w $l $x $yb
+    return [list [expr {$x + $w / 2.0 + 0.565}] [expr {$yb + 1.625}] [expr {$yb + $l + 3.665}]]
+}
 if {[part res]} {
-    band lo [around $ylo {0 -0.8 -1.6}]
-    set xq [expr {$XMAX + 1.6}]
-    # bottom contact 1.625 um above the ring's lower edge, the top one l + 3.665
-    set yb [expr {$ylo - 1.625}]
-    res RF 0.35 50 $xq $yb
-    set xc [expr {$xq + 0.74}]
-    hk vddf $xc [expr {$yb + 1.625}]
-    use r4
-    hk VDD $xc [expr {$yb + 53.665}]
-    set xq [expr {$xq + 1.48 + $gap}]
-    set yb [expr {$y1 + 2.8 - 50.665}]
-    res RX 0.69 47 $xq $yb
-    set xc [expr {$xq + 0.91}]
-    use r6
-    hk vth $xc [expr {$yb + 1.625}]
-    use r1
-    hk vov $xc [expr {$yb + 50.665}]
-    set xq [expr {$xq + 1.82 + $gap}]
-    set yb [expr {$y5 - 42.805}]
-    res RY 0.69 39.14 $xq $yb
-    set xc [expr {$xq + 0.91}]
-    use lo
-    hk VSS $xc [expr {$yb + 1.625}]
-    use r5
-    hk vdk $xc [expr {$yb + 42.805}]
-    # Rbg beside the array, its ends in the bands of rows -1 (vbg's track there) and +2
     set yb [expr {$yA - 6.32 - 1.625}]
-    res RBG 0.35 15 [expr {$AX + 20.4}] $yb
-    set xc [expr {$AX + 20.4 + 0.74}]
+    lassign [res_ends RBG 0.35 15 [expr {$AX + 20.4}] $yb] xc cb ct
     use u-1
-    hk vbg $xc [expr {$yb + 1.625}]
+    hk vbg $xc $cb
     use u2
-    hk vbu $xc [expr {$yb + 18.665}]
+    hk vbu $xc $ct
+
+    set xq [expr {max($XMAX, $XR + 1.0 + 62.58) + 1.2}]
+    # Cf's vddf track lies 2.4 um over its plate (see the MIMs)
+    set ycf [expr {0.5 + 22.4 + 2.4}]
+    lassign [res_ends RF 0.35 50 $xq [expr {$ycf + 0.3 - 1.625}]] xc cb ct
+    use [format "fix%.3f" $ycf]
+    hk vddf $xc $cb
+    use r1
+    hk VDD $xc $ct
+    set xq [expr {$xq + 1.48 + $gap}]
+    lassign [res_ends RX 0.69 47 $xq [expr {$y7 - 0.8 - 1.625}]] xc cb ct
+    use r7
+    hk vth $xc $cb
+    use r1
+    hk vov $xc $ct
+    set xq [expr {$xq + 1.82 + $gap}]
+    lassign [res_ends RY 0.69 39.14 $xq [expr {$y5 + 3.2 - 42.805}]] xc cb ct
+    use r5
+    hk vdk $xc $ct
+    # the VSS end: via1, via2, then metal3 to Cf's bottom plate
+    set RY_VSS [list $xc $cb]
 }
 
 # ================= MIM capacitors, side by side at the bottom right =================
@@ -379,6 +382,13 @@ if {[part caps]} {
         keep4 [expr {$x - 0.3}] 0.0 [expr {$xr + 0.3}] [expr {$yv + 0.5}]
         set x [expr {$xr + 1.5}]
         if {$nm eq "CCAS"} {set k 0} else {incr k}
+    }
+    # Ry's VSS end to Cf's plate
+    if {[info exists RY_VSS]} {
+        lassign $RY_VSS xc cb
+        v1 $xc $cb
+        v2 $xc $cb
+        R m3 [expr {$xr - 0.5}] [expr {$cb - 0.2}] [expr {$xc + 0.2}] [expr {$cb + 0.2}]
     }
 }
 
