@@ -173,6 +173,11 @@ if {[part bottom]} {
     set x0 [expr {$AX - [devrow_w $sw] / 2.0}]
     rowband s $yS 4
     devrow $x0 $yS $sw
+    # outp and outn one step either side of the switches' stripes, where their neighbours are
+    # alike: the local gate and tail nets, VSS further out
+    pin outp s [expr {$yS + 0.8}]
+    pin outn s [expr {$yS - 0.8}]
+    pin VSS s [expr {$yS - 3.2}]
     rowband n $yN 3
     devrow $x0 $yN $dn
     rowband p $yP 3

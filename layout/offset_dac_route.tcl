@@ -139,12 +139,15 @@ set SAME_LEN {}
 set KEEP3 {}
 set KEEP4 {}
 set DRAWN_SPINES {}
+# pin NET BAND Y: the net's track in that band at height y (assigned before all others)
+set PIN [dict create]
+proc pin {net b y} {global PIN; dict set PIN "$net $b" $y}
 # keep metal3 tracks (other than net's) or spines out of a rectangle
 proc keep3 {net x1 y1 x2 y2} {global KEEP3; lappend KEEP3 [list $net $x1 $y1 $x2 $y2]}
 proc keep4 {x1 y1 x2 y2} {global KEEP4; lappend KEEP4 [list $x1 $y1 $x2 $y2]}
 
 proc route {} {
-    global HOOKS BANDS PORTS SPINE_AT SAME_LEN KEEP3 KEEP4 SX SPAN DRAWN_SPINES
+    global HOOKS BANDS PORTS SPINE_AT SAME_LEN KEEP3 KEEP4 SX SPAN DRAWN_SPINES PIN
     # terminals by net and band
     set NB [dict create]
     foreach h $HOOKS {
@@ -260,10 +263,18 @@ proc route {} {
     set done {}
     array unset SPAN
     set TY [dict create]
+    # pinned tracks first
+    set first {}
+    set rest {}
     foreach iv $ivs {
+        if {[dict exists $PIN "[lindex $iv 0] [lindex $iv 1]"]} {lappend first $iv} else {lappend rest $iv}
+    }
+    foreach iv [concat $first $rest] {
         lassign $iv net b x1 x2
         set got ""
-        foreach y [dict get $BANDS $b] {
+        set ys [dict get $BANDS $b]
+        if {[dict exists $PIN "$net $b"]} {set ys [list [dict get $PIN "$net $b"]]}
+        foreach y $ys {
             set bad 0
             foreach o $done {
                 lassign $o on ob oy ox1 ox2
@@ -313,6 +324,7 @@ proc route {} {
     set ext [dict create]
     foreach o $done {
         lassign $o net b y x1 x2
+        if {[info exists ::env(OD_DEBUG)]} {puts "TRACK $net $b [format %.2f $y] [format %.2f $x1] [format %.2f $x2]"}
         R m3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
         if {[info exists SX($net)]} {
             v3 $SX($net) $y
