@@ -323,39 +323,37 @@ if {[part chain]} {
 
 # ================= resistors =================
 # Each one straight generator device of the schematic's W and L (LVS merges series resistors by
-# summed length), standing. Rbg in the channel between the columns, next to the spines of vbg
-# and vbu, its ends in the array's rows -1 (on vbg's track) and +2. Rf, Rx and Ry in a column at
-# the right edge, each end joining a row where its net already has a track: Rf from Cf's vddf
-# track to VDD's in the switch row, Rx from vth's in the lowest NMOS row to vov's at the top, Ry
-# from vdk's in the tracking row down to Cf's bottom plate (VSS), which a short metal3 reaches.
+# summed length), standing, each end joining a row where its net already has a track. In the
+# channel between the columns (under the spines): Rf (from the drivers' vddf track up to VDD's
+# in the switch row between the vpfk and vpt rows) with Rbg above it (vbg's track in the array's
+# row +1, vbu in row +4), and Rx (vth's in the lowest NMOS row, vov's at the top). Ry at the
+# right edge, from vdk's track in the tracking row down to Cf's bottom plate (VSS), which a
+# short metal3 reaches.
 # bottom contact 1.625 um above the ring's lower edge, the top one l + 3.665
 proc res_ends {name w l x yb} {
     res $name $w $l $x $yb
     return [list [expr {$x + $w / 2.0 + 0.565}] [expr {$yb + 1.625}] [expr {$yb + $l + 3.665}]]
 }
 if {[part res]} {
-    set yb [expr {$yA - 6.32 - 1.625}]
-    lassign [res_ends RBG 0.35 15 [expr {$AX + 20.4}] $yb] xc cb ct
-    use u-1
-    hk vbg $xc $cb
-    use u2
-    hk vbu $xc $ct
-
-    set xq [expr {max($XMAX, $XR + 1.0 + 62.58) + 1.2}]
-    # Cf's vddf track lies 2.4 um over its plate (see the MIMs)
-    set ycf [expr {0.5 + 22.4 + 2.4}]
-    lassign [res_ends RF 0.35 50 $xq [expr {$ycf + 0.3 - 1.625}]] xc cb ct
-    use [format "fix%.3f" $ycf]
+    set xq [expr {$AX + 20.4}]
+    lassign [res_ends RF 0.35 50 $xq [expr {$yP - 0.8 - 1.625}]] xc cb ct
+    use p
     hk vddf $xc $cb
-    use r1
+    use r3s
     hk VDD $xc $ct
+    lassign [res_ends RBG 0.35 15 $xq [expr {$yP - 0.8 + 53.6 + 2 * $gap}]] xc cb ct
+    use u1
+    hk vbg $xc $cb
+    use u4
+    hk vbu $xc $ct
     set xq [expr {$xq + 1.48 + $gap}]
     lassign [res_ends RX 0.69 47 $xq [expr {$y7 - 0.8 - 1.625}]] xc cb ct
     use r7
     hk vth $xc $cb
     use r1
     hk vov $xc $ct
-    set xq [expr {$xq + 1.82 + $gap}]
+
+    set xq [expr {max($XMAX, $XR + 1.0 + 62.58) + 1.2}]
     lassign [res_ends RY 0.69 39.14 $xq [expr {$y5 + 3.2 - 42.805}]] xc cb ct
     use r5
     hk vdk $xc $ct
