@@ -1,11 +1,31 @@
 # offset_dac layout: the 5-bit offset-trim current DAC drawn with the kit's device generators.
-# Run from the project's root; writes build/layout/offset_dac.gds.
-# Floorplan (to be completed): unit array at the left, its cascodes, steering switches and gate
-# drivers below it; the bias chain to the right; resistors and MIMs in columns of their own.
+# Run from the project's root; writes build/layout/offset_dac.gds (OD_OUT elsewhere).
+# Floorplan (um; about 114 x 79):
+#
+#   80 +-------------------+-------+------------------------------------------+----+
+#      | unit array        | Rbg   | PMOS: vpf's switches, logic              |    |
+#      | 9 rows of W4 L3   |       |       vpf mirror  (Mp7 Mpc Mpf Mpa Mpb)  |    |
+#      | fingers, common   | Rf Rx |       vpfk mirror (Mjcas Mbx Mpfx Mpcx)  |    |
+#      | centroid, dummies |       |       vpfk's and vpt's switches          | Ry |
+#      |                   |spines |       vpt mirror  (Mpu | Mpt | Mpu)      |    |
+#      |                   | of the| NMOS: joins, clamps, Mr/Mrx, tracking    |    |
+#   26 +-------------------+ nets  |       logic, Mcb, Mcbx (two rows)        |    |
+#      | cascodes          | both  +------------------------------------------+    |
+#      | steering switches | sides |  Cbu         Ccas         Cf             |    |
+#      | NMOS drivers      | use   |  (MIMs, metal3/4 of their own)           |    |
+#    0 | PMOS drivers      |       |                                          |    |
+#      +-------------------+-------+------------------------------------------+----+
+#      0                  38.6    45.6                                      110  114
+#
+# Every terminal is wired by offset_dac_route.tcl: a via1 and a metal2 stub to a metal3 track
+# in its row's band, metal4 spines between rows; the nets that both columns use have their
+# spines in the channel between them.
 
 set out build/layout/offset_dac.gds
 if {[info exists ::env(OD_OUT)]} {set out $::env(OD_OUT)}
-# OD_PARTS draws a subset while debugging
+file mkdir [file dirname $out]
+# OD_PARTS draws a subset while debugging; "array" alone has the array's nets as its ports (the
+# first check, against a cut-down netlist of Mu*, Md, Mdx and Mh*)
 set parts {array bottom chain res caps}
 if {[info exists ::env(OD_PARTS)]} {set parts $::env(OD_PARTS)}
 proc part {p} {global parts; return [expr {[lsearch $parts $p] >= 0}]}
@@ -41,9 +61,8 @@ proc rn {r} {return [string map {- m} $r]}
 # possible (a finger between two stripes is a device). The half-step stack sits next to b0,
 # with a dummy of its size mirrored on b0's other side.
 proc unit_rows {x0 yc0} {
-    global gap AY AX
+    global gap AX
     set L 3
-    set pt 3.29
     # half heights of the rings: W4 and the half-step's W4.3
     set h4 2.785
     set h43 2.935
@@ -61,7 +80,6 @@ proc unit_rows {x0 yc0} {
         set y($r) [expr {$yc0 + ($r == 0 ? 0 : ($r > 0 ? 1 : -1) * ($p1 + ($k - 1) * $p4))}]
         rowband u$r $y($r) 3
     }
-    set AY [list $y(-4) $y(4)]
     set dm [lrepeat 2 VSS]
     # rows +-4: dummies
     foreach r {4 -4} {
@@ -135,7 +153,8 @@ set yS [expr {$yN + 6.4}]
 set yK [expr {$yS + 6.4}]
 set yA [expr {$yK + 5.6 + 24.83}]
 set AX [expr {[dev_w 3 1] + $gap + [dev_w 3 8] / 2.0}]
-# the right column starts past a channel of seven spines: the nets that both columns use
+# the right column starts past a channel (rows +-3 reach AX + 19.63): seven spines of the nets
+# that both columns use, with Rf, Rbg and Rx under them
 set XR [expr {$AX + 19.63 + 7.2}]
 set k 0
 foreach n {VSS VDD vbu vbg vcas vbuk vddf} {dict set SPINE_AT $n [expr {$AX + 20.85 + 0.8 * $k}]; incr k}
@@ -362,9 +381,10 @@ if {[part res]} {
 }
 
 # ================= MIM capacitors, side by side at the bottom right =================
-# Cbu, Ccas, Cf. Each bottom plate (metal3) rises in a tab to a VSS track just above the caps;
-# each top plate (metal4) rises past its bottom plate to a via3 and a track of its own, higher.
-# No track or spine crosses a cap.
+# Cbu, Ccas, Cf. Each bottom plate (metal3) rises in a tab to a VSS track 1.6 um above the plate
+# (capm.11 keeps other metal3 1.34 um from the cap); each top plate (metal4) rises past it to a
+# via3 and a track of its own, higher. No track or spine crosses a cap; the tracks run left to
+# the spines in the channel.
 if {[part caps]} {
     set x [expr {$XR + 1.0}]
     set k 0
@@ -380,13 +400,14 @@ if {[part caps]} {
         R m3 [expr {$xb - 0.2}] [expr {$top - 0.1}] [expr {$xb + 0.2}] [expr {$top + 1.8}]
         hk3 VSS $xb [expr {$top + 1.6}]
         set xr [expr {$x + 2 * ($w / 2.0 + 0.93)}]
-        # the cap layer lies 0.2 um inside the plate; keep other metal3 1.34 um from it
+        # the cap layer lies 0.2 um inside the plate (1.66 um on the right, the bottom plate's
+        # strip); route keeps its tracks 0.3 um more than this from the keep-out
         keep3 - [expr {$x + 0.2 - 1.1}] [expr {0.7 - 1.1}] [expr {$xr - 1.66 + 1.1}] [expr {$top - 0.2 + 1.1}]
         keep4 [expr {$x - 0.3}] 0.0 [expr {$xr + 0.3}] [expr {$yv + 0.5}]
         set x [expr {$xr + 1.5}]
         if {$nm eq "CCAS"} {set k 0} else {incr k}
     }
-    # Ry's VSS end to Cf's plate
+    # Ry's VSS end to Cf's plate (xr: Cf's right edge)
     if {[info exists RY_VSS]} {
         lassign $RY_VSS xc cb
         v1 $xc $cb
