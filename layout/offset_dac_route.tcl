@@ -116,22 +116,6 @@ proc chain {fingers} {
 # N copies of a finger
 proc rep {n f} {return [lrepeat $n $f]}
 
-# ---- res_high_po lying on its side: ring's left end at x, centre line yc; terminals lo (left)
-# and hi (right) hooked in the current band. Returns the right edge of its implant.
-proc hres {name w l x yc lo hi} {
-    res $name $w $l $x [expr {$yc - $w / 2.0 - 0.565}]
-    select cell $name
-    clockwise 90
-    lassign [box values] bx1 by1 bx2 by2
-    select clear
-    set cx [expr {($bx1 + $bx2) / 400.0}]
-    set cy [expr {($by1 + $by2) / 400.0}]
-    set e [expr {($l - 0.16) / 2.0 + 1.1}]
-    hk $lo [expr {$cx - $e}] $cy
-    hk $hi [expr {$cx + $e}] $cy
-    return [expr {$bx2 / 200.0}]
-}
-
 # ---- routing ----
 set PORTS {}
 set SPINE_AT [dict create]
