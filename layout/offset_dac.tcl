@@ -157,7 +157,8 @@ set AX [expr {[dev_w 3 1] + $gap + [dev_w 3 8] / 2.0}]
 # that both columns use, with Rf, Rbg and Rx under them
 set XR [expr {$AX + 19.63 + 7.2}]
 set k 0
-foreach n {VSS VDD vbu vbg vcas vbuk vddf} {dict set SPINE_AT $n [expr {$AX + 20.85 + 0.8 * $k}]; incr k}
+# (vbuk, which has no track below the array, next to the MIMs: capm.11 keeps metal3 1.34 um away)
+foreach n {VSS VDD vbu vbg vcas vddf vbuk} {dict set SPINE_AT $n [expr {$AX + 20.85 + 0.8 * $k}]; incr k}
 
 if {[part array]} {
     unit_rows 0 $yA
@@ -372,7 +373,7 @@ if {[part res]} {
     use r1
     hk vov $xc $ct
 
-    set xq [expr {max($XMAX, $XR + 1.0 + 62.58) + 1.2}]
+    set xq [expr {max($XMAX, $XR + 62.58) + 1.2}]
     lassign [res_ends RY 0.69 39.14 $xq [expr {$y5 + 3.2 - 42.805}]] xc cb ct
     use r5
     hk vdk $xc $ct
@@ -386,7 +387,7 @@ if {[part res]} {
 # via3 and a track of its own, higher. No track or spine crosses a cap; the tracks run left to
 # the spines in the channel.
 if {[part caps]} {
-    set x [expr {$XR + 1.0}]
+    set x $XR
     set k 0
     foreach {nm w net} {CBU 16 vbu CCAS 16 vcas CF 22 vddf} {
         lassign [mim $nm $w $w $x 0.5] cx cy sx hy
