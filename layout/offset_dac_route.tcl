@@ -11,7 +11,7 @@
 #    not overlap share a column.
 # `route` picks the spines' columns, then the tracks' heights (longest track first), checks that
 # no two tracks or spines of different nets come closer than metal3's and metal4's spacing, and
-# draws it all.
+# draws it all. OD_DEBUG=1 in the environment prints each spine and track.
 
 # ---- recorded terminals: {net x y band kind} ----
 set HOOKS {}
