@@ -1,6 +1,6 @@
 # offset_dac layout: the 5-bit offset-trim current DAC drawn with the kit's device generators.
 # Run from the project's root; writes build/layout/offset_dac.gds (OD_OUT elsewhere).
-# Floorplan (um; about 114 x 79):
+# Floorplan (um; about 113 x 79):
 #
 #   80 +-------------------+-------+------------------------------------------+----+
 #      | unit array        | Rbg   | PMOS: vpf's switches, logic              |    |
@@ -15,7 +15,7 @@
 #      | NMOS drivers      | use   |  (MIMs, metal3/4 of their own)           |    |
 #    0 | PMOS drivers      |       |                                          |    |
 #      +-------------------+-------+------------------------------------------+----+
-#      0                  38.6    45.6                                      110  114
+#      0                  38.6    45.6                                     109  112
 #
 # Every terminal is wired by offset_dac_route.tcl: a via1 and a metal2 stub to a metal3 track
 # in its row's band, metal4 spines between rows; the nets that both columns use have their
