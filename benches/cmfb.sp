@@ -55,8 +55,8 @@ Xdac   VDD 0 vbdac slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short outp 
 Xcmp   VDD 0 clk outp outn cmp strongarm
 Xmon   VDD 0 clk mon_en outp outn thp thn mon eye_slicer
 Xthr   VDD 0 ibth thr5 thr4 thr3 thr2 thr1 thr0 thp thn eye_dac
-Cwoutp outp 0 15f
-Cwoutn outn 0 15f
+Cwoutp outp 0 8f
+Cwoutn outn 0 8f
 Cwinp inp 0 10f
 Cwinn inn 0 10f
 Cwvtail vtail 0 10f
@@ -65,8 +65,8 @@ Cwvslope vslope 0 10f
 Cwvsrc vsrc 0 10f
 Cwvcms vcm_s 0 10f
 Cwvbdac vbdac 0 10f
-Cwmonp outp 0 3f
-Cwmonn outn 0 3f
+Cwmonp outp 0 4f
+Cwmonn outn 0 4f
 Cwthp thp 0 5f
 Cwthn thn 0 5f
 Cwibth ibth 0 10f

@@ -108,8 +108,8 @@ Vcinn outn monn 0
 Vibth ibth ibth_dac 0
 Iacp 0 outp dc 0 ac 0
 Iacn 0 outn dc 0 ac 0
-Cwoutp outp 0 15f
-Cwoutn outn 0 15f
+Cwoutp outp 0 8f
+Cwoutn outn 0 8f
 Cwinp inp 0 10f
 Cwinn inn 0 10f
 Cwvtail vtail 0 10f
@@ -118,8 +118,8 @@ Cwvslope vslope 0 10f
 Cwvsrc vsrc 0 10f
 Cwvcms vcm_s 0 10f
 Cwvbdac vbdac 0 10f
-Cwmonp monp 0 3f
-Cwmonn monn 0 3f
+Cwmonp monp 0 4f
+Cwmonn monn 0 4f
 Cwthp thp 0 5f
 Cwthn thn 0 5f
 Cwibth ibth 0 10f

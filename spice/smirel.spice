@@ -15,9 +15,13 @@ Xmon   VDD VSS clk mon_en outp outn thp thn mon eye_slicer
 Xthr   VDD VSS ibth thr5 thr4 thr3 thr2 thr1 thr0 thp thn eye_dac
 
 * Estimated wire loads (metal 1-3 at ~0.1 fF/um to substrate and neighbours).
-* Equalizer outputs to comparator and DAC: ~150 um of route each side.
-Cwoutp outp VSS 15f
-Cwoutn outn VSS 15f
+* Equalizer outputs: the route between the drawn blocks only (each block's own wiring is in its
+* extraction). Floorplan: the two comparators stacked beside eq_core's output edge (eq_core is
+* 91 um tall, the comparators 45 and 47 um), the offset DAC (113 x 79 um) below the three, its
+* outp/outn pins on its top edge: eq_core's output spines to the comparator's inputs ~20 um, and
+* down to the DAC's pins ~60 um; ~80 um of metal3 each side.
+Cwoutp outp VSS 8f
+Cwoutn outn VSS 8f
 * Receiver pins to the input pair and the short switch: ~100 um each side.
 Cwinp inp VSS 10f
 Cwinn inn VSS 10f
@@ -28,9 +32,9 @@ Cwvslope vslope VSS 10f
 Cwvsrc vsrc VSS 10f
 Cwvcms vcm_s VSS 10f
 Cwvbdac vbdac VSS 10f
-* Eye monitor: the slicer beside the comparator (shared geometry), ~30 um more route each side.
-Cwmonp outp VSS 3f
-Cwmonn outn VSS 3f
+* Eye monitor: on from the comparator's inputs to the slicer's, stacked on it: ~40 um more each side.
+Cwmonp outp VSS 4f
+Cwmonn outn VSS 4f
 * Threshold pair, eye_dac to the slicer: ~50 um each.
 Cwthp thp VSS 5f
 Cwthn thn VSS 5f
