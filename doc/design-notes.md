@@ -883,3 +883,45 @@ CI.
   run's circuit): worst 1.29 mV at ss_cold and 1.50 mV at ff_hot (1.09 and 1.38 mV before, other
   dies), within the 2.0 mV target. At ss_cold the first decision (0.27 us) comes before code 4's
   start-up has settled to its bands (0.321 us); the worst residual there is 0.12 mV above half a step.
+
+## The blocks on the equalizer's outputs drawn (strongarm, eye_slicer, offset_dac), architecture section 8
+- **Procedures shared by the new scripts** (`layout/common.tcl`): eq_core's geometry, plus the PMOS
+  generator and a metal2 stub from each terminal to its net's metal3 track. Small devices (fingers of
+  0.42-2 um) have no room for several tracks over their stripes, which eq_core's wide devices had.
+  A first test cell (NMOS and PMOS of several L, one flipped) failed Magic's met1.2 on the flipped
+  one: the flip shifts the cell 0.01 um and left the gate jumper 0.14 um from a stripe's via. Fix:
+  the jumper starts 0.02 um further out.
+- **PMOS ring offsets in `fet` were wrong.** Symptom: met1.2 errors on one-finger L = 0.15 PMOS, and
+  vias 0.055 um off their stripes. Cause: `fet` placed the PMOS guard ring 0.625 / 0.885 um beyond the
+  outer stripe and gate row; the generator draws it 0.57 / 0.83 um out, as for NMOS, and a one-finger
+  L = 0.15 device has a 0.44 um stripe pitch, not 0.48. Fix: `gfet` takes the outline from the placed
+  cell; offset_dac's `dev` takes the centre from it too.
+- **offset_dac drawn** (`layout/offset_dac.tcl`, its wiring procedures in
+  `layout/offset_dac_route.tcl`, since the block has about 80 nets and `fet`'s one track height a net
+  and row ran out). Failures on the way, each fixed before it landed:
+  1. met3.6 (minimum area) on short tracks: tracks are at least 0.8 um long.
+  2. The router ran out of track heights in the bias rows: rows reordered (devices on nets that both
+     columns share at each row's left end, the logic beside the devices it drives), spines placed by
+     the metal3 they add weighted by the row's crowding, eight heights in crowded rows.
+  3. 96 capm.11 errors: metal3 tracks 0.8 um above the MIMs and a spine's via pads beside Cbu; tracks
+     now keep 1.6 um, with keep-out areas.
+  4. met3 spacing between two vbg tracks 0.55 um apart at Rbg: the same net at different heights in
+     different rows now counts as a conflict.
+  5. met2 notch where a short stub joined a via1 pad to a via2 pad: short stubs are as wide as the pads.
+  6. Ry's column drawn over the PMOS rows: every row's right end is now recorded.
+  7. LVS: Mr came out W = 8 and Mrx W = 4 (a stripe list in the wrong order); fixed.
+  8. outp 9.57 fF against outn 10.43 fF (outn's track beside the VSS track along its length): outp
+     and outn pinned one step either side of the switches, VSS further out: 9.18 / 8.95 fF.
+- **Drawn as one device a finger, the DAC's 116 schematic devices (109 MOS, some with m) extract as
+  404.** A calibration run at tt of the whole circuit with offset_dac's MOS expanded to one device a
+  unit (346) took 315 s instead of 172 s (a scratch copy of `calib`'s run, seed 1); `calib`'s 20
+  samples were already 83.5 of CI's 204 run-minutes. Fix: `smirel.toml` simulates a second extraction
+  of the same layout with parallel devices merged (`tools/pex_merged.tcl`, Magic's `ext2spice merge
+  aggressive`; 117 devices, every capacitance kept), which signoff checks against the schematic.
+- **Merged, a bit's units share one mismatch draw, as the schematic's m does.** Symptom: the DAC's
+  own row (`dac_step`, largest code step over the smallest, 20 samples at tt) read 1.09-1.93 on the
+  merged extraction, 6 samples over 1.5, against 1.02-1.29 on the schematic. Cause: one draw for 16
+  units overstates the MSB's error about fourfold against 16 independent units. Fix: the block's own
+  configuration simulates signoff's extraction, one device a finger with its own draw: 1.04-1.22, met.
+  The whole circuit's rows keep the merged netlist, as pessimistic on the DAC's unit mismatch as the
+  schematic was.
