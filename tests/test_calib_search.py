@@ -32,11 +32,23 @@ def search_lines():
     return out
 
 
+def bench_timing():
+    """The bench's transient line and the instants at which it reads the two searches' ends."""
+    with open(CALIB) as f:
+        text = f.read()
+    tran = re.search(r"^tran .*$", text, re.M)
+    after = re.search(r"^meas tran vin_after find v\(vda\) at=(\S+)$", text, re.M)
+    before = re.search(r"^meas tran vin_before find v\(vdb\) at=(\S+)$", text, re.M)
+    assert tran and after and before, "calib.sp lacks its tran line or a search's meas line"
+    return tran.group(0), after.group(1), before.group(1)
+
+
 def run_search(tmp_path, threshold, sign=1):
-    """(vd after the first search at 912 ns, vd after the second at 1.1 us) in V, with a clocked
-    comparator that decides 1 when sign * (vin - threshold) > 0."""
+    """(vd at the end of the first search, vd at the end of the second) in V, read where the bench
+    reads them, with a clocked comparator that decides 1 when sign * (vin - threshold) > 0."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
+    tran, t_after, t_before = bench_timing()
     deck = ["* calib search around a stand-in comparator",
             ".param vdd=1.8"] + search_lines() + [
         "* stand-in: decides at each rising clock edge (5.05 ns + n 10 ns), holds the decision",
@@ -48,9 +60,9 @@ def run_search(tmp_path, threshold, sign=1):
         "Chold cmp 0 1p",
         "Rhold cmp 0 1e12",
         ".control",
-        "tran 20p 1.105u 0 50p",
-        "meas tran va find v(vda) at=912n",
-        "meas tran vb find v(vdb) at=1.1u",
+        tran,
+        "meas tran va find v(vda) at=%s" % t_after,
+        "meas tran vb find v(vdb) at=%s" % t_before,
         "echo \"va = $&va\"",
         "echo \"vb = $&vb\"",
         ".endc",
