@@ -213,10 +213,10 @@ body-compare: deps build
 	$(PYTHON) tools/body_compare.py $(BODY_OUT) doc/thd_vs_code.png
 
 # ---- Long records on the model (model/smirel_model.py, tools/model_records.py) ----
-# Block simulations through signoff (eq_core extracted, the other blocks schematic), then the
-# model; results in build/model/*.json and printed. model-offset runs at each of MODEL_CORNERS in
-# turn: the stage fit, .noise, the stage's and the comparator's offsets and the offset DAC's
-# currents (20 mismatch samples each), then 10,000 draws a slope code with the DAC's unit mismatch
+# Block simulations through signoff (eq_core, strongarm, eye_slicer and offset_dac extracted, the
+# other blocks schematic), then the model; results in build/model/*.json and printed.
+# model-offset runs at each of MODEL_CORNERS in turn: the stage fit, .noise, the stage's and the
+# comparator's offsets and the offset DAC's currents (20 mismatch samples each), then 10,000 draws a slope code with the DAC's unit mismatch
 # (build/model/offset_C.json); then the plot of the three corners.
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_SAMPLES ?= 20
