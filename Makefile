@@ -216,8 +216,9 @@ body-compare: deps build
 # Block simulations through signoff (eq_core, strongarm, eye_slicer and offset_dac extracted, the
 # other blocks schematic), then the model; results in build/model/*.json and printed.
 # model-offset runs at each of MODEL_CORNERS in turn: the stage fit, .noise, the stage's and the
-# comparator's offsets and the offset DAC's currents (20 mismatch samples each), then 10,000 draws a slope code with the DAC's unit mismatch
-# (build/model/offset_C.json); then the plot of the three corners.
+# comparator's offsets and the offset DAC's currents (20 mismatch samples each), then 10,000 draws
+# a slope code with the DAC's unit mismatch (build/model/offset_C.json); then the plot of the three
+# corners.
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_SAMPLES ?= 20
 MODEL_SIM = signoff sim signoff/smirel.toml -j $(JOBS)
