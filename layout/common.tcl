@@ -459,3 +459,291 @@ proc finish_local {cell out ymin ymax ports} {
     finish $cell $out $ymin $ymax $ports
     if {$bad} {puts "clashing tracks or spines"; exit 1}
 }
+
+# ---- directly wired devices: a block's critical nodes without tracks or spines ----
+# xfet T NAME W L NF X YC G D S FLIP DIRS ?BODY?: a device as gfet draws it (the generator's own
+# outline), whose terminals on a net named in the dict DIRS are not hooked to tracks but left for
+# direct wires: a stripe gets a via1 at its top end (DIRS value up), its bottom end (down) or both
+# (both), and every such terminal is recorded in PINS as {NET KIND X Y NAME} (KIND s for a stripe,
+# at its via's height; g for the gate's jumper, at the jumper's top for up and its bottom for
+# down). The other terminals are hooked at the row's centre line as fet hooks them, the gate a
+# little outwards of the jumper's centre (so that its via2 clears a via1 at the top of the stripe
+# next to it). A stripe next to the ring's metal1 side (the outer one of a one-finger device) on
+# the body's net is strapped to the ring in metal1 instead. Returns the right edge; DEV(NAME)
+# holds {xc stripe-xs jumper-x yc}.
+set PINS {}
+proc xfet {t name w l nf x yc g d s flip dirs {body ""}} {
+    global GPAD PINS DEV
+    if {$body eq ""} {set body [expr {$t eq "n" ? "VSS" : "VDD"}]}
+    set dev [expr {$t eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    lassign [gring $t $l $nf] rx ry
+    set wf [expr {double($w) / $nf}]
+    set p [sky130::sky130_fd_pr__${dev}_defaults]
+    dict set p w $wf
+    dict set p l $l
+    dict set p nf $nf
+    dict set p viagl 100
+    set pt [pitch $l]
+    set hw [expr {$nf * $pt / 2.0 + $rx}]
+    set hh [expr {$wf / 2.0 + $ry}]
+    box values [I $x] [I [expr {$yc - $hh}]] [I $x] [I [expr {$yc - $hh}]]
+    magic::gencell sky130::sky130_fd_pr__${dev} $name {*}$p
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set xc [expr {$x + $hw}]
+    set sgn [expr {$flip ? -1 : 1}]
+    set xring [expr {$flip ? $x + 2.0 * $hw : $x}]
+    set kring [expr {$flip ? $nf : 0}]
+    set sxs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$xc + ($k - $nf / 2.0) * $pt}]
+        lappend sxs $sx
+        set net [expr {$k % 2 ? $d : $s}]
+        if {$k == $kring && $net eq $body} {
+            R m1 [expr {min($xring, $sx)}] [expr {$yc - 0.15}] [expr {max($xring, $sx)}] [expr {$yc + 0.15}]
+            continue
+        }
+        if {[dict exists $dirs $net]} {
+            set dir [dict get $dirs $net]
+            set dy [expr {max($wf / 2.0 - 0.16, 0.0)}]
+            if {$dir in {up both}} {v1 $sx [expr {$yc + $dy}]; lappend PINS [list $net s $sx [expr {$yc + $dy}] $name]}
+            if {$dir in {down both}} {v1 $sx [expr {$yc - $dy}]; lappend PINS [list $net s $sx [expr {$yc - $dy}] $name]}
+        } else {
+            hook $net $sx $yc
+        }
+    }
+    # gates: metal1 bars over the top and bottom gate contacts, joined by a jumper at one side
+    set e [expr {$nf / 2.0 * $pt + 0.115}]
+    set jx1 [expr {$xc + $sgn * ($e + 0.205)}]
+    set jx2 [expr {$xc + $sgn * ($e + 0.505)}]
+    set gx1 [expr {$xc - $sgn * (($nf / 2.0 - 0.5) * $pt + 0.145)}]
+    set gy [expr {$wf / 2.0 + $GPAD($t)}]
+    set yt2 [expr {$yc + $gy + 0.115}]
+    set yb1 [expr {$yc - $gy - 0.115}]
+    R m1 [expr {min($gx1, $jx2)}] [expr {$yt2 - 0.23}] [expr {max($gx1, $jx2)}] $yt2
+    R m1 [expr {min($gx1, $jx2)}] $yb1 [expr {max($gx1, $jx2)}] [expr {$yb1 + 0.23}]
+    R m1 [expr {min($jx1, $jx2)}] $yb1 [expr {max($jx1, $jx2)}] $yt2
+    set jx [expr {($jx1 + $jx2) / 2.0}]
+    if {[dict exists $dirs $g]} {
+        set dir [dict get $dirs $g]
+        if {$dir in {up both}} {lappend PINS [list $g g $jx $yt2 $name]}
+        if {$dir in {down both}} {lappend PINS [list $g g $jx $yb1 $name]}
+    } else {
+        hook $g [expr {$jx + $sgn * 0.04}] $yc
+    }
+    hook $body $xring $yc
+    set DEV($name) [list $xc $sxs $jx $yc]
+    return [expr {$x + 2.0 * $hw}]
+}
+# xmirror_row T X0 YC GAP LEFT RIGHT DIRS ?INNER?: mirror_row with xfet; INNER is the distance
+# from the axis to the first rings' centre lines (GAP / 2 by default), so that a row's inner
+# stripes can be lined up with those of the row above or below. A device {NAME W L NF G D S 1}
+# has its gate jumper on its outer side (away from the axis) and its ring's metal1 on the inner
+# one; by default the jumper is on the inner side, as mirror_row draws it.
+proc xmirror_row {t x0 yc gap left right dirs {inner ""}} {
+    if {$inner eq ""} {set inner [expr {$gap / 2.0}]}
+    set xmin [expr {$x0 - $inner}]
+    set xr $xmin
+    foreach dev $left {
+        lassign $dev name w l nf g d s out
+        set xmin [expr {$xr - [gfet_width $t $l $nf]}]
+        xfet $t $name $w $l $nf $xmin $yc $g $d $s [expr {$out eq "1"}] $dirs
+        set xr [expr {$xmin - $gap}]
+    }
+    set xmax [expr {$x0 + $inner}]
+    set xl $xmax
+    foreach dev $right {
+        lassign $dev name w l nf g d s out
+        if {$nf % 2} {lassign [list $d $s] s d}
+        set xmax [xfet $t $name $w $l $nf $xl $yc $g $d $s [expr {$out ne "1"}] $dirs]
+        set xl [expr {$xmax + $gap}]
+    }
+    return [list $xmin $xmax]
+}
+# pins NET ?KIND? ?DEVS?: the recorded terminals of NET ({X Y}), of one kind (s, g) and of the
+# named devices only, if given
+proc pins {net {kind ""} {devs ""}} {
+    global PINS
+    set out {}
+    foreach p $PINS {
+        lassign $p n k x y name
+        if {$n ne $net || ($kind ne "" && $k ne $kind) || ($devs ne "" && $name ni $devs)} continue
+        lappend out [list $x $y]
+    }
+    return $out
+}
+# column NET X: the stripe pins of NET at X joined in metal2 from one device to the next, bottom
+# to top (a device's own stripe joins its two ends)
+proc column {net x} {
+    global PINS
+    set ps {}
+    foreach p $PINS {
+        lassign $p n k px py name
+        if {$n eq $net && $k eq "s" && abs($px - $x) < 0.05} {lappend ps [list $py $name $px]}
+    }
+    set ps [lsort -real -index 0 $ps]
+    foreach a [lrange $ps 0 end-1] b [lrange $ps 1 end] {
+        if {[lindex $a 1] ne [lindex $b 1]} {wv m2 $x [lindex $a 0] [lindex $b 0]}
+    }
+}
+# straight wires: metal2 or metal1, vertical (X Y1 Y2) or horizontal (Y X1 X2), W wide, each
+# end reaching half the width past its point (so that two wires meeting at a point join square)
+proc wv {layer x y1 y2 {w 0.14}} {
+    set h [expr {$w / 2.0}]
+    R $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+proc wh {layer y x1 x2 {w 0.14}} {
+    set h [expr {$w / 2.0}]
+    R $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+# bus NET Y X1 X2 PINLIST: a metal1 bus of NET at height Y from X1 to X2 (widened to its pins),
+# each stripe pin in PINLIST dropped to it in metal2 and a via1
+proc bus {net y x1 x2 plist} {
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
+    foreach p $plist {
+        lassign $p x yp
+        wv m2 $x $yp $y
+        v1 $x $y
+        set x1 [expr {min($x1, $x)}]
+        set x2 [expr {max($x2, $x)}]
+    }
+    wh m1 $y $x1 $x2
+    # two drops closer than their vias' spacing: one piece of metal1 and metal2
+    set xs [lsort -real [lmap p $plist {lindex $p 0}]]
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        if {$xb - $xa < 0.6} {foreach m {m1 m2} {R $m $xa [expr {$y - 0.16}] $xb [expr {$y + 0.16}]}}
+    }
+}
+
+# ---- core devices: light terminals ----
+# cfet T NAME W L X YC G D S FLIP DIRS ?GSIDE? ?BODY?: a one-finger device for a block's critical
+# nodes. Unlike xfet, its stripes carry local interconnect only (the generator's metal1 over a
+# full stripe couples it to the other stripe across the gate), each wire taking an li-to-metal1
+# contact (mcon) where it leaves; and its gate has no bars or jumper: the poly joins the top and
+# bottom gate contacts, and each contact's metal1 has a short ear to the side of the ring that
+# carries no metal1 (inwards unflipped, outwards flipped). Terminals on nets in DIRS are
+# recorded in PINS as for xfet (a gate's at its ear's end, top for up and bottom for down); a
+# hooked gate takes its hook at the ear's end on GSIDE (top, bottom); a stripe on the body's net
+# next to the ring's metal1 is strapped to it. Returns the right edge; DEV(NAME) as for xfet.
+proc mc {x y} {sq mcon $x $y 0.17}
+# chook NET X Y: hook, its via1's and via2's metal2 made one piece where they come close
+proc chook {net x y} {
+    global ROW TY
+    hook $net $x $y
+    set yt [expr {$ROW + $TY($net)}]
+    if {abs($yt - $y) > 0.01 && abs($yt - $y) < 0.7} {
+        R m2 [expr {$x - 0.2}] [expr {min($y, $yt) - 0.16}] [expr {$x + 0.2}] [expr {max($y, $yt) + 0.16}]
+    }
+}
+proc cfet {t name w l x yc g d s flip dirs {gside top} {body ""} {gc both}} {
+    global GPAD PINS DEV
+    if {$body eq ""} {set body [expr {$t eq "n" ? "VSS" : "VDD"}]}
+    set dev [expr {$t eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    lassign [gring $t $l 1] rx ry
+    set p [sky130::sky130_fd_pr__${dev}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf 1
+    dict set p viagl 100
+    dict set p viadrn 0
+    dict set p viasrc 0
+    # GC: the gate contacts drawn (both, top, bottom); without the bottom one the generator's cell
+    # is 0.31 um shorter below the diffusion
+    dict set p topc [expr {$gc ne "bottom"}]
+    dict set p botc [expr {$gc ne "top"}]
+    set hw [expr {[pitch $l] / 2.0 + $rx}]
+    set hh [expr {$w / 2.0 + $ry}]
+    set y0 [expr {$yc - $hh + ($gc eq "top" ? 0.31 : 0.0)}]
+    box values [I $x] [I $y0] [I $x] [I $y0]
+    magic::gencell sky130::sky130_fd_pr__${dev} $name {*}$p
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set xc [expr {$x + $hw}]
+    set sgn [expr {$flip ? -1 : 1}]
+    set xring [expr {$flip ? $x + 2.0 * $hw : $x}]
+    # the generator's stripes lie L + 0.29 apart
+    set ps [expr {($l + 0.29) / 2.0}]
+    set sxs [list [expr {$xc - $ps}] [expr {$xc + $ps}]]
+    set kring [expr {$flip ? 1 : 0}]
+    foreach k {0 1} net [list $s $d] {
+        set sx [lindex $sxs $k]
+        if {$k == $kring && $net eq $body} {
+            mc $sx $yc
+            R m1 [expr {min($xring, $sx - 0.115)}] [expr {$yc - 0.15}] [expr {max($xring, $sx + 0.115)}] [expr {$yc + 0.15}]
+            continue
+        }
+        # the via1 0.03 um outwards of the stripe (its mcon on it), so that two stripes' vias
+        # at one height keep metal1's and metal2's spacing
+        set sv [expr {$sx + ($k ? 0.03 : -0.03)}]
+        if {[dict exists $dirs $net]} {
+            set dir [dict get $dirs $net]
+            set dy [expr {max($w / 2.0 - 0.16, 0.0)}]
+            foreach {dd sg} {up 1 down -1} {
+                if {$dir ni [list $dd both]} continue
+                set yv [expr {$yc + $sg * $dy}]
+                mc $sx $yv
+                v1 $sv $yv
+                lappend PINS [list $net s $sv $yv $name]
+            }
+        } else {
+            mc $sx $yc
+            hook $net $sv $yc
+        }
+    }
+    # gate: the generator's contacts' metal1 at the top and bottom, each with an ear
+    set gy [expr {$w / 2.0 + $GPAD($t)}]
+    set xe [expr {$xc + $sgn * ($l < 0.2 ? 0.71 : 0.765)}]
+    foreach sg {1 -1} side {top bottom} {
+        if {$gc ne "both" && $gc ne $side} continue
+        set yp [expr {$yc + $sg * $gy}]
+        R m1 [expr {min($xc, $xe - 0.1)}] [expr {$yp - 0.115}] [expr {max($xc, $xe + 0.1)}] [expr {$yp + 0.115}]
+    }
+    set yt [expr {$yc + $gy}]
+    set yb [expr {$yc - $gy}]
+    if {[dict exists $dirs $g]} {
+        set dir [dict get $dirs $g]
+        if {$dir in {up both} && $gc ne "bottom"} {lappend PINS [list $g g $xe $yt $name]}
+        if {$dir in {down both} && $gc ne "top"} {lappend PINS [list $g g $xe $yb $name]}
+    } else {
+        # the hook a little further out, clear of a via1 at the end of the stripe next to it
+        set xh [expr {$xe + $sgn * 0.07}]
+        R m1 [expr {min($xe, $xh)}] [expr {($gside eq "top" ? $yt : $yb) - 0.115}] [expr {max($xe, $xh)}] [expr {($gside eq "top" ? $yt : $yb) + 0.115}]
+        chook $g $xh [expr {$gside eq "top" ? $yt : $yb}]
+    }
+    hook $body $xring $yc
+    set DEV($name) [list $xc $sxs $xe $yc]
+    return [expr {$x + 2.0 * $hw}]
+}
+# cmirror_row T X0 YC GAP LEFT RIGHT DIRS ?INNER?: xmirror_row with cfet; a device
+# {NAME W L NF G D S ?OUT? ?GSIDE? ?GC?} (NF 1) with OUT 1 has its ring's metal1 on its inner side
+# and its gate's ears outwards; GSIDE and GC as for cfet
+proc cmirror_row {t x0 yc gap left right dirs {inner ""}} {
+    if {$inner eq ""} {set inner [expr {$gap / 2.0}]}
+    set xmin [expr {$x0 - $inner}]
+    set xr $xmin
+    foreach dev $left {
+        lassign $dev name w l nf g d s out gside gc
+        if {$gside eq ""} {set gside top}
+        if {$gc eq ""} {set gc both}
+        set xmin [expr {$xr - [gfet_width $t $l 1]}]
+        cfet $t $name $w $l $xmin $yc $g $d $s [expr {$out eq "1"}] $dirs $gside "" $gc
+        set xr [expr {$xmin - $gap}]
+    }
+    set xmax [expr {$x0 + $inner}]
+    set xl $xmax
+    foreach dev $right {
+        lassign $dev name w l nf g d s out gside gc
+        if {$gside eq ""} {set gside top}
+        if {$gc eq ""} {set gc both}
+        lassign [list $d $s] s d
+        set xmax [cfet $t $name $w $l $xl $yc $g $d $s [expr {$out ne "1"}] $dirs $gside "" $gc]
+        set xl [expr {$xmax + $gap}]
+    }
+    return [list $xmin $xmax]
+}
