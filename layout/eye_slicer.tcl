@@ -2,8 +2,8 @@
 # Run from the project's root; writes build/layout/eye_slicer.gds.
 # Floorplan (layout/slicer_core.tcl, the data comparator's geometry), bottom to top: the clock
 # gating's PMOS; the tail on the axis with the gating's NMOS beside it; the input and threshold
-# pairs in one common-centroid row; the latch's NMOS with the two buffers; the latch's PMOS and
-# reset devices with the buffers' PMOS; the SR latch and output inverters (PMOS, then NMOS).
+# pairs in one common-centroid row; the reset PMOS; the latch's NMOS with the two buffers; the
+# latch's PMOS with the buffers' PMOS; the SR latch and output inverters (PMOS, then NMOS).
 # The gating logic (mon_en latched while clk is low, then NAND with clk) sits in the two clock
 # rows, which are wide enough for it; only its clkb buffer Mc2 is next to the axis.
 
@@ -43,7 +43,11 @@ set clock_spines {clk_n -4.2 en_l -7.6 en_n 1.8 clkd_n 9.8}
 # input pair and the threshold pair are each common-centroid about the axis
 set pair {{M2 0.9 0.3 1 inn di_n tail} {M1 0.9 0.3 1 inp di_p tail}
           {M2t 0.9 0.3 1 thp di_n tail} {M1t 0.9 0.3 1 thn di_p tail}}
-set pair_levels {=VSS di_n inn thp tail VSS =VSS =tail thn inp di_p =VSS}
+# the gates' tracks between the drains' vias (over the centre line) and the sources' (under it),
+# each pair at mirrored heights; VSS's over them and its shield under them (the monitor's
+# threshold, hundreds of millivolts, does not need the data comparator's twist)
+set pair_tracks {VSS 1.8 inn -0.36 inp 0.36 thp -1.08 thn 1.08}
+set pair_shields {VSS -1.8}
 set pair_inputs {{inp inn} {thn thp}}
 
 source layout/slicer_core.tcl

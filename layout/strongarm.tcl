@@ -1,17 +1,19 @@
 # strongarm layout: the data comparator drawn with the kit's device generators.
 # Run from the project's root; writes build/layout/strongarm.gds.
 # Floorplan (layout/slicer_core.tcl), bottom to top: clock PMOS; the tail on the axis with the
-# clock NMOS beside it; the input pair in common centroid; the latch's NMOS with the two
-# buffers; the latch's PMOS and reset devices with the buffers' PMOS; the SR latch and output
-# inverters (PMOS, then NMOS). Every row is mirror-symmetric about the pair's axis, but for the
-# clock buffer and the output inverter, which have one side each.
+# clock NMOS beside it; the input pair in common centroid; the reset PMOS; the latch's NMOS with
+# the two buffers; the latch's PMOS with the buffers' PMOS; the SR latch and output inverters
+# (PMOS, then NMOS). Every row is mirror-symmetric about the pair's axis, but for the clock
+# buffer and the output inverter, which have one side each. tail, di_p, di_n, outa, outb, xa and
+# xb are wired directly between rows; the rest on tracks and spines.
 
 cellname rename (UNNAMED) strongarm
 source layout/common.tcl
 set cell strongarm
 set ports {VDD VSS clk inp inn cmp}
-# the inputs side by side between the two supplies, so that each has one quiet neighbour
-set gnets {clk VSS inn inp VDD cmp}
+# the inputs side by side between the two supplies, so that each has one quiet neighbour; the
+# output first, apart from the others
+set gnets {cmp clk VSS inn inp VDD}
 set outnet cmp
 
 # Clock buffer clk -> clk_n -> clkb: Mc1 left of the axis, Mc2 right of it, Mc2's drain next to
@@ -30,7 +32,12 @@ set clock_spines {clk_n -1.0}
 
 # M1 and M2 (W = 3.6, nf = 2) as halves of one finger each
 set pair {{M2 1.8 0.3 1 inn di_n tail} {M1 1.8 0.3 1 inp di_p tail}}
-set pair_levels {=VSS di_n inn tail VSS =VSS =tail inp di_p =VSS}
+# the gates' tracks at their contacts' heights (W / 2 + 0.275 from the centre line), one over
+# the row and one under it, swapped on the axis (pair_twist); VSS's under them and its shield
+# over them, clear of the twist
+set pair_tracks {VSS -1.975 inn -1.175 inp 1.175}
+set pair_shields {VSS 1.975}
+set pair_twist {inp inn}
 set pair_inputs {{inp inn}}
 
 source layout/slicer_core.tcl
