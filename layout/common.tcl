@@ -1,5 +1,5 @@
-# Shared drawing procedures for the blocks drawn after eq_core (strongarm, eye_slicer,
-# offset_dac): the same geometry as layout/eq_core.tcl (which keeps its own copy), extended to
+# Shared drawing procedures of the drawn blocks (eq_core takes the geometry, res, mim and
+# write_checked; strongarm, eye_slicer and offset_dac the rest): eq_core's geometry, extended to
 # the PMOS generator. Sourced by each block's script after it sets `cellname`.
 #
 # Wiring: every device terminal gets a via1 at its contact and, where its net's track lies
@@ -158,20 +158,9 @@ proc mim {name w l x yb} {
     return [list [expr {$x + $hx}] [expr {$yb + $hy}] [expr {$x + 2 * $hx - 0.26}] $hy]
 }
 
-# ---- finish: the tracks, spines from ymin to ymax, ports labelled on their spines' tops, the
-# overlap check of the tracks, the GDS, then Magic's full DRC on a flattened copy. Prints BBOX_UM, AREA_UM2 and
-# MAGIC DRC COUNT; exits 1 on overlapping tracks.
-proc finish {cell out ymin ymax ports} {
-    global SX spine_nets
-    set stubs [tracks]
-    foreach n $spine_nets {R m4 [expr {$SX($n) - 0.2}] $ymin [expr {$SX($n) + 0.2}] $ymax}
-    set idx 1
-    foreach n $ports {
-        box values [I [expr {$SX($n) - 0.2}]] [I [expr {$ymax - 1.0}]] [I [expr {$SX($n) + 0.2}]] [I $ymax]
-        label $n c metal4
-        port make $idx
-        incr idx
-    }
+# ---- overlaps STUBS: 1 if two nets' tracks ({net y x1 x2} each, 0.4 um wide) overlap or come
+# closer than 0.15 um at the same height, each such pair printed as TRACK OVERLAP
+proc overlaps {stubs} {
     set bad 0
     foreach a $stubs {
         foreach b $stubs {
@@ -183,6 +172,12 @@ proc finish {cell out ymin ymax ports} {
             }
         }
     }
+    return $bad
+}
+
+# ---- write_checked CELL OUT: the GDS, then Magic's full DRC on a flattened copy. Prints BBOX_UM,
+# AREA_UM2 and MAGIC DRC COUNT (places in um); every drawn block's script ends with it.
+proc write_checked {cell out} {
     gds write $out
     select top cell
     set bb [lmap v [box values] {expr {$v / 200.0}}]
@@ -198,6 +193,24 @@ proc finish {cell out ymin ymax ports} {
     set n [drc list count total]
     puts "MAGIC DRC COUNT: $n"
     if {$n > 0} {puts "MAGIC DRC: [drc listall why]"}
+}
+
+# ---- finish: the tracks, spines from ymin to ymax, ports labelled on their spines' tops, the
+# overlap check of the tracks, the GDS, then Magic's full DRC on a flattened copy. Prints BBOX_UM, AREA_UM2 and
+# MAGIC DRC COUNT; exits 1 on overlapping tracks.
+proc finish {cell out ymin ymax ports} {
+    global SX spine_nets
+    set stubs [tracks]
+    foreach n $spine_nets {R m4 [expr {$SX($n) - 0.2}] $ymin [expr {$SX($n) + 0.2}] $ymax}
+    set idx 1
+    foreach n $ports {
+        box values [I [expr {$SX($n) - 0.2}]] [I [expr {$ymax - 1.0}]] [I [expr {$SX($n) + 0.2}]] [I $ymax]
+        label $n c metal4
+        port make $idx
+        incr idx
+    }
+    set bad [overlaps $stubs]
+    write_checked $cell $out
     if {$bad} {puts "overlapping tracks"; exit 1}
 }
 

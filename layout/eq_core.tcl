@@ -13,21 +13,8 @@ if {[info exists ::env(EQ_PARTS)]} {set parts $::env(EQ_PARTS)}
 proc part {p} {global parts; return [expr {[lsearch $parts $p] >= 0}]}
 
 cellname rename (UNNAMED) eq_core
-snap internal
-
-# ---- geometry: microns in, Magic internal units (5 nm) out ----
-proc I {v} {return [expr {int(round($v * 200.0))}]}
-proc R {layer x1 y1 x2 y2} {
-    box values [I $x1] [I $y1] [I $x2] [I $y2]
-    paint $layer
-}
-proc sq {layer x y s} {
-    set h [expr {$s / 2.0}]
-    R $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc v1 {x y} {sq m1 $x $y 0.32; sq m2 $x $y 0.32; sq via1 $x $y 0.26}
-proc v2 {x y} {sq m2 $x $y 0.40; sq m3 $x $y 0.40; sq via2 $x $y 0.28}
-proc v3 {x y} {sq m3 $x $y 0.40; sq m4 $x $y 0.40; sq via3 $x $y 0.32}
+# geometry (microns in, Magic's 5 nm units out), vias, res, mim and the GDS-and-DRC tail
+source layout/common.tcl
 
 # space between neighbouring devices' guard rings
 set gap 0.6
@@ -113,34 +100,6 @@ proc mos {name w l nf x yc g d s {flip 0}} {
     return [expr {$x + 2.0 * $hw}]
 }
 
-# ---- res_high_po: lower-left of its guard ring at (x, yb); returns
-# {x centre, top contact centre, bottom contact centre, right edge, top edge}
-proc res {name w l x yb} {
-    set tag [string map {. p} [format %.2f $w]]
-    set p [sky130::sky130_fd_pr__res_high_po_${tag}_defaults]
-    dict set p l $l
-    set hw [expr {$w / 2.0 + 0.565}]
-    set bh [expr {($l - 0.16) / 2.0}]
-    set hh [expr {$bh + 2.725}]
-    box values [I $x] [I $yb] [I $x] [I $yb]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_${tag} $name {*}$p
-    set xc [expr {$x + $hw}]
-    set yc [expr {$yb + $hh}]
-    return [list $xc [expr {$yc + $bh + 1.1}] [expr {$yc - $bh - 1.1}] [expr {$x + 2 * $hw}] [expr {$yb + 2 * $hh}]]
-}
-
-# ---- cap_mim_m3_1, w x l um: lower-left of its metal3 at (x, yb); returns
-# {centre x, centre y, x of the bottom-plate strip, half height}
-proc mim {name w l x yb} {
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w $w
-    dict set p l $l
-    box values [I $x] [I $yb] [I $x] [I $yb]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
-    set hx [expr {$w / 2.0 + 0.93}]
-    set hy [expr {$l / 2.0 + 0.2}]
-    return [list [expr {$x + $hx}] [expr {$yb + $hy}] [expr {$x + 2 * $hx - 0.26}] $hy]
-}
 # metal4 path through the points, then on to the net's spine with a via3
 proc m4route {net pts} {
     global SX
@@ -321,30 +280,9 @@ foreach n {VDD VSS inp inn outp outn vtail vcmfb vslope vcm_s vsrc vbody} {
 }
 
 # ---- no two nets' metal2 tracks may overlap ----
-set bad 0
-foreach a $stubs {
-    foreach b $stubs {
-        lassign $a na ya xa1 xa2
-        lassign $b nb yb xb1 xb2
-        if {$na ne $nb && abs($ya - $yb) < 0.55 && $xa1 < $xb2 && $xb1 < $xa2} {
-            puts "TRACK OVERLAP: $na at $ya and $nb at $yb"
-            set bad 1
-        }
-    }
-}
+set bad [overlaps $stubs]
 
-# ---- the GDS, then Magic's own DRC on a flattened copy (places in um) ----
-gds write $out
-select top cell
-puts "BBOX_UM [expr {[lindex [box values] 0] / 200.0}] [expr {[lindex [box values] 1] / 200.0}] [expr {[lindex [box values] 2] / 200.0}] [expr {[lindex [box values] 3] / 200.0}]"
-flatten -nolabels eq_core_flat
-load eq_core_flat
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set n [drc list count total]
-puts "MAGIC DRC COUNT: $n"
-if {$n > 0} {puts "MAGIC DRC: [drc listall why]"}
+# ---- the GDS, then Magic's own DRC on a flattened copy ----
+write_checked eq_core $out
 if {$bad} {puts "eq_core.tcl: overlapping tracks"; exit 1}
 quit -noprompt

@@ -349,19 +349,5 @@ proc done {cell out} {
         port make $idx
         incr idx
     }
-    gds write $out
-    select top cell
-    set bb [lmap v [box values] {expr {$v / 200.0}}]
-    lassign $bb x1 y1 x2 y2
-    puts "BBOX_UM $x1 $y1 $x2 $y2"
-    puts "AREA_UM2 $cell [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]] ([format %.1f [expr {$x2 - $x1}]] x [format %.1f [expr {$y2 - $y1}]] um)"
-    flatten -nolabels ${cell}_flat
-    load ${cell}_flat
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n [drc list count total]
-    puts "MAGIC DRC COUNT: $n"
-    if {$n > 0} {puts "MAGIC DRC: [drc listall why]"}
+    write_checked $cell $out
 }
