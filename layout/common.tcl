@@ -198,13 +198,27 @@ proc write_checked {cell out} {
 # ---- finish: the tracks, spines from ymin to ymax, ports labelled on their spines' tops, the
 # overlap check of the tracks, the GDS, then Magic's full DRC on a flattened copy. Prints BBOX_UM, AREA_UM2 and
 # MAGIC DRC COUNT; exits 1 on overlapping tracks.
+set LOW_PORTS {}
 proc finish {cell out ymin ymax ports} {
-    global SX spine_nets
+    global SX spine_nets LOW_PORTS
     set stubs [tracks]
-    foreach n $spine_nets {R m4 [expr {$SX($n) - 0.2}] $ymin [expr {$SX($n) + 0.2}] $ymax}
+    # a port in LOW_PORTS: its spine rises from the bottom edge only to its highest track, and its
+    # label sits at the bottom (a shorter spine, less load on the net)
+    foreach t $stubs {
+        lassign $t net y
+        if {![info exists top($net)] || $y > $top($net)} {set top($net) $y}
+    }
+    foreach n $spine_nets {
+        set y2 [expr {[lsearch $LOW_PORTS $n] >= 0 ? $top($n) + 0.2 : $ymax}]
+        R m4 [expr {$SX($n) - 0.2}] $ymin [expr {$SX($n) + 0.2}] $y2
+    }
     set idx 1
     foreach n $ports {
-        box values [I [expr {$SX($n) - 0.2}]] [I [expr {$ymax - 1.0}]] [I [expr {$SX($n) + 0.2}]] [I $ymax]
+        if {[lsearch $LOW_PORTS $n] >= 0} {
+            box values [I [expr {$SX($n) - 0.2}]] [I $ymin] [I [expr {$SX($n) + 0.2}]] [I [expr {$ymin + 1.0}]]
+        } else {
+            box values [I [expr {$SX($n) - 0.2}]] [I [expr {$ymax - 1.0}]] [I [expr {$SX($n) + 0.2}]] [I $ymax]
+        }
         label $n c metal4
         port make $idx
         incr idx

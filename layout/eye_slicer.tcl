@@ -11,9 +11,11 @@ cellname rename (UNNAMED) eye_slicer
 source layout/common.tcl
 set cell eye_slicer
 set ports {VDD VSS clk mon_en inp inn thp thn mon}
-# the thresholds between the two supplies and the inputs between VSS and mon_en (static while
-# the monitor runs), each with quiet neighbours alike; the output and the clock away from them
-set gnets {mon clk VDD thn thp VSS inn inp mon_en}
+# the thresholds between the two supplies, the inputs apart with mon_en (static while the monitor
+# runs) between them, each with quiet neighbours; the output and the clock away from them. The
+# inputs' spines rise from the bottom edge, where they are labelled, only to the pair's tracks.
+set gnets {mon clk VDD thn thp VSS inn mon_en inp}
+set LOW_PORTS {inp inn}
 set outnet mon
 
 # Clock rows. Left of the axis the clock path: Mc2 (clk_n -> clkb) next to the axis, the NAND

@@ -11,9 +11,12 @@ cellname rename (UNNAMED) strongarm
 source layout/common.tcl
 set cell strongarm
 set ports {VDD VSS clk inp inn cmp}
-# the inputs side by side between the two supplies, so that each has one quiet neighbour; the
-# output first, apart from the others
-set gnets {cmp clk VSS inn inp VDD}
+# the inputs apart, VSS between them, each beside a supply; the output first, apart from the
+# others. The inputs' spines rise from the bottom edge, where they are labelled, only to the pair's
+# tracks: each input then carries a third of the cell's height of spine, not all of it (the
+# equalizer's outputs drive them).
+set gnets {cmp clk VDD inn VSS inp}
+set LOW_PORTS {inp inn}
 set outnet cmp
 
 # Clock buffer clk -> clk_n -> clkb: Mc1 left of the axis, Mc2 right of it, Mc2's drain next to
