@@ -70,8 +70,10 @@ build/layout/%.gds: layout/%.tcl $(filter-out $(DRAWN:%=layout/%.tcl),$(wildcard
 # offset_dac's netlist for simulation (its `extracted` key): Magic's capacitance-only extraction
 # with parallel devices merged (tools/pex_merged.tcl). With one device a unit (346 MOS where the
 # schematic has 109, some with m), the whole circuit's calibration run at tt took 315 s instead
-# of 172 s; merged, they are one device a group again, with every extracted capacitance kept.
-# signoff checks that it matches the schematic and holds Magic's capacitance.
+# of 172 s; merged, they are one device a group again. Each merged device of M units gets the
+# kit's mult = M, which scales its mismatch draw to M units' area as xschem's netlist does (without
+# it, the major carry's sigma read 0.172 step against 0.057 on the schematic). signoff checks
+# that the netlist matches the schematic and holds Magic's capacitance.
 build/pex/%.spice: build/layout/%.gds tools/pex_merged.tcl
 	@mkdir -p build/pex
 	cd build/pex && PEX_GDS=$(abspath $<) PEX_CELL=$* PEX_OUT=$(abspath $@) \
@@ -79,6 +81,8 @@ build/pex/%.spice: build/layout/%.gds tools/pex_merged.tcl
 	  || { tail -20 build/pex/$*.log; rm -f $@; exit 1; }
 	@grep -q '^PEX DONE' build/pex/$*.log || { grep 'PEX ERROR' build/pex/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
+	sed -i -E 's/ M=([0-9.]+)$$/ M=\1 mult=\1/' $@
+	@test $$(grep -c ' M=' $@) -eq $$(grep -c ' mult=' $@) || { echo "$@: a merged device without mult"; rm -f $@; exit 1; }
 
 # The netlist LVS compares: the schematic less its two well-junction diodes (XDPW, XDNW), which
 # the extraction holds as capacitances; simulations of the schematic keep the diodes.

@@ -5,7 +5,8 @@ One row a finding: the review of the plan (R1-R10), the review of the first land
 second review of the plan (S1), the review of the adaptive slope plan (A1-A5), the review of the
 drawn stage, the model and the logic's sign-off (D10-D11), the review of the eye monitor and the
 adaptive slope as landed (D12, D13, S2) and the review of the offset trim and small-block plans
-(T1-T5), and the review of the start-up and power-down plan (P1-P5). Each row gives the case that fails without the fix, its severity, the fix or the reason for
+(T1-T5), the review of the start-up and power-down plan (P1-P5), and the review of the drawn output
+blocks, strongarm, eye_slicer and offset_dac (L1-L7). Each row gives the case that fails without the fix, its severity, the fix or the reason for
 none, and the run that covers it. Runs are ``signoff run signoff/smirel.toml`` rows unless named
 otherwise; a pending key is a row of ``signoff/pending``. A row whose run has not been made says
 so and is open.
@@ -427,3 +428,68 @@ so and is open.
        clipped to 0-50 uA, beside its 1 MOhm, and is 50 uA where pd is low.
      - ``pd`` prints iref's voltage: 14 mV at tt with pd high. With pd low the source is the plain one:
        the peaking bench's operating point drew the same supply current with either (scratch run, tt).
+   * - L1. One device a drawn finger multiplies the whole circuit's cost
+     - offset_dac's 116 schematic devices (109 MOS, many with m) extract as 404, one a finger. A scratch
+       copy of ``calib``'s tt run with the DAC's MOS expanded to one device a unit (346) took 315 s
+       against 172 s; ``calib``'s 20 samples were already 83.5 of CI's 204 run-minutes.
+     - medium: CI over its 30 minutes
+     - ``smirel.toml`` simulates a second extraction of the same GDS with parallel devices merged
+       (``tools/pex_merged.tcl``, Magic's ``ext2spice merge aggressive``; 117 devices, capacitances
+       under 0.1 fF left out, 0.8 % of the total), named by its ``extracted`` key, which signoff matches against the schematic. ``calib``'s
+       two offset searches start 140 ns earlier, after the calibration's fixed 0.465 us, with a guard
+       that voids a late one.
+     - ``signoff run signoff/smirel.toml`` (pex, lvs of offset_dac); the CI run's time (README).
+   * - L2. A merged device takes one unit's mismatch
+     - Magic's merged device of 16 units has M = 16 and the kit's mult = 1, so its mismatch draw has
+       one unit's sigma (the kit divides by sqrt(l w mult)); xschem's netlist writes mult = m. In the
+       first CI run of the drawn blocks the major carry's sigma read 0.172 step (limit 0.08), and the
+       DAC's own row 1.09-1.93 (limit 1.5).
+     - high: two rows missed for a netlist artefact
+     - The Makefile gives each merged device mult = M, so that its draw has the sigma of M units'
+       area, as the schematic's units of one bit have.
+     - ``dac_carry`` (rows dac_carry_sigma, dac_carry: 0.060, 0.865-1.093 at tt in a scratch run);
+       ``offset_dac.toml`` (row dac_unit_steps: 1.05-1.26); CI.
+   * - L3. The first drawn comparator: slow, with an offset above 1 mV
+     - Every net of the first cut, the latch's too, went by track and spine: outa / outb 13.3 fF,
+       outa-outb 2.26 fF, unequal couplings to the buffers' switching nodes. Decision at 1 mV 1.79 /
+       2.84 ns at tt / ss_cold (0.73 / 1.28 on the schematic); at ff_hot no decision of one sign.
+     - high: the data comparator's own row missed; a systematic offset that the trim must absorb
+     - The core wired directly between stacked rows; local-interconnect stripes; the latch's cross
+       and the input tracks twisted about the axis; two trims from the extraction. outa / outb 5.65 /
+       5.63 fF; the inputs' spines only from the bottom edge to the pair (inp 14.9 to 8.3 fF).
+     - ``strongarm.toml``, row cmp_decision at every corner (1.39 / 2.28 / 1.05 ns); its planted
+       fault layout_pair_source_on_vss (LVS).
+   * - L4. ``fet``'s PMOS outline is not the generator's
+     - ``fet`` puts the PMOS guard ring 0.625 / 0.885 um out and uses a 0.48 um pitch for one-finger
+       L = 0.15 devices; the generator draws 0.57 / 0.83 um and 0.44 um. Vias land 0.055-0.095 um off
+       their stripes; met1.2 on one-finger PMOS.
+     - low: DRC errors, asymmetric flips
+     - ``gfet`` hands ``fet`` the generator's offsets; the comparators draw with ``gfet`` and
+       ``cfet``, offset_dac with its own ``dev``, which reads the placed cell. ``fet``'s own defaults
+       are left as they are: no script calls it directly.
+     - Magic's DRC in ``make layout`` and the kit's deck in each block's configuration.
+   * - L5. Schematic faults go unseen once a block is simulated from its layout
+     - ``dac_msb_crossed`` and ``dac_tracking_gate_on_vth`` patched offset_dac's schematic alone; with
+       its layout key the benches simulate the unchanged extraction, so neither row would fail.
+     - high: two planted faults that no longer test anything
+     - Each patch changes the schematic and the layout script alike (LVS still matches), and its build
+       draws the layout again (``make netlists layout``).
+     - Scratch copies with each patch: LVS matched, dac_range 19.9 mV (limit 30) and dac_step_ratio
+       2.16 (limit 1.5) at tt; CI's faults check.
+   * - L6. The drawn monitor loads the equalizer's outputs
+     - The drawn slicer's input wiring (its four gate nets share the pair row's tracks) adds to its
+       gates (about 4.8 fF) and the route (4 fF): 26.6 fF on the first cut, 21.5 fF after the inputs'
+       spines were cut to the pair row, against the architecture's 10 fF.
+     - medium: a slower output pole while the monitor is present
+     - Not met: the target leaves about 1 fF for the block's own input wiring. Smaller slicer inputs
+       or a buffered copy of the outputs would meet it; ``signoff/pending`` (smirel:spec:monitor_load).
+     - ``threshold`` (row monitor_load); the peaking and eye rows with the slicer drawn.
+   * - L7. The start-up charge path was sized on the schematic's capacitance
+     - The charge path's copies match the gate chain's devices, not the drawn DAC's wiring on vbu,
+       vbg and vcas; with offset_dac extracted the wake-up from a long power-down reads 0.573 us at tt
+       (0.471 us before), the start-up from the ramp 0.143 us (0.140 us).
+     - low: a pending row further from its target
+     - None here: the wake-up's cause is bias_gen's reference (``smirel:spec:wake``); the start-up
+       from the ramp stays within its 0.2 us.
+     - ``startup`` at every corner (rows startup_fast and wake).
+

@@ -170,11 +170,12 @@ them, records outside CI, and the plots with the runs that drew them.
   route between the four drawn blocks in a floorplan of them (8 fF a side to the comparator and the
   DAC, 4 fF more to the monitor), where it was 15 + 3 fF while the comparators and the DAC were
   schematics.
-- offset_dac's extraction for the whole circuit merges parallel unit devices (`tools/pex_merged.tcl`):
-  its 404 drawn devices, one a finger, become 117 with every capacitance kept, so the whole circuit's
-  runs stay near the schematic's cost; a merged group shares one mismatch draw, as the schematic's m
-  does. The DAC's own configuration (`offset_dac.toml`) simulates signoff's extraction, a device and a
-  draw a finger.
+- offset_dac's extraction for simulation merges parallel unit devices (`tools/pex_merged.tcl`): its
+  404 drawn devices, one a finger, become 117 (capacitances under 0.1 fF, 0.8 % of the total, left
+  out), so the whole circuit's runs stay near the schematic's cost. A merged device of M units has the
+  kit's mult = M, one mismatch draw with the sigma of M units' area, as the schematic's units of one
+  bit have. Both `smirel.toml` and `offset_dac.toml` simulate it; signoff matches it against the
+  schematic.
 - The eq_core schematic keeps the kit's two well-junction diodes (p-well to deep n-well on vbody, deep
   n-well to substrate) at the drawn areas; LVS compares the layout with a netlist that the Makefile
   writes without them (`build/lvs/eq_core.spice`), because Magic extracts those junctions as

@@ -776,22 +776,81 @@ logic supply while the clock runs.
 
 ## Layout
 
+Four of the nine blocks are drawn: the equalizing stage and the three blocks on its outputs. Each is a
+short Magic script with the kit's device generators (`make layout`, `layout/NAME.tcl`); the
+pictures come from `make layout-plot` (`tools/layout_png.py` from the built GDS). Each block has its
+own configuration of kind analog (`signoff/NAME.toml`): no DRC error in the kit's KLayout deck or
+Magic's full rules, LVS against its schematic, extraction with capacitance only, and one row on the
+block alone. In `smirel.toml` every bench simulates the four from their extractions.
+
+| Block | Bounding box | Area | Extracted wiring | Its own row (CI run) |
+|---|---|---|---|---|
+| eq_core | 53.0 x 90.8 um | 4815 um2 | 655 fF | peaking at code 7, alone (core_ac) |
+| strongarm | 26.8 x 41.0 um | 1099 um2 | 141 fF | decision time at 1 mV (cmp_delay) |
+| eye_slicer | 35.0 x 42.6 um | 1494 um2 | 230 fF | flip point at full-scale threshold (slicer_fs) |
+| offset_dac | 112.6 x 79.3 um | 8926 um2 | 1328 fF | largest code step over the smallest, 20 samples (dac_step) |
+| the four | | 16,334 um2 | | |
+
+The areas are signoff's bounding boxes (`NAME.area_um2`), the wiring its `NAME.wiring_fF`.
+
+### eq_core
+
 ![eq_core as drawn](eq_core_layout.png)
 
-`layout/eq_core.tcl` draws the equalizing stage with Magic's sky130 device generators (`make layout`).
-The picture comes from `make layout-plot` (`tools/layout_png.py` from the built GDS). From the bottom:
-the tail row, common-centroid (C1 M1 M2 C2 C2 M2 M1 C1, mirrored and CMFB-trimmed tails); the input
-pair, common-centroid with a dummy at each end; the isolated degeneration device in its deep n-well
-(tied to VDD through its n-well ring, the p-well tapped to vbody) between R_fix and the 10 kOhm body
-resistor; the loads and the CM sensing resistors. The two C_s halves sit side by side over the tail row
-and the pair. Every net has a metal3 spine on the right, with VSS spines between differential pairs.
+From the bottom: the tail row, common-centroid (C1 M1 M2 C2 C2 M2 M1 C1, mirrored and CMFB-trimmed
+tails); the input pair, common-centroid with a dummy at each end; the isolated degeneration device in
+its deep n-well (tied to VDD through its n-well ring, the p-well tapped to vbody) between R_fix and the
+10 kOhm body resistor; the loads and the CM sensing resistors. The two C_s halves sit side by side over
+the tail row and the pair. Every net has a metal3 spine on the right, with VSS spines between
+differential pairs. LVS matches, 17 devices and 12 ports, against the schematic less its two
+well-junction diodes, which the extraction holds as capacitances; LVS catches the planted layout
+fault. `make check-wells` reads the extraction and finds C(vbody, VDD) = 12.8 fF, the isolated
+p-well's junction.
 
-In the CI run (`signoff/eq_core.toml`) the drawn stage has no DRC error in the kit's KLayout deck or in
-Magic's full rules. LVS matches, 17 devices and 12 ports, against the schematic less its two
-well-junction diodes, which the extraction holds as capacitances. The extraction has 655 fF of wiring,
-and LVS catches the planted layout fault. `make check-wells` reads the extraction and finds
-C(vbody, VDD) = 12.8 fF, the isolated p-well's junction. The bounding box is 4815 um2
-(53.0 x 90.8 um).
+### strongarm and eye_slicer
+
+![strongarm as drawn](strongarm_layout.png) ![eye_slicer as drawn](eye_slicer_layout.png)
+
+The two comparators share one geometry (`layout/slicer_core.tcl`); the eye monitor's adds its
+threshold pair and its enable logic. Rows, bottom to top: the clock buffer's PMOS; the tail on the
+pair's axis with the clock NMOS beside it; the input pair in common centroid with a dummy at each end
+(the slicer's row: dummy, M1t M2t M1 M2 | M2 M1 M2t M1t, dummy); the latch's NMOS with the buffers;
+the reset devices; the latch's PMOS; the SR latch and the output inverters. Every row is
+mirror-symmetric about the pair's axis, its right half drawn flipped. The core's nets (tail, di_p,
+di_n, outa, outb and the buffers' xa, xb) are wired straight between the stacked rows, with no track
+or spine; the latch's cross is in metal3 on either side of its NMOS row, and the di buses and the
+input tracks are twisted on the axis. clkb runs on the axis through the clock rows and the tail, and
+reaches the reset row on two mirrored spines just beyond the pair row. In the strongarm's extraction
+outa / outb carry 5.65 / 5.63 fF and di_p / di_n 4.85 / 4.84 fF, every coupling of one matched by its
+mirror's within a few percent; its input offset on the extraction is 0.06-0.27 mV. The inputs are
+labelled on the bottom edge, their spines rising only to the pair's row.
+
+Expect the drawn comparator to decide at 1 mV in 1.39 / 2.28 / 1.05 ns at tt / ss_cold / ff_hot
+(0.73 / 1.28 / 0.56 ns on the schematic); the row's limit is 2.5 ns, half the evaluation phase. The
+monitor's flip point with its threshold at full scale is 400-402 mV at +-400 mV of thp - thn.
+
+The drawn monitor loads outp and outn more than its target: 21.5 fF at tt with the route, against
+10 fF (the row monitor_load is pending; the design notes give the attempts).
+
+### offset_dac
+
+![offset_dac as drawn](offset_dac_layout.png)
+
+Left column: the unit array, nine rows of W = 4 L = 3 fingers in one orientation, point-symmetric, so
+that each bit's units, the mirror's diode Md and the start-up copy Mdx have their centroid at the
+array's centre; bit 0 at the centre with the half-step stack beside it; dummies around it. Below it the
+cascodes, then each bit's steering pair (drains on outp and outn one track either side of the
+switches, outp and outn 9.18 / 8.95 fF, equal lengths) with its drivers on vddf. Right column: the
+PMOS generator and its copies, the start-up shadow, the slope-weighted mirror and the switches (each
+mirror's copies fingers of its reference's W and L, side by side), the tracking branch, the logic and
+the power-down clamps; the resistors in the channel between the columns and at the right edge; the
+three MIMs at the bottom right, reached on metal4.
+
+The whole circuit simulates a second extraction of the same GDS in which parallel devices are merged
+(`build/pex/offset_dac.spice`, `tools/pex_merged.tcl`): the 404 drawn devices become 117 (the
+capacitances under 0.1 fF, 0.8 % of the total, left out). A merged device of M units has the kit's
+mult = M: one mismatch draw with the sigma of M units' area, as the schematic's units of one bit
+have. The DAC's own row simulates the same netlist.
 
 ## Test signals
 

@@ -917,11 +917,57 @@ CI.
   unit (346) took 315 s instead of 172 s (a scratch copy of `calib`'s run, seed 1); `calib`'s 20
   samples were already 83.5 of CI's 204 run-minutes. Fix: `smirel.toml` simulates a second extraction
   of the same layout with parallel devices merged (`tools/pex_merged.tcl`, Magic's `ext2spice merge
-  aggressive`; 117 devices, every capacitance kept), which signoff checks against the schematic.
-- **Merged, a bit's units share one mismatch draw, as the schematic's m does.** Symptom: the DAC's
-  own row (`dac_step`, largest code step over the smallest, 20 samples at tt) read 1.09-1.93 on the
-  merged extraction, 6 samples over 1.5, against 1.02-1.29 on the schematic. Cause: one draw for 16
-  units overstates the MSB's error about fourfold against 16 independent units. Fix: the block's own
-  configuration simulates signoff's extraction, one device a finger with its own draw: 1.04-1.22, met.
-  The whole circuit's rows keep the merged netlist, as pessimistic on the DAC's unit mismatch as the
-  schematic was.
+  aggressive`; 117 devices; capacitances under 0.1 fF, 392 of 892 and 0.8 % of the total, left
+  out), which signoff checks against the schematic.
+- **Merged without mult, a bit's units took the mismatch of one unit.** Symptoms: the DAC's own row
+  (`dac_step`, largest code step over the smallest, 20 samples at tt) read 1.09-1.93 on the merged
+  extraction, 6 samples over 1.5 (1.02-1.29 on the schematic; 1.04-1.22 on signoff's own extraction,
+  one device and one draw a finger); and in the first CI run of the drawn blocks the major carry's
+  sigma read 0.172 step against its 0.08 limit (`dac_carry`, 8 of 20 samples outside 0.8-1.2).
+  Cause: the kit scales a device's mismatch by 1/sqrt(l w mult), and xschem's netlist writes
+  mult = m beside m, while Magic's merged device has M = 16 and mult = 1: one unit's sigma for 16
+  units' current, four times the schematic's. Fix: the Makefile gives each merged device mult = M.
+  `dac_carry` at tt, 20 samples: sigma 0.060 and 0.865-1.093 (0.057 and 0.876-1.081 on the
+  schematic); `dac_step`: 1.05-1.26. Both configurations now simulate this netlist.
+- **strongarm and eye_slicer drawn, first cut** (`layout/slicer_core.tcl`, one geometry for both).
+  197 Magic DRC errors on the first run: met1.2 from `fet`'s PMOS ring offsets (above), met2.2 from
+  track heights near a row's centre line and from same-net pads 0.07 um apart, met3.6 on very short
+  internal tracks. Fixes: `gfet`; track heights at least 0.6 um off the centre line; short tracks
+  lengthened to 0.6 um; close same-net pads bridged in metal2. Then mismatched parasitics: di_n 10 %
+  above di_p and clkb coupling 1.66 fF into outb against 0.67 fF into outa (clkb's track beside
+  outb's, di_n's spine longer): differential tracks at mirrored heights between shields. thn took
+  4.7 fF from mon (neighbouring spines): the thresholds' spines between the supplies. A spine clash
+  (tail's with outa's) gave a shorted GDS that LVS caught; a spacing check of tracks and spines now
+  stops the script.
+- **The first drawn comparator was too slow and had a systematic offset** (`signoff run
+  signoff/strongarm.toml`, row cmp_decision: 1 mV through 450 ohm a side, limit 2.5 ns). Decision time
+  1.79 / 2.84 ns at tt / ss_cold against 0.73 / 1.28 ns on the schematic, and at ff_hot outa won for
+  both signs of the 1 mV input. Cause: every net, the latch's too, went by stub to a track in each row
+  and on to a spine at the cell's right: outa and outb carried 13.3 fF each (devices about half that),
+  coupled 2.26 fF to each other, and unequally to the buffers' switching nodes (outa-xa 1.06 against
+  outb-xb 0.63 fF; outb-sb_n 1.01 against outa-sa_n 0.52 fF). Fix: the core (pair, latch, reset, tail,
+  buffers) wired directly between rows stacked over one another, with no tracks or spines for tail,
+  di_p, di_n, outa, outb, xa, xb; generator stripes on local interconnect with metal1 only where a
+  wire leaves (`cfet`: a W = 2 drain from 0.53 to 0.27 fF, a gate from 1.03 to 0.32 fF); the latch's
+  cross in metal3 on opposite sides of its NMOS row; the di buses and the input tracks twisted on the
+  axis; two trims sized from the extraction (`cross_trim` 0.68 um, `di_trim` 0.17 um), since on this
+  bench 0.05 fF on one side of outa/outb is about 1 mV. Result: outa / outb 5.65 / 5.63 fF, di_p / di_n
+  4.85 / 4.84 fF, outa-outb 0.92 fF; decision 1.39 / 2.28 / 1.05 ns at tt / ss_cold / ff_hot, input
+  offset 0.06-0.27 mV; area 1099 um2 (was 1385). On the way: an input offset of 2.7 mV (inp's track over
+  the di drops and inn's over the tail's, so kickback went through the 450 ohm source): tracks
+  twisted; an LVS short of VSS and inp where the twist's jog crossed the VSS track: VSS moved. The
+  reset row's clkb comes up on two mirrored spines just beyond the pair row's ends, not on the axis:
+  a spine on the axis passes the pair's inner halves (di_n's) and not its outer ones, worth about
+  0.6 mV here; the clock couples alike to both sides either way.
+- **The drawn eye monitor loads outp and outn with 21.5 fF against its 10 fF target** (threshold
+  bench, row monitor_load, tt; 7.79 fF with the slicer a schematic). The slicer's gates take about
+  4.8 fF and the route to it 4 fF (the floorplan estimate in `spice/smirel.spice`), which leaves about
+  1 fF for the block's own input wiring, less than one track across its pair row. Attempts:
+  1. The first drawn slicer, its input spines on the cell's whole height side by side: 26.6 fF
+     (inp 18.9 fF of wiring, 7.6 fF of it to inn).
+  2. The inputs' spines from the bottom edge, where they are now labelled, up to the pair row only,
+     and apart (mon_en between them): 21.5 fF (inp 12.4 fF of wiring: 3.4 fF to inn, 3.2 fF to thn,
+     whose tracks share the pair row). The data comparator's inputs went from 14.9 to 8.3 fF the same
+     way, its decision times unchanged within 0.03 ns.
+  Meeting 10 fF needs smaller input devices in the slicer or its input pair driven from a buffered
+  copy of outp and outn; `signoff/pending` lists the row.
