@@ -43,41 +43,46 @@ codes, and the controller keeps the widest.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run`, 2026-12-21, 8 cores). eq_core is
-drawn and simulated from its extraction, and the other eight blocks are schematic transistors. The
-Netlist column names what each row simulated. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+Every figure below comes from one clean-clone CI run (`.ci/run`, 2026-12-21, 8 cores). Four blocks
+are drawn and simulated from their extractions: eq_core, and the blocks on its outputs, strongarm,
+eye_slicer and offset_dac ("4 drawn extracted" in the Netlist column); the other five are schematic
+transistors. The Netlist column names what each row simulated. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 105 C, low), and rows with samples run
-20 fixed-seed mismatch samples at tt. The run ended with `SIGNOFF OPEN crossings`, `SIGNOFF PASS
-eq_core` and `SIGNOFF OPEN smirel`, open only on the project's own row wake (the wake-up from a long
-power-down, 0.33-0.62 us against its 0.2 us target), which `signoff/pending` lists; the project's 312
-tests passed. No row of the specification is pending; `signoff/pending` also lists one target of the
-project's own that no row judges: the start-up at slope codes 0-6.
+20 fixed-seed mismatch samples at tt. The run ended with `SIGNOFF PASS` for `eq_core`, `strongarm`,
+`eye_slicer` and `offset_dac`, `SIGNOFF OPEN crossings`, open only on the project's row wake, and
+`SIGNOFF OPEN smirel`, open only on project rows that `signoff/pending` lists: the wake-up from a
+long power-down (0.36-0.68 us against its 0.2 us target), the load that the drawn eye monitor adds
+on outp and outn (21.6 fF against 10 fF), and the monitor's two disagreement rows at ss_cold, which
+the monitor bench cannot measure there because the drawn comparators sample about 300 ps after the
+clock edge; the project's 312 tests passed. No row of the specification is pending;
+`signoff/pending` also lists one target of the project's own that no row judges: the start-up at
+slope codes 0-6.
 The datasheet's section "The CI run" tells you how the run was made and what else it printed.
 
 The specification's rows judge the fixed-code mode:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Peaking at code 7 (1 GHz over 20 MHz) | >= 6 dB | 10.92 | 11.97 | 9.61 | peaking | eq_core extracted |
-| Peaking span over the 8 codes | >= 3 dB | 10.34 | 11.75 | 8.10 | peaking | eq_core extracted |
+| Peaking at code 7 (1 GHz over 20 MHz) | >= 6 dB | 10.69 | 11.69 | 9.42 | peaking | 4 drawn extracted |
+| Peaking span over the 8 codes | >= 3 dB | 10.32 | 11.73 | 8.09 | peaking | 4 drawn extracted |
 | Drawn stage alone, peaking at code 7 (`eq_core.toml`) | >= 6 dB | 11.07 | 12.16 | 9.75 | core_ac | eq_core extracted |
-| Vertical eye at the comparator input, PRBS7, best code | >= 100 mV | 571 (code 4) | 677 (code 5) | 465 (code 2) | eye | eq_core extracted |
-| Offset after calibration, worst of 20 seeds, monitor present, mon_en low | <= 3 mV | 1.32 (0.04-1.32) | - | - | calib | eq_core extracted, controller in d_cosim |
-| Calibration time, worst of 20 seeds | <= 1 us | 0.465 | - | - | calib | eq_core extracted, controller in d_cosim |
-| Offset before trim (printed) | - | 0.06-9.19 mV | - | - | calib | eq_core extracted |
-| DAC range, input-referred, least side and code | >= 30 mV | 37.1 | 35.2 | 38.5 | dac | eq_core extracted |
-| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 40.2 | - | - | psrr | eq_core extracted |
-| CMFB phase margin | >= 55 deg | 81.9 | 80.0 | 84.3 | cmfb | eq_core extracted |
-| Bias start-up after the supply ramp | <= 1 us | 0.140 | 0.140 | 0.140 | startup | eq_core extracted |
-| Supply power, monitor in reset | <= 7 mW | 4.53 | - | - | power | eq_core extracted |
-| Whole circuit, bit errors over 127 decisions (tt row) | 0 | 0 (code 4) | - | - | top | eq_core extracted, controller in d_cosim |
-| Whole circuit, bit errors over 127 decisions (every corner) | 0 | 0 (code 4) | 0 (code 5) | 0 (code 2) | top | eq_core extracted, controller in d_cosim |
-| THD, 500 mVppd 200 MHz, code 7 (stretch) | <= -35 dBc | -43.1 | - | - | thd | eq_core extracted |
-| Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.210 | - | - | noise | eq_core extracted |
+| Vertical eye at the comparator input, PRBS7, best code | >= 100 mV | 557 (code 4) | 658 (code 5) | 456 (code 2) | eye | 4 drawn extracted |
+| Offset after calibration, worst of 20 seeds, monitor present, mon_en low | <= 3 mV | 1.37 (0.21-1.37) | - | - | calib | 4 drawn extracted, controller in d_cosim |
+| Calibration time, worst of 20 seeds | <= 1 us | 0.465 | - | - | calib | 4 drawn extracted, controller in d_cosim |
+| Offset before trim (printed) | - | 1.31-15.56 mV | - | - | calib | 4 drawn extracted |
+| DAC range, input-referred, least side and code | >= 30 mV | 37.3 | 35.3 | 38.7 | dac | 4 drawn extracted |
+| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 41.5 | - | - | psrr | 4 drawn extracted |
+| CMFB phase margin | >= 55 deg | 81.8 | 79.9 | 84.2 | cmfb | 4 drawn extracted |
+| Bias start-up after the supply ramp | <= 1 us | 0.143 | 0.166 | 0.146 | startup | 4 drawn extracted |
+| Supply power, monitor in reset | <= 7 mW | 4.56 | - | - | power | 4 drawn extracted |
+| Whole circuit, bit errors over 127 decisions (tt row) | 0 | 0 (code 4) | - | - | top | 4 drawn extracted, controller in d_cosim |
+| Whole circuit, bit errors over 127 decisions (every corner) | 0 | 0 (code 4) | 0 (code 5) | 0 (code 2) | top | 4 drawn extracted, controller in d_cosim |
+| THD, 500 mVppd 200 MHz, code 7 (stretch) | <= -35 dBc | -43.1 | - | - | thd | 4 drawn extracted |
+| Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.210 | - | - | noise | 4 drawn extracted |
 | eq_core DRC errors, the kit's KLayout deck and Magic's full rules | 0 | 0 | | | `eq_core.toml` | layout |
 | eq_core LVS, against the schematic less its two well-junction diodes | match | match (17 devices, 12 ports) | | | `eq_core.toml` | layout |
 | eq_core area, bounding box (reported) | - | 4815 um2 (53.0 x 90.8 um) | | | `eq_core.toml` | layout |
-| Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.207 | 0.273 | 0.138 | model | model against eq_core extracted |
+| Model peaking at 1 GHz less the stage's, worst of 8 codes | <= 0.5 dB | 0.216 | 0.283 | 0.147 | model | model against 4 drawn extracted |
 | Controller's self-checking bench, failures | 0 | 0 (of 10,760 checks) | - | - | logic | RTL, Icarus |
 | Controller's reset test, unknown outputs | 0 | 0 | - | - | reset | RTL, Icarus |
 | Controller's flow, detailed-route violations | 0 | 0 | - | - | flow | sky130_fd_sc_hd, routed |
@@ -89,38 +94,46 @@ architecture's targets):
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Half-step unit against half a code step | <= 0.05 step | 0.010 | 0.018 | 0.007 | dac | eq_core extracted |
-| Offset DAC's step over the slope codes, least and largest (largest over least) | 2.07-3.1 mV (<= 1.5) | 2.47-2.81 (1.135) | 2.34-2.85 (1.218) | 2.57-2.92 (1.137) | dac | eq_core extracted |
-| Offset DAC's step from code 15 to 16 over the mean step, 20 samples, slope code 4: sigma, and every sample | <= 0.08; 0.8-1.2 | 0.047; 0.913-1.089 | - | - | dac_carry | eq_core extracted |
-| Bias start-up from the supply ramp at slope code 7, charge window from the RTL's constants | <= 0.2 us | 0.140 | 0.140 | 0.140 | startup | eq_core extracted |
-| SAR's first decision (0.27 us after cal_en) over the bias start-up | >= 1.3 | 1.92 | 1.92 | 1.92 | startup | eq_core extracted |
-| Calibration time, worst of 20 seeds | <= 0.5 us | 0.465 | - | - | calib | eq_core extracted, controller in d_cosim |
-| Wake-up from a long power-down (operating point with pd high), slope code 7 (pending) | <= 0.2 us | **0.471** | **0.620** | **0.335** | startup | eq_core extracted |
-| Start-up at slope code 4 / 0 (printed) | - | 0.237 / 0.356 | 0.321 / 0.450 | 0.183 / 0.284 | startup | eq_core extracted |
-| Supply current with pd high, clock stopped, reference off (tt; printed at the other corners) | <= 2 uA | 0.018 | 0.011 | 1.93 | pd | eq_core extracted |
-| vcmfb with pd high | <= 50 mV | 0.002 | 0.001 | 0.61 | pd | eq_core extracted |
-| Model's smallest peaking step between codes | >= 0.15 dB | 0.547 | 0.346 | 0.941 | model | model |
-| Monitor's threshold range, referred to outp - outn | >= 360 mV | 412.0 | 452.7 | 378.9 | threshold | eq_core extracted |
-| Monitor's largest threshold step | <= 16 mV | 13.40 | 14.74 | 12.33 | threshold | eq_core extracted |
-| Monitor's threshold steps of the wrong sign | 0 | 0 | 0 | 0 | threshold | eq_core extracted |
-| Power the monitor adds | <= 0.3 mW | 0.130 | - | - | threshold | schematic blocks |
-| Load the monitor adds on outp or outn, route included | <= 10 fF | 7.79 | 7.74 | 7.82 | threshold | schematic blocks |
-| Monitor's disagreements 3 steps inside the eye's edges (30 decisions each) | 0 | 0 | 0 | 0 | monitor | eq_core extracted |
-| The same on the rails, the smaller count | >= 1 | 6 | 6 | 8 | monitor | eq_core extracted |
-| Adapted code's eye over the best code's, same clock phase (model figure, transistor inputs) | >= 0.95 | 1.000 (code 4) | 1.000 (code 5) | 1.000 (code 2) | adapt | eq_core extracted, controller in Icarus |
+| Half-step unit against half a code step | <= 0.05 step | 0.010 | 0.018 | 0.007 | dac | 4 drawn extracted |
+| Offset DAC's step over the slope codes, least and largest (largest over least) | 2.07-3.1 mV (<= 1.5) | 2.48-2.81 (1.132) | 2.35-2.86 (1.215) | 2.58-2.93 (1.137) | dac | 4 drawn extracted |
+| Offset DAC's step from code 15 to 16 over the mean step, 20 samples, slope code 4: sigma, and every sample | <= 0.08; 0.8-1.2 | 0.060; 0.865-1.093 | - | - | dac_carry | 4 drawn extracted |
+| Bias start-up from the supply ramp at slope code 7, charge window from the RTL's constants | <= 0.2 us | 0.143 | 0.166 | 0.146 | startup | 4 drawn extracted |
+| SAR's first decision (0.27 us after cal_en) over the bias start-up | >= 1.3 | 1.89 | 1.63 | 1.85 | startup | 4 drawn extracted |
+| Calibration time, worst of 20 seeds | <= 0.5 us | 0.465 | - | - | calib | 4 drawn extracted, controller in d_cosim |
+| Wake-up from a long power-down (operating point with pd high), slope code 7 (pending) | <= 0.2 us | **0.573** | **0.681** | **0.359** | startup | 4 drawn extracted |
+| Start-up at slope code 4 / 0 (printed) | - | 0.243 / 0.358 | 0.343 / 0.460 | 0.185 / 0.283 | startup | 4 drawn extracted |
+| Supply current with pd high, clock stopped, reference off (tt; printed at the other corners) | <= 2 uA | 0.020 | 0.012 | 1.94 | pd | 4 drawn extracted |
+| vcmfb with pd high | <= 50 mV | 0.002 | 0.001 | 0.61 | pd | 4 drawn extracted |
+| Model's smallest peaking step between codes | >= 0.15 dB | 0.541 | 0.342 | 0.939 | model | model |
+| Monitor's threshold range, referred to outp - outn | >= 360 mV | 403.0 | 442.8 | 369.5 | threshold | 4 drawn extracted |
+| Monitor's largest threshold step | <= 16 mV | 13.25 | 14.54 | 12.18 | threshold | 4 drawn extracted |
+| Monitor's threshold steps of the wrong sign | 0 | 0 | 0 | 0 | threshold | 4 drawn extracted |
+| Power the monitor adds | <= 0.3 mW | 0.151 | - | - | threshold | 4 drawn extracted |
+| Load the monitor adds on outp or outn, route included (pending) | <= 10 fF | **21.50** | **21.41** | **21.57** | threshold | 4 drawn extracted |
+| Monitor's disagreements 3 steps inside the eye's edges (30 decisions each; ss_cold pending) | 0 | 0 | **not measured** | 0 | monitor | 4 drawn extracted |
+| The same on the rails, the smaller count (ss_cold pending) | >= 1 | 5 | **not measured** | 7 | monitor | 4 drawn extracted |
+| Adapted code's eye over the best code's, same clock phase (model figure, transistor inputs) | >= 0.95 | 1.000 (code 4) | 0.975 (code 4; best 5) | 1.000 (code 2) | adapt | 4 drawn extracted, controller in Icarus |
 | Adaptation time | <= 140 us | 134.9 | 134.9 | 134.9 | adapt | RTL, Icarus |
 | Controller area after the flow (reported) | - | 6974 um2, 705 cells | | | flow | routed |
+| strongarm, eye_slicer, offset_dac: DRC errors, the kit's KLayout deck and Magic's full rules | 0 | 0, 0, 0 | | | `strongarm.toml`, `eye_slicer.toml`, `offset_dac.toml` | layout |
+| The same three: LVS against their schematics | match | match (37 devices and 6 ports; 53 and 9; 116 and 17) | | | the same | layout |
+| Data comparator alone, 1 mV through 450 ohm a side: clock edge to cmp, longest of three | <= 2.5 ns | 1.39 | 2.28 | 1.05 | cmp_delay (`strongarm.toml`) | strongarm extracted |
+| Monitor's comparator alone, thp - thn = +-400 mV: flip point, smaller side | >= 360 mV | 400.3 | 397.6 | 401.9 | slicer_fs (`eye_slicer.toml`) | eye_slicer extracted |
+| Offset DAC alone into outputs held at 1.3 V: largest code step over the smallest, worst slope code, 20 samples | <= 1.5 | 1.259 (1.047-1.259) | - | - | dac_step (`offset_dac.toml`) | offset_dac extracted, merged |
+| Areas, bounding boxes (reported): strongarm, eye_slicer, offset_dac | - | 1099 um2 (26.8 x 41.0 um), 1494 um2 (35.0 x 42.6 um), 8926 um2 (112.6 x 79.3 um) | | | each block's `.toml` | layout |
+| The four drawn blocks together, with eq_core's 4815 um2 (reported) | - | 16,334 um2 | | | the four `.toml` | layout |
 
 At the crossings (`signoff/crossings.toml`, the project's own rows at the specification's limits,
-every block schematic) the same run ended with SIGNOFF OPEN, open only on the row wake:
+every block schematic, with the same estimated wire loads between blocks as `smirel.toml`) the same
+run ended with SIGNOFF OPEN, open only on the row wake:
 
 | Corner | Peaking, code 7 | Span | DAC range | DAC step, least-largest (ratio) | CMFB PM | Start-up | Half-step | First decision over start-up | Wake-up (pending) | pd current |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.03 dB | 10.19 dB | 37.7 mV | 2.52-2.82 mV (1.120) | 82.8 deg | 0.140 us | 0.010 | 1.92 | 0.455 us | 0.016 uA |
-| ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.41 | 10.65 | 34.4 | 2.29-2.62 (1.141) | 82.3 | 0.140 | 0.017 | 1.92 | 0.549 | 0.009 |
-| ff_hot_low (ff, 1.71 V, 105 C, passives low) | 9.42 | 7.75 | 38.3 | 2.55-2.94 (1.153) | 84.7 | 0.140 | 0.006 | 1.92 | 0.331 | 1.33 |
-| ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.38 | 9.29 | 32.8 | 2.19-2.34 (1.071) | 83.5 | 0.140 | 0.015 | 1.92 | 0.420 | 0.009 |
-| ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.30 | 12.01 | 34.2 | 2.28-2.99 (1.313) | 80.8 | 0.141 | 0.024 | 1.92 | 0.585 | 0.011 |
+| tt | 11.06 dB | 10.19 dB | 37.7 mV | 2.52-2.82 mV (1.120) | 82.8 deg | 0.140 us | 0.010 | 1.92 | 0.455 us | 0.016 uA |
+| ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.44 | 10.65 | 34.4 | 2.29-2.62 (1.141) | 82.3 | 0.140 | 0.017 | 1.92 | 0.549 | 0.009 |
+| ff_hot_low (ff, 1.71 V, 105 C, passives low) | 9.44 | 7.76 | 38.3 | 2.55-2.94 (1.153) | 84.7 | 0.140 | 0.006 | 1.92 | 0.331 | 1.33 |
+| ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.40 | 9.29 | 32.8 | 2.19-2.34 (1.071) | 83.5 | 0.140 | 0.015 | 1.92 | 0.420 | 0.009 |
+| ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.32 | 12.02 | 34.2 | 2.28-2.99 (1.313) | 80.8 | 0.141 | 0.024 | 1.92 | 0.585 | 0.011 |
 
 CI's time on an idle 8-core machine, from a clean clone of commit 0b4179d (`.ci/run` under
 `/usr/bin/time`, the shared lock folder beside it, empty HOME, 2026-12-21; only this text changed
@@ -191,9 +204,11 @@ them, records outside CI, and the plots with the runs that drew them.
 - The threshold DAC's thp and thn sit 9-23 mV below the stage's output common mode over the corners
   (`threshold`), because its bias comes through bias_gen's PMOS chain rather than the leg that sets the
   stage's common mode; the threshold's referral to outp - outn stays within 0.7-2.8 %.
-- The comparators sample about 115 ps after the clock edge's 50 % point (`monitor`'s aperture deck at
-  tt). The monitor bench places its clock by it; `top`'s receive deck places the clock's 50 % point at
-  the scanned best delay, as before, so it decides about 115 ps past it.
+- The drawn comparators sample about 215 ps (data comparator) and 225 ps (monitor) after the clock
+  edge's 50 % point at tt, 175 / 185 ps at ff_hot (`monitor`'s aperture deck), and about 300 ps at
+  ss_cold, beyond the deck's range: their clock buffer and clkb's wiring switch the tail later than on
+  the schematic (115-155 ps). The monitor bench places its clock by it; `top`'s receive deck places the
+  clock's 50 % point at the scanned best delay, as before, so it decides that much past it.
 
 Design failures met on the way, with their causes and fixes, are in the design notes. Each finding of
 the design review, with its severity and the run that covers it, is in the design review table. The

@@ -103,13 +103,13 @@ period a code after 16 bits of settling, judged by `tools/eye.py`'s opening; on 
 lower code): it chooses code 4 at tt, 5 at ss_cold and 2 at ff_hot with the 8 dB channel. After a
 change of code, raise `cal_en` again.
 
-By code at tt (`peaking` bench, eq_core extracted, the clean-clone CI run, the eye monitor in reset):
+By code at tt (`peaking` bench, the four drawn blocks extracted, the clean-clone CI run, the eye monitor in reset):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Peaking, 1 GHz over 20 MHz, dB | 0.57 | 1.13 | 1.97 | 3.03 | 4.50 | 6.31 | 8.53 | 10.90 |
-| Gain at 20 MHz | 2.61 | 2.46 | 2.26 | 2.03 | 1.76 | 1.46 | 1.16 | 0.90 |
-| Input over the pair's gate-source voltage (vin_vgs) | 1.26 | 1.33 | 1.44 | 1.57 | 1.76 | 2.02 | 2.37 | 2.79 |
+| Peaking, 1 GHz over 20 MHz, dB | 0.37 | 0.94 | 1.78 | 2.83 | 4.31 | 6.11 | 8.32 | 10.69 |
+| Gain at 20 MHz | 2.66 | 2.50 | 2.28 | 2.05 | 1.77 | 1.47 | 1.16 | 0.90 |
+| Input over the pair's gate-source voltage (vin_vgs) | 1.26 | 1.34 | 1.44 | 1.57 | 1.77 | 2.03 | 2.38 | 2.79 |
 
 ![Equalizer response at tt over the eight codes](peaking_tt.png)
 
@@ -150,13 +150,15 @@ stays in reset, so it neither kicks the data comparator nor changes its load.
 
 The threshold step, referred to outp - outn, follows the loads' resistor corner, so eye_steps in
 millivolts depends on the corner. Multiply eye_steps by the mean step to read the opening in millivolts
-(`threshold` and `adapt` benches, 8 dB channel, schematic blocks with eq_core extracted, the clean-clone CI run):
+(`threshold` and `adapt` benches, 8 dB channel; the mean step and the two end thresholds from the CI run
+of commit 0b4179d, before the output blocks were drawn; the largest step, eye_steps, the eye and the
+adapted code from this CI run, the four drawn blocks extracted):
 
 | Corner | Mean step | Largest step | Threshold at +31 / -32 | eye_steps (x mean step) | Eye at the adapted code, clock phase | Adapted code |
 |---|---|---|---|---|---|---|
-| tt | 13.28 mV | 13.40 mV | +412.0 / -424.7 mV | 42 (557.8 mV) | 568.7 mV | 4 |
-| ss_cold | 14.61 mV | 14.74 mV | +452.7 / -467.5 mV | 45 (657.3 mV) | 674.8 mV | 5 |
-| ff_hot | 12.22 mV | 12.33 mV | +378.9 / -390.9 mV | 37 (452.1 mV) | 462.4 mV | 2 |
+| tt | 13.28 mV | 13.25 mV | +412.0 / -424.7 mV | 42 (550.2 mV) | 556.3 mV | 4 |
+| ss_cold | 14.61 mV | 14.54 mV | +452.7 / -467.5 mV | 44 (632.3 mV) | 639.1 mV | 4 (best 5: 655.5 mV) |
+| ff_hot | 12.22 mV | 12.18 mV | +378.9 / -390.9 mV | 36 (433.8 mV) | 455.0 mV | 2 |
 
 eye_steps reads one or two steps below the eye at the clock phase, because
 each edge is found to one step. The adapted code's eye is at least 95 % of the best code's at the same
@@ -283,14 +285,17 @@ switch of the charge path is open: the filters keep their corners, and only the 
 reference keeps running (36 uW, in the power figure). A calibration asked for during the window
 starts when it ends; its first decision comes 27 clock edges after the release (0.27 us at 100 MHz).
 
-| Start-up at slope code 7, from the end of the supply ramp (`startup`, the CI run, eq_core extracted) | tt | ss_cold | ff_hot |
+| Start-up at slope code 7, from the end of the supply ramp (`startup`, the CI run, the four drawn blocks extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bias start-up: every watched signal in its band (target <= 0.2 us; limit 1 us) | 0.140 us | 0.140 us | 0.140 us |
-| First decision over the start-up (>= 1.3) | 1.92 | 1.92 | 1.92 |
-| The same start-up at slope code 4 / 0 (printed; not met at 0.2 us) | 0.237 / 0.356 us | 0.321 / 0.450 us | 0.183 / 0.284 us |
+| Bias start-up: every watched signal in its band (target <= 0.2 us; limit 1 us) | 0.143 us | 0.166 us | 0.146 us |
+| First decision over the start-up (>= 1.3) | 1.89 | 1.63 | 1.85 |
+| The same start-up at slope code 4 / 0 (printed; not met at 0.2 us) | 0.243 / 0.358 us | 0.343 / 0.460 us | 0.185 / 0.283 us |
 
-The start-up is the window's length at every corner and crossing: the supply's current is the last
-signal in its band, once the shadow's branches stop at chg's fall; the gates are settled before it.
+With every block schematic (the crossings) the start-up is the window's length: the supply's current
+is the last signal in its band, once the shadow's branches stop at chg's fall; the gates are settled
+before it. With the drawn blocks extracted it is 0.143-0.166 us, longer than the window at every
+corner; the drawn DAC's gate lines carry wiring that the charge path's copies, sized on the
+schematic, do not. Which signal comes last in this run was not read.
 At slope codes 0-6 the offset DAC's tracking generator and slope_dac's string (a ~60 ns pole at code
 0) are slower (`signoff/pending`, target:startup_slope_codes); the calibration's first decision
 still comes after code 4's start-up at tt (0.27 against 0.237 us).
@@ -318,8 +323,8 @@ its window counts from there, so the charge path runs the same window as at powe
 receiver was calibrated before pd and the slope code is unchanged, cal_done is still high and the
 trim applies as soon as the bias is back; to recalibrate, raise cal_en at pd's fall or later (a rise
 during pd or the window waits for the window's end). The bias takes longer to come back from
-power-down than from the supply ramp, because bias_gen's references restart only at pd's fall: 0.471
-us at tt, 0.620 us at ss_cold and 0.335 us at ff_hot from pd's fall at slope code 7 (`startup` in the CI run, eq_core extracted, the
+power-down than from the supply ramp, because bias_gen's references restart only at pd's fall: 0.573
+us at tt, 0.681 us at ss_cold and 0.359 us at ff_hot from pd's fall at slope code 7 (`startup` in the CI run, the four drawn blocks extracted, the
 operating point with pd high as the start; target 0.2 us, not met, `signoff/pending`). Wait at least
 that long before you use cmp or start a calibration after power-down; a calibration raised with pd's
 fall takes its first decision 0.29 us after it, before the bias is back at ss_cold.
@@ -327,48 +332,52 @@ fall takes its first decision 0.29 us after it, before the bias is back at ss_co
 ## Figures
 
 Unless a row names another run, every figure comes from one clean-clone CI run (2026-12-21, 8
-cores), described in "The CI run" below. Source: **eq_core extracted** (Magic, capacitance only)
-means the drawn stage's extraction with the other eight blocks as schematic transistor netlists (xschem netlists with
-the kit's models and estimated wire loads between blocks); **schematic** means every block as schematic.
+cores), described in "The CI run" below. Source: **extracted** (Magic, capacitance only) means the
+four drawn blocks' extractions (eq_core, strongarm, eye_slicer, and offset_dac's with parallel units
+merged) with the other five blocks as schematic transistor netlists (xschem netlists with the kit's
+models and estimated wire loads between blocks); **schematic** means every block as schematic.
 Figures from the model and from the controller's benches have their own sections below. Bench decks are
 `benches/NAME.sp`. Rows with seeds run fixed-seed mismatch samples at tt. Every figure is in the
 fixed-code mode with the eye monitor present and mon_en low, except the monitor's own rows.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run (bench) |
 |---|---|---|---|---|---|---|
-| Peaking at code 7, 1 GHz over 20 MHz | >= 6 dB | 10.92 dB | 11.97 dB | 9.61 dB | extracted | CI (peaking) |
-| Peaking span, codes 0-7 | >= 3 dB | 10.34 dB | 11.75 dB | 8.10 dB | extracted | CI (peaking) |
-| Drawn stage alone, peaking at code 7 | >= 6 dB | 11.07 dB | 12.16 dB | 9.75 dB | extracted | CI, `eq_core.toml` (core_ac) |
-| Eye at the comparator input, best code | >= 100 mV | 571 mV (4) | 677 mV (5) | 465 mV (2) | extracted | CI (eye) |
-| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.32 mV | 1.29 mV | 1.50 mV | extracted | CI (calib) at tt; `make calib-corners` at ss_cold and ff_hot |
-| Offset before trim, 20 seeds | printed | 0.06-9.19 mV | | | extracted | CI (calib) |
+| Peaking at code 7, 1 GHz over 20 MHz | >= 6 dB | 10.69 dB | 11.69 dB | 9.42 dB | extracted | CI (peaking) |
+| Peaking span, codes 0-7 | >= 3 dB | 10.32 dB | 11.73 dB | 8.09 dB | extracted | CI (peaking) |
+| Drawn stage alone, peaking at code 7 | >= 6 dB | 11.07 dB | 12.16 dB | 9.75 dB | eq_core extracted | CI, `eq_core.toml` (core_ac) |
+| Eye at the comparator input, best code | >= 100 mV | 557 mV (4) | 658 mV (5) | 456 mV (2) | extracted | CI (eye) |
+| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.37 mV | CALSS | CALFF | extracted | CI (calib) at tt; `make calib-corners` at ss_cold and ff_hot |
+| Offset before trim, 20 seeds | printed | 1.31-15.56 mV | | | extracted | CI (calib) |
 | Calibration time (project row: <= 0.5 us) | <= 1 us | 0.465 us | 0.465 us | 0.465 us | extracted | CI (calib at tt, top) |
 | First SAR decision after cal_en | | 0.265 us | | | extracted | CI (calib) |
-| First decision over the bias start-up (project row) | >= 1.3 | 1.92 | 1.92 | 1.92 | extracted | CI (startup) |
-| DAC range, input-referred, least side and code | >= 30 mV | 37.1 mV | 35.2 mV | 38.5 mV | extracted | CI (dac) |
-| DAC step over the slope codes, least-largest (project rows: 2.07-3.1 mV, ratio <= 1.5) | | 2.47-2.81 mV (1.135) | 2.34-2.85 mV (1.218) | 2.57-2.92 mV (1.137) | extracted | CI (dac) |
-| DAC step from code 15 to 16 over the mean step, 20 seeds, code 4: sigma; every seed (project rows) | <= 0.08; 0.8-1.2 | 0.047; 0.913-1.089 | | | extracted | CI (dac_carry) |
+| First decision over the bias start-up (project row) | >= 1.3 | 1.89 | 1.63 | 1.85 | extracted | CI (startup) |
+| DAC range, input-referred, least side and code | >= 30 mV | 37.3 mV | 35.3 mV | 38.7 mV | extracted | CI (dac) |
+| DAC step over the slope codes, least-largest (project rows: 2.07-3.1 mV, ratio <= 1.5) | | 2.48-2.81 mV (1.132) | 2.35-2.86 mV (1.215) | 2.58-2.93 mV (1.137) | extracted | CI (dac) |
+| DAC step from code 15 to 16 over the mean step, 20 seeds, code 4: sigma; every seed (project rows) | <= 0.08; 0.8-1.2 | 0.060; 0.865-1.093 | | | extracted | CI (dac_carry) |
 | Half-step unit, off half a code step, worst code | <= 0.05 step | 0.010 | 0.018 | 0.007 | extracted | CI (dac) |
-| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 40.2 dB | | | extracted | CI (psrr) |
-| CMFB phase margin | >= 55 deg | 81.9 deg | 80.0 deg | 84.3 deg | extracted | CI (cmfb) |
-| Bias start-up after the supply ramp, slope code 7 (project row: <= 0.2 us) | <= 1 us | 0.140 us | 0.140 us | 0.140 us | extracted | CI (startup) |
-| Wake-up from a long power-down, slope code 7 (project row, pending) | <= 0.2 us | 0.471 us | 0.620 us | 0.335 us | extracted | CI (startup) |
-| Supply current with pd high, clock stopped (project row at tt) | <= 2 uA | 0.018 uA | 0.011 uA | 1.93 uA | extracted | CI (pd) |
-| Supply power, clock and data running | <= 7 mW | 4.53 mW | | | extracted | CI (power) |
+| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 41.5 dB | | | extracted | CI (psrr) |
+| CMFB phase margin | >= 55 deg | 81.8 deg | 79.9 deg | 84.2 deg | extracted | CI (cmfb) |
+| Bias start-up after the supply ramp, slope code 7 (project row: <= 0.2 us) | <= 1 us | 0.143 us | 0.166 us | 0.146 us | extracted | CI (startup) |
+| Wake-up from a long power-down, slope code 7 (project row, pending) | <= 0.2 us | 0.573 us | 0.681 us | 0.359 us | extracted | CI (startup) |
+| Supply current with pd high, clock stopped (project row at tt) | <= 2 uA | 0.020 uA | 0.012 uA | 1.94 uA | extracted | CI (pd) |
+| Supply power, clock and data running | <= 7 mW | 4.56 mW | | | extracted | CI (power) |
 | Slope code that `top` chooses | | 4 | 5 | 2 | extracted | CI (top) |
 | Bit errors, whole circuit, 127 decisions, at that code | 0 | 0 | 0 | 0 | extracted, controller in d_cosim | CI (top) |
 | THD, 500 mVppd at 200 MHz, code 7 (stretch) | <= -35 dBc | -43.1 dBc | | | extracted | CI (thd) |
 | Input noise to 1 GHz, code 7, estimated from .noise (stretch) | <= 0.5 mV | 0.210 mV | | | extracted | CI (noise) |
 | Input short on-resistance, transient fixture | (design 2 kOhm) | 922 ohm | 1299 ohm | 602 ohm | extracted | CI (top) |
-| eq_core area, bounding box | reported | 4815 um2 (53.0 x 90.8 um) | | | layout | CI, `eq_core.toml` |
-| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.207 dB | 0.273 dB | 0.138 dB | model against extracted | CI (model) |
-| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.547 dB | 0.345 dB | 0.940 dB | model | CI (model) |
+| Areas, bounding boxes: eq_core; strongarm; eye_slicer; offset_dac; the four | reported | 4815 um2 (53.0 x 90.8 um); 1099 um2 (26.8 x 41.0 um); 1494 um2 (35.0 x 42.6 um); 8926 um2 (112.6 x 79.3 um); 16,334 um2 | | | layout | CI, each block's `.toml` |
+| Data comparator alone, decision at 1 mV (project row) | <= 2.5 ns | 1.39 ns | 2.28 ns | 1.05 ns | strongarm extracted | CI, `strongarm.toml` (cmp_delay) |
+| Monitor's comparator alone, flip point at +-400 mV threshold, smaller side (project row) | >= 360 mV | 400.3 mV | 397.6 mV | 401.9 mV | eye_slicer extracted | CI, `eye_slicer.toml` (slicer_fs) |
+| Offset DAC alone, largest code step over the smallest, 20 seeds (project row) | <= 1.5 | 1.047-1.259 | | | offset_dac extracted, merged | CI, `offset_dac.toml` (dac_step) |
+| Model peaking at 1 GHz less the stage's, worst code | <= 0.5 dB | 0.216 dB | 0.283 dB | 0.147 dB | model against extracted | CI (model) |
+| Model's smallest peaking step between codes (project row) | >= 0.15 dB | 0.541 dB | 0.342 dB | 0.939 dB | model | CI (model) |
 | Controller's bench failures / reset test unknown outputs | 0 / 0 | 0 of 10,760 / 0 | | | RTL in Icarus | CI (logic, reset) |
 | Flow: route violations; setup, hold slack slow; fast (5 % derate) | 0; >= 0 | 0; 0.754, 0.712 ns; 3.820, 0.094 ns | | | sky130_fd_sc_hd, routed | CI (flow) |
-| Monitor's threshold range / largest step (project rows) | >= 360 / <= 16 mV | 412.0 / 13.40 mV | 452.7 / 14.74 mV | 378.9 / 12.33 mV | extracted | CI (threshold) |
-| Monitor's added power / load a side (project rows) | <= 0.3 mW / <= 10 fF | 0.130 mW / 7.79 fF | - / 7.74 fF | - / 7.82 fF | extracted | CI (threshold) |
-| Monitor inside / on the rails, counts of 30 (project rows) | 0 / >= 1 | 0 / 6 | 0 / 6 | 0 / 8 | extracted | CI (monitor) |
-| Adapted code, its eye over the best code's (project row) | >= 0.95 | 4, 1.000 | 5, 1.000 | 2, 1.000 | model figure, transistor inputs | CI (adapt) |
+| Monitor's threshold range / largest step (project rows) | >= 360 / <= 16 mV | 403.0 / 13.25 mV | 442.8 / 14.54 mV | 369.5 / 12.18 mV | extracted | CI (threshold) |
+| Monitor's added power / load a side (project rows; the load pending) | <= 0.3 mW / <= 10 fF | 0.151 mW / 21.50 fF | - / 21.41 fF | - / 21.57 fF | extracted | CI (threshold) |
+| Monitor inside / on the rails, counts of 30 (project rows; ss_cold pending) | 0 / >= 1 | 0 / 5 | not measured | 0 / 7 | extracted | CI (monitor) |
+| Adapted code, its eye over the best code's (project row) | >= 0.95 | 4, 1.000 | 4, 0.975 (best 5) | 2, 1.000 | model figure, transistor inputs | CI (adapt) |
 
 The input short's on-resistance reads 871 ohm at tt from an operating point of the same fixture; the
 transient fixture's 922 ohm is an average of its current over 1.9-2.0 us of the receive deck.
@@ -385,7 +394,7 @@ the worst residual, 1.29 mV, is 0.12 mV above half a step there (2.34 mV).
 
 At the crossings (`signoff/crossings.toml`, every block schematic, the same CI run: ss, 1.71 V, -20 C
 with passives typical or low; ff, 1.71 V, 105 C, passives low; ff, 1.89 V, -20 C, passives high):
-peaking at code 7 9.42-12.30 dB, span 7.75-12.01 dB, DAC range 32.8-38.3 mV, the DAC's step 2.19-2.99 mV
+peaking at code 7 9.44-12.32 dB, span 7.76-12.02 dB, DAC range 32.8-38.3 mV, the DAC's step 2.19-2.99 mV
 (largest over smallest at one corner at most 1.313), CMFB phase margin 80.8-84.7 deg, start-up
 0.140-0.141 us, the first decision 1.92 times the start-up, the wake-up from power-down 0.33-0.59 us
 (pending), the power-down current 0.009-1.33 uA. The README's results table gives each corner.
