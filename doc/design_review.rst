@@ -486,8 +486,9 @@ so and is open.
      - ``threshold`` (row monitor_load); the peaking and eye rows with the slicer drawn.
    * - L7. The start-up charge path was sized on the schematic's capacitance
      - The charge path's copies match the gate chain's devices, not the drawn DAC's wiring on vbu,
-       vbg and vcas; with offset_dac extracted the wake-up from a long power-down reads 0.573 us at tt
-       (0.471 us before), the start-up from the ramp 0.143 us (0.140 us).
+       vbg and vcas; with offset_dac extracted the wake-up from a long power-down reads 0.36-0.68 us
+       (0.34-0.62 us before), the start-up from the ramp 0.143-0.166 us (0.140 us), and the first
+       decision 1.63 times the start-up at ss_cold (1.92).
      - low: a pending row further from its target
      - None here: the wake-up's cause is bias_gen's reference (``smirel:spec:wake``); the start-up
        from the ramp stays within its 0.2 us.

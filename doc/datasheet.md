@@ -1100,10 +1100,15 @@ design notes record what was tried against CI's time ("CI time and the SAR's fir
 The body comparison runs at tt on the schematic only (its section above), and the model's long eye and
 PSRR records at tt only (its offset record runs at three corners). The adaptive slope mode runs on the model only (its section above). Noise is an estimate from .noise (ngspice's devices are silent in transient). THD misses
 the stretch limit at slope codes 0-2 (the row is judged at code 7). The top level between the blocks
-is not drawn: its wire loads are estimates. The step at the DAC's
-major carry has a sigma of 0.047 over `dac_carry`'s 20 seeds in this run (0.058 on the dies that the
-same seeds drew before the power-down devices took draws ahead of them) and 0.090 over the model
+is not drawn: its wire loads are estimates; five of the nine blocks (in_short, cmfb_ota, bias_gen,
+slope_dac, eye_dac) are simulated as schematics. The drawn eye monitor loads outp and outn with
+21.6 fF against its 10 fF target, and the monitor's two disagreement rows are not measured at
+ss_cold, where the drawn comparators sample about 300 ps after the clock edge (both in
+`signoff/pending`). The step at the DAC's
+major carry has a sigma of 0.060 over `dac_carry`'s 20 seeds in this run (0.047 and 0.058 on the
+dies that the same seeds drew before the output blocks were drawn) and 0.090 over the model
 fixture's 20 other seeds, so its true sigma is near the 0.08 target. The power-down bench
 runs with chg and kick low, as in operation. The wake-up from a long power-down misses its 0.2 us
-target (0.33-0.62 us; "Start-up and power-down"), and the start-up at slope codes 0-6 is slower than
-at code 7 (0.18-0.45 us); both stand in `signoff/pending`.
+target (0.36-0.68 us with the drawn blocks extracted, 0.33-0.59 us at the crossings; "Start-up
+and power-down"), and the start-up at slope codes 0-6 is slower than at code 7 (0.18-0.46 us); both
+stand in `signoff/pending`.
