@@ -410,47 +410,54 @@ eye monitor in reset; `make`'s main job draws them from its own `signoff sim` ru
 
 CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. After the build and the well
 reading of the extracted stage, `signoff run` checks `signoff/smirel.toml` with 8 jobs. The project's
-tests run beside it, and so do `signoff/crossings.toml` and `signoff/eq_core.toml` with 2 jobs each.
+tests run beside it, and so do `signoff/crossings.toml` and the four drawn blocks' configurations
+(`eq_core`, `eye_slicer`, `offset_dac`, `strongarm`) with 2 jobs each.
 The run quoted in this datasheet was made on 2026-12-21 on 8 cores.
 
-eq_core is drawn (`layout/eq_core.tcl`), and every bench that holds it simulates its extraction
-(Magic, capacitance only). The other eight blocks are schematic transistors (xschem netlists, the
-kit's models, estimated wire loads), and the controller runs in d_cosim where a bench needs it. The
-model's rows compare `model/smirel_model.py`, fitted at each corner to block simulations of the same
-netlists, with the extracted stage. The logic's rows come from Icarus and the stock OpenROAD flow.
+eq_core, strongarm, eye_slicer and offset_dac are drawn (`layout/`), and every bench that holds one
+simulates its extraction (Magic, capacitance only; offset_dac's with parallel units merged). The
+other five blocks are schematic transistors (xschem netlists, the kit's models, estimated wire
+loads), and the controller runs in d_cosim where a bench needs it. The model's rows compare
+`model/smirel_model.py`, fitted at each corner to block simulations of the same netlists, with the
+extracted stage. The logic's rows come from Icarus and the stock OpenROAD flow.
 
-The run ended with `SIGNOFF OPEN crossings`, `SIGNOFF PASS eq_core` and `SIGNOFF OPEN smirel`:
-open only on the project's row wake (the wake-up from a long power-down, listed in `signoff/pending`
-with its three attempts), and the project's 312 tests passed. No row of the specification was
-pending; the pending list also held one target that no row judges (the start-up at slope codes 0-6). signoff's own table words every row
-of `smirel.toml` as "met on the schematic", because eight of its nine blocks are schematic. The Source
-column above says which block was drawn.
+The run ended with `SIGNOFF PASS` for `eq_core`, `strongarm`, `eye_slicer` and `offset_dac`,
+`SIGNOFF OPEN crossings` (open only on the project's row wake) and `SIGNOFF OPEN smirel`, open only
+on project rows that `signoff/pending` lists: wake (the wake-up from a long power-down, with its three
+attempts), monitor_load (the drawn monitor's load on outp and outn, with two attempts), and
+monitor_inside and monitor_rail at ss_cold (not measured: the drawn comparators sample beyond the
+monitor bench's aperture range there). The project's 312 tests passed. No row of the specification
+was pending; the pending list also held one target that no row judges (the start-up at slope codes
+0-6). signoff's own table words every row of `smirel.toml` as "met on the schematic", because five of
+its nine blocks are schematic. The Source column above says which blocks were drawn.
 
-The eight planted faults are all caught:
+The nine planted faults are all caught:
 
 | Fault | What it plants | Caught by |
 |---|---|---|
-| `dac_msb_crossed` | offset DAC bits 4 and 3 crossed | row dac_range |
-| `dac_tracking_gate_on_vth` | the offset DAC's tracking device with its gate on its threshold reference | row dac_step_ratio |
+| `dac_msb_crossed` | offset DAC bits 4 and 3 crossed, in its schematic and its layout alike | row dac_range |
+| `dac_tracking_gate_on_vth` | the offset DAC's tracking device with its gate on its threshold reference, schematic and layout | row dac_step_ratio |
 | `slope_tap4_on_tap3` | a slope tap wired to its neighbour | the model's row model_code_step |
 | `logic_last_vote` | the majority replaced by the third vote | row logic_bench |
 | `logic_edge_one_side` | the monitor's lower edge searched on its own side of zero only | row logic_bench |
 | `logic_start_dropped_in_window` | a calibration asked for during the charge window dropped | row logic_bench |
 | `pd_vcmfb_floating` | cmfb_ota's vcmfb clamp left out of power-down | row pd_vcmfb |
 | `layout_pwell_tap_on_vss` (`eq_core.toml`) | the isolated p-well's tap wired to VSS | LVS |
+| `layout_pair_source_on_vss` (`strongarm.toml`) | the comparator's input device M1 drawn with its sources on VSS | LVS |
 
 The same run also prints the figures below. `top` scans the eight slope codes at each corner through
 the same circuit (one PRBS7 period each, judged by `tools/eye.py` at the comparator input). It then
 calibrates in the fixed-code mode with mon_en low throughout and receives at the code it chose.
-`adapt` chooses the same codes as `top`'s scan (see "Adaptive slope mode"). `monitor` places its
+`adapt` chooses the same codes as `top`'s scan at tt and ff_hot; at ss_cold it chooses code 4, whose
+eye at its clock phase is 0.975 of code 5's (see "Adaptive slope mode"). `monitor` places its
 clock by the comparators' measured aperture and probes inside the eye's upper edge.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Scanned eye at the chosen code | 569 mV (4) | 675 mV (5) | 463 mV (2) | top |
+| Scanned eye at the chosen code | 556 mV (4) | 655 mV (5) | 455 mV (2) | top |
 | Trimmed DAC code | 15 | 15 | 15 | top |
-| Comparators' aperture after the clock edge | 115 ps | 155 ps | 95 ps | monitor |
-| Monitor's probe threshold, inside the upper edge | 239 mV in 281 mV | 277 mV in 327 mV | 183 mV in 221 mV | monitor |
+| Comparators' aperture after the clock edge, data comparator / monitor | 215 / 225 ps | about 300 ps (beyond the deck's range) | 175 / 185 ps | monitor |
+| Monitor's probe threshold, inside the upper edge | 233 mV in 275 mV | not measured | 177 mV in 216 mV | monitor |
 
 ## The body technique: floating against tied
 
