@@ -182,7 +182,7 @@ main: deps build
 	@echo "== main 3/4: top at tt, the whole circuit with its calibration (the longest step) =="
 	$(MAIN_SIM) top --out build/main/top
 	@echo "== main 4/4: plots doc/eye_tt.png, doc/peaking_tt.png =="
-	$(PYTHON) tools/plots.py build/main/eye/spec/eye/tt build/main/peaking/spec/peaking/tt doc "eq_core extracted"
+	$(PYTHON) tools/plots.py build/main/eye/spec/eye/tt build/main/peaking/spec/peaking/tt doc "4 drawn blocks extracted"
 
 # ---- Body comparison (outside CI): the product against a copy whose isolated device has its body
 # tied to VSS (compare/body_tied.patch). Both trees run the same benches at tt on the schematic

@@ -135,15 +135,14 @@ run ended with SIGNOFF OPEN, open only on the row wake:
 | ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.40 | 9.29 | 32.8 | 2.19-2.34 (1.071) | 83.5 | 0.140 | 0.015 | 1.92 | 0.420 | 0.009 |
 | ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.32 | 12.02 | 34.2 | 2.28-2.99 (1.313) | 80.8 | 0.141 | 0.024 | 1.92 | 0.585 | 0.011 |
 
-CI's time on an idle 8-core machine, from a clean clone of commit 0b4179d (`.ci/run` under
-`/usr/bin/time`, the shared lock folder beside it, empty HOME, 2026-12-21; only this text changed
-after it): 24 min 39 s of wall time and 180.3 CPU-minutes, the user and system time of every process
-that `.ci/run` started, which does not depend on the load. Each signoff run's own wall time, summed
-over the 184 runs: 199.9 minutes. It ended as the run quoted above did, with every figure the same
-but the wake-up's in its fourth digit. That earlier run (commit aa735d1) took 25 min 06 s and 183.5
-CPU-minutes; the last commit before the charge path and power-down used 152.0 CPU-minutes on the
-same machine. The datasheet's section "CI and its cost" gives the time of each bench and where the
-difference went.
+CI's time on an idle 8-core machine, from a clean clone of commit 93def8f (`.ci/run` under
+`/usr/bin/time`, the shared lock folder beside it, empty HOME, 2026-12-21; only documents, plots and
+the title of the main job's plots in the Makefile changed after it): 21 min 12 s of wall time and
+145.2 CPU-minutes, the user and system time of every process that `.ci/run` started, which does not
+depend on the load. Each signoff run's
+own wall time, summed over the 262 runs: 169.0 minutes. The last run before the output blocks were
+drawn (commit 0b4179d) took 24 min 39 s and 180.3 CPU-minutes on the same machine. The datasheet's
+section "CI and its cost" gives the time of each bench.
 
 The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
 them, records outside CI, and the plots with the runs that drew them.

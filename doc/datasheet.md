@@ -402,9 +402,9 @@ peaking at code 7 9.44-12.32 dB, span 7.76-12.02 dB, DAC range 32.8-38.3 mV, the
 ![Eye at the comparator input at tt](eye_tt.png)
 
 Both plots (`peaking_tt.png` above, `eye_tt.png`): `tools/plots.py` from the `peaking` and `eye` benches
-at tt with eq_core extracted, drawn from the run folders of the clean-clone CI run (2026-12-21, the
-eye monitor in reset; `make`'s main job draws them from its own `signoff sim` runs): peaking at code 7
-10.92 dB, eye 571 mV at code 4.
+at tt with the four drawn blocks extracted, drawn from the run folders of the clean-clone CI run
+(2026-12-21, the eye monitor in reset; `make`'s main job draws them from its own `signoff sim` runs):
+peaking at code 7 10.69 dB, eye 557 mV at code 4.
 
 ### The CI run
 
@@ -1055,53 +1055,44 @@ CI is stated by two figures of one clean-clone run: its wall time on an idle mac
 time, which does not depend on the load. The specification aims at 30 minutes of wall time, and CI's
 limit is 120 minutes.
 
-A clean clone of commit aa735d1 (`.ci/run` wrapped in `/usr/bin/time -v`, the shared lock folder
-beside it, empty HOME, 8 cores, nothing else running, 2026-12-21), the run that this datasheet
-quotes, took **25 min 06 s** of wall time and **183.5 CPU-minutes** (10,854 s user and 153 s system
-time over every process that `.ci/run` started). A clean clone of the final code, commit 0b4179d
-(the same way; after aa735d1 only documents, one schematic comment, the logic bench's calibration
-checks gathered into one task, and `startup`'s reference source written as in the other decks),
-took **24 min 39 s** and **180.3 CPU-minutes** (10,658 s user, 160 s system; its runs' own wall times
-sum to 199.9 minutes), with the same verdicts and every figure the same except the wake-up's, which
-moved in its fourth digit. The last commit before the start-up charge path and
-the power-down mode took 21 min 23 s and 152.0 CPU-minutes the same way on the same machine. The 31.5
-CPU-minutes more went mostly to `calib` (83.5 against 57.1 minutes for its 20 samples: the 25 more
-devices of the charge path and the power-down switches in every sample, and the charge window that
-the deck's reset pulse before its untrimmed search now runs again), then to the new `pd` bench (at
-every corner and crossing), `startup`'s four transients a corner (the supply ramp at slope codes 7, 4
-and 0, and the wake-up), two more planted faults and 36 more tests.
+A clean clone of commit 93def8f (`.ci/run` wrapped in `/usr/bin/time -v`, the shared lock folder
+beside it, empty HOME, 8 cores, nothing else running, 2026-12-21), the run that this datasheet quotes,
+took **21 min 12 s** of wall time and **145.2 CPU-minutes** (8,590 s user and 120 s system time over
+every process that `.ci/run` started); its runs' own wall times sum to 169.0 minutes over 262 runs.
+Only documents, plots and the title of the main job's plots in the Makefile changed after it. The
+last CI run before the output
+blocks were drawn (commit 0b4179d) took 24 min 39 s and 180.3 CPU-minutes. Two runs on the way are in
+the design notes: the first with the three blocks drawn took 34 min 28 s and 238.5 CPU-minutes; the
+merged DAC's mult, its small capacitances left out and the DAC's own row on the merged netlist
+brought the next to 22 min 25 s and 156.2 CPU-minutes. `calib`'s two offset searches start 140 ns
+earlier than before (after the calibration's 0.465 us, a count of cycles), a 13 % shorter transient.
 
-In that run `smirel.toml` ran for 23 min 12 s of checks and 102 s of planted faults, while the
-project's tests (7 min 12 s on 2 workers), `crossings.toml` and `eq_core.toml` ran beside it. Each
-run's own wall time, from its folder's files (the deck or command written at its start, its log at
-its end), summed by bench over the corners and samples:
+In that run `smirel.toml` ran beside the project's tests (4 min 30 s on 2 workers), `crossings.toml`
+and the four drawn blocks' configurations. Each run's own wall time, from its folder's files (the
+deck or command written at its start, its log at its end), summed by bench over the corners and
+samples:
 
 | Bench | Runs | Sum of the runs' wall times |
 |---|---|---|
-| calib | 20 samples | 83.5 min |
-| top | 3 corners (each with its eight scan decks side by side) | 27.3 min |
-| eye | 3 | 27.1 min |
-| planted faults (`smirel.toml`: 7, each its row at every corner) | | 17.3 min |
-| monitor | 3 | 10.4 min |
-| adapt | 3 | 7.2 min |
-| dac in `crossings.toml` | 5 | 3.9 min |
-| the controller's flow | 1 | 3.6 min |
-| thd | 1 | 2.8 min |
-| pd in `crossings.toml` | 5 | 2.6 min |
-| model | 3 | 2.6 min |
-| threshold | 3 | 2.2 min |
-| startup | 3 | 1.9 min |
-| power | 1 | 1.8 min |
-| dac | 3 | 1.7 min |
-| startup in `crossings.toml` | 5 | 1.7 min |
-| pd | 3 | 1.5 min |
-| psrr | 20 samples | 1.2 min |
-| dac_carry | 20 samples | 1.2 min |
-| every other run (peaking, cmfb, logic, reset, noise, eq_core's checks, extraction) | | 2.6 min |
-| all 184 runs | | 204.1 min |
+| calib | 20 samples | 55.3 min |
+| top | 3 corners (each with its eight scan decks side by side) | 26.7 min |
+| planted faults (`smirel.toml`: 7, each its row at every corner) | | 19.3 min |
+| eye | 3 | 18.3 min |
+| monitor | 3 (ss_cold stops at its aperture deck) | 8.7 min |
+| adapt | 3 | 7.9 min |
+| dac_step in `offset_dac.toml` | 20 samples | 4.3 min |
+| the controller's flow | 1 | 3.2 min |
+| thd | 1 | 2.7 min |
+| dac in `crossings.toml` | 5 | 2.4 min |
+| model | 3 | 2.2 min |
+| startup | 3 | 2.1 min |
+| threshold | 3 | 2.0 min |
+| every other run (dac, power, pd, psrr, dac_carry, the blocks' own rows, the crossings' other benches, DRC, LVS, extraction, logic) | | 13.9 min |
+| all 262 runs | | 169.0 min |
 
-A 2-core machine would need about 184 / 2, some 95 minutes, within CI's 120-minute limit. The
-design notes record what was tried against CI's time ("CI time and the SAR's first decision").
+A 2-core machine would need about 145 / 2, some 75 minutes, within CI's 120-minute limit. The
+design notes record what was tried against CI's time ("CI time and the SAR's first decision", and the
+drawn output blocks' section).
 
 ## Not yet shown
 The body comparison runs at tt on the schematic only (its section above), and the model's long eye and

@@ -971,3 +971,19 @@ CI.
      way, its decision times unchanged within 0.03 ns.
   Meeting 10 fF needs smaller input devices in the slicer or its input pair driven from a buffered
   copy of outp and outn; `signoff/pending` lists the row.
+- **The drawn comparators sample later: the monitor's rows cannot be measured at ss_cold.** The
+  monitor bench's aperture deck found the data comparator sampling 215 ps and the monitor 225 ps
+  after the clock edge at tt, 175 / 185 ps at ff_hot, and about 295 ps and over 300 ps at ss_cold,
+  past the deck's ramp (crossings up to 300 ps after the edge) and the bench's half-UI bound (250 ps)
+  for placing its probes; the schematic comparators sampled at 115 / 155 / 95 ps. Cause: the clock
+  buffer (clk to clkb) and clkb's wiring to the tail and the reset devices. monitor_inside and
+  monitor_rail hold at tt and ff_hot and stand in `signoff/pending` at ss_cold. A stronger clock
+  buffer in both comparators' schematics, with the layouts redrawn after it, would bring the aperture
+  back; not done.
+- **CI's time with the drawn blocks.** The first clean-clone CI run with all three drawn (commit
+  6138a09, idle 8-core machine) took 34 min 28 s and 238.5 CPU-minutes, against 24 min 39 s and
+  180.3 before, and failed on the major carry (the missing mult, above). The next (commit 8509458:
+  mult on the merged devices, capacitances under 0.1 fF left out of the merged DAC, and the DAC's
+  own row moved onto the merged netlist) took 22 min 25 s and 156.2 CPU-minutes; no other code
+  changed between the two. `calib`'s two offset searches had already moved 140 ns earlier (the
+  calibration's 0.465 us is a count of cycles), which shortens its transient by 13 %.
