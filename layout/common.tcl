@@ -123,12 +123,6 @@ proc fet {t name w l nf x yc g d s {flip 0} {body ""}} {
     hook $body [expr {$flip ? $x + 2.0 * $hw : $x}] $yc
     return [expr {$x + 2.0 * $hw}]
 }
-# the width fet takes, guard ring to guard ring
-proc fet_width {t l nf} {
-    global RING_X
-    return [expr {2.0 * ($nf * [pitch $l] / 2.0 + $RING_X($t))}]
-}
-
 # ---- res_high_po: lower-left of its guard ring at (x, yb); returns
 # {x centre, top contact centre, bottom contact centre, right edge, top edge}
 proc res {name w l x yb} {
@@ -250,32 +244,7 @@ proc gfet_width {t l nf} {
     return [expr {$nf * [pitch $l] + 2.0 * [lindex [gring $t $l $nf] 0]}]
 }
 
-# ---- a row mirror-symmetric about a vertical axis ----
-# mirror_row T X0 YC GAP LEFT RIGHT: devices of type T placed outwards from the axis x = x0,
-# LEFT to its left and RIGHT to its right, GAP between guard rings (half of it each side of the
-# axis). Each device is {NAME W L NF G D S}; for an odd NF, D is the stripe nearest the axis and S
-# the outer one, so that a right-hand device given as the mirror of a left-hand one (the same
-# pins) is drawn as its mirror image: flipped. Returns {xmin xmax}, the outer rings' edges.
-proc mirror_row {t x0 yc gap left right} {
-    set xmin [expr {$x0 - $gap / 2.0}]
-    set xr $xmin
-    foreach dev $left {
-        lassign $dev name w l nf g d s
-        set xmin [expr {$xr - [gfet_width $t $l $nf]}]
-        gfet $t $name $w $l $nf $xmin $yc $g $d $s
-        set xr [expr {$xmin - $gap}]
-    }
-    set xmax [expr {$x0 + $gap / 2.0}]
-    set xl $xmax
-    foreach dev $right {
-        lassign $dev name w l nf g d s
-        # fet counts stripes from the left: the inner one (even) takes its s
-        if {$nf % 2} {lassign [list $d $s] s d}
-        set xmax [gfet $t $name $w $l $nf $xl $yc $g $d $s 1]
-        set xl [expr {$xmax + $gap}]
-    }
-    return [list $xmin $xmax]
-}
+# ---- rows mirror-symmetric about a vertical axis ----
 # half height of a row of devices (guard rings included): the widest finger's
 proc row_half {t devs} {
     set h 0.0
@@ -383,16 +352,6 @@ proc trk {net} {
     global ROW TY
     return [list $net [format %.3f [expr {$ROW + $TY($net)}]]]
 }
-# same_span A B: two local nets' tracks in the current row both from the leftmost of their
-# hooks to the rightmost (the two sides of a differential node see the same wire)
-proc same_span {a b} {
-    global TRK TRKR
-    set ka [trk $a]
-    set kb [trk $b]
-    set x1 [expr {min([dict get $TRK $ka], [dict get $TRK $kb])}]
-    set x2 [expr {max([dict get $TRKR $ka], [dict get $TRKR $kb])}]
-    foreach k [list $ka $kb] {dict set TRK $k $x1; dict set TRKR $k $x2}
-}
 # same_length A B: two nets with spines at the right get tracks of one length in the current row
 # (the shorter starts further left)
 proc same_length {a b} {
@@ -488,108 +447,9 @@ proc finish_local {cell out ymin ymax ports} {
 }
 
 # ---- directly wired devices: a block's critical nodes without tracks or spines ----
-# xfet T NAME W L NF X YC G D S FLIP DIRS ?BODY?: a device as gfet draws it (the generator's own
-# outline), whose terminals on a net named in the dict DIRS are not hooked to tracks but left for
-# direct wires: a stripe gets a via1 at its top end (DIRS value up), its bottom end (down) or both
-# (both), and every such terminal is recorded in PINS as {NET KIND X Y NAME} (KIND s for a stripe,
-# at its via's height; g for the gate's jumper, at the jumper's top for up and its bottom for
-# down). The other terminals are hooked at the row's centre line as fet hooks them, the gate a
-# little outwards of the jumper's centre (so that its via2 clears a via1 at the top of the stripe
-# next to it). A stripe next to the ring's metal1 side (the outer one of a one-finger device) on
-# the body's net is strapped to the ring in metal1 instead. Returns the right edge; DEV(NAME)
-# holds {xc stripe-xs jumper-x yc}.
+# PINS: the terminals left for direct wires, each {NET KIND X Y NAME} (KIND s for a stripe, at its
+# via's height; g for a gate, at its ear's end); DEV(NAME) holds {xc stripe-xs gate-x yc}.
 set PINS {}
-proc xfet {t name w l nf x yc g d s flip dirs {body ""}} {
-    global GPAD PINS DEV
-    if {$body eq ""} {set body [expr {$t eq "n" ? "VSS" : "VDD"}]}
-    set dev [expr {$t eq "n" ? "nfet_01v8" : "pfet_01v8"}]
-    lassign [gring $t $l $nf] rx ry
-    set wf [expr {double($w) / $nf}]
-    set p [sky130::sky130_fd_pr__${dev}_defaults]
-    dict set p w $wf
-    dict set p l $l
-    dict set p nf $nf
-    dict set p viagl 100
-    set pt [pitch $l]
-    set hw [expr {$nf * $pt / 2.0 + $rx}]
-    set hh [expr {$wf / 2.0 + $ry}]
-    box values [I $x] [I [expr {$yc - $hh}]] [I $x] [I [expr {$yc - $hh}]]
-    magic::gencell sky130::sky130_fd_pr__${dev} $name {*}$p
-    if {$flip} {
-        select cell $name
-        sideways
-        select clear
-    }
-    set xc [expr {$x + $hw}]
-    set sgn [expr {$flip ? -1 : 1}]
-    set xring [expr {$flip ? $x + 2.0 * $hw : $x}]
-    set kring [expr {$flip ? $nf : 0}]
-    set sxs {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set sx [expr {$xc + ($k - $nf / 2.0) * $pt}]
-        lappend sxs $sx
-        set net [expr {$k % 2 ? $d : $s}]
-        if {$k == $kring && $net eq $body} {
-            R m1 [expr {min($xring, $sx)}] [expr {$yc - 0.15}] [expr {max($xring, $sx)}] [expr {$yc + 0.15}]
-            continue
-        }
-        if {[dict exists $dirs $net]} {
-            set dir [dict get $dirs $net]
-            set dy [expr {max($wf / 2.0 - 0.16, 0.0)}]
-            if {$dir in {up both}} {v1 $sx [expr {$yc + $dy}]; lappend PINS [list $net s $sx [expr {$yc + $dy}] $name]}
-            if {$dir in {down both}} {v1 $sx [expr {$yc - $dy}]; lappend PINS [list $net s $sx [expr {$yc - $dy}] $name]}
-        } else {
-            hook $net $sx $yc
-        }
-    }
-    # gates: metal1 bars over the top and bottom gate contacts, joined by a jumper at one side
-    set e [expr {$nf / 2.0 * $pt + 0.115}]
-    set jx1 [expr {$xc + $sgn * ($e + 0.205)}]
-    set jx2 [expr {$xc + $sgn * ($e + 0.505)}]
-    set gx1 [expr {$xc - $sgn * (($nf / 2.0 - 0.5) * $pt + 0.145)}]
-    set gy [expr {$wf / 2.0 + $GPAD($t)}]
-    set yt2 [expr {$yc + $gy + 0.115}]
-    set yb1 [expr {$yc - $gy - 0.115}]
-    R m1 [expr {min($gx1, $jx2)}] [expr {$yt2 - 0.23}] [expr {max($gx1, $jx2)}] $yt2
-    R m1 [expr {min($gx1, $jx2)}] $yb1 [expr {max($gx1, $jx2)}] [expr {$yb1 + 0.23}]
-    R m1 [expr {min($jx1, $jx2)}] $yb1 [expr {max($jx1, $jx2)}] $yt2
-    set jx [expr {($jx1 + $jx2) / 2.0}]
-    if {[dict exists $dirs $g]} {
-        set dir [dict get $dirs $g]
-        if {$dir in {up both}} {lappend PINS [list $g g $jx $yt2 $name]}
-        if {$dir in {down both}} {lappend PINS [list $g g $jx $yb1 $name]}
-    } else {
-        hook $g [expr {$jx + $sgn * 0.04}] $yc
-    }
-    hook $body $xring $yc
-    set DEV($name) [list $xc $sxs $jx $yc]
-    return [expr {$x + 2.0 * $hw}]
-}
-# xmirror_row T X0 YC GAP LEFT RIGHT DIRS ?INNER?: mirror_row with xfet; INNER is the distance
-# from the axis to the first rings' centre lines (GAP / 2 by default), so that a row's inner
-# stripes can be lined up with those of the row above or below. A device {NAME W L NF G D S 1}
-# has its gate jumper on its outer side (away from the axis) and its ring's metal1 on the inner
-# one; by default the jumper is on the inner side, as mirror_row draws it.
-proc xmirror_row {t x0 yc gap left right dirs {inner ""}} {
-    if {$inner eq ""} {set inner [expr {$gap / 2.0}]}
-    set xmin [expr {$x0 - $inner}]
-    set xr $xmin
-    foreach dev $left {
-        lassign $dev name w l nf g d s out
-        set xmin [expr {$xr - [gfet_width $t $l $nf]}]
-        xfet $t $name $w $l $nf $xmin $yc $g $d $s [expr {$out eq "1"}] $dirs
-        set xr [expr {$xmin - $gap}]
-    }
-    set xmax [expr {$x0 + $inner}]
-    set xl $xmax
-    foreach dev $right {
-        lassign $dev name w l nf g d s out
-        if {$nf % 2} {lassign [list $d $s] s d}
-        set xmax [xfet $t $name $w $l $nf $xl $yc $g $d $s [expr {$out ne "1"}] $dirs]
-        set xl [expr {$xmax + $gap}]
-    }
-    return [list $xmin $xmax]
-}
 # pins NET ?KIND? ?DEVS?: the recorded terminals of NET ({X Y}), of one kind (s, g) and of the
 # named devices only, if given
 proc pins {net {kind ""} {devs ""}} {
@@ -647,14 +507,16 @@ proc bus {net y x1 x2 plist} {
 
 # ---- core devices: light terminals ----
 # cfet T NAME W L X YC G D S FLIP DIRS ?GSIDE? ?BODY?: a one-finger device for a block's critical
-# nodes. Unlike xfet, its stripes carry local interconnect only (the generator's metal1 over a
+# nodes, with the generator's own outline (as gfet). Its stripes carry local interconnect only (the generator's metal1 over a
 # full stripe couples it to the other stripe across the gate), each wire taking an li-to-metal1
 # contact (mcon) where it leaves; and its gate has no bars or jumper: the poly joins the top and
 # bottom gate contacts, and each contact's metal1 has a short ear to the side of the ring that
 # carries no metal1 (inwards unflipped, outwards flipped). Terminals on nets in DIRS are
-# recorded in PINS as for xfet (a gate's at its ear's end, top for up and bottom for down); a
+# recorded in PINS: a stripe gets a via at its top end (DIRS value up), its bottom end (down) or
+# both (both), a gate at its ear's end (top for up, bottom for down); the other terminals are
+# hooked at the row's centre line; a
 # hooked gate takes its hook at the ear's end on GSIDE (top, bottom); a stripe on the body's net
-# next to the ring's metal1 is strapped to it. Returns the right edge; DEV(NAME) as for xfet.
+# next to the ring's metal1 is strapped to it. Returns the right edge and sets DEV(NAME).
 proc mc {x y} {sq mcon $x $y 0.17}
 # chook NET X Y: hook, its via1's and via2's metal2 made one piece where they come close
 proc chook {net x y} {
@@ -747,9 +609,13 @@ proc cfet {t name w l x yc g d s flip dirs {gside top} {body ""} {gc both}} {
     set DEV($name) [list $xc $sxs $xe $yc]
     return [expr {$x + 2.0 * $hw}]
 }
-# cmirror_row T X0 YC GAP LEFT RIGHT DIRS ?INNER?: xmirror_row with cfet; a device
-# {NAME W L NF G D S ?OUT? ?GSIDE? ?GC?} (NF 1) with OUT 1 has its ring's metal1 on its inner side
-# and its gate's ears outwards; GSIDE and GC as for cfet
+# cmirror_row T X0 YC GAP LEFT RIGHT DIRS ?INNER?: cfet devices placed outwards from the axis
+# x = x0, LEFT to its left and RIGHT to its right (drawn flipped, the mirror images of the left
+# ones), GAP between guard rings; INNER is the distance from the axis to the first rings' centre
+# lines (GAP / 2 by default), so that a row's inner stripes can line up with those of the row above
+# or below. A device {NAME W L NF G D S ?OUT? ?GSIDE? ?GC?} (NF 1): D is the stripe nearest the
+# axis; with OUT 1 its ring's metal1 is on its inner side and its gate's ears outwards; GSIDE and
+# GC as for cfet. Returns {xmin xmax}, the outer rings' edges.
 proc cmirror_row {t x0 yc gap left right dirs {inner ""}} {
     if {$inner eq ""} {set inner [expr {$gap / 2.0}]}
     set xmin [expr {$x0 - $inner}]

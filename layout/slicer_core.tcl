@@ -84,16 +84,16 @@ proc srow {t levs left right {k ""}} {
 }
 # ring_half T DEVS: the guard rings' half height (centre line) of a row of devices
 proc ring_half {t devs} {expr {[row_half $t $devs] - 0.15}}
-# xrow T YC TRACKS GAP LEFT RIGHT DIRS ?INNER? ?MP?: a mirrored row of xfet devices centred at
-# YC (cfet devices with MP cmirror_row), its tracks at heights {NET DY ...} about YC; returns the
-# highest track's height above YC
-proc xrow {t yc tracks gap left right dirs {inner ""} {mp xmirror_row}} {
+# xrow T YC TRACKS GAP LEFT RIGHT DIRS ?INNER?: a mirrored row of cfet devices (cmirror_row)
+# centred at YC, its tracks at heights {NET DY ...} about YC; returns the highest track's height
+# above YC
+proc xrow {t yc tracks gap left right dirs {inner ""}} {
     global X0 xmax rows TY SHIELD ROW_TOP
     row $yc
     array unset TY
     array set TY $tracks
     set SHIELD {}
-    lassign [$mp $t $X0 $yc $gap $left $right $dirs $inner] x1 x2
+    lassign [cmirror_row $t $X0 $yc $gap $left $right $dirs $inner] x1 x2
     set xmax [expr {max($xmax, $x2, -$x1)}]
     set hh [row_half $t [concat $left $right]]
     lappend rows [list $t $yc $hh $x1 $x2]
@@ -123,7 +123,7 @@ foreach {n y} [array get TY] {lappend tr $n $y}
 lassign [gring n [lindex $pair 0 2] 1] rxp
 lassign [gring n 0.15 1] rxt
 set int [expr {$gap_n / 2.0 + [gfet_width n [lindex $pair 0 2] 1] - $rxp - $rxt}]
-set top_clk [xrow n $yclk $tr $gap_n $nl $nr {tail up} $int cmirror_row]
+set top_clk [xrow n $yclk $tr $gap_n $nl $nr {tail up} $int]
 dict for {n xs} $clock_spines {lspine $n {*}$xs}
 lspine clkb $X0
 set yclkb [expr {$yclk + $TY(clkb)}]
@@ -165,7 +165,7 @@ set rpair [ring_half n $left]
 set ptr_lo [tcl::mathfunc::min {*}[dict values $pair_tracks] {*}[dict values $pair_shields]]
 set yA [expr {$yclk + max($rclk, $top_clk + 0.2) + 0.3}]
 set ypair [expr {$yA + max(0.3 + $rpair, 0.5 - $ptr_lo)}]
-set top_pair [xrow n $ypair $ptr $gap_n $left $right {tail down di_p up di_n up} "" cmirror_row]
+set top_pair [xrow n $ypair $ptr $gap_n $left $right {tail down di_p up di_n up} ""]
 set xmax_pair [expr {[lindex $rows end 4] - 0.5}]
 # clkb up to the reset row: two spines at mirrored places just beyond the pair row's ends, far
 # from both di_p's and di_n's drains (a spine on the axis would pass the inner half of the pair,
@@ -240,16 +240,15 @@ set ylp [expr {max($yln + $rln + 1.5, $hi + 0.3) + $rlp}]
 lassign [gring p 0.15 1] rx7
 lassign [gring n 0.3 1] rx3
 set in7 [expr {$gap_l / 2.0 + $rx3 - $rx7}]
-xrow p $yrst {VDD 0.0 clkb_r -0.85} $gap_p $rst_l $rst_r {outa up outb up di_p down di_n down} $in7 \
-    cmirror_row
+xrow p $yrst {VDD 0.0 clkb_r -0.85} $gap_p $rst_l $rst_r {outa up outb up di_p down di_n down} $in7
 
 # ================= latch N and latch P =================
 # M3 | M4 on the axis, M5 | M6 over them; each buffer's NMOS and PMOS one over the other.
 # Tracks: the supply on the centre line (the rings), sa_n's over Mcap's drain.
 xrow n $yln {VSS 0.0} $gap_l $ln_l $ln_r \
-    {outa both outb both di_p both di_n both xa up xb up sa_n up sb_n up} "" cmirror_row
+    {outa both outb both di_p both di_n both xa up xb up sa_n up sb_n up}
 xrow p $ylp {VDD 0.0 sa_n 0.75 sb_n 0.75} $gap_l $lp_l $lp_r \
-    {outa down outb down xa down xb down sa_n down sb_n down} "" cmirror_row
+    {outa down outb down xa down xb down sa_n down sb_n down}
 # sa_n's spine up to the SR latch, clear of the latch's own
 foreach {n dv xs} {sa_n Mcap -4.3 sb_n Mcbp 4.3} {
     lassign [lindex [pins $n s $dv] 0] x y
