@@ -103,26 +103,28 @@ proc fet {t name w l nf x yc g d s {flip 0} {body ""}} {
         set sx [expr {$xc + ($k - $nf / 2.0) * $pt}]
         hook [expr {$k % 2 ? $d : $s}] $sx $yc
     }
-    # gates: metal1 bars over the top and bottom gate contacts, joined by a jumper at one side
-    set e [expr {$nf / 2.0 * $pt + 0.115}]
-    set sgn [expr {$flip ? -1 : 1}]
-    set jx1 [expr {$xc + $sgn * ($e + 0.205)}]
-    set jx2 [expr {$xc + $sgn * ($e + 0.505)}]
-    set gx1 [expr {$xc - $sgn * (($nf / 2.0 - 0.5) * $pt + 0.145)}]
-    set gy [expr {$wf / 2.0 + $GPAD($t)}]
-    set yt1 [expr {$yc + $gy - 0.115}]
-    set yt2 [expr {$yc + $gy + 0.115}]
-    set yb1 [expr {$yc - $gy - 0.115}]
-    set yb2 [expr {$yc - $gy + 0.115}]
-    set xa [expr {min($gx1, $jx2)}]
-    set xb [expr {max($gx1, $jx2)}]
-    R m1 $xa $yt1 $xb $yt2
-    R m1 $xa $yb1 $xb $yb2
-    R m1 [expr {min($jx1, $jx2)}] $yb1 [expr {max($jx1, $jx2)}] $yt2
-    hook $g [expr {($jx1 + $jx2) / 2.0}] $yc
+    hook $g [gate_bars $xc $yc $nf $pt [expr {$wf / 2.0 + $GPAD($t)}] $flip] $yc
     hook $body [expr {$flip ? $x + 2.0 * $hw : $x}] $yc
     return [expr {$x + 2.0 * $hw}]
 }
+# gate_bars XC YC NF PT GY FLIP ?JIN? ?PAD?: a generator MOS's gates joined in metal1: bars over
+# its top and bottom gate contacts (GY above and below YC), from PAD inside the far finger's
+# contact to a jumper at the device's side (JIN beyond the outer stripe's contacts; on the left
+# when FLIP). Returns the jumper's centre x.
+proc gate_bars {xc yc nf pt gy flip {jin 0.205} {pad 0.145}} {
+    set e [expr {$nf / 2.0 * $pt + 0.115}]
+    set sgn [expr {$flip ? -1 : 1}]
+    set jx1 [expr {$xc + $sgn * ($e + $jin)}]
+    set jx2 [expr {$xc + $sgn * ($e + 0.505)}]
+    set gx1 [expr {$xc - $sgn * (($nf / 2.0 - 0.5) * $pt + $pad)}]
+    set xa [expr {min($gx1, $jx2)}]
+    set xb [expr {max($gx1, $jx2)}]
+    R m1 $xa [expr {$yc + $gy - 0.115}] $xb [expr {$yc + $gy + 0.115}]
+    R m1 $xa [expr {$yc - $gy - 0.115}] $xb [expr {$yc - $gy + 0.115}]
+    R m1 [expr {min($jx1, $jx2)}] [expr {$yc - $gy - 0.115}] [expr {max($jx1, $jx2)}] [expr {$yc + $gy + 0.115}]
+    return [expr {($jx1 + $jx2) / 2.0}]
+}
+
 # ---- res_high_po: lower-left of its guard ring at (x, yb); returns
 # {x centre, top contact centre, bottom contact centre, right edge, top edge}
 proc res {name w l x yb} {

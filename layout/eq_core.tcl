@@ -81,21 +81,7 @@ proc mos {name w l nf x yc g d s {flip 0}} {
         v1 $sx [expr {$yc + $TY($net)}]
     }
     # gates: metal1 bars over the top and bottom gate contacts, joined by a jumper at one side
-    set e [expr {$nf / 2.0 * $pt + 0.115}]
-    set sgn [expr {$flip ? -1 : 1}]
-    set jx1 [expr {$xc + $sgn * ($e + 0.185)}]
-    set jx2 [expr {$xc + $sgn * ($e + 0.505)}]
-    set gx1 [expr {$xc - $sgn * (($nf / 2.0 - 0.5) * $pt + $PADHW($l))}]
-    set yt1 [expr {$yc + $wf / 2.0 + 0.16}]
-    set yt2 [expr {$yc + $wf / 2.0 + 0.39}]
-    set yb1 [expr {$yc - $wf / 2.0 - 0.39}]
-    set yb2 [expr {$yc - $wf / 2.0 - 0.16}]
-    set xa [expr {min($gx1, $jx2)}]
-    set xb [expr {max($gx1, $jx2)}]
-    R m1 $xa $yt1 $xb $yt2
-    R m1 $xa $yb1 $xb $yb2
-    R m1 [expr {min($jx1, $jx2)}] $yb1 [expr {max($jx1, $jx2)}] $yt2
-    v1 [expr {($jx1 + $jx2) / 2.0}] [expr {$yc + $TY($g)}]
+    v1 [gate_bars $xc $yc $nf $pt [expr {$wf / 2.0 + 0.275}] $flip 0.185 $PADHW($l)] [expr {$yc + $TY($g)}]
     v1 [expr {$flip ? $x + 2.0 * $hw : $x}] [expr {$yc + $TY(ring)}]
     return [expr {$x + 2.0 * $hw}]
 }

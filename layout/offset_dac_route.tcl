@@ -82,18 +82,8 @@ proc dev {t name wf l x yc g stripes {flip 0} {body ""}} {
         hk $n [expr {$xc + ($k - $nf / 2.0) * $pt}] $yd
         incr k
     }
-    set e [expr {$nf / 2.0 * $pt + 0.115}]
     set sgn [expr {$flip ? -1 : 1}]
-    set jx1 [expr {$xc + $sgn * ($e + 0.205)}]
-    set jx2 [expr {$xc + $sgn * ($e + 0.505)}]
-    set gx1 [expr {$xc - $sgn * (($nf / 2.0 - 0.5) * $pt + 0.145)}]
-    set gy [expr {$wf / 2.0 + $GPAD($t)}]
-    set xa [expr {min($gx1, $jx2)}]
-    set xb [expr {max($gx1, $jx2)}]
-    R m1 $xa [expr {$yd + $gy - 0.115}] $xb [expr {$yd + $gy + 0.115}]
-    R m1 $xa [expr {$yd - $gy - 0.115}] $xb [expr {$yd - $gy + 0.115}]
-    R m1 [expr {min($jx1, $jx2)}] [expr {$yd - $gy - 0.115}] [expr {max($jx1, $jx2)}] [expr {$yd + $gy + 0.115}]
-    hk $g [expr {($jx1 + $jx2) / 2.0}] $yd
+    hk $g [gate_bars $xc $yd $nf $pt [expr {$wf / 2.0 + $GPAD($t)}] $flip] $yd
     set ring [expr {$nf * $pt / 2.0 + 0.57}]
     hk $body [expr {$xc - $sgn * $ring}] $yd
     return [expr {$x + 2.0 * $hw}]
