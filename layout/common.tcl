@@ -91,13 +91,7 @@ proc fet {t name w l nf x yc g d s {flip 0} {body ""}} {
     set pt [pitch $l]
     set hw [expr {$nf * $pt / 2.0 + $RING_X($t)}]
     set hh [expr {$wf / 2.0 + $RING_Y($t)}]
-    box values [I $x] [I [expr {$yc - $hh}]] [I $x] [I [expr {$yc - $hh}]]
-    magic::gencell sky130::sky130_fd_pr__${dev} $name {*}$p
-    if {$flip} {
-        select cell $name
-        sideways
-        select clear
-    }
+    gen $dev $name $p $x [expr {$yc - $hh}] $flip
     set xc [expr {$x + $hw}]
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$xc + ($k - $nf / 2.0) * $pt}]
@@ -106,6 +100,17 @@ proc fet {t name w l nf x yc g d s {flip 0} {body ""}} {
     hook $g [gate_bars $xc $yc $nf $pt [expr {$wf / 2.0 + $GPAD($t)}] $flip] $yc
     hook $body [expr {$flip ? $x + 2.0 * $hw : $x}] $yc
     return [expr {$x + 2.0 * $hw}]
+}
+# gen DEV NAME PARAMS X Y FLIP: the kit's generator cell for DEV (nfet_01v8, pfet_01v8) placed at
+# (x, y), mirrored left to right when FLIP
+proc gen {dev name p x y flip} {
+    box values [I $x] [I $y] [I $x] [I $y]
+    magic::gencell sky130::sky130_fd_pr__${dev} $name {*}$p
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
 }
 # gate_bars XC YC NF PT GY FLIP ?JIN? ?PAD?: a generator MOS's gates joined in metal1: bars over
 # its top and bottom gate contacts (GY above and below YC), from PAD inside the far finger's
@@ -548,13 +553,7 @@ proc cfet {t name w l x yc g d s flip dirs {gside top} {body ""} {gc both}} {
     set hw [expr {[pitch $l] / 2.0 + $rx}]
     set hh [expr {$w / 2.0 + $ry}]
     set y0 [expr {$yc - $hh + ($gc eq "top" ? 0.31 : 0.0)}]
-    box values [I $x] [I $y0] [I $x] [I $y0]
-    magic::gencell sky130::sky130_fd_pr__${dev} $name {*}$p
-    if {$flip} {
-        select cell $name
-        sideways
-        select clear
-    }
+    gen $dev $name $p $x $y0 $flip
     set xc [expr {$x + $hw}]
     set sgn [expr {$flip ? -1 : 1}]
     set xring [expr {$flip ? $x + 2.0 * $hw : $x}]

@@ -67,13 +67,7 @@ proc mos {name w l nf x yc g d s {flip 0}} {
     set pt $PITCH($l)
     set hw [expr {$nf * $pt / 2.0 + 0.57}]
     set hh [expr {$wf / 2.0 + 0.785}]
-    box values [I $x] [I [expr {$yc - $hh}]] [I $x] [I [expr {$yc - $hh}]]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$p
-    if {$flip} {
-        select cell $name
-        sideways
-        select clear
-    }
+    gen nfet_01v8 $name $p $x [expr {$yc - $hh}] $flip
     set xc [expr {$x + $hw}]
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$xc + ($k - $nf / 2.0) * $pt}]
