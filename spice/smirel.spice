@@ -17,7 +17,7 @@ Xthr   VDD VSS ibth thr5 thr4 thr3 thr2 thr1 thr0 thp thn eye_dac
 * Estimated wire loads (metal 1-3 at ~0.1 fF/um to substrate and neighbours).
 * Equalizer outputs: the route between the drawn blocks only (each block's own wiring is in its
 * extraction). Floorplan: the two comparators stacked beside eq_core's output edge (eq_core is
-* 91 um tall, the comparators 45 and 47 um), the offset DAC (113 x 79 um) below the three, its
+* 91 um tall, the comparators 41 and 43 um), the offset DAC (113 x 79 um) below the three, its
 * outp/outn pins on its top edge: eq_core's output spines to the comparator's inputs ~20 um, and
 * down to the DAC's pins ~60 um; ~80 um of metal3 each side.
 Cwoutp outp VSS 8f
