@@ -136,7 +136,7 @@ run ended with SIGNOFF OPEN, open only on the row wake:
 | ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.32 | 12.02 | 34.2 | 2.28-2.99 (1.313) | 80.8 | 0.141 | 0.024 | 1.92 | 0.585 | 0.011 |
 
 CI's time on an idle 8-core machine, from a clean clone of commit 93def8f (`.ci/run` under
-`/usr/bin/time`, the shared lock folder beside it, empty HOME, 2026-12-21; after it only documents, plots,
+`/usr/bin/time`, the shared lock folder beside it, empty HOME, 2026-12-21; after it only documents, comments, plots,
 the title of the main job's plots in the Makefile, and the layout scripts' unused or repeated
 procedures, with every GDS the same layer by layer, changed): 21 min 12 s of wall time and
 145.2 CPU-minutes, the user and system time of every process that `.ci/run` started, which does not

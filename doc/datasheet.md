@@ -1059,7 +1059,7 @@ A clean clone of commit 93def8f (`.ci/run` wrapped in `/usr/bin/time -v`, the sh
 beside it, empty HOME, 8 cores, nothing else running, 2026-12-21), the run that this datasheet quotes,
 took **21 min 12 s** of wall time and **145.2 CPU-minutes** (8,590 s user and 120 s system time over
 every process that `.ci/run` started); its runs' own wall times sum to 169.0 minutes over 262 runs.
-After it only documents, plots, the title of the main job's plots in the Makefile, and the layout
+After it only documents, comments, plots, the title of the main job's plots in the Makefile, and the layout
 scripts' unused or repeated procedures (every GDS the same layer by layer) changed. The last CI run
 before the output blocks were drawn (commit 0b4179d) took 24 min 39 s and 180.3 CPU-minutes. Two runs on the way are in
 the design notes: the first with the three blocks drawn took 34 min 28 s and 238.5 CPU-minutes; the
