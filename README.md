@@ -204,6 +204,8 @@ them, records outside CI, and the plots with the runs that drew them.
 - The threshold DAC's thp and thn sit 9-23 mV below the stage's output common mode over the corners
   (`threshold`), because its bias comes through bias_gen's PMOS chain rather than the leg that sets the
   stage's common mode; the threshold's referral to outp - outn stays within 0.7-2.8 %.
+- Offset after calibration off the typical corner (`make calib-corners JOBS=8`, outside CI, the
+  quoted run's code, 20 samples each): worst 1.28 mV at ss_cold and 1.50 mV at ff_hot (limit 3 mV).
 - The drawn comparators sample about 215 ps (data comparator) and 225 ps (monitor) after the clock
   edge's 50 % point at tt, 175 / 185 ps at ff_hot (`monitor`'s aperture deck), and about 300 ps at
   ss_cold, beyond the deck's range: their clock buffer and clkb's wiring switch the tail later than on
@@ -252,7 +254,7 @@ Longer records, outside CI (the datasheet has their results and commands):
     make model-offset JOBS=3   # offset after calibration on the model with the DAC's unit mismatch, 10,000
                                # draws a code at tt, ss_cold and ff_hot (doc/offset_hist_model.png, ~30 min);
                                # model-eye: PRBS15 eye on the model after it
-    make calib-corners         # calib at ss_cold and ff_hot, 20 mismatch samples each (~40 min on 8 cores)
+    make calib-corners         # calib at ss_cold and ff_hot, 20 mismatch samples each (~14 min on 8 cores)
     make model-psrr            # PSRR 10-500 MHz on the model, 20 mismatch samples (doc/psrr_model.png)
     make model-adapt           # adaptive slope on the model: fits at tt, ss_cold and ff_hot, then the controller's
                                # scan over channels of 6-12 dB with 20 offset seeds (build/model/adapt.json, ~2 min)

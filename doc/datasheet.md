@@ -346,7 +346,7 @@ fixed-code mode with the eye monitor present and mon_en low, except the monitor'
 | Peaking span, codes 0-7 | >= 3 dB | 10.32 dB | 11.73 dB | 8.09 dB | extracted | CI (peaking) |
 | Drawn stage alone, peaking at code 7 | >= 6 dB | 11.07 dB | 12.16 dB | 9.75 dB | eq_core extracted | CI, `eq_core.toml` (core_ac) |
 | Eye at the comparator input, best code | >= 100 mV | 557 mV (4) | 658 mV (5) | 456 mV (2) | extracted | CI (eye) |
-| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.37 mV | CALSS | CALFF | extracted | CI (calib) at tt; `make calib-corners` at ss_cold and ff_hot |
+| Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.37 mV | 1.28 mV | 1.50 mV | extracted | CI (calib) at tt; `make calib-corners` at ss_cold and ff_hot |
 | Offset before trim, 20 seeds | printed | 1.31-15.56 mV | | | extracted | CI (calib) |
 | Calibration time (project row: <= 0.5 us) | <= 1 us | 0.465 us | 0.465 us | 0.465 us | extracted | CI (calib at tt, top) |
 | First SAR decision after cal_en | | 0.265 us | | | extracted | CI (calib) |
@@ -382,15 +382,16 @@ fixed-code mode with the eye monitor present and mon_en low, except the monitor'
 The input short's on-resistance reads 871 ohm at tt from an operating point of the same fixture; the
 transient fixture's 922 ohm is an average of its current over 1.9-2.0 us of the receive deck.
 
-Calibration off the typical corner (`make calib-corners JOBS=7`, outside CI, 2026-12-21, the
-circuit of the CI run, eq_core extracted, slope code 4, 20 mismatch samples at each corner; 29 min
-on 7 jobs, 135.3 minutes of summed run time): after trim, worst 1.29 mV at ss_cold (0.004-1.29 mV;
-before trim up to 6.9 mV) and 1.50 mV at ff_hot (0.02-1.50 mV; before trim up to 15.3 mV),
-calibration 0.465 us at both. Before the charge path and the power-down devices the same seeds (other
-dies, since those devices take mismatch draws first) gave 1.09 and 1.38 mV; with the first DAC, 2.52
-mV at ff_hot (its step there was about 5.0 mV) and 1.14 mV of 5 seeds at ss_cold. At ss_cold the
-first decision (0.27 us) comes before slope code 4's start-up has settled to its bands (0.321 us);
-the worst residual, 1.29 mV, is 0.12 mV above half a step there (2.34 mV).
+Calibration off the typical corner (`make calib-corners JOBS=8`, outside CI, 2026-12-21, the code of
+the quoted CI run with the four drawn blocks extracted, slope code 4, 20 mismatch samples at each
+corner; 13 min 30 s on 8 jobs, 83.8 minutes of summed run time): after trim, worst 1.28 mV at ss_cold
+(0.22-1.28 mV; before trim 0.33-11.8 mV) and 1.50 mV at ff_hot (0.02-1.50 mV; before trim 0.19-23.2
+mV), calibration 0.465 us at both. Before the output blocks were drawn the same seeds (other dies,
+since the drawn blocks' devices take their draws in another order) gave 1.29 and 1.50 mV; before the
+charge path and the power-down devices, 1.09 and 1.38 mV; with the first DAC, 2.52 mV at ff_hot (its
+step there was about 5.0 mV) and 1.14 mV of 5 seeds at ss_cold. At ss_cold the first decision (0.27
+us) comes before slope code 4's start-up has settled to its bands (0.343 us); the worst residual,
+1.28 mV, is 0.10 mV above half a step there (2.35 mV).
 
 At the crossings (`signoff/crossings.toml`, every block schematic, the same CI run: ss, 1.71 V, -20 C
 with passives typical or low; ff, 1.71 V, 105 C, passives low; ff, 1.89 V, -20 C, passives high):
