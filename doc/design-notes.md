@@ -987,3 +987,12 @@ CI.
   own row moved onto the merged netlist) took 22 min 25 s and 156.2 CPU-minutes; no other code
   changed between the two. `calib`'s two offset searches had already moved 140 ns earlier (the
   calibration's 0.465 us is a count of cycles), which shortens its transient by 13 %.
+- **Result** (clean clone of commit 93def8f, `.ci/run`, idle 8 cores, 2026-12-21): green in 21 min 12 s,
+  145.2 CPU-minutes; `SIGNOFF PASS` for eq_core, strongarm, eye_slicer and offset_dac; crossings and
+  smirel open only on pending project rows (wake; monitor_load; the monitor's two rows at ss_cold).
+  Figures that moved with the blocks drawn: peaking at code 7 10.69 / 11.69 / 9.42 dB (10.92 / 11.97 /
+  9.61), eye 557 / 658 / 456 mV (571 / 677 / 465), PSRR 41.5 dB (40.2), start-up from the ramp
+  0.143-0.166 us (0.140), first decision 1.63 times it at ss_cold (1.92), the adapted code at ss_cold 4
+  with 0.975 of code 5's eye (5, 1.000), the monitor's load 21.5 fF (7.79), offset after calibration
+  1.37 mV at tt; `make calib-corners`: 1.28 mV at ss_cold and 1.50 mV at ff_hot. None but the
+  monitor's load moved by more than its old margin.
