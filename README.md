@@ -143,7 +143,8 @@ procedures, with every GDS the same layer by layer, changed): 21 min 12 s of wal
 depend on the load. Each signoff run's
 own wall time, summed over the 262 runs: 169.0 minutes. The last run before the output blocks were
 drawn (commit 0b4179d) took 24 min 39 s and 180.3 CPU-minutes on the same machine. The datasheet's
-section "CI and its cost" gives the time of each bench.
+section "CI and its cost" gives the time of each bench. A clean clone of the final code, commit b9a7833,
+ran the same way: green in 20 min 35 s and 143.6 CPU-minutes, with the same verdicts.
 
 The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
 them, records outside CI, and the plots with the runs that drew them.

@@ -1062,7 +1062,9 @@ took **21 min 12 s** of wall time and **145.2 CPU-minutes** (8,590 s user and 12
 every process that `.ci/run` started); its runs' own wall times sum to 169.0 minutes over 262 runs.
 After it only documents, comments, plots, the title of the main job's plots in the Makefile, and the layout
 scripts' unused or repeated procedures (every GDS the same layer by layer) changed. The last CI run
-before the output blocks were drawn (commit 0b4179d) took 24 min 39 s and 180.3 CPU-minutes. Two runs on the way are in
+before the output blocks were drawn (commit 0b4179d) took 24 min 39 s and 180.3 CPU-minutes. A
+clean clone of the final code, commit b9a7833, ran the same way: green in 20 min 35 s and 143.6
+CPU-minutes, with the same verdicts. Two runs on the way are in
 the design notes: the first with the three blocks drawn took 34 min 28 s and 238.5 CPU-minutes; the
 merged DAC's mult, its small capacitances left out and the DAC's own row on the merged netlist
 brought the next to 22 min 25 s and 156.2 CPU-minutes. `calib`'s two offset searches start 140 ns
