@@ -1,6 +1,7 @@
 * Smirel calibration bench: decision offset before and after the SAR's trim, calibration time
 *
-* Rows offset_after_cal, cal_time and offset_before_cal (20 mismatch samples at tt). The whole
+* Rows offset_after_cal, cal_time and offset_before_cal (20 mismatch samples at tt), and the project
+* row offset_after_fast_ramp (10 samples at ss_cold with the supply ramp tramp = 10 ns). The whole
 * circuit, the controller in d_cosim in the fixed-code mode, at the selected slope code, with the
 * eye monitor present and mon_en low. Each offset is found by a
 * binary search of the input difference vd at which the comparator's decisions turn, run by the
@@ -9,6 +10,7 @@
 .include ctrl_cosim.spice
 .include channel.spice
 
+* supply ramp from 0 to vdd; rst_n and cal_en rise at its end
 .param tramp=100n
 * first decision of each search: after trim (11 steps of 4 mV / 2^k: +-8 mV, last 4 uV) and before
 * trim (10 steps of 32 mV / 2^k: +-64 mV, last 62.5 uV); rising clock edges at 5.05 ns + n 10 ns
@@ -64,7 +66,7 @@ Xch txp txn inp inn channel
 Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn
 + mon_en thr5 thr4 thr3 thr2 thr1 thr0 mon pd chg kick smirel
 
-.save v(cmp) v(cal_done) v(VDD) v(vda) v(vdb) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(slope2) v(slope1) v(slope0)
+.save v(cmp) v(cal_done) v(cal_en) v(VDD) v(vda) v(vdb) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(slope2) v(slope1) v(slope0)
 + v(mon_en)
 
 .control
@@ -72,14 +74,15 @@ set num_threads=1
 tran 20p 965n 0 50p
 meas tran vdd_final find v(VDD) at=0.5u
 let half = vdd_final / 2
-* calibration time: cal_en at 100.05 ns to cal_done at vdd/2
+* calibration time: cal_en at vdd/2 (tramp + 50 ps) to cal_done at vdd/2
+meas tran t_en when v(cal_en)=$&half rise=1
 meas tran t_done when v(cal_done)=$&half rise=1
-let cal_time_us = (t_done - 100.05e-9) * 1e6
+let cal_time_us = (t_done - t_en) * 1e6
 echo "cal_time_us = $&cal_time_us"
 * first decision: bit 4's result lands on dac3 (d_cosim's 300 ps, half the bridge's 100 ps edge)
 * three decisions after the first one
 meas tran t_bit4 when v(dac3)=$&half rise=1
-let first_decision_us = (t_bit4 - 350e-12 - 30e-9 - 100.05e-9) * 1e6
+let first_decision_us = (t_bit4 - 350e-12 - 30e-9 - t_en) * 1e6
 echo "first_decision_us = $&first_decision_us"
 meas tran mon_en_max max v(mon_en)
 echo "mon_en_max_v = $&mon_en_max"

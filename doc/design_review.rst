@@ -6,7 +6,7 @@ second review of the plan (S1), the review of the adaptive slope plan (A1-A5), t
 drawn stage, the model and the logic's sign-off (D10-D11), the review of the eye monitor and the
 adaptive slope as landed (D12, D13, S2) and the review of the offset trim and small-block plans
 (T1-T5), the review of the start-up and power-down plan (P1-P5), and the review of the drawn output
-blocks, strongarm, eye_slicer and offset_dac (L1-L7). Each row gives the case that fails without the fix, its severity, the fix or the reason for
+blocks, strongarm, eye_slicer and offset_dac (L1-L7), and the review of the power-up instructions (U1). Each row gives the case that fails without the fix, its severity, the fix or the reason for
 none, and the run that covers it. Runs are ``signoff run signoff/smirel.toml`` rows unless named
 otherwise; a pending key is a row of ``signoff/pending``. A row whose run has not been made says
 so and is open.
@@ -493,4 +493,8 @@ so and is open.
      - None here: the wake-up's cause is bias_gen's reference (``smirel:spec:wake``); the start-up
        from the ramp stays within its 0.2 us.
      - ``startup`` at every corner (rows startup_fast and wake).
-
+   * - U1. Power-up calibration after a fast ramp
+     - 10 ns ramp at ss_cold: 5 of 10 dies beyond 8 mV.
+     - high: offset row fails
+     - No circuit change; the datasheet requires a ramp of 100 ns or more.
+     - ``calib``, row offset_after_fast_ramp (pending).

@@ -71,9 +71,9 @@ The specification's rows judge the fixed-code mode:
 | Calibration time, worst of 20 seeds | <= 1 us | 0.465 | - | - | calib | 4 drawn extracted, controller in d_cosim |
 | Offset before trim (printed) | - | 1.31-15.56 mV | - | - | calib | 4 drawn extracted |
 | DAC range, input-referred, least side and code | >= 30 mV | 37.3 | 35.3 | 38.7 | dac | 4 drawn extracted |
-| PSRR 10-500 MHz, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 41.5 | - | - | psrr | 4 drawn extracted |
+| PSRR 10-500 MHz, slope code 7, DAC 0/16/31, worst of 20 seeds | >= 30 dB | 41.5 | - | - | psrr | 4 drawn extracted |
 | CMFB phase margin | >= 55 deg | 81.8 | 79.9 | 84.2 | cmfb | 4 drawn extracted |
-| Bias start-up after the supply ramp | <= 1 us | 0.143 | 0.166 | 0.146 | startup | 4 drawn extracted |
+| Bias start-up after a 200 ns supply ramp | <= 1 us | 0.143 | 0.166 | 0.146 | startup | 4 drawn extracted |
 | Supply power, monitor in reset | <= 7 mW | 4.56 | - | - | power | 4 drawn extracted |
 | Whole circuit, bit errors over 127 decisions (tt row) | 0 | 0 (code 4) | - | - | top | 4 drawn extracted, controller in d_cosim |
 | Whole circuit, bit errors over 127 decisions (every corner) | 0 | 0 (code 4) | 0 (code 5) | 0 (code 2) | top | 4 drawn extracted, controller in d_cosim |
@@ -89,6 +89,11 @@ The specification's rows judge the fixed-code mode:
 | Controller's setup / hold slack, slow Liberty (ss 100 C 1.60 V), 5 % derate | >= 0 ns | 0.754 / 0.712 | - | - | flow | routed, extracted RC |
 | Controller's setup / hold slack, fast Liberty (ff -40 C 1.95 V), 5 % derate | >= 0 ns | 3.820 / 0.094 | - | - | flow | routed, extracted RC |
 
+The PSRR row is judged at slope code 7, where the psrr bench ties the code. At the lower slope codes
+the DAC's unit current is larger and a full-scale DAC code lands more of the supply's ripple on one
+output: at slope code 0 at ss_cold, DAC codes 0 and 31 fail the specification's 30 dB (26.8 dB; the
+datasheet's "Figures" names the run).
+
 The project's own rows (not in the specification; the monitor's and the adaptation's limits are the
 architecture's targets):
 
@@ -97,11 +102,12 @@ architecture's targets):
 | Half-step unit against half a code step | <= 0.05 step | 0.010 | 0.018 | 0.007 | dac | 4 drawn extracted |
 | Offset DAC's step over the slope codes, least and largest (largest over least) | 2.07-3.1 mV (<= 1.5) | 2.48-2.81 (1.132) | 2.35-2.86 (1.215) | 2.58-2.93 (1.137) | dac | 4 drawn extracted |
 | Offset DAC's step from code 15 to 16 over the mean step, 20 samples, slope code 4: sigma, and every sample | <= 0.08; 0.8-1.2 | 0.060; 0.865-1.093 | - | - | dac_carry | 4 drawn extracted |
-| Bias start-up from the supply ramp at slope code 7, charge window from the RTL's constants | <= 0.2 us | 0.143 | 0.166 | 0.146 | startup | 4 drawn extracted |
-| SAR's first decision (0.27 us after cal_en) over the bias start-up | >= 1.3 | 1.89 | 1.63 | 1.85 | startup | 4 drawn extracted |
+| Bias start-up from a 200 ns supply ramp at slope code 7, charge window from the RTL's constants | <= 0.2 us | 0.143 | 0.166 | 0.146 | startup | 4 drawn extracted |
+| SAR's first decision (0.27 us after cal_en) over the bias start-up, 200 ns ramp | >= 1.3 | 1.89 | 1.63 | 1.85 | startup | 4 drawn extracted |
 | Calibration time, worst of 20 seeds | <= 0.5 us | 0.465 | - | - | calib | 4 drawn extracted, controller in d_cosim |
+| Offset after calibration after a 10 ns supply ramp released at its end, code 4, 10 seeds (pending) | <= 3 mV | - | **5 of 10 beyond 8** | - | calib, `tramp` = 10 ns | 4 drawn extracted, controller in d_cosim |
 | Wake-up from a long power-down (operating point with pd high), slope code 7 (pending) | <= 0.2 us | **0.573** | **0.681** | **0.359** | startup | 4 drawn extracted |
-| Start-up at slope code 4 / 0 (printed) | - | 0.243 / 0.358 | 0.343 / 0.460 | 0.185 / 0.283 | startup | 4 drawn extracted |
+| Start-up at slope code 4 / 0, 200 ns ramp (printed) | - | 0.243 / 0.358 | 0.343 / 0.460 | 0.185 / 0.283 | startup | 4 drawn extracted |
 | Supply current with pd high, clock stopped, reference off (tt; printed at the other corners) | <= 2 uA | 0.020 | 0.012 | 1.94 | pd | 4 drawn extracted |
 | vcmfb with pd high | <= 50 mV | 0.002 | 0.001 | 0.61 | pd | 4 drawn extracted |
 | Model's smallest peaking step between codes | >= 0.15 dB | 0.541 | 0.342 | 0.939 | model | model |
@@ -127,7 +133,7 @@ At the crossings (`signoff/crossings.toml`, the project's own rows at the specif
 every block schematic, with the same estimated wire loads between blocks as `smirel.toml`) the same
 run ended with SIGNOFF OPEN, open only on the row wake:
 
-| Corner | Peaking, code 7 | Span | DAC range | DAC step, least-largest (ratio) | CMFB PM | Start-up | Half-step | First decision over start-up | Wake-up (pending) | pd current |
+| Corner | Peaking, code 7 | Span | DAC range | DAC step, least-largest (ratio) | CMFB PM | Start-up, 200 ns ramp | Half-step | First decision over start-up | Wake-up (pending) | pd current |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 11.06 dB | 10.19 dB | 37.7 mV | 2.52-2.82 mV (1.120) | 82.8 deg | 0.140 us | 0.010 | 1.92 | 0.455 us | 0.016 uA |
 | ss_cold_rtyp (ss, 1.71 V, -20 C, passives typical) | 11.44 | 10.65 | 34.4 | 2.29-2.62 (1.141) | 82.3 | 0.140 | 0.017 | 1.92 | 0.549 | 0.009 |
@@ -162,7 +168,8 @@ them, records outside CI, and the plots with the runs that drew them.
   cycle before the edge that reads it): 4 cycles a bit. After power-up and after power-down it waits
   for the offset DAC's charge window (14 cycles), then 12 cycles before bit 4: its first decision
   comes 27 cycles after a cal_en raised with the reset's release, at least 1.3 times the start-up
-  target of 0.2 us; a calibration takes 34-35 cycles from cal_en outside the window.
+  target of 0.2 us that the startup bench holds after a 200 ns supply ramp; a calibration takes
+  34-35 cycles from cal_en outside the window.
 - The start-up charge path (architecture, section 11) is a shadow of the offset DAC's gate chain at
   the chain's own densities, joined to it while kick is high, rather than bypassed filters with
   boosted currents: opening the joins then moves no current, so the chain's nodes are settled when
@@ -238,6 +245,12 @@ Python 3 with pip, and **`signoff`**, the project's sign-off command
 (`signoff help`). `signoff run` prints a last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which lists every row not met and every
 part not built yet, with its reason.
+
+Power-up: ramp VDD from 0 in **at least 100 ns** with 50 uA flowing into iref, hold rst_n low
+through the ramp, and release it, with cal_en, at its end. Power-up calibration meets the offset row
+under this condition, as `calib` (tt, in CI) and `make calib-corners` (ss_cold and ff_hot) run it. A
+10 ns ramp released at its end fails at ss_cold (5 of 10 dies beyond +-3 mV; project row
+offset_after_fast_ramp, pending). The datasheet's "Start-up and power-down" gives the sequence.
 
 While designing, run one bench at one corner:
 

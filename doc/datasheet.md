@@ -82,8 +82,9 @@ cal_done low, dac kept); raise cal_en again.
   monitor in reset. The monitor adds 0.13 mW at tt while it probes (`threshold`).
 - **Clock.** 100 MHz from your clock source; the benches drive it through 50 ohm with 100 ps edges.
   The comparator decides on a rising edge; its SR latch holds the decision about 1 ns later.
-- **Reference current.** 50 uA into `iref`. The bias starts up from it 0.140 us after the end of the
-  supply ramp at slope code 7 (see "Start-up and power-down"); keep it flowing through the ramp.
+- **Reference current.** 50 uA into `iref`. The bias starts up from it within 0.2 us of the end of a
+  200 ns supply ramp at slope code 7 (figures in "Start-up and power-down"); keep it flowing through
+  the ramp.
   Switch it off while pd is high: the benches' source (a behavioural source, 50 uA x (1 - pd/VDD)
   clipped to 0-50 uA, with 1 MOhm in parallel) follows pd. With pd high and the source off, iref
   rests at 14 mV at tt (the bench's 1 MOhm into bias_gen's clamped reference); a source that stayed
@@ -196,9 +197,11 @@ The charge window: after rst_n's release, and after pd's fall, chg and kick stay
 KICK_CYCLES = 11 clock edges and chg for CHARGE_CYCLES = 14, counted from the release or from pd's
 fall passed through two synchronising flops (16 edges after pd's fall). A rise of cal_en or
 adapt_en during pd or the window starts when the window ends, on the edge after chg falls. So you
-may raise `cal_en` together with rst_n at the end of the supply ramp (the `calib` and `top` benches
-do): the first decision comes max(CHARGE_CYCLES, 2) + 1 + SETTLE_CYCLES = 27 cycles (0.27 us) after
-the release, at least 1.3 times the start-up target of 0.2 us, and cal_done 20 cycles later
+may raise `cal_en` together with rst_n at the end of a supply ramp of at least 100 ns (the `calib`
+and `top` benches do; "Start-up and power-down" gives this condition): the first decision comes
+max(CHARGE_CYCLES, 2) + 1 + SETTLE_CYCLES = 27 cycles (0.27 us) after the release, at least 1.3
+times the start-up target of 0.2 us that the `startup` bench holds after a 200 ns ramp, and
+cal_done 20 cycles later
 (0.47 us). KICK_CYCLES and CHARGE_CYCLES were set with the start-up bench (see "Start-up and
 power-down"); `make rtl` writes them and the first decision's count for the analog
 benches as ngspice parameters (`build/rtl/ctrl_timing.spice`, from `tools/ctrl_timing.py`). The
@@ -274,8 +277,20 @@ the reset.
 
 ### Start-up and power-down
 
-**Power-up.** Ramp VDD with the reference current flowing, hold rst_n low through the ramp and
-release it at its end (the benches raise cal_en with the release). While rst_n is low, and for the
+**Power-up.** Ramp VDD from 0 to its value in **at least 100 ns**, with the reference current
+flowing; hold rst_n low through the ramp and release it at its end, with cal_en if you calibrate at
+power-up. Power-up calibration meets the specification's offset row (at most 3 mV) under this
+condition: `calib` (in CI at tt) and `make calib-corners` (ss_cold and ff_hot) ramp VDD in 100 ns
+and release rst_n and cal_en at its end (worst 1.37, 1.28 and 1.50 mV of 20 seeds, "Figures"), and
+`top` does the same at every corner before it receives without a bit error. **A 10 ns ramp released at its end
+fails at ss_cold**: `calib` at ss_cold, slope code 4, with `tramp` = 10 ns (the project row
+offset_after_fast_ramp, 10 seeds, in `signoff/pending`) leaves 5 of the 10 dies trimmed to DAC 7, 24
+or 28, beyond the after-trim search's +-8 mV, and the other five at 0.22-0.74 mV. After so fast a
+ramp the offset DAC's feed gate vpf is still near VDD when the charge window's kick ends, so the
+kick copy leaves the cascode gate vcas low; the search decides the upper bits on a starved DAC
+(seed 3: vcas 0.08 V at kick's fall, 0.49 V at the first decision, against 0.87 and 1.00 V after
+a 100 ns ramp; scratch runs of that sample's `calib` deck with vpf and vcas saved, outside CI).
+While rst_n is low, and for the
 charge window after its release, the controller holds kick (KICK_CYCLES = 11 clock edges) and chg
 (CHARGE_CYCLES = 14) high. While kick is high, offset_dac joins a shadow of its gate chain to the
 chain's nodes: exact copies of its diodes and their feeds at the same current densities, which add
@@ -285,7 +300,7 @@ switch of the charge path is open: the filters keep their corners, and only the 
 reference keeps running (36 uW, in the power figure). A calibration asked for during the window
 starts when it ends; its first decision comes 27 clock edges after the release (0.27 us at 100 MHz).
 
-| Start-up at slope code 7, from the end of the supply ramp (`startup`, the CI run, the four drawn blocks extracted) | tt | ss_cold | ff_hot |
+| Start-up at slope code 7, from the end of a 200 ns supply ramp (`startup`, the CI run, the four drawn blocks extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Bias start-up: every watched signal in its band (target <= 0.2 us; limit 1 us) | 0.143 us | 0.166 us | 0.146 us |
 | First decision over the start-up (>= 1.3) | 1.89 | 1.63 | 1.85 |
@@ -296,6 +311,10 @@ is the last signal in its band, once the shadow's branches stop at chg's fall; t
 before it. With the drawn blocks extracted it is 0.143-0.166 us, longer than the window at every
 corner; the drawn DAC's gate lines carry wiring that the charge path's copies, sized on the
 schematic, do not. Which signal comes last in this run was not read.
+A faster ramp settles later at ss_cold: from a 10 ns ramp at code 7 (`signoff sim
+signoff/smirel.toml startup --corner C --at trise=10n`, outside CI, the four blocks extracted) the
+start-up reads 0.132 us at tt, 0.398 us at ss_cold and 0.056 us at ff_hot, so at ss_cold the bias
+is still moving at the first decision (0.27 us), as the 10 ns ramp's calibration above shows.
 At slope codes 0-6 the offset DAC's tracking generator and slope_dac's string (a ~60 ns pole at code
 0) are slower (`signoff/pending`, target:startup_slope_codes); the calibration's first decision
 still comes after code 4's start-up at tt (0.27 against 0.237 us).
@@ -348,16 +367,17 @@ fixed-code mode with the eye monitor present and mon_en low, except the monitor'
 | Eye at the comparator input, best code | >= 100 mV | 557 mV (4) | 658 mV (5) | 456 mV (2) | extracted | CI (eye) |
 | Offset after calibration, worst of 20 seeds, code 4 | <= 3 mV | 1.37 mV | 1.28 mV | 1.50 mV | extracted | CI (calib) at tt; `make calib-corners` at ss_cold and ff_hot |
 | Offset before trim, 20 seeds | printed | 1.31-15.56 mV | | | extracted | CI (calib) |
+| Offset after calibration after a 10 ns supply ramp, 10 seeds, code 4 (project row, pending) | <= 3 mV | | **5 of 10 beyond 8 mV** | | extracted | CI (calib, `tramp` = 10 ns) |
 | Calibration time (project row: <= 0.5 us) | <= 1 us | 0.465 us | 0.465 us | 0.465 us | extracted | CI (calib at tt, top) |
 | First SAR decision after cal_en | | 0.265 us | | | extracted | CI (calib) |
-| First decision over the bias start-up (project row) | >= 1.3 | 1.89 | 1.63 | 1.85 | extracted | CI (startup) |
+| First decision over the bias start-up, 200 ns supply ramp (project row) | >= 1.3 | 1.89 | 1.63 | 1.85 | extracted | CI (startup) |
 | DAC range, input-referred, least side and code | >= 30 mV | 37.3 mV | 35.3 mV | 38.7 mV | extracted | CI (dac) |
 | DAC step over the slope codes, least-largest (project rows: 2.07-3.1 mV, ratio <= 1.5) | | 2.48-2.81 mV (1.132) | 2.35-2.86 mV (1.215) | 2.58-2.93 mV (1.137) | extracted | CI (dac) |
 | DAC step from code 15 to 16 over the mean step, 20 seeds, code 4: sigma; every seed (project rows) | <= 0.08; 0.8-1.2 | 0.060; 0.865-1.093 | | | extracted | CI (dac_carry) |
 | Half-step unit, off half a code step, worst code | <= 0.05 step | 0.010 | 0.018 | 0.007 | extracted | CI (dac) |
-| PSRR 10-500 MHz, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 41.5 dB | | | extracted | CI (psrr) |
+| PSRR 10-500 MHz, slope code 7, worst of 20 seeds, DAC 0/16/31 | >= 30 dB | 41.5 dB | | | extracted | CI (psrr) |
 | CMFB phase margin | >= 55 deg | 81.8 deg | 79.9 deg | 84.2 deg | extracted | CI (cmfb) |
-| Bias start-up after the supply ramp, slope code 7 (project row: <= 0.2 us) | <= 1 us | 0.143 us | 0.166 us | 0.146 us | extracted | CI (startup) |
+| Bias start-up after a 200 ns supply ramp, slope code 7 (project row: <= 0.2 us) | <= 1 us | 0.143 us | 0.166 us | 0.146 us | extracted | CI (startup) |
 | Wake-up from a long power-down, slope code 7 (project row, pending) | <= 0.2 us | 0.573 us | 0.681 us | 0.359 us | extracted | CI (startup) |
 | Supply current with pd high, clock stopped (project row at tt) | <= 2 uA | 0.020 uA | 0.012 uA | 1.94 uA | extracted | CI (pd) |
 | Supply power, clock and data running | <= 7 mW | 4.56 mW | | | extracted | CI (power) |
@@ -378,6 +398,13 @@ fixed-code mode with the eye monitor present and mon_en low, except the monitor'
 | Monitor's added power / load a side (project rows; the load pending) | <= 0.3 mW / <= 10 fF | 0.151 mW / 21.50 fF | - / 21.41 fF | - / 21.57 fF | extracted | CI (threshold) |
 | Monitor inside / on the rails, counts of 30 (project rows; ss_cold pending) | 0 / >= 1 | 0 / 5 | not measured | 0 / 7 | extracted | CI (monitor) |
 | Adapted code, its eye over the best code's (project row) | >= 0.95 | 4, 1.000 | 4, 0.975 (best 5) | 2, 1.000 | model figure, transistor inputs | CI (adapt) |
+
+The PSRR row holds at slope code 7, where the `psrr` bench ties the slope code. At the lower slope
+codes the DAC's unit current is larger, and a full-scale DAC code puts more of the supply's ripple on
+one output: at slope code 0 at ss_cold, DAC codes 0 and 31 fail the specification's 30 dB (26.8 dB,
+worst of 10 seeds), while the middle code 16 gives 45.8 dB at worst (copies of the `psrr` decks that
+`signoff sim signoff/smirel.toml psrr --corner ss_cold --samples 10` wrote, the slope code tied low,
+run in ngspice with signoff's start-up file, outside CI, the four blocks extracted).
 
 The input short's on-resistance reads 871 ohm at tt from an operating point of the same fixture; the
 transient fixture's 922 ohm is an average of its current over 1.9-2.0 us of the receive deck.
@@ -926,8 +953,9 @@ at tt: the differential output at DAC codes 0, 15, 16 and 31 (cal_short low); ca
 The project rows take its sigma over the samples (dac_carry_sigma, at most 0.08) and every sample
 (dac_carry, 0.8-1.2).
 
-**Calibration (`calib`).** The whole circuit with the SAR logic in d_cosim: VDD ramps in 100 ns,
-rst_n and cal_en rise at the ramp's end, and cal_time_us runs from cal_en to cal_done. Then each
+**Calibration (`calib`).** The whole circuit with the SAR logic in d_cosim: VDD ramps in 100 ns
+(`tramp`; 10 ns in the project row offset_after_fast_ramp, at ss_cold), rst_n and cal_en rise at the
+ramp's end, and cal_time_us runs from cal_en to cal_done. Then each
 offset is found by a binary search of the transmitter's differential input vd, which the bench runs
 between comparator decisions: 2 to 4 ns after each rising clock edge a bench integrator moves vd one
 step, down after a 1 (outp above outn) and up after a 0, step k being 2^-k of the first. After trim:

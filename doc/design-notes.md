@@ -996,3 +996,31 @@ CI.
   with 0.975 of code 5's eye (5, 1.000), the monitor's load 21.5 fF (7.79), offset after calibration
   1.37 mV at tt; `make calib-corners`: 1.28 mV at ss_cold and 1.50 mV at ff_hot. None but the
   monitor's load moved by more than its old margin.
+
+## Power-up calibration after a fast supply ramp
+- **Symptom.** `calib` at ss_cold, slope code 4, with VDD ramped in 10 ns and rst_n and cal_en
+  released at its end (`signoff sim signoff/smirel.toml calib --corner ss_cold --at tramp=10n
+  --samples 10`, the four blocks extracted): cal_done 0.465 us after cal_en as usual, but 5 of the 10
+  dies trimmed to DAC 7, 24 or 28 and sat at the after-trim search's +-8 mV bound; the other five
+  trimmed to 14-15 and read 0.22-0.74 mV. The same corner with the 100 ns ramp (`make
+  calib-corners`, 20 seeds) gave 1.28 mV at worst. Every other bench ramps in 100 ns (calib, top) or
+  200 ns (startup), so none had shown it.
+- **Cause** (seed 3, scratch copies of that sample's deck with offset_dac's vpf and vcas saved, 10 ns
+  against 100 ns ramps): 0.1 us after the release vpf reads 1.19 V against 0.44 V (0.435 V settled).
+  While vpf is near VDD the kick copy that charges vcas (its PMOS gate vpfk is joined to vpf) carries
+  almost nothing, so vcas reads 0.08 V when kick falls against 0.87 V, 0.49 V at the first decision
+  and 0.60 V at bit 3 against 1.00 and 1.02 V, and about 1.0 V only 0.55 us after the release. The
+  unit sources' cascodes starve the DAC while bits 4 to 2 are decided. The `startup` bench with a
+  10 ns ramp (`--at trise=10n`) agrees: code 7 settles 0.398 us after the ramp at ss_cold, after
+  the first decision (0.132 us at tt, 0.056 us at ff_hot).
+- **Fix.** No circuit change: the datasheet's power-up instructions and the README name the
+  condition under which power-up calibration meets the offset row, a supply ramp of at least 100 ns
+  as calib and calib-corners run it, and say that a 10 ns ramp fails at ss_cold. The case stays as
+  the project row offset_after_fast_ramp in `signoff/pending`. A longer reset after a fast
+  ramp, or a charge path that does not rely on vpf, may cover it; neither was run. `calib` now measures cal_time and the first decision from cal_en's rise, not
+  from a fixed 100.05 ns, so that its figures hold at any ramp.
+- **Two more statements held only under the benches' own conditions.** The PSRR row (41.5 dB) is
+  at slope code 7, where the `psrr` bench ties the code; at code 0 at ss_cold DAC codes 0 and 31 give
+  26.8 dB at worst of 10 seeds (16: 45.8 dB), against 30 dB (scratch copies of `psrr`'s decks with
+  the slope code tied low). The start-up figures and the first decision's margin are from the
+  `startup` bench's 200 ns ramp. The documents now name the slope code and the ramp.
