@@ -43,21 +43,23 @@ codes, and the controller keeps the widest.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run`, 2026-12-21, 8 cores). Four blocks
-are drawn and simulated from their extractions: eq_core, and the blocks on its outputs, strongarm,
-eye_slicer and offset_dac ("4 drawn extracted" in the Netlist column); the other five are schematic
-transistors. The Netlist column names what each row simulated. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
--20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 105 C, low), and rows with samples run
-20 fixed-seed mismatch samples at tt. The run ended with `SIGNOFF PASS` for `eq_core`, `strongarm`,
+Every figure below comes from one clean-clone CI run (`.ci/run`, 2026-12-22, 8 cores, commit
+d88865d); every figure that these documents quoted from the run of 2026-12-21 (commit 93def8f) read
+the same. Four blocks are drawn and simulated from their extractions: eq_core, and the blocks on its
+outputs, strongarm, eye_slicer and offset_dac ("4 drawn extracted" in the Netlist column); the other
+five are schematic transistors. The Netlist column names what each row simulated. Corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V,
+105 C, low), and rows with samples run 20 fixed-seed mismatch samples at tt (the fast-ramp
+calibration row 10 at ss_cold). The run ended with `SIGNOFF PASS` for `eq_core`, `strongarm`,
 `eye_slicer` and `offset_dac`, `SIGNOFF OPEN crossings`, open only on the project's row wake, and
 `SIGNOFF OPEN smirel`, open only on project rows that `signoff/pending` lists: the wake-up from a
 long power-down (0.36-0.68 us against its 0.2 us target), the load that the drawn eye monitor adds
-on outp and outn (21.6 fF against 10 fF), and the monitor's two disagreement rows at ss_cold, which
-the monitor bench cannot measure there because the drawn comparators sample about 300 ps after the
-clock edge; the project's 312 tests passed. No row of the specification is pending;
-`signoff/pending` also lists one target of the project's own that no row judges: the start-up at
-slope codes 0-6.
-The datasheet's section "The CI run" tells you how the run was made and what else it printed.
+on outp and outn (21.6 fF against 10 fF), the monitor's two disagreement rows at ss_cold, which the
+monitor bench cannot measure there because the drawn comparators sample about 300 ps after the clock
+edge, and power-up calibration after a 10 ns supply ramp at ss_cold (5 of 10 dies beyond 8 mV); the
+project's 312 tests passed. No row of the specification is pending; `signoff/pending` also lists one
+target of the project's own that no row judges: the start-up at slope codes 0-6. The datasheet's
+section "The CI run" tells you how the run was made and what else it printed.
 
 The specification's rows judge the fixed-code mode:
 
@@ -141,16 +143,15 @@ run ended with SIGNOFF OPEN, open only on the row wake:
 | ss_rc_low (ss, 1.71 V, -20 C, passives low) | 10.40 | 9.29 | 32.8 | 2.19-2.34 (1.071) | 83.5 | 0.140 | 0.015 | 1.92 | 0.420 | 0.009 |
 | ff_rc_high (ff, 1.89 V, -20 C, passives high) | 12.32 | 12.02 | 34.2 | 2.28-2.99 (1.313) | 80.8 | 0.141 | 0.024 | 1.92 | 0.585 | 0.011 |
 
-CI's time on an idle 8-core machine, from a clean clone of commit 93def8f (`.ci/run` under
-`/usr/bin/time`, the shared lock folder beside it, empty HOME, 2026-12-21; after it only documents, comments, plots,
-the title of the main job's plots in the Makefile, and the layout scripts' unused or repeated
-procedures, with every GDS the same layer by layer, changed): 21 min 12 s of wall time and
-145.2 CPU-minutes, the user and system time of every process that `.ci/run` started, which does not
-depend on the load. Each signoff run's
-own wall time, summed over the 262 runs: 169.0 minutes. The last run before the output blocks were
-drawn (commit 0b4179d) took 24 min 39 s and 180.3 CPU-minutes on the same machine. The datasheet's
-section "CI and its cost" gives the time of each bench. A clean clone of the final code, commit b9a7833,
-ran the same way: green in 20 min 35 s and 143.6 CPU-minutes, with the same verdicts.
+CI's time on an idle 8-core machine, from a clean clone of commit d88865d (`.ci/run` under
+`/usr/bin/time -v`, the shared lock folder beside it, empty HOME, 2026-12-22; after it only
+documents and one pending row's wording changed): 21 min 22 s of wall time and 158.0 CPU-minutes, the user and system time of
+every process that `.ci/run` started, which does not depend on the load. The simulation runs' own
+wall times (each run folder's log against its deck or command), summed over 187 runs: 177.1
+minutes, of which the fast-ramp calibration row's 10 runs took 20.6. The run of commit 93def8f
+(2026-12-21), before that row, took 21 min 12 s and 145.2 CPU-minutes; the last run before the
+output blocks were drawn (commit 0b4179d) 24 min 39 s and 180.3 CPU-minutes, on the same machine.
+The datasheet's section "CI and its cost" gives the time of each bench.
 
 The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
 them, records outside CI, and the plots with the runs that drew them.

@@ -195,15 +195,14 @@ Timing, with clk at 100 MHz:
 
 The charge window: after rst_n's release, and after pd's fall, chg and kick stay high, kick for
 KICK_CYCLES = 11 clock edges and chg for CHARGE_CYCLES = 14, counted from the release or from pd's
-fall passed through two synchronising flops (16 edges after pd's fall). A rise of cal_en or
-adapt_en during pd or the window starts when the window ends, on the edge after chg falls. So you
-may raise `cal_en` together with rst_n at the end of a supply ramp of at least 100 ns (the `calib`
-and `top` benches do; "Start-up and power-down" gives this condition): the first decision comes
+fall passed through two synchronising flops (16 edges after pd's fall). A rise of cal_en or adapt_en
+during pd or the window starts when the window ends, on the edge after chg falls. So you may raise
+`cal_en` together with rst_n at the end of a supply ramp of at least 100 ns (the `calib` and `top`
+benches do; "Start-up and power-down" gives this condition): the first decision comes
 max(CHARGE_CYCLES, 2) + 1 + SETTLE_CYCLES = 27 cycles (0.27 us) after the release, at least 1.3
-times the start-up target of 0.2 us that the `startup` bench holds after a 200 ns ramp, and
-cal_done 20 cycles later
-(0.47 us). KICK_CYCLES and CHARGE_CYCLES were set with the start-up bench (see "Start-up and
-power-down"); `make rtl` writes them and the first decision's count for the analog
+times the start-up target of 0.2 us that the `startup` bench holds after a 200 ns ramp, and cal_done
+20 cycles later (0.47 us). KICK_CYCLES and CHARGE_CYCLES were set with the start-up bench (see
+"Start-up and power-down"); `make rtl` writes them and the first decision's count for the analog
 benches as ngspice parameters (`build/rtl/ctrl_timing.spice`, from `tools/ctrl_timing.py`). The
 residual offset after calibration is about half a DAC step at worst (see "Offset DAC" below for the
 step and the runs at each corner).
@@ -280,25 +279,23 @@ the reset.
 **Power-up.** Ramp VDD from 0 to its value in **at least 100 ns**, with the reference current
 flowing; hold rst_n low through the ramp and release it at its end, with cal_en if you calibrate at
 power-up. Power-up calibration meets the specification's offset row (at most 3 mV) under this
-condition: `calib` (in CI at tt) and `make calib-corners` (ss_cold and ff_hot) ramp VDD in 100 ns
-and release rst_n and cal_en at its end (worst 1.37, 1.28 and 1.50 mV of 20 seeds, "Figures"), and
-`top` does the same at every corner before it receives without a bit error. **A 10 ns ramp released at its end
-fails at ss_cold**: `calib` at ss_cold, slope code 4, with `tramp` = 10 ns (the project row
-offset_after_fast_ramp, 10 seeds, in `signoff/pending`) leaves 5 of the 10 dies trimmed to DAC 7, 24
-or 28, beyond the after-trim search's +-8 mV, and the other five at 0.22-0.74 mV. After so fast a
-ramp the offset DAC's feed gate vpf is still near VDD when the charge window's kick ends, so the
-kick copy leaves the cascode gate vcas low; the search decides the upper bits on a starved DAC
-(seed 3: vcas 0.08 V at kick's fall, 0.49 V at the first decision, against 0.87 and 1.00 V after
-a 100 ns ramp; scratch runs of that sample's `calib` deck with vpf and vcas saved, outside CI).
-While rst_n is low, and for the
-charge window after its release, the controller holds kick (KICK_CYCLES = 11 clock edges) and chg
-(CHARGE_CYCLES = 14) high. While kick is high, offset_dac joins a shadow of its gate chain to the
-chain's nodes: exact copies of its diodes and their feeds at the same current densities, which add
-20 uA into vpf, 25 uA into vbu (with vbg) and about 40 uA into vcas without moving their settled
-voltages; while chg is high, the unit gates' filter resistor Rbg is bypassed. In operation every
-switch of the charge path is open: the filters keep their corners, and only the shadow's 20 uA
-reference keeps running (36 uW, in the power figure). A calibration asked for during the window
-starts when it ends; its first decision comes 27 clock edges after the release (0.27 us at 100 MHz).
+condition: `calib` (in CI at tt) and `make calib-corners` (ss_cold and ff_hot) ramp VDD in 100 ns and
+release rst_n and cal_en at its end (worst 1.37, 1.28 and 1.50 mV of 20 seeds, "Figures"), and `top`
+does the same at every corner before it receives without a bit error. **A 10 ns ramp released at its
+end fails at ss_cold**: `calib` there at slope code 4 with `tramp` = 10 ns (the project row
+offset_after_fast_ramp, 10 seeds, in `signoff/pending`) leaves 5 of the 10 dies beyond the after-trim
+search's +-8 mV, because the offset DAC's cascode gate vcas is still low while the search decides the
+upper bits.
+
+While rst_n is low, and for the charge window after its release, the controller holds kick
+(KICK_CYCLES = 11 clock edges) and chg (CHARGE_CYCLES = 14) high. While kick is high, offset_dac
+joins a shadow of its gate chain to the chain's nodes: exact copies of its diodes and their feeds at
+the same current densities, which add 20 uA into vpf, 25 uA into vbu (with vbg) and about 40 uA into
+vcas without moving their settled voltages; while chg is high, the unit gates' filter resistor Rbg
+is bypassed. In operation every switch of the charge path is open: the filters keep their corners,
+and only the shadow's 20 uA reference keeps running (36 uW, in the power figure). A calibration
+asked for during the window starts when it ends; its first decision comes 27 clock edges after the
+release (0.27 us at 100 MHz).
 
 | Start-up at slope code 7, from the end of a 200 ns supply ramp (`startup`, the CI run, the four drawn blocks extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -314,7 +311,7 @@ schematic, do not. Which signal comes last in this run was not read.
 A faster ramp settles later at ss_cold: from a 10 ns ramp at code 7 (`signoff sim
 signoff/smirel.toml startup --corner C --at trise=10n`, outside CI, the four blocks extracted) the
 start-up reads 0.132 us at tt, 0.398 us at ss_cold and 0.056 us at ff_hot, so at ss_cold the bias
-is still moving at the first decision (0.27 us), as the 10 ns ramp's calibration above shows.
+is still settling at the first decision (0.27 us).
 At slope codes 0-6 the offset DAC's tracking generator and slope_dac's string (a ~60 ns pole at code
 0) are slower (`signoff/pending`, target:startup_slope_codes); the calibration's first decision
 still comes after code 4's start-up at tt (0.27 against 0.237 us).
@@ -350,14 +347,16 @@ fall takes its first decision 0.29 us after it, before the bias is back at ss_co
 
 ## Figures
 
-Unless a row names another run, every figure comes from one clean-clone CI run (2026-12-21, 8
-cores), described in "The CI run" below. Source: **extracted** (Magic, capacitance only) means the
-four drawn blocks' extractions (eq_core, strongarm, eye_slicer, and offset_dac's with parallel units
-merged) with the other five blocks as schematic transistor netlists (xschem netlists with the kit's
-models and estimated wire loads between blocks); **schematic** means every block as schematic.
-Figures from the model and from the controller's benches have their own sections below. Bench decks are
-`benches/NAME.sp`. Rows with seeds run fixed-seed mismatch samples at tt. Every figure is in the
-fixed-code mode with the eye monitor present and mon_en low, except the monitor's own rows.
+Unless a row names another run, every figure comes from one clean-clone CI run (2026-12-22, 8 cores,
+commit d88865d), described in "The CI run" below; every figure that these documents quoted from the
+run of 2026-12-21 (commit 93def8f) read the same. Source: **extracted** (Magic, capacitance only)
+means the four drawn blocks' extractions (eq_core, strongarm, eye_slicer, and offset_dac's with
+parallel units merged) with the other five blocks as schematic transistor netlists (xschem netlists
+with the kit's models and estimated wire loads between blocks); **schematic** means every block as
+schematic. Figures from the model and from the controller's benches have their own sections below.
+Bench decks are `benches/NAME.sp`. Rows with seeds run fixed-seed mismatch samples at tt, except the
+fast-ramp calibration row (10 at ss_cold). Every figure is in the fixed-code mode with the eye
+monitor present and mon_en low, except the monitor's own rows.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run (bench) |
 |---|---|---|---|---|---|---|
@@ -440,7 +439,7 @@ CI (`.ci/run`) runs `make test` on a clean clone with an empty HOME. After the b
 reading of the extracted stage, `signoff run` checks `signoff/smirel.toml` with 8 jobs. The project's
 tests run beside it, and so do `signoff/crossings.toml` and the four drawn blocks' configurations
 (`eq_core`, `eye_slicer`, `offset_dac`, `strongarm`) with 2 jobs each.
-The run quoted in this datasheet was made on 2026-12-21 on 8 cores.
+The run quoted in this datasheet was made on 2026-12-22 on 8 cores (commit d88865d).
 
 eq_core, strongarm, eye_slicer and offset_dac are drawn (`layout/`), and every bench that holds one
 simulates its extraction (Magic, capacitance only; offset_dac's with parallel units merged). The
@@ -454,7 +453,8 @@ The run ended with `SIGNOFF PASS` for `eq_core`, `strongarm`, `eye_slicer` and `
 on project rows that `signoff/pending` lists: wake (the wake-up from a long power-down, with its three
 attempts), monitor_load (the drawn monitor's load on outp and outn, with two attempts), and
 monitor_inside and monitor_rail at ss_cold (not measured: the drawn comparators sample beyond the
-monitor bench's aperture range there). The project's 312 tests passed. No row of the specification
+monitor bench's aperture range there), and offset_after_fast_ramp (power-up calibration after a 10 ns
+supply ramp at ss_cold: 5 of 10 dies beyond 8 mV). The project's 312 tests passed. No row of the specification
 was pending; the pending list also held one target that no row judges (the start-up at slope codes
 0-6). signoff's own table words every row of `smirel.toml` as "met on the schematic", because five of
 its nine blocks are schematic. The Source column above says which blocks were drawn.
@@ -955,14 +955,14 @@ The project rows take its sigma over the samples (dac_carry_sigma, at most 0.08)
 
 **Calibration (`calib`).** The whole circuit with the SAR logic in d_cosim: VDD ramps in 100 ns
 (`tramp`; 10 ns in the project row offset_after_fast_ramp, at ss_cold), rst_n and cal_en rise at the
-ramp's end, and cal_time_us runs from cal_en to cal_done. Then each
-offset is found by a binary search of the transmitter's differential input vd, which the bench runs
-between comparator decisions: 2 to 4 ns after each rising clock edge a bench integrator moves vd one
-step, down after a 1 (outp above outn) and up after a 0, step k being 2^-k of the first. After trim:
-11 steps from 4 mV (range +-8 mV, last step 4 uV); then cal_en falls and a reset pulse returns the
-logic to its middle code with cal_short low, and before trim: 10 steps from 32 mV (range +-64 mV, last
-step 62.5 uV). The offset is where the search ends; its magnitude is the figure and the signed value
-is printed beside it, with the trimmed DAC code.
+ramp's end, and cal_time_us runs from cal_en to cal_done. Then each offset is found by a binary
+search of the transmitter's differential input vd, which the bench runs between comparator
+decisions: 2 to 4 ns after each rising clock edge a bench integrator moves vd one step, down after a
+1 (outp above outn) and up after a 0, step k being 2^-k of the first. After trim: 11 steps from 4 mV
+(range +-8 mV, last step 4 uV); then cal_en falls and a reset pulse returns the logic to its middle
+code with cal_short low, and before trim: 10 steps from 32 mV (range +-64 mV, last step 62.5 uV).
+The offset is where the search ends; its magnitude is the figure and the signed value is printed
+beside it, with the trimmed DAC code.
 
 **Whole circuit (`top`, `tools/top.py`).** A command bench of two decks. The scan deck
 (`benches/top_scan.sp`) runs the receiver as after reset at each of the eight codes: 16 bits to
@@ -1084,21 +1084,25 @@ CI is stated by two figures of one clean-clone run: its wall time on an idle mac
 time, which does not depend on the load. The specification aims at 30 minutes of wall time, and CI's
 limit is 120 minutes.
 
-A clean clone of commit 93def8f (`.ci/run` wrapped in `/usr/bin/time -v`, the shared lock folder
-beside it, empty HOME, 8 cores, nothing else running, 2026-12-21), the run that this datasheet quotes,
-took **21 min 12 s** of wall time and **145.2 CPU-minutes** (8,590 s user and 120 s system time over
-every process that `.ci/run` started); its runs' own wall times sum to 169.0 minutes over 262 runs.
-After it only documents, comments, plots, the title of the main job's plots in the Makefile, and the layout
-scripts' unused or repeated procedures (every GDS the same layer by layer) changed. The last CI run
-before the output blocks were drawn (commit 0b4179d) took 24 min 39 s and 180.3 CPU-minutes. A
-clean clone of the final code, commit b9a7833, ran the same way: green in 20 min 35 s and 143.6
-CPU-minutes, with the same verdicts. Two runs on the way are in
-the design notes: the first with the three blocks drawn took 34 min 28 s and 238.5 CPU-minutes; the
-merged DAC's mult, its small capacitances left out and the DAC's own row on the merged netlist
-brought the next to 22 min 25 s and 156.2 CPU-minutes. `calib`'s two offset searches start 140 ns
-earlier than before (after the calibration's 0.465 us, a count of cycles), a 13 % shorter transient.
+A clean clone of commit d88865d (`.ci/run` wrapped in `/usr/bin/time -v`, the shared lock folder
+beside it, empty HOME, 8 cores, nothing else running, 2026-12-22), the run that this datasheet
+quotes, took **21 min 22 s** of wall time and **158.0 CPU-minutes** (9,353 s user and 129 s system
+time over every process that `.ci/run` started); after it only documents and one pending row's wording changed. Against the run
+of commit 93def8f below it adds the row offset_after_fast_ramp, 10 `calib` runs at ss_cold that
+took 20.6 minutes of run time (the 20 at tt: 56.8). Its simulation runs' own wall times, from each
+folder that holds a run.log or command.log, sum to 177.1 minutes over 187 runs; the table below is
+the earlier run's, counted over 262 runs.
 
-In that run `smirel.toml` ran beside the project's tests (4 min 30 s on 2 workers), `crossings.toml`
+A clean clone of commit 93def8f (2026-12-21, run the same way) took **21 min 12 s** of wall time and
+**145.2 CPU-minutes** (8,590 s user and 120 s system time); its runs' own wall times sum to 169.0
+minutes over 262 runs. The last CI run before the output blocks were drawn (commit 0b4179d) took 24
+min 39 s and 180.3 CPU-minutes. Two runs on the way are in the design notes: the first with the
+three blocks drawn took 34 min 28 s and 238.5 CPU-minutes; the merged DAC's mult, its small
+capacitances left out and the DAC's own row on the merged netlist brought the next to 22 min 25 s
+and 156.2 CPU-minutes. `calib`'s two offset searches start 140 ns earlier than before (after the
+calibration's 0.465 us, a count of cycles), a 13 % shorter transient.
+
+In the run of commit 93def8f `smirel.toml` ran beside the project's tests (4 min 30 s on 2 workers), `crossings.toml`
 and the four drawn blocks' configurations. Each run's own wall time, from its folder's files (the
 deck or command written at its start, its log at its end), summed by bench over the corners and
 samples:
@@ -1121,7 +1125,7 @@ samples:
 | every other run (dac, power, pd, psrr, dac_carry, the blocks' own rows, the crossings' other benches, DRC, LVS, extraction, logic) | | 13.9 min |
 | all 262 runs | | 169.0 min |
 
-A 2-core machine would need about 145 / 2, some 75 minutes, within CI's 120-minute limit. The
+A 2-core machine would need about 158 / 2, some 80 minutes, within CI's 120-minute limit. The
 design notes record what was tried against CI's time ("CI time and the SAR's first decision", and the
 drawn output blocks' section).
 
@@ -1140,4 +1144,6 @@ fixture's 20 other seeds, so its true sigma is near the 0.08 target. The power-d
 runs with chg and kick low, as in operation. The wake-up from a long power-down misses its 0.2 us
 target (0.36-0.68 us with the drawn blocks extracted, 0.33-0.59 us at the crossings; "Start-up
 and power-down"), and the start-up at slope codes 0-6 is slower than at code 7 (0.18-0.46 us); both
-stand in `signoff/pending`.
+stand in `signoff/pending`. Power-up calibration after a 10 ns supply ramp fails at ss_cold (5 of
+10 dies beyond 8 mV, `signoff/pending`); ramps between 10 and 100 ns were not run; the PSRR row holds at slope code
+7, and at code 0 at ss_cold a full-scale DAC code fails it (both in "Figures").

@@ -1024,3 +1024,8 @@ CI.
   26.8 dB at worst of 10 seeds (16: 45.8 dB), against 30 dB (scratch copies of `psrr`'s decks with
   the slope code tied low). The start-up figures and the first decision's margin are from the
   `startup` bench's 200 ns ramp. The documents now name the slope code and the ramp.
+- **Result in CI** (clean clone of commit d88865d, `.ci/run`, idle 8 cores, 2026-12-22): the row
+  offset_after_fast_ramp read as the sim run above (0.22-8.00 mV, 5 of 10 outside) and stands in
+  `signoff/pending`; every figure that the documents quoted from the run of commit 93def8f read the same; the same verdicts with
+  that row added to smirel's open rows. 21 min 22 s and 158.0 CPU-minutes (21 min 12 s and 145.2
+  before); the 10 added `calib` runs took 20.6 minutes of run time.
