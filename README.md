@@ -145,13 +145,13 @@ run ended with SIGNOFF OPEN, open only on the row wake:
 
 CI's time on an idle 8-core machine, from a clean clone of commit d88865d (`.ci/run` under
 `/usr/bin/time -v`, the shared lock folder beside it, empty HOME, 2026-12-22; after it only
-documents and one pending row's wording changed): 21 min 22 s of wall time and 158.0 CPU-minutes, the user and system time of
-every process that `.ci/run` started, which does not depend on the load. The simulation runs' own
-wall times (each run folder's log against its deck or command), summed over 187 runs: 177.1
-minutes, of which the fast-ramp calibration row's 10 runs took 20.6. The run of commit 93def8f
-(2026-12-21), before that row, took 21 min 12 s and 145.2 CPU-minutes; the last run before the
-output blocks were drawn (commit 0b4179d) 24 min 39 s and 180.3 CPU-minutes, on the same machine.
-The datasheet's section "CI and its cost" gives the time of each bench.
+documents and one pending row's wording changed): 21 min 22 s of wall time and 158.0 CPU-minutes,
+the user and system time of every process that `.ci/run` started, which does not depend on the load.
+The simulation runs' own wall times (each run folder's log against its deck or command), summed over
+187 runs: 177.1 minutes, of which the fast-ramp calibration row's 10 runs took 20.6. The run of
+commit 93def8f (2026-12-21), before that row, took 21 min 12 s and 145.2 CPU-minutes; the last run
+before the output blocks were drawn (commit 0b4179d) 24 min 39 s and 180.3 CPU-minutes, on the same
+machine. The datasheet's section "CI and its cost" gives the time of each bench.
 
 The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
 them, records outside CI, and the plots with the runs that drew them.
