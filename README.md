@@ -151,7 +151,10 @@ The simulation runs' own wall times (each run folder's log against its deck or c
 187 runs: 177.1 minutes, of which the fast-ramp calibration row's 10 runs took 20.6. The run of
 commit 93def8f (2026-12-21), before that row, took 21 min 12 s and 145.2 CPU-minutes; the last run
 before the output blocks were drawn (commit 0b4179d) 24 min 39 s and 180.3 CPU-minutes, on the same
-machine. The datasheet's section "CI and its cost" gives the time of each bench.
+machine. The datasheet's section "CI and its cost" gives the time of each bench. A clean clone of
+the final code, commit f5f254c, ran the same way (`CI=true`, shared/ beside it, empty HOME, idle 8
+cores): green in 23 min 14 s and 171.5 CPU-minutes, its simulation runs summing to 190.9 minutes
+over 187 runs (the fast-ramp row's 25.1), with the same verdicts and the same figures.
 
 The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
 them, records outside CI, and the plots with the runs that drew them.
