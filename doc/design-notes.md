@@ -1027,7 +1027,7 @@ CI.
 - **Result in CI** (clean clone of commit d88865d, `.ci/run`, idle 8 cores, 2026-12-22): the row
   offset_after_fast_ramp read as the sim run above (0.22-8.00 mV, 5 of 10 outside) and stands in
   `signoff/pending`; every figure that the documents quoted from the run of commit 93def8f read the
-  same; the same verdicts with that row added to smirel's open rows. 21 min 22 s and 158.0 CPU-
-  minutes (21 min 12 s and 145.2 before); the 10 added `calib` runs took 20.6 minutes of run time.
-  The final code (commit f5f254c, documents only since) ran green the same way in 23 min 14 s and
-  171.5 CPU-minutes, with the same verdicts and figures.
+  same; the same verdicts with that row added to smirel's open rows. 21 min 22 s and 158.0
+  CPU-minutes (21 min 12 s and 145.2 before); the 10 added `calib` runs took 20.6 minutes of run
+  time. The final code (commit f5f254c, documents only since) ran green the same way in 23 min 14 s
+  and 171.5 CPU-minutes, with the same verdicts and figures.
