@@ -68,10 +68,13 @@ Vthr0 thr0 0 0
 Xdut VDD 0 inp inn iref clk slope2 slope1 slope0 dac4 dac3 dac2 dac1 dac0 cal_short cmp outp outn mon_en thr5 thr4
 + thr3 thr2 thr1 thr0 mon pd chg kick smirel
 
-* the RTL's count of cycles to the first decision, as a node for the control section
+* the RTL's count of cycles to the first decision, and the times the settling counts from (the
+* ramp's end, pd's fall), as nodes for the control section
 Vfd nfd 0 {first_decision_cycles}
+Vtend ntend 0 {tr0+trise}
+Vtpd ntpd 0 {tpd}
 
-.save nfd outp outn VDD i(VDD) xdut.vtail xdut.vcmfb xdut.vsrc xdut.vbn xdut.vbdac xdut.vslope
+.save nfd ntend ntpd outp outn VDD i(VDD) xdut.vtail xdut.vcmfb xdut.vsrc xdut.vbn xdut.vbdac xdut.vslope
 
 .control
 set num_threads=1
@@ -95,9 +98,9 @@ foreach k 0 1 2 3
   reset
   tran 1n 3u 0 2n
   let n = length(time)
-  let trel_now = 210e-9
+  let trel_now = v(ntend)[0]
   if $k eq 3
-    let trel_now = 250e-9
+    let trel_now = v(ntpd)[0]
   end
   let tlast = 0
   * eq_core and the supply: each load's drop (its current), the supply's current, the sources'

@@ -6,8 +6,9 @@ second review of the plan (S1), the review of the adaptive slope plan (A1-A5), t
 drawn stage, the model and the logic's sign-off (D10-D11), the review of the eye monitor and the
 adaptive slope as landed (D12, D13, S2) and the review of the offset trim and small-block plans
 (T1-T5), the review of the start-up and power-down plan (P1-P5), and the review of the drawn output
-blocks, strongarm, eye_slicer and offset_dac (L1-L7), and the review of the power-up instructions (U1). Each row gives the case that fails without the fix, its severity, the fix or the reason for
-none, and the run that covers it. Runs are ``signoff run signoff/smirel.toml`` rows unless named
+blocks, strongarm, eye_slicer and offset_dac (L1-L7), and the review of the power-up instructions
+(U1-U2). Each row gives the case that fails without the fix, its severity, the fix or the reason
+for none, and the run that covers it. Runs are ``signoff run signoff/smirel.toml`` rows unless named
 otherwise; a pending key is a row of ``signoff/pending``. A row whose run has not been made says
 so and is open.
 
@@ -498,3 +499,8 @@ so and is open.
      - high: offset row fails
      - No circuit change; the datasheet requires a ramp of 100 ns or more.
      - ``calib``, row offset_after_fast_ramp (pending).
+   * - U2. Start-up after a fast ramp counted from a fixed 210 ns
+     - With trise = 10 ns the figure is 0.19 us short.
+     - medium: a false figure in the datasheet
+     - The deck counts from tr0+trise; 10 ns ramp figures rerun.
+     - ``startup --at trise=10n`` at tt, ss_cold, ff_hot.

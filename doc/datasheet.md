@@ -308,10 +308,11 @@ is the last signal in its band, once the shadow's branches stop at chg's fall; t
 before it. With the drawn blocks extracted it is 0.143-0.166 us, longer than the window at every
 corner; the drawn DAC's gate lines carry wiring that the charge path's copies, sized on the
 schematic, do not. Which signal comes last in this run was not read.
-A faster ramp settles later at ss_cold: from a 10 ns ramp at code 7 (`signoff sim
+A faster ramp settles later at every corner: from the end of a 10 ns ramp at code 7 (`signoff sim
 signoff/smirel.toml startup --corner C --at trise=10n`, outside CI, the four blocks extracted) the
-start-up reads 0.132 us at tt, 0.398 us at ss_cold and 0.056 us at ff_hot, so at ss_cold the bias
-is still settling at the first decision (0.27 us).
+start-up reads 0.322 us at tt, 0.588 us at ss_cold and 0.246 us at ff_hot, vcmfb last each time, so
+at tt and ss_cold the bias is still settling at the first decision (0.27 us) and at ff_hot it
+settles 24 ns before it (margin 1.10, against 1.3).
 At slope codes 0-6 the offset DAC's tracking generator and slope_dac's string (a ~60 ns pole at code
 0) are slower (`signoff/pending`, target:startup_slope_codes); the calibration's first decision
 still comes after code 4's start-up at tt (0.27 against 0.237 us).

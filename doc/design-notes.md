@@ -1011,8 +1011,9 @@ CI.
   almost nothing, so vcas reads 0.08 V when kick falls against 0.87 V, 0.49 V at the first decision
   and 0.60 V at bit 3 against 1.00 and 1.02 V, and about 1.0 V only 0.55 us after the release. The
   unit sources' cascodes starve the DAC while bits 4 to 2 are decided. The `startup` bench with a
-  10 ns ramp (`--at trise=10n`) agrees: code 7 settles 0.398 us after the ramp at ss_cold, after
-  the first decision (0.132 us at tt, 0.056 us at ff_hot).
+  10 ns ramp (`--at trise=10n`) agrees: code 7 settles 0.322, 0.588 and 0.246 us after the ramp's
+  end at tt, ss_cold and ff_hot (vcmfb last), after the first decision (0.27 us) at tt and ss_cold
+  and 24 ns before it at ff_hot.
 - **Fix.** No circuit change: the datasheet's power-up instructions and the README name the
   condition under which power-up calibration meets the offset row, a supply ramp of at least 100 ns
   as calib and calib-corners run it, and say that a 10 ns ramp fails at ss_cold. The case stays as
@@ -1031,3 +1032,16 @@ CI.
   CPU-minutes (21 min 12 s and 145.2 before); the 10 added `calib` runs took 20.6 minutes of run
   time. The final code (commit f5f254c, documents only since) ran green the same way in 23 min 14 s
   and 171.5 CPU-minutes, with the same verdicts and figures.
+
+## Start-up after a fast ramp counted from the 200 ns ramp's end
+- **Symptom.** The datasheet gave the start-up from a 10 ns ramp at code 7 as 0.132, 0.398 and
+  0.056 us at tt, ss_cold and ff_hot, faster than from the 200 ns ramp at tt and ff_hot.
+- **Cause.** `startup`'s control section took the settling time as the last time out of band less a
+  fixed 210 ns, tr0 plus the default 200 ns ramp; with `trise` = 10 ns the ramp ends at 20 ns, so
+  each figure was 0.19 us short. The release that drives kick and chg already followed `trise`.
+- **Fix.** The deck reads the ramp's end (tr0+trise) and pd's fall (tpd) from the parameters through
+  two source nodes, as it reads the RTL's count. Rerun (`signoff sim signoff/smirel.toml startup
+  --corner C --at trise=10n`, the four blocks extracted): 0.322, 0.588 and 0.246 us at tt, ss_cold
+  and ff_hot, vcmfb last each time; the first decision (0.27 us) comes before the bias settles at tt
+  and ss_cold and 24 ns after it at ff_hot. At the default ramp the figure is unchanged (tt 0.143
+  us, the same command without `--at`), and so is wake_us (0.573 us at tt).
