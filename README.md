@@ -145,16 +145,23 @@ run ended with SIGNOFF OPEN, open only on the row wake:
 
 CI's time on an idle 8-core machine, from a clean clone of commit d88865d (`.ci/run` under
 `/usr/bin/time -v`, the shared lock folder beside it, empty HOME, 2026-12-22; after it only
-documents and one pending row's wording changed): 21 min 22 s of wall time and 158.0 CPU-minutes,
+documents, one pending row's wording and the `startup` deck's reference time for a ramp other than
+200 ns changed): 21 min 22 s of wall time and 158.0 CPU-minutes,
 the user and system time of every process that `.ci/run` started, which does not depend on the load.
 The simulation runs' own wall times (each run folder's log against its deck or command), summed over
 187 runs: 177.1 minutes, of which the fast-ramp calibration row's 10 runs took 20.6. The run of
 commit 93def8f (2026-12-21), before that row, took 21 min 12 s and 145.2 CPU-minutes; the last run
 before the output blocks were drawn (commit 0b4179d) 24 min 39 s and 180.3 CPU-minutes, on the same
 machine. The datasheet's section "CI and its cost" gives the time of each bench. A clean clone of
-the final code, commit f5f254c, ran the same way (`CI=true`, shared/ beside it, empty HOME, idle 8
-cores): green in 23 min 14 s and 171.5 CPU-minutes, its simulation runs summing to 190.9 minutes
-over 187 runs (the fast-ramp row's 25.1), with the same verdicts and the same figures.
+commit f5f254c ran the same way (`CI=true`, shared/ beside it, empty HOME, idle 8 cores): green in
+23 min 14 s and 171.5 CPU-minutes, its simulation runs summing to 190.9 minutes over 187 runs (the
+fast-ramp row's 25.1), with the same verdicts and the same figures. The final code, commit dbc782f
+(the `startup` deck's reference time taken from its ramp), ran the same way on 2026-12-22: green in
+46 min 44 s and 351.9 CPU-minutes (20,933 s user, 181 s system), its runs summing to 380.7 minutes
+over 187 runs (the fast-ramp row's 62.3), with the same verdicts; the start-up, wake-up, fast-ramp
+and PSRR figures read as quoted (the other figures were not compared). The same runs took twice the
+CPU time of the f5f254c run with nothing else of the project's running, so the host ran slower that
+day; its cause was not found.
 
 The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
 them, records outside CI, and the plots with the runs that drew them.

@@ -1088,14 +1088,20 @@ limit is 120 minutes.
 A clean clone of commit d88865d (`.ci/run` wrapped in `/usr/bin/time -v`, the shared lock folder
 beside it, empty HOME, 8 cores, nothing else running, 2026-12-22), the run that this datasheet
 quotes, took **21 min 22 s** of wall time and **158.0 CPU-minutes** (9,353 s user and 129 s system
-time over every process that `.ci/run` started); after it only documents and one pending row's
-wording changed. Against the run of commit 93def8f below it adds the row offset_after_fast_ramp, 10
+time over every process that `.ci/run` started); after it only documents, one pending row's
+wording and the `startup` deck's reference time for a ramp other than 200 ns changed. Against the run of commit 93def8f below it adds the row offset_after_fast_ramp, 10
 `calib` runs at ss_cold that took 20.6 minutes of run time (the 20 at tt: 56.8). Its simulation
 runs' own wall times, from each folder that holds a run.log or command.log, sum to 177.1 minutes
-over 187 runs; the table below is the earlier run's, counted over 262 runs. A clean clone of the
-final code, commit f5f254c, ran the same way (`CI=true`, shared/ beside it, empty HOME, idle 8
-cores): green in 23 min 14 s and 171.5 CPU-minutes, its simulation runs summing to 190.9 minutes
-over 187 runs (the fast-ramp row's 25.1), with the same verdicts and the same figures.
+over 187 runs; the table below is the earlier run's, counted over 262 runs. A clean clone of
+commit f5f254c ran the same way (`CI=true`, shared/ beside it, empty HOME, idle 8 cores): green in
+23 min 14 s and 171.5 CPU-minutes, its simulation runs summing to 190.9 minutes over 187 runs (the
+fast-ramp row's 25.1), with the same verdicts and the same figures. The final code, commit dbc782f
+(the `startup` deck's reference time taken from its ramp), ran the same way on 2026-12-22: green in
+46 min 44 s and 351.9 CPU-minutes (20,933 s user, 181 s system), its runs summing to 380.7 minutes
+over 187 runs (the fast-ramp row's 62.3), with the same verdicts; the start-up, wake-up, fast-ramp
+and PSRR figures read as quoted (the other figures were not compared). The same runs took twice the
+CPU time of the f5f254c run with nothing else of the project's running, so the host ran slower that
+day; its cause was not found.
 
 A clean clone of commit 93def8f (2026-12-21, run the same way) took **21 min 12 s** of wall time and
 **145.2 CPU-minutes** (8,590 s user and 120 s system time); its runs' own wall times sum to 169.0

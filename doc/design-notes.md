@@ -1045,3 +1045,6 @@ CI.
   and ff_hot, vcmfb last each time; the first decision (0.27 us) comes before the bias settles at tt
   and ss_cold and 24 ns after it at ff_hot. At the default ramp the figure is unchanged (tt 0.143
   us, the same command without `--at`), and so is wake_us (0.573 us at tt).
+- **Result in CI** (clean clone of commit dbc782f, `.ci/run`, 2026-12-22): green with the same
+  verdicts; the `startup` rows read 0.143 / 0.166 / 0.146 us as before. 46 min 44 s and 351.9
+  CPU-minutes, twice the CPU time of the same runs at commit f5f254c: the host ran slower.
