@@ -1089,8 +1089,8 @@ A clean clone of commit d88865d (`.ci/run` wrapped in `/usr/bin/time -v`, the sh
 beside it, empty HOME, 8 cores, nothing else running, 2026-12-22), the run that this datasheet
 quotes, took **21 min 22 s** of wall time and **158.0 CPU-minutes** (9,353 s user and 129 s system
 time over every process that `.ci/run` started); after it only documents, one pending row's
-wording and the `startup` deck's reference time for a ramp other than 200 ns changed. Against the run of commit 93def8f below it adds the row offset_after_fast_ramp, 10
-`calib` runs at ss_cold that took 20.6 minutes of run time (the 20 at tt: 56.8). Its simulation
+wording and the `startup` deck's reference time for a ramp other than 200 ns changed. Against the
+run of commit 93def8f below it adds the row offset_after_fast_ramp, 10 `calib` runs at ss_cold that took 20.6 minutes of run time (the 20 at tt: 56.8). Its simulation
 runs' own wall times, from each folder that holds a run.log or command.log, sum to 177.1 minutes
 over 187 runs; the table below is the earlier run's, counted over 262 runs. A clean clone of
 commit f5f254c ran the same way (`CI=true`, shared/ beside it, empty HOME, idle 8 cores): green in
