@@ -1040,11 +1040,10 @@ CI.
   fixed 210 ns, tr0 plus the default 200 ns ramp; with `trise` = 10 ns the ramp ends at 20 ns, so
   each figure was 0.19 us short. The release that drives kick and chg already followed `trise`.
 - **Fix.** The deck reads the ramp's end (tr0+trise) and pd's fall (tpd) from the parameters through
-  two source nodes, as it reads the RTL's count. Rerun (`signoff sim signoff/smirel.toml startup
-  --corner C --at trise=10n`, the four blocks extracted): 0.322, 0.588 and 0.246 us at tt, ss_cold
-  and ff_hot, vcmfb last each time; the first decision (0.27 us) comes before the bias settles at tt
-  and ss_cold and 24 ns after it at ff_hot. At the default ramp the figure is unchanged (tt 0.143
-  us, the same command without `--at`), and so is wake_us (0.573 us at tt).
+  two source nodes, as it reads the RTL's count. The rerun's figures (`signoff sim
+  signoff/smirel.toml startup --corner C --at trise=10n`, the four blocks extracted) stand in the
+  section on power-up calibration after a fast supply ramp. At the default ramp the figure is
+  unchanged (tt 0.143 us, the same command without `--at`), and so is wake_us (0.573 us at tt).
 - **Result in CI** (clean clone of commit dbc782f, `.ci/run`, 2026-12-22): green with the same
   verdicts; the `startup` rows read 0.143 / 0.166 / 0.146 us as before. 46 min 44 s and 351.9
   CPU-minutes, twice the CPU time of the same runs at commit f5f254c: the host ran slower.
