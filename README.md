@@ -161,7 +161,10 @@ fast-ramp row's 25.1), with the same verdicts and the same figures. The final co
 over 187 runs (the fast-ramp row's 62.3), with the same verdicts; the start-up, wake-up, fast-ramp
 and PSRR figures read as quoted (the other figures were not compared). The same runs took twice the
 CPU time of the f5f254c run with nothing else of the project's running, so the host ran slower that
-day; its cause was not found.
+day; its cause was not found. The last code, commit 9e8355c (documents only since dbc782f), ran the
+same way: green in 45 min 27 s and 340.7 CPU-minutes, its runs summing to 370.3 minutes over 187
+runs (the fast-ramp row's 57.5), with the same verdicts and the same start-up, wake-up, fast-ramp
+and PSRR figures; 312 tests passed.
 
 The datasheet is the user guide: interface, calibration, the figures by code with the runs that made
 them, records outside CI, and the plots with the runs that drew them.
